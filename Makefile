@@ -1,0 +1,36 @@
+# sabagc receive lane
+PYTHON ?= python3
+SIGNOFF ?= signoff
+STAMP := build/.requirements
+
+.PHONY: lane test unit signoff channel plots clean
+
+# main job: the whole lane at the typical corner, figures and eye
+lane: $(STAMP)
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
+	cp build/signoff/lane.sim.lane/spec/tt/eye.png doc/plots/eye_tt.png
+
+# unit tests, then every sign-off configuration whole
+test: unit signoff
+
+unit: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(STAMP)
+	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  $(SIGNOFF) run $$config; \
+	done
+	cat signoff/pending
+
+channel:
+	$(PYTHON) bench/channel/make_channel.py
+
+plots: $(STAMP)
+	$(PYTHON) bench/channel/plot_channel.py
+
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""sabagc receive lane: benches, measurements and the lane's model."""

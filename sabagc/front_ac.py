@@ -1,0 +1,102 @@
+"""Figures of the front_ac bench from its gain tables, one per code."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import dblinear, ngspice
+
+REFERENCE = 100e6       # midband: above the DCOC corner, below the roll-off
+
+
+class CornerError(ValueError):
+    pass
+
+
+def _check(frequency, gain):
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, float)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or len(frequency) < 3:
+        raise CornerError("frequency and gain must be two equal 1-D arrays of three or more")
+    if not np.all(np.isfinite(gain)) or np.any(np.diff(frequency) <= 0):
+        raise CornerError("the gain table is garbled")
+    if not frequency[0] < REFERENCE < frequency[-1]:
+        raise CornerError(f"the sweep does not hold {REFERENCE:.3g} Hz")
+    return frequency, gain
+
+
+def midband(frequency, gain):
+    frequency, gain = _check(frequency, gain)
+    return float(np.interp(np.log(REFERENCE), np.log(frequency), gain))
+
+
+def upper_corner(frequency, gain):
+    """First frequency above the midband where the gain is 3 dB below it; the sweep's end if none."""
+    frequency, gain = _check(frequency, gain)
+    level = midband(frequency, gain) - 3
+    above = np.nonzero((frequency > REFERENCE) & (gain < level))[0]
+    if len(above) == 0:
+        return float(frequency[-1])
+    index = above[0]
+    return float(np.exp(np.interp(level, [gain[index], gain[index - 1]], np.log(frequency[[index, index - 1]]))))
+
+
+def lower_corner(frequency, gain):
+    """Highest frequency below the midband where the gain is 3 dB below it; the sweep's start if none."""
+    frequency, gain = _check(frequency, gain)
+    level = midband(frequency, gain) - 3
+    below = np.nonzero((frequency < REFERENCE) & (gain < level))[0]
+    if len(below) == 0:
+        return float(frequency[0])
+    index = below[-1]
+    return float(np.exp(np.interp(level, [gain[index], gain[index + 1]], np.log(frequency[[index, index + 1]]))))
+
+
+def read(folder):
+    tables = {}
+    for path in Path(folder).glob("front_ac_*.txt"):
+        code = int(re.fullmatch(r"front_ac_(\d+)\.txt", path.name)[1])
+        data = ngspice.table(path, ["frequency", "gain"])
+        tables[code] = (data["frequency"], data["gain"])
+    if len(tables) < 3:
+        raise CornerError(f"{folder} holds {len(tables)} gain tables")
+    return dict(sorted(tables.items()))
+
+
+def figures(tables):
+    codes = np.array(list(tables))
+    if codes[0] != 0 or codes[-1] != 255:
+        raise CornerError("the sweep must hold codes 0 and 255")
+    gains = np.array([midband(*table) for table in tables.values()])
+    bandwidths = np.array([upper_corner(*table) for table in tables.values()])
+    lowers = np.array([lower_corner(*table) for table in tables.values()])
+    width, first, last = dblinear.span(codes, gains)
+    worst = int(np.argmin(bandwidths))
+    return {
+        "dblinear_span_db": width, "window_first_code": first, "window_last_code": last,
+        "gain_code0_db": gains[0], "gain_code255_db": gains[-1],
+        "gain_max_db": gains.max(), "gain_min_db": gains.min(),
+        "bw_min_ghz": bandwidths[worst] / 1e9, "bw_min_code": codes[worst],
+        "dcoc_corner_khz": lowers.max() / 1e3,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("front_ac: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        results = figures(read(folder))
+    except (CornerError, dblinear.SpanError, ngspice.SimulationError) as error:
+        print(f"front_ac: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

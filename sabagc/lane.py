@@ -1,0 +1,324 @@
+"""Lane bench: the AGC code, the slicer trims and the whole transistor lane at one corner.
+
+It runs under signoff, which gives the corner's models in $SIGNOFF_HEADER and
+the leaf cells in $SIGNOFF_NETLIST, and prints the lane's figures. The first
+runs stand in for the logic's calibration and training, which take the code
+and the trims over once the logic is built.
+"""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import bits as bitcompare
+from . import eye, ngspice, stimulus
+from .prbs import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = [ROOT / "spice/top/front_end.spice", ROOT / "spice/top/lane.spice"]
+CHANNEL = ROOT / "bench/channel/channel.spice"
+STANDINS = ROOT / "bench/behavioural"
+
+UI = 500e-12
+IDLE = 20e-9                 # idle input with rst_n asserted
+SENT_BITS = 180
+LEAST_BITS = 127
+VICTIM = 0.060               # Vppd into a matched load
+AGGRESSOR = 0.800
+TARGET = 0.300               # regulated swing at the slicer input
+GAIN_FREQUENCY = 100e6       # above the DCOC corner, below the roll-off
+TRIM_MID, TRIM_STEP = 32, 8
+RAMP = 0.030                 # slicer threshold ramp, +- volts
+RAMP_CYCLES = 120
+CODE_BITS, TRIM_BITS = 8, 6
+
+LANE_PORTS = ("inp inn clkp clkn rst_n " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " "
+              + " ".join(f"ta{bit}" for bit in range(TRIM_BITS)) + " " + " ".join(f"tb{bit}" for bit in range(TRIM_BITS))
+              + " pa_mute " + " ".join(f"d{bit}" for bit in range(8)) + " clk250 pd_high vdd 0")
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise LaneError(f"run under signoff: {', '.join(missing)} not set")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.cells = self.folder / "lane_cells.spice"
+        self.cells.write_text(with_standins(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                                            os.environ.get("LANE_STANDINS", "")))
+
+    def deck(self, title, body, channel=True):
+        files = [self.header, self.cells, *LEVELS] + [CHANNEL] * channel
+        for path in files:
+            if not path.is_file():
+                raise LaneError(f"{path} is missing")
+        includes = "\n".join(f'.include "{path}"' for path in files)
+        return f"* {title} at {self.name}\n{includes}\nvdd vdd 0 {self.vdd}\n{body}\n.end\n"
+
+    def run(self, name, title, body, channel=True):
+        return ngspice.run(self.deck(title, body, channel), self.folder / name, name)
+
+
+def with_standins(netlist, names):
+    """Swap listed leaf cells for their behavioural stand-ins (design use only)."""
+    for name in filter(None, (word.strip() for word in names.split(","))):
+        path = STANDINS / f"{name}.spice"
+        if not path.is_file():
+            raise LaneError(f"no stand-in for {name}")
+        netlist, count = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", netlist)
+        if count > 1:
+            raise LaneError(f"the netlist holds {count} definitions of {name}")
+        netlist += "\n" + path.read_text()
+    return netlist
+
+
+def levels(prefix, value, width, vdd, resistance="1k"):
+    """Static CMOS inputs through a source resistance."""
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0
+        lines += [f"v{prefix}{bit} {prefix}{bit}_s 0 dc {level}", f"r{prefix}{bit} {prefix}{bit}_s {prefix}{bit} {resistance}"]
+    return lines
+
+
+def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0):
+    return (levels("c", code, CODE_BITS, corner.vdd) + levels("ta", trims[0], TRIM_BITS, corner.vdd)
+            + levels("tb", trims[1], TRIM_BITS, corner.vdd)
+            + [f"vmute mute_s 0 dc {corner.vdd * mute}", "rmute mute_s pa_mute 1k"])
+
+
+def line_sources(victim, aggressors=None):
+    """Victim on line 2 and aggressors on lines 1 and 3, each 50 ohm a side and AC-coupled."""
+    lines, sources = [], {2: victim}
+    if aggressors:
+        sources[1], sources[3] = aggressors
+    for line in (1, 2, 3):
+        positive, negative = sources.get(line, ("dc 0.9", "dc 0.9"))
+        lines += [f"vl{line}p l{line}p_s 0 {positive}", f"vl{line}n l{line}n_s 0 {negative}",
+                  f"rl{line}p l{line}p_s l{line}p_r 50", f"rl{line}n l{line}n_s l{line}n_r 50",
+                  f"cl{line}p l{line}p_r ch{line}p 10n", f"cl{line}n l{line}n_r ch{line}n 10n"]
+    lines += ["xchannel ch1p ch1n ch2p ch2n ch3p ch3n f1p f1n inp inn f3p f3n 0 channel",
+              "* neighbour lanes' terminations",
+              "vaux vaux 0 dc {vdd}", "vcmx vcmx_s 0 dc 1.2", "rcmx vcmx_s vcmx 50",
+              "xterm1 f1p f1n vcmx vaux 0 term", "xterm3 f3p f3n vcmx vaux 0 term"]
+    return lines
+
+
+def clock_sources(corner, rising):
+    """Complementary bench phases, 50 ohm, 50 ps edges; clkp crosses half the supply at rising + k ns."""
+    period, edge = 2 * UI, 50e-12
+    delay = (rising - edge / 2) % period
+    return [f"vclkp clkp_s 0 pulse(0 {corner.vdd} {delay:.6e} {edge} {edge} {period / 2 - edge:.6e} {period})",
+            f"vclkn clkn_s 0 pulse({corner.vdd} 0 {delay:.6e} {edge} {edge} {period / 2 - edge:.6e} {period})",
+            "rclkp clkp_s clkp 50", "rclkn clkn_s clkn 50"]
+
+
+def control(run_line, saves, table):
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", run_line,
+                      f"wrdata {table} " + " ".join(saves), ".endc"])
+
+
+# Front end's gain against code
+
+def gain_against_code(corner, codes, name):
+    """Low-frequency gain from the line (matched level) to the slicer input, in dB, at each code."""
+    body = line_sources(("dc 0.9 ac 0.5", "dc 0.9 ac -0.5")) + quiet_inputs(corner) + [
+        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), ".control"]
+    for code in codes:
+        for bit in range(CODE_BITS):
+            body.append(f"alter vc{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}")
+        body += [f"ac lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}",
+                 "let gain = db(v(xlane.sp) - v(xlane.sn)) - db(0.5)",
+                 f'echo "code{code} $&gain"', f"destroy all"]
+    body += [".endc"]
+    log = corner.run(name, "front end gain against code", "\n".join(body))
+    found = {int(code): float(value) for code, value in re.findall(r"^code(\d+) (\S+)", log, re.M)}
+    if sorted(found) != sorted(codes):
+        raise LaneError(f"{name}: gains read for {len(found)} of {len(codes)} codes")
+    return found
+
+
+def pick_code(corner):
+    coarse = gain_against_code(corner, list(range(0, 256, 8)) + [255], "gain_coarse")
+    target = 20 * np.log10(TARGET / VICTIM)
+    near = min(coarse, key=lambda code: abs(coarse[code] - target))
+    fine = gain_against_code(corner, list(range(max(0, near - 8), min(255, near + 8) + 1)), "gain_fine")
+    code = min(fine, key=lambda code: abs(fine[code] - target))
+    return code, fine[code], coarse
+
+
+# Slicer offsets and trims
+
+def slicer_thresholds(corner, common_mode):
+    """Input threshold of slicers A and B at three trim codes, from slow differential ramps."""
+    period = 2 * UI
+    stop = (RAMP_CYCLES + 3) * period
+    ramp = f"pwl(0 {-RAMP / 2} {period} {-RAMP / 2} {(RAMP_CYCLES + 1) * period} {RAMP / 2} {stop} {RAMP / 2})"
+    found = {}
+    for code in (TRIM_MID, TRIM_MID - TRIM_STEP, TRIM_MID + TRIM_STEP):
+        body = [f"vcm cm 0 dc {common_mode}", f"vramp ramp 0 {ramp}",
+                "bsp sp_s 0 v = v(cm) + v(ramp)", "bsn sn_s 0 v = v(cm) - v(ramp)",
+                "rsp sp_s sp 100", "rsn sn_s sn 100",
+                *clock_sources(corner, 0.5e-9), *bias_unit(),
+                *levels("ta", code, TRIM_BITS, corner.vdd), *levels("tb", code, TRIM_BITS, corner.vdd),
+                "xclkbuf clkp clkn cka ckb ckd vdd 0 clkbuf",
+                "xslicea sp sn cka cka ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
+                "xsliceb sp sn ckb 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
+                "cda da 0 10f", "cdb db 0 10f", "cckd ckd 0 10f",
+                control(f"tran 2p {stop:.6e}", ["v(ramp)", "v(clkp)", "v(cka)", "v(ckb)", "v(da)", "v(db)"], "trim.txt")]
+        name = f"trim{code}"
+        corner.run(name, f"slicer thresholds at trim {code}", "\n".join(body), channel=False)
+        data = ngspice.table(corner.folder / name / "trim.txt")
+        for slicer, clock in (("a", "v(cka)"), ("b", "v(ckb)")):
+            found[slicer, code] = stimulus.threshold(data["time"], data["v(ramp)"] * 2, data[clock], data[f"v(d{slicer})"],
+                                                     corner.vdd, period)
+    delay = stimulus.delay(data["time"], data["v(clkp)"], data["v(cka)"], corner.vdd)
+    return found, delay
+
+
+def bias_unit():
+    """vbn for the slicer bench from the bias block, as in the lane."""
+    return ["xbias vbn vbp vneg vdd 0 bias"]
+
+
+def trims(thresholds):
+    chosen, offsets, steps = [], [], []
+    for slicer in ("a", "b"):
+        middle = thresholds[slicer, TRIM_MID]
+        step = (thresholds[slicer, TRIM_MID + TRIM_STEP] - thresholds[slicer, TRIM_MID - TRIM_STEP]) / (2 * TRIM_STEP)
+        if abs(step) < 1e-5:
+            raise LaneError(f"slicer {slicer}'s trim moves its threshold by {step * 1e3:.3g} mV a code")
+        chosen.append(int(np.clip(round(TRIM_MID - middle / step), 0, 63)))
+        offsets.append(middle)
+        steps.append(step)
+    return chosen, offsets, steps
+
+
+# Cursor time
+
+def cursor_delay(corner, code):
+    """Time from a victim bit's launch to the peak of its pulse at the slicer input."""
+    launch, stop = 3e-9, 9e-9
+    pulse, anti = (stimulus.pulse(launch, UI, stimulus.EDGE, 0.9, sign * VICTIM / 2) for sign in (1, -1))
+    body = line_sources((pulse, anti)) + quiet_inputs(corner, code) + [
+        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(),
+        *clock_sources(corner, 0.5e-9), "vrst rst_s 0 dc 0", "rrst rst_s rst_n 1k",
+        control(f"tran 2p {stop}", ["v(xlane.sp)", "v(xlane.sn)"], "pulse.txt")]
+    corner.run("pulse", "pulse response", "\n".join(body))
+    data = ngspice.table(corner.folder / "pulse" / "pulse.txt")
+    response = data["v(xlane.sp)"] - data["v(xlane.sn)"]
+    response -= np.interp(launch, data["time"], response)
+    peak = int(np.argmax(response))
+    if response[peak] <= 0:
+        raise LaneError("the pulse never reached the slicer input")
+    return data["time"][peak] - launch, response[peak]
+
+
+# Whole lane
+
+def run_lane(corner, code, trim, sample_delay, clock_delay):
+    victim_bits = prbs(7, SENT_BITS)
+    stop = IDLE + (SENT_BITS + 12) * UI
+    victim = stimulus.nrz(victim_bits, IDLE, UI, stimulus.EDGE, 0.9, VICTIM / 2)
+    victim_n = stimulus.nrz(victim_bits, IDLE, UI, stimulus.EDGE, 0.9, -VICTIM / 2)
+    count = int(stop / UI) + 2
+    aggressors = []
+    for order, seed in ((9, 0x1A5), (11, 0x5C3)):
+        pattern = prbs(order, count, seed)
+        aggressors.append((stimulus.nrz(pattern, UI / 2, UI, stimulus.EDGE, 0.9, AGGRESSOR / 2, idle=False),
+                           stimulus.nrz(pattern, UI / 2, UI, stimulus.EDGE, 0.9, -AGGRESSOR / 2, idle=False)))
+    sample = IDLE + sample_delay - clock_delay
+    saves = ["v(clk250)", "v(pd_high)", "v(rst_n)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.da)", "v(xlane.db)",
+             "v(xlane.clk500)", "i(vdd)"] + [f"v(d{bit})" for bit in range(8)]
+    body = line_sources((victim, victim_n), aggressors) + quiet_inputs(corner, code, trim) + [
+        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), *clock_sources(corner, sample),
+        f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
+        control(f"tran 2p {stop:.6e}", saves, "lane.txt")]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    corner.run("lane", "lane", "\n".join(body))
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return ngspice.table(corner.folder / "lane" / "lane.txt"), victim_bits, seconds
+
+
+def figures(corner, data, victim_bits):
+    time, vdd = data["time"], corner.vdd
+    words = stimulus.words(time, [data[f"v(d{bit})"] for bit in range(8)], data["v(clk250)"], vdd, after=IDLE)
+    found = bitcompare.compare(bitcompare.bytes_to_bits(words), victim_bits, LEAST_BITS)
+
+    window = (time >= IDLE) & (time <= IDLE + SENT_BITS * UI)
+    supply = -np.trapezoid(data["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
+    energy = supply * vdd * UI / 1e-12
+
+    skip = 10
+    slicer = data["v(xlane.sp)"] - data["v(xlane.sn)"]
+    height, eye_delay = eye.eye_height(time, slicer, IDLE + skip * UI, UI, victim_bits[skip:SENT_BITS - 8],
+                                       np.arange(0, 8e-9, UI / 32))
+    settled = time >= IDLE + skip * UI
+    swing = slicer[settled].max() - slicer[settled].min()
+
+    streams = [stimulus.crossings(time, data[name], vdd / 2, after=IDLE) for name in ("v(xlane.da)", "v(xlane.db)")]
+    edges = stimulus.crossings(time, data["v(xlane.clk500)"], vdd / 2, after=IDLE)
+    setup, hold = stimulus.capture_margins(np.sort(np.concatenate(streams)), edges)
+    launches = stimulus.crossings(time, data["v(clk250)"], vdd / 2, after=IDLE, direction=1)
+    changes = np.sort(np.concatenate([stimulus.crossings(time, data[f"v(d{bit})"], vdd / 2, after=IDLE + 4e-9)
+                                      for bit in range(8)]))
+    earliest, latest = stimulus.change_window(changes, launches)
+    return {
+        "errors": found.errors, "bits": found.bits, "locked": int(found.locked),
+        "energy_pj_per_bit": energy, "supply_ma": supply * 1e3,
+        "eye_height_mv": height * 1e3, "eye_delay_ps": eye_delay * 1e12, "swing_mvppd": swing * 1e3,
+        "capture_margin_ps": setup * 1e12, "capture_hold_ps": hold * 1e12,
+        "data_change_min_ns": earliest * 1e9, "data_change_max_ns": latest * 1e9,
+    }, slicer, eye_delay
+
+
+def main():
+    corner = Corner()
+    code, gain, _ = pick_code(corner)
+    thresholds, clock_delay = slicer_thresholds(corner, common_mode(corner, code))
+    trim, offsets, steps = trims(thresholds)
+    sample_delay, peak = cursor_delay(corner, code)
+    data, victim_bits, seconds = run_lane(corner, code, trim, sample_delay, clock_delay)
+    results, slicer, eye_delay = figures(corner, data, victim_bits)
+    results |= {"agc_code": code, "front_gain_db": gain, "trim_a": trim[0], "trim_b": trim[1],
+                "offset_a_mv": offsets[0] * 1e3, "offset_b_mv": offsets[1] * 1e3,
+                "trim_step_a_mv": steps[0] * 1e3, "trim_step_b_mv": steps[1] * 1e3,
+                "cursor_ps": sample_delay * 1e12, "pulse_peak_mv": peak * 1e3,
+                "clock_delay_ps": clock_delay * 1e12, "lane_cpu_s": seconds}
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    stimulus.plot_eye(corner.folder / "eye.png", data["time"], slicer, IDLE + 10 * UI, UI, eye_delay,
+                      f"slicer input, {corner.name}, code {code}")
+    return 0
+
+
+def common_mode(corner, code):
+    body = line_sources(("dc 0.9", "dc 0.9")) + quiet_inputs(corner, code) + [
+        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(),
+        ".control", "op", "let positive = v(xlane.sp)", "let negative = v(xlane.sn)",
+        'echo "cm $&positive $&negative"', ".endc"]
+    log = corner.run("op", "operating point", "\n".join(body))
+    found = re.search(r"^cm (\S+) (\S+)", log, re.M)
+    if not found:
+        raise LaneError("the operating point gave no slicer input levels")
+    return (float(found[1]) + float(found[2])) / 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, ngspice.SimulationError, bitcompare.CompareError, eye.EyeError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,55 @@
+"""Batch ngspice runs and the tables that they write."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+# ngspice goes on after these, so the log has to be read
+FAILED = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                    r"unable to open|could not find|no such vector|is not a valid .* line|too (few|many) parameters",
+                    re.IGNORECASE | re.MULTILINE)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name="run"):
+    """Run a deck in its own folder and return the log. Any error in the log fails the run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = FAILED.search(log)
+    if done.returncode != 0 or found:
+        line = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed in {folder / name}.sp: {line}")
+    return log
+
+
+def values(log):
+    """Every 'name = number' line of a log, the last one of each name."""
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def table(path, names=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by their names."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().strip().split("\n")
+    header = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(header) or len(data) < 2:
+        raise SimulationError(f"{path} holds {data.shape[1]} columns under {len(header)} names")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    for name in names or []:
+        if name.lower() not in columns:
+            raise SimulationError(f"{path} has no column {name}")
+    return columns

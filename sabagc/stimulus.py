@@ -1,0 +1,135 @@
+"""Bench stimulus and the timing reads of the lane bench."""
+
+import numpy as np
+
+EDGE = 80e-12       # data edges of the bench sources
+LOAD = "10f"        # a logic input and its wire on each lane output
+
+
+class TimingError(ValueError):
+    pass
+
+
+def nrz(bits, first_edge, ui, edge, middle, amplitude, idle=True):
+    """PWL source text for NRZ bits at middle +- amplitude, idle at middle before the first edge."""
+    level = middle if idle else middle + amplitude * (2 * bits[0] - 1)
+    points = [(0.0, level)]
+    for index, bit in enumerate(bits):
+        new = middle + amplitude * (2 * bit - 1)
+        if new != level:
+            start = first_edge + index * ui
+            points += [(start, level), (start + edge, new)]
+            level = new
+    text = " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+    # continuation lines keep every card short
+    words = text.split(" ")
+    lines = [" ".join(words[index:index + 16]) for index in range(0, len(words), 16)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def pulse(start, width, edge, middle, amplitude):
+    """PWL source text for one pulse of amplitude above middle."""
+    top = middle + amplitude
+    return (f"pwl(0 {middle} {start:.6e} {middle} {start + edge:.6e} {top} {start + width:.6e} {top} "
+            f"{start + width + edge:.6e} {middle})")
+
+
+def output_loads():
+    return [f"cload{name} {name} 0 {LOAD}" for name in [f"d{bit}" for bit in range(8)] + ["clk250", "pd_high"]]
+
+
+def crossings(time, volts, level, after=0.0, direction=0):
+    """Times at which volts crosses level (direction 1 rising, -1 falling, 0 both), by interpolation."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.shape != volts.shape or len(time) < 2 or not np.all(np.isfinite(volts)):
+        raise TimingError("a waveform is missing or garbled")
+    above = volts > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    fraction = (level - volts[index]) / (volts[index + 1] - volts[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times[times >= after]
+
+
+def capture_margins(transitions, edges):
+    """Least time from a stream transition to the next capturing edge, and from the last edge to a transition."""
+    transitions, edges = np.sort(np.asarray(transitions, float)), np.sort(np.asarray(edges, float))
+    if len(edges) < 2 or len(transitions) < 1:
+        raise TimingError(f"{len(transitions)} transitions and {len(edges)} edges are too few to time")
+    inside = transitions[(transitions > edges[0]) & (transitions < edges[-1])]
+    if len(inside) < 1:
+        raise TimingError("no transition falls between two capturing edges")
+    after = np.searchsorted(edges, inside)
+    return (edges[after] - inside).min(), (inside - edges[after - 1]).min()
+
+
+def change_window(changes, launches):
+    """Earliest and latest change of the outputs after the clock's rising edge before it."""
+    changes, launches = np.asarray(changes, float), np.sort(np.asarray(launches, float))
+    changes = changes[changes > launches[0]] if len(launches) else changes[:0]
+    if len(changes) < 1:
+        raise TimingError("no output change follows a clock edge")
+    since = changes - launches[np.searchsorted(launches, changes) - 1]
+    return since.min(), since.max()
+
+
+def words(time, bits, clock, vdd, after=0.0):
+    """Words read on each rising clock edge, bit 0 first in the list of waveforms."""
+    edges = crossings(time, clock, vdd / 2, after, direction=1)
+    if len(edges) < 2:
+        raise TimingError("the word clock never toggles")
+    found = []
+    for edge in edges:
+        found.append(sum(int(np.interp(edge, time, volts) > vdd / 2) << index for index, volts in enumerate(bits)))
+    return found
+
+
+def threshold(time, ramp, clock, out, vdd, period):
+    """Input at which a slicer's decisions turn from 0 to 1 under a slow rising ramp."""
+    samples = crossings(time, clock, vdd / 2, direction=1)
+    samples = samples[samples + 0.95 * period < time[-1]]
+    if len(samples) < 2:
+        raise TimingError("the slicer's clock never toggles")
+    inputs = np.interp(samples, time, ramp)
+    decisions = np.interp(samples + 0.95 * period, time, out) > vdd / 2
+    if decisions.all() or not decisions.any():
+        raise TimingError(f"the slicer decided {int(decisions[0])} over the whole ramp "
+                          f"({inputs.min() * 1e3:.3g} to {inputs.max() * 1e3:.3g} mV)")
+    # the level that the fewest decisions disagree with
+    candidates = np.sort(inputs)
+    wrong = [np.sum(decisions & (inputs < level)) + np.sum(~decisions & (inputs >= level)) for level in candidates]
+    best = int(np.argmin(wrong))
+    below = candidates[best - 1] if best > 0 else candidates[best]
+    return (below + candidates[best]) / 2
+
+
+def delay(time, reference, delayed, vdd):
+    """Median time from each rising crossing of reference to the next of delayed."""
+    first = crossings(time, reference, vdd / 2, direction=1)
+    second = crossings(time, delayed, vdd / 2, direction=1)
+    spans = [second[np.searchsorted(second, edge)] - edge for edge in first if edge < second[-1]]
+    if not spans:
+        raise TimingError("the clock never reached the slicer")
+    return float(np.median(spans))
+
+
+def plot_eye(path, time, volts, first_edge, ui, centre, title):
+    """Two UI of the waveform folded around the sampling point."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    start = first_edge + centre - ui
+    grid = np.linspace(0, 2 * ui, 161)
+    count = int((time[-1] - start) / ui) - 2
+    for index in range(count):
+        axes.plot(grid * 1e12, np.interp(start + index * ui + grid, time, volts) * 1e3, color="tab:blue", lw=0.4, alpha=0.4)
+    axes.set_xlabel("time in two UI (ps)")
+    axes.set_ylabel("differential (mV)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

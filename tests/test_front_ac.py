@@ -1,0 +1,58 @@
+import numpy as np
+import pytest
+
+from sabagc.front_ac import CornerError, figures, lower_corner, read, upper_corner
+
+FREQUENCY = np.logspace(3, np.log10(20e9), 200)
+
+
+def band(low, high, midband_db=6.0):
+    """A first-order band pass: high-pass corner low, low-pass corner high."""
+    ratio = 1j * FREQUENCY / low
+    return midband_db + 20 * np.log10(np.abs(ratio / (1 + ratio) / (1 + 1j * FREQUENCY / high)))
+
+
+@pytest.mark.parametrize("high", [1.2e9, 2.4e9, 5e9])
+def test_upper_corner_of_a_single_pole(high):
+    assert upper_corner(FREQUENCY, band(100e3, high)) == pytest.approx(high, rel=0.03)
+
+
+@pytest.mark.parametrize("low", [50e3, 100e3, 200e3])
+def test_lower_corner_of_a_single_zero(low):
+    assert lower_corner(FREQUENCY, band(low, 3e9)) == pytest.approx(low, rel=0.03)
+
+
+def test_gain_that_never_falls_reads_as_the_sweep_end():
+    assert upper_corner(FREQUENCY, np.full_like(FREQUENCY, 3.0)) == pytest.approx(FREQUENCY[-1])
+
+
+def test_worst_bandwidth_is_picked_in_either_order():
+    codes = [0, 64, 128, 255]
+    highs = [3e9, 1.5e9, 2.5e9, 4e9]
+    tables = {code: (FREQUENCY, band(100e3, high, 8 - 0.2 * code)) for code, high in zip(codes, highs)}
+    found = figures(tables)
+    assert found["bw_min_ghz"] == pytest.approx(1.5, rel=0.03) and found["bw_min_code"] == 64
+    swapped = {code: (FREQUENCY, band(100e3, high, 8 - 0.2 * code)) for code, high in zip(codes, highs[::-1])}
+    found = figures(swapped)
+    assert found["bw_min_ghz"] == pytest.approx(1.5, rel=0.03) and found["bw_min_code"] == 128
+    assert found["gain_code0_db"] == pytest.approx(8, abs=0.05)
+    assert found["gain_code255_db"] == pytest.approx(8 - 51, abs=0.05)
+
+
+def test_garbled_table_fails():
+    with pytest.raises(CornerError):
+        upper_corner(FREQUENCY[::-1], band(100e3, 2e9)[::-1])
+    with pytest.raises(CornerError):
+        upper_corner(FREQUENCY[:5], band(100e3, 2e9)[:5])
+
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(CornerError):
+        read(tmp_path)
+
+
+def test_table_without_its_column_fails(tmp_path):
+    for code in (0, 128, 255):
+        (tmp_path / f"front_ac_{code}.txt").write_text(" frequency other\n 1e3 1\n 1e4 2\n")
+    with pytest.raises(Exception, match="no column gain"):
+        read(tmp_path)

@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from sabagc.stimulus import TimingError, capture_margins, change_window, crossings, delay, nrz, threshold, words
+
+VDD = 1.8
+
+
+def square(time, period, rise_at, vdd=VDD, edge=20e-12):
+    """A clock that rises at rise_at + k period, with linear edges."""
+    phase = np.mod(time - rise_at, period)
+    up = np.clip(phase / edge, 0, 1)
+    down = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (up - down)
+
+
+TIME = np.arange(0, 20e-9, 1e-12)
+
+
+def test_crossings_find_both_edges_by_direction():
+    clock = square(TIME, 2e-9, 0.5e-9)
+    rising = crossings(TIME, clock, VDD / 2, direction=1)
+    falling = crossings(TIME, clock, VDD / 2, direction=-1)
+    assert rising[0] == pytest.approx(0.51e-9, abs=1e-12)
+    assert falling[0] == pytest.approx(1.51e-9, abs=1e-12)
+    assert len(crossings(TIME, clock, VDD / 2)) == len(rising) + len(falling)
+
+
+def test_capture_margins_are_setup_and_hold():
+    edges = np.arange(1e-9, 10e-9, 1e-9)
+    transitions = edges[:-1] + 0.3e-9          # 300 ps after each edge, 700 ps before the next
+    setup, hold = capture_margins(transitions, edges)
+    assert setup == pytest.approx(0.7e-9) and hold == pytest.approx(0.3e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capture_margins_take_the_worst_transition_in_either_order(order):
+    edges = np.arange(1e-9, 10e-9, 1e-9)
+    transitions = np.array([1.3e-9, 2.9e-9, 4.1e-9, 6.5e-9])[::order]
+    setup, hold = capture_margins(transitions, edges)
+    assert setup == pytest.approx(0.1e-9) and hold == pytest.approx(0.1e-9)
+
+
+def test_capture_margins_need_edges_and_transitions():
+    with pytest.raises(TimingError):
+        capture_margins([], [1e-9, 2e-9])
+    with pytest.raises(TimingError):
+        capture_margins([5e-9], [1e-9, 2e-9])
+
+
+def test_change_window_after_the_rising_edge():
+    launches = np.arange(0, 40e-9, 4e-9)
+    changes = np.concatenate([launches[1:] + 2.3e-9, launches[1:] + 2.6e-9])
+    earliest, latest = change_window(changes, launches)
+    assert earliest == pytest.approx(2.3e-9) and latest == pytest.approx(2.6e-9)
+
+
+def test_change_window_without_changes_fails():
+    with pytest.raises(TimingError):
+        change_window([], [0.0, 4e-9])
+
+
+def test_words_read_bit_zero_first():
+    clock = square(TIME, 4e-9, 1e-9)
+    low = np.zeros_like(TIME)
+    high = np.full_like(TIME, VDD)
+    found = words(TIME, [high, low, low, low, low, low, low, high], clock, VDD)
+    assert set(found) == {0b10000001}
+
+
+def test_delay_between_two_clocks():
+    first = square(TIME, 2e-9, 0.5e-9)
+    second = square(TIME, 2e-9, 0.62e-9)
+    assert delay(TIME, first, second, VDD) == pytest.approx(120e-12, abs=1e-12)
+
+
+def test_threshold_of_an_ideal_sampler():
+    period = 1e-9
+    time = np.arange(0, 60e-9, 2e-12)
+    ramp = np.interp(time, [0, 60e-9], [-0.03, 0.03])
+    clock = square(time, period, 0.5e-9)
+    sampled = np.interp(crossings(time, clock, VDD / 2, direction=1), time, ramp)
+    edges = crossings(time, clock, VDD / 2, direction=1)
+    # the decision of each sample holds from its edge to the next
+    out = np.zeros_like(time)
+    for edge, value in zip(edges, sampled):
+        out[time >= edge + 0.1e-9] = VDD * (value > 0.004)
+    assert threshold(time, ramp, clock, out, VDD, period) == pytest.approx(0.004, abs=0.0006)
+
+
+def test_threshold_outside_the_ramp_fails():
+    time = np.arange(0, 20e-9, 2e-12)
+    clock = square(time, 1e-9, 0.5e-9)
+    with pytest.raises(TimingError):
+        threshold(time, np.zeros_like(time), clock, np.zeros_like(time), VDD, 1e-9)
+
+
+def test_nrz_idles_at_the_middle_and_keeps_cards_short():
+    text = nrz([1, 0, 1, 1] * 20, 2e-9, 0.5e-9, 80e-12, 0.9, 0.03)
+    assert text.startswith("pwl(0.000000e+00 0.9 2.000000e-09 0.9 2.080000e-09 0.93")
+    assert max(len(line) for line in text.split("\n")) < 300
