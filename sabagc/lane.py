@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bits as bitcompare
-from . import eye, ngspice, stimulus
+from . import eye, linear, ngspice, stimulus
 from .prbs import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,6 +30,9 @@ LEAST_BITS = 127
 VICTIM = 0.060               # Vppd into a matched load
 AGGRESSOR = 0.800
 TARGET = 0.300               # regulated swing at the slicer input
+SWING_STEPS = 2              # corrections of the code for the swing that the responses predict
+RESPONSE_POINTS = 2000
+RESPONSE_TOP = 16e9
 GAIN_FREQUENCY = 100e6       # above the DCOC corner, below the roll-off
 TRIM_MID, TRIM_STEP = 32, 8
 RAMP = 0.030                 # slicer threshold ramp, +- volts
@@ -150,13 +153,12 @@ def gain_against_code(corner, codes, name):
     return found
 
 
-def pick_code(corner):
-    coarse = gain_against_code(corner, list(range(0, 256, 8)) + [255], "gain_coarse")
-    target = 20 * np.log10(TARGET / VICTIM)
-    near = min(coarse, key=lambda code: abs(coarse[code] - target))
-    fine = gain_against_code(corner, list(range(max(0, near - 8), min(255, near + 8) + 1)), "gain_fine")
-    code = min(fine, key=lambda code: abs(fine[code] - target))
-    return code, fine[code], coarse
+def pick_code(corner, target_db, coarse):
+    """The code whose low-frequency gain is nearest target_db, refined around the coarse table's pick."""
+    near = min(coarse, key=lambda code: abs(coarse[code] - target_db))
+    fine = gain_against_code(corner, list(range(max(0, near - 8), min(255, near + 8) + 1)), f"gain_near{near}")
+    code = min(fine, key=lambda code: abs(fine[code] - target_db))
+    return code, fine[code]
 
 
 # Slicer offsets and trims
@@ -206,24 +208,68 @@ def trims(thresholds):
     return chosen, offsets, steps
 
 
-# Cursor time
+# Swing and sampling phase
 
-def cursor_delay(corner, code):
-    """Time from a victim bit's launch to the peak of its pulse at the slicer input."""
-    launch, stop = 3e-9, 9e-9
-    pulse, anti = (stimulus.pulse(launch, UI, stimulus.EDGE, 0.9, sign * VICTIM / 2) for sign in (1, -1))
-    body = line_sources((pulse, anti)) + quiet_inputs(corner, code) + [
-        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(),
-        *clock_sources(corner, 0.5e-9), "vrst rst_s 0 dc 0", "rrst rst_s rst_n 1k",
-        control(f"tran 2p {stop}", ["v(xlane.sp)", "v(xlane.sn)"], "pulse.txt")]
-    corner.run("pulse", "pulse response", "\n".join(body))
-    data = ngspice.table(corner.folder / "pulse" / "pulse.txt")
-    response = data["v(xlane.sp)"] - data["v(xlane.sn)"]
-    response -= np.interp(launch, data["time"], response)
-    peak = int(np.argmax(response))
-    if response[peak] <= 0:
-        raise LaneError("the pulse never reached the slicer input")
-    return data["time"][peak] - launch, response[peak]
+def front_with_loads(corner, code):
+    """Front end with both slicers as loads, held in reset so that no clock is needed."""
+    return quiet_inputs(corner, code) + [
+        "xfront inp inn sp sn " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " pa_mute rst_n pk ref vbn vdd 0 front_end",
+        "vrst rst_s 0 dc {vdd}", "rrst rst_s rst_n 1k",
+        "xslicea sp sn 0 0 ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
+        "xsliceb sp sn 0 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
+        "cda da 0 10f", "cdb db 0 10f"]
+
+
+def responses(corner, code):
+    """Slicer-input response to 1 V (open circuit, differential) on each line, from ac runs."""
+    quiet = ("dc 0.9 ac 0", "dc 0.9 ac 0")
+    body = line_sources(quiet, [quiet, quiet]) + front_with_loads(corner, code) + [
+        ".control", "set wr_singlescale", "set wr_vecnames"]
+    for line in (2, 1, 3):
+        body += [f"alter vl{line}p acmag = 0.5", f"alter vl{line}n acmag = 0.5", f"alter vl{line}n acphase = 180",
+                 f"ac lin {RESPONSE_POINTS} {RESPONSE_TOP / RESPONSE_POINTS:.6e} {RESPONSE_TOP:.6e}",
+                 "let hr = real(v(sp) - v(sn))", "let hi = imag(v(sp) - v(sn))",
+                 f"wrdata line{line}.txt hr hi", "destroy all",
+                 f"alter vl{line}p acmag = 0", f"alter vl{line}n acmag = 0"]
+    body.append(".endc")
+    name = f"response{code}"
+    corner.run(name, "line to slicer responses", "\n".join(body))
+    found = {}
+    for line in (2, 1, 3):
+        data = ngspice.table(corner.folder / name / f"line{line}.txt", ["frequency", "hr", "hi"])
+        found[line] = (data["frequency"], data["hr"] + 1j * data["hi"])
+    return found
+
+
+def predicted_swing(found):
+    """Swing and best sampling delay at the slicer input for the lane's stimulus, by superposition."""
+    skip = 10
+    first = IDLE + skip * UI
+    grid = np.arange(first, IDLE + SENT_BITS * UI, UI / 32)
+    total = np.zeros_like(grid)
+    for line, bits, amplitude, start in ((2, prbs(7, 127), VICTIM, IDLE),
+                                         (1, prbs(9, 511, 0x1A5), AGGRESSOR, UI / 2),
+                                         (3, prbs(11, 2047, 0x5C3), AGGRESSOR, UI / 2)):
+        time, wave = linear.periodic_output(bits, UI, stimulus.EDGE, amplitude, *found[line])
+        total += linear.periodic_at(time, wave, grid - start)
+    sent = prbs(7, SENT_BITS)[skip:SENT_BITS - 8]
+    height, delay = eye.eye_height(grid, total, first, UI, sent, np.arange(0, 4e-9, UI / 32))
+    return total.max() - total.min(), delay, height
+
+
+def victim_lines(victim_bits, idle):
+    return tuple(stimulus.nrz(victim_bits, idle, UI, stimulus.EDGE, 0.9, sign * VICTIM / 2) for sign in (1, -1))
+
+
+def aggressor_lines(stop):
+    """PRBS9 and PRBS11 at 800 mVppd, edges half a UI from the victim's."""
+    count = int(stop / UI) + 2
+    lines = []
+    for order, seed in ((9, 0x1A5), (11, 0x5C3)):
+        pattern = prbs(order, count, seed)
+        lines.append(tuple(stimulus.nrz(pattern, UI / 2, UI, stimulus.EDGE, 0.9, sign * AGGRESSOR / 2, idle=False)
+                           for sign in (1, -1)))
+    return lines
 
 
 # Whole lane
@@ -231,18 +277,10 @@ def cursor_delay(corner, code):
 def run_lane(corner, code, trim, sample_delay, clock_delay):
     victim_bits = prbs(7, SENT_BITS)
     stop = IDLE + (SENT_BITS + 12) * UI
-    victim = stimulus.nrz(victim_bits, IDLE, UI, stimulus.EDGE, 0.9, VICTIM / 2)
-    victim_n = stimulus.nrz(victim_bits, IDLE, UI, stimulus.EDGE, 0.9, -VICTIM / 2)
-    count = int(stop / UI) + 2
-    aggressors = []
-    for order, seed in ((9, 0x1A5), (11, 0x5C3)):
-        pattern = prbs(order, count, seed)
-        aggressors.append((stimulus.nrz(pattern, UI / 2, UI, stimulus.EDGE, 0.9, AGGRESSOR / 2, idle=False),
-                           stimulus.nrz(pattern, UI / 2, UI, stimulus.EDGE, 0.9, -AGGRESSOR / 2, idle=False)))
     sample = IDLE + sample_delay - clock_delay
     saves = ["v(clk250)", "v(pd_high)", "v(rst_n)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.da)", "v(xlane.db)",
              "v(xlane.clk500)", "i(vdd)"] + [f"v(d{bit})" for bit in range(8)]
-    body = line_sources((victim, victim_n), aggressors) + quiet_inputs(corner, code, trim) + [
+    body = line_sources(victim_lines(victim_bits, IDLE), aggressor_lines(stop)) + quiet_inputs(corner, code, trim) + [
         "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), *clock_sources(corner, sample),
         f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
         control(f"tran 2p {stop:.6e}", saves, "lane.txt")]
@@ -286,17 +324,21 @@ def figures(corner, data, victim_bits):
 
 def main():
     corner = Corner()
-    code, gain, _ = pick_code(corner)
+    coarse = gain_against_code(corner, list(range(0, 256, 8)) + [255], "gain_coarse")
+    first, first_gain = pick_code(corner, 20 * np.log10(TARGET / VICTIM), coarse)
+    code, gain, swing = first, first_gain, None
+    for _ in range(SWING_STEPS):
+        swing, sample_delay, predicted_eye = predicted_swing(responses(corner, code))
+        code, gain = pick_code(corner, gain + 20 * np.log10(TARGET / swing), coarse)
     thresholds, clock_delay = slicer_thresholds(corner, common_mode(corner, code))
     trim, offsets, steps = trims(thresholds)
-    sample_delay, peak = cursor_delay(corner, code)
     data, victim_bits, seconds = run_lane(corner, code, trim, sample_delay, clock_delay)
     results, slicer, eye_delay = figures(corner, data, victim_bits)
-    results |= {"agc_code": code, "front_gain_db": gain, "trim_a": trim[0], "trim_b": trim[1],
-                "offset_a_mv": offsets[0] * 1e3, "offset_b_mv": offsets[1] * 1e3,
+    results |= {"agc_code": code, "front_gain_db": gain, "first_code": first, "predicted_swing_mvppd": swing * 1e3,
+                "predicted_eye_mv": predicted_eye * 1e3,
+                "trim_a": trim[0], "trim_b": trim[1], "offset_a_mv": offsets[0] * 1e3, "offset_b_mv": offsets[1] * 1e3,
                 "trim_step_a_mv": steps[0] * 1e3, "trim_step_b_mv": steps[1] * 1e3,
-                "cursor_ps": sample_delay * 1e12, "pulse_peak_mv": peak * 1e3,
-                "clock_delay_ps": clock_delay * 1e12, "lane_cpu_s": seconds}
+                "sample_delay_ps": sample_delay * 1e12, "clock_delay_ps": clock_delay * 1e12, "lane_cpu_s": seconds}
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     stimulus.plot_eye(corner.folder / "eye.png", data["time"], slicer, IDLE + 10 * UI, UI, eye_delay,

@@ -27,13 +27,6 @@ def nrz(bits, first_edge, ui, edge, middle, amplitude, idle=True):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def pulse(start, width, edge, middle, amplitude):
-    """PWL source text for one pulse of amplitude above middle."""
-    top = middle + amplitude
-    return (f"pwl(0 {middle} {start:.6e} {middle} {start + edge:.6e} {top} {start + width:.6e} {top} "
-            f"{start + width + edge:.6e} {middle})")
-
-
 def output_loads():
     return [f"cload{name} {name} 0 {LOAD}" for name in [f"d{bit}" for bit in range(8)] + ["clk250", "pd_high"]]
 
