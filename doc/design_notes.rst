@@ -51,6 +51,20 @@ Complex vectors in wrdata
 Lane bench
 ----------
 
+Eight CPU minutes for the lane deck
+   The first whole transistor lane took 475 CPU seconds for 192 bits at tt.
+   A print step of 2 ps in ``tran`` also caps ngspice's time step at 2 ps.
+   With 10 ps the time step follows the circuit, and the deck took 134 s,
+   with the eye height 0.1 % and the capture margin 0.1 ps away from the 2 ps
+   run.
+
+Floating reset in the gain runs
+   The first gain-against-code runs instanced the whole lane with rst_n and
+   the clocks left open. Every operating point then went through failed gmin
+   and source stepping, and 17 codes took 54 s. The gain, response and
+   operating-point runs now use the front end with both slicers held as
+   loads, and take 2 to 9 s each.
+
 Trim runs in one ngspice session
    Three transients in one session, with ``alter`` on the trim sources in
    between, left the behavioural clock buffer's outputs stuck low after the

@@ -31,12 +31,15 @@ VICTIM = 0.060               # Vppd into a matched load
 AGGRESSOR = 0.800
 TARGET = 0.300               # regulated swing at the slicer input
 SWING_STEPS = 2              # corrections of the code for the swing that the responses predict
-RESPONSE_POINTS = 2000
+RESPONSE_POINTS = 100        # a decade, enough to follow the phase up to 16 GHz
 RESPONSE_TOP = 16e9
 GAIN_FREQUENCY = 100e6       # above the DCOC corner, below the roll-off
 TRIM_MID, TRIM_STEP = 32, 8
-RAMP = 0.030                 # slicer threshold ramp, +- volts
-RAMP_CYCLES = 120
+RAMP = 0.020                 # slicer threshold ramp, differential, +- volts
+RAMP_CYCLES = 64
+# A print step of 2 ps also caps ngspice's time step at 2 ps, which cost 3.5 times the CPU
+# time of 10 ps for the same figures.
+STEP = "10p"
 CODE_BITS, TRIM_BITS = 8, 6
 
 LANE_PORTS = ("inp inn clkp clkn rst_n " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " "
@@ -137,13 +140,12 @@ def control(run_line, saves, table):
 
 def gain_against_code(corner, codes, name):
     """Low-frequency gain from the line (matched level) to the slicer input, in dB, at each code."""
-    body = line_sources(("dc 0.9 ac 0.5", "dc 0.9 ac -0.5")) + quiet_inputs(corner) + [
-        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), ".control"]
+    body = line_sources(("dc 0.9 ac 0.5", "dc 0.9 ac -0.5")) + front_with_loads(corner, 0) + [".control"]
     for code in codes:
         for bit in range(CODE_BITS):
             body.append(f"alter vc{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}")
         body += [f"ac lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}",
-                 "let gain = db(v(xlane.sp) - v(xlane.sn)) - db(0.5)",
+                 "let gain = db(v(sp) - v(sn)) - db(0.5)",
                  f'echo "code{code} $&gain"', f"destroy all"]
     body += [".endc"]
     log = corner.run(name, "front end gain against code", "\n".join(body))
@@ -164,12 +166,12 @@ def pick_code(corner, target_db, coarse):
 # Slicer offsets and trims
 
 def slicer_thresholds(corner, common_mode):
-    """Input threshold of slicers A and B at three trim codes, from slow differential ramps."""
+    """Input threshold of slicers A and B at two trim codes, from slow differential ramps."""
     period = 2 * UI
     stop = (RAMP_CYCLES + 3) * period
     ramp = f"pwl(0 {-RAMP / 2} {period} {-RAMP / 2} {(RAMP_CYCLES + 1) * period} {RAMP / 2} {stop} {RAMP / 2})"
     found = {}
-    for code in (TRIM_MID, TRIM_MID - TRIM_STEP, TRIM_MID + TRIM_STEP):
+    for code in (TRIM_MID, TRIM_MID + TRIM_STEP):
         body = [f"vcm cm 0 dc {common_mode}", f"vramp ramp 0 {ramp}",
                 "bsp sp_s 0 v = v(cm) + v(ramp)", "bsn sn_s 0 v = v(cm) - v(ramp)",
                 "rsp sp_s sp 100", "rsn sn_s sn 100",
@@ -179,7 +181,7 @@ def slicer_thresholds(corner, common_mode):
                 "xslicea sp sn cka cka ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
                 "xsliceb sp sn ckb 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
                 "cda da 0 10f", "cdb db 0 10f", "cckd ckd 0 10f",
-                control(f"tran 2p {stop:.6e}", ["v(ramp)", "v(clkp)", "v(cka)", "v(ckb)", "v(da)", "v(db)"], "trim.txt")]
+                control(f"tran {STEP} {stop:.6e}", ["v(ramp)", "v(clkp)", "v(cka)", "v(ckb)", "v(da)", "v(db)"], "trim.txt")]
         name = f"trim{code}"
         corner.run(name, f"slicer thresholds at trim {code}", "\n".join(body), channel=False)
         data = ngspice.table(corner.folder / name / "trim.txt")
@@ -199,7 +201,7 @@ def trims(thresholds):
     chosen, offsets, steps = [], [], []
     for slicer in ("a", "b"):
         middle = thresholds[slicer, TRIM_MID]
-        step = (thresholds[slicer, TRIM_MID + TRIM_STEP] - thresholds[slicer, TRIM_MID - TRIM_STEP]) / (2 * TRIM_STEP)
+        step = (thresholds[slicer, TRIM_MID + TRIM_STEP] - thresholds[slicer, TRIM_MID]) / TRIM_STEP
         if abs(step) < 1e-5:
             raise LaneError(f"slicer {slicer}'s trim moves its threshold by {step * 1e3:.3g} mV a code")
         chosen.append(int(np.clip(round(TRIM_MID - middle / step), 0, 63)))
@@ -227,7 +229,7 @@ def responses(corner, code):
         ".control", "set wr_singlescale", "set wr_vecnames"]
     for line in (2, 1, 3):
         body += [f"alter vl{line}p acmag = 0.5", f"alter vl{line}n acmag = 0.5", f"alter vl{line}n acphase = 180",
-                 f"ac lin {RESPONSE_POINTS} {RESPONSE_TOP / RESPONSE_POINTS:.6e} {RESPONSE_TOP:.6e}",
+                 f"ac dec {RESPONSE_POINTS} 1meg {RESPONSE_TOP:.6e}",
                  "let hr = real(v(sp) - v(sn))", "let hi = imag(v(sp) - v(sn))",
                  f"wrdata line{line}.txt hr hi", "destroy all",
                  f"alter vl{line}p acmag = 0", f"alter vl{line}n acmag = 0"]
@@ -283,7 +285,7 @@ def run_lane(corner, code, trim, sample_delay, clock_delay):
     body = line_sources(victim_lines(victim_bits, IDLE), aggressor_lines(stop)) + quiet_inputs(corner, code, trim) + [
         "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), *clock_sources(corner, sample),
         f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
-        control(f"tran 2p {stop:.6e}", saves, "lane.txt")]
+        control(f"tran {STEP} {stop:.6e}", saves, "lane.txt")]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     corner.run("lane", "lane", "\n".join(body))
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
@@ -347,9 +349,8 @@ def main():
 
 
 def common_mode(corner, code):
-    body = line_sources(("dc 0.9", "dc 0.9")) + quiet_inputs(corner, code) + [
-        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(),
-        ".control", "op", "let positive = v(xlane.sp)", "let negative = v(xlane.sn)",
+    body = line_sources(("dc 0.9", "dc 0.9")) + front_with_loads(corner, code) + [
+        ".control", "op", "let positive = v(sp)", "let negative = v(sn)",
         'echo "cm $&positive $&negative"', ".endc"]
     log = corner.run("op", "operating point", "\n".join(body))
     found = re.search(r"^cm (\S+) (\S+)", log, re.M)
