@@ -1,0 +1,62 @@
+* pa1 and pa2 small-signal response behind a VGA stand-in
+vdd vdd 0 {vdd}
+
+* bias
+ibn vdd vbn 50u
+xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* VGA stand-in: 450 ohm kit loads at 1.55 V, 456 uA a side plus the dcoc's 100 uA, ac drive as a current
+xrvp vdd vin_p 0 sky130_fd_pr__res_high_po_5p73 l=6.65
+xrvn vdd vin_n 0 sky130_fd_pr__res_high_po_5p73 l=6.65
+ivp vin_p 0 dc 456u ac 0.5m
+ivn vin_n 0 dc 456u ac -0.5m
+* Gilbert-cell drains and 30 um of met1
+cwvp vin_p 0 25f
+cwvn vin_n 0 25f
+
+* supplies kept apart to read each stage's current
+vsup1 vdd vdd_pa1 0
+vsup2 vdd vdd_pa2 0
+
+xpa1 vin_p vin_n mid_p mid_n 0 vbn vdd_pa1 0 pa wi=42 nfi=8 ntail=30 lload=10.46 ldeg=2.2 wcs=44 wm=2 weq=4
+* 40 um of met1 between the stages
+cwmp mid_p 0 8f
+cwmn mid_n 0 8f
+xpa2 mid_p mid_n out_p out_n 0 vbn vdd_pa2 0 pa
+
+* pa2 loads: two slicers at 15 fF a side each, pkdet, dcoc and 60 um of met1
+cslp out_p 0 30f
+csln out_n 0 30f
+cwop out_p 0 12f
+cwon out_n 0 12f
+xpk out_p out_n pk ref vbn vdd 0 pkdet
+xdc out_p out_n vin_p vin_n 0 vdd vbn vdd 0 dcoc
+
+.control
+op
+let pa1_cm = (v(mid_p)+v(mid_n))/2
+let pa2_cm = (v(out_p)+v(out_n))/2
+let pa1_current_ma = 1000*i(vsup1)
+let pa2_current_ma = 1000*i(vsup2)
+let pa1_gmid = @m.xpa1.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xpa1.xm1.msky130_fd_pr__nfet_01v8[id]
+let pa2_gmid = @m.xpa2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xpa2.xm1.msky130_fd_pr__nfet_01v8[id]
+print pa1_cm pa2_cm pa1_current_ma pa2_current_ma pa1_gmid pa2_gmid
+
+ac dec 40 1e6 20e9
+let g1 = db(v(mid_p,mid_n)/v(vin_p,vin_n))
+let g2 = db(v(out_p,out_n)/v(mid_p,mid_n))
+let gp = db(v(out_p,out_n)/v(vin_p,vin_n))
+meas ac pa1_gain_100m find g1 at=100e6
+meas ac pa2_gain_100m find g2 at=100e6
+meas ac pair_gain_100m find gp at=100e6
+meas ac pair_gain_1g find gp at=1e9
+meas ac pair_gain_1g2 find gp at=1.2e9
+meas ac pair_gain_2g find gp at=2e9
+meas ac pair_peak max gp from=100e6 to=20e9
+let pair_boost_1g = pair_gain_1g - pair_gain_100m
+let pair_peak_over_1g2 = pair_peak - pair_gain_1g2
+let lim = pair_gain_100m - 3
+meas ac pair_f3db when gp=lim fall=last
+print pair_boost_1g pair_peak_over_1g2
+.endc
+.end
