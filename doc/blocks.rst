@@ -2,7 +2,10 @@ Block interfaces
 ================
 
 Every leaf block is one subcircuit in ``spice/NAME.spice``, on the SKY130
-devices of the PDK, with its supply and every bias as a port. The front end
+devices of the PDK, with its supply and every bias as a port. Every MOSFET
+carries its junction areas and perimeters. Estimated wire loads are plain
+capacitors named ``cw...``, each with its estimate beside it, because the
+PDK's combined models have no wire device. The front end
 (``spice/top/front_end.spice``) and the lane (``spice/top/lane.spice``) are the
 levels above. They hold only instances and wire loads.
 

@@ -48,6 +48,115 @@ Complex vectors in wrdata
    name. The channel test writes the real and imaginary parts as separate
    vectors.
 
+Gain core
+---------
+
+Bias start-up stalled at ss_cold
+   The standard-Vt switch-off device of the start-up circuit let go only at
+   vbn of about 0.64 V, and a strong injection device held vbp at vbn, so the
+   core sat at 1.2 uA. An LVT switch-off device (W=2 L=0.5) and a weak
+   injection device (W=0.42 L=1) start it at every corner (bias_startup).
+
+idac code 128 step at 0.52 LSB
+   With 0.42 um steering switches the current-source nodes moved 26 mV
+   between the two sides, and the MSB step fell to 0.52 LSB at ss_cold.
+   Switches of W=2 L=0.15 give 0.87 LSB (idac_codes, ss_cold).
+
+xhigh_po resistors broke the operating point
+   Their voltage-dependent body overflowed during the operating-point
+   iterations ("out of range for ^"), which voids a run. The idac uses
+   res_high_po_0p69 units instead.
+
+idac current read in a transient
+   Slow capacitive currents on the supply put the idac's current 3 uA off.
+   The bench reads it from the operating point.
+
+Vectors lost between analyses
+   Vectors made with ``let`` belong to the analysis that was current, and go
+   when it is destroyed. The vga_ac bench keeps its results in the constants
+   plot.
+
+Post-amplifiers and loops
+-------------------------
+
+Mute pair starved pa2's tail
+   At 10/0.5 um the balanced mute pair needed 1.43 V of Vgs, so the tail
+   node fell to 0.2 V and the output common mode rose 25 mV in mute. At
+   24/0.5 um the tail sits at 0.47 V and the shift is 2.3 mV (pa_mute, tt).
+
+Degeneration that added offset
+   One short 5.73 um resistor on each side of the mute pair mismatched more
+   than the pair it degenerated. Four long resistors in parallel a side fixed
+   it.
+
+Load mismatch in mute
+   The load resistors alone gave about 1 mV sigma in mute, 1.2 mV with the
+   pair. A PMOS equaliser across pa2's outputs, on only in mute, brings it to
+   0.25 mV sigma (pa_mute, 20 samples, tt). The degenerated balanced pair is
+   still there, so the operating common mode is kept.
+
+DCOC loop gain of 11
+   The DCOC preamplifier at L = 2 um ran at gm/Id of 10, which left 25 mV at
+   pa2 for a 170 uA offset step. At 44/0.5 um the loop gain is about 21 and
+   12.7 mV is left (dcoc_loop, tt).
+
+Hysteresis in the comparators
+   A NAND SR latch directly on the StrongARM outputs loaded them according
+   to its own state and gave +-3 mV of hysteresis in pdcomp, and +-40 mV in
+   the first slicer. Inverters between the latch and the SR latch removed it.
+
+pdcomp kickback rectified in pkdet
+   About 40 mV of common-mode kickback reached pkdet's hold capacitors, and
+   the weak-inversion followers turned it into a threshold shift. Sampling
+   switches in front of the comparator starved its gates. The fix is a
+   cascoded gain stage (about 9.5) inside pkdet ahead of a small pdcomp.
+
+Replica length
+   A replica at L = 8 um against a detector at L = 4 um sat 10.6 mV off. The
+   replica uses the same L, with eight times the width and current.
+
+Regulated swing spread
+   The first pkdet and pdcomp pair spread the threshold by 6.0 mVppd sigma
+   (6 % of S at 3 sigma). A larger replica, larger sinks and divider, and the
+   gain stage bring it to 3.62 mVppd sigma, 3.6 % at 3 sigma
+   (pkdet_offset, 20 samples, tt).
+
+Clocked path
+------------
+
+Trim switches on the StrongARM's internal nodes
+   Each switch added code-dependent load to those nodes, where 0.2 fF moves
+   the threshold by 7.6 mV, so the trim was large and not monotonic (codes 32
+   and 63 gave one threshold). A static trim current into the same nodes
+   lowered their reset level and reversed the trim's sign. The trim now
+   drives a separate small pair on those nodes.
+
+Slicer offset beyond the trim range
+   A 2/0.15 um input pair gave 35 mV sigma in 20 samples, because the latch
+   NMOS pair refers to the input at full weight. An input pair of 4/0.2,
+   latch NMOS of 3/0.3 and a trim pair of 2/0.54 give 11.2 mV sigma, so the
+   +-42 mV trim covers about 3.5 sigma (slicer_trim, 20 samples, tt).
+
+Kickback through the trim pair
+   Unequal parasitics on the two trim DAC outputs turned clock kickback into
+   a few mV of offset. About 34 fF of MOS capacitance on each output
+   balances them.
+
+Slow StrongARM reset
+   With the wire estimates in, the 0.84 um reset PMOS left a residue and
+   3 mV of hysteresis. Resets of 1.2 um remove it.
+
+Trim DAC reference
+   The first trim DAC mirrored vbn with devices of other sizes than the unit
+   device. It now mirrors one unit device through a 10:1 PMOS mirror. A 4/1
+   PMOS diode held the unit device's Vds at 0.23 V, and a 10/1 diode gives
+   0.42 V.
+
+Divider reset
+   A reset that was only synchronous let the outputs toggle at start-up
+   before it took hold. Reset is now asserted at once through a NOR and
+   released through a two-stage synchroniser on the falling edge of ck.
+
 Lane bench
 ----------
 

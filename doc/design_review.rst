@@ -27,9 +27,9 @@ table says so, and the item stands in ``signoff/pending``.
        so both streams change just after CLK falls and the clk500 edges sit half
        a CLK period away. The divider has a reset (rst_n).
      - The lane bench prints ``capture_margin_ps`` and ``capture_hold_ps`` (from
-       each stream transition to the clk500 edges on either side) and compares
-       bits over every offset. Run at tt in CI; the other corners run but their
-       rows are open until the corners close.
+       each stream transition to the clk500 edges on either side), held by the
+       own rows ``capture_setup`` and ``capture_hold`` (150 ps) at every
+       locked corner, and compares bits over every offset.
    * - 2
      - The DCOC's RC corner was given instead of the closed loop's. With the
        loop gain that the offset needs, the lane sees a 3 to 10 MHz high pass
@@ -114,7 +114,8 @@ table says so, and the item stands in ``signoff/pending``.
      - serious
      - The mute pair is degenerated so that its output offset is 2 mV or less
        at 3 sigma.
-     - The pa block's mismatch bench prints the mute pair's output offset. The
+     - Own row ``mute_pair_offset``: pa2's output offset in mute, at most 2 mV
+       in each of 20 fixed-seed samples (``pa_mute``, tt). The
        ``slicer_offset`` bench, with pa2's mismatch in and the residual read
        against a true zero input, is not built yet (pending).
    * - S2
@@ -126,5 +127,7 @@ table says so, and the item stands in ``signoff/pending``.
      - The demux and pdcomp launch their outputs on the falling edge of
        clk250, half a cycle from the capturing edge.
      - The lane bench prints ``data_change_min_ns`` and
-       ``data_change_max_ns`` after each clk250 rising edge. Using them as the
-       flow's input delays is later work (pending).
+       ``data_change_max_ns`` after each clk250 rising edge, held by the own
+       rows ``data_launch_early`` (1 ns or more) and ``data_launch_late``
+       (3 ns or less) at every locked corner. Using them as the flow's input
+       delays is later work (pending).

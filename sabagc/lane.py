@@ -312,8 +312,8 @@ def figures(corner, data, victim_bits):
     edges = stimulus.crossings(time, data["v(xlane.clk500)"], vdd / 2, after=IDLE)
     setup, hold = stimulus.capture_margins(np.sort(np.concatenate(streams)), edges)
     launches = stimulus.crossings(time, data["v(clk250)"], vdd / 2, after=IDLE, direction=1)
-    changes = np.sort(np.concatenate([stimulus.crossings(time, data[f"v(d{bit})"], vdd / 2, after=IDLE + 4e-9)
-                                      for bit in range(8)]))
+    outputs = [f"v(d{bit})" for bit in range(8)] + ["v(pd_high)"]
+    changes = np.sort(np.concatenate([stimulus.crossings(time, data[name], vdd / 2, after=IDLE + 4e-9) for name in outputs]))
     earliest, latest = stimulus.change_window(changes, launches)
     return {
         "errors": found.errors, "bits": found.bits, "locked": int(found.locked),
@@ -344,7 +344,7 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     stimulus.plot_eye(corner.folder / "eye.png", data["time"], slicer, IDLE + 10 * UI, UI, eye_delay,
-                      f"slicer input, {corner.name}, code {code}")
+                      f"slicer input, {corner.name}, code {code}, schematic transistors")
     return 0
 
 

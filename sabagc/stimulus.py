@@ -113,7 +113,7 @@ def plot_eye(path, time, volts, first_edge, ui, centre, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(4.5, 3), dpi=80)
     start = first_edge + centre - ui
     grid = np.linspace(0, 2 * ui, 161)
     count = int((time[-1] - start) / ui) - 2
@@ -124,5 +124,5 @@ def plot_eye(path, time, volts, first_edge, ui, centre, title):
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, pil_kwargs={"optimize": True})
     plt.close(figure)

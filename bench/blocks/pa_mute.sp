@@ -23,9 +23,10 @@ csln out_n 0 30f
 .control
 op
 let mute_offset_mv = 1000*v(out_p,out_n)
+let mute_offset_abs_mv = abs(mute_offset_mv)
 let mute_cm = (v(out_p)+v(out_n))/2
 let pa2_current_ma = 1000*i(vsup)
-print mute_offset_mv mute_cm pa2_current_ma
+print mute_offset_mv mute_offset_abs_mv mute_cm pa2_current_ma
 
 * same part with mute released
 alter vmute dc = 0

@@ -27,16 +27,43 @@ devices, simulated in ngspice.
 
 ## Results
 
-Figures come from schematic simulation (transistors with junction areas and
-estimated wire loads, no layout yet). The run that made each is named.
+Every figure below comes from schematic simulation: the PDK's transistors
+with junction areas and estimated wire loads, no layout yet. The lane and
+front-end figures are from `signoff run signoff/lane.toml` (the run that
+`make test` makes), at the four locked corners: tt (1.80 V, 27 C), ss_hot
+(1.71 V, 105 C), ss_cold (1.71 V, -20 C) and ff_cold (1.89 V, -20 C), the
+slow and fast corners with their passives high and low.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| PRBS7 errors, 60 mVppd, both aggressors at 800 mVppd | see below | 0 | `make lane`, tt |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | 0 | 0 | 0 | 0 | 0 |
+| Bits compared after the demux | 180 | 180 | 180 | 180 | 127 or more |
+| Eye height at the slicer input (mV) | 127 | 133 | 136 | 111 | |
+| Regulated swing at the slicer input (mVppd) | 297 | 290 | 294 | 296 | 300 target |
+| Energy (pJ/bit, every supply of the lane) | 6.7 | 6.0 | 4.7 | 7.9 | 28 at tt |
+| AGC code chosen | 70 | 82 | 59 | 69 | |
+| Stream transition to capturing clk500 edge (ps) | 397 | 373 | 369 | 418 | 150, own row |
+| clk500 edge to next stream transition (ps) | 359 | 304 | 303 | 393 | 150, own row |
+| data[7:0] and pd_high change after clk250 rises (ns) | 2.02 to 2.13 | 2.03 to 2.20 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
+| dB-linear span within +-1.5 dB (dB), front_ac | 52.8 | 46.9 | 52.9 | 49.1 | 26, stretch 36 |
+| Window codes, front_ac | 60 to 236 | 72 to 220 | 52 to 192 | 84 to 255 | |
+| Gain at codes 0 and 255, pads to slicer input (dB) | 18.9, -42.1 | 19.3, -39.2 | 19.3, -50.3 | 19.6, -40.9 | |
+| Least -3 dB bandwidth over the codes (GHz) | 3.32 | 2.72 | 2.82 | 4.27 | 1.2 |
+| DCOC closed-loop lower corner, highest over codes (kHz) | 111 | 96 | 80 | 142 | 200 |
 
-The lane at the other corners, the model, the logic, the flow and the layout
-are not built yet. `signoff/pending` lists every row that is not met, with
-its reason.
+The whole lane bench (code choice, trims and the 116 ns lane deck) took
+3.6 CPU minutes at tt in `make lane`, of which the lane deck took 151 s.
+180 bits per corner prove no low error rate: they show that the data path
+works at each corner with the stimulus of the specification.
+
+pa2's output offset in mute, the balanced pair that the slicers are
+calibrated against, is 0.58 mV at worst over 20 fixed-seed mismatch samples
+at tt (own row `mute_pair_offset`, limit 2 mV).
+
+The lane at the extracted VGA, the slicer offset bench, the model, the logic,
+the flow and the layout are not built yet. `signoff/pending` lists every row
+that is not met and every part not built, with its reason. The datasheet
+comes with the later work.
 
 ## Getting started
 
@@ -53,26 +80,42 @@ make lane    # the whole lane at tt: prints its figures, writes doc/plots/eye_tt
 make test    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make lane` takes about five CPU minutes. `make test` runs the lane and the
+`make lane` takes about four CPU minutes. `make test` runs the lane and the
 front-end bench at all four corners and takes longer; signoff spreads the
 runs over the machine's cores.
 
 ## How the lane bench works
 
 The lane bench (`sabagc/lane.py`) runs under signoff, which gives it the
-corner's device models and the leaf cells. At each corner it first measures
-the front end's gain against code at 100 MHz and picks the code that gives
-300 mVppd at the slicer input for a 60 mVppd line. It finds each slicer's
-threshold at three trim codes with slow ramps at the front end's operating
-common mode and picks the trims that null it. It then times the sampling
-clock to the peak of the front end's pulse response and runs the whole lane
-deck: 20 ns of idle input with rst_n asserted, then 180 bits of PRBS7 at 60
-mVppd with both aggressors switching half a UI from the victim. The bits
-after the demux are compared with those sent at every offset.
+corner's device models and the leaf cells. At each corner it:
 
-These first runs stand in for the logic's offset calibration and AGC
-training. Once the logic is built, the lane takes its code and trims from
-the logic closed around the model.
+1. measures the front end's gain against code at 100 MHz (ac runs) and
+   takes the code whose gain brings a 60 mVppd line to 300 mVppd,
+2. takes the complex response from each of the three lines to the slicer
+   input (ac runs), superposes the victim's PRBS7 and both aggressors'
+   streams through them, and corrects the code twice for the swing that this
+   predicts; the same prediction gives the sampling delay with the widest eye,
+3. finds each slicer's threshold at trim codes 32 and 40 with slow ramps at
+   the front end's operating common mode, and picks the trims that null it,
+4. runs the whole lane deck: 20 ns of idle input with rst_n asserted, then
+   180 bits of PRBS7 at 60 mVppd with both aggressors switching half a UI
+   from the victim, the clock timed to the sampling delay less the clock
+   buffer's delay,
+5. reads the words on clk250's rising edges and compares their bits with
+   those sent at every offset. A best offset with a quarter of its bits or
+   more wrong counts as no lock.
+
+Steps 1 to 3 stand in for the logic's offset calibration and AGC training.
+Once the logic is built, the lane takes its code and trims from the logic
+closed around the model.
+
+Every input reaches the lane through a source resistance: 50 ohm a side and
+80 ps edges for the lines, 50 ohm and 50 ps edges for the clock phases, and
+1 kohm for rst_n, the codes and the trims. Each lane output carries 10 fF.
+
+The behavioural stand-ins in `bench/behavioural/` were used to prove the
+bench before the blocks existed. They are never part of a signoff run; the
+bench takes them only when `LANE_STANDINS` names them.
 
 ## Tree
 
