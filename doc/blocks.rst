@@ -73,7 +73,12 @@ and its stream also changes just after CLK falls, with the same latch delay.
 The DCOC's Gm draws its tail current from the VGA outputs, about 100 uA a
 side at balance, so the VGA's loads carry that current too.
 
-Trim code 32 is the middle of the slicer's trim range. pa_mute (the pa2
+Trim code 32 is the middle of the slicer's trim range, and a higher code
+raises the slicer's threshold, so it gives fewer ones. The demux holds d0 to
+d7 low while rst_n is low. pkdet's ``pk`` and ``ref`` leave through a gain
+stage of about 9.5 at about 1.37 V, so ``pk - ref`` is the amplified
+difference, and its threshold follows pa2's own load drop (0.284 of
+vdd less the input common mode, a side). pa_mute (the pa2
 ``mute`` port and the DCOC's ``hold``) steers pa2's tail into a balanced
 pair. The DCOC precharges its filter while ``pre_n`` (the lane's rst_n) is
 low.
