@@ -188,3 +188,9 @@ Swing twice the target
    response from each line to the slicer input in ac runs, superposes the
    three PRBS streams through them, and corrects the code twice. The
    predicted swing was 297 mVppd against 294 mVppd in the transient.
+
+Main job failed on an open row
+   ``signoff sim`` exits 1 while any row of the bench is open, and the
+   agreement row stays open until the model exists, so ``make lane`` stopped
+   before copying the eye. The target now goes on past the sim and copies the
+   eye, which the bench writes only once it has run to its end.

@@ -29,6 +29,8 @@ SENT_BITS = 180
 LEAST_BITS = 127
 VICTIM = 0.060               # Vppd into a matched load
 AGGRESSOR = 0.800
+# aggressor lines: PRBS order and start state, edges half a UI from the victim's
+AGGRESSOR_PATTERNS = {1: (9, 0x1A5), 3: (11, 0x5C3)}
 TARGET = 0.300               # regulated swing at the slicer input
 SWING_STEPS = 2              # corrections of the code for the swing that the responses predict
 RESPONSE_POINTS = 100        # a decade, enough to follow the phase up to 16 GHz
@@ -136,6 +138,16 @@ def control(run_line, saves, table):
                       f"wrdata {table} " + " ".join(saves), ".endc"])
 
 
+def front_with_loads(corner, code):
+    """Front end with both slicers as loads, held in reset so that no clock is needed."""
+    return quiet_inputs(corner, code) + [
+        "xfront inp inn sp sn " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " pa_mute rst_n pk ref vbn vdd 0 front_end",
+        "vrst rst_s 0 dc {vdd}", "rrst rst_s rst_n 1k",
+        "xslicea sp sn 0 0 ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
+        "xsliceb sp sn 0 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
+        "cda da 0 10f", "cdb db 0 10f"]
+
+
 # Front end's gain against code
 
 def gain_against_code(corner, codes, name):
@@ -146,7 +158,7 @@ def gain_against_code(corner, codes, name):
             body.append(f"alter vc{bit} dc = {corner.vdd if (code >> bit) & 1 else 0}")
         body += [f"ac lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}",
                  "let gain = db(v(sp) - v(sn)) - db(0.5)",
-                 f'echo "code{code} $&gain"', f"destroy all"]
+                 f'echo "code{code} $&gain"', "destroy all"]
     body += [".endc"]
     log = corner.run(name, "front end gain against code", "\n".join(body))
     found = {int(code): float(value) for code, value in re.findall(r"^code(\d+) (\S+)", log, re.M)}
@@ -165,14 +177,26 @@ def pick_code(corner, target_db, coarse):
 
 # Slicer offsets and trims
 
-def slicer_thresholds(corner, common_mode):
+def common_mode(corner, code):
+    body = line_sources(("dc 0.9", "dc 0.9")) + front_with_loads(corner, code) + [
+        ".control", "op", "let positive = v(sp)", "let negative = v(sn)",
+        'echo "cm $&positive $&negative"', ".endc"]
+    log = corner.run("op", "operating point", "\n".join(body))
+    found = re.search(r"^cm (\S+) (\S+)", log, re.M)
+    if not found:
+        raise LaneError("the operating point gave no slicer input levels")
+    return (float(found[1]) + float(found[2])) / 2
+
+
+
+def slicer_thresholds(corner, level):
     """Input threshold of slicers A and B at two trim codes, from slow differential ramps."""
     period = 2 * UI
     stop = (RAMP_CYCLES + 3) * period
     ramp = f"pwl(0 {-RAMP / 2} {period} {-RAMP / 2} {(RAMP_CYCLES + 1) * period} {RAMP / 2} {stop} {RAMP / 2})"
     found = {}
     for code in (TRIM_MID, TRIM_MID + TRIM_STEP):
-        body = [f"vcm cm 0 dc {common_mode}", f"vramp ramp 0 {ramp}",
+        body = [f"vcm cm 0 dc {level}", f"vramp ramp 0 {ramp}",
                 "bsp sp_s 0 v = v(cm) + v(ramp)", "bsn sn_s 0 v = v(cm) - v(ramp)",
                 "rsp sp_s sp 100", "rsn sn_s sn 100",
                 *clock_sources(corner, 0.5e-9), *bias_unit(),
@@ -212,16 +236,6 @@ def trims(thresholds):
 
 # Swing and sampling phase
 
-def front_with_loads(corner, code):
-    """Front end with both slicers as loads, held in reset so that no clock is needed."""
-    return quiet_inputs(corner, code) + [
-        "xfront inp inn sp sn " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " pa_mute rst_n pk ref vbn vdd 0 front_end",
-        "vrst rst_s 0 dc {vdd}", "rrst rst_s rst_n 1k",
-        "xslicea sp sn 0 0 ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
-        "xsliceb sp sn 0 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
-        "cda da 0 10f", "cdb db 0 10f"]
-
-
 def responses(corner, code):
     """Slicer-input response to 1 V (open circuit, differential) on each line, from ac runs."""
     quiet = ("dc 0.9 ac 0", "dc 0.9 ac 0")
@@ -249,9 +263,9 @@ def predicted_swing(found):
     first = IDLE + skip * UI
     grid = np.arange(first, IDLE + SENT_BITS * UI, UI / 32)
     total = np.zeros_like(grid)
-    for line, bits, amplitude, start in ((2, prbs(7, 127), VICTIM, IDLE),
-                                         (1, prbs(9, 511, 0x1A5), AGGRESSOR, UI / 2),
-                                         (3, prbs(11, 2047, 0x5C3), AGGRESSOR, UI / 2)):
+    streams = [(2, prbs(7, 127), VICTIM, IDLE)] + [
+        (line, prbs(order, 2 ** order - 1, state), AGGRESSOR, UI / 2) for line, (order, state) in AGGRESSOR_PATTERNS.items()]
+    for line, bits, amplitude, start in streams:
         time, wave = linear.periodic_output(bits, UI, stimulus.EDGE, amplitude, *found[line])
         total += linear.periodic_at(time, wave, grid - start)
     sent = prbs(7, SENT_BITS)[skip:SENT_BITS - 8]
@@ -264,11 +278,10 @@ def victim_lines(victim_bits, idle):
 
 
 def aggressor_lines(stop):
-    """PRBS9 and PRBS11 at 800 mVppd, edges half a UI from the victim's."""
     count = int(stop / UI) + 2
     lines = []
-    for order, seed in ((9, 0x1A5), (11, 0x5C3)):
-        pattern = prbs(order, count, seed)
+    for order, state in AGGRESSOR_PATTERNS.values():
+        pattern = prbs(order, count, state)
         lines.append(tuple(stimulus.nrz(pattern, UI / 2, UI, stimulus.EDGE, 0.9, sign * AGGRESSOR / 2, idle=False)
                            for sign in (1, -1)))
     return lines
@@ -348,20 +361,10 @@ def main():
     return 0
 
 
-def common_mode(corner, code):
-    body = line_sources(("dc 0.9", "dc 0.9")) + front_with_loads(corner, code) + [
-        ".control", "op", "let positive = v(sp)", "let negative = v(sn)",
-        'echo "cm $&positive $&negative"', ".endc"]
-    log = corner.run("op", "operating point", "\n".join(body))
-    found = re.search(r"^cm (\S+) (\S+)", log, re.M)
-    if not found:
-        raise LaneError("the operating point gave no slicer input levels")
-    return (float(found[1]) + float(found[2])) / 2
-
-
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, ngspice.SimulationError, bitcompare.CompareError, eye.EyeError) as error:
+    except (LaneError, ngspice.SimulationError, bitcompare.CompareError, eye.EyeError, stimulus.TimingError,
+            linear.ResponseError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

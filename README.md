@@ -5,9 +5,11 @@ It takes 2 Gb/s NRZ from a separate TIA die over a short package trace, with
 a swing anywhere from 60 to 800 mVppd, and regulates it to 300 mVppd at a
 half-rate slicer pair. The gain comes from a dB-linear AGC amplifier: a
 pseudo-folded Gilbert-cell VGA whose tail currents are set by a
-three-transistor negative exponential generator (NEG), after the dB-linear
-AGC paper cited in the datasheet, closed digitally through an 8-bit current
-DAC. Two StrongARM slicers with 6-bit offset trim sample alternate bits, a
+three-transistor negative exponential generator (NEG), after "A Wideband
+Inductorless dB-Linear Automatic Gain Control Amplifier Using a Single-Branch
+Negative Exponential Generator for Wireline Applications" (IEEE Transactions
+on Circuits and Systems I, 2018), Sections III and IV. We close its loop
+digitally through an 8-bit current DAC instead of an integrating capacitor. Two StrongARM slicers with 6-bit offset trim sample alternate bits, a
 transistor demux takes their streams to 8 bits at 250 MHz, and the logic
 widens them to 16-bit words at 125 MHz.
 
@@ -51,8 +53,9 @@ slow and fast corners with their passives high and low.
 | Least -3 dB bandwidth over the codes (GHz) | 3.32 | 2.72 | 2.82 | 4.27 | 1.2 |
 | DCOC closed-loop lower corner, highest over codes (kHz) | 111 | 96 | 80 | 142 | 200 |
 
-The whole lane bench (code choice, trims and the 116 ns lane deck) took
-3.6 CPU minutes at tt in `make lane`, of which the lane deck took 151 s.
+The whole lane bench at tt (code choice, trims and the 116 ns lane deck)
+took 3.6 CPU minutes in a `signoff sim` run, and the lane deck alone took 151
+to 176 CPU seconds in the runs made for this table.
 180 bits per corner prove no low error rate: they show that the data path
 works at each corner with the stimulus of the specification.
 
