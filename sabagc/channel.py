@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from sabagc import ngspice
+from sabagc import linear, ngspice
 
 
 class ChannelError(ValueError):
@@ -73,8 +73,7 @@ def pulse(frequency, s21, time, source):
     bins = np.fft.rfftfreq(len(time), step.mean())
     inside = bins <= frequency[-1]
     transfer = np.zeros(len(bins), dtype=complex)
-    transfer[inside] = (np.interp(bins[inside], frequency, s21.real)
-                        + 1j * np.interp(bins[inside], frequency, s21.imag))
+    transfer[inside] = linear.response_at(frequency, s21, bins[inside])
 
     # S21 is real at DC
     transfer[0] = transfer[0].real

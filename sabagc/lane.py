@@ -188,7 +188,6 @@ def common_mode(corner, code):
     return (float(found[1]) + float(found[2])) / 2
 
 
-
 def slicer_thresholds(corner, level):
     """Input threshold of slicers A and B at two trim codes, from slow differential ramps."""
     period = 2 * UI
@@ -341,7 +340,7 @@ def main():
     corner = Corner()
     coarse = gain_against_code(corner, list(range(0, 256, 8)) + [255], "gain_coarse")
     first, first_gain = pick_code(corner, 20 * np.log10(TARGET / VICTIM), coarse)
-    code, gain, swing = first, first_gain, None
+    code, gain = first, first_gain
     for _ in range(SWING_STEPS):
         swing, sample_delay, predicted_eye = predicted_swing(responses(corner, code))
         code, gain = pick_code(corner, gain + 20 * np.log10(TARGET / swing), coarse)
