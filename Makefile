@@ -14,6 +14,11 @@ lane: $(STAMP)
 	-$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 	cp $(LANE_RUN)/eye.png doc/plots/eye_tt.png
 
+# the logic trained on the typical plant, as signoff runs it
+.PHONY: logic
+logic: $(STAMP)
+	$(SIGNOFF) sim signoff/lane.toml logic --corner tt
+
 # unit tests, then every sign-off configuration whole
 test: unit signoff
 

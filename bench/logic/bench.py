@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""Logic bench: the lane logic closed around the typical plant in Icarus, every case checked here."""
+
+import math
+import os
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from sabagc import plant as plant_module                   # noqa: E402
+from sabagc import training                                # noqa: E402
+from sabagc.training import CODE_OVERRIDE, RESTART, TRIM_OVERRIDE, Case  # noqa: E402
+
+SETTLE_LIMIT = 4096          # words of training, the training row
+SWING_SHARE = 0.10           # S within 10 % of the flip point
+KNEE_DB_PER_CODE = 0.14
+STEP_UP, STEP_DOWN, STEP_END = 8000, 12000, 16000
+ERROR_WORDS = (8000, 8001, 8100, 8300, 8700)
+GARBAGE_WORD = 8000
+RESTART_WORD = 3000
+JOBS = 2
+
+
+def knee_swing(params):
+    """Line swing whose flip code lies in the NEG's high-gain knee, where a code moves the gain 0.14 dB or less."""
+    flip = params["detector"]["flip_mvppd"]
+    low_line = params["swing"]["line_mvppd"][0]
+    table = plant_module.swing_table(params, low_line)
+    code = next(c for c in range(255, 0, -1) if table[c] >= flip)
+    while code > 4:
+        slope = 20 * (math.log10(table[code - 2]) - math.log10(table[code + 2])) / 4
+        if slope <= KNEE_DB_PER_CODE:
+            return low_line * flip / table[code], code, slope
+        code -= 1
+    raise plant_module.PlantError("the plant has no high-gain knee of 0.14 dB a code or less")
+
+
+class Checks:
+    def __init__(self):
+        self.cases = {}
+        self.figures = {}
+        self.notes = []
+
+    def case(self, name, conditions):
+        failed = [reason for ok, reason in conditions if not ok]
+        self.cases[name] = not failed
+        for reason in failed:
+            self.notes.append(f"miss: {name}: {reason}")
+
+    def figure(self, name, value):
+        self.figures[name] = value
+
+
+def swing_ok(params, value):
+    return training.within(value, params["detector"]["flip_mvppd"], SWING_SHARE)
+
+
+def trim_tolerance(params, slicer):
+    """Codes by which a 64-decision count may stop from the plant's crossing: one, and one more per LSB of noise."""
+    lsb = abs(plant_module.threshold_mv(params, slicer, 1) - plant_module.threshold_mv(params, slicer, 0))
+    return 1 + math.ceil(params["slicer"]["noise_mv_rms"] / lsb)
+
+
+def trained(params, result, offsets=(0.0, 0.0)):
+    """Conditions of a case that must train: ready, settled in time, S near the flip, trims where the plant says."""
+    expected = [plant_module.expected_trim(params, name, extra) for name, extra in zip("ab", offsets)]
+    found = (result.trim_a, result.trim_b)
+    return [
+        (result.ready, "not ready"),
+        (not (result.cal_fail or result.cal_timeout or result.agc_timeout), "a step failed"),
+        (result.settle_words is not None and result.settle_words <= SETTLE_LIMIT,
+         f"settled after {result.settle_words} words"),
+        (swing_ok(params, result.s_final_mvppd), f"S {result.s_final_mvppd:.1f} mVppd"),
+    ] + [(want is not None and abs(got - want) <= trim_tolerance(params, name),
+          f"trim_{name} {got}, plant crossing at {want}") for name, got, want in zip("ab", found, expected)]
+
+
+def main():
+    start = time.process_time()
+    # SABAGC_PLANT names another plant file, to try the logic on it
+    params = plant_module.load(Path(os.environ.get("SABAGC_PLANT", training.TYPICAL_PLANT)))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")) / "logic"
+    flip = params["detector"]["flip_mvppd"]
+    gain = params["dcoc"]["loop_gain"]
+    limit = params["front"]["offset_limit_mv"]
+    noise = params["slicer"]["noise_mv_rms"]
+    mute = params["slicer"]["mute_offset_mv"]
+    least = plant_module.least_regulated_swing(params)
+    knee_line, knee_code, knee_slope = knee_swing(params)
+    print(f"plant: flip {flip} mVppd, least regulated swing {least:.1f} mVppd, "
+          f"knee case {knee_line:.1f} mVppd near code {knee_code} at {knee_slope:.3f} dB a code")
+
+    # slicer offsets just beyond each end of the trim range
+    beyond_low = mute - plant_module.threshold_mv(params, "a", 0) + 8 * noise + 2.0
+    beyond_high = mute - plant_module.threshold_mv(params, "b", plant_module.TRIMS - 1) - 8 * noise - 2.0
+    overrides = {"control": CODE_OVERRIDE | TRIM_OVERRIDE, "code_override": 200,
+                 "trim_override": 10 | 50 << 8, "bias_wait": 256}
+
+    cases = [Case(name=f"train_{line}", line_mvppd=float(line)) for line in (60, 120, 300, 800)] + [
+        Case(name="train_knee", line_mvppd=knee_line),
+        Case(name="swing_step", schedule=[(0, 60.0), (STEP_UP, 800.0), (STEP_DOWN, 60.0)],
+             max_words=STEP_END, after_ready_words=None),
+        Case(name="below_range", line_mvppd=least / 2, max_words=16384),
+        Case(name="cal_fail_low", line_mvppd=300.0, slicer_offset_mv=(beyond_low, 0.0)),
+        Case(name="cal_fail_high", line_mvppd=300.0, slicer_offset_mv=(0.0, beyond_high)),
+        Case(name="unequal_offsets", line_mvppd=60.0, slicer_offset_mv=(12.0, -9.0)),
+        Case(name="front_offset", line_mvppd=60.0, front_offset_raw_mv=(1 + gain) * limit),
+        Case(name="prbs_errors", line_mvppd=300.0, errors_at_words=ERROR_WORDS, max_words=9000,
+             after_ready_words=None),
+        Case(name="prbs_garbage", line_mvppd=300.0, garbage=GARBAGE_WORD, max_words=GARBAGE_WORD + 500,
+             after_ready_words=None),
+        Case(name="overrides", line_mvppd=300.0, registers=overrides, max_words=2000, after_ready_words=None),
+        Case(name="cal_timeout", line_mvppd=300.0, registers={"cal_limit": 64, "bias_wait": 256}),
+        Case(name="restart", line_mvppd=300.0, registers={"bias_wait": 256},
+             writes=[(RESTART_WORD, "control", RESTART)], max_words=RESTART_WORD + 3000, after_ready_words=None),
+    ]
+    results = {result.name: result for result in training.run(params, cases, folder, jobs=JOBS)}
+    unknown_bits, unknown = training.reset_test(folder)
+    checks = Checks()
+
+    # training over the range, in the knee and with the front-end offset at its limit
+    for name in ("train_60", "train_120", "train_300", "train_800", "train_knee", "front_offset"):
+        checks.case(name, trained(params, results[name]))
+        checks.figure(f"{name}_settle_words", results[name].settle_words)
+        checks.figure(f"{name}_code", results[name].code)
+        checks.figure(f"{name}_s_mvppd", results[name].s_final_mvppd)
+    checks.case("unequal_offsets", trained(params, results["unequal_offsets"], (12.0, -9.0)))
+    checks.figure("unequal_offsets_trim_a", results["unequal_offsets"].trim_a)
+    checks.figure("unequal_offsets_trim_b", results["unequal_offsets"].trim_b)
+
+    # swing step in service
+    step = results["swing_step"]
+    again_up = training.settle_after(step, STEP_UP)
+    again_down = training.settle_after(step, STEP_DOWN)
+    s_up, s_down = step.s_trace[STEP_DOWN - 1], step.s_final_mvppd
+    checks.case("swing_step", [
+        (step.ready_word is not None and step.ready_word < STEP_UP, "not ready before the step"),
+        (again_up is not None and again_up < STEP_DOWN, "did not settle again at 800 mVppd"),
+        (swing_ok(params, s_up), f"S {s_up:.1f} mVppd at 800 mVppd"),
+        (again_down is not None, "did not settle again at 60 mVppd"),
+        (swing_ok(params, s_down), f"S {s_down:.1f} mVppd back at 60 mVppd"),
+        (step.ready, "ready dropped"),
+    ])
+    checks.figure("swing_step_up_resettle_words", None if again_up is None else again_up - STEP_UP)
+    checks.figure("swing_step_down_resettle_words", None if again_down is None else again_down - STEP_DOWN)
+
+    # steps that cannot succeed
+    below = results["below_range"]
+    checks.case("below_range", [(below.agc_timeout, "no agc_timeout"), (not below.ready, "ready"),
+                                (below.code == 0, f"code {below.code}, not pinned at 0")])
+    for name in ("cal_fail_low", "cal_fail_high"):
+        result = results[name]
+        checks.case(name, [(result.cal_fail, "no cal_fail"), (not result.ready, "ready")])
+    timeout = results["cal_timeout"]
+    checks.case("cal_timeout", [(timeout.cal_timeout, "no cal_timeout"), (not timeout.ready, "ready")])
+
+    # PRBS7 checker, gearbox and register overrides
+    clean = results["train_60"]
+    checks.case("prbs_lock_clean", [(clean.prbs_lock, "no lock"), (clean.errors == 0, f"{clean.errors} errors"),
+                                    (clean.bits > 0, "no bits counted")])
+    hit = results["prbs_errors"]
+    drops = [word for word, flag, value in hit.events if flag == "prbs_lock" and not value]
+    checks.case("prbs_errors", [(hit.prbs_lock and not drops, "lost lock"),
+                                (hit.errors == len(ERROR_WORDS), f"{hit.errors} errors counted")])
+    checks.figure("prbs_errors_counted", hit.errors)
+    garbage = results["prbs_garbage"]
+    locked = [word for word, flag, value in garbage.events if flag == "prbs_lock" and value]
+    checks.case("prbs_garbage", [(bool(locked) and locked[0] < GARBAGE_WORD, "no lock before the garbage"),
+                                 (not garbage.prbs_lock, "still locked on garbage")])
+    checks.case("gearbox_order", [(clean.gearbox_latency is not None and clean.gearbox_words >= 64,
+                                   "words do not hold the bytes in order, oldest bit in word[0]")])
+    forced = results["overrides"]
+    checks.case("overrides", [
+        ((forced.code, forced.trim_a, forced.trim_b) == (200, 10, 50),
+         f"outputs {forced.code}, {forced.trim_a}, {forced.trim_b}"),
+        (not any(flag == "pa_mute" for _, flag, _ in forced.events), "calibrated over forced trims"),
+    ])
+
+    again = results["restart"]
+    readies = [word for word, flag, value in again.events if flag == "ready"]
+    mutes = [word for word, flag, value in again.events if flag == "pa_mute" and value]
+    checks.case("restart", [
+        (len(readies) == 3 and readies[0] < RESTART_WORD < readies[1], "ready did not drop at the restart"),
+        (len(mutes) == 2 and mutes[1] > RESTART_WORD, "no second calibration"),
+        (again.ready, "not ready again"),
+    ])
+
+    if os.environ.get("SIGNOFF_DIR"):
+        training.plot_trace(clean, Path(os.environ["SIGNOFF_DIR"]) / "training_60.png")
+        training.plot_trace(step, Path(os.environ["SIGNOFF_DIR"]) / "swing_step.png")
+
+    for note in checks.notes:
+        print(note)
+    if unknown:
+        print("unknown after reset: " + " ".join(unknown))
+    for name, passed in checks.cases.items():
+        print(f"case_{name}_pass = {int(passed)}")
+    for name, value in checks.figures.items():
+        if value is not None:
+            print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = time.process_time() - start + children.ru_utime + children.ru_stime
+    print(f"cpu_seconds = {cpu:.1f}")
+    print(f"reset_unknown_bits = {unknown_bits}")
+    print(f"failures = {sum(not passed for passed in checks.cases.values())}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (plant_module.PlantError, training.TrainingError) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,293 @@
+Lane logic
+==========
+
+The logic brings the lane up after power-up and then keeps its gain. It
+calibrates the two slicers' offsets, closes the AGC loop around the peak
+detector's comparator, widens the demux bytes to 16-bit words and checks a
+PRBS7 pattern. It is synthesisable SystemVerilog in ``rtl/``, one module a
+file, on a single clock, clk250 (4 ns). A word strobe every second cycle
+paces the counters, so a word clock is 8 ns.
+
+rst_n comes from outside the logic. It is the lane's power-up reset, the
+DCOC's precharge and the divider's reset, so clk250 is stopped while it is
+low. Every flop is reset asynchronously, the release goes through a two-flop
+synchroniser, and the release starts the sequencer. The logic never resets
+anything on the analog side.
+
+Ports
+-----
+
+================  ===  ==========================================================
+Port              Dir  Meaning
+================  ===  ==========================================================
+clk250            in   250 MHz from the demux, captured on its rising edge
+rst_n             in   lane power-up reset
+data[7:0]         in   demux bits, data[0] oldest, even bits from slicer A
+pd_high           in   pdcomp decision, 1 when S is above the flip point
+agc_code[7:0]     out  IDAC code, 0 is the highest gain
+trim_a, trim_b    out  6-bit slicer trims, a higher code raises the threshold
+pa_mute           out  pa2 muted and DCOC held, for the offset calibration
+word[15:0]        out  16-bit word, word[0] the oldest bit
+word_valid        out  one cycle in two, with each new word
+reg_write         in   register write strobe, one cycle
+reg_addr[4:0]     in   register address
+reg_wdata[15:0]   in   write data
+reg_rdata[15:0]   out  read data, registered one cycle after reg_addr
+ready             out  the lane is trained and tracking
+cal_fail          out  a slicer's trim search found no crossing
+cal_timeout       out  the calibration did not finish in time
+agc_settled       out  the AGC loop is settled (live)
+agc_timeout       out  training did not settle in time
+prbs_lock         out  the PRBS7 checker is locked
+================  ===  ==========================================================
+
+Bring-up sequence
+-----------------
+
+The sequencer has five states. Each step counts its own word clocks.
+
+=======  =======  ===================================================  ===========  ===========
+Step     pa_mute  Ends when                                            Time-out     Flag
+=======  =======  ===================================================  ===========  ===========
+BIAS     low      the bias wait has passed (4096 words)                none         bias_done
+CAL      high     both trims are found, or a search finds no crossing  2048 words   cal_fail,
+                                                                                    cal_timeout
+TRAIN    low      agc_settled is asserted                              8192 words   agc_timeout
+READY    low      restart only, the loop keeps tracking                none         ready
+FAULT    low      restart only, the code and trims hold                none         the step's
+=======  =======  ===================================================  ===========  ===========
+
+During the bias wait pa_mute stays low, so the DCOC settles in closed loop at
+the start code while the coupling network charges. The wait of 4096 words is
+32.8 us, which is 16 closed-loop DCOC time constants at the slowest corner
+(80 kHz) and 11 time constants of the 3 us coupling network. The bias wait is
+a plain count, so it cannot hang and needs no time-out. A failed or timed-out
+step stops in FAULT with its flag set, and writing the restart bit starts
+again from BIAS. While the trims are forced from the registers the CAL step
+is skipped. While agc_code is forced, the loop still runs on pd_high against
+the forced code, so training ends in agc_timeout unless that code holds S at
+the flip point.
+
+Offset calibration
+------------------
+
+``offset_cal`` runs with pa_mute set, when both slicers see a true zero at the
+operating common mode. It searches both 6-bit trims at once with a fixed
+direction:
+
+1. Both trims start at code 0, the lowest threshold, where a slicer gives
+   mostly ones.
+2. After each code change we wait 8 cycles for the trim DAC, the slicer and
+   the demux, then count each slicer's ones over 16 cycles, which is 64
+   decisions (slicer A on data[0,2,4,6], slicer B on data[1,3,5,7]).
+3. A slicer whose count is 32 or fewer keeps its code. Otherwise its code
+   steps up by one and the search repeats.
+
+A slicer that gives 32 ones or fewer already at code 0, or still more than 32
+at code 63, has no crossing and sets cal_fail. Its trim is left at that end,
+the nearest the DAC can get. The search takes 25 cycles a code, at most 800
+words for all 64 codes. The slicer_offset deck reproduces exactly this rule.
+
+AGC loop
+--------
+
+``agc_loop`` integrates pd_high in a 12-bit accumulator whose top 8 bits are
+agc_code. pd_high high means S is too large, so the code rises toward lower
+gain. The loop makes one decision per update period: up when pd_high was high
+in any cycle of the period after a blanking time, down otherwise. The
+decision adds or subtracts a step, saturating at both ends.
+
+Training starts at code 128 with the coarse step of 8 codes. The first
+reversal of the decision takes one fine step (1 code) and switches to the
+fine step for good. In service, 12 equal fine decisions in a row bring the
+coarse step back, so a swing step settles again without a restart.
+
+=========================  ============================  =================
+Setting                    Default                       Register
+=========================  ============================  =================
+start code                 128                           AGC_START
+coarse update period       32 words                      AGC_PERIOD[7:0]
+fine update period         80 words                      AGC_PERIOD[15:8]
+coarse step                128 (8 codes)                 AGC_STEP[7:0]
+fine step                  16 (1 code)                   AGC_STEP[15:8]
+blanking after an update   16 words                      AGC_SETTLE[7:0]
+settling window            4 fine updates                AGC_SETTLE[11:8]
+run that restarts coarse   12 equal fine decisions       AGC_SETTLE[15:12]
+training time-out          8192 words                    AGC_LIMIT
+=========================  ============================  =================
+
+Steps are in 1/16 of a code, the accumulator's lowest four bits.
+
+Rates
+~~~~~
+
+The peak detector attacks in about 2 ns but droops slowly (the plant's
+``droop_mvppd_per_ns``, 1.5 mVppd/ns at tt). After a code change that lowers
+S, pd_high keeps reporting the old peak until the hold node has drooped to
+the new one. The blanking time must therefore cover the droop of one coarse
+step at the flip point::
+
+    blank_words x 8 ns x droop_mvppd_per_ns  >  flip x (10^(8 g / 20) - 1)
+
+with g the gain a code near the flip in dB. At 0.35 dB a code one coarse step
+moves S from 414 to 300 mVppd, which takes 76 ns to droop. The default
+blanking of 16 words is 128 ns (192 mVppd of droop) and includes the two
+cycles from agc_code to the captured pd_high. A fine step moves S by about
+12 mVppd, which droops in 8 ns.
+
+The fine period observes pd_high for 64 words, which is 128 cycles. The lane's
+PRBS7 at 8 bits a cycle repeats every 127 cycles, so every fine decision sees
+the pattern's largest peak and is exact: the code dithers between the two
+codes around the flip point. The coarse period observes only 16 words, so a
+coarse search may stop a code or two early, and the fine step corrects it.
+
+Training must settle within the 4096-word training row. The coarse search
+from code 128 reaches either end in at most 16 updates (512 words). The
+reversal leaves the code within 8 codes of the flip point, so the fine walk
+takes at most 8 updates (640 words), and the settling window 320 words. The
+worst case is about 1500 words.
+
+Settled
+~~~~~~~
+
+The loop is settled when, over the last window of 4 fine updates, the codes
+span 2 LSB or less and the decisions took both values (pd_high seen in some
+periods and not in others). Because the decisions are exact, this holds in
+the NEG's knee too, where a code moves the gain by only 0.14 dB (ff_cold's
+60 mVppd code lies there): the code still dithers by one code. A code pinned
+at either end never sees both decisions, so it never counts as settled. A
+swing below the range pins the code at 0 and ends in agc_timeout.
+
+Gearbox
+-------
+
+``gearbox`` packs two consecutive bytes into a word with the older byte in
+word[7:0], so word[0] is the oldest bit. word_valid is high in the cycle
+after each word is written, every second cycle.
+
+PRBS7 checker
+-------------
+
+``prbs7_check`` checks x^7 + x^6 + 1 on each word, once the lane is ready.
+While hunting, its register is fed with the received bits, so it
+synchronises itself. Four error-free words in a row (64 bits) give lock.
+
+A fed register counts one line error three times, at the bit itself and again
+6 and 7 bits later. After lock the register therefore runs free on its own
+sequence, and each line error counts exactly once. The rules are:
+
+- The error counter (16 bits) and the bit counter (32 bits) count only while
+  locked, saturate, and are cleared by the counter-clear bit.
+- Lock drops when a window of 16 words (256 bits) holds 8 errors or more.
+  Windows are fixed and counted from lock, and the errors of the window that
+  drops lock are counted.
+- Garbage (about half the bits wrong) drops lock within a few words.
+
+Registers
+---------
+
+Every register is 16 bits. Writes take effect on the cycle after reg_write.
+The registers are reset with the rest of the logic, so a write lands during
+the bias wait at the earliest.
+
+=======  ==============  ===  ============================================================
+Address  Name            R/W  Fields (reset value)
+=======  ==============  ===  ============================================================
+0x00     CONTROL         RW   [0] restart, [1] counter clear (both self-clearing, read 0),
+                              [2] agc_code override, [3] trim override (0)
+0x01     CODE_OVERRIDE   RW   [7:0] agc_code while overridden (128)
+0x02     TRIM_OVERRIDE   RW   [5:0] trim_a, [13:8] trim_b while overridden (32, 32)
+0x03     BIAS_WAIT       RW   words of bias wait (4096)
+0x04     AGC_START       RW   [7:0] start code of training (128)
+0x05     AGC_PERIOD      RW   [7:0] coarse, [15:8] fine update period in words (32, 80)
+0x06     AGC_STEP        RW   [7:0] coarse, [15:8] fine step in 1/16 code (128, 16)
+0x07     AGC_SETTLE      RW   [7:0] blanking words, [11:8] settling window in fine updates,
+                              [15:12] equal decisions that restart coarse (16, 4, 12)
+0x08     CAL_LIMIT       RW   calibration time-out in words (2048)
+0x09     AGC_LIMIT       RW   training time-out in words (8192)
+0x10     STATUS          R    see below
+0x11     AGC_CODE        R    [7:0] agc_code as driven
+0x12     CAL_TRIMS       R    [5:0] trim A, [13:8] trim B found by the calibration
+0x13     SETTLE_WORDS    R    words of training until agc_settled
+0x14     ERRORS          R    PRBS7 errors while locked
+0x15     BITS_LOW        R    bits checked while locked, [15:0]
+0x16     BITS_HIGH       R    bits checked while locked, [31:16]
+=======  ==============  ===  ============================================================
+
+The bit counter is live, so read BITS_HIGH, BITS_LOW and BITS_HIGH again,
+and repeat if the high half changed.
+
+=====  ==============
+Bit    STATUS
+=====  ==============
+0      ready
+1      cal_fail
+2      cal_timeout
+3      agc_settled
+4      agc_timeout
+5      prbs_lock
+6      bias_done
+7      calibration finished
+8      slicer A failed
+9      slicer B failed
+10     fine step in use
+13:11  step (0 BIAS, 1 CAL, 2 TRAIN, 3 READY, 4 FAULT)
+=====  ==============
+
+Plant and training
+------------------
+
+The logic trains against a behavioural plant of the lane (``sabagc/plant.py``),
+one step a clk250 cycle. The plant reads its figures from a parameter file.
+S follows the file's table against code and line swing, and the DCOC leaves
+o_raw/(1+A) of a front-end offset in use and holds in mute. The detector
+attacks, droops and flips as measured, the slicers decide against their
+trimmed thresholds with noise in mute, and the data in use is the victim's
+PRBS7. Below the table's least line swing, S scales with the swing, because
+the front end is linear there. The detector takes the envelope row of the
+nearest line swing.
+
+``sabagc/training.py`` compiles the RTL and the testbench once per folder with
+Icarus and runs the cases in cocotb. The harness wakes once a word, at every
+second falling edge of clk250, reads the logic's outputs, steps the plant two
+cycles and hands both cycles' data and pd_high to the testbench, which
+presents them on the two falling edges. The second cycle of a word therefore
+sees the logic's outputs one cycle late. That is well inside every wait of
+the logic. A case of 15000 words takes about 3 CPU seconds.
+
+Logic bench
+-----------
+
+The logic bench (``bench/logic/bench.py``, bench ``logic`` in the sign-off)
+runs every case on the typical plant, ``tests/cases/plant_tt.toml``, and
+fails when that file is missing. It prints ``case_NAME_pass`` for each case,
+``failures`` (the count of failed cases) and ``reset_unknown_bits``.
+
+==================  ==========================================  ===========================================
+Case                Stimulus                                    Passes when
+==================  ==========================================  ===========================================
+train_60 ... 800    60, 120, 300 and 800 mVppd                  ready, settled within 4096 words, S within
+                                                                10 % of the flip point, trims at the
+                                                                plant's crossing
+train_knee          the swing whose code lies where a code      as above
+                    moves the gain 0.14 dB or less
+front_offset        60 mVppd with (1 + A) times the             as above
+                    front_offset limit before the DCOC
+unequal_offsets     +12 mV on slicer A, -9 mV on slicer B       as above, each trim at its own crossing
+swing_step          60, 800 from word 8000, 60 from 12000       settles again at each swing, S within
+                                                                10 %, ready held
+below_range         half the least swing code 0 can regulate    agc_timeout with the code at 0
+cal_fail_low/high   a slicer offset beyond each end of the      cal_fail, not ready
+                    trim range
+cal_timeout         CAL_LIMIT of 64 words                       cal_timeout, not ready
+prbs_lock_clean     the 60 mVppd run                            locked, no errors, bits counted
+prbs_errors         five single errors, two a word apart        exactly five counted, lock held
+prbs_garbage        random bits from word 8000                  locked before, unlocked after
+gearbox_order       the 60 mVppd run                            every word holds the sent bytes in order
+overrides           code 200 and trims 10, 50 forced            outputs forced, no calibration
+restart             restart written after ready                 ready drops, calibrates again, ready again
+==================  ==========================================  ===========================================
+
+The reset test asserts rst_n with clk250 stopped, then runs the clock, releases
+rst_n and watches 512 cycles. Every output bit that is ever X or Z counts in
+``reset_unknown_bits``. ``make logic`` runs the bench as the sign-off does.

@@ -1,0 +1,195 @@
+// sabagc lane logic: bring-up sequence, slicer offset calibration, AGC loop, word gearbox and PRBS7 checker.
+// Everything runs on clk250 with a word strobe every second cycle. rst_n is asserted asynchronously and
+// released through a two-flop synchroniser, and its release starts the sequencer.
+`default_nettype none
+
+module sabagc_logic (
+  input  wire logic        clk250,
+  input  wire logic        rst_n,
+  input  wire logic [7:0]  data,
+  input  wire logic        pd_high,
+  output logic      [7:0]  agc_code,
+  output logic      [5:0]  trim_a,
+  output logic      [5:0]  trim_b,
+  output logic             pa_mute,
+  output logic      [15:0] word,
+  output logic             word_valid,
+  input  wire logic        reg_write,
+  input  wire logic [4:0]  reg_addr,
+  input  wire logic [15:0] reg_wdata,
+  output logic      [15:0] reg_rdata,
+  output logic             ready,
+  output logic             cal_fail,
+  output logic             cal_timeout,
+  output logic             agc_settled,
+  output logic             agc_timeout,
+  output logic             prbs_lock
+);
+
+  logic [1:0]  release_sync;
+  logic        reset_n;
+  logic        word_tick;
+  logic [7:0]  data_q;
+  logic        pd_q;
+
+  logic        restart, counter_clear, code_override_en, trim_override_en;
+  logic [7:0]  code_override, agc_start, coarse_period, fine_period, coarse_step, fine_step, blank_words;
+  logic [5:0]  trim_a_override, trim_b_override;
+  logic [3:0]  settle_updates, run_limit;
+  logic [15:0] bias_wait, cal_limit, agc_limit;
+
+  logic        cal_start, cal_done, cal_fail_a, cal_fail_b;
+  logic [5:0]  cal_trim_a, cal_trim_b;
+  logic        agc_load, agc_run, agc_fine;
+  logic [7:0]  loop_code;
+  logic        bias_done, cal_finished;
+  logic [2:0]  step;
+  logic [15:0] settle_words, error_count, status;
+  logic [31:0] bit_count;
+
+  // reset release
+  always_ff @(posedge clk250 or negedge rst_n) begin
+    if (!rst_n)
+      release_sync <= 2'b00;
+    else
+      release_sync <= {release_sync[0], 1'b1};
+  end
+  assign reset_n = release_sync[1];
+
+  // word strobe and input flops
+  always_ff @(posedge clk250 or negedge reset_n) begin
+    if (!reset_n) begin
+      word_tick <= 1'b0;
+      data_q    <= '0;
+      pd_q      <= 1'b0;
+    end else begin
+      word_tick <= !word_tick;
+      data_q    <= data;
+      pd_q      <= pd_high;
+    end
+  end
+
+  sequencer u_sequencer (
+    .clk          (clk250),
+    .rst_n        (reset_n),
+    .word_tick    (word_tick),
+    .restart      (restart),
+    .skip_cal     (trim_override_en),
+    .bias_wait    (bias_wait),
+    .cal_limit    (cal_limit),
+    .agc_limit    (agc_limit),
+    .cal_done     (cal_done),
+    .cal_failed   (cal_fail_a || cal_fail_b),
+    .agc_settled  (agc_settled),
+    .pa_mute      (pa_mute),
+    .cal_start    (cal_start),
+    .agc_load     (agc_load),
+    .agc_run      (agc_run),
+    .ready        (ready),
+    .bias_done    (bias_done),
+    .cal_finished (cal_finished),
+    .cal_fail     (cal_fail),
+    .cal_timeout  (cal_timeout),
+    .agc_timeout  (agc_timeout),
+    .step         (step),
+    .settle_words (settle_words)
+  );
+
+  offset_cal u_offset_cal (
+    .clk    (clk250),
+    .rst_n  (reset_n),
+    .start  (cal_start),
+    .data   (data_q),
+    .trim_a (cal_trim_a),
+    .trim_b (cal_trim_b),
+    .done   (cal_done),
+    .fail_a (cal_fail_a),
+    .fail_b (cal_fail_b)
+  );
+
+  agc_loop u_agc_loop (
+    .clk            (clk250),
+    .rst_n          (reset_n),
+    .word_tick      (word_tick),
+    .load           (agc_load),
+    .run            (agc_run),
+    .pd_high        (pd_q),
+    .start_code     (agc_start),
+    .coarse_period  (coarse_period),
+    .fine_period    (fine_period),
+    .blank_words    (blank_words),
+    .coarse_step    (coarse_step),
+    .fine_step      (fine_step),
+    .settle_updates (settle_updates),
+    .run_limit      (run_limit),
+    .code           (loop_code),
+    .settled        (agc_settled),
+    .fine           (agc_fine)
+  );
+
+  gearbox u_gearbox (
+    .clk        (clk250),
+    .rst_n      (reset_n),
+    .word_tick  (word_tick),
+    .data       (data_q),
+    .word       (word),
+    .word_valid (word_valid)
+  );
+
+  prbs7_check u_prbs7_check (
+    .clk        (clk250),
+    .rst_n      (reset_n),
+    .word       (word),
+    .word_valid (word_valid),
+    .enable     (ready),
+    .clear      (counter_clear),
+    .lock       (prbs_lock),
+    .errors     (error_count),
+    .bits       (bit_count)
+  );
+
+  // codes to the front end
+  assign agc_code = code_override_en ? code_override : loop_code;
+  assign trim_a   = trim_override_en ? trim_a_override : cal_trim_a;
+  assign trim_b   = trim_override_en ? trim_b_override : cal_trim_b;
+
+  assign status = {2'd0, step, agc_fine, cal_fail_b, cal_fail_a, cal_finished, bias_done,
+                   prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, ready};
+
+  regs u_regs (
+    .clk              (clk250),
+    .rst_n            (reset_n),
+    .reg_write        (reg_write),
+    .reg_addr         (reg_addr),
+    .reg_wdata        (reg_wdata),
+    .reg_rdata        (reg_rdata),
+    .restart          (restart),
+    .counter_clear    (counter_clear),
+    .code_override_en (code_override_en),
+    .trim_override_en (trim_override_en),
+    .code_override    (code_override),
+    .trim_a_override  (trim_a_override),
+    .trim_b_override  (trim_b_override),
+    .bias_wait        (bias_wait),
+    .agc_start        (agc_start),
+    .coarse_period    (coarse_period),
+    .fine_period      (fine_period),
+    .coarse_step      (coarse_step),
+    .fine_step        (fine_step),
+    .blank_words      (blank_words),
+    .settle_updates   (settle_updates),
+    .run_limit        (run_limit),
+    .cal_limit        (cal_limit),
+    .agc_limit        (agc_limit),
+    .status           (status),
+    .agc_code         (agc_code),
+    .cal_trim_a       (cal_trim_a),
+    .cal_trim_b       (cal_trim_b),
+    .settle_words     (settle_words),
+    .error_count      (error_count),
+    .bit_count        (bit_count)
+  );
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,124 @@
+// Bring-up sequence of the lane, started by the release of rst_n.
+// The bias wait keeps pa_mute low so the DCOC settles closed-loop at the reset code while the coupling
+// network charges. pa_mute is then set for the slicer offset calibration (skipped while the trims are
+// forced), released for AGC training, and the lane is ready once the loop settles. Calibration and
+// training each have a time-out in words, and a failed or timed-out step stops the sequence with its
+// flag set until a restart.
+`default_nettype none
+
+module sequencer (
+  input  wire logic        clk,
+  input  wire logic        rst_n,
+  input  wire logic        word_tick,
+  input  wire logic        restart,
+  input  wire logic        skip_cal,        // trims forced from the registers
+  input  wire logic [15:0] bias_wait,
+  input  wire logic [15:0] cal_limit,
+  input  wire logic [15:0] agc_limit,
+  input  wire logic        cal_done,
+  input  wire logic        cal_failed,
+  input  wire logic        agc_settled,
+  output logic             pa_mute,
+  output logic             cal_start,
+  output logic             agc_load,
+  output logic             agc_run,
+  output logic             ready,
+  output logic             bias_done,
+  output logic             cal_finished,
+  output logic             cal_fail,
+  output logic             cal_timeout,
+  output logic             agc_timeout,
+  output logic      [2:0]  step,
+  output logic      [15:0] settle_words
+);
+
+  // mute settling before the first count
+  localparam logic [15:0] MUTE_WORDS = 16'd16;
+
+  typedef enum logic [2:0] {BIAS, CAL, TRAIN, READY, FAULT} step_t;
+
+  step_t       state;
+  logic [15:0] words;
+  logic        cal_started;
+
+  assign step     = state;
+  assign pa_mute  = state == CAL;
+  assign agc_load = state == BIAS || state == CAL;
+  assign agc_run  = state == TRAIN || state == READY;
+  assign ready    = state == READY;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= BIAS;
+      words        <= '0;
+      cal_started  <= 1'b0;
+      cal_start    <= 1'b0;
+      bias_done    <= 1'b0;
+      cal_finished <= 1'b0;
+      cal_fail     <= 1'b0;
+      cal_timeout  <= 1'b0;
+      agc_timeout  <= 1'b0;
+      settle_words <= '0;
+    end else if (restart) begin
+      state        <= BIAS;
+      words        <= '0;
+      cal_started  <= 1'b0;
+      cal_start    <= 1'b0;
+      bias_done    <= 1'b0;
+      cal_finished <= 1'b0;
+      cal_fail     <= 1'b0;
+      cal_timeout  <= 1'b0;
+      agc_timeout  <= 1'b0;
+      settle_words <= '0;
+    end else begin
+      cal_start <= 1'b0;
+      if (word_tick && words != 16'hFFFF)
+        words <= words + 16'd1;
+
+      case (state)
+        BIAS:
+          if (words >= bias_wait) begin
+            if (skip_cal)
+              state <= TRAIN;
+            else
+              state <= CAL;
+            words     <= '0;
+            bias_done <= 1'b1;
+          end
+
+        CAL: begin
+          if (!cal_started && words >= MUTE_WORDS) begin
+            cal_started <= 1'b1;
+            cal_start   <= 1'b1;
+          end
+          if (cal_started && !cal_start && cal_done) begin
+            cal_finished <= 1'b1;
+            cal_fail     <= cal_failed;
+            if (cal_failed)
+              state <= FAULT;
+            else
+              state <= TRAIN;
+            words        <= '0;
+          end else if (words >= cal_limit) begin
+            cal_timeout <= 1'b1;
+            state       <= FAULT;
+          end
+        end
+
+        TRAIN:
+          if (agc_settled) begin
+            state        <= READY;
+            settle_words <= words;
+          end else if (words >= agc_limit) begin
+            agc_timeout <= 1'b1;
+            state       <= FAULT;
+          end
+
+        default: ;
+      endcase
+    end
+  end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,331 @@
+"""Behavioural plant of the lane around the logic, one step a clk250 cycle."""
+
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .prbs import prbs
+
+CYCLE_NS = 4.0
+BITS = 8                     # demux bits a cycle
+ENVELOPE_CYCLES = 127
+CODES = 256
+TRIMS = 64
+CM_TAU_NS = 3000.0           # coupling network, charged from zero at rst_n release
+ERROR_BIT = 3                # bit flipped in a word's first byte by an injected error
+
+
+class PlantError(ValueError):
+    pass
+
+
+def load(path):
+    """Parameter dict from a plant file, checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlantError(f"plant parameter file {path} is missing")
+    try:
+        params = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise PlantError(f"plant parameter file {path} is not valid TOML: {error}") from None
+    check(params, str(path))
+    return params
+
+
+def _numbers(params, section, key, source, count=None, low=None, high=None):
+    table = params.get(section)
+    if not isinstance(table, dict):
+        raise PlantError(f"{source}: section [{section}] is missing")
+    if key not in table:
+        raise PlantError(f"{source}: [{section}] {key} is missing")
+    values = table[key]
+    scalar = not isinstance(values, list)
+    items = [values] if scalar else values
+    if not items or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                            for v in items):
+        raise PlantError(f"{source}: [{section}] {key} must be a finite number or a list of them")
+    if count is not None and len(items) != count:
+        raise PlantError(f"{source}: [{section}] {key} has {len(items)} values, expected {count}")
+    if low is not None and min(items) <= low:
+        raise PlantError(f"{source}: [{section}] {key} must be above {low}")
+    if high is not None and max(items) > high:
+        raise PlantError(f"{source}: [{section}] {key} must be {high} or less")
+    return items[0] if scalar else [float(v) for v in items]
+
+
+def _rising(values, name, source):
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise PlantError(f"{source}: {name} must rise")
+
+
+def _rows(params, section, key, rows, columns, source):
+    table = params[section]
+    if key not in table:
+        raise PlantError(f"{source}: [{section}] {key} is missing")
+    values = table[key]
+    if not isinstance(values, list) or len(values) != rows:
+        raise PlantError(f"{source}: [{section}] {key} must have {rows} rows")
+    for index, row in enumerate(values):
+        if (not isinstance(row, list) or len(row) != columns
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in row)):
+            raise PlantError(f"{source}: [{section}] {key} row {index} must hold {columns} numbers")
+    return [[float(v) for v in row] for row in values]
+
+
+def check(params, source="plant parameters"):
+    """Raises PlantError naming the first key that is missing or out of shape."""
+    if not isinstance(params, dict):
+        raise PlantError(f"{source}: not a table of parameters")
+    codes = _numbers(params, "swing", "codes", source, low=-1, high=CODES - 1)
+    _rising(codes, "[swing] codes", source)
+    if codes[0] != 0 or codes[-1] != CODES - 1 or any(b - a > 8 for a, b in zip(codes, codes[1:])):
+        raise PlantError(f"{source}: [swing] codes must run from 0 to 255 with no gap above 8")
+    lines = _numbers(params, "swing", "line_mvppd", source, low=0)
+    _rising(lines, "[swing] line_mvppd", source)
+    swings = _rows(params, "swing", "s_mvppd", len(lines), len(codes), source)
+    if any(min(row) <= 0 or row[0] <= row[-1] for row in swings):
+        raise PlantError(f"{source}: [swing] s_mvppd must be positive and fall from code 0 to 255")
+
+    for key in ("flip_mvppd", "attack_ns", "droop_mvppd_per_ns", "small_signal_ns"):
+        _numbers(params, "detector", key, source, low=0)
+    envelope_lines = _numbers(params, "detector", "envelope_line_mvppd", source, low=0)
+    _rising(envelope_lines, "[detector] envelope_line_mvppd", source)
+    envelope = _rows(params, "detector", "envelope", len(envelope_lines), ENVELOPE_CYCLES, source)
+    if any(min(row) < 0 or abs(max(row) - 1.0) > 1e-3 for row in envelope):
+        raise PlantError(f"{source}: [detector] envelope rows must lie in 0..1 with 1 as their largest value")
+
+    trim_codes = _numbers(params, "slicer", "trim_codes", source, count=2, low=-1, high=TRIMS - 1)
+    if trim_codes[0] == trim_codes[1]:
+        raise PlantError(f"{source}: [slicer] trim_codes must differ")
+    _numbers(params, "slicer", "threshold_a_mv", source, count=2)
+    _numbers(params, "slicer", "threshold_b_mv", source, count=2)
+    _numbers(params, "slicer", "mute_offset_mv", source)
+    _numbers(params, "slicer", "noise_mv_rms", source, low=-1e-12)
+    _numbers(params, "dcoc", "loop_gain", source, low=0)
+    _numbers(params, "dcoc", "corner_khz", source, low=0)
+    _numbers(params, "front", "offset_limit_mv", source, low=0)
+
+
+def swing_table(params, line_mvppd):
+    """S in mVppd at every code for one line swing, before the common-mode factor.
+
+    Linear in code and in log(line swing) inside the table. Below its least line swing the lowest row
+    scales with the swing (the front end is linear there), and above its largest there is no figure.
+    """
+    codes = params["swing"]["codes"]
+    lines = params["swing"]["line_mvppd"]
+    rows = [np.interp(np.arange(CODES), codes, row) for row in params["swing"]["s_mvppd"]]
+    if line_mvppd <= 0:
+        raise PlantError(f"line swing {line_mvppd} mVppd must be positive")
+    if line_mvppd > lines[-1] * (1 + 1e-9):
+        raise PlantError(f"line swing {line_mvppd} mVppd is above the plant's table ({lines[-1]} mVppd)")
+    if line_mvppd <= lines[0]:
+        return rows[0] * (line_mvppd / lines[0])
+    upper = int(np.searchsorted(lines, line_mvppd))
+    upper = min(upper, len(lines) - 1)
+    lower = upper - 1
+    share = math.log(line_mvppd / lines[lower]) / math.log(lines[upper] / lines[lower])
+    return rows[lower] + share * (rows[upper] - rows[lower])
+
+
+def threshold_mv(params, slicer, trim, extra_mv=0.0):
+    """Slicer threshold at the slicer input, linear through the two measured trim codes."""
+    codes = params["slicer"]["trim_codes"]
+    volts = params["slicer"][f"threshold_{slicer}_mv"]
+    slope = (volts[1] - volts[0]) / (codes[1] - codes[0])
+    return volts[0] + slope * (trim - codes[0]) + extra_mv
+
+
+def expected_trim(params, slicer, extra_mv=0.0):
+    """First code whose threshold reaches pa2's mute output, or None when there is no crossing.
+
+    There is none when code 0 already reaches it or code 63 still does not, the two cases of cal_fail.
+    """
+    mute = params["slicer"]["mute_offset_mv"]
+    for trim in range(TRIMS):
+        if threshold_mv(params, slicer, trim, extra_mv) >= mute:
+            return trim if trim > 0 else None
+    return None
+
+
+def hold_step(hold, peak, attack, droop):
+    """The detector's hold after one cycle whose peak is given: attack toward a higher peak, droop toward a lower."""
+    if peak > hold:
+        return hold + (peak - hold) * attack
+    return max(peak, hold - droop)
+
+
+def hold_threshold(params):
+    """The hold at which pd_high turns.
+
+    The flip point is the S at which the transistor detector, driven by the lowest line swing's stimulus, is
+    high half the time. Here the hold follows each cycle's peak, which the envelope keeps below S, so the
+    threshold is the median hold at S = flip_mvppd in steady state.
+    """
+    detector = params["detector"]
+    flip = detector["flip_mvppd"]
+    attack = 1.0 - math.exp(-CYCLE_NS / detector["attack_ns"])
+    droop = detector["droop_mvppd_per_ns"] * CYCLE_NS
+    envelope = detector["envelope"][0]
+    settle = max(20, int(10 * max(detector["attack_ns"], flip / max(droop, 1e-12) * CYCLE_NS) / CYCLE_NS))
+    hold, held = 0.0, []
+    for cycle in range(settle + 8 * ENVELOPE_CYCLES):
+        hold = hold_step(hold, flip * envelope[cycle % ENVELOPE_CYCLES], attack, droop)
+        if cycle >= settle:
+            held.append(hold)
+    return float(np.median(held))
+
+
+def least_regulated_swing(params):
+    """Least line swing that code 0 brings up to the flip point."""
+    flip = params["detector"]["flip_mvppd"]
+    top = params["swing"]["line_mvppd"][-1]
+    if swing_table(params, top)[0] < flip:
+        raise PlantError("code 0 does not reach the flip point at the largest line swing")
+    low, high = 1e-3, top
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if swing_table(params, middle)[0] >= flip:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+class Plant:
+    """The lane around the logic: step() takes the logic's outputs of one cycle and gives the next data and pd_high."""
+
+    def __init__(self, params, line_mvppd=None, schedule=None, slicer_offset_mv=(0.0, 0.0),
+                 front_offset_raw_mv=0.0, errors_at_words=(), garbage=False, seed=1, cm_tau_ns=CM_TAU_NS):
+        check(params)
+        if (line_mvppd is None) == (schedule is None):
+            raise PlantError("give either a line swing or a schedule")
+        self.params = params
+        self.schedule = sorted((int(word), float(line)) for word, line in (schedule or [(0, line_mvppd)]))
+        if self.schedule[0][0] != 0:
+            raise PlantError("a schedule starts at word 0")
+        self._tables = {line: swing_table(params, line).tolist() for _, line in self.schedule}
+
+        detector = params["detector"]
+        self.flip = hold_threshold(params)
+        self.attack = 1.0 - math.exp(-CYCLE_NS / detector["attack_ns"])
+        self.droop = detector["droop_mvppd_per_ns"] * CYCLE_NS
+        self._envelope_lines = detector["envelope_line_mvppd"]
+        self._envelopes = [list(map(float, row)) for row in detector["envelope"]]
+
+        slicer = params["slicer"]
+        self.mute_offset = slicer["mute_offset_mv"]
+        self.noise = slicer["noise_mv_rms"]
+        self.slicer_offset = tuple(float(v) for v in slicer_offset_mv)
+        self._thresholds = [[threshold_mv(params, name, trim, extra) for trim in range(TRIMS)]
+                            for name, extra in zip("ab", self.slicer_offset)]
+
+        gain = params["dcoc"]["loop_gain"]
+        self.raw_offset = float(front_offset_raw_mv)
+        self.settled_correction = self.raw_offset * gain / (1.0 + gain)
+        tau_ns = 1e6 / (2 * math.pi * params["dcoc"]["corner_khz"])
+        self.dcoc = 1.0 - math.exp(-CYCLE_NS / tau_ns)
+        self.cm_tau = float(cm_tau_ns)
+
+        bits = prbs(7, BITS * ENVELOPE_CYCLES)
+        self._bytes = [sum(bits[BITS * k + i] << i for i in range(BITS)) for k in range(ENVELOPE_CYCLES)]
+        self.errors_at_words = set(int(word) for word in errors_at_words)
+        self.garbage_from = None if garbage is False else (0 if garbage is True else int(garbage))
+        self._rng = np.random.default_rng(seed)
+        self._normals = []
+        self._random_bytes = []
+
+        self.cycle = -1
+        self.released = None
+        self.correction = 0.0
+        self.h = 0.0
+        self.pd_high = 0
+        self._segment = 0
+        self._use_segment(0)
+
+    def _use_segment(self, index):
+        self._segment = index
+        self.line_mvppd = self.schedule[index][1]
+        self._table = self._tables[self.line_mvppd]
+        nearest = min(range(len(self._envelope_lines)),
+                      key=lambda k: abs(math.log(self._envelope_lines[k] / self.line_mvppd)))
+        self._envelope = self._envelopes[nearest]
+
+    def _normal(self):
+        if not self._normals:
+            self._normals = self._rng.standard_normal(4096).tolist()
+        return self._normals.pop()
+
+    def _random_byte(self):
+        if not self._random_bytes:
+            self._random_bytes = self._rng.integers(0, 256, 4096).tolist()
+        return self._random_bytes.pop()
+
+    @property
+    def word(self):
+        """Words since rst_n release, None before it."""
+        return None if self.released is None else (self.cycle - self.released) >> 1
+
+    def cm_factor(self):
+        if self.released is None:
+            return 0.0
+        time_ns = (self.cycle - self.released + 1) * CYCLE_NS
+        return 1.0 - math.exp(-time_ns / self.cm_tau) if time_ns < 40 * self.cm_tau else 1.0
+
+    def swing(self, code):
+        """Regulated swing S now at a code, common-mode factor included."""
+        return self._table[code] * self.cm_factor()
+
+    @property
+    def offset_mv(self):
+        """Front-end offset at the slicer input after the DCOC."""
+        return self.raw_offset - self.correction
+
+    def step(self, agc_code, trim_a, trim_b, pa_mute, rst_n):
+        """One clk250 cycle: the logic's outputs in, (data, pd_high) for the next rising edge out."""
+        self.cycle += 1
+        if not rst_n:
+            self.released = None
+            self.correction = 0.0
+            self.h = 0.0
+            self.pd_high = 0
+            return 0, 0
+        if self.released is None:
+            self.released = self.cycle
+        age = self.cycle - self.released
+        word = age >> 1
+        if self._segment + 1 < len(self.schedule) and word >= self.schedule[self._segment + 1][0]:
+            self._use_segment(self._segment + 1)
+
+        # DCOC, held in mute
+        if not pa_mute:
+            self.correction += (self.settled_correction - self.correction) * self.dcoc
+        offset = self.raw_offset - self.correction
+
+        # peak detector and pdcomp
+        index = self.cycle % ENVELOPE_CYCLES
+        if pa_mute:
+            peak = 2.0 * abs(self.mute_offset)
+        else:
+            peak = (self.swing(agc_code) + 2.0 * abs(offset)) * self._envelope[index]
+        self.h = hold_step(self.h, peak, self.attack, self.droop)
+        self.pd_high = 1 if self.h > self.flip else 0
+
+        # slicer decisions
+        if pa_mute:
+            threshold_a = self._thresholds[0][trim_a]
+            threshold_b = self._thresholds[1][trim_b]
+            data = 0
+            for bit in range(BITS):
+                level = self.mute_offset + self.noise * self._normal()
+                if level > (threshold_b if bit & 1 else threshold_a):
+                    data |= 1 << bit
+        elif self.garbage_from is not None and word >= self.garbage_from:
+            data = self._random_byte()
+        else:
+            data = self._bytes[index]
+            if not age & 1 and word in self.errors_at_words:
+                data ^= 1 << ERROR_BIT
+        return data, self.pd_high

@@ -1,0 +1,268 @@
+import math
+
+import pytest
+
+from sabagc import plant as plant_module
+from sabagc.plant import Plant, PlantError, expected_trim, hold_threshold, least_regulated_swing, load, swing_table
+
+CODES = list(range(0, 256, 8)) + [255]
+
+
+def params(noise=0.0, envelope=None):
+    low = [600.0 - 2.0 * code for code in CODES]
+    return {
+        "corner": "tt",
+        "swing": {"codes": CODES, "line_mvppd": [60.0, 120.0], "s_mvppd": [low, [2 * v for v in low]]},
+        "detector": {"flip_mvppd": 300.0, "attack_ns": 2.0, "droop_mvppd_per_ns": 1.5, "small_signal_ns": 20.0,
+                     "envelope_line_mvppd": [60.0, 120.0], "envelope": [envelope or [1.0] * 127] * 2},
+        "slicer": {"trim_codes": [32, 40], "threshold_a_mv": [-1.8, 8.8], "threshold_b_mv": [-1.5, 9.1],
+                   "mute_offset_mv": 0.0, "noise_mv_rms": noise},
+        "dcoc": {"loop_gain": 21.0, "corner_khz": 111.0},
+        "front": {"offset_limit_mv": 10.0},
+    }
+
+
+def released(plant, code=100, cycles=1, mute=0, trims=(32, 32)):
+    for _ in range(cycles):
+        out = plant.step(code, trims[0], trims[1], mute, 1)
+    return out
+
+
+# swing table
+
+def test_swing_at_a_table_point_and_between():
+    table = swing_table(params(), 60.0)
+    assert table[8] == pytest.approx(584.0)
+    assert table[4] == pytest.approx(592.0)
+    assert table[255] == pytest.approx(90.0)
+
+
+def test_swing_between_rows_is_linear_in_log_swing():
+    assert swing_table(params(), math.sqrt(60.0 * 120.0))[8] == pytest.approx(1.5 * 584.0)
+    assert swing_table(params(), 120.0)[8] == pytest.approx(2 * 584.0)
+
+
+def test_swing_below_the_table_scales_and_above_fails():
+    assert swing_table(params(), 30.0)[8] == pytest.approx(292.0)
+    with pytest.raises(PlantError, match="above"):
+        swing_table(params(), 130.0)
+
+
+def test_least_regulated_swing():
+    # S(0) is 600 mVppd at 60 mVppd and scales below it
+    assert least_regulated_swing(params()) == pytest.approx(30.0, rel=1e-6)
+
+
+# detector
+
+def test_detector_attack():
+    plant = Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3)
+    code = 100                                    # S = 400 mVppd
+    _, pd_high = released(plant, code)
+    assert plant.h == pytest.approx(400.0 * (1 - math.exp(-2.0)), rel=1e-3)
+    assert pd_high == 1
+    released(plant, code)
+    assert plant.h == pytest.approx(400.0 * (1 - math.exp(-4.0)), rel=1e-3)
+
+
+def test_detector_droop():
+    plant = Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3)
+    released(plant, 100, cycles=60)
+    assert plant.h == pytest.approx(400.0, rel=1e-6)
+    # S falls to 200 mVppd: 6 mVppd a cycle down to the new peak
+    released(plant, 200, cycles=10)
+    assert plant.h == pytest.approx(340.0, rel=1e-4)
+    lows = 0
+    for cycle in range(1, 40):
+        _, pd_high = released(plant, 200)
+        if not pd_high and not lows:
+            lows = cycle + 10
+    assert lows == 17
+    assert plant.h == pytest.approx(200.0)
+
+
+def test_detector_sees_only_the_mute_offset_in_mute():
+    values = params()
+    values["slicer"]["mute_offset_mv"] = 2.0
+    plant = Plant(values, line_mvppd=60.0, cm_tau_ns=1e-3)
+    released(plant, 100, cycles=400, mute=1)
+    assert plant.h == pytest.approx(4.0)
+
+
+def test_hold_threshold_is_the_flip_point_on_a_flat_envelope():
+    assert hold_threshold(params()) == pytest.approx(300.0, rel=1e-6)
+    assert hold_threshold(params(envelope=[0.6] * 127)) == pytest.approx(180.0, rel=1e-6)
+
+
+def test_hold_threshold_sits_between_the_holds_of_an_alternating_envelope():
+    # Peaks of 300 and 180 mVppd in turn, attack a = 1 - exp(-2) a cycle, droop 6 mVppd a cycle. In steady
+    # state h1 = h0 + (300 - h0) a and h0 = h1 - 6, so h1 = 306 - 6/a. The period holds one more trough
+    # than peaks, so the median is a trough's hold, h0 = 300 - 6/a = 293.06.
+    envelope = [1.0, 0.6] * 63 + [0.6]
+    attack = 1 - math.exp(-2)
+    expected = 300 - 6 / attack
+    assert hold_threshold(params(envelope=envelope)) == pytest.approx(expected, abs=0.5)
+
+
+def test_detector_turns_at_the_flip_point():
+    envelope = [1.0, 0.6] * 63 + [0.6]
+    duty = {}
+    for code in (147, 153):                           # S of 306 and 294 mVppd
+        plant = Plant(params(envelope=envelope), line_mvppd=60.0, cm_tau_ns=1e-3)
+        released(plant, code, cycles=127 * 4)
+        duty[code] = sum(released(plant, code)[1] for _ in range(127 * 4)) / (127 * 4)
+    assert duty[147] > 0.45 and duty[153] == 0.0
+
+
+# DCOC
+
+def test_dcoc_residual_after_settling_and_held_in_mute():
+    plant = Plant(params(), line_mvppd=60.0, front_offset_raw_mv=220.0)
+    tau_cycles = 1e6 / (2 * math.pi * 111.0) / 4.0
+    released(plant, cycles=round(tau_cycles))
+    assert plant.offset_mv == pytest.approx(10.0 + 210.0 * math.exp(-1), rel=0.01)
+    released(plant, cycles=round(20 * tau_cycles))
+    assert plant.offset_mv == pytest.approx(220.0 / 22.0, rel=1e-4)
+
+    plant = Plant(params(), line_mvppd=60.0, front_offset_raw_mv=220.0)
+    released(plant, cycles=round(tau_cycles))
+    held = plant.offset_mv
+    released(plant, cycles=1000, mute=1)
+    assert plant.offset_mv == pytest.approx(held)
+    plant.step(100, 32, 32, 0, 0)
+    assert plant.offset_mv == pytest.approx(220.0)
+
+
+def test_coupling_network_charges_from_release():
+    plant = Plant(params(), line_mvppd=60.0)
+    released(plant, 100, cycles=750)                  # 3 us
+    assert plant.swing(100) == pytest.approx(400.0 * (1 - math.exp(-1)), rel=1e-3)
+
+
+# slicers
+
+def mute_bits(plant, trims):
+    data, _ = released(plant, trims=trims, mute=1)
+    return [data >> bit & 1 for bit in range(0, 8, 2)], [data >> bit & 1 for bit in range(1, 8, 2)]
+
+
+def test_slicers_flip_at_their_own_trims():
+    plant = Plant(params(), line_mvppd=60.0, slicer_offset_mv=(12.0, -9.0))
+    assert mute_bits(plant, (24, 39)) == ([1] * 4, [1] * 4)
+    assert mute_bits(plant, (25, 40)) == ([0] * 4, [0] * 4)
+    assert mute_bits(plant, (25, 39)) == ([0] * 4, [1] * 4)
+    assert (expected_trim(params(), "a", 12.0), expected_trim(params(), "b", -9.0)) == (25, 40)
+
+
+def test_slicers_swap_with_swapped_offsets():
+    plant = Plant(params(), line_mvppd=60.0, slicer_offset_mv=(-9.0, 12.0))
+    assert mute_bits(plant, (40, 24)) == ([1] * 4, [1] * 4)
+    assert mute_bits(plant, (41, 25)) == ([0] * 4, [0] * 4)
+    assert (expected_trim(params(), "a", -9.0), expected_trim(params(), "b", 12.0)) == (41, 25)
+
+
+def test_trim_out_of_range_has_no_crossing():
+    assert expected_trim(params(), "a", 50.0) is None
+    assert expected_trim(params(), "a", -50.0) is None
+
+
+def test_noise_is_seeded():
+    runs = []
+    for _ in range(2):
+        plant = Plant(params(noise=0.8), line_mvppd=60.0, seed=5)
+        runs.append([released(plant, trims=(33, 33), mute=1)[0] for _ in range(50)])
+    assert runs[0] == runs[1]
+    assert len(set(runs[0])) > 10
+
+
+# data in use
+
+def stream(plant, cycles):
+    bits = []
+    for _ in range(cycles):
+        data, _ = released(plant)
+        bits += [data >> bit & 1 for bit in range(8)]
+    return bits
+
+
+def test_data_is_prbs7_oldest_bit_first():
+    bits = stream(Plant(params(), line_mvppd=60.0), 40)
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, len(bits)))
+    assert bits[:7] != [1] * 7 or bits[7] == 0
+
+
+def test_injected_errors_flip_one_bit_each():
+    clean = stream(Plant(params(), line_mvppd=60.0), 40)
+    hit = stream(Plant(params(), line_mvppd=60.0, errors_at_words=(3, 10)), 40)
+    assert [n for n, (a, b) in enumerate(zip(clean, hit)) if a != b] == [6 * 8 + 3, 20 * 8 + 3]
+
+
+def test_garbage_from_a_word():
+    clean = stream(Plant(params(), line_mvppd=60.0), 40)
+    garbage = stream(Plant(params(), line_mvppd=60.0, garbage=10), 40)
+    assert clean[:160] == garbage[:160]
+    assert sum(a != b for a, b in zip(clean[160:], garbage[160:])) > 40
+
+
+def test_reset_holds_outputs_low():
+    plant = Plant(params(), line_mvppd=60.0)
+    assert plant.step(100, 32, 32, 0, 0) == (0, 0)
+
+
+def test_schedule_changes_the_swing():
+    plant = Plant(params(), schedule=[(0, 60.0), (5, 120.0)], cm_tau_ns=1e-3)
+    released(plant, cycles=10)
+    assert plant.swing(100) == pytest.approx(400.0)
+    released(plant, cycles=2)
+    assert plant.swing(100) == pytest.approx(800.0)
+
+
+# parameter file
+
+def test_missing_file(tmp_path):
+    with pytest.raises(PlantError, match="missing"):
+        load(tmp_path / "plant_tt.toml")
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "plant_tt.toml"
+    path.write_text("corner = \"tt\"\n[swing\ncodes = [0, 8\n")
+    with pytest.raises(PlantError, match="not valid TOML"):
+        load(path)
+
+
+def test_file_with_a_missing_key(tmp_path):
+    path = tmp_path / "plant_tt.toml"
+    path.write_text('corner = "tt"\n[swing]\ncodes = [0, 255]\n')
+    with pytest.raises(PlantError, match="no gap above 8"):
+        load(path)
+
+
+@pytest.mark.parametrize("section, key, value, message", [
+    ("detector", "flip_mvppd", None, "flip_mvppd is missing"),
+    ("swing", "s_mvppd", [[1.0] * 33], "2 rows"),
+    ("detector", "envelope", [[0.5] * 127] * 2, "largest"),
+    ("slicer", "trim_codes", [32, 32], "must differ"),
+    ("dcoc", "loop_gain", "21", "finite number"),
+])
+def test_garbled_parameters(section, key, value, message):
+    values = params()
+    if value is None:
+        del values[section][key]
+    else:
+        values[section][key] = value
+    with pytest.raises(PlantError, match=message):
+        Plant(values, line_mvppd=60.0)
+
+
+def test_round_trip_through_a_file(tmp_path):
+    values = params()
+    lines = ['corner = "tt"']
+    for section, table in values.items():
+        if isinstance(table, dict):
+            lines.append(f"[{section}]")
+            lines += [f"{key} = {value!r}" for key, value in table.items()]
+    path = tmp_path / "plant_tt.toml"
+    path.write_text("\n".join(lines) + "\n")
+    assert load(path)["swing"]["s_mvppd"][1][0] == pytest.approx(1200.0)
+    assert plant_module.CYCLE_NS == 4.0
