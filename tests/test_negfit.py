@@ -1,0 +1,162 @@
+import numpy as np
+import pytest
+
+from sabagc.negfit import TABLE_II, NegFitError, fit_neg, g, widest_span, worst_error_db
+
+NEPER_DB = 20 * np.log10(np.e)
+
+
+def shifted(region, centre):
+    """Table II's G_n moved to approximate exp(-x) about x = centre (exp(-centre) G_n(x - centre))."""
+    a, b, c, d, e, f = TABLE_II[region]
+    scale = np.exp(-centre)
+    return np.array([scale * (a - b * centre), scale * b, c, scale ** 2 * (d - e * centre + f * centre ** 2),
+                     scale ** 2 * (e - 2 * f * centre), scale ** 2 * f])
+
+
+def in_volts(coefficients, level, centre, scale):
+    """g of (Vctrl - centre) / scale times level, written as g of Vctrl."""
+    a, b, c, d, e, f = coefficients
+    return (level * (a - b * centre / scale), level * b / scale, c * np.sign(level),
+            level ** 2 * (d - e * centre / scale + f * centre ** 2 / scale ** 2),
+            level ** 2 * (e / scale - 2 * f * centre / scale ** 2), level ** 2 * f / scale ** 2)
+
+
+FIRST = shifted(1, -0.5) * [1.02, 1, 1, 1, 1, 1]
+SECOND = shifted(2, 0.6)
+VCTRL = np.linspace(0.5, 1.2, 43)
+
+
+def known_curve(vm):
+    x = (VCTRL - 0.8) / 0.15
+    return 0.1 * np.where(VCTRL < vm, g(FIRST, x), g(SECOND, x))
+
+
+def exponential(vctrl, scale, level=0.5):
+    return level * np.exp(-(vctrl - 0.3) / scale)
+
+
+@pytest.fixture(scope="module")
+def exponential_fit():
+    vctrl = np.linspace(0.3, 0.75, 41)
+    return vctrl, fit_neg(vctrl, exponential(vctrl, 0.15), grid_points=91)
+
+
+def test_table_ii_approximates_exp_minus_x_about_zero():
+    for region in (1, 2):
+        assert g(TABLE_II[region], 0.0) == pytest.approx(1.0, abs=0.01)
+        slope = (g(TABLE_II[region], 1e-4) - g(TABLE_II[region], -1e-4)) / 2e-4
+        assert slope == pytest.approx(-1.0, abs=0.02)
+
+
+# the transition early and late in the sweep, between the points that the coarse search tries
+@pytest.mark.parametrize("vm", [0.64, 0.875])
+def test_fit_recovers_known_coefficients(vm):
+    found = fit_neg(VCTRL, known_curve(vm), grid_points=81)
+    assert found.worst_error_db < 1e-3
+    spacing = VCTRL[1] - VCTRL[0]
+    assert abs(found.vm - vm) <= spacing
+    volts = found.in_volts()
+    assert np.allclose(volts[1], in_volts(FIRST, 0.1, 0.8, 0.15), rtol=1e-4, atol=1e-6)
+    assert np.allclose(volts[2], in_volts(SECOND, 0.1, 0.8, 0.15), rtol=1e-4, atol=1e-6)
+    assert np.allclose(found.evaluate(VCTRL), known_curve(vm), rtol=1e-4)
+
+
+def test_exact_exponential_spans_its_decibels(exponential_fit):
+    vctrl, found = exponential_fit
+    # three nepers over the sweep
+    assert found.span_db == pytest.approx(3 * NEPER_DB, abs=0.1)
+    assert (found.span_first, found.span_last) == (pytest.approx(0.3), pytest.approx(0.75))
+    assert found.worst_error_db < 0.05
+    assert found.floored == 0
+
+
+def test_normalisation_follows_the_exponential(exponential_fit):
+    vctrl, found = exponential_fit
+    # x counts nepers from the middle of the span, so both regions sit near exp(-x)
+    assert found.scale == pytest.approx(0.15, rel=1e-3)
+    assert found.centre == pytest.approx(0.525, abs=1e-3)
+    assert found.level == pytest.approx(exponential(0.525, 0.15), rel=1e-3)
+    for region in (1, 2):
+        assert found.coefficients[region][2] == TABLE_II[region][2]
+
+
+def test_twice_the_slope_gives_twice_the_span(exponential_fit):
+    vctrl, found = exponential_fit
+    steeper = fit_neg(vctrl, exponential(vctrl, 0.075), grid_points=91)
+    assert steeper.span_db == pytest.approx(2 * found.span_db, rel=0.01)
+
+
+def test_negative_rising_curve_gives_the_same_span(exponential_fit):
+    vctrl, found = exponential_fit
+    curve = -exponential(vctrl, 0.15)[::-1]
+    mirrored = fit_neg(vctrl, curve, grid_points=91)
+    assert mirrored.span_db == pytest.approx(found.span_db, abs=0.1)
+    assert np.allclose(mirrored.evaluate(vctrl), curve, rtol=1e-3)
+    assert mirrored.level == pytest.approx(-found.level, rel=1e-3)
+    assert mirrored.scale == pytest.approx(-found.scale, rel=1e-3)
+
+
+@pytest.mark.parametrize("at", [3, 11])
+def test_worst_error_is_in_decibels_and_skips_the_floor(at):
+    measured = np.linspace(1.0, 0.01, 15)
+    fitted = measured.copy()
+    fitted[at] *= 10 ** (1.0 / 20)
+    fitted[7] *= 10 ** (0.5 / 20)
+    assert worst_error_db(fitted, measured, 0.005) == pytest.approx(1.0)
+    # a 6 dB miss under the floor does not count
+    fitted[14] *= 2
+    assert worst_error_db(fitted, measured, 0.02) == pytest.approx(1.0)
+    with pytest.raises(NegFitError):
+        worst_error_db(fitted, measured, 2.0)
+
+
+def test_zero_crossing_is_left_out_of_the_span():
+    vctrl = np.linspace(0.3, 0.75, 41)
+    curve = exponential(vctrl, 0.15) - 0.03
+    crossing = 0.3 + 0.15 * np.log(0.5 / 0.03)
+    found = fit_neg(vctrl, curve, floor=0.003, grid_points=91)
+    assert found.floored > 0
+    assert found.span_last < crossing
+    assert np.all(np.abs(found.evaluate(np.linspace(found.span_first, found.span_last, 50))) >= 0.003)
+
+
+@pytest.mark.parametrize("longer", ["first", "second"])
+def test_widest_stretch_wins_on_either_side_of_a_zero(longer):
+    # a gap of zeros splits two exponentials; the longer one holds the span
+    vctrl = np.linspace(0, 1, 201)
+    gap = 0.35 if longer == "second" else 0.65
+    curve = np.where(np.abs(vctrl - gap) < 0.0175, 0.0, np.exp(-8 * vctrl))
+    (width, first, last), floored = widest_span(vctrl, curve, 1e-6, 1.5)
+    assert floored == 7
+    if longer == "first":
+        assert (first, last) == (0.0, pytest.approx(gap - 0.02))
+    else:
+        assert (first, last) == (pytest.approx(gap + 0.02), 1.0)
+    assert width == pytest.approx(8 * NEPER_DB * (last - first), rel=1e-6)
+
+
+def test_table_reads_like_table_ii(exponential_fit):
+    _, found = exponential_fit
+    lines = found.table().splitlines()
+    assert [line.split()[0] for line in lines[1:]] == ["A_n", "B_n", "C_n", "D_n", "E_n", "F_n"]
+    assert set(found.figures()) >= {"neg_span_db", "neg_fit_error_db", "neg_vm_v"}
+
+
+@pytest.mark.parametrize("vctrl, vyx", [
+    ([], []),
+    (np.linspace(0, 1, 30), np.ones(29)),
+    (np.linspace(0, 1, 30), np.where(np.arange(30) == 7, np.nan, 1.0)),
+    (np.linspace(0, 1, 30)[::-1], np.exp(-np.linspace(0, 1, 30))),
+    (np.linspace(0, 1, 10), np.exp(-np.linspace(0, 1, 10))),
+    (np.linspace(0, 1, 30), np.zeros(30)),
+])
+def test_garbled_curve_fails(vctrl, vyx):
+    with pytest.raises(NegFitError):
+        fit_neg(vctrl, vyx)
+
+
+def test_bad_floor_fails():
+    vctrl = np.linspace(0.3, 0.75, 41)
+    with pytest.raises(NegFitError):
+        fit_neg(vctrl, exponential(vctrl, 0.15), floor=0.0)
