@@ -1,9 +1,7 @@
 * pa2 output offset with mute asserted and both inputs equal
 vdd vdd 0 {vdd}
 
-* bias
-ibn vdd vbn 50u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbias vbn vbp vneg vdd 0 bias
 
 * both inputs from one 1.55 V source, as from pa1 loads
 vin vcm 0 1.55
@@ -16,9 +14,23 @@ rmute mute_src mute 1k
 
 vsup vdd vdd_pa 0
 xpa2 in_p in_n out_p out_n mute vbn vdd_pa 0 pa
-* two slicers at 15 fF a side each
-cslp out_p 0 30f
-csln out_n 0 30f
+
+* both slicers as in the lane, clocks held low (reset phase), trim code 32
+vck cks 0 dc 0
+rck cks ck 50
+vt5 t5s 0 {vdd}
+rt5 t5s t5 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 t2 0 1k
+rt3 t3 0 1k
+rt4 t4 0 1k
+xslicea out_p out_n ck ck t0 t1 t2 t3 t4 t5 outa vbn vdd 0 slicer
+xsliceb out_p out_n ck 0 t0 t1 t2 t3 t4 t5 outb vbn vdd 0 slicer
+cwouta outa 0 10f
+cwoutb outb 0 10f
+cwp out_p 0 20f
+cwn out_n 0 20f
 
 .control
 op
