@@ -3,16 +3,25 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP := build/.requirements
 
-.PHONY: lane test unit signoff channel plots clean
+.PHONY: lane plant test unit signoff channel plots clean
 
-# main job: the whole lane at the typical corner, figures and eye
-# signoff sim exits 1 while a row of the lane bench is open (the model's agreement row), so
-# the run is judged by its eye, which the bench writes only when it has run to its end.
+# main job: the model, the logic's training and the whole lane at the typical corner, figures and eye
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 lane: $(STAMP)
 	rm -f $(LANE_RUN)/eye.png
-	-$(SIGNOFF) sim signoff/lane.toml lane --corner tt
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 	cp $(LANE_RUN)/eye.png doc/plots/eye_tt.png
+
+# The typical plant that the logic bench runs on, from the model's block runs at tt. The model
+# bench fails while the kept file differs from its fresh runs, so its status is not what counts
+# here: the file that it writes is.
+MODEL_RUN := build/signoff/lane.sim.model/spec/model/tt
+plant: $(STAMP)
+	rm -f $(MODEL_RUN)/plant.toml
+	-$(SIGNOFF) sim signoff/lane.toml model --corner tt
+	test -s $(MODEL_RUN)/plant.toml
+	mkdir -p tests/cases
+	cp $(MODEL_RUN)/plant.toml tests/cases/plant_tt.toml
 
 # the logic trained on the typical plant, as signoff runs it
 .PHONY: logic

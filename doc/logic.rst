@@ -94,8 +94,10 @@ AGC loop
 ``agc_loop`` integrates pd_high in a 12-bit accumulator whose top 8 bits are
 agc_code. pd_high high means S is too large, so the code rises toward lower
 gain. The loop makes one decision per update period: up when pd_high was high
-in any cycle of the period after a blanking time, down otherwise. The
-decision adds or subtracts a step, saturating at both ends.
+in more than half of the cycles of the period after a blanking time, down
+otherwise, so it settles where the detector is high half the time. That is how
+the model measures the detector's flip point on transistors, with the lane's
+own stimulus. The decision adds or subtracts a step, saturating at both ends.
 
 Training starts at code 128 with the coarse step of 8 codes. The first
 reversal of the decision takes one fine step (1 code) and switches to the
@@ -151,8 +153,8 @@ Settled
 ~~~~~~~
 
 The loop is settled when, over the last window of 4 fine updates, the codes
-span 2 LSB or less and the decisions took both values (pd_high seen in some
-periods and not in others). Because the decisions are exact, this holds in
+span 2 LSB or less and the decisions took both values (pd_high high in most
+cycles of some periods and not of others). Because the decisions are exact, this holds in
 the NEG's knee too, where a code moves the gain by only 0.14 dB (ff_cold's
 60 mVppd code lies there): the code still dithers by one code. A code pinned
 at either end never sees both decisions, so it never counts as settled. A

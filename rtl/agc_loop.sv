@@ -1,6 +1,7 @@
 // Digital AGC loop on the peak detector's pd_high.
-// Each update period ends with a decision: up (lower gain) when pd_high was high in any cycle after a
-// blanking time, down otherwise. The blanking lets the detector's hold node droop after a code change.
+// Each update period ends with a decision: up (lower gain) when pd_high was high in more than half of
+// the cycles after a blanking time, down otherwise, so the loop settles where pd_high is high half the
+// time, the detector's flip point. The blanking lets the detector's hold node follow a code change.
 // The decision adds or subtracts a step in a 12-bit accumulator whose top 8 bits are agc_code: a coarse
 // step until the first reversal, a fine step after, and back to coarse after a long run of equal decisions.
 `default_nettype none
@@ -27,7 +28,7 @@ module agc_loop (
 
   logic [11:0] acc;
   logic [7:0]  words;
-  logic        seen;
+  logic [9:0]  highs, looks;
   logic        decision, last_decision, have_last;
   logic [3:0]  run_length;
   logic [3:0]  window_updates;
@@ -48,7 +49,7 @@ module agc_loop (
   // update and the next accumulator, saturating; the reversal that ends the coarse search takes a fine step
   assign period    = fine ? fine_period : coarse_period;
   assign update    = run && word_tick && (words + 8'd1 >= period);
-  assign decision  = seen;
+  assign decision  = {highs, 1'b0} > {1'b0, looks};
   assign to_fine   = !fine && have_last && decision != last_decision;
   assign step      = fine || to_fine ? fine_step : coarse_step;
   assign raised    = 13'(acc) + 13'(step);
@@ -69,7 +70,8 @@ module agc_loop (
     if (!rst_n) begin
       acc            <= {8'd128, 4'h8};
       words          <= '0;
-      seen           <= 1'b0;
+      highs          <= '0;
+      looks          <= '0;
       last_decision  <= 1'b0;
       have_last      <= 1'b0;
       fine           <= 1'b0;
@@ -84,22 +86,26 @@ module agc_loop (
       if (load)
         acc <= {start_code, 4'h8};
       words      <= '0;
-      seen       <= 1'b0;
+      highs      <= '0;
+      looks      <= '0;
       have_last  <= 1'b0;
       fine       <= 1'b0;
       settled    <= 1'b0;
       run_length <= '0;
     end else begin
       // observe after the blanking time
-      if (words >= blank_words && pd_high)
-        seen <= 1'b1;
+      if (words >= blank_words && looks != '1) begin
+        looks <= looks + 10'd1;
+        highs <= highs + 10'(pd_high);
+      end
       if (word_tick)
         words <= words + 8'd1;
 
       if (update) begin
         acc           <= next_acc;
         words         <= '0;
-        seen          <= 1'b0;
+        highs         <= '0;
+        looks         <= '0;
         last_decision <= decision;
         have_last     <= 1'b1;
 

@@ -353,6 +353,15 @@ class StimulusEye:
         return self.time, self.wave, self.first_edge, self.delay
 
 
+def superpose(responses, streams, ui, edge, grid):
+    """The slicer input on the grid: each stream, repeating its period of bits, through its line's response."""
+    total = np.zeros_like(np.asarray(grid, float))
+    for line, bits, amplitude, start in streams:
+        time, wave = linear.periodic_output(bits, ui, edge, amplitude, *responses[line])
+        total += linear.periodic_at(time, wave, grid - start)
+    return total
+
+
 def stimulus_eye(responses, streams, ui, edge, sent_bits, skip=10, drop=8, delays=None, points=POINTS_PER_UI):
     """The slicer input for the lane's exact stimulus, by superposition of steady periodic streams.
 
@@ -377,10 +386,7 @@ def stimulus_eye(responses, streams, ui, edge, sent_bits, skip=10, drop=8, delay
     _, pattern, _, begin = streams[0]
     first = begin + skip * ui
     grid = np.arange(first, begin + sent_bits * ui, ui / points)
-    total = np.zeros_like(grid)
-    for line, bits, amplitude, start in streams:
-        time, wave = linear.periodic_output(bits, ui, edge, amplitude, *responses[line])
-        total += linear.periodic_at(time, wave, grid - start)
+    total = superpose(responses, streams, ui, edge, grid)
 
     sent = [pattern[bit % len(pattern)] for bit in range(skip, sent_bits - drop)]
     delays = np.arange(0, 8 * ui, ui / points) if delays is None else delays

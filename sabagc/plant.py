@@ -157,6 +157,27 @@ def hold_step(hold, peak, attack, droop):
     return max(peak, hold - droop)
 
 
+def envelope_for(params, line_mvppd):
+    """The envelope row of the line swing nearest in log."""
+    lines = params["detector"]["envelope_line_mvppd"]
+    nearest = min(range(len(lines)), key=lambda index: abs(math.log(lines[index] / line_mvppd)))
+    return params["detector"]["envelope"][nearest]
+
+
+def median_hold(params, swing, envelope):
+    """The detector's median hold in steady state at a constant S and envelope."""
+    detector = params["detector"]
+    attack = 1.0 - math.exp(-CYCLE_NS / detector["attack_ns"])
+    droop = detector["droop_mvppd_per_ns"] * CYCLE_NS
+    settle = max(20, int(10 * max(detector["attack_ns"], swing / max(droop, 1e-12) * CYCLE_NS) / CYCLE_NS))
+    hold, held = 0.0, []
+    for cycle in range(settle + 8 * ENVELOPE_CYCLES):
+        hold = hold_step(hold, swing * envelope[cycle % ENVELOPE_CYCLES], attack, droop)
+        if cycle >= settle:
+            held.append(hold)
+    return float(np.median(held))
+
+
 def hold_threshold(params):
     """The hold at which pd_high turns.
 
@@ -164,18 +185,22 @@ def hold_threshold(params):
     high half the time. Here the hold follows each cycle's peak, which the envelope keeps below S, so the
     threshold is the median hold at S = flip_mvppd in steady state.
     """
-    detector = params["detector"]
-    flip = detector["flip_mvppd"]
-    attack = 1.0 - math.exp(-CYCLE_NS / detector["attack_ns"])
-    droop = detector["droop_mvppd_per_ns"] * CYCLE_NS
-    envelope = detector["envelope"][0]
-    settle = max(20, int(10 * max(detector["attack_ns"], flip / max(droop, 1e-12) * CYCLE_NS) / CYCLE_NS))
-    hold, held = 0.0, []
-    for cycle in range(settle + 8 * ENVELOPE_CYCLES):
-        hold = hold_step(hold, flip * envelope[cycle % ENVELOPE_CYCLES], attack, droop)
-        if cycle >= settle:
-            held.append(hold)
-    return float(np.median(held))
+    return median_hold(params, params["detector"]["flip_mvppd"], params["detector"]["envelope"][0])
+
+
+def regulated_swing(params, line_mvppd):
+    """The S at which the detector is high half the time with this line swing's stimulus, where the loop settles."""
+    threshold, envelope = hold_threshold(params), envelope_for(params, line_mvppd)
+    low, high = 0.2 * params["detector"]["flip_mvppd"], 5.0 * params["detector"]["flip_mvppd"]
+    if not median_hold(params, low, envelope) < threshold < median_hold(params, high, envelope):
+        raise PlantError(f"the detector never turns at {line_mvppd} mVppd between {low:.0f} and {high:.0f} mVppd of S")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if median_hold(params, middle, envelope) < threshold:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def least_regulated_swing(params):
@@ -212,8 +237,6 @@ class Plant:
         self.flip = hold_threshold(params)
         self.attack = 1.0 - math.exp(-CYCLE_NS / detector["attack_ns"])
         self.droop = detector["droop_mvppd_per_ns"] * CYCLE_NS
-        self._envelope_lines = detector["envelope_line_mvppd"]
-        self._envelopes = [list(map(float, row)) for row in detector["envelope"]]
 
         slicer = params["slicer"]
         self.mute_offset = slicer["mute_offset_mv"]
@@ -249,9 +272,7 @@ class Plant:
         self._segment = index
         self.line_mvppd = self.schedule[index][1]
         self._table = self._tables[self.line_mvppd]
-        nearest = min(range(len(self._envelope_lines)),
-                      key=lambda k: abs(math.log(self._envelope_lines[k] / self.line_mvppd)))
-        self._envelope = self._envelopes[nearest]
+        self._envelope = envelope_for(self.params, self.line_mvppd)
 
     def _normal(self):
         if not self._normals:

@@ -11,15 +11,24 @@ class TimingError(ValueError):
 
 
 def nrz(bits, first_edge, ui, edge, middle, amplitude, idle=True):
-    """PWL source text for NRZ bits at middle +- amplitude, idle at middle before the first edge."""
-    level = middle if idle else middle + amplitude * (2 * bits[0] - 1)
+    """PWL source text for NRZ bits at middle +- amplitude, idle at middle before the first edge.
+
+    amplitude is one value or one for each bit.
+    """
+    amplitudes = np.broadcast_to(np.asarray(amplitude, float), (len(bits),))
+    level = middle if idle else middle + amplitudes[0] * (2 * bits[0] - 1)
     points = [(0.0, level)]
     for index, bit in enumerate(bits):
-        new = middle + amplitude * (2 * bit - 1)
+        new = middle + amplitudes[index] * (2 * bit - 1)
         if new != level:
             start = first_edge + index * ui
             points += [(start, level), (start + edge, new)]
             level = new
+    return pwl(points)
+
+
+def pwl(points):
+    """PWL source text for (time, volts) points."""
     text = " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
     # continuation lines keep every card short
     words = text.split(" ")

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from sabagc import plant as plant_module
-from sabagc.plant import Plant, PlantError, expected_trim, hold_threshold, least_regulated_swing, load, swing_table
+from sabagc.plant import (Plant, PlantError, expected_trim, hold_threshold, least_regulated_swing, load,
+                          regulated_swing, swing_table)
 
 CODES = list(range(0, 256, 8)) + [255]
 
@@ -102,6 +103,19 @@ def test_hold_threshold_sits_between_the_holds_of_an_alternating_envelope():
     attack = 1 - math.exp(-2)
     expected = 300 - 6 / attack
     assert hold_threshold(params(envelope=envelope)) == pytest.approx(expected, abs=0.5)
+
+
+def test_regulated_swing_follows_each_line_swing_envelope():
+    # the flip is taken on the first row; a fuller envelope turns the detector at a lower S
+    alternating, flat = [1.0, 0.6] * 63 + [0.6], [1.0] * 127
+    attack = 1 - math.exp(-2)
+    values = params()
+    values["detector"]["envelope"] = [alternating, flat]
+    assert regulated_swing(values, 60.0) == pytest.approx(300.0, abs=0.5)
+    assert regulated_swing(values, 120.0) == pytest.approx(300 - 6 / attack, abs=0.5)
+    values["detector"]["envelope"] = [flat, alternating]
+    assert regulated_swing(values, 60.0) == pytest.approx(300.0, abs=0.5)
+    assert regulated_swing(values, 120.0) == pytest.approx(300 + 6 / attack, abs=0.5)
 
 
 def test_detector_turns_at_the_flip_point():

@@ -16,7 +16,7 @@ from sabagc import training                                # noqa: E402
 from sabagc.training import CODE_OVERRIDE, RESTART, TRIM_OVERRIDE, Case  # noqa: E402
 
 SETTLE_LIMIT = 4096          # words of training, the training row
-SWING_SHARE = 0.10           # S within 10 % of the flip point
+SWING_SHARE = 0.10           # S within 10 % of where the plant's detector turns
 KNEE_DB_PER_CODE = 0.14
 STEP_UP, STEP_DOWN, STEP_END = 8000, 12000, 16000
 ERROR_WORDS = (8000, 8001, 8100, 8300, 8700)
@@ -55,8 +55,8 @@ class Checks:
         self.figures[name] = value
 
 
-def swing_ok(params, value):
-    return training.within(value, params["detector"]["flip_mvppd"], SWING_SHARE)
+def swing_ok(params, line_mvppd, value):
+    return training.within(value, plant_module.regulated_swing(params, line_mvppd), SWING_SHARE)
 
 
 def trim_tolerance(params, slicer):
@@ -65,8 +65,9 @@ def trim_tolerance(params, slicer):
     return 1 + math.ceil(params["slicer"]["noise_mv_rms"] / lsb)
 
 
-def trained(params, result, offsets=(0.0, 0.0)):
-    """Conditions of a case that must train: ready, settled in time, S near the flip, trims where the plant says."""
+def trained(params, result, line_mvppd, offsets=(0.0, 0.0)):
+    """Conditions of a case that must train: ready, settled in time, S where the plant's detector turns, trims where
+    the plant says."""
     expected = [plant_module.expected_trim(params, name, extra) for name, extra in zip("ab", offsets)]
     found = (result.trim_a, result.trim_b)
     return [
@@ -74,7 +75,7 @@ def trained(params, result, offsets=(0.0, 0.0)):
         (not (result.cal_fail or result.cal_timeout or result.agc_timeout), "a step failed"),
         (result.settle_words is not None and result.settle_words <= SETTLE_LIMIT,
          f"settled after {result.settle_words} words"),
-        (swing_ok(params, result.s_final_mvppd), f"S {result.s_final_mvppd:.1f} mVppd"),
+        (swing_ok(params, line_mvppd, result.s_final_mvppd), f"S {result.s_final_mvppd:.1f} mVppd"),
     ] + [(want is not None and abs(got - want) <= trim_tolerance(params, name),
           f"trim_{name} {got}, plant crossing at {want}") for name, got, want in zip("ab", found, expected)]
 
@@ -118,17 +119,18 @@ def main():
         Case(name="restart", line_mvppd=300.0, registers={"bias_wait": 256},
              writes=[(RESTART_WORD, "control", RESTART)], max_words=RESTART_WORD + 3000, after_ready_words=None),
     ]
+    cases_by_name = {case.name: case for case in cases}
     results = {result.name: result for result in training.run(params, cases, folder, jobs=JOBS)}
     unknown_bits, unknown = training.reset_test(folder)
     checks = Checks()
 
     # training over the range, in the knee and with the front-end offset at its limit
     for name in ("train_60", "train_120", "train_300", "train_800", "train_knee", "front_offset"):
-        checks.case(name, trained(params, results[name]))
+        checks.case(name, trained(params, results[name], cases_by_name[name].line_mvppd))
         checks.figure(f"{name}_settle_words", results[name].settle_words)
         checks.figure(f"{name}_code", results[name].code)
         checks.figure(f"{name}_s_mvppd", results[name].s_final_mvppd)
-    checks.case("unequal_offsets", trained(params, results["unequal_offsets"], (12.0, -9.0)))
+    checks.case("unequal_offsets", trained(params, results["unequal_offsets"], 60.0, (12.0, -9.0)))
     checks.figure("unequal_offsets_trim_a", results["unequal_offsets"].trim_a)
     checks.figure("unequal_offsets_trim_b", results["unequal_offsets"].trim_b)
 
@@ -140,9 +142,9 @@ def main():
     checks.case("swing_step", [
         (step.ready_word is not None and step.ready_word < STEP_UP, "not ready before the step"),
         (again_up is not None and again_up < STEP_DOWN, "did not settle again at 800 mVppd"),
-        (swing_ok(params, s_up), f"S {s_up:.1f} mVppd at 800 mVppd"),
+        (swing_ok(params, 800.0, s_up), f"S {s_up:.1f} mVppd at 800 mVppd"),
         (again_down is not None, "did not settle again at 60 mVppd"),
-        (swing_ok(params, s_down), f"S {s_down:.1f} mVppd back at 60 mVppd"),
+        (swing_ok(params, 60.0, s_down), f"S {s_down:.1f} mVppd back at 60 mVppd"),
         (step.ready, "ready dropped"),
     ])
     checks.figure("swing_step_up_resettle_words", None if again_up is None else again_up - STEP_UP)

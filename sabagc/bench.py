@@ -1,0 +1,168 @@
+"""Corner, bench sources and deck text shared by the model and lane benches."""
+
+import os
+import re
+from pathlib import Path
+
+from . import ngspice, stimulus
+from .prbs import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = [ROOT / "spice/top/front_end.spice", ROOT / "spice/top/lane.spice"]
+CHANNEL = ROOT / "bench/channel/channel.spice"
+STANDINS = ROOT / "bench/behavioural"
+
+UI = 500e-12
+IDLE = 20e-9                 # idle input with rst_n asserted
+SENT_BITS = 180
+VICTIM = 0.060               # Vppd into a matched load
+AGGRESSOR = 0.800
+# aggressor lines: PRBS order and start state, edges half a UI from the victim's
+AGGRESSOR_PATTERNS = {1: (9, 0x1A5), 3: (11, 0x5C3)}
+TARGET = 0.300               # regulated swing at the slicer input
+CODE_BITS, TRIM_BITS = 8, 6
+TRIM_MID = 32
+# A print step of 2 ps also caps ngspice's time step at 2 ps, which cost 3.5 times the CPU
+# time of 10 ps for the same figures.
+STEP = "10p"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+                   if not os.environ.get(name)]
+        if missing:
+            raise BenchError(f"run under signoff: {', '.join(missing)} not set")
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.cells = self.folder / "lane_cells.spice"
+        self.cells.write_text(with_standins(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                                            os.environ.get("LANE_STANDINS", "")))
+
+    def deck(self, title, body, channel=True, options=""):
+        files = [self.header, self.cells, *LEVELS] + [CHANNEL] * channel
+        for path in files:
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        includes = "\n".join(f'.include "{path}"' for path in files)
+        return f"* {title} at {self.name}\n{includes}\n{options}\nvdd vdd 0 {self.vdd}\n{body}\n.end\n"
+
+    def run(self, name, title, body, channel=True, options=""):
+        return ngspice.run(self.deck(title, body, channel, options), self.folder / name, name)
+
+
+def with_standins(netlist, names):
+    """Swap listed leaf cells for their behavioural stand-ins (design use only)."""
+    for name in filter(None, (word.strip() for word in names.split(","))):
+        path = STANDINS / f"{name}.spice"
+        if not path.is_file():
+            raise BenchError(f"no stand-in for {name}")
+        netlist, count = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", netlist)
+        if count > 1:
+            raise BenchError(f"the netlist holds {count} definitions of {name}")
+        netlist += "\n" + path.read_text()
+    return netlist
+
+
+def levels(prefix, value, width, vdd, resistance="1k"):
+    """Static CMOS inputs through a source resistance."""
+    lines = []
+    for bit in range(width):
+        level = vdd if (value >> bit) & 1 else 0
+        lines += [f"v{prefix}{bit} {prefix}{bit}_s 0 dc {level}", f"r{prefix}{bit} {prefix}{bit}_s {prefix}{bit} {resistance}"]
+    return lines
+
+
+def code_steps(prefix, codes, width, vdd, edge=100e-12, resistance="1k"):
+    """CMOS code inputs that step through (time, code) pairs, through a source resistance."""
+    lines = []
+    for bit in range(width):
+        points, level = [], vdd * ((codes[0][1] >> bit) & 1)
+        points.append((0.0, level))
+        for time, code in codes[1:]:
+            new = vdd * ((code >> bit) & 1)
+            if new != level:
+                points += [(time, level), (time + edge, new)]
+                level = new
+        text = " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)
+        lines += [f"v{prefix}{bit} {prefix}{bit}_s 0 pwl({text})", f"r{prefix}{bit} {prefix}{bit}_s {prefix}{bit} {resistance}"]
+    return lines
+
+
+def set_code(source, code, width, vdd):
+    """Control lines that alter static code sources."""
+    return [f"alter v{source}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(width)]
+
+
+def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0):
+    return (levels("c", code, CODE_BITS, corner.vdd) + levels("ta", trims[0], TRIM_BITS, corner.vdd)
+            + levels("tb", trims[1], TRIM_BITS, corner.vdd)
+            + [f"vmute mute_s 0 dc {corner.vdd * mute}", "rmute mute_s pa_mute 1k"])
+
+
+def line_sources(victim, aggressors=None):
+    """Victim on line 2 and aggressors on lines 1 and 3, each 50 ohm a side and AC-coupled."""
+    lines, sources = [], {2: victim}
+    if aggressors:
+        sources[1], sources[3] = aggressors
+    for line in (1, 2, 3):
+        positive, negative = sources.get(line, ("dc 0.9", "dc 0.9"))
+        lines += [f"vl{line}p l{line}p_s 0 {positive}", f"vl{line}n l{line}n_s 0 {negative}",
+                  f"rl{line}p l{line}p_s l{line}p_r 50", f"rl{line}n l{line}n_s l{line}n_r 50",
+                  f"cl{line}p l{line}p_r ch{line}p 10n", f"cl{line}n l{line}n_r ch{line}n 10n"]
+    lines += ["xchannel ch1p ch1n ch2p ch2n ch3p ch3n f1p f1n inp inn f3p f3n 0 channel",
+              "* neighbour lanes' terminations",
+              "vaux vaux 0 dc {vdd}", "vcmx vcmx_s 0 dc 1.2", "rcmx vcmx_s vcmx 50",
+              "xterm1 f1p f1n vcmx vaux 0 term", "xterm3 f3p f3n vcmx vaux 0 term"]
+    return lines
+
+
+def clock_sources(corner, rising):
+    """Complementary bench phases, 50 ohm, 50 ps edges; clkp crosses half the supply at rising + k ns."""
+    period, edge = 2 * UI, 50e-12
+    delay = (rising - edge / 2) % period
+    return [f"vclkp clkp_s 0 pulse(0 {corner.vdd} {delay:.6e} {edge} {edge} {period / 2 - edge:.6e} {period})",
+            f"vclkn clkn_s 0 pulse({corner.vdd} 0 {delay:.6e} {edge} {edge} {period / 2 - edge:.6e} {period})",
+            "rclkp clkp_s clkp 50", "rclkn clkn_s clkn 50"]
+
+
+def control(run_line, saves, table):
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", run_line,
+                      f"wrdata {table} " + " ".join(saves), ".endc"])
+
+
+def front_with_loads(corner, code):
+    """Front end with both slicers as loads, held in reset so that no clock is needed."""
+    return quiet_inputs(corner, code) + [
+        "xfront inp inn sp sn " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " pa_mute rst_n pk ref vbn vdd 0 front_end",
+        "vrst rst_s 0 dc {vdd}", "rrst rst_s rst_n 1k",
+        "xslicea sp sn 0 0 ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
+        "xsliceb sp sn 0 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
+        "cda da 0 10f", "cdb db 0 10f"]
+
+
+def victim_bits(count=SENT_BITS):
+    return prbs(7, count)
+
+
+def victim_lines(bits, idle, amplitude=VICTIM):
+    return tuple(stimulus.nrz(bits, idle, UI, stimulus.EDGE, 0.9, sign * amplitude / 2) for sign in (1, -1))
+
+
+def aggressor_streams(count):
+    """The two aggressors' bits, lines 1 and 3."""
+    return {line: prbs(order, count, state) for line, (order, state) in AGGRESSOR_PATTERNS.items()}
+
+
+def aggressor_lines(stop):
+    lines = []
+    for pattern in aggressor_streams(int(stop / UI) + 2).values():
+        lines.append(tuple(stimulus.nrz(pattern, UI / 2, UI, stimulus.EDGE, 0.9, sign * AGGRESSOR / 2, idle=False)
+                           for sign in (1, -1)))
+    return lines
