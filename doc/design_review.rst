@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working from the specification and the plan by hand calculation. A second
-reading of the plan against the specification added two cases (S1 and S2).
+reading of the plan against the specification added two cases (S1 and S2),
+and a second review round before the logic, model and corners work added
+findings 11 to 18.
 Each finding below has its failing case, its severity, the fix, and the test
 or run that covers it. Where that test belongs to work not yet built, the
 table says so, and the item stands in ``signoff/pending``.
@@ -38,8 +40,10 @@ table says so, and the item stands in ``signoff/pending``.
      - The closed loop's lower corner is 200 kHz or less. The filter holds
        while pa_mute is set and is precharged while rst_n is low.
      - ``front_ac`` prints ``dcoc_corner_khz`` (the highest lower corner over
-       the codes) and reads gain at 100 MHz. The model's use of the corner is
-       later work.
+       the codes) and reads gain at 100 MHz. The model measures the lane's own
+       lower corner (coupling capacitors and DCOC together) at the corner, adds
+       its droop over a 7-bit run to I, and limits the peak-distortion patterns
+       to PRBS7's run lengths.
    * - 3
      - A Gilbert pair's offset current does not shrink with W. At the top
        gain code the VGA's offset is 36 to 41 uA sigma, against a DCOC that
@@ -47,8 +51,10 @@ table says so, and the item stands in ``signoff/pending``.
      - serious
      - The DCOC steers at least 170 uA and its input pair has 22 um2 or more
        per device.
-     - The DCOC netlist gives its range and pair area. The ``front_offset``
-       mismatch bench is not built yet (pending).
+     - ``front_offset``: the front end with its mismatch at codes 0 and 255 and
+       the lane's code, 20 fixed-seed samples at tt, with the own rows
+       ``front_offset`` (in-use offset at the slicer input) and ``dcoc_range``
+       (range left).
    * - 4
      - Vctrl = I R from a constant-gm current follows 1/(mu R), so at ss_cold
        the NEG's window moves up, the code pins at 255 and training times out
@@ -58,8 +64,8 @@ table says so, and the item stands in ``signoff/pending``.
        reference voltage over a resistor of the same type. Full scale is sized
        at ss_cold.
      - ``front_ac`` prints the gains at codes 0 and 255 and the window's first
-       and last codes at every corner. The training row at 800 mVppd is model
-       work (pending).
+       and last codes at every corner. The model trains the logic at 800 mVppd
+       at every corner (``training`` row) and prints the code it settles at.
    * - 5
      - 100 nF coupling capacitors on a 13 kohm divider settle with a 2.7 ms
        time constant, far past the sequencer's calibration. A low input common
@@ -67,16 +73,16 @@ table says so, and the item stands in ``signoff/pending``.
      - serious
      - 10 nF coupling capacitors, a buffered VCM of 100 ohm or less, and a bias
        wait of 4096 words.
-     - The vcmref block bench prints the settling time from power-up. The
-       ``startup`` row at every corner and the logic's bias wait are later work
-       (pending).
+     - ``startup``: bias, vcmref, term and the coupling capacitors from a supply
+       ramp at every corner, line common mode 0.9 and 1.6 V, with the own rows
+       ``startup_time`` and ``cm_settling`` held inside the 4096-word bias wait.
    * - 6
      - The voltage budget added closures to 100 % of S, but each closure also
        enlarges S. At 60 mVppd with crosstalk the eye was about 5 % of S.
      - serious
      - eye/S = (V - I - X - O - N) / (V + I + X), with 4 dB of peaking in total.
-     - The lane prints ``eye_height_mv`` and ``swing_mvppd`` on transistors at
-       tt. The model's V, I, X, O and N are later work (pending).
+     - The model prints V, I, X, O, N, S and ``eye_pct`` at every corner (row
+       ``eye``), from peak-distortion analysis of the measured pulses.
    * - 7
      - pa2 at 2.5 mA with its common mode 150 mV below VDD needs gm/Id of 19,
        and pa1 cannot drive the resulting input capacitance.
@@ -97,14 +103,16 @@ table says so, and the item stands in ``signoff/pending``.
        lower.
      - minor
      - The balanced-pair mute calibrates at the operating common mode.
-     - ``slicer_offset`` is not built yet (pending). The lane bench's own trim
-       run reads each slicer at the front end's operating common mode.
+     - ``slicer_offset`` finds the trim with pa2 muted by offset_cal's own
+       search and reads each slicer's threshold at its inputs with mute
+       released (row ``offset_trimmed``, 20 samples).
    * - 10
      - 1 mV of offset in pkdet or pdcomp moves S by about 4 mVppd, so S spreads
        about 30 % at 3 sigma.
      - minor
      - pkdet and pdcomp are sized for 5 % or less of S at 3 sigma.
-     - ``front_offset`` is not built yet (pending).
+     - ``front_offset`` prints the S at which pd_high flips in each of 20
+       samples (own row ``swing_spread``).
    * - S1
      - During calibration pa2's tail flows in the balanced mute pair, whose
        mismatch reaches the slicers, about 15 mV at 3 sigma for an
@@ -115,9 +123,9 @@ table says so, and the item stands in ``signoff/pending``.
      - The mute pair is degenerated so that its output offset is 2 mV or less
        at 3 sigma.
      - Own row ``mute_pair_offset``: pa2's output offset in mute, at most 2 mV
-       in each of 20 fixed-seed samples (``pa_mute``, tt). The
-       ``slicer_offset`` bench, with pa2's mismatch in and the residual read
-       against a true zero input, is not built yet (pending).
+       in each of 20 fixed-seed samples (``pa_mute``, tt, on the real bias
+       block and slicers). ``slicer_offset`` reads the residual at the slicer
+       inputs with mute released, pa2's mismatch in.
    * - S2
      - The demux gives data valid 1 ns after clk250 rises, and the logic
        captures on the same edge. With 0.6 ns of clock-tree insertion delay
@@ -131,3 +139,78 @@ table says so, and the item stands in ``signoff/pending``.
        rows ``data_launch_early`` (1 ns or more) and ``data_launch_late``
        (3 ns or less) at every locked corner. Using them as the flow's input
        delays is later work (pending).
+   * - 11
+     - rst_n is the DCOC's precharge and also stops clk250. A sequencer that
+       precharged the DCOC in its bias wait would freeze its own counters; one
+       that set pa_mute from reset would leave the DCOC at zero correction, and
+       a 3 sigma top-code VGA offset would read as swing for hundreds of words.
+     - serious
+     - rst_n is a power-up reset from outside the logic, and its release starts
+       the sequencer. The bias wait keeps pa_mute low, so the DCOC settles
+       closed-loop at the reset code, and pa_mute is set only for calibration.
+     - Logic bench case ``front_offset``: a front-end offset of (1 + A) times
+       the ``front_offset`` limit trains within the row. The plant follows the
+       same sequence (precharged in reset, settling while pa_mute is low, held
+       while it is high).
+   * - 12
+     - The logic bench runs on a typical plant kept in a file. If a block
+       changes, the file keeps the old figures and the logic passes on a plant
+       the lane no longer has.
+     - serious
+     - ``tests/cases/plant_tt.toml`` is generated from the tt block runs by
+       ``make plant``, and the model bench at tt fails when any of its figures
+       moves past its stated tolerance.
+     - ``model`` at tt (tolerances in ``sabagc/model.py``).
+   * - 13
+     - With pa2's mismatch in and the residual read against a zero at pa2's
+       input, pa2's own offset (about 5 mV sigma at the slicers) counts as the
+       slicer's, and three fixed-seed sets in five fail 10 mV.
+     - serious
+     - pa2 stays in the deck for the mute condition and the common mode, and the
+       residual is each slicer's threshold at its own inputs. pa2's offset is
+       the DCOC's and sits in the model's O.
+     - ``slicer_offset``, 20 samples at tt.
+   * - 14
+     - An offset o costs 2|o| of a symmetric eye, so counting the offset once
+       overstates eye_pct. Putting O and N into the prediction for the
+       agreement row, whose transistor eye has neither, makes a correct model
+       miss by up to 24 %.
+     - serious
+     - ``eye_pct`` takes O = 2|o| with |o| the ``front_offset`` limit, and
+       N = 7 sigma. The agreement prediction is the opening for the lane's
+       exact stimulus without O and N.
+     - ``model`` and ``lane`` at every corner.
+   * - 15
+     - Walking the trim codes in separate runs, with the faults' reruns at every
+       corner, takes CI past 30 minutes.
+     - minor
+     - ``slicer_offset`` steps both trims inside one transient a sample and
+       stops once both slicers have crossed. The faults aim at the short
+       benches.
+     - CI wall time in the closing note.
+   * - 16
+     - vcmref sank only its 50 uA standing current, so a line common mode of
+       1.5 to 1.6 V settles the coupling network in 120 to 160 us, past the
+       bias wait.
+     - minor
+     - vcmref has a push-pull sink stage that turns on 23 to 31 mV above its set
+       point and sinks 2.4 to 4.4 mA.
+     - ``startup`` at every corner with both line common modes.
+   * - 17
+     - A flip point taken with a 1010 pattern or a small-signal plant misplaces
+       S, because PRBS7 with crosstalk reaches its extremes rarely and the
+       first Gilbert cell compresses.
+     - minor
+     - The model drives pkdet and pdcomp with the lane's own stimulus and takes
+       S against code at five line swings on transistors.
+     - ``model`` (``flip_mvppd``, ``compression_*``) and the lane's own rows
+       ``regulated_swing_low`` and ``regulated_swing_high``.
+   * - 18
+     - Both slicers have the same nominal trim, so swapped even and odd bits in
+       offset_cal pass. A fixed-direction search runs out only at its far end.
+       A self-synchronising checker counts one line error three times.
+     - minor
+     - Logic cases with unequal slicer offsets and with an offset beyond each
+       end of the trim range. The checker runs free after lock, so a line error
+       counts once.
+     - ``logic`` bench, and the planted logic fault.

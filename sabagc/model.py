@@ -194,8 +194,8 @@ def swing_table(gains, reference_code, linear_swings, measured, codes):
 # slow triangle, up and down, which cancels the lag. The lag between the two ramps gives the
 # small-signal time constant, the first step the large-signal attack, the last the droop.
 # Each entry: (ns, share of the target swing at its end, ramped or stepped)
-DETECTOR_PLAN = ((250, 0.70, "step"), (900, 1.90, "ramp"), (900, 0.70, "ramp"),
-                 (250, 1.90, "step"), (200, 0.70, "step"))
+DETECTOR_PLAN = ((250, 0.75, "step"), (600, 1.35, "ramp"), (600, 0.75, "ramp"),
+                 (250, 1.35, "step"), (200, 0.75, "step"))
 DETECTOR_STEP = "100p"
 DETECTOR_POINTS = 4          # PWL points a UI; the slicer input has little above 4 GHz
 

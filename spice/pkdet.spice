@@ -9,21 +9,66 @@ xm2 vdd inn hp vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 
 xmd1 hp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xchp hp vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* common mode and threshold divider
-* rg sits 0.284 of the way from the input common mode to vdd, 73 mV at pa2's 256 mV drop,
-* so the threshold scales with pa2's own swing. The current into cm is part of the ratio.
+* input common mode
 xrcp inp cm vss sky130_fd_pr__res_high_po_0p69 l=42
 xrcn inn cm vss sky130_fd_pr__res_high_po_0p69 l=42
-xroff cm rg vss sky130_fd_pr__res_high_po_1p41 l=83
-xrtop rg vdd vss sky130_fd_pr__res_high_po_1p41 l=322
-xcrg rg vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xccm cm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* replica, held on hr
+* replica on the common mode, held on hr
 * Eight detector devices at eight times the current. The length must equal the
 * detector's, because a replica at L=8 sat 10 mV away at the hold nodes.
-xm3 vdd rg hr vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xmd2 hr vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 vdd cm rs vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xmd2 rs vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xchr hr vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* threshold, hr above the replica's source by 5 uA in rt
+* The threshold is a ratio of vdd and two resistors, so the flip point does not follow the
+* bias current. A divider from pa2's common mode to vdd follows pa2's drop, which moves
+* 9 % sigma with the bias block's mismatch (front_offset, tt, 20 samples). The replica's
+* source sits 60 mV below hp at the flip, and its smaller body effect adds about 15 % to
+* the threshold. rt sets a 2 Gb/s 1010 to flip at 300 mVppd (pkdet_offset, tt).
+xrt hr rs vss sky130_fd_pr__res_high_po_1p41 l=50.2
+xpc hr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The current leaves rs through a copy, so xm3 keeps its eight units.
+xpd sg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmsd sg sg vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms rs sg vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* threshold current, 0.6 vdd across 14 units of rt's width
+* LVT copies, because a standard pfet this long needs 1.3 to 1.6 V of vgs at 5 uA and left
+* the error amplifier no room. With rt and the units 0.69 um wide the threshold spread
+* 0.55 % sigma, at 1.41 um 0.37 % (pkdet at its operating point, 20 samples, tt).
+xra1 vdd ra1 vss sky130_fd_pr__res_high_po_0p35 l=200
+xra2 ra1 vr vss sky130_fd_pr__res_high_po_0p35 l=200
+xrb1 vr rb1 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrb3 rb2 vss vss sky130_fd_pr__res_high_po_0p35 l=200
+xr1u1 f r1 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u2 r1 r2 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u3 r2 r3 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u4 r3 r4 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u5 r4 r5 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u6 r5 r6 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u7 r6 r7 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u8 r7 r8 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u9 r8 r9 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u10 r9 r10 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u11 r10 r11 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u12 r11 r12 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u13 r12 r13 vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xr1u14 r13 vss vss sky130_fd_pr__res_high_po_1p41 l=63.3
+xps f pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* error amplifier, f onto vr
+* The copies' gates and xcc on pg make the dominant pole, against the one at f from the
+* 213 kohm string. With twice this tail and no xcc a 50 mV supply step rang for 2 us
+* (pkdet alone, tt).
+xna da f tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnr pg vr tail vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcc vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpa da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpr pg da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gain stage, pk above ref when hp is above hr
 * Gain 9.5 so pdcomp can stay small. 360 um2 a device for 0.25 mV sigma.
