@@ -1,22 +1,36 @@
 * pa: CML post-amplifier with RC source degeneration
 * The defaults are pa2 (2.5 mA). pa1 (1.5 mA, mute at vss) takes
-* wi=42 nfi=8 ntail=30 lload=10.46 ldeg=2.2 wcs=44 wm=2 weq=4.
+* wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=37 wm=2 weq=4.
 .subckt pa inp inn outp outn mute vbn vdd vss
-+ params: wi=70 nfi=14 ntail=50 lload=6.19 ldeg=1.1 wcs=50 wm=24 weq=40
++ params: wi=70 nfi=14 ntail=50 lload=6.19 ldeg=1.3 wcs=39 wcl=40 wm=24 weq=40
 
 * mute inverter
 xinvn muteb mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinvp muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * loads
-* pa2: 212 ohm a side, 256 mV drop, output at 1.544 V. pa1: 333 ohm, 1.557 V for pa2's input.
+* pa2: 212 ohm a side, 256 mV drop, output at 1.544 V. pa1: 333 ohm, 1.560 V for pa2's input.
 xrl1a vdd outp vss sky130_fd_pr__res_high_po_5p73 l={lload}
 xrl1b vdd outp vss sky130_fd_pr__res_high_po_5p73 l={lload}
 xrl2a vdd outn vss sky130_fd_pr__res_high_po_5p73 l={lload}
 xrl2b vdd outn vss sky130_fd_pr__res_high_po_5p73 l={lload}
 
+* load capacitors
+* About 0.3 pF a side roll the pair off at 1.6 GHz (pa_ac, tt), which keeps the neighbours'
+* far-end crosstalk, rising with frequency, away from the slicers. They are NMOS gates held in
+* inversion by the output level, because their capacitance moves under 1 % over the corners.
+* MIM capacitors follow the poly loads (both high at ss) and gave 1.9 to 1 in bandwidth between
+* ff_cold and ss_hot, these give 1.6 to 1 (front_ac). L = 1 um keeps the channel's resistance
+* out of the way.
+xclp vss outp vss vss sky130_fd_pr__nfet_01v8 w={wcl} l=1 nf=8
++ ad={4*wcl/8*0.29} as={5*wcl/8*0.29} pd={8*(wcl/8+0.29)} ps={10*(wcl/8+0.29)}
+xcln vss outn vss vss sky130_fd_pr__nfet_01v8 w={wcl} l=1 nf=8
++ ad={4*wcl/8*0.29} as={5*wcl/8*0.29} pd={8*(wcl/8+0.29)} ps={10*(wcl/8+0.29)}
+
 * input pair
-* gm/Id 12.5 at 1.21 mA in pa2, 12.3 at 0.73 mA in pa1 (pa_ac, tt)
+* gm/Id 12.5 at 1.21 mA in pa2, 7.8 at 0.72 mA in pa1 (pa_ac, tt). pa1's pair is narrow and
+* heavily degenerated on purpose. The pair then gives 7 dB instead of 10 dB, so the VGA works at
+* higher-gain codes, where its own noise and the DCOC's weigh less against the signal.
 xm1 outn inp sa vss sky130_fd_pr__nfet_01v8 w={wi} l=0.15 nf={nfi}
 + ad={int((nfi+1)/2)*wi/nfi*0.29} as={int((nfi+2)/2)*wi/nfi*0.29}
 + pd={2*int((nfi+1)/2)*(wi/nfi+0.29)} ps={2*int((nfi+2)/2)*(wi/nfi+0.29)}
@@ -25,8 +39,10 @@ xm2 outp inn sb vss sky130_fd_pr__nfet_01v8 w={wi} l=0.15 nf={nfi}
 + pd={2*int((nfi+1)/2)*(wi/nfi+0.29)} ps={2*int((nfi+2)/2)*(wi/nfi+0.29)}
 
 * degeneration
-* 34 ohm a leg in pa2 and 49 ohm in pa1 give 5 dB a stage at 100 MHz. Cs of 5 pF (pa2) and
-* 3.9 pF (pa1) put 4 dB of boost at 1 GHz for the pair with the peak at 1.2 GHz (pa_ac, tt).
+* 76 ohm a leg with 9.8 pF in pa1 and 37 ohm with 3.1 pF in pa2. pa1's shelf starts near
+* 100 MHz against the line's skin-effect tail, and pa2's near 0.7 GHz against its own load pole,
+* so the pair peaks by only 1.5 dB, at 0.4 GHz (pa_ac, tt). A boost at 1 GHz raises the
+* crosstalk more than it removes ISI.
 * Each leg is four resistors in parallel because one 5.73 um head alone is 59 ohm.
 xrs1a sa ta vss sky130_fd_pr__res_high_po_5p73 l={ldeg}
 xrs1b sa ta vss sky130_fd_pr__res_high_po_5p73 l={ldeg}
