@@ -33,6 +33,9 @@ xmt1 sp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 * 24 kohm, output at 1.2 V for the output pair
 xrlp vdd ap vss sky130_fd_pr__res_high_po_0p69 l=50
 xrln vdd an vss sky130_fd_pr__res_high_po_0p69 l=50
+* 1.8 pF across the preamp's outputs, a pole near 1.8 MHz. Without it the preamp's noise reached the
+* VGA loads up to about 60 MHz and was half the noise at the slicers (front end, .noise, tt).
+xcn ap an sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * output pair
 * 200 uA tail, so 170 uA can be steered. gm/Id 16.5 at 100 uA.
