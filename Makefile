@@ -52,3 +52,29 @@ $(STAMP): requirements.txt
 
 clean:
 	rm -rf build
+
+# Crossed corners: each bench once at each crossing beyond the locked corners, then doc/crossings.rst.
+# The lane bench takes about 12 CPU minutes a corner. A run keeps signoff's output (sim.log) and its
+# exit status in its own folder, so a failed run is recorded and the next one goes on. make -j2 runs
+# two at a time, and CROSSINGS_BENCHES or CROSSINGS_CORNERS narrow the runs (the page lists the rest
+# as not run).
+CROSSINGS := bench/crossings/crossings.toml
+CROSSINGS_NAMES = $(shell $(PYTHON) -c 'import tomllib; print(*(entry["name"] for entry in tomllib.load(open("$(CROSSINGS)", "rb"))["$(1)"]))')
+CROSSINGS_CORNERS ?= $(call CROSSINGS_NAMES,corner)
+CROSSINGS_BENCHES ?= $(call CROSSINGS_NAMES,bench)
+CROSSINGS_RUNS = $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),build/crossings/runs/$(bench)/$(corner)/status))
+
+.PHONY: crossings crossings-runs FORCE
+crossings: crossings-runs
+	$(PYTHON) bench/crossings/report.py --config $(CROSSINGS) --runs build/crossings/runs --out doc/crossings.rst
+
+crossings-runs: $(CROSSINGS_RUNS)
+
+build/crossings/runs/%/status: FORCE | $(STAMP)
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(CROSSINGS) $(*D) --corner $(*F) --out $(@D)/signoff > $(@D)/sim.log 2>&1; \
+	  echo $$? > $(@D)/status
+	tail -n 3 $(@D)/sim.log
+
+FORCE:

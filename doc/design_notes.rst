@@ -194,3 +194,111 @@ Main job failed on an open row
    agreement row stays open until the model exists, so ``make lane`` stopped
    before copying the eye. The target now goes on past the sim and copies the
    eye, which the bench writes only once it has run to its end.
+
+Start-up and common mode
+------------------------
+
+Coupling network stuck high
+   With a 1.6 V line common mode the pads were still at 1.49 V 40 us after
+   power-up (startup, tt), because vcmref could only sink its 50 uA standing
+   current. A second loop now drives an NMOS sink (xmpull) that turns on 23 to
+   31 mV above the set point and sinks 2.4 to 4.4 mA over the corners. The
+   pads settle in 10 to 16.3 us (startup, all four corners).
+
+Tail current off its unit
+   A 10/1 tail in vcmref drew 69 uA instead of 50 uA, because an L = 1 um
+   device carries more current than the 5/0.5 unit at the same W/L. It is
+   7.2/1, the length of the shed device it is ratioed to.
+
+Both output stages on at rest
+   A half-size current copy with a short shed device moved the copy ratio over
+   the corners, so at ss_hot both the source and the sink stage conducted at
+   rest (225 uA), and one mismatch sample at tt reached 607 uA. The copy now
+   equals the fold diode and the shed has the tail's length. The shed ratio of
+   0.62 trades the sink's turn-on margin (about 4 sigma at ff_cold) against
+   settling (25 us in the slowest of 20 ss_cold samples).
+
+Phase margin lost to the copy
+   The copy's gate on the fold node cut the main loop's margin from 67 to
+   57 degrees at tt. A nulling resistor of 3.35 kohm brings it back to 64
+   degrees or more at every corner.
+
+Slicer offset
+-------------
+
+Trim found in mute sits near, not on, the zero in use
+   The search stops at the first code with half the decisions or fewer, with
+   mute set, so the trim can sit 1 to 2 mV from where the slicer turns with
+   mute released. It bounds the trimmed offset near 3 mV (slicer_offset, 20
+   samples, tt, worst 3.13 mV against 10 mV) and needs no fix.
+
+Decisions flipping on a slow ramp
+   With a 50 ps largest time step the slicers' decisions flipped back and
+   forth on a slow ramp and the thresholds moved by 1.8 mV. At 20 and 30 ps
+   they agree within 0.4 mV, so the deck uses 30 ps.
+
+Peak detector
+-------------
+
+Flip point followed the bias current
+   The replica's gate sat on a divider from pa2's common mode to vdd, so the
+   threshold followed pa2's load drop, which the bias block's mismatch moves by
+   9.4 % sigma. S spread 10.4 % sigma and moved -21 % to +15 % over the
+   corners. The threshold is now a current set from a supply divider through a
+   resistor above the replica's source, and S spreads 1.07 % sigma
+   (front_offset, 20 samples, tt).
+
+Replica body effect
+   With the threshold at the replica's source, that source sits about 60 mV
+   below the hold node at the flip, and its smaller body effect raised the
+   flip by about 15 %. rt's length absorbs it.
+
+Standard PMOS copies out of headroom
+   A long pfet_01v8 needed 1.3 to 1.6 V of Vgs at 5 uA, so the threshold
+   amplifier's output device sat in triode with a 2.3 mV error. LVT copies
+   need 0.8 V.
+
+Threshold loop ringing
+   The 213 kohm threshold string puts a pole near 1.5 MHz, and a 50 mV supply
+   step rang for 2 us. Half the amplifier's tail and an 800 um2 gate capacitor
+   on the copies' gates give 16 % overshoot, settled in 1 us.
+
+Flip point with the lane's stimulus
+   pkdet was calibrated with a 1010 pattern. Driven by the lane's own stimulus
+   (PRBS7 at 60 mVppd with both aggressors, model bench, tt), pd_high stayed
+   low up to 520 mVppd, because a weak-inversion follower holds a soft
+   maximum of the waveform, which PRBS7 with crosstalk reaches rarely. rt is
+   now set for the lane's stimulus (flip near 305 mVppd at tt).
+
+Slow hold node
+   The hold node follows S with a time constant of 60 to 120 ns (model bench,
+   tt), far longer than the 2 ns that a first plant assumed. The model reads
+   the flip point on a slow triangle of swing, up and down so the lag cancels,
+   and the logic blanks its observation after each code change.
+
+Logic
+-----
+
+Slow checker
+   prbs7_check first computed its checks with bit loops inside always_comb, and
+   Icarus took about 116 us a cycle. Vector expressions six bits at a time
+   with $countones take about 11 us.
+
+Checker counting calibration noise
+   The checker ran from reset and counted the noise of the calibration mute
+   (12 errors on a clean run). It runs only once ready is set.
+
+Calibration against forced trims
+   With the trim override set, the search stepped codes the slicers never saw
+   and ended in cal_fail. Calibration is skipped while the trims are forced.
+
+Coarse search ending a step back
+   The reversal that ended the coarse search took a coarse step back, which
+   left up to seven fine steps of walking. It now takes a fine step.
+
+Loop regulating below the flip point
+   The first AGC loop decided up when pd_high was high in any cycle of a
+   period, so it settled where the detector only touches its threshold, 7 %
+   below the flip point that the model measures (model bench, tt). It now
+   decides by the majority of pd_high over the period and settles at the
+   flip point.

@@ -171,12 +171,12 @@ table says so, and the item stands in ``signoff/pending``.
        the DCOC's and sits in the model's O.
      - ``slicer_offset``, 20 samples at tt.
    * - 14
-     - An offset o costs 2|o| of a symmetric eye, so counting the offset once
+     - An offset o costs twice its size of a symmetric eye, so counting the offset once
        overstates eye_pct. Putting O and N into the prediction for the
        agreement row, whose transistor eye has neither, makes a correct model
        miss by up to 24 %.
      - serious
-     - ``eye_pct`` takes O = 2|o| with |o| the ``front_offset`` limit, and
+     - ``eye_pct`` takes O as twice the ``front_offset`` limit, and
        N = 7 sigma. The agreement prediction is the opening for the lane's
        exact stimulus without O and N.
      - ``model`` and ``lane`` at every corner.

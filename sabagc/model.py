@@ -194,8 +194,8 @@ def swing_table(gains, reference_code, linear_swings, measured, codes):
 # slow triangle, up and down, which cancels the lag. The lag between the two ramps gives the
 # small-signal time constant, the first step the large-signal attack, the last the droop.
 # Each entry: (ns, share of the target swing at its end, ramped or stepped)
-DETECTOR_PLAN = ((250, 0.75, "step"), (600, 1.35, "ramp"), (600, 0.75, "ramp"),
-                 (250, 1.35, "step"), (200, 0.75, "step"))
+DETECTOR_PLAN = ((250, 0.70, "step"), (700, 1.60, "ramp"), (700, 0.70, "ramp"),
+                 (250, 1.60, "step"), (200, 0.70, "step"))
 DETECTOR_STEP = "100p"
 DETECTOR_POINTS = 4          # PWL points a UI; the slicer input has little above 4 GHz
 
@@ -238,23 +238,28 @@ def detector(corner, found, level):
             "rclk clk_s clk 50", "cwclk clk 0 15f",
             "xcmp pk ref clk pd_high vdd 0 pdcomp", "cwpd pd_high 0 10f",
             bench.control(f"tran {DETECTOR_STEP} {stop:.6e}",
-                          ["v(sp)", "v(sn)", "v(xpk.hp)", "v(xpk.hr)", "v(pk)", "v(ref)", "v(clk)", "v(pd_high)"], "detector.txt")]
+                          ["v(sp_s)", "v(sn_s)", "v(sp)", "v(sn)", "v(xpk.hp)", "v(clk)", "v(pd_high)"],
+                          "detector.txt")]
     corner.run("detector", "peak detector and comparator on the lane's stimulus", "\n".join(body), channel=False)
     return detector_figures(ngspice.table(corner.folder / "detector" / "detector.txt"), corner.vdd)
 
 
 def detector_figures(data, vdd):
     time = data["time"]
-    slicer = data["v(sp)"] - data["v(sn)"]
     hold = data["v(xpk.hp)"]
-    _, starts = detector_profile(time)
+    share, starts = detector_profile(time)
     edges = stimulus.crossings(time, data["v(clk)"], vdd / 2, direction=1)
     # pd_high moves half a cycle after the edge that decides, so each edge reads the cycle before it
     decided = edges - CLK250
     decisions = np.interp(edges, time, data["v(pd_high)"]) > vdd / 2
 
-    # S seen over the 64 ns before each decision, on the slow triangle
-    swing = running_peak(time, slicer) + running_peak(time, -slicer)
+    # The drive's own S is the target times its share, because its waveform spans exactly 1 V over the
+    # run. The slicer input follows the drive through pa2's load and the detector's input divider, so
+    # S there is the drive's S times their gain, fitted over the whole run.
+    drive = data["v(sp_s)"] - data["v(sn_s)"]
+    slicer = data["v(sp)"] - data["v(sn)"]
+    gain = float(np.dot(slicer, drive) / np.dot(drive, drive))
+    swing = gain * TARGET * share
 
     def ramp(first, last):
         chosen = (decided >= first) & (decided < last)
@@ -275,18 +280,7 @@ def detector_figures(data, vdd):
     after = (time >= starts[4]) & (time < starts[4] + 4e-9)
     droop = -np.polyfit(time[after], hold[after], 1)[0] / sensitivity
     return {"flip_mvppd": flip * 1e3, "attack_ns": attack * 1e9, "droop_mvppd_per_ns": droop * 1e3 / 1e9,
-            "small_signal_ns": small * 1e9, "hold_v_per_vppd": sensitivity}
-
-
-def running_peak(time, volts, window=64e-9):
-    """Largest value over the window before each time."""
-    step = time[1:] - time[:-1]
-    grid = np.arange(time[0], time[-1], max(step.min(), 5e-12) * 4)
-    resampled = np.interp(grid, time, volts)
-    span = max(1, int(window / (grid[1] - grid[0])))
-    padded = np.concatenate([np.full(span - 1, resampled[0]), resampled])
-    peaks = np.lib.stride_tricks.sliding_window_view(padded, span).max(axis=1)
-    return np.interp(time, grid, peaks)
+            "small_signal_ns": small * 1e9, "hold_v_per_vppd": sensitivity, "detector_input_gain": gain}
 
 
 def turn(swings, high, up):
