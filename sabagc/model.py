@@ -190,36 +190,33 @@ def swing_table(gains, reference_code, linear_swings, measured, codes):
 
 # Peak detector and its comparator, driven by the lane's own stimulus
 
-# The hold node follows S with a time constant of 100 ns or more, so the flip point is read on a
-# slow triangle, up and down, which cancels the lag. The lag between the two ramps gives the
-# small-signal time constant, the first step the large-signal attack, the last the droop.
-# Each entry: (ns, share of the target swing at its end, ramped or stepped)
-DETECTOR_PLAN = ((250, 0.70, "step"), (700, 1.60, "ramp"), (700, 0.70, "ramp"),
-                 (250, 1.60, "step"), (200, 0.70, "step"))
+# The hold node follows S with a time constant of 50 to 200 ns, slowest when it droops, so the flip
+# point is read on a rising staircase, where each step is short and the hold follows it in its
+# faster direction: the duty of pd_high at each level's end, and where it crosses a half. The first
+# level, from no signal, gives the large-signal attack, the step across the flip the small-signal
+# time constant, and a last step down the droop.
+# Each entry: (ns, share of the target swing)
+DETECTOR_LEVELS = tuple(round(0.70 + 0.08 * index, 2) for index in range(11))
+DETECTOR_PLAN = tuple((200, share) for share in DETECTOR_LEVELS) + ((200, DETECTOR_LEVELS[0]),)
+DETECTOR_READ = 100e-9       # the end of each level that is read
 DETECTOR_STEP = "100p"
 DETECTOR_POINTS = 4          # PWL points a UI; the slicer input has little above 4 GHz
 
 
 def detector_profile(time):
-    """Share of the target swing at each time, and the start of each phase of DETECTOR_PLAN."""
+    """Share of the target swing at each time, and the start of each level of DETECTOR_PLAN."""
     share = np.zeros_like(time)
-    begin, level, starts = 0.0, 0.0, []
-    for length, end, shape in DETECTOR_PLAN:
-        length *= 1e-9
+    begin, starts = 0.0, []
+    for length, level in DETECTOR_PLAN:
         starts.append(begin)
-        inside = (time >= begin) & (time < begin + length)
-        if shape == "ramp":
-            share[inside] = level + (end - level) * (time[inside] - begin) / length
-        else:
-            share[inside] = end
-        begin, level = begin + length, end
-    share[time >= begin] = level
+        share[time >= begin] = level
+        begin += length * 1e-9
     return share, starts + [begin]
 
 
 def detector(corner, found, level):
     """pkdet and pdcomp on the lane's slicer-input waveform, its swing following DETECTOR_PLAN."""
-    stop = sum(length for length, _, _ in DETECTOR_PLAN) * 1e-9
+    stop = sum(length for length, _ in DETECTOR_PLAN) * 1e-9
     time = np.arange(0, stop, UI / DETECTOR_POINTS)
     wave = superposed(found, lane_streams(VICTIM, victim_start=0.0), time)
     wave /= wave.max() - wave.min()
@@ -259,52 +256,44 @@ def detector_figures(data, vdd):
     drive = data["v(sp_s)"] - data["v(sn_s)"]
     slicer = data["v(sp)"] - data["v(sn)"]
     gain = float(np.dot(slicer, drive) / np.dot(drive, drive))
-    swing = gain * TARGET * share
+    swings = gain * TARGET * np.array(DETECTOR_LEVELS)
 
-    def ramp(first, last):
-        chosen = (decided >= first) & (decided < last)
-        return np.interp(decided[chosen], time, swing), decisions[chosen], np.interp(decided[chosen], time, hold)
+    duties, holds = [], []
+    for index in range(len(DETECTOR_LEVELS)):
+        end = starts[index + 1]
+        chosen = (decided >= end - DETECTOR_READ) & (decided < end)
+        duties.append(decisions[chosen].mean())
+        holds.append(hold[(time >= end - DETECTOR_READ) & (time < end)].mean())
+    duties, holds = np.array(duties), np.array(holds)
+    above = np.nonzero(duties >= 0.5)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise ModelError(f"pd_high's duty does not cross a half between {swings[0] * 1e3:.0f} and "
+                         f"{swings[-1] * 1e3:.0f} mVppd of S ({np.round(duties, 2).tolist()})")
+    cross = above[0]
+    flip = float(np.interp(0.5, duties[cross - 1:cross + 1], swings[cross - 1:cross + 1]))
 
-    up, up_high, up_hold = ramp(starts[1], starts[2])
-    down, down_high, down_hold = ramp(starts[2], starts[3])
-    flip = (turn(up, up_high, up=True) + turn(down, down_high, up=False)) / 2
-
-    # hold against S on each ramp: the gap between them is twice the lag
-    up_fit, down_fit = np.polyfit(up, up_hold, 1), np.polyfit(down, down_hold, 1)
-    sensitivity = (up_fit[0] + down_fit[0]) / 2
-    rate = (up.max() - up.min()) / (starts[2] - starts[1])
-    gap = np.polyval(down_fit, flip) - np.polyval(up_fit, flip)
-    small = gap / sensitivity / (2 * rate)
-
+    # hold against S over the levels around the flip
+    near = slice(max(0, cross - 2), min(len(swings), cross + 2))
+    sensitivity = np.polyfit(swings[near], holds[near], 1)[0]
     attack = settle_time(time, hold, starts[0], starts[1])
-    after = (time >= starts[4]) & (time < starts[4] + 4e-9)
+    # the step across the flip is small, so the pattern's ripple is averaged over four clk250 cycles
+    small = settle_time(time, hold, starts[cross], starts[cross + 1], window=4 * CLK250)
+    last = len(DETECTOR_LEVELS)
+    after = (time >= starts[last]) & (time < starts[last] + 4e-9)
     droop = -np.polyfit(time[after], hold[after], 1)[0] / sensitivity
     return {"flip_mvppd": flip * 1e3, "attack_ns": attack * 1e9, "droop_mvppd_per_ns": droop * 1e3 / 1e9,
             "small_signal_ns": small * 1e9, "hold_v_per_vppd": sensitivity, "detector_input_gain": gain}
 
 
-def turn(swings, high, up):
-    """The S at which the decisions turn: the first on a rising sweep that is high half the time over the
-    next 16 decisions, or the last on a falling sweep."""
-    if len(swings) < 32:
-        raise ModelError("too few pdcomp decisions on the detector's sweep")
-    share = np.convolve(high.astype(float), np.ones(16) / 16, mode="valid")
-    centre = swings[8:8 + len(share)]
-    index = np.nonzero(share >= 0.5)[0]
-    if len(index) == 0 or share.min() >= 0.5:
-        raise ModelError(f"pd_high never turns on the detector's {'rising' if up else 'falling'} sweep "
-                         f"(S {swings.min() * 1e3:.0f} to {swings.max() * 1e3:.0f} mVppd, share "
-                         f"{share.min():.2f} to {share.max():.2f})")
-    return float(centre[index[0]] if up else centre[index[-1]])
-
-
-def settle_time(time, volts, first, last):
-    """Time for a step's response to cover 63 % of its change, after a 4 ns moving average."""
-    grid = np.arange(first, last, 10e-12)
-    smooth = np.convolve(np.interp(grid, time, volts), np.ones(400) / 400, mode="valid")
-    grid = grid[200:200 + len(smooth)]
-    before = np.interp(first, time, volts)
-    final = smooth[-400:].mean()
+def settle_time(time, volts, first, last, window=4e-9):
+    """Time for a step's response to cover 63 % of its change, after a moving average over the window."""
+    step = 10e-12
+    grid = np.arange(first, last, step)
+    points = int(round(window / step))
+    smooth = np.convolve(np.interp(grid, time, volts), np.ones(points) / points, mode="valid")
+    grid = grid[points // 2:points // 2 + len(smooth)]
+    before = smooth[0]
+    final = smooth[-points:].mean()
     reached = np.nonzero(np.abs(smooth - before) >= 0.63 * abs(final - before))[0]
     if len(reached) == 0 or abs(final - before) < 1e-4:
         raise ModelError("the hold node never covered 63 % of a step")
