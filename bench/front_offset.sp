@@ -1,8 +1,8 @@
 * sabagc front end: in-use offset, DCOC range left and regulated-swing spread under mismatch
 .include "spice/top/front_end.spice"
 
-* code the lane picks at 60 mVppd (lane bench, tt, schematic)
-.param lane_code=70
+* code that the logic finds on the model at 60 mVppd (model bench, tt, schematic)
+.param lane_code=34
 
 vdd vdd 0 {vdd}
 
