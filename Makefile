@@ -8,9 +8,11 @@ STAMP := build/.requirements
 # main job: the model, the logic's training and the whole lane at the typical corner, figures and eye
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 lane: $(STAMP)
-	rm -f $(LANE_RUN)/eye.png
+	rm -f $(LANE_RUN)/*.png
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 	cp $(LANE_RUN)/eye.png doc/plots/eye_tt.png
+	cp $(LANE_RUN)/margin.png doc/plots/margin_tt.png
+	cp $(LANE_RUN)/training.png doc/plots/training_tt.png
 
 # The typical plant that the logic bench runs on, from the model's block runs at tt. The model
 # bench fails while the kept file differs from its fresh runs, so its status is not what counts

@@ -302,3 +302,80 @@ Loop regulating below the flip point
    below the flip point that the model measures (model bench, tt). It now
    decides by the majority of pd_high over the period and settles at the
    flip point.
+
+Worst-case eye
+--------------
+
+The eye row asks for 25 % of S from peak-distortion analysis at 60 mVppd with
+both aggressors at 800 mVppd, worst over the aggressors' phase. The first
+front end gave -10.8 % at tt and -21.3 % at ff_cold (model probe, |o| = 10 mV,
+schematic): V 170.8, I 45.8, X 115.7, O 20, N 25.2 mV at tt. Three attempts
+were made, each probed at the four locked corners with ``front_ac`` checked
+alongside.
+
+==========  =============================================  ======  ======  =======  =======  ===========
+Attempt     Change                                         tt      ss_hot  ss_cold  ff_cold  bw_min_ghz
+==========  =============================================  ======  ======  =======  =======  ===========
+none        plan: 4 dB of PA boost at 1 GHz                -10.8   -8.7    -5.0     -21.3    2.72 to 4.27
+1           MIM load capacitors, boost moved to 0.4 GHz    16.7    10.7    15.4     5.0      1.22 to 2.34
+2           NMOS-gate load capacitors, tuned at 4 corners  17.3    15.4    18.2     13.1     1.26 to 2.01
+3           pa1 narrowed to 16 um, shaping re-tuned        18.9    15.9    18.8     15.4     1.24 to 1.97
+==========  =============================================  ======  ======  =======  =======  ===========
+
+Figures are eye_pct in %. After attempt 3 the DCOC's preamp got an output
+capacitor, which took the noise at tt from 2.03 to 1.50 mV rms; the model
+bench then gives the figures in the README.
+
+The far-end crosstalk behaves like the derivative of the victim's pulse (a fit
+gives 21 to 24 ps an aggressor, 3 % residual), so its share of the victim rises
+by 20 to 30 dB a decade and bandwidth and peaking trade X against I. Shaping
+filters fitted to the measured responses at tt put the ceiling before O and N
+at 29 to 30 % for the real poles and zeros that CML stages can build, 32.4 %
+for the best rational filter (it needs complex zeros near 2.2 to 2.7 GHz) and
+45 % for a linear-program bound with an FIR filter that CML cannot build. O
+(20 mV, 6.4 % of S) and N take the rest. The 25 % row would need |o| of 5 mV or
+less, about 1 mV rms of noise and 32 % before O and N at ff_cold, so the row
+stays open as out of reach for this channel and front end.
+
+Peaking against crosstalk
+   The PAs' 4 dB of boost at 1 GHz amplified the neighbours' far-end
+   crosstalk, which rises faster than the channel loss, more than it removed
+   ISI. The pair now peaks by 1.5 dB at 0.4 GHz and rolls off at 1.6 GHz.
+
+MIM load capacitors spread the bandwidth
+   MIM capacitors and the poly loads both run high at ss, so the first load
+   capacitors gave 1.22 GHz at ss_hot and 2.34 GHz at ff_cold. NMOS gates in
+   inversion move under 1 % over the corners and bring the spread to 1.6 to 1.
+
+Noise ten times the plan
+   The noise at the slicers was 3.6 mV rms at tt. The DCOC preamp's 24 kohm
+   outputs carried noise up to about 60 MHz, beyond the loop's reach, and at
+   code 70 both pairs of each Gilbert cell carry current. pa1 now gives 3 dB
+   less, so the VGA runs at higher-gain codes, and a 1.8 pF capacitor across
+   the DCOC preamp's outputs takes the noise to 1.50 mV rms (tt).
+
+Noise summary counted twice
+   ngspice's noise summary lists each device's integrated noise and one entry
+   for each of its generators, so summing every entry overstated the total by
+   the square root of 2. Only the device totals are summed.
+
+Regulated swing over the corners
+--------------------------------
+
+The AGC regulates where pd_high is high half the time. With the lane's own
+stimulus the detector's flip point is 323 mVppd at tt and 261 mVppd at
+ss_hot (model bench, staircase of swing, schematic). The weak-inversion
+followers hold a soft maximum of the slicer input, with a softness of nVt, not
+its peak. S, the largest less the smallest value, is set by rare crosstalk and
+ISI peaks, so how far the soft maximum sits below S follows the waveform's
+crest factor, and that follows the front end's bandwidth, lowest at ss_hot.
+The supply divider of the threshold adds 5 % at the 1.71 V corners. The flip
+points span more than the +-10 % of the own rows, so rt centres them and the
+regulated-swing rows stay open at the outer corners. Amplifying the signal
+ahead of the followers, so that it is large against nVt, makes the hold
+approach the peak; that is the next design step.
+
+The same softness makes the detector's slope against S at the lane's
+stimulus (0.06 to 0.09 V/Vppd, model bench) a third or less of its slope for
+a steady input, so an offset in pkdet or pdcomp moves the lane's regulated
+swing three to four times as far as ``front_offset``'s steady-input figure says.

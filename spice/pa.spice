@@ -63,7 +63,7 @@ xmsw ta muteb tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
 
 * mute pair
 * Sized so the tail sits at 0.47 V in mute as in use (0.51 V), which keeps the output
-* common mode within 2.3 mV of its operating value (pa_mute, tt).
+* common mode within 5 mV of its operating value (pa_mute, 20 samples, tt).
 xm3 outn mute sm1 vss sky130_fd_pr__nfet_01v8 w={wm} l=0.5 nf=4
 + ad={0.145*wm} as={0.2175*wm} pd={4*(wm/4+0.29)} ps={6*(wm/4+0.29)}
 xm4 outp mute sm2 vss sky130_fd_pr__nfet_01v8 w={wm} l=0.5 nf=4
@@ -83,7 +83,8 @@ xrm2d sm2 tail vss sky130_fd_pr__res_high_po_5p73 l=6.6
 
 * output equaliser
 * In mute the outputs are tied through about 120 ohm. Load and mute-pair mismatch alone
-* give 1.2 mV sigma at the output, and the equaliser brings it to 0.25 mV (pa_mute, 20 samples).
+* give 1.2 mV sigma at the output, and the equaliser brings it to 0.32 mV with the bias block's
+* mismatch in (pa_mute, 20 samples, tt).
 xmeq outp muteb outn vdd sky130_fd_pr__pfet_01v8 w={weq} l=0.15 nf=8
 + ad={0.145*weq} as={0.18125*weq} pd={8*(weq/8+0.29)} ps={10*(weq/8+0.29)}
 .ends pa
