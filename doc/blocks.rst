@@ -56,7 +56,7 @@ idac       c0 c1 c2 c3 c4 c5 c6 c7 vctrl vneg vdd vss             c7 is the MSB,
 vga        inp inn outp outn vctrl vneg vdd vss                   NEG, level shifter, two Gilbert cells
 pa         inp inn outp outn mute vbn vdd vss                     pa1 and pa2, pa1 with mute at vss
 dcoc       inp inn outp outn hold pre_n vbn vdd vss               senses pa2, sinks into the VGA outputs
-pkdet      inp inn pk ref vbn vdd vss                             on pa2's output, ref for 300 mVppd
+pkdet      inp inn pk ref vbn vdd vss                             on pa2's output, threshold for the lane's stimulus
 pdcomp     pk ref clk out vdd vss                                 decides on clk rising, out changes after clk falls
 slicer     inp inn clk rclk t0 t1 t2 t3 t4 t5 out vbn vdd vss     t5 is the MSB, out is 1 for inp above inn
 clkbuf     clkp clkn cka ckb ckd vdd vss                          cka to slicer A, ckb to slicer B, ckd to the divider
@@ -77,8 +77,10 @@ Trim code 32 is the middle of the slicer's trim range, and a higher code
 raises the slicer's threshold, so it gives fewer ones. The demux holds d0 to
 d7 low while rst_n is low. pkdet's ``pk`` and ``ref`` leave through a gain
 stage of about 9.5 at about 1.37 V, so ``pk - ref`` is the amplified
-difference, and its threshold follows pa2's own load drop (0.284 of
-vdd less the input common mode, a side). pa_mute (the pa2
+difference of the hold node and the replica. The replica sits on pa2's
+common mode, and the threshold is a resistor's drop at a current set from a
+supply divider, so it does not follow the bias current. It is set so that
+the lane's own stimulus flips pdcomp near 320 mVppd at tt. pa_mute (the pa2
 ``mute`` port and the DCOC's ``hold``) steers pa2's tail into a balanced
 pair. The DCOC precharges its filter while ``pre_n`` (the lane's rst_n) is
 low.
