@@ -14,9 +14,9 @@ lane: $(STAMP)
 	cp $(LANE_RUN)/margin.png doc/plots/margin_tt.png
 	cp $(LANE_RUN)/training.png doc/plots/training_tt.png
 
-# The typical plant that the logic bench runs on, from the model's block runs at tt. The model
-# bench fails while the kept file differs from its fresh runs, so its status is not what counts
-# here: the file that it writes is.
+# The typical plant that the logic bench runs on, from the model's block runs at tt. The model's
+# typical_plant row fails while the kept file differs from its fresh runs, and the bench stops
+# while the file is missing, so its status is not what counts here: the file that it writes is.
 MODEL_RUN := build/signoff/lane.sim.model/spec/model/tt
 plant: $(STAMP)
 	rm -f $(MODEL_RUN)/plant.toml

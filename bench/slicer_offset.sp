@@ -160,13 +160,23 @@ end
 delete all
 setplot const
 echo "search walked $&code codes"
+* No crossing is offset_cal's cal_fail, which leaves the trim at the end of the search, 0 or 63.
+* The residual is still read there, so a failed calibration shows as a large offset.
+let cal_fail_a = 0
+let cal_fail_b = 0
 if found_a < 0.5
   echo "slicer A: no trim crossing (at half or fewer ones from code 0, or above half up to 63)"
-  quit 1
+  let cal_fail_a = 1
+  if found_a < 0
+    let found_a = 63
+  end
 end
 if found_b < 0.5
   echo "slicer B: no trim crossing (at half or fewer ones from code 0, or above half up to 63)"
-  quit 1
+  let cal_fail_b = 1
+  if found_b < 0
+    let found_b = 63
+  end
 end
 
 * pa2's own output offset and gain with mute released
@@ -191,8 +201,9 @@ let vos = ($xhi + $xlo)/2
 * threshold ramps at pa2's input, mute released
 * The ramp is set by the differential input x that it gives at the slicers.
 * At trim 32 it runs from -46 to +46 mV at 3 mV/ns. At the found trims it runs
-* from -31 to +31 mV, at 1 mV/ns between -11 and +11 mV and at 4 mV/ns
-* outside, so a threshold beyond the limit never reads inside it.
+* from -61 to +61 mV, at 1 mV/ns between -11 and +11 mV and at 4 mV/ns
+* outside, so a threshold beyond the limit never reads inside it and a failed
+* calibration's residual is still read.
 let tx = vector(10)
 let xx = vector(10)
 let tx[0] = 0
@@ -204,17 +215,17 @@ let xx[2] = 46m
 let tx[3] = 33.5n
 let xx[3] = 46m
 let tx[4] = 34n
-let xx[4] = -31m
+let xx[4] = -61m
 let tx[5] = 36.5n
-let xx[5] = -31m
-let tx[6] = 41.5n
+let xx[5] = -61m
+let tx[6] = 49n
 let xx[6] = -11m
-let tx[7] = 63.5n
+let tx[7] = 71n
 let xx[7] = 11m
-let tx[8] = 68.5n
-let xx[8] = 31m
-let tx[9] = 70n
-let xx[9] = 31m
+let tx[8] = 83.5n
+let xx[8] = 61m
+let tx[9] = 85n
+let xx[9] = 61m
 let vx = (xx - vos)/gain/2
 let npts = 0
 set pts = ( )
@@ -256,14 +267,14 @@ alter @vtb4[pulse] = [ 0 $&h 33.45n 100p 100p 1u 2u ]
 let h = vsup*(floor(found_b/32) - 2*floor(found_b/64))
 alter @vtb5[pulse] = [ $&vsup $&h 33.45n 100p 100p 1u 2u ]
 
-tran 20p 70n 0 30p
+tran 20p 85n 0 30p
 linearize v(sp) v(sn) v(da) v(db)
 let xs = v(sp) - v(sn)
 let da = v(da)
 let db = v(db)
 
 * flips: A and B at trim 32 (decisions 0 to 31), then at the found trims
-* (36 to 67, the first 2.7 ns after the trim change dropped). The threshold
+* (36 to 82, the first 2.7 ns after the trim change dropped). The threshold
 * is the mean of x at the last zero and the first one, and the first decision
 * of each ramp must be a zero. x is read at the slicers, so pa2's own output
 * offset (pa2_offset_mv, removed by the DCOC in use) is not in it.
@@ -271,7 +282,7 @@ foreach case 0 1 2 3
   let sl = $case - 2*floor($case/2)
   let ph = floor($case/2)
   let mstart = 36*ph
-  let mend = 31 + 36*ph
+  let mend = 31 + 51*ph
   let first = -1
   let m = mstart
   while m <= mend
@@ -315,5 +326,7 @@ echo "pa2_offset_mv = $&pa2_offset_mv"
 echo "pa2_gain = $&gain"
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
+echo "cal_fail_a = $&cal_fail_a"
+echo "cal_fail_b = $&cal_fail_b"
 .endc
 .end

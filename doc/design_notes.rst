@@ -308,7 +308,7 @@ Worst-case eye
 
 The eye row asks for 25 % of S from peak-distortion analysis at 60 mVppd with
 both aggressors at 800 mVppd, worst over the aggressors' phase. The first
-front end gave -10.8 % at tt and -21.3 % at ff_cold (model probe, |o| = 10 mV,
+front end gave -10.8 % at tt and -21.3 % at ff_cold (model probe, offset limit 10 mV,
 schematic): V 170.8, I 45.8, X 115.7, O 20, N 25.2 mV at tt. Three attempts
 were made, each probed at the four locked corners with ``front_ac`` checked
 alongside.
@@ -333,7 +333,7 @@ filters fitted to the measured responses at tt put the ceiling before O and N
 at 29 to 30 % for the real poles and zeros that CML stages can build, 32.4 %
 for the best rational filter (it needs complex zeros near 2.2 to 2.7 GHz) and
 45 % for a linear-program bound with an FIR filter that CML cannot build. O
-(20 mV, 6.4 % of S) and N take the rest. The 25 % row would need |o| of 5 mV or
+(20 mV, 6.4 % of S) and N take the rest. The 25 % row would need an offset limit of 5 mV or
 less, about 1 mV rms of noise and 32 % before O and N at ff_cold, so the row
 stays open as out of reach for this channel and front end.
 
@@ -379,3 +379,16 @@ The same softness makes the detector's slope against S at the lane's
 stimulus (0.06 to 0.09 V/Vppd, model bench) a third or less of its slope for
 a steady input, so an offset in pkdet or pdcomp moves the lane's regulated
 swing three to four times as far as ``front_offset``'s steady-input figure says.
+
+Planted faults
+--------------
+
+Faults that crashed instead of failing
+   The slicer_offset deck stopped on a calibration with no crossing, so under
+   the planted trim fault 2 of 20 samples gave no figure and signoff counted
+   the run as an error, not a catch. Such a search is offset_cal's cal_fail,
+   which leaves the trim at 0 or 63, so the deck now reads the residual there
+   on a ramp of +-61 mV (13 of 20 samples then miss 10 mV, worst 22.9 mV). In
+   the same way the model bench stopped at tt when the kept typical plant
+   differed from its fresh runs, which any planted circuit fault causes; the
+   difference is now the own row typical_plant.

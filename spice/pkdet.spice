@@ -27,8 +27,9 @@ xchr hr vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * 9 % sigma with the bias block's mismatch (front_offset, tt, 20 samples). The replica's
 * source sits 60 mV below hp at the flip, and its smaller body effect adds about 15 % to
 * the threshold. rt puts the flip for the lane's own stimulus (PRBS7 at 60 mVppd with both
-* aggressors) near 305 mVppd at tt, the middle of its spread over the corners (model bench).
-xrt hr rs vss sky130_fd_pr__res_high_po_1p41 l=36.5
+* aggressors) near 307 mVppd at tt, so the fast corner, which flips highest, stays inside
+* 330 mVppd (model bench).
+xrt hr rs vss sky130_fd_pr__res_high_po_1p41 l=35.9
 xpc hr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * The current leaves rs through a copy, so xm3 keeps its eight units.
 xpd sg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -9,116 +9,181 @@ three-transistor negative exponential generator (NEG), after "A Wideband
 Inductorless dB-Linear Automatic Gain Control Amplifier Using a Single-Branch
 Negative Exponential Generator for Wireline Applications" (IEEE Transactions
 on Circuits and Systems I, 2018), Sections III and IV. We close its loop
-digitally through an 8-bit current DAC instead of an integrating capacitor. Two StrongARM slicers with 6-bit offset trim sample alternate bits, a
-transistor demux takes their streams to 8 bits at 250 MHz, and the logic
-widens them to 16-bit words at 125 MHz.
+digitally: a peak detector's comparator feeds a logic integrator that drives
+an 8-bit current DAC at the NEG's control node. Two StrongARM slicers with
+6-bit offset trim sample alternate bits, a transistor demux takes their
+streams to 8 bits at 250 MHz, and the logic widens them to 16-bit words at
+125 MHz. The logic also calibrates the slicers' offsets and checks PRBS7.
 
 Every block of the data path is a hand-written SPICE subcircuit on the PDK's
-devices, simulated in ngspice.
+devices, simulated in ngspice. The logic is SystemVerilog, and a Python model
+of the lane, whose parameters come from transistor runs at each corner,
+trains the logic in cocotb on Icarus and predicts the eye.
 
 ## Block diagram
 
 ```
  line, 60..800 mVppd ─► 10 nF ─► package trace (4 dB at 1 GHz, FEXT -42 dB x 2) ─► pads
-   term (2 x 50 ohm, ESD, vcm 1.2 V from vcmref)
+   term (2 x 50 ohm, ESD, vcm from vcmref)
      ─► vga (NEG, level shifter, 2 Gilbert cells) ─► pa1 ─► pa2 ─┬─► slicer A (CLK) ─► retiming latch ─┐
           ▲ vctrl                         ▲ dcoc ◄─────────────────┤   slicer B (CLKB) ─────────────────┤
         idac ◄── agc_code[7:0]              pkdet ─► pdcomp ─► pd_high                                  ▼
  CLK/CLKB 1 GHz ─► clkbuf ─► slicers, divider (clk500, clk250) ─────────────────────────────► demux ─► data[7:0], clk250
+                                                                                                        │
+ logic (clk250): sequencer, offset_cal, agc_loop ─► agc_code, trim_a, trim_b, pa_mute                   │
+                 gearbox ─► 16-bit words at 125 MHz, prbs7_check, regs  ◄───────────────────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from schematic simulation: the PDK's transistors
-with junction areas and estimated wire loads, no layout yet. The lane and
-front-end figures are from `signoff run signoff/lane.toml` (the run that
-`make test` makes), at the four locked corners: tt (1.80 V, 27 C), ss_hot
-(1.71 V, 105 C), ss_cold (1.71 V, -20 C) and ff_cold (1.89 V, -20 C), the
-slow and fast corners with their passives high and low.
+Every figure below comes from the CI run of `signoff run signoff/lane.toml`
+(the run that `make test` makes) on the schematics: the PDK's transistors with
+junction areas and estimated wire loads, no layout yet. "Model" marks a
+figure of the Python model, whose parameters come from transistor runs at the
+same corner; "schematic" marks a transistor simulation. The corners are tt
+(1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -20 C) and ff_cold
+(1.89 V, -20 C), the slow and fast ones with their passives high and low.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|---|
-| PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | 0 | 0 | 0 | 0 | 0 |
-| Bits compared after the demux | 180 | 180 | 180 | 180 | 127 or more |
-| Eye height at the slicer input (mV) | 127 | 133 | 136 | 111 | |
-| Regulated swing at the slicer input (mVppd) | 297 | 290 | 294 | 296 | 300 target |
-| Energy (pJ/bit, every supply of the lane) | 6.7 | 6.0 | 4.7 | 7.9 | 28 at tt |
-| AGC code chosen | 70 | 82 | 59 | 69 | |
-| Stream transition to capturing clk500 edge (ps) | 397 | 373 | 369 | 418 | 150, own row |
-| clk500 edge to next stream transition (ps) | 359 | 304 | 303 | 393 | 150, own row |
-| data[7:0] and pd_high change after clk250 rises (ns) | 2.02 to 2.13 | 2.03 to 2.20 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
-| dB-linear span within +-1.5 dB (dB), front_ac | 52.8 | 46.9 | 52.9 | 49.1 | 26, stretch 36 |
-| Window codes, front_ac | 60 to 236 | 72 to 220 | 52 to 192 | 84 to 255 | |
-| Gain at codes 0 and 255, pads to slicer input (dB) | 18.9, -42.1 | 19.3, -39.2 | 19.3, -50.3 | 19.6, -40.9 | |
-| Least -3 dB bandwidth over the codes (GHz) | 3.32 | 2.72 | 2.82 | 4.27 | 1.2 |
-| DCOC closed-loop lower corner, highest over codes (kHz) | 111 | 96 | 80 | 142 | 200 |
+| Figure | Source | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | schematic, lane | 0 | 0 | 0 | 0 | 0 |
+| Bits compared after the demux | schematic, lane | 180 | 180 | 180 | 180 | 127 or more |
+| AGC code and trims that the logic found on the model | model, lane | 34; 34, 34 | 58; 34, 34 | 32; 34, 34 | 30; 33, 34 | |
+| Regulated swing S at that code (mVppd) | schematic, lane | 323 | **258** | 321 | 327 | 270 to 330, own rows |
+| Eye height at the slicer input (mV) | schematic, lane | 169.5 | 119.7 | 155.3 | 176.6 | |
+| Model's eye for the same stimulus (mV) | model, lane | 173.1 | 122.6 | 160.3 | 177.4 | |
+| Eye agreement (%) | model against schematic | 2.1 | 2.4 | 3.2 | 0.5 | 20 |
+| Worst-case eye, peak distortion (% of S) | model | **21.7** | **14.9** | **19.7** | **18.7** | 25 |
+| V, I, X, O, N (mV) | model | 224, 27, 92, 20, 11 | 177, 39, 64, 20, 12 | 226, 43, 84, 20, 10 | 221, 18, 108, 20, 10 | |
+| Eye width, 2 ps rms random jitter assumed (ps) | model | 237 | 197 | 231 | 231 | |
+| Noise at the slicer input (mV rms) | model (.noise on schematic) | 1.52 | 1.77 | 1.41 | 1.46 | |
+| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 1024 | 1184 | 1408 | 1152 | 4096 |
+| Below the range (mVppd) ends in agc_timeout | model with the logic | 20.5: yes | 15.5: yes | 19.5: yes | 21.3: yes | yes |
+| NEG refit: predicted dB-linear span (dB) | model | 34.2 | 31.9 | 34.6 | 35.7 | stretch, printed |
+| Detector flip point, lane stimulus (mVppd) | schematic, model bench | 323 | 261 | 332 | 334 | |
+| Energy (pJ/bit, every supply of the lane) | schematic, lane | 6.6 | 6.0 | 4.7 | 7.9 | 28 at tt |
+| dB-linear span within +-1.5 dB (dB) | schematic, front_ac | 52.8 | 46.9 | 52.9 | 49.0 | 26, stretch 36 |
+| Least -3 dB bandwidth over the codes (GHz) | schematic, front_ac | 1.54 | 1.25 | 1.30 | 1.99 | 1.2 |
+| DCOC closed-loop lower corner (kHz) | schematic, front_ac | 95 | 89 | 76 | 109 | 200 |
+| Stream transition to capturing clk500 edge (ps) | schematic, lane | 400 | 371 | 374 | 422 | 150, own row |
+| data[7:0] and pd_high change after clk250 rises (ns) | schematic, lane | 2.02 to 2.13 | 2.03 to 2.20 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
+| Pad common mode settled from power-up (us) | schematic, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
 
-The whole lane bench at tt (code choice, trims and the 116 ns lane deck)
-took 3.6 CPU minutes in a `signoff sim` run, and the lane deck alone took 151
-to 176 CPU seconds in the runs made for this table.
-180 bits per corner prove no low error rate: they show that the data path
-works at each corner with the stimulus of the specification.
+Bold figures miss their limit. The worst-case eye row is out of reach for this
+channel and front end after three recorded attempts (doc/design_notes.rst,
+Worst-case eye), and ss_hot regulates below the own row because the peak
+detector holds a soft maximum (Regulated swing over the corners). Both stand
+in `signoff/pending` with every other open item.
 
-pa2's output offset in mute, the balanced pair that the slicers are
-calibrated against, is 0.58 mV at worst over 20 fixed-seed mismatch samples
-at tt (own row `mute_pair_offset`, limit 2 mV).
+Mismatch, 20 fixed-seed samples at tt (schematic):
 
-The lane at the extracted VGA, the slicer offset bench, the model, the logic,
-the flow and the layout are not built yet. `signoff/pending` lists every row
-that is not met and every part not built, with its reason. The datasheet
-comes with the later work.
+| Figure | Bench | Worst | Limit |
+|---|---|---|---|
+| Slicer offset after trim (mV) | slicer_offset | 1.55 | 10 |
+| Slicer offset before trim (mV) | slicer_offset | 22.0 | printed |
+| Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 34 (mV) | front_offset | 6.45 | 10, own row (the model's O is twice it) |
+| DCOC range left (uA) | front_offset | 108 | 60, own row |
+| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0162 | 0.0167, own row |
+| pa2's output offset in mute (mV) | pa_mute | 0.86 | 2, own row |
+
+The logic bench passes its 18 cases on the typical plant, with no unknown
+output bit after reset (Icarus). 180 bits a corner prove no low error rate:
+they show that the data path works at each corner with the stimulus of the
+specification. The BER of the model is an estimate at the best phase from
+the worst-case eye, the simulated noise and an assumed 2 ps rms of random
+jitter; it is not a measurement.
+
+In that CI run the lane bench took 335 to 379 CPU seconds for its transistor
+lane deck (116 ns, 1.4 to 1.6 CPU seconds a UI on a loaded machine), and the
+model about 480 CPU seconds a corner. The layout of the VGA, the logic's
+OpenROAD flow and the datasheet are not built yet; `signoff/pending` lists
+them. Crossed corners beyond the locked ones are in `doc/crossings.rst`.
+
+## Plots
+
+| Plot | Made by |
+|---|---|
+| `doc/plots/channel_loss.png` | the channel's loss and crosstalk (`make plots`) |
+| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, schematic transistors and the model overlaid (`make lane`) |
+| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (`make lane`) |
+| `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (`make lane`) |
 
 ## Getting started
 
-The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A),
-Python 3.11 and `signoff`, the project's sign-off tool. signoff runs the
-benches at every corner and holds each figure to the specification. Only a
-run that ends in SIGNOFF PASS is signed off.
+The project needs ngspice 45, Icarus Verilog, the SKY130 PDK under
+`$PDK_ROOT` (sky130A), Python 3.11 with the packages of `requirements.txt`
+(cocotb among them) and `signoff`, the project's sign-off tool. signoff runs
+the benches at every corner and holds each figure to the specification. Only
+a run that ends in SIGNOFF PASS is signed off; today the run ends in SIGNOFF
+OPEN, with every open item listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine (each installs the Python
-packages of `requirements.txt` first):
+packages first):
 
 ```
-make lane    # the whole lane at tt: prints its figures, writes doc/plots/eye_tt.png
+make lane    # the model, the logic's training and the whole lane at tt: figures and plots
 make test    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make lane` takes about four CPU minutes. `make test` runs the lane and the
-front-end bench at all four corners and takes longer; signoff spreads the
-runs over the machine's cores.
+`make lane` takes about 13 CPU minutes and fails when the lane bench does.
+`make test` runs every bench at all four corners, with the mismatch samples
+and the planted faults; signoff spreads the runs over the machine's cores.
+Other targets: `make plant` regenerates the typical plant that the logic
+bench runs on (after any circuit change, because the own row typical_plant
+fails while the kept plant differs from the model's fresh runs at tt), `make logic` runs the logic
+bench, and `make crossings` runs the crossed corners outside CI and writes
+`doc/crossings.rst`.
 
-## How the lane bench works
+## How the model and the lane bench work
 
-The lane bench (`sabagc/lane.py`) runs under signoff, which gives it the
-corner's device models and the leaf cells. At each corner it:
+The model bench (`sabagc/model.py`) runs under signoff, which gives it the
+corner's device models and the leaf cells. At each corner it takes, from short
+transistor runs:
 
-1. measures the front end's gain against code at 100 MHz (ac runs) and
-   takes the code whose gain brings a 60 mVppd line to 300 mVppd,
-2. takes the complex response from each of the three lines to the slicer
-   input (ac runs), superposes the victim's PRBS7 and both aggressors'
-   streams through them, and corrects the code twice for the swing that this
-   predicts; the same prediction gives the sampling delay with the widest eye,
-3. finds each slicer's threshold at trim codes 32 and 40 with slow ramps at
-   the front end's operating common mode, and picks the trims that null it,
-4. runs the whole lane deck: 20 ns of idle input with rst_n asserted, then
-   180 bits of PRBS7 at 60 mVppd with both aggressors switching half a UI
-   from the victim, the clock timed to the sampling delay less the clock
-   buffer's delay,
-5. reads the words on clk250's rising edges and compares their bits with
-   those sent at every offset. A best offset with a quarter of its bits or
-   more wrong counts as no lock.
+1. the front end's gain against code at 100 MHz, and the complex response
+   from each of the three lines to the slicer input,
+2. S against code at 60, 120, 250, 500 and 800 mVppd: the lane's stimulus
+   superposed through the responses, scaled by the compression that one
+   transient of the front end shows at each swing,
+3. the peak detector and its comparator driven by the lane's own stimulus on
+   a rising staircase of swing: the S at which pd_high is high half the time,
+   the hold node's attack, droop and small-signal time constant,
+4. the NEG's control curve and the idac's code to Vctrl, each slicer's
+   threshold at two trim codes, the clock buffer's delay, the DCOC's loop gain
+   and closed-loop corner, and the noise at the slicer input (.noise).
 
-Steps 1 to 3 stand in for the logic's offset calibration and AGC training.
-Once the logic is built, the lane takes its code and trims from the logic
-closed around the model.
+It then refits the NEG's dual Taylor-series coefficients, closes the real
+logic around a plant built from these figures in cocotb on Icarus (training
+at five swings and below the range), and does peak-distortion analysis of the
+victim and aggressor pulses at the code that the logic found, printing V, I,
+X, O, N, S and `eye_pct`, the eye width with an assumed 2 ps rms random
+jitter, and a BER estimate.
+
+The lane bench (`sabagc/lane.py`) runs the same model and then the whole
+transistor lane deck at the logic's code and trims: 20 ns of idle input with
+rst_n asserted, then 180 bits of PRBS7 at 60 mVppd with both aggressors at
+800 mVppd switching half a UI from the victim, the clock timed to the model's
+best sampling delay less the clock buffer's delay. It reads the words on
+clk250's rising edges, compares their bits with those sent at every offset,
+and prints the eye at the slicer input beside the model's prediction for the
+same stimulus (without offset or noise, which the transistor run does not
+have), so `eye_agreement_pct` compares like with like.
 
 Every input reaches the lane through a source resistance: 50 ohm a side and
 80 ps edges for the lines, 50 ohm and 50 ps edges for the clock phases, and
 1 kohm for rst_n, the codes and the trims. Each lane output carries 10 fF.
-
 The behavioural stand-ins in `bench/behavioural/` were used to prove the
-bench before the blocks existed. They are never part of a signoff run; the
-bench takes them only when `LANE_STANDINS` names them.
+bench before the blocks existed and are never part of a signoff run.
+
+## Logic
+
+`rtl/` holds the sequencer (bias wait, offset calibration, AGC training,
+ready, each with a time-out and a flag), offset_cal, agc_loop, gearbox,
+prbs7_check, regs and the top, on one clock (clk250). `doc/logic.rst`
+describes the sequence, the registers and the loop's rates. The logic bench
+(`bench/logic/bench.py`) closes it around the typical plant in
+`tests/cases/plant_tt.toml` and checks 18 cases, with a reset test that
+counts unknown output bits.
 
 ## Tree
 
@@ -126,8 +191,9 @@ bench takes them only when `LANE_STANDINS` names them.
 |---|---|
 | `spice/` | leaf blocks, one subcircuit a file |
 | `spice/top/` | the front end and the lane, instances only |
-| `bench/` | the front_ac deck, block benches, the channel and behavioural stand-ins |
-| `sabagc/` | lane bench, measurements, stimulus |
+| `rtl/` | the logic |
+| `bench/` | decks (front_ac, slicer_offset, front_offset, startup, block benches), the channel, the logic bench, the crossed corners, behavioural stand-ins |
+| `sabagc/` | model and lane benches, plant, training, measurements, stimulus |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | block interfaces, design review, design notes, plots |
-| `tests/` | unit tests |
+| `doc/` | block interfaces, logic, design review, design notes, crossed corners, plots |
+| `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
