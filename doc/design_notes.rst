@@ -362,23 +362,45 @@ Noise summary counted twice
 Regulated swing over the corners
 --------------------------------
 
-The AGC regulates where pd_high is high half the time. With the lane's own
-stimulus the detector's flip point is 323 mVppd at tt and 261 mVppd at
-ss_hot (model bench, staircase of swing, schematic). The weak-inversion
-followers hold a soft maximum of the slicer input, with a softness of nVt, not
-its peak. S, the largest less the smallest value, is set by rare crosstalk and
-ISI peaks, so how far the soft maximum sits below S follows the waveform's
-crest factor, and that follows the front end's bandwidth, lowest at ss_hot.
-The supply divider of the threshold adds 5 % at the 1.71 V corners. The flip
-points span more than the +-10 % of the own rows, so rt centres them and the
-regulated-swing rows stay open at the outer corners. Amplifying the signal
-ahead of the followers, so that it is large against nVt, makes the hold
-approach the peak; that is the next design step.
+The AGC regulates where pd_high is high half the time, so S at the logic's
+code follows the detector's flip point for the lane's own stimulus.
 
-The same softness makes the detector's slope against S at the lane's
-stimulus (0.06 to 0.09 V/Vppd, model bench) a third or less of its slope for
-a steady input, so an offset in pkdet or pdcomp moves the lane's regulated
-swing three to four times as far as ``front_offset``'s steady-input figure says.
+Flip point lowest at ss_hot
+   With the replica at eight detector devices and eight units of the droop
+   current, the flip was 323 mVppd at tt and 261 at ss_hot (model bench,
+   schematic), and the lane regulated 258 mVppd at ss_hot (CI lane run),
+   under the 270 of the regulated_swing_low row. Re-centring rt alone (l 36.5
+   to 35.9) could not close it, because the corners spanned more than the
+   +-10 % window. The first reading blamed the waveform's crest factor. A
+   swap of waveforms showed otherwise: pkdet at tt flips at 307 mVppd on tt's
+   slicer-input waveform and at 315 on ss_hot's, but at ss_hot it flips under
+   227 on both (model bench's detector run, tt and ss_hot, schematic). The
+   cause is the replica's current density. With no signal each detector
+   device carries half the droop current and each replica device all of it,
+   so hp sits nVt ln 2 above the replica's source before any signal: 23 mV
+   at 27 C and 29 mV at 105 C, of a threshold of about 45 mV that does not
+   follow temperature, so at 105 C far less signal is needed. The replica now
+   carries five units, a ratio of 1.25, where the rising zero-signal term and
+   the softer maximum at hot balance. pkdet alone on each corner's model
+   waveform, its hold read against S, with the threshold re-centred, gave a
+   full spread over the four corners of 31, 20, 10, 4 and 15 % for ratios of
+   2, 1.75, 1.5, 1.25 and 1 (schematic). The chosen sizes flip at 300, 301, 293 and
+   293 mVppd at tt, ss_hot, ss_cold and ff_cold (model bench's detector run,
+   schematic).
+
+Flip point read to a step
+   The model read the flip where pd_high's duty crosses a half between two
+   levels of its staircase. The hold's ripple is small against a level's
+   step, so the duty goes from 0 to 1 across one step and the reading was
+   the midpoint of the step, 24 mVppd wide, whatever the threshold: a 4 %
+   change of rt moved it by 1 mVppd. The model now interpolates the zero
+   crossing of the comparator's input pk - ref, averaged at each level, and
+   fails when the duty does not cross a half at the same step or the next.
+
+The detector's slope against S at the lane's stimulus (0.06 to 0.09 V/Vppd,
+model bench) is a third or less of its slope for a steady input, so an offset
+in pkdet or pdcomp moves the lane's regulated swing three to four times as
+far as ``front_offset``'s steady-input figure says.
 
 Planted faults
 --------------

@@ -192,9 +192,12 @@ def swing_table(gains, reference_code, linear_swings, measured, codes):
 
 # The hold node follows S with a time constant of 50 to 200 ns, slowest when it droops, so the flip
 # point is read on a rising staircase, where each step is short and the hold follows it in its
-# faster direction: the duty of pd_high at each level's end, and where it crosses a half. The first
-# level, from no signal, gives the large-signal attack, the step across the flip the small-signal
-# time constant, and a last step down the droop.
+# faster direction. The comparator's input pk - ref, averaged over each level's end, crosses zero
+# between two levels, and the flip is interpolated there. pd_high's duty steps from 0 to 1 across
+# one level, because the hold's ripple is small against a step, so it cannot place the flip inside
+# a step; it must cross a half at the same step as pk - ref or the next, or the run fails. The
+# first level, from no signal, gives the large-signal attack, the step across the flip the
+# small-signal time constant, and a last step down the droop.
 # Each entry: (ns, share of the target swing)
 DETECTOR_LEVELS = tuple(round(0.78 + 0.08 * index, 2) for index in range(7))
 DETECTOR_PLAN = tuple((200, share) for share in DETECTOR_LEVELS) + ((200, DETECTOR_LEVELS[0]),)
@@ -235,13 +238,20 @@ def detector(corner, found, level):
             "rclk clk_s clk 50", "cwclk clk 0 15f",
             "xcmp pk ref clk pd_high vdd 0 pdcomp", "cwpd pd_high 0 10f",
             bench.control(f"tran {DETECTOR_STEP} {stop:.6e}",
-                          ["v(sp_s)", "v(sn_s)", "v(sp)", "v(sn)", "v(xpk.hp)", "v(clk)", "v(pd_high)"],
+                          ["v(sp_s)", "v(sn_s)", "v(sp)", "v(sn)", "v(xpk.hp)", "v(pk)", "v(ref)", "v(clk)",
+                           "v(pd_high)"],
                           "detector.txt")]
     corner.run("detector", "peak detector and comparator on the lane's stimulus", "\n".join(body), channel=False)
     return detector_figures(ngspice.table(corner.folder / "detector" / "detector.txt"), corner.vdd)
 
 
+DETECTOR_COLUMNS = ("time", "v(xpk.hp)", "v(pk)", "v(ref)", "v(clk)", "v(pd_high)", "v(sp_s)", "v(sn_s)", "v(sp)", "v(sn)")
+
+
 def detector_figures(data, vdd):
+    missing = [name for name in DETECTOR_COLUMNS if name not in data]
+    if missing:
+        raise ModelError(f"the detector run wrote no {', '.join(missing)}")
     time = data["time"]
     hold = data["v(xpk.hp)"]
     share, starts = detector_profile(time)
@@ -258,19 +268,25 @@ def detector_figures(data, vdd):
     gain = float(np.dot(slicer, drive) / np.dot(drive, drive))
     swings = gain * TARGET * np.array(DETECTOR_LEVELS)
 
-    duties, holds = [], []
+    duties, holds, inputs = [], [], []
     for index in range(len(DETECTOR_LEVELS)):
         end = starts[index + 1]
         chosen = (decided >= end - DETECTOR_READ) & (decided < end)
+        read = (time >= end - DETECTOR_READ) & (time < end)
         duties.append(decisions[chosen].mean())
-        holds.append(hold[(time >= end - DETECTOR_READ) & (time < end)].mean())
-    duties, holds = np.array(duties), np.array(holds)
-    above = np.nonzero(duties >= 0.5)[0]
+        holds.append(hold[read].mean())
+        inputs.append((data["v(pk)"] - data["v(ref)"])[read].mean())
+    duties, holds, inputs = np.array(duties), np.array(holds), np.array(inputs)
+    above = np.nonzero(inputs >= 0)[0]
     if len(above) == 0 or above[0] == 0:
-        raise ModelError(f"pd_high's duty does not cross a half between {swings[0] * 1e3:.0f} and "
-                         f"{swings[-1] * 1e3:.0f} mVppd of S ({np.round(duties, 2).tolist()})")
+        raise ModelError(f"pkdet's output pk - ref does not cross zero between {swings[0] * 1e3:.0f} and "
+                         f"{swings[-1] * 1e3:.0f} mVppd of S ({np.round(1e3 * inputs, 1).tolist()} mV)")
     cross = above[0]
-    flip = float(np.interp(0.5, duties[cross - 1:cross + 1], swings[cross - 1:cross + 1]))
+    decided_high = np.nonzero(duties >= 0.5)[0]
+    if len(decided_high) == 0 or decided_high[0] not in (cross, cross + 1):
+        raise ModelError(f"pd_high's duty ({np.round(duties, 2).tolist()}) does not cross a half at the step where "
+                         f"pk - ref crosses zero ({np.round(1e3 * inputs, 1).tolist()} mV)")
+    flip = float(np.interp(0.0, inputs[cross - 1:cross + 1], swings[cross - 1:cross + 1]))
 
     # hold against S over the levels around the flip
     near = slice(max(0, cross - 2), min(len(swings), cross + 2))

@@ -6,10 +6,11 @@ xic1 clkb clk vdd vss pdcomp_inv
 xic2 clkd clkb vdd vss pdcomp_inv
 
 * StrongARM latch, evaluates while clk is high
-* 16 um2 inputs give 1.95 mV sigma, about 1.2 mVppd of S behind pkdet's gain of 9.5.
+* 32 um2 inputs give about 1.4 mV sigma, 0.15 mV at pkdet's hold behind its gain of 9.5. At 16 um2
+* the regulated swing spread 1.69 % sigma against 1.63 % (front_offset, 20 samples, tt).
 xm0 tl clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1 x1 pk tl vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xm2 x2 ref tl vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xm1 x1 pk tl vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xm2 x2 ref tl vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xm3 o1 o2 x1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4 o2 o1 x2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 o1 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

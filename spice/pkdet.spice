@@ -15,21 +15,23 @@ xrcn inn cm vss sky130_fd_pr__res_high_po_0p69 l=42
 xccm cm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * replica on the common mode, held on hr
-* Eight detector devices at eight times the current. The length must equal the
-* detector's, because a replica at L=8 sat 10 mV away at the hold nodes.
+* Eight detector devices at five units of the droop current. With no signal a detector device
+* carries half a unit, so a replica device runs at 1.25 times its current and hp sits nVt ln(1.25)
+* above rs. That term rises with temperature and lowers the flip point, and the softer maximum
+* at hot raises it; at 1.25 they balance, where eight units (nVt ln 2) put the flip 20 % lower
+* at ss_hot than at tt. The length must equal the detector's, because a replica at L=8 sat
+* 10 mV away at the hold nodes.
 xm3 vdd cm rs vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xmd2 rs vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd2 rs vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xchr hr vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * threshold, hr above the replica's source by 5 uA in rt
 * The threshold is a ratio of vdd and two resistors, so the flip point does not follow the
 * bias current. A divider from pa2's common mode to vdd follows pa2's drop, which moves
-* 9 % sigma with the bias block's mismatch (front_offset, tt, 20 samples). The replica's
-* source sits 60 mV below hp at the flip, and its smaller body effect adds about 15 % to
-* the threshold. rt puts the flip for the lane's own stimulus (PRBS7 at 60 mVppd with both
-* aggressors) near 307 mVppd at tt, so the fast corner, which flips highest, stays inside
-* 330 mVppd (model bench).
-xrt hr rs vss sky130_fd_pr__res_high_po_1p41 l=35.9
+* 9 % sigma with the bias block's mismatch (front_offset, tt, 20 samples). rt puts the flip
+* for the lane's own stimulus (PRBS7 at 60 mVppd with both aggressors) at 300 mVppd at tt;
+* it spans 293 to 301 mVppd over the four corners (model bench's detector run).
+xrt hr rs vss sky130_fd_pr__res_high_po_1p41 l=17.4
 xpc hr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * The current leaves rs through a copy, so xm3 keeps its eight units.
 xpd sg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58

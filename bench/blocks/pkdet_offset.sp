@@ -5,10 +5,12 @@ vdd vdd 0 {vdd}
 ibn vdd vbn 50u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* 1010 pattern whose swing ramps 280 -> 320 -> 280 mVppd, 50 ohm and 80 ps edges
+* 1010 pattern whose swing ramps 120 -> 300 -> 120 mVppd, 50 ohm and 80 ps edges. A 1010 pattern
+* flips near 190 mVppd, lower than the lane's stimulus, whose peaks are rarer (front_offset).
+* The hold lags the ramp by the same amount up and down, so the mean of the two cancels it.
 .param vcm=1.544
 vsq sq 0 pulse(-1 1 0.2n 80p 80p 420p 1n)
-vamp amp 0 pwl(0 0.28 500n 0.28 1500n 0.32 2500n 0.28)
+vamp amp 0 pwl(0 0.12 500n 0.12 2000n 0.30 3500n 0.12)
 bsp sp 0 v = {vcm} + v(amp)*v(sq)/4
 bsn sn 0 v = {vcm} - v(amp)*v(sq)/4
 rsp sp in_p 50
@@ -27,7 +29,7 @@ xpk in_p in_n pk ref vbn vdd 0 pkdet
 xcmp pk ref clk pd_high vdd 0 pdcomp
 cwout pd_high 0 10f
 
-.tran 5p 2500n
+.tran 5p 3500n
 .control
 run
 meas tran t_up when v(pd_high)=0.9 rise=1 td=500n
@@ -35,7 +37,6 @@ meas tran t_down when v(pd_high)=0.9 fall=last
 meas tran s_up find v(amp) at=t_up
 meas tran s_down find v(amp) at=t_down
 let threshold_mvppd = 500*(s_up + s_down)
-let offset_mvppd = threshold_mvppd - 300
-print threshold_mvppd offset_mvppd
+print threshold_mvppd
 .endc
 .end

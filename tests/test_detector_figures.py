@@ -1,0 +1,74 @@
+"""The model's reading of the peak detector's run: flip point, attack and the checks on its input."""
+
+import numpy as np
+import pytest
+
+from sabagc.model import CLK250, DETECTOR_PLAN, TARGET, ModelError, detector_figures, detector_profile
+
+VDD = 1.8
+GAIN = 0.9          # drive to slicer input
+HOLD_SLOPE = 0.1    # hold volts a volt of S
+TAU = 20e-9         # hold's time constant
+
+
+def run(flip, tau=TAU, swap=False, invert_decision=False, drop=None):
+    """A detector run whose hold follows S with one time constant and whose comparator flips at S = flip."""
+    stop = sum(length for length, _ in DETECTOR_PLAN) * 1e-9
+    time = np.arange(0, stop, 50e-12)
+    share, _ = detector_profile(time)
+    wave = np.where(np.sin(2 * np.pi * 1e9 * time) >= 0, 0.5, -0.5)
+    drive = share * TARGET * wave
+    swing = GAIN * TARGET * share
+    hold = np.zeros_like(time)
+    step = time[1] - time[0]
+    for index in range(1, len(time)):
+        hold[index] = hold[index - 1] + (HOLD_SLOPE * swing[index] - hold[index - 1]) * step / tau
+    difference = 9.5 * (hold - HOLD_SLOPE * flip)
+    if swap:
+        difference = -difference
+    clock = np.where((time % CLK250) < CLK250 / 2, VDD, 0.0)
+    later = np.interp(time - CLK250 / 2, time, difference)
+    high = later > 0
+    if invert_decision:
+        high = ~high
+    data = {"time": time, "v(xpk.hp)": 0.5 + hold, "v(pk)": 1.37 + difference / 2, "v(ref)": 1.37 - difference / 2,
+            "v(clk)": clock, "v(pd_high)": VDD * high,
+            "v(sp_s)": 0.9 + drive / 2, "v(sn_s)": 0.9 - drive / 2,
+            "v(sp)": 0.9 + GAIN * drive / 2, "v(sn)": 0.9 - GAIN * drive / 2}
+    if drop:
+        del data[drop]
+    return data
+
+
+@pytest.mark.parametrize("flip", [0.290, 0.310])
+def test_flip_point_inside_a_step(flip):
+    figures = detector_figures(run(flip), VDD)
+    assert figures["flip_mvppd"] == pytest.approx(1e3 * flip, abs=1.0)
+    assert figures["detector_input_gain"] == pytest.approx(GAIN, rel=1e-3)
+    assert figures["hold_v_per_vppd"] == pytest.approx(HOLD_SLOPE, rel=0.02)
+
+
+def test_attack_follows_the_hold_time_constant():
+    assert detector_figures(run(0.300, tau=40e-9), VDD)["attack_ns"] == pytest.approx(40, rel=0.1)
+    assert detector_figures(run(0.300, tau=20e-9), VDD)["attack_ns"] == pytest.approx(20, rel=0.1)
+
+
+def test_swapped_comparator_input_fails():
+    with pytest.raises(ModelError, match="does not cross zero"):
+        detector_figures(run(0.300, swap=True), VDD)
+
+
+def test_decision_against_its_input_fails():
+    with pytest.raises(ModelError, match="duty"):
+        detector_figures(run(0.300, invert_decision=True), VDD)
+
+
+def test_flip_outside_the_staircase_fails():
+    with pytest.raises(ModelError, match="does not cross zero"):
+        detector_figures(run(0.500), VDD)
+
+
+def test_missing_column_fails():
+    with pytest.raises(ModelError, match="v\\(pk\\)"):
+        detector_figures(run(0.300, drop="v(pk)"), VDD)
+
