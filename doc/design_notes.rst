@@ -402,6 +402,21 @@ model bench) is a third or less of its slope for a steady input, so an offset
 in pkdet or pdcomp moves the lane's regulated swing three to four times as
 far as ``front_offset``'s steady-input figure says.
 
+Crossed corners
+---------------
+
+Gain short with low passives
+   At ss transistors with low passives (105 C, 1.71 V) the front end gives
+   9.4 dB at code 0 against 16.2 to 16.8 dB at the locked corners
+   (front_ac, schematic), and at ff with high passives 22.5 dB. The VGA's
+   and the post-amplifiers' gains follow their load resistors, and the
+   stage currents do not rise as the resistors fall. The locked corners pair
+   slow transistors with high passives, so there the two cancel. At the
+   crossing, 60 mVppd gives S = 203 mVppd at code 0, the AGC rails and
+   training ends in agc_timeout (make crossings). Not mended yet; the case
+   stands in the pending list. Stage currents that follow the load resistors
+   would hold the gain.
+
 Planted faults
 --------------
 
