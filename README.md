@@ -48,42 +48,40 @@ same corner; "schematic" marks a transistor simulation. The corners are tt
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | schematic, lane | 0 | 0 | 0 | 0 | 0 |
 | Bits compared after the demux | schematic, lane | 180 | 180 | 180 | 180 | 127 or more |
-| AGC code and trims that the logic found on the model | model, lane | 34; 34, 34 | 58; 34, 34 | 32; 34, 34 | 30; 33, 34 | |
-| Regulated swing S at that code (mVppd) | schematic, lane | 323 | **258** | 321 | 327 | 270 to 330, own rows |
-| Eye height at the slicer input (mV) | schematic, lane | 169.5 | 119.7 | 155.3 | 176.6 | |
-| Model's eye for the same stimulus (mV) | model, lane | 173.1 | 122.6 | 160.3 | 177.4 | |
-| Eye agreement (%) | model against schematic | 2.1 | 2.4 | 3.2 | 0.5 | 20 |
-| Worst-case eye, peak distortion (% of S) | model | **21.7** | **14.9** | **19.7** | **18.7** | 25 |
-| V, I, X, O, N (mV) | model | 224, 27, 92, 20, 11 | 177, 39, 64, 20, 12 | 226, 43, 84, 20, 10 | 221, 18, 108, 20, 10 | |
-| Eye width, 2 ps rms random jitter assumed (ps) | model | 237 | 197 | 231 | 231 | |
-| Noise at the slicer input (mV rms) | model (.noise on schematic) | 1.52 | 1.77 | 1.41 | 1.46 | |
-| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 1024 | 1184 | 1408 | 1152 | 4096 |
-| Below the range (mVppd) ends in agc_timeout | model with the logic | 20.5: yes | 15.5: yes | 19.5: yes | 21.3: yes | yes |
+| AGC code and trims that the logic found on the model | model, lane | 40; 34, 34 | 50; 34, 34 | 36; 34, 34 | 38; 33, 34 | |
+| Regulated swing S at that code (mVppd) | schematic, lane | 294 | 298 | 296 | 287 | 270 to 330, own rows |
+| Eye height at the slicer input (mV) | schematic, lane | 153.4 | 138.4 | 142.7 | 153.8 | |
+| Model's eye for the same stimulus (mV) | model, lane | 156.2 | 142.1 | 146.9 | 154.1 | |
+| Eye agreement (%) | model against schematic | 1.9 | 2.6 | 2.9 | 0.2 | 20 |
+| Worst-case eye, peak distortion (% of S) | model | **20.8** | **16.4** | **19.0** | **17.5** | 25 |
+| V, I, X, O, N (mV) | model | 202, 24, 83, 20, 10 | 205, 45, 74, 20, 13 | 207, 39, 77, 20, 10 | 192, 16, 94, 20, 10 | |
+| Eye width, 2 ps rms random jitter assumed (ps) | model | 231 | 210 | 225 | 222 | |
+| Noise at the slicer input (mV rms) | model (.noise on schematic) | 1.49 | 1.81 | 1.38 | 1.42 | |
+| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 1376 | 1088 | 1056 | 1056 | 4096 |
+| Below the range (mVppd) ends in agc_timeout | model with the logic | 19.1: yes | 17.9: yes | 17.2: yes | 18.7: yes | yes |
 | NEG refit: predicted dB-linear span (dB) | model | 34.2 | 31.9 | 34.6 | 35.7 | stretch, printed |
-| Detector flip point, lane stimulus (mVppd) | schematic, model bench | 323 | 261 | 332 | 334 | |
-| Energy (pJ/bit, every supply of the lane) | schematic, lane | 6.6 | 6.0 | 4.7 | 7.9 | 28 at tt |
+| Detector flip point, lane stimulus (mVppd) | schematic, model bench | 300 | 301 | 293 | 294 | |
+| Energy (pJ/bit, every supply of the lane) | schematic, lane | 6.7 | 6.0 | 4.7 | 7.9 | 28 at tt |
 | dB-linear span within +-1.5 dB (dB) | schematic, front_ac | 52.8 | 46.9 | 52.9 | 49.0 | 26, stretch 36 |
 | Least -3 dB bandwidth over the codes (GHz) | schematic, front_ac | 1.54 | 1.25 | 1.30 | 1.99 | 1.2 |
 | DCOC closed-loop lower corner (kHz) | schematic, front_ac | 95 | 89 | 76 | 109 | 200 |
-| Stream transition to capturing clk500 edge (ps) | schematic, lane | 400 | 371 | 374 | 422 | 150, own row |
+| Stream transition to capturing clk500 edge (ps) | schematic, lane | 397 | 375 | 371 | 420 | 150, own row |
 | data[7:0] and pd_high change after clk250 rises (ns) | schematic, lane | 2.02 to 2.13 | 2.03 to 2.20 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
 | Pad common mode settled from power-up (us) | schematic, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
 
 Bold figures miss their limit. The worst-case eye row is out of reach for this
 channel and front end after three recorded attempts (doc/design_notes.rst,
-Worst-case eye), and ss_hot regulates below the own row because the peak
-detector holds a soft maximum (Regulated swing over the corners). Both stand
-in `signoff/pending` with every other open item.
+Worst-case eye) and stands in `signoff/pending` with every other open item.
 
 Mismatch, 20 fixed-seed samples at tt (schematic):
 
 | Figure | Bench | Worst | Limit |
 |---|---|---|---|
-| Slicer offset after trim (mV) | slicer_offset | 1.55 | 10 |
+| Slicer offset after trim (mV) | slicer_offset | 1.57 | 10 |
 | Slicer offset before trim (mV) | slicer_offset | 22.0 | printed |
 | Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 34 (mV) | front_offset | 6.45 | 10, own row (the model's O is twice it) |
 | DCOC range left (uA) | front_offset | 108 | 60, own row |
-| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0162 | 0.0167, own row |
+| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0163 | 0.0167, own row |
 | pa2's output offset in mute (mV) | pa_mute | 0.86 | 2, own row |
 
 The logic bench passes its 18 cases on the typical plant, with no unknown
@@ -93,11 +91,16 @@ specification. The BER of the model is an estimate at the best phase from
 the worst-case eye, the simulated noise and an assumed 2 ps rms of random
 jitter; it is not a measurement.
 
-In that CI run the lane bench took 335 to 379 CPU seconds for its transistor
-lane deck (116 ns, 1.4 to 1.6 CPU seconds a UI on a loaded machine), and the
-model about 480 CPU seconds a corner. The layout of the VGA, the logic's
-OpenROAD flow and the datasheet are not built yet; `signoff/pending` lists
-them. Crossed corners beyond the locked ones are in `doc/crossings.rst`.
+In that CI run (19 minutes 22 seconds on 8 cores, 97 CPU minutes) the lane
+bench took 173 to 202 CPU seconds for its transistor lane deck (116 ns, 0.75
+to 0.87 CPU seconds a UI), and the model 254 to 316 CPU seconds a corner. The
+layout of the VGA, the logic's OpenROAD flow and the datasheet are not built
+yet; `signoff/pending` lists them. Crossed corners beyond the locked ones are
+in `doc/crossings.rst` (`make crossings`, outside CI). There the lane carries
+PRBS7 with no errors at ff_hot and ff_high_rc, but at ss transistors with low
+passives the front end's gain at code 0 is 9.4 dB, 60 mVppd lies below the
+AGC's range and training ends in agc_timeout; that case is listed in
+`signoff/pending`.
 
 ## Plots
 
