@@ -33,7 +33,7 @@ xchr hr vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * it spans 293 to 301 mVppd over the four corners (model bench's detector run).
 xrt hr rs vss sky130_fd_pr__res_high_po_1p41 l=17.4
 xpc hr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* The current leaves rs through a copy, so xm3 keeps its eight units.
+* The current leaves rs through a copy, so xm3 keeps the current of its five units.
 xpd sg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmsd sg sg vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xms rs sg vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -7,7 +7,8 @@ xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10
 
 * 1010 pattern whose swing ramps 120 -> 300 -> 120 mVppd, 50 ohm and 80 ps edges. A 1010 pattern
 * flips near 190 mVppd, lower than the lane's stimulus, whose peaks are rarer (front_offset).
-* The hold lags the ramp by the same amount up and down, so the mean of the two cancels it.
+* The hold lags the ramp both ways, faster up than down, and the mean of the two readings
+* takes out most of the lag.
 .param vcm=1.544
 vsq sq 0 pulse(-1 1 0.2n 80p 80p 420p 1n)
 vamp amp 0 pwl(0 0.12 500n 0.12 2000n 0.30 3500n 0.12)
