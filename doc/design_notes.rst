@@ -268,7 +268,7 @@ Flip point with the lane's stimulus
    (PRBS7 at 60 mVppd with both aggressors, model bench, tt), pd_high stayed
    low up to 520 mVppd, because a weak-inversion follower holds a soft
    maximum of the waveform, which PRBS7 with crosstalk reaches rarely. rt is
-   now set for the lane's stimulus (flip near 305 mVppd at tt).
+   now set for the lane's stimulus (flip near 300 mVppd at tt).
 
 Slow hold node
    The hold node follows S with a time constant of 60 to 120 ns (model bench,

@@ -91,9 +91,9 @@ specification. The BER of the model is an estimate at the best phase from
 the worst-case eye, the simulated noise and an assumed 2 ps rms of random
 jitter; it is not a measurement.
 
-In that CI run (19 minutes 22 seconds on 8 cores, 97 CPU minutes) the lane
-bench took 173 to 202 CPU seconds for its transistor lane deck (116 ns, 0.75
-to 0.87 CPU seconds a UI), and the model 254 to 316 CPU seconds a corner. The
+In that CI run (19 minutes 45 seconds on 8 cores, 99 CPU minutes) the lane
+bench took 178 to 207 CPU seconds for its transistor lane deck (116 ns, 0.77
+to 0.89 CPU seconds a UI), and the model 301 to 336 CPU seconds a corner. The
 layout of the VGA, the logic's OpenROAD flow and the datasheet are not built
 yet; `signoff/pending` lists them. Crossed corners beyond the locked ones are
 in `doc/crossings.rst` (`make crossings`, outside CI). There the lane carries
