@@ -406,16 +406,16 @@ Crossed corners
 ---------------
 
 Gain short with low passives
-   At ss transistors with low passives (105 C, 1.71 V) the front end gives
-   9.4 dB at code 0 against 16.2 to 16.8 dB at the locked corners
-   (front_ac, schematic), and at ff with high passives 22.5 dB. The VGA's
-   and the post-amplifiers' gains follow their load resistors, and the
-   stage currents do not rise as the resistors fall. The locked corners pair
-   slow transistors with high passives, so there the two cancel. At the
-   crossing, 60 mVppd gives S = 203 mVppd at code 0, the AGC rails and
-   training ends in agc_timeout (make crossings). Not mended yet; the case
-   stands in the pending list. Stage currents that follow the load resistors
-   would hold the gain.
+   The front end's gain at code 0 follows the passives' corner: 16.2 to
+   16.8 dB at the locked corners, 9.4 dB at ss transistors with low passives
+   (105 C, 1.71 V) and 22.5 dB at ff with high passives (front_ac,
+   schematic). The locked corners pair slow transistors with high passives,
+   so there the two cancel. The block benches, on an ideal bias current, show
+   the same in the VGA (3.4 dB at code 0 with low passives, 13.8 dB with
+   high) and in the post-amplifier pair (7.9 and 12.5 dB). At the crossing,
+   60 mVppd gives S = 203 mVppd at code 0, the AGC rails and training ends in
+   agc_timeout (make crossings). Why the lane's constant-gm bias does not
+   hold the gain is not found yet, and the case stands in the pending list.
 
 Planted faults
 --------------
