@@ -204,6 +204,7 @@ DETECTOR_PLAN = tuple((200, share) for share in DETECTOR_LEVELS) + ((200, DETECT
 DETECTOR_READ = 100e-9       # the end of each level that is read
 DETECTOR_STEP = "100p"
 DETECTOR_POINTS = 4          # PWL points a UI; the slicer input has little above 4 GHz
+DETECTOR_COLUMNS = ("time", "v(xpk.hp)", "v(pk)", "v(ref)", "v(clk)", "v(pd_high)", "v(sp_s)", "v(sn_s)", "v(sp)", "v(sn)")
 
 
 def detector_profile(time):
@@ -238,14 +239,9 @@ def detector(corner, found, level):
             "rclk clk_s clk 50", "cwclk clk 0 15f",
             "xcmp pk ref clk pd_high vdd 0 pdcomp", "cwpd pd_high 0 10f",
             bench.control(f"tran {DETECTOR_STEP} {stop:.6e}",
-                          ["v(sp_s)", "v(sn_s)", "v(sp)", "v(sn)", "v(xpk.hp)", "v(pk)", "v(ref)", "v(clk)",
-                           "v(pd_high)"],
-                          "detector.txt")]
+                          list(DETECTOR_COLUMNS[1:]), "detector.txt")]
     corner.run("detector", "peak detector and comparator on the lane's stimulus", "\n".join(body), channel=False)
     return detector_figures(ngspice.table(corner.folder / "detector" / "detector.txt"), corner.vdd)
-
-
-DETECTOR_COLUMNS = ("time", "v(xpk.hp)", "v(pk)", "v(ref)", "v(clk)", "v(pd_high)", "v(sp_s)", "v(sn_s)", "v(sp)", "v(sn)")
 
 
 def detector_figures(data, vdd):
