@@ -7,7 +7,7 @@ STAMP := build/.requirements
 
 # main job: the model, the logic's training and the whole lane at the typical corner, figures and eye
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
-lane: $(STAMP)
+lane: $(STAMP) build/gds/vga.gds
 	rm -f $(LANE_RUN)/*.png
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 	cp $(LANE_RUN)/eye.png doc/plots/eye_tt.png
@@ -18,7 +18,7 @@ lane: $(STAMP)
 # typical_plant row fails while the kept file differs from its fresh runs, and the bench stops
 # while the file is missing, so its status is not what counts here: the file that it writes is.
 MODEL_RUN := build/signoff/lane.sim.model/spec/model/tt
-plant: $(STAMP)
+plant: $(STAMP) build/gds/vga.gds
 	rm -f $(MODEL_RUN)/plant.toml
 	-$(SIGNOFF) sim signoff/lane.toml model --corner tt
 	test -s $(MODEL_RUN)/plant.toml
@@ -27,7 +27,7 @@ plant: $(STAMP)
 
 # the logic trained on the typical plant, as signoff runs it
 .PHONY: logic
-logic: $(STAMP)
+logic: $(STAMP) build/gds/vga.gds
 	$(SIGNOFF) sim signoff/lane.toml logic --corner tt
 
 # unit tests, then every sign-off configuration whole
@@ -36,7 +36,7 @@ test: unit signoff
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) build/gds/vga.gds
 	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config; \
 	done
@@ -44,6 +44,17 @@ signoff: $(STAMP)
 
 channel:
 	$(PYTHON) bench/channel/make_channel.py
+
+# the drawn VGA; the GDS is built, never kept
+.PHONY: gds layout-plot
+gds: build/gds/vga.gds
+
+build/gds/vga.gds: layout/vga.py
+	mkdir -p $(@D)
+	$(PYTHON) layout/vga.py $@
+
+layout-plot: build/gds/vga.gds
+	$(PYTHON) layout/plot.py $< doc/plots/vga_layout.png
 
 plots: $(STAMP)
 	$(PYTHON) bench/channel/plot_channel.py
@@ -72,7 +83,7 @@ crossings: crossings-runs
 
 crossings-runs: $(CROSSINGS_RUNS)
 
-build/crossings/runs/%/status: FORCE | $(STAMP)
+build/crossings/runs/%/status: FORCE | $(STAMP) build/gds/vga.gds
 	rm -rf $(@D)
 	mkdir -p $(@D)
 	$(SIGNOFF) sim $(CROSSINGS) $(*D) --corner $(*F) --out $(@D)/signoff > $(@D)/sim.log 2>&1; \

@@ -18,7 +18,7 @@ A swing is differential peak-to-peak. CM is the common-mode voltage.
 Node                          CM                  Swing
 ============================  ==================  ==================================
 pads, VGA input               1.2 V (vcmref)      15 to 600 mVppd after the channel
-VGA output, pa1 input         1.55 V +-0.05 V     up to 300 mVppd
+VGA output, pa1 input         1.52 V +-0.05 V     up to 300 mVppd
 pa1 output, pa2 input         1.55 V +-0.05 V     up to 300 mVppd
 pa2 output, slicer input      1.55 V or lower     300 mVppd regulated
 clocks, codes, logic          0 to vdd            CMOS

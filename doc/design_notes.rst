@@ -402,6 +402,55 @@ model bench) is a third or less of its slope for a steady input, so an offset
 in pkdet or pdcomp moves the lane's regulated swing three to four times as
 far as ``front_offset``'s steady-input figure says.
 
+Drawn VGA
+---------
+
+AGC range outside the dB-linear window
+   With M2 at w=4 the +-1.5 dB window of the front end's gain started 8 to
+   13 dB below the gain at code 0 (8.5, 8.1, 8.6 and 3.1 dB against 16.2 to
+   16.8 dB at tt, ss_hot, ss_cold and ff_cold, front_ac, schematic). The codes
+   that the logic found at 60 mVppd (40, 50, 36 and 38) lay above its first
+   code, in the knee of the gain curve, where the approximation's error moves
+   the regulated swing and the loop's step. A wider idac span (three output
+   units instead of two) left the window's top gain where it was, because the
+   knee is in the gain against vctrl, not in the code map. Less degeneration
+   in pa1 (ldeg=3.0) raised the gain by 0.5 dB and took the bandwidth to
+   1.19 GHz at ss_hot. A narrower M2 moves the window up against the top of
+   the curve: at 2, 1.5 and 1 um its top reached 12.5, 13.6 and 15.0 dB at tt,
+   and the span at ss_hot fell to 43.3, 41.4 and 38.5 dB. M2 is now 1.25 um
+   (the idac's replica fingers with it) and the loads 3.1 um long (500 ohm),
+   which adds 1.4 dB: the window starts 0.8 to 2.2 dB below the gain at
+   code 0, spans 40.4 to 44.8 dB, and the worst bandwidth was 1.24 GHz
+   (front_ac, schematic VGA). The model bench's window_margin_db, the least
+   distance of the codes for 60 and 800 mVppd from the window's ends, came to
+   3.9 to 4.6 dB at the four corners (model, extracted VGA).
+
+Bandwidth lost to the drawn VGA's wiring
+   The extracted VGA has 16.7 fF of wiring on each of mp and mn, against the
+   10 fF a side that the schematic assumed, and 11.6 fF on each output. Its
+   worst bandwidth fell from 1.24 to 1.20 GHz (front_ac, ss_hot), just under
+   the specification's 1.2 GHz. pa1's load capacitors went from wcl=37 to
+   33, which gave back 1.25 GHz (front_ac, ss_hot, extracted VGA) at a little
+   more of the neighbours' crosstalk at the slicers.
+
+Row height set by M2 alone
+   The layout script placed the NEG and level-shifter row from M2's width,
+   the widest device there at w=4. At 1.25 um the 2 um devices beside it
+   reached the vx bus and the tap strip below, and Magic found poly.7 and
+   licon.1 errors. The row now takes the widest of its devices.
+
+The layout keeps each Gilbert quad on one centroid: a row runs a_p a_n |
+b_p b_n b_n b_p | a_n a_p, in 2-finger units with a shared drain, with a
+dummy finger at each end tied to vss. The tail units of each cell alternate
+ABBAABBAAB, and the second cell's half is the mirror image of the first about
+the block's centre, where the M6 and M7 diodes sit. The PMOS copies M4 and M5
+share a source diffusion with M3 beside M5, between vdd-tied dummies. mp and
+mn jog to the second quad as mirror images, and the extracted capacitance of
+each pair of nets agrees within 0.06 fF. Only the finger widths differ
+between M6 and M7 (2 um) and the tails (4 um), so the 20 to 1 copy keeps a
+narrow-width error that placement cannot remove. The AGC loop closes around
+it.
+
 Crossed corners
 ---------------
 

@@ -63,3 +63,22 @@ def span(codes, gains, tolerance=1.5):
         if width > best[0]:
             best = (width, codes[first], codes[last])
     return best
+
+
+def margin(codes, gains, inside, tolerance=1.5):
+    """Least distance in dB from the gain at each code of inside to either end of the widest window.
+
+    A code outside the window gives a negative distance. Gains between table codes are interpolated.
+    """
+    codes, gains = np.asarray(codes, float), np.asarray(gains, float)
+    inside = np.asarray(inside, float)
+    if inside.ndim != 1 or len(inside) == 0 or not np.all(np.isfinite(inside)):
+        raise SpanError("no codes to place in the window")
+    width, first, last = span(codes, gains, tolerance)
+    if width == 0:
+        raise SpanError("the gain has no dB-linear window")
+    top, bottom = np.interp([first, last], codes, gains)
+    at = np.interp(inside, codes, gains)
+    # distances along the gain, positive towards the inside of the window from either end
+    sign = 1.0 if top > bottom else -1.0
+    return float(min((sign * (top - at)).min(), (sign * (at - bottom)).min()))

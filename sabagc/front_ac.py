@@ -54,10 +54,11 @@ def lower_corner(frequency, gain):
     return float(np.exp(np.interp(level, [gain[index], gain[index + 1]], np.log(frequency[[index, index + 1]]))))
 
 
-def read(folder):
+def read(folder, prefix="front_ac"):
+    """Gain tables PREFIX_CODE.txt in the folder, by code."""
     tables = {}
-    for path in Path(folder).glob("front_ac_*.txt"):
-        code = int(re.fullmatch(r"front_ac_(\d+)\.txt", path.name)[1])
+    for path in Path(folder).glob(f"{prefix}_*.txt"):
+        code = int(re.fullmatch(rf"{prefix}_(\d+)\.txt", path.name)[1])
         data = ngspice.table(path, ["frequency", "gain"])
         tables[code] = (data["frequency"], data["gain"])
     if len(tables) < 3:

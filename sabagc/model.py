@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, front_ac, linear, negfit, ngspice, pda, plant, stimulus, training
+from . import bench, dblinear, front_ac, linear, negfit, ngspice, pda, plant, stimulus, training
 from .bench import AGGRESSOR, CODE_BITS, IDLE, TARGET, TRIM_BITS, TRIM_MID, UI, VICTIM, BenchError
 from .prbs import prbs
 
@@ -555,6 +555,9 @@ class Model:
         figures["settle_clocks"] = worst.settle_words if worst.agc_settled else worst.words
         figures["below_range_mvppd"] = least / 2
         figures["below_range_timeout"] = int(self.results[-1].agc_timeout)
+        # the weakest and strongest swings' codes against the ends of the gain's dB-linear window
+        ends = [figures[f"code_{1e3 * swing:.0f}"] for swing in (SWINGS[0], SWINGS[-1])]
+        figures["window_margin_db"] = dblinear.margin(TABLE_CODES, [self.gains[code] for code in TABLE_CODES], ends)
         lane_case = self.results[0]
         if not lane_case.ready or lane_case.cal_fail:
             raise ModelError(f"the logic did not reach ready at 60 mVppd (cal_fail {lane_case.cal_fail})")
@@ -615,7 +618,8 @@ def main():
 
 
 ERRORS = (BenchError, ModelError, ngspice.SimulationError, stimulus.TimingError, linear.ResponseError,
-          front_ac.CornerError, pda.PeakDistortionError, negfit.NegFitError, plant.PlantError, training.TrainingError)
+          front_ac.CornerError, dblinear.SpanError, pda.PeakDistortionError, negfit.NegFitError, plant.PlantError,
+          training.TrainingError)
 
 if __name__ == "__main__":
     try:

@@ -74,9 +74,9 @@ xro1 vctrl ro1 vss sky130_fd_pr__res_high_po_0p69 l=26
 xro2 ro1 rep vss sky130_fd_pr__res_high_po_0p69 l=26
 
 * replica of M2 over M1, 48 fingers of each
-* 25 uA over 48 fingers is 0.52 uA a finger, which puts code 0 just inside
-* the top of the gain curve (vctrl 0.46 V, idac_codes at tt).
-xrep2 rep rep repx vss sky130_fd_pr__nfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
+* 25 uA over 48 fingers is 0.52 uA a finger, which puts code 0 at the top of
+* the gain curve (vctrl 0.52 V, idac_codes at tt; 1.16 V at code 255).
+xrep2 rep rep repx vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=48 ad=8.7 as=9.0625 pd=73.92 ps=77
 xrep1 repx vneg vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
 
 .ends idac

@@ -4,9 +4,10 @@
 * NEG
 * M1 matches the vneg diode in the bias block, so it saturates at about 11 uA.
 xm1 vx vneg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* LVT puts the dB-linear window at vctrl 0.64 to 1.04 V (vga_ac, tt), well
-* inside the idac's compliance at 1.71 V.
-xm2 vy vctrl vx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LVT keeps vctrl well inside the idac's compliance at 1.71 V. A narrow M2 moves the
+* dB-linear window up against the top of the gain curve (front_ac, every corner): at
+* w=4 the window started 8 to 13 dB below the gain at code 0, at 1.25 um 0.8 to 2.2 dB.
+xm2 vy vctrl vx vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * Weak diode, so vy falls to 0.28 V at 11 uA and M2 leaves saturation about
 * where M1 enters it. That keeps the linear region III short.
 xm3 vy vy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,12 +29,9 @@ xb1n mn inn sb1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48
 * 20 times M6 and M7. The two tails sum to about 0.86 mA at every code.
 xta1 sa1 vcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtb1 sb1 vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-* 439 ohm in ngspice at tt, heads included
-xrl1p vdd mp vss sky130_fd_pr__res_high_po_2p85 l=2.6
-xrl1n vdd mn vss sky130_fd_pr__res_high_po_2p85 l=2.6
-* wire estimate, 80 um of met1 to the second cell
-cw1p mp vss 10f
-cw1n mn vss 10f
+* 500 ohm in ngspice at tt, heads included
+xrl1p vdd mp vss sky130_fd_pr__res_high_po_2p85 l=3.1
+xrl1n vdd mn vss sky130_fd_pr__res_high_po_2p85 l=3.1
 
 * second Gilbert cell
 xa2p outn mp sa2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -42,8 +40,8 @@ xb2p outp mp sb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd
 xb2n outn mn sb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xta2 sa2 vcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtb2 sb2 vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-* With the DCOC's 0.1 mA a side the loads drop 0.24 V (vga_ac, tt).
-xrl2p vdd outp vss sky130_fd_pr__res_high_po_2p85 l=2.6
-xrl2n vdd outn vss sky130_fd_pr__res_high_po_2p85 l=2.6
+* With the DCOC's 0.1 mA a side the loads drop 0.27 to 0.29 V (vga_ac, tt).
+xrl2p vdd outp vss sky130_fd_pr__res_high_po_2p85 l=3.1
+xrl2n vdd outn vss sky130_fd_pr__res_high_po_2p85 l=3.1
 
 .ends vga

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sabagc.dblinear import SpanError, span
+from sabagc.dblinear import SpanError, margin, span
 
 CODES = np.arange(256)
 
@@ -59,3 +59,57 @@ def test_twice_the_slope_gives_twice_the_span():
 def test_garbled_input_fails(codes, gains):
     with pytest.raises(SpanError):
         span(codes, gains)
+
+
+# window placement: dB-linear from code 50 (0 dB) to 200 (-30 dB), flat outside
+KNEE = -0.2 * (np.clip(CODES, 50, 200) - 50)
+
+
+def window_ends():
+    _, first, last = span(CODES, KNEE)
+    return np.interp([first, last], CODES, KNEE)
+
+
+def test_margin_of_a_code_inside_is_its_distance_to_the_nearer_end():
+    top, bottom = window_ends()
+    # code 100 sits at -10 dB, code 150 at -20 dB
+    assert margin(CODES, KNEE, [100]) == pytest.approx(min(top + 10, -10 - bottom), abs=0.01)
+    assert margin(CODES, KNEE, [150]) == pytest.approx(min(top + 20, -20 - bottom), abs=0.01)
+
+
+def test_margin_takes_the_worse_code_in_either_order():
+    near_top, middle = 60, 125
+    expected = margin(CODES, KNEE, [near_top])
+    assert expected < margin(CODES, KNEE, [middle])
+    assert margin(CODES, KNEE, [near_top, middle]) == pytest.approx(expected)
+    assert margin(CODES, KNEE, [middle, near_top]) == pytest.approx(expected)
+
+
+def test_margin_is_negative_outside_the_window_at_either_end():
+    # a quarter of the slope beyond the knee, so the gain still moves outside the window
+    low_knee = -0.2 * np.minimum(CODES, 150) - 0.05 * np.maximum(CODES - 150, 0)
+    high_knee = -0.2 * np.maximum(CODES, 100) - 0.05 * np.minimum(CODES - 100, 0)
+    assert margin(CODES, low_knee, [100]) > 0 > margin(CODES, low_knee, [230])
+    assert margin(CODES, high_knee, [150]) > 0 > margin(CODES, high_knee, [20])
+
+
+def test_margin_does_not_depend_on_the_sign_of_the_slope():
+    falling = margin(CODES, KNEE, [100, 160])
+    rising = margin(CODES, -KNEE, [100, 160])
+    assert falling == pytest.approx(rising) and falling > 0
+
+
+def test_margin_follows_the_slope():
+    # twice the dB a code, twice the distance of a code from the window's ends
+    assert margin(CODES, 2 * KNEE, [100]) == pytest.approx(2 * margin(CODES, KNEE, [100]), rel=0.05)
+
+
+@pytest.mark.parametrize("inside", [[], [float("nan")], [[100, 120]]])
+def test_margin_without_codes_fails(inside):
+    with pytest.raises(SpanError):
+        margin(CODES, KNEE, inside)
+
+
+def test_margin_of_a_flat_gain_fails():
+    with pytest.raises(SpanError):
+        margin(CODES, np.zeros(256), [100])

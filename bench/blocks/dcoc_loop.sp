@@ -28,7 +28,7 @@ rpre pre_src pre_n 1k
 * dcoc supply apart, its output pair draws the rest through the VGA loads
 vsup vdd vdd_dc 0
 
-xpa1 vin_p vin_n mid_p mid_n 0 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=37 wm=2 weq=4
+xpa1 vin_p vin_n mid_p mid_n 0 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=33 wm=2 weq=4
 * 40 um of met1 between the stages
 cwmp mid_p 0 8f
 cwmn mid_n 0 8f

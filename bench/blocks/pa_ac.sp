@@ -18,7 +18,7 @@ cwvn vin_n 0 25f
 vsup1 vdd vdd_pa1 0
 vsup2 vdd vdd_pa2 0
 
-xpa1 vin_p vin_n mid_p mid_n 0 vbn vdd_pa1 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=37 wm=2 weq=4
+xpa1 vin_p vin_n mid_p mid_n 0 vbn vdd_pa1 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=33 wm=2 weq=4
 * 40 um of met1 between the stages
 cwmp mid_p 0 8f
 cwmn mid_n 0 8f

@@ -35,7 +35,7 @@ rc7 cd7 c7 1k
 * load, pa1 with its mute at vss and the DCOC's Gm tail (0.1 mA a side)
 ibn vdd vbn 50u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpa1 outp outn pa1p pa1n 0 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=37 wm=2 weq=4
+xpa1 outp outn pa1p pa1n 0 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=33 wm=2 weq=4
 idcocp outp 0 100u
 idcocn outn 0 100u
 * wire estimate, 100 um of met1 from the vga to pa1

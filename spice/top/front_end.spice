@@ -9,7 +9,7 @@ xterm inp inn vcm vdd vss term
 * gain
 xidac c0 c1 c2 c3 c4 c5 c6 c7 vctrl vneg vdd vss idac
 xvga inp inn vgap vgan vctrl vneg vdd vss vga
-xpa1 vgap vgan pa1p pa1n vss vbn vdd vss pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=37 wm=2 weq=4
+xpa1 vgap vgan pa1p pa1n vss vbn vdd vss pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=33 wm=2 weq=4
 xpa2 pa1p pa1n outp outn pa_mute vbn vdd vss pa
 
 * loops on pa2's output
