@@ -1,8 +1,8 @@
 * sabagc front end: in-use offset, DCOC range left and regulated-swing spread under mismatch
 .include "spice/top/front_end.spice"
 
-* code that the logic finds on the model at 60 mVppd (model bench, tt, schematic)
-.param lane_code=34
+* code that the logic finds on the model at 60 mVppd (model bench, tt, extracted VGA)
+.param lane_code=56
 
 vdd vdd 0 {vdd}
 

@@ -80,7 +80,7 @@ stage of about 9.5 at about 1.37 V, so ``pk - ref`` is the amplified
 difference of the hold node and the replica. The replica sits on pa2's
 common mode, and the threshold is a resistor's drop at a current set from a
 supply divider, so it does not follow the bias current. It is set so that
-the lane's own stimulus flips pdcomp near 300 mVppd at tt. pa_mute (the pa2
+the lane's own stimulus flips pdcomp near 304 mVppd at tt. pa_mute (the pa2
 ``mute`` port and the DCOC's ``hold``) steers pa2's tail into a balanced
 pair. The DCOC precharges its filter while ``pre_n`` (the lane's rst_n) is
 low.

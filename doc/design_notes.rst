@@ -433,6 +433,20 @@ Bandwidth lost to the drawn VGA's wiring
    33, which gave back 1.25 GHz (front_ac, ss_hot, extracted VGA) at a little
    more of the neighbours' crosstalk at the slicers.
 
+Flip spread on a new draw of samples
+   swing_spread came to 0.0163 against its 0.0167 in the last run on the
+   schematic VGA. The extracted VGA has more devices, so the same seeds drew
+   new samples for every other block, and the figure became 0.0181
+   (front_offset, 20 samples, tt). The old margin had been luck of the draw.
+   Samples run with one group of devices at a quarter of its area showed the
+   detector pair and its replica as the largest part, the current sinks as a
+   small one, and a gain stage twice as large changed nothing. The detector
+   pair and the replica are now twice as wide at the same currents: 0.0142.
+   Their gates add about 0.12 pF a side to pa2's load, which took the worst
+   bandwidth to 1.13 GHz (front_ac, ss_hot), so pa2's own load capacitors went
+   from wcl=40 to 24 (1.24 GHz). The wider detector gains more from a swing,
+   which lowered the flip point by 5 %, and rt is longer to put it back.
+
 Row height set by M2 alone
    The layout script placed the NEG and level-shifter row from M2's width,
    the widest device there at w=4. At 1.25 um the 2 um devices beside it

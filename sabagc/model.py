@@ -278,8 +278,9 @@ def detector_figures(data, vdd):
         raise ModelError(f"pkdet's output pk - ref does not cross zero between {swings[0] * 1e3:.0f} and "
                          f"{swings[-1] * 1e3:.0f} mVppd of S ({np.round(1e3 * inputs, 1).tolist()} mV)")
     cross = above[0]
+    # pdcomp's own offset may move its flip to the step on either side of pk - ref's zero, no further
     decided_high = np.nonzero(duties >= 0.5)[0]
-    if len(decided_high) == 0 or decided_high[0] not in (cross, cross + 1):
+    if len(decided_high) == 0 or abs(decided_high[0] - cross) > 1:
         raise ModelError(f"pd_high's duty ({np.round(duties, 2).tolist()}) does not cross a half at the step where "
                          f"pk - ref crosses zero ({np.round(1e3 * inputs, 1).tolist()} mV)")
     flip = float(np.interp(0.0, inputs[cross - 1:cross + 1], swings[cross - 1:cross + 1]))

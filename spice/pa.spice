@@ -2,7 +2,7 @@
 * The defaults are pa2 (2.5 mA). pa1 (1.5 mA, mute at vss) takes
 * wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=33 wm=2 weq=4.
 .subckt pa inp inn outp outn mute vbn vdd vss
-+ params: wi=70 nfi=14 ntail=50 lload=6.19 ldeg=1.3 wcs=39 wcl=40 wm=24 weq=40
++ params: wi=70 nfi=14 ntail=50 lload=6.19 ldeg=1.3 wcs=39 wcl=24 wm=24 weq=40
 
 * mute inverter
 xinvn muteb mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -22,7 +22,8 @@ xrl2b vdd outn vss sky130_fd_pr__res_high_po_5p73 l={lload}
 * MIM capacitors follow the poly loads (both high at ss) and gave 1.9 to 1 in bandwidth between
 * ff_cold and ss_hot, these give 1.6 to 1 (front_ac). L = 1 um keeps the channel's resistance
 * out of the way. pa1's are a little smaller (wcl=33 against 37) to pay for the drawn VGA's
-* wiring, which took the worst bandwidth from 1.24 to 1.20 GHz (front_ac, ss_hot).
+* wiring, which took the worst bandwidth from 1.24 to 1.20 GHz (front_ac, ss_hot). In pa2
+* the peak detector's gates make up about 0.12 pF of the 0.3 pF, so its own are wcl=24.
 xclp vss outp vss vss sky130_fd_pr__nfet_01v8 w={wcl} l=1 nf=8
 + ad={4*wcl/8*0.29} as={5*wcl/8*0.29} pd={8*(wcl/8+0.29)} ps={10*(wcl/8+0.29)}
 xcln vss outn vss vss sky130_fd_pr__nfet_01v8 w={wcl} l=1 nf=8

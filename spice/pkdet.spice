@@ -2,10 +2,12 @@
 .subckt pkdet inp inn pk ref vbn vdd vss
 
 * detector, held on hp
-* 32 um2 a device is what pa2 can drive. 1.9 uA from vbn droops hp by 1.4 mV over
+* 64 um2 a device, so that the flip spreads 1.4 % sigma (front_offset, 20 samples, tt);
+* at 32 um2 it was 1.8 %. Their gates take about 0.12 pF a side of pa2's load, and pa2's
+* own load capacitors are smaller by as much. 1.9 uA from vbn droops hp by 1.4 mV over
 * 7 UI with no signal at all (pkdet_tran, tt).
-xm1 vdd inp hp vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm2 vdd inn hp vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm1 vdd inp hp vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm2 vdd inn hp vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmd1 hp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xchp hp vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
@@ -21,7 +23,7 @@ xccm cm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * at hot raises it; at 1.25 they balance, where eight units (nVt ln 2) put the flip 20 % lower
 * at ss_hot than at tt. The length must equal the detector's, because a replica at L=8 sat
 * 10 mV away at the hold nodes.
-xm3 vdd cm rs vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xm3 vdd cm rs vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 xmd2 rs vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xchr hr vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
@@ -29,9 +31,9 @@ xchr hr vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * The threshold is a ratio of vdd and two resistors, so the flip point does not follow the
 * bias current. A divider from pa2's common mode to vdd follows pa2's drop, which moves
 * 9 % sigma with the bias block's mismatch (front_offset, tt, 20 samples). rt puts the flip
-* for the lane's own stimulus (PRBS7 at 60 mVppd with both aggressors) at 300 mVppd at tt;
-* it spans 293 to 301 mVppd over the four corners (model bench's detector run).
-xrt hr rs vss sky130_fd_pr__res_high_po_1p41 l=17.4
+* for the lane's own stimulus (PRBS7 at 60 mVppd with both aggressors) at 304 mVppd at tt
+* and 294 mVppd at ss_cold, the lowest corner (model bench's detector run).
+xrt hr rs vss sky130_fd_pr__res_high_po_1p41 l=19
 xpc hr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * The current leaves rs through a copy, so xm3 keeps the current of its five units.
 xpd sg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -11,8 +11,9 @@ HOLD_SLOPE = 0.1    # hold volts a volt of S
 TAU = 20e-9         # hold's time constant
 
 
-def run(flip, tau=TAU, swap=False, invert_decision=False, drop=None):
-    """A detector run whose hold follows S with one time constant and whose comparator flips at S = flip."""
+def run(flip, tau=TAU, swap=False, invert_decision=False, drop=None, offset=0.0):
+    """A detector run whose hold follows S with one time constant and whose gain stage crosses zero at
+    S = flip; the comparator decides high above offset volts of pk - ref."""
     stop = sum(length for length, _ in DETECTOR_PLAN) * 1e-9
     time = np.arange(0, stop, 50e-12)
     share, _ = detector_profile(time)
@@ -28,7 +29,7 @@ def run(flip, tau=TAU, swap=False, invert_decision=False, drop=None):
         difference = -difference
     clock = np.where((time % CLK250) < CLK250 / 2, VDD, 0.0)
     later = np.interp(time - CLK250 / 2, time, difference)
-    high = later > 0
+    high = later > offset
     if invert_decision:
         high = ~high
     data = {"time": time, "v(xpk.hp)": 0.5 + hold, "v(pk)": 1.37 + difference / 2, "v(ref)": 1.37 - difference / 2,
@@ -61,6 +62,20 @@ def test_swapped_comparator_input_fails():
 def test_decision_against_its_input_fails():
     with pytest.raises(ModelError, match="duty"):
         detector_figures(run(0.300, invert_decision=True), VDD)
+
+
+@pytest.mark.parametrize("offset", [-0.001, 0.001])
+def test_comparator_offset_of_a_step_either_way_keeps_the_flip(offset):
+    # the flip lies 0.3 mV of pk - ref above one level, so 1 mV either way moves the decision a step
+    figures = detector_figures(run(0.300, offset=offset), VDD)
+    assert figures["flip_mvppd"] == pytest.approx(300, abs=1.0)
+
+
+@pytest.mark.parametrize("offset", [-0.030, 0.050])
+def test_comparator_offset_beyond_a_step_fails(offset):
+    # levels lie 20.5 mV of pk - ref apart, so these put the decision two steps away
+    with pytest.raises(ModelError, match="duty"):
+        detector_figures(run(0.300, offset=offset), VDD)
 
 
 def test_flip_outside_the_staircase_fails():

@@ -79,7 +79,7 @@ Mismatch, 20 fixed-seed samples at tt (schematic):
 |---|---|---|---|
 | Slicer offset after trim (mV) | slicer_offset | 1.57 | 10 |
 | Slicer offset before trim (mV) | slicer_offset | 22.0 | printed |
-| Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 34 (mV) | front_offset | 6.45 | 10, own row (the model's O is twice it) |
+| Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 56 (mV) | front_offset | 6.45 | 10, own row (the model's O is twice it) |
 | DCOC range left (uA) | front_offset | 108 | 60, own row |
 | Flip point spread for a steady input (sigma/mean) | front_offset | 0.0163 | 0.0167, own row |
 | pa2's output offset in mute (mV) | pa_mute | 0.86 | 2, own row |
@@ -110,12 +110,14 @@ AGC's range and training ends in agc_timeout; that case is listed in
 | `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, schematic transistors and the model overlaid (`make lane`) |
 | `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (`make lane`) |
 | `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (`make lane`) |
+| `doc/plots/vga_layout.png` | the drawn VGA (`make layout-plot`) |
 
 ## Getting started
 
 The project needs ngspice 45, Icarus Verilog, the SKY130 PDK under
 `$PDK_ROOT` (sky130A), Python 3.11 with the packages of `requirements.txt`
-(cocotb among them) and `signoff`, the project's sign-off tool. signoff runs
+(cocotb and KLayout's Python module among them) and `signoff`, the project's
+sign-off tool, which brings Magic and Netgen for the layout checks. signoff runs
 the benches at every corner and holds each figure to the specification. Only
 a run that ends in SIGNOFF PASS is signed off; today the run ends in SIGNOFF
 OPEN, with every open item listed in `signoff/pending`.
@@ -131,10 +133,12 @@ make test    # unit tests, then signoff run on each configuration in signoff/
 `make lane` takes about 13 CPU minutes and fails when the lane bench does.
 `make test` runs every bench at all four corners, with the mismatch samples
 and the planted faults; signoff spreads the runs over the machine's cores.
-Other targets: `make plant` regenerates the typical plant that the logic
-bench runs on (after any circuit change, because the own row typical_plant
-fails while the kept plant differs from the model's fresh runs at tt), `make logic` runs the logic
-bench, and `make crossings` runs the crossed corners outside CI and writes
+Other targets: `make gds` draws the VGA into `build/gds/vga.gds` (every
+signoff run takes it from there, and it is never committed), `make plant`
+regenerates the typical plant that the logic bench runs on (after any circuit
+change, because the own row typical_plant fails while the kept plant differs
+from the model's fresh runs at tt), `make logic` runs the logic bench, and
+`make crossings` runs the crossed corners outside CI and writes
 `doc/crossings.rst`.
 
 ## How the model and the lane bench work
@@ -195,8 +199,9 @@ counts unknown output bits.
 | `spice/` | leaf blocks, one subcircuit a file |
 | `spice/top/` | the front end and the lane, instances only |
 | `rtl/` | the logic |
+| `layout/` | the VGA's layout script and its plot |
 | `bench/` | decks (front_ac, slicer_offset, front_offset, startup, block benches), the channel, the logic bench, the crossed corners, behavioural stand-ins |
 | `sabagc/` | model and lane benches, plant, training, measurements, stimulus |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations (the lane, the drawn VGA), locked limits and the pending list |
 | `doc/` | block interfaces, logic, design review, design notes, crossed corners, plots |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
