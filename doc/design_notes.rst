@@ -422,8 +422,9 @@ AGC range outside the dB-linear window
    which adds 1.4 dB: the window starts 0.8 to 2.2 dB below the gain at
    code 0, spans 40.4 to 44.8 dB, and the worst bandwidth was 1.24 GHz
    (front_ac, schematic VGA). The model bench's window_margin_db, the least
-   distance of the codes for 60 and 800 mVppd from the window's ends, came to
-   3.9 to 4.6 dB at the four corners (model, extracted VGA).
+   distance of the codes for 60 and 800 mVppd from the window's ends, is 4.1,
+   3.6, 4.5 and 4.6 dB at tt, ss_hot, ss_cold and ff_cold in the CI run of the
+   finished change (model, extracted VGA and the wider peak detector below).
 
 Bandwidth lost to the drawn VGA's wiring
    The extracted VGA has 16.7 fF of wiring on each of mp and mn, against the
@@ -479,6 +480,10 @@ Gain short with low passives
    60 mVppd gives S = 203 mVppd at code 0, the AGC rails and training ends in
    agc_timeout (make crossings). Why the lane's constant-gm bias does not
    hold the gain is not found yet, and the case stands in the pending list.
+   With the drawn VGA and its higher gain the figures are 18.0 to 18.7 dB
+   at the locked corners and 11.5 dB at the crossing, where 60 mVppd gives
+   S = 254 mVppd at code 0 and the logic never reaches ready (front_ac and
+   make crossings, extracted VGA).
 
 Planted faults
 --------------

@@ -84,19 +84,24 @@ def figures(tables):
     }
 
 
-def main():
+def post(prefix, reading):
+    """A bench's post script: the figures that reading gives from the tables PREFIX_CODE.txt."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("front_ac: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{prefix}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        results = figures(read(folder))
+        results = reading(read(folder, prefix))
     except (CornerError, dblinear.SpanError, ngspice.SimulationError) as error:
-        print(f"front_ac: {error}", file=sys.stderr)
+        print(f"{prefix}: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main():
+    return post("front_ac", figures)
 
 
 if __name__ == "__main__":

@@ -406,7 +406,7 @@ def plot_eye_overlay(path, model, transistor, ui, swing, corner):
     figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=80)
     grid = np.linspace(0, 2 * ui, 161)
     keys = []
-    for (time, volts, first_edge, centre), colour, label in ((transistor, "tab:blue", "schematic transistors"),
+    for (time, volts, first_edge, centre), colour, label in ((transistor, "tab:blue", "transistors, VGA extracted"),
                                                              (model, "tab:orange", "model")):
         time, volts = np.asarray(time, float), np.asarray(volts, float)
         start = first_edge + centre - ui
@@ -418,7 +418,7 @@ def plot_eye_overlay(path, model, transistor, ui, swing, corner):
     axes.set_xlabel("time in two UI, centred on each sampling delay (ps)")
     axes.set_ylabel("differential (mV)")
     axes.set_title(f"slicer input at {swing * 1e3:.0f} mVppd with crosstalk, {corner}\n"
-                   "schematic transistors and model", fontsize=8)
+                   "transistors (VGA extracted) and model", fontsize=8)
     axes.legend(handles=keys, fontsize=7, loc="upper right")
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -1,11 +1,10 @@
 """Figures of the vga_ac bench: the VGA's own gain against code."""
 
-import os
 import sys
 
 import numpy as np
 
-from . import dblinear, front_ac, ngspice
+from . import dblinear, front_ac
 
 
 def figures(tables):
@@ -19,18 +18,7 @@ def figures(tables):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("vga_ac: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        results = figures(front_ac.read(folder, "vga_ac"))
-    except (front_ac.CornerError, dblinear.SpanError, ngspice.SimulationError) as error:
-        print(f"vga_ac: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return front_ac.post("vga_ac", figures)
 
 
 if __name__ == "__main__":

@@ -184,3 +184,24 @@ def test_page_names_its_generator(tmp_path):
     assert report.main(arguments(tmp_path)) == 0
     first = (tmp_path / "page.rst").read_text().split("\n")[0]
     assert "make crossings" in first and "bench/crossings/report.py" in first
+
+
+def test_page_says_which_block_is_extracted(tmp_path):
+    project(tmp_path, {"hot": HOT, "cold": HOT})
+    assert report.main(arguments(tmp_path)) == 0
+    assert "every block is simulated as its schematic" in (tmp_path / "page.rst").read_text()
+    config = tmp_path / "crossings.toml"
+    config.write_text(config.read_text() + '\n[[cell]]\nname = "vga"\nlayout = "build/gds/vga.gds"\n')
+    assert report.main(arguments(tmp_path)) == 0
+    page = " ".join((tmp_path / "page.rst").read_text().split())
+    assert "vga is simulated as extracted from its layout" in page
+
+
+@pytest.mark.parametrize("entry", ['[library]\nlayout = "gds/{cell}.gds"\n',
+                                   '[[cell]]\nname = "vga"\nextracted = "vga.spice"\n'])
+def test_layout_keys_the_page_cannot_describe_stop_it(tmp_path, entry):
+    project(tmp_path, {"hot": HOT, "cold": HOT})
+    config = tmp_path / "crossings.toml"
+    config.write_text(config.read_text() + "\n" + entry)
+    assert report.main(arguments(tmp_path)) == 2
+    assert not (tmp_path / "page.rst").exists()

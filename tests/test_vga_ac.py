@@ -57,3 +57,18 @@ def test_bench_without_its_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert vga_ac.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_bench_with_a_garbled_table_fails(tmp_path, monkeypatch, capsys):
+    write(tmp_path, [5 - 0.1 * code for code in CODES])
+    (tmp_path / "vga_ac_128.txt").write_text("frequency gain\n1e8\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vga_ac.main() == 1
+    assert "vga_ac:" in capsys.readouterr().err
+
+
+def test_bench_prints_its_span(tmp_path, monkeypatch, capsys):
+    write(tmp_path, [5 - 0.1 * code for code in CODES])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert vga_ac.main() == 0
+    assert "dblinear_span_db = 25.5" in capsys.readouterr().out

@@ -247,12 +247,29 @@ def passives(corner):
     return "typical"
 
 
+def drawn_cells(config):
+    """The cells that the configuration simulates from their layouts, each by its own layout key."""
+    library, cells = config.get("library", {}), config.get("cell", [])
+    for key in ("layout", "parasitics", "extracted", "netlist"):
+        if key in library:
+            raise ReportError(f"the configuration sets {key} for every cell, which the page cannot describe")
+    for key in ("parasitics", "extracted", "netlist"):
+        if any(key in cell for cell in cells):
+            raise ReportError(f"the configuration sets {key} for a cell, which the page cannot describe")
+    return [cell["name"] for cell in cells if cell.get("layout")]
+
+
 def render(config, tables, failures, incomplete):
     corners = config["corner"]
+    drawn = drawn_cells(config)
+    blocks = "every block is simulated as its schematic with estimated wire loads"
+    if drawn:
+        blocks = (f"{', '.join(drawn)} is simulated as extracted from its layout (capacitance only), every "
+                  "other block as its schematic with estimated wire loads")
     intro = ("The locked corners pair a slow process with a low supply and high passives, and a fast process "
              "with a high supply and low passives. The specification's ranges (1.8 V +-5 %, -20 to 105 C) allow "
              "the crossings below as well, and each bench is run once at each of them. The runs are nominal (no "
-             "mismatch samples), and every block is simulated as its schematic with estimated wire loads.")
+             f"mismatch samples), and {blocks}.")
     rules = ("A figure is judged where the lane's configuration (signoff/lane.toml with the locked limits that "
              "it includes) holds it at every corner. Rows held at named corners only, or over mismatch samples, "
              "are not judged here. A repeated figure shows its range and is judged by its worst value. A void run "
@@ -287,9 +304,7 @@ def main(argv=None):
         if config.get("spec"):
             raise ReportError(f"{args.config} holds rows, so a missed row would read as a failed run; "
                               "the limits belong in the lane's own configuration")
-        for key in ("layout", "parasitics", "extracted", "netlist"):
-            if key in config.get("library", {}) or any(key in cell for cell in config.get("cell", [])):
-                raise ReportError(f"{args.config} sets {key}, so the page's schematic note would be wrong")
+        drawn_cells(config)
         tables, failures, incomplete = build(config, args.runs, read_rows(args.limits, Path(args.root)))
     except ReportError as error:
         print(f"crossings: {error}", file=sys.stderr)

@@ -36,52 +36,57 @@ trains the logic in cocotb on Icarus and predicts the eye.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/lane.toml`
-(the run that `make test` makes) on the schematics: the PDK's transistors with
-junction areas and estimated wire loads, no layout yet. "Model" marks a
+Every figure below comes from the CI run of `signoff run` on
+`signoff/lane.toml` and `signoff/vga.toml` (the run that `make test` makes).
+In every transistor simulation the VGA with its NEG is the netlist that
+signoff extracts from its layout (capacitance only), and every other block is
+a schematic with junction areas and estimated wire loads. "Model" marks a
 figure of the Python model, whose parameters come from transistor runs at the
-same corner; "schematic" marks a transistor simulation. The corners are tt
-(1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -20 C) and ff_cold
-(1.89 V, -20 C), the slow and fast ones with their passives high and low.
+same corner. "Extracted VGA" marks a transistor simulation. The corners are
+tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C), ss_cold (1.71 V, -20 C) and
+ff_cold (1.89 V, -20 C), the slow and fast ones with their passives high and
+low.
 
 | Figure | Source | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | schematic, lane | 0 | 0 | 0 | 0 | 0 |
-| Bits compared after the demux | schematic, lane | 180 | 180 | 180 | 180 | 127 or more |
-| AGC code and trims that the logic found on the model | model, lane | 40; 34, 34 | 50; 34, 34 | 36; 34, 34 | 38; 33, 34 | |
-| Regulated swing S at that code (mVppd) | schematic, lane | 294 | 298 | 296 | 287 | 270 to 330, own rows |
-| Eye height at the slicer input (mV) | schematic, lane | 153.4 | 138.4 | 142.7 | 153.8 | |
-| Model's eye for the same stimulus (mV) | model, lane | 156.2 | 142.1 | 146.9 | 154.1 | |
-| Eye agreement (%) | model against schematic | 1.9 | 2.6 | 2.9 | 0.2 | 20 |
-| Worst-case eye, peak distortion (% of S) | model | **20.8** | **16.4** | **19.0** | **17.5** | 25 |
-| V, I, X, O, N (mV) | model | 202, 24, 83, 20, 10 | 205, 45, 74, 20, 13 | 207, 39, 77, 20, 10 | 192, 16, 94, 20, 10 | |
-| Eye width, 2 ps rms random jitter assumed (ps) | model | 231 | 210 | 225 | 222 | |
-| Noise at the slicer input (mV rms) | model (.noise on schematic) | 1.49 | 1.81 | 1.38 | 1.42 | |
-| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 1376 | 1088 | 1056 | 1056 | 4096 |
-| Below the range (mVppd) ends in agc_timeout | model with the logic | 19.1: yes | 17.9: yes | 17.2: yes | 18.7: yes | yes |
-| NEG refit: predicted dB-linear span (dB) | model | 34.2 | 31.9 | 34.6 | 35.7 | stretch, printed |
-| Detector flip point, lane stimulus (mVppd) | schematic, model bench | 300 | 301 | 293 | 294 | |
-| Energy (pJ/bit, every supply of the lane) | schematic, lane | 6.7 | 6.0 | 4.7 | 7.9 | 28 at tt |
-| dB-linear span within +-1.5 dB (dB) | schematic, front_ac | 52.8 | 46.9 | 52.9 | 49.0 | 26, stretch 36 |
-| Least -3 dB bandwidth over the codes (GHz) | schematic, front_ac | 1.54 | 1.25 | 1.30 | 1.99 | 1.2 |
-| DCOC closed-loop lower corner (kHz) | schematic, front_ac | 95 | 89 | 76 | 109 | 200 |
-| Stream transition to capturing clk500 edge (ps) | schematic, lane | 397 | 375 | 371 | 420 | 150, own row |
-| data[7:0] and pd_high change after clk250 rises (ns) | schematic, lane | 2.02 to 2.13 | 2.03 to 2.20 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
-| Pad common mode settled from power-up (us) | schematic, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
+| PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | extracted VGA, lane | 0 | 0 | 0 | 0 | 0 |
+| Bits compared after the demux | extracted VGA, lane | 180 | 180 | 180 | 180 | 127 or more |
+| AGC code and trims that the logic found on the model | model, lane | 56; 34, 34 | 68; 34, 34 | 52; 34, 34 | 52; 33, 34 | |
+| Regulated swing S at that code (mVppd) | extracted VGA, lane | 303 | 307 | 296 | 298 | 270 to 330, own rows |
+| Eye height at the slicer input (mV) | extracted VGA, lane | 157.6 | 141.5 | 141.5 | 158.0 | |
+| Model's eye for the same stimulus (mV) | model, lane | 160.3 | 144.8 | 144.9 | 157.7 | |
+| Eye agreement (%) | model against extracted VGA | 1.7 | 2.3 | 2.4 | 0.2 | 20 |
+| Worst-case eye, peak distortion (% of S) | model | **21.3** | **16.5** | **19.1** | **17.9** | 25 |
+| V, I, X, O, N (mV) | model | 209, 24, 85, 20, 12 | 211, 47, 75, 20, 14 | 206, 39, 75, 20, 11 | 199, 16, 96, 20, 11 | |
+| Eye width, 2 ps rms random jitter assumed (ps) | model | 232 | 211 | 225 | 225 | |
+| Noise at the slicer input (mV rms) | model (.noise, extracted VGA) | 1.65 | 2.01 | 1.51 | 1.57 | |
+| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 1312 | 928 | 1120 | 992 | 4096 |
+| Below the range (mVppd) ends in agc_timeout | model with the logic | 15.5: yes | 14.6: yes | 13.8: yes | 15.5: yes | yes |
+| Codes for 60 and 800 mVppd | model with the logic | 56, 158 | 68, 166 | 52, 124 | 52, 170 | |
+| Their least distance inside the +-1.5 dB window (dB) | model | 4.1 | 3.6 | 4.5 | 4.6 | 3, own row |
+| NEG refit: predicted dB-linear span (dB) | model | 29.9 | 28.1 | 30.3 | 32.0 | printed |
+| Detector flip point, lane stimulus (mVppd) | extracted VGA, model bench | 304 | 308 | 294 | 299 | |
+| Energy (pJ/bit, every supply of the lane) | extracted VGA, lane | 6.7 | 6.0 | 4.7 | 8.0 | 28 at tt |
+| dB-linear span within +-1.5 dB (dB) | extracted VGA, front_ac | 44.5 | 40.4 | 44.6 | 44.9 | 26, stretch 36 |
+| Least -3 dB bandwidth over the codes (GHz) | extracted VGA, front_ac | 1.53 | 1.24 | 1.29 | 1.97 | 1.2 |
+| DCOC closed-loop lower corner (kHz) | extracted VGA, front_ac | 104 | 98 | 84 | 120 | 200 |
+| Stream transition to capturing clk500 edge (ps) | extracted VGA, lane | 399 | 375 | 368 | 415 | 150, own row |
+| data[7:0] and pd_high change after clk250 rises (ns) | extracted VGA, lane | 2.02 to 2.13 | 2.03 to 2.20 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
+| Pad common mode settled from power-up (us) | extracted VGA, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
 
 Bold figures miss their limit. The worst-case eye row is out of reach for this
 channel and front end after three recorded attempts (doc/design_notes.rst,
 Worst-case eye) and stands in `signoff/pending` with every other open item.
 
-Mismatch, 20 fixed-seed samples at tt (schematic):
+Mismatch, 20 fixed-seed samples at tt (extracted VGA where the bench holds it):
 
 | Figure | Bench | Worst | Limit |
 |---|---|---|---|
-| Slicer offset after trim (mV) | slicer_offset | 1.57 | 10 |
-| Slicer offset before trim (mV) | slicer_offset | 22.0 | printed |
-| Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 56 (mV) | front_offset | 6.45 | 10, own row (the model's O is twice it) |
-| DCOC range left (uA) | front_offset | 108 | 60, own row |
-| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0163 | 0.0167, own row |
+| Slicer offset after trim (mV) | slicer_offset | 1.62 | 10 |
+| Slicer offset before trim (mV) | slicer_offset | 21.9 | printed |
+| Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 56 (mV) | front_offset | 7.83 | 10, own row (the model's O is twice it) |
+| DCOC range left (uA) | front_offset | 87 | 60, own row |
+| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0136 | 0.0167, own row |
 | pa2's output offset in mute (mV) | pa_mute | 0.86 | 2, own row |
 
 The logic bench passes its 18 cases on the typical plant, with no unknown
@@ -91,23 +96,43 @@ specification. The BER of the model is an estimate at the best phase from
 the worst-case eye, the simulated noise and an assumed 2 ps rms of random
 jitter; it is not a measurement.
 
-In that CI run (19 minutes 45 seconds on 8 cores, 99 CPU minutes) the lane
-bench took 178 to 207 CPU seconds for its transistor lane deck (116 ns, 0.77
-to 0.89 CPU seconds a UI), and the model 301 to 336 CPU seconds a corner. The
-layout of the VGA, the logic's OpenROAD flow and the datasheet are not built
-yet; `signoff/pending` lists them. Crossed corners beyond the locked ones are
-in `doc/crossings.rst` (`make crossings`, outside CI). There the lane carries
-PRBS7 with no errors at ff_hot and ff_high_rc, but at ss transistors with low
-passives the front end's gain at code 0 is 9.4 dB, 60 mVppd lies below the
-AGC's range and training ends in agc_timeout; that case is listed in
-`signoff/pending`.
+### Drawn VGA
+
+The VGA with its NEG (`layout/vga.py`, `make gds`) is the one drawn block.
+`signoff/vga.toml` judges it alone, at the four corners:
+
+| Figure | Value | Limit |
+|---|---|---|
+| DRC, the PDK's KLayout deck and Magic's full rules | no violation | none |
+| LVS, Magic's extraction against `spice/vga.spice` (Netgen) | 23 devices and 8 ports match | match |
+| Size | 42.37 x 22.35 um, 942.7 um2 | |
+| Extracted wiring capacitance (`vga.wiring_fF`) | 154.2 fF | |
+| dB-linear span of the extracted VGA alone, idac ahead, pa1 and the DCOC as its load (`vga_ac`) | 40.4 (ss_hot) to 44.8 (ff_cold) dB | 26 |
+| Planted slip: the second cell's inputs crossed | caught by LVS | caught |
+
+The other blocks (term, vcmref, bias, idac, pa, dcoc, pkdet, pdcomp,
+slicer, clkbuf, divider and demux) are schematics with estimated wire loads.
+The layout puts each Gilbert quad on one centroid, interleaves the tail
+mirrors and routes both cells' outputs as mirror images (doc/design_notes.rst,
+Drawn VGA).
+
+In that CI run (25 minutes 21 seconds on 8 cores, 116 CPU minutes, both
+configurations) the lane bench took 184 to 214 CPU seconds for its transistor
+lane deck (116 ns, 0.79 to 0.92 CPU seconds a UI), and the model 284 to 328
+CPU seconds a corner. The logic's OpenROAD flow and the datasheet are not
+built yet; `signoff/pending` lists them. Crossed corners beyond the locked
+ones are in `doc/crossings.rst` (`make crossings`, outside CI, extracted VGA).
+There the lane carries PRBS7 with no errors at ff_hot and ff_high_rc, but at
+ss transistors with low passives the front end's gain at code 0 is 11.5 dB,
+60 mVppd lies below the AGC's range and the logic never reaches ready; that
+case is listed in `signoff/pending`.
 
 ## Plots
 
 | Plot | Made by |
 |---|---|
 | `doc/plots/channel_loss.png` | the channel's loss and crosstalk (`make plots`) |
-| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, schematic transistors and the model overlaid (`make lane`) |
+| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, transistors with the VGA extracted and the model overlaid (`make lane`) |
 | `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (`make lane`) |
 | `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (`make lane`) |
 | `doc/plots/vga_layout.png` | the drawn VGA (`make layout-plot`) |
@@ -119,8 +144,9 @@ The project needs ngspice 45, Icarus Verilog, the SKY130 PDK under
 (cocotb and KLayout's Python module among them) and `signoff`, the project's
 sign-off tool, which brings Magic and Netgen for the layout checks. signoff runs
 the benches at every corner and holds each figure to the specification. Only
-a run that ends in SIGNOFF PASS is signed off; today the run ends in SIGNOFF
-OPEN, with every open item listed in `signoff/pending`.
+a run that ends in SIGNOFF PASS is signed off. Today the VGA's configuration
+ends in SIGNOFF PASS and the lane's in SIGNOFF OPEN, with every open item
+listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine (each installs the Python
 packages first):
@@ -161,7 +187,9 @@ transistor runs:
 
 It then refits the NEG's dual Taylor-series coefficients, closes the real
 logic around a plant built from these figures in cocotb on Icarus (training
-at five swings and below the range), and does peak-distortion analysis of the
+at five swings and below the range), prints how far the codes that it found
+at 60 and 800 mVppd lie inside the gain's +-1.5 dB window
+(`window_margin_db`), and does peak-distortion analysis of the
 victim and aggressor pulses at the code that the logic found, printing V, I,
 X, O, N, S and `eye_pct`, the eye width with an assumed 2 ps rms random
 jitter, and a BER estimate.
