@@ -116,10 +116,12 @@ The layout puts each Gilbert quad on one centroid, interleaves the tail
 mirrors and routes both cells' outputs as mirror images (doc/design_notes.rst,
 Drawn VGA).
 
-In that CI run (25 minutes 21 seconds on 8 cores, 116 CPU minutes, both
-configurations) the lane bench took 184 to 214 CPU seconds for its transistor
-lane deck (116 ns, 0.79 to 0.92 CPU seconds a UI), and the model 284 to 328
-CPU seconds a corner. The logic's OpenROAD flow and the datasheet are not
+In that CI run (28 minutes 18 seconds on 8 cores, 132 CPU minutes, both
+configurations) the lane bench took 278 to 330 CPU seconds for its transistor
+lane deck (116 ns, 1.20 to 1.42 CPU seconds a UI), and the model 369 to 447
+CPU seconds a corner. An earlier clean-clone run with the same figures took
+25 minutes 21 seconds and 116 CPU minutes (lane deck 0.79 to 0.92 CPU seconds
+a UI), so the CPU times vary with the machine's load by about a third. The logic's OpenROAD flow and the datasheet are not
 built yet; `signoff/pending` lists them. Crossed corners beyond the locked
 ones are in `doc/crossings.rst` (`make crossings`, outside CI, extracted VGA).
 There the lane carries PRBS7 with no errors at ff_hot and ff_high_rc, but at
