@@ -66,11 +66,16 @@ def read(folder, prefix="front_ac"):
     return dict(sorted(tables.items()))
 
 
-def figures(tables):
+def midband_gains(tables):
+    """The codes of a sweep from 0 to 255 and the midband gain at each."""
     codes = np.array(list(tables))
     if codes[0] != 0 or codes[-1] != 255:
         raise CornerError("the sweep must hold codes 0 and 255")
-    gains = np.array([midband(*table) for table in tables.values()])
+    return codes, np.array([midband(*table) for table in tables.values()])
+
+
+def figures(tables):
+    codes, gains = midband_gains(tables)
     bandwidths = np.array([upper_corner(*table) for table in tables.values()])
     lowers = np.array([lower_corner(*table) for table in tables.values()])
     width, first, last = dblinear.span(codes, gains)

@@ -2,16 +2,11 @@
 
 import sys
 
-import numpy as np
-
 from . import dblinear, front_ac
 
 
 def figures(tables):
-    codes = np.array(list(tables))
-    if codes[0] != 0 or codes[-1] != 255:
-        raise front_ac.CornerError("the sweep must hold codes 0 and 255")
-    gains = np.array([front_ac.midband(*table) for table in tables.values()])
+    codes, gains = front_ac.midband_gains(tables)
     width, first, last = dblinear.span(codes, gains)
     return {"dblinear_span_db": width, "window_first_code": first, "window_last_code": last,
             "gain_code0_db": gains[0], "gain_code255_db": gains[-1]}

@@ -259,9 +259,8 @@ def drawn_cells(config):
     return [cell["name"] for cell in cells if cell.get("layout")]
 
 
-def render(config, tables, failures, incomplete):
+def render(config, drawn, tables, failures, incomplete):
     corners = config["corner"]
-    drawn = drawn_cells(config)
     blocks = "every block is simulated as its schematic with estimated wire loads"
     if drawn:
         blocks = (f"{', '.join(drawn)} is simulated as extracted from its layout (capacitance only), every "
@@ -304,12 +303,12 @@ def main(argv=None):
         if config.get("spec"):
             raise ReportError(f"{args.config} holds rows, so a missed row would read as a failed run; "
                               "the limits belong in the lane's own configuration")
-        drawn_cells(config)
+        drawn = drawn_cells(config)
         tables, failures, incomplete = build(config, args.runs, read_rows(args.limits, Path(args.root)))
     except ReportError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2
-    Path(args.out).write_text(render(config, tables, failures, incomplete))
+    Path(args.out).write_text(render(config, drawn, tables, failures, incomplete))
     for line in failures + incomplete:
         print(f"crossings: {line}", file=sys.stderr)
     print(f"crossings: {len(failures)} failures, {len(incomplete)} runs not complete; see {args.out}")
