@@ -30,6 +30,11 @@ plant: $(STAMP) build/gds/vga.gds
 logic: $(STAMP) build/gds/vga.gds
 	$(SIGNOFF) sim signoff/lane.toml logic --corner tt
 
+# the lane logic through the stock flow (FLOW_HOME), as signoff runs it
+.PHONY: flow
+flow: $(STAMP)
+	$(SIGNOFF) sim signoff/lane.toml flow --corner tt
+
 # unit tests, then every sign-off configuration whole
 test: unit signoff
 

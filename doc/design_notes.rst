@@ -303,6 +303,56 @@ Loop regulating below the flip point
    decides by the majority of pd_high over the period and settles at the
    flip point.
 
+Logic timing
+------------
+
+The logic runs on clk250 (4.0 ns) and goes through the stock flow
+(``flow/run.sh``, sky130hd), timed with a 5 % derate at the kit's ss 1.60 V
+100 C and ff 1.95 V -40 C Liberty after the final extraction. The slow
+Liberty is about 2.6 times slower than the typical one. With 0.82 ns of clock
+to Q and about 1.5 ns of clock insertion, a cycle there leaves some 2.5 ns
+of logic, three full-adder delays. Each run below is the whole flow, and
+its figures are the flow's worst slack in ns (``6_corners.rpt``).
+
+=== ========================================================= ====== ===== ===== =========
+Run Change                                                    slow   typ   fast  fast hold
+=== ========================================================= ====== ===== ===== =========
+1   the logic as first written, the kit's full-adder map      -14.20 -5.31 -1.66 0.01
+2   AGC update over four cycles, PRBS count after its word,   -3.53  0.16  0.86  -0.10
+    adders left to ABC
+3   time-outs by equality, register bus registered on entry,  -1.95  0.82  0.89  0.14
+    ABC's area script
+4   AGC majority and period end registered ahead, accumulator -0.09  0.84  0.91  0.09
+    in halves, window in stages, PRBS count pipelined,
+    counters in halves, controls from flops
+5   PRBS hunting a cycle after its word, bit counter in 7-bit 0.07   0.81  0.89  0.12
+    segments
+6   AGC run and window counts registered ahead, the flow at a -0.01  0.87  0.92  0.14
+    fixed four threads
+7   read address decoded on entry                             0.14   0.87  0.93  0.10
+=== ========================================================= ====== ===== ===== =========
+
+Single-cycle AGC update
+   The first loop decided, stepped the saturating 12-bit accumulator and
+   updated the settling window's minimum, maximum and span in one cycle,
+   18 ns at the slow corner. The update now runs over several cycles (Logic,
+   AGC loop), which the loop's update period of 32 words or more never
+   notices.
+
+Compares as majority-cell ripples
+   ABC's speed script mapped every compare into a ripple of majority cells,
+   0.68 ns each at the slow corner, whatever its delay target. The area
+   script maps them to two-level gates. It ripples wide incrementers instead,
+   so every counter that the slow corner sees is cut into parts of 7 or
+   8 bits whose carries are registered.
+
+Slack that moves between runs
+   Run 6 lost 0.08 ns against run 5 for a change that shortened a path, so
+   small slack at the slow corner follows placement more than logic. To keep
+   the result from depending on the machine, ``flow/run.sh`` fixes four
+   threads instead of taking the core count, and two separate runs of run 6
+   gave the same slack to the picosecond. Run 7 leaves 0.14 ns.
+
 Worst-case eye
 --------------
 
@@ -470,20 +520,56 @@ Crossed corners
 ---------------
 
 Gain short with low passives
-   The front end's gain at code 0 follows the passives' corner: 16.2 to
-   16.8 dB at the locked corners, 9.4 dB at ss transistors with low passives
-   (105 C, 1.71 V) and 22.5 dB at ff with high passives (front_ac,
-   schematic). The locked corners pair slow transistors with high passives,
-   so there the two cancel. The block benches, on an ideal bias current, show
-   the same in the VGA (3.4 dB at code 0 with low passives, 13.8 dB with
-   high) and in the post-amplifier pair (7.9 and 12.5 dB). At the crossing,
-   60 mVppd gives S = 203 mVppd at code 0, the AGC rails and training ends in
-   agc_timeout (make crossings). Why the lane's constant-gm bias does not
-   hold the gain is not found yet, and the case stands in the pending list.
-   With the drawn VGA and its higher gain the figures are 18.0 to 18.7 dB
-   at the locked corners and 11.5 dB at the crossing, where 60 mVppd gives
-   S = 254 mVppd at code 0 and the logic never reaches ready (front_ac and
-   make crossings, extracted VGA).
+   The front end's gain at code 0 follows the passives' corner: 18.0 to
+   18.7 dB at the locked corners, 11.5 dB at ss transistors with low
+   passives (ss_low_rc, 105 C, 1.71 V), where 60 mVppd gives S = 254 mVppd
+   at code 0 and the logic never reaches ready (front_ac and ``make
+   crossings``, extracted VGA). The termination's poly resistors take another
+   1.2 dB from the lane there (line to pads, -6.56 against -5.36 dB at
+   ss_hot).
+
+   Stage gains at 100 MHz and code 0 (own decks on the extracted VGA) show
+   where the 7.0 dB against ss_hot goes: 2.35 and 2.39 dB in the two Gilbert
+   cells, 1.91 dB in pa1 and 0.38 dB in pa2. The resistors track each other.
+   The bias's Rs (res_high_po_1p41) and the VGA loads (res_high_po_2p85)
+   both fall by 24.5 to 24.8 %, and the constant-gm bias holds gm times Rs
+   of its own device within 0.64 dB. The VGA does not use it at code 0,
+   though. There vctrl is about 0.5 V, M2 passes under 1 uA, vx sits at
+   6 mV, and M4 runs at full gate drive, so tail A is 698 uA at both corners,
+   set by the PMOS and vdd. The pair's gm is then fixed (3.67 mS a side) and
+   the cell's gain follows its load. The locked corners agree only because
+   slow transistors come with high resistors there (tail A 613 to 698 uA
+   with 552 to 582 ohm loads at ss, 1074 uA with 420 ohm at ff_cold). pa1's
+   16/0.15 pair runs at about 45 uA/um, where gm/Id falls from 6.7 to 5.1
+   as its tail rises, so its gm grows 13 % while its load falls 25 %.
+
+   Three attempts, each run with front_ac at ss_low_rc and the four locked
+   corners:
+
+   ======= ======================================================== ========== ============== ============
+   Attempt Change                                                   ss_low_rc  locked corners  worst locked
+                                                                    code 0     code 0          span, bw
+   ======= ======================================================== ========== ============== ============
+   1       bias Rs built from 3.5 VGA load units (res_high_po_2p85)  11.4 dB    18.0-18.6 dB   40.3 dB,
+                                                                                               1.24 GHz
+   2       VGA tail A from a copy of vneg less the B tail            15.9 dB    17.3-20.3 dB   30.1 dB,
+           (bias-referenced, M4 removed)                                                       1.24 GHz
+   3       VGA loads in n+ diffusion (res_generic_nd, 494 ohm)      13.0 dB    17.1-18.8 dB   40.4 dB,
+                                                                                               1.21 GHz
+   ======= ======================================================== ========== ============== ============
+
+   Attempt 1 changes nothing, as the operating points predict. Attempt 2
+   spreads the locked gains by 3 dB and collapses the low end of the range:
+   at ss_low_rc the span is 21.6 dB and the window's bottom only -4 dB, and
+   at ss_hot and ss_cold the 800 mVppd code falls outside it. Attempt 3 meets
+   the locked bars but gains only 1.6 dB at the crossing, takes ss_cold
+   0.9 dB below the old range and the worst bandwidth to 1.213 GHz. None was
+   taken. A repair needs a new level shifter and NEG whose tails are
+   referenced to the bias, with the A and B tails still matched at code 255
+   at every corner, and a pa1 at lower current density. The crossing stays
+   open as out of reach for this front end, at its best figure of 11.5 dB at
+   code 0 (S = 254 mVppd at 60 mVppd). Attempts 2 and 3 were run on a hand
+   edit of the extracted netlist and were not drawn.
 
 Planted faults
 --------------

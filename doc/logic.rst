@@ -32,7 +32,7 @@ word_valid        out  one cycle in two, with each new word
 reg_write         in   register write strobe, one cycle
 reg_addr[4:0]     in   register address
 reg_wdata[15:0]   in   write data
-reg_rdata[15:0]   out  read data, registered one cycle after reg_addr
+reg_rdata[15:0]   out  read data, registered two cycles after reg_addr
 ready             out  the lane is trained and tracking
 cal_fail          out  a slicer's trim search found no crossing
 cal_timeout       out  the calibration did not finish in time
@@ -40,6 +40,9 @@ agc_settled       out  the AGC loop is settled (live)
 agc_timeout       out  training did not settle in time
 prbs_lock         out  the PRBS7 checker is locked
 ================  ===  ==========================================================
+
+agc_code, trim_a, trim_b, pa_mute and ready leave from flops, a cycle after
+the logic decides them, so their port paths hold no logic.
 
 Bring-up sequence
 -----------------
@@ -68,6 +71,12 @@ is skipped. While agc_code is forced, the loop still runs on pd_high against
 the forced code, so training ends in agc_timeout unless that code holds S at
 the flip point.
 
+The sequencer marks each limit when the step's word count equals it, a cycle
+later, because an equality test is far shorter than a 16-bit compare. A
+limit written below the running count is therefore met only when the count
+saturates at 65535 words, so limits should be written during the bias wait
+or followed by a restart.
+
 Offset calibration
 ------------------
 
@@ -77,15 +86,15 @@ direction:
 
 1. Both trims start at code 0, the lowest threshold, where a slicer gives
    mostly ones.
-2. After each code change we wait 8 cycles for the trim DAC, the slicer and
-   the demux, then count each slicer's ones over 16 cycles, which is 64
+2. After each code change we wait 10 cycles for the registered trims, the
+   trim DAC, the slicer, the demux and the registered byte counts, then count each slicer's ones over 16 cycles, which is 64
    decisions (slicer A on data[0,2,4,6], slicer B on data[1,3,5,7]).
 3. A slicer whose count is 32 or fewer keeps its code. Otherwise its code
    steps up by one and the search repeats.
 
 A slicer that gives 32 ones or fewer already at code 0, or still more than 32
 at code 63, has no crossing and sets cal_fail. Its trim is left at that end,
-the nearest the DAC can get. The search takes 25 cycles a code, at most 800
+the nearest the DAC can get. The search takes 27 cycles a code, at most 864
 words for all 64 codes. The slicer_offset deck reproduces exactly this rule.
 
 AGC loop
@@ -160,6 +169,16 @@ the NEG's knee too, where a code moves the gain by only 0.14 dB (ff_cold's
 at either end never sees both decisions, so it never counts as settled. A
 swing below the range pins the code at 0 and ends in agc_timeout.
 
+Every step of the loop is pipelined so that no path holds more than a few
+gate delays at the kit's slow corner (Design notes, Logic timing). The
+majority of pd_high, the end of the period and the run and window counts
+are registered a cycle ahead of the decision. The step goes through the
+accumulator in three cycles (low half, high half with the carry or borrow,
+then saturation), and the window takes three more (compare, take in, span).
+agc_code at the port follows a decision by four cycles and agc_settled by
+six, which is nothing against an update period of 32 words or more. An
+update waits while a step is still in the accumulator.
+
 Gearbox
 -------
 
@@ -184,11 +203,17 @@ sequence, and each line error counts exactly once. The rules are:
   Windows are fixed and counted from lock, and the errors of the window that
   drops lock are counted.
 - Garbage (about half the bits wrong) drops lock within a few words.
+- A word's errors pass a short pipeline (mismatch, half counts, the word's
+  count) before they reach the counters, and each upper part of a counter
+  follows the part below it a cycle later. A read can therefore show a lower
+  part's wrap a cycle before the upper part steps.
 
 Registers
 ---------
 
-Every register is 16 bits. Writes take effect on the cycle after reg_write.
+Every register is 16 bits. The bus is registered on entry, so a write takes
+effect at the second clk250 edge after reg_write is presented and read data
+follows reg_addr by two cycles.
 The registers are reset with the rest of the logic, so a write lands during
 the bias wait at the earliest.
 

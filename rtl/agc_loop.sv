@@ -4,6 +4,9 @@
 // time, the detector's flip point. The blanking lets the detector's hold node follow a code change.
 // The decision adds or subtracts a step in a 12-bit accumulator whose top 8 bits are agc_code: a coarse
 // step until the first reversal, a fine step after, and back to coarse after a long run of equal decisions.
+// Every step is pipelined to a few gate delays: the majority and the period end are registered a cycle
+// ahead, the step goes through the accumulator in three cycles (low half, high half, saturation) and the
+// settling window in three more, so agc_code follows a decision by three cycles and settled by six.
 `default_nettype none
 
 module agc_loop (
@@ -29,42 +32,41 @@ module agc_loop (
   logic [11:0] acc;
   logic [7:0]  words;
   logic [9:0]  highs, looks;
-  logic        decision, last_decision, have_last;
+  logic        observing, majority, period_due, run_due, window_due;
+  logic        last_decision, have_last;
   logic [3:0]  run_length;
   logic [3:0]  window_updates;
+
+  logic [7:0]  period;
+  logic        update, to_fine, to_coarse, window_end;
+
+  // accumulator pipeline
+  logic        low_pending, high_pending, sum_pending, step_up;
+  logic [7:0]  step_size;
+  logic [6:0]  low_sum;
+  logic [6:0]  high_sum;
+  logic        open_pending, track_pending, close_pending;
+  logic [2:0]  open_delay, track_delay, close_delay;
+  logic [3:0]  decision_delay;
+
+  // settling window pipeline
+  logic        compare_open, compare_track, compare_close, compare_decision;
+  logic        below, above;
   logic [7:0]  window_low, window_high;
   logic        window_up, window_down;
-
-  logic [7:0]  period, step;
-  logic        update;
-  logic [12:0] raised;
-  logic [11:0] next_acc;
-  logic [7:0]  next_code;
-  logic        to_fine, to_coarse;
-  logic [7:0]  new_low, new_high;
-  logic        window_ok;
+  logic        span_pending, span_up, span_down;
+  logic [7:0]  span_low, span_high;
 
   assign code = acc[11:4];
 
-  // update and the next accumulator, saturating; the reversal that ends the coarse search takes a fine step
-  assign period    = fine ? fine_period : coarse_period;
-  assign update    = run && word_tick && (words + 8'd1 >= period);
-  assign decision  = {highs, 1'b0} > {1'b0, looks};
-  assign to_fine   = !fine && have_last && decision != last_decision;
-  assign step      = fine || to_fine ? fine_step : coarse_step;
-  assign raised    = 13'(acc) + 13'(step);
-  assign next_acc  = decision ? (raised > 13'h0FFF ? 12'hFFF : 12'(raised))
-                              : (acc < 12'(step) ? 12'h000 : acc - 12'(step));
-  assign next_code = next_acc[11:4];
+  // observation and the run and window counts, registered a cycle ahead of their use
+  assign period = fine ? fine_period : coarse_period;
+  assign update = run && word_tick && period_due && !(low_pending || high_pending || sum_pending);
 
-  always_comb begin
-    to_coarse = fine && decision == last_decision && run_length + 4'd1 >= run_limit;
-
-    // settled: the window's codes span 2 LSB or less and both decisions came
-    new_low   = next_code < window_low ? next_code : window_low;
-    new_high  = next_code > window_high ? next_code : window_high;
-    window_ok = new_high - new_low <= 8'd2 && (window_up || decision) && (window_down || !decision);
-  end
+  // decision at the end of an update period
+  assign to_fine    = !fine && have_last && majority != last_decision;
+  assign to_coarse  = fine && majority == last_decision && run_due;
+  assign window_end = window_due;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -72,74 +74,175 @@ module agc_loop (
       words          <= '0;
       highs          <= '0;
       looks          <= '0;
+      observing      <= 1'b0;
+      majority       <= 1'b0;
+      period_due     <= 1'b0;
+      run_due        <= 1'b0;
+      window_due     <= 1'b0;
       last_decision  <= 1'b0;
       have_last      <= 1'b0;
       fine           <= 1'b0;
       settled        <= 1'b0;
       run_length     <= '0;
       window_updates <= '0;
+      low_pending    <= 1'b0;
+      high_pending   <= 1'b0;
+      sum_pending    <= 1'b0;
+      step_up        <= 1'b0;
+      step_size      <= '0;
+      low_sum        <= '0;
+      high_sum       <= '0;
+      open_pending   <= 1'b0;
+      track_pending  <= 1'b0;
+      close_pending  <= 1'b0;
+      open_delay     <= '0;
+      track_delay    <= '0;
+      close_delay    <= '0;
+      decision_delay <= '0;
+      compare_open   <= 1'b0;
+      compare_track  <= 1'b0;
+      compare_close  <= 1'b0;
+      compare_decision <= 1'b0;
+      below          <= 1'b0;
+      above          <= 1'b0;
       window_low     <= '0;
       window_high    <= '0;
       window_up      <= 1'b0;
       window_down    <= 1'b0;
+      span_pending   <= 1'b0;
+      span_up        <= 1'b0;
+      span_down      <= 1'b0;
+      span_low       <= '0;
+      span_high      <= '0;
     end else if (load || !run) begin
       if (load)
         acc <= {start_code, 4'h8};
-      words      <= '0;
-      highs      <= '0;
-      looks      <= '0;
-      have_last  <= 1'b0;
-      fine       <= 1'b0;
-      settled    <= 1'b0;
-      run_length <= '0;
+      words         <= '0;
+      highs         <= '0;
+      looks         <= '0;
+      observing     <= 1'b0;
+      period_due    <= 1'b0;
+      have_last     <= 1'b0;
+      fine          <= 1'b0;
+      settled       <= 1'b0;
+      run_length    <= '0;
+      low_pending   <= 1'b0;
+      high_pending  <= 1'b0;
+      sum_pending   <= 1'b0;
+      open_delay    <= '0;
+      track_delay   <= '0;
+      close_delay   <= '0;
+      compare_open  <= 1'b0;
+      compare_track <= 1'b0;
+      compare_close <= 1'b0;
+      span_pending  <= 1'b0;
     end else begin
-      // observe after the blanking time
-      if (words >= blank_words && looks != '1) begin
+      // observe after the blanking time; words moves only on word_tick, so the period end
+      // registered in the cycle between two ticks is current at the next one
+      if (words == blank_words)
+        observing <= 1'b1;
+      if (observing && looks != '1) begin
         looks <= looks + 10'd1;
         highs <= highs + 10'(pd_high);
       end
       if (word_tick)
         words <= words + 8'd1;
+      majority   <= {highs, 1'b0} > {1'b0, looks};
+      period_due <= words + 8'd1 >= period;
+      run_due    <= run_length + 4'd1 >= run_limit;
+      window_due <= window_updates + 4'd1 >= settle_updates;
 
+      // decision
+      open_pending  <= 1'b0;
+      track_pending <= 1'b0;
+      close_pending <= 1'b0;
+      low_pending   <= update;
       if (update) begin
-        acc           <= next_acc;
         words         <= '0;
         highs         <= '0;
         looks         <= '0;
-        last_decision <= decision;
+        observing     <= 1'b0;
+        period_due    <= 1'b0;
+        last_decision <= majority;
         have_last     <= 1'b1;
+        step_up       <= majority;
+        step_size     <= fine || to_fine ? fine_step : coarse_step;
 
         if (to_fine) begin
           fine           <= 1'b1;
           run_length     <= 4'd1;
           window_updates <= '0;
-          window_low     <= next_code;
-          window_high    <= next_code;
-          window_up      <= 1'b0;
-          window_down    <= 1'b0;
+          open_pending   <= 1'b1;
         end else if (to_coarse) begin
           fine    <= 1'b0;
           settled <= 1'b0;
         end else if (fine) begin
-          run_length <= decision == last_decision ? run_length + 4'd1 : 4'd1;
-
-          // settling window
-          if (window_updates + 4'd1 >= settle_updates) begin
-            settled        <= window_ok;
+          run_length <= majority == last_decision ? run_length + 4'd1 : 4'd1;
+          if (window_end) begin
             window_updates <= '0;
-            window_low     <= next_code;
-            window_high    <= next_code;
-            window_up      <= 1'b0;
-            window_down    <= 1'b0;
+            close_pending  <= 1'b1;
           end else begin
             window_updates <= window_updates + 4'd1;
-            window_low     <= new_low;
-            window_high    <= new_high;
-            window_up      <= window_up || decision;
-            window_down    <= window_down || !decision;
+            track_pending  <= 1'b1;
           end
         end
       end
+
+      // accumulator: low half, high half with the carry or borrow, then saturation
+      high_pending <= low_pending;
+      sum_pending  <= high_pending;
+      if (low_pending)
+        low_sum <= step_up ? {1'b0, acc[5:0]} + {1'b0, step_size[5:0]}
+                           : {1'b0, acc[5:0]} - {1'b0, step_size[5:0]};
+      if (high_pending)
+        high_sum <= step_up ? {1'b0, acc[11:6]} + 7'(step_size[7:6]) + 7'(low_sum[6])
+                            : {1'b0, acc[11:6]} - 7'(step_size[7:6]) - 7'(low_sum[6]);
+      if (sum_pending) begin
+        if (high_sum[6])
+          acc <= step_up ? 12'hFFF : 12'h000;
+        else
+          acc <= {high_sum[5:0], low_sum[5:0]};
+      end
+
+      // window commands wait for the new code
+      open_delay     <= {open_delay[1:0], open_pending};
+      track_delay    <= {track_delay[1:0], track_pending};
+      close_delay    <= {close_delay[1:0], close_pending};
+      decision_delay <= {decision_delay[2:0], step_up};
+
+      // settling window: compare the new code, then take it in; a closing window is checked
+      // for its span and restarts on the code
+      compare_open     <= open_delay[2];
+      compare_track    <= track_delay[2];
+      compare_close    <= close_delay[2];
+      compare_decision <= decision_delay[2];
+      below <= code < window_low;
+      above <= code > window_high;
+
+      span_pending <= compare_close;
+      if (compare_close) begin
+        span_low  <= below ? code : window_low;
+        span_high <= above ? code : window_high;
+        span_up   <= window_up || compare_decision;
+        span_down <= window_down || !compare_decision;
+      end
+      if (compare_open || compare_close) begin
+        window_low  <= code;
+        window_high <= code;
+        window_up   <= 1'b0;
+        window_down <= 1'b0;
+      end else if (compare_track) begin
+        if (below)
+          window_low <= code;
+        if (above)
+          window_high <= code;
+        window_up   <= window_up || compare_decision;
+        window_down <= window_down || !compare_decision;
+      end
+
+      // settled when the window's codes span 2 LSB or less and both decisions came
+      if (span_pending && fine && !(update && to_coarse))
+        settled <= span_high - span_low <= 8'd2 && span_up && span_down;
     end
   end
 

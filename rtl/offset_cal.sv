@@ -17,8 +17,9 @@ module offset_cal (
   output logic            fail_b
 );
 
-  // trim DAC, slicer and demux latency, then 16 cycles of four decisions a slicer
-  localparam int WAIT_CYCLES  = 8;
+  // trim DAC, slicer and demux latency with the registered trims and counts, then 16 cycles of
+  // four decisions a slicer
+  localparam int WAIT_CYCLES  = 10;
   localparam int COUNT_CYCLES = 16;
   localparam int HALF         = 32;
 
@@ -30,8 +31,16 @@ module offset_cal (
   logic       found_a, found_b;
   logic [2:0] even_ones, odd_ones;
 
-  assign even_ones = 3'(data[0]) + 3'(data[2]) + 3'(data[4]) + 3'(data[6]);
-  assign odd_ones  = 3'(data[1]) + 3'(data[3]) + 3'(data[5]) + 3'(data[7]);
+  // each slicer's ones in a byte, a cycle before they are added
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      even_ones <= '0;
+      odd_ones  <= '0;
+    end else begin
+      even_ones <= 3'(data[0]) + 3'(data[2]) + 3'(data[4]) + 3'(data[6]);
+      odd_ones  <= 3'(data[1]) + 3'(data[3]) + 3'(data[5]) + 3'(data[7]);
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -1,4 +1,5 @@
-// Register bus: controls, loop settings, status and counters
+// Register bus: controls, loop settings, status and counters. The bus is registered on entry, so a
+// write lands one cycle after it is presented and read data follows the address by two cycles.
 `default_nettype none
 
 module regs (
@@ -39,6 +40,10 @@ module regs (
   input  wire logic [31:0] bit_count
 );
 
+  logic        write_q;
+  logic [4:0]  addr_q;
+  logic [15:0] wdata_q;
+
   localparam logic [4:0] CONTROL       = 5'h00;
   localparam logic [4:0] CODE_OVERRIDE = 5'h01;
   localparam logic [4:0] TRIM_OVERRIDE = 5'h02;
@@ -56,6 +61,23 @@ module regs (
   localparam logic [4:0] ERRORS        = 5'h14;
   localparam logic [4:0] BITS_LOW      = 5'h15;
   localparam logic [4:0] BITS_HIGH     = 5'h16;
+
+  // one-hot read select, in the order of the map
+  logic [16:0] read_select;
+  logic [15:0] read_data;
+
+  // bus inputs
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      write_q <= 1'b0;
+      addr_q  <= '0;
+      wdata_q <= '0;
+    end else begin
+      write_q <= reg_write;
+      addr_q  <= reg_addr;
+      wdata_q <= reg_wdata;
+    end
+  end
 
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
@@ -81,68 +103,91 @@ module regs (
     end else begin
       restart       <= 1'b0;
       counter_clear <= 1'b0;
-      if (reg_write) begin
-        case (reg_addr)
+      if (write_q) begin
+        case (addr_q)
           CONTROL: begin
-            restart          <= reg_wdata[0];
-            counter_clear    <= reg_wdata[1];
-            code_override_en <= reg_wdata[2];
-            trim_override_en <= reg_wdata[3];
+            restart          <= wdata_q[0];
+            counter_clear    <= wdata_q[1];
+            code_override_en <= wdata_q[2];
+            trim_override_en <= wdata_q[3];
           end
-          CODE_OVERRIDE: code_override <= reg_wdata[7:0];
+          CODE_OVERRIDE: code_override <= wdata_q[7:0];
           TRIM_OVERRIDE: begin
-            trim_a_override <= reg_wdata[5:0];
-            trim_b_override <= reg_wdata[13:8];
+            trim_a_override <= wdata_q[5:0];
+            trim_b_override <= wdata_q[13:8];
           end
-          BIAS_WAIT: bias_wait <= reg_wdata;
-          AGC_START: agc_start <= reg_wdata[7:0];
+          BIAS_WAIT: bias_wait <= wdata_q;
+          AGC_START: agc_start <= wdata_q[7:0];
           AGC_PERIOD: begin
-            coarse_period <= reg_wdata[7:0];
-            fine_period   <= reg_wdata[15:8];
+            coarse_period <= wdata_q[7:0];
+            fine_period   <= wdata_q[15:8];
           end
           AGC_STEP: begin
-            coarse_step <= reg_wdata[7:0];
-            fine_step   <= reg_wdata[15:8];
+            coarse_step <= wdata_q[7:0];
+            fine_step   <= wdata_q[15:8];
           end
           AGC_SETTLE: begin
-            blank_words    <= reg_wdata[7:0];
-            settle_updates <= reg_wdata[11:8];
-            run_limit      <= reg_wdata[15:12];
+            blank_words    <= wdata_q[7:0];
+            settle_updates <= wdata_q[11:8];
+            run_limit      <= wdata_q[15:12];
           end
-          CAL_LIMIT: cal_limit <= reg_wdata;
-          AGC_LIMIT: agc_limit <= reg_wdata;
+          CAL_LIMIT: cal_limit <= wdata_q;
+          AGC_LIMIT: agc_limit <= wdata_q;
           default: ;
         endcase
       end
     end
   end
 
-  // reads, one cycle after the address
+  // reads, a cycle after the address is registered; the address is decoded on entry, so the read
+  // is one level of AND-OR
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      reg_rdata <= '0;
+      read_select <= '0;
     end else begin
-      case (reg_addr)
-        CONTROL:       reg_rdata <= {12'd0, trim_override_en, code_override_en, 2'd0};
-        CODE_OVERRIDE: reg_rdata <= {8'd0, code_override};
-        TRIM_OVERRIDE: reg_rdata <= {2'd0, trim_b_override, 2'd0, trim_a_override};
-        BIAS_WAIT:     reg_rdata <= bias_wait;
-        AGC_START:     reg_rdata <= {8'd0, agc_start};
-        AGC_PERIOD:    reg_rdata <= {fine_period, coarse_period};
-        AGC_STEP:      reg_rdata <= {fine_step, coarse_step};
-        AGC_SETTLE:    reg_rdata <= {run_limit, settle_updates, blank_words};
-        CAL_LIMIT:     reg_rdata <= cal_limit;
-        AGC_LIMIT:     reg_rdata <= agc_limit;
-        STATUS:        reg_rdata <= status;
-        AGC_CODE:      reg_rdata <= {8'd0, agc_code};
-        CAL_TRIMS:     reg_rdata <= {2'd0, cal_trim_b, 2'd0, cal_trim_a};
-        SETTLE_WORDS:  reg_rdata <= settle_words;
-        ERRORS:        reg_rdata <= error_count;
-        BITS_LOW:      reg_rdata <= bit_count[15:0];
-        BITS_HIGH:     reg_rdata <= bit_count[31:16];
-        default:       reg_rdata <= '0;
-      endcase
+      read_select[ 0] <= reg_addr == CONTROL;
+      read_select[ 1] <= reg_addr == CODE_OVERRIDE;
+      read_select[ 2] <= reg_addr == TRIM_OVERRIDE;
+      read_select[ 3] <= reg_addr == BIAS_WAIT;
+      read_select[ 4] <= reg_addr == AGC_START;
+      read_select[ 5] <= reg_addr == AGC_PERIOD;
+      read_select[ 6] <= reg_addr == AGC_STEP;
+      read_select[ 7] <= reg_addr == AGC_SETTLE;
+      read_select[ 8] <= reg_addr == CAL_LIMIT;
+      read_select[ 9] <= reg_addr == AGC_LIMIT;
+      read_select[10] <= reg_addr == STATUS;
+      read_select[11] <= reg_addr == AGC_CODE;
+      read_select[12] <= reg_addr == CAL_TRIMS;
+      read_select[13] <= reg_addr == SETTLE_WORDS;
+      read_select[14] <= reg_addr == ERRORS;
+      read_select[15] <= reg_addr == BITS_LOW;
+      read_select[16] <= reg_addr == BITS_HIGH;
     end
+  end
+
+  assign read_data = ({16{read_select[ 0]}} & {12'd0, trim_override_en, code_override_en, 2'd0}) |
+                     ({16{read_select[ 1]}} & {8'd0, code_override}) |
+                     ({16{read_select[ 2]}} & {2'd0, trim_b_override, 2'd0, trim_a_override}) |
+                     ({16{read_select[ 3]}} & bias_wait) |
+                     ({16{read_select[ 4]}} & {8'd0, agc_start}) |
+                     ({16{read_select[ 5]}} & {fine_period, coarse_period}) |
+                     ({16{read_select[ 6]}} & {fine_step, coarse_step}) |
+                     ({16{read_select[ 7]}} & {run_limit, settle_updates, blank_words}) |
+                     ({16{read_select[ 8]}} & cal_limit) |
+                     ({16{read_select[ 9]}} & agc_limit) |
+                     ({16{read_select[10]}} & status) |
+                     ({16{read_select[11]}} & {8'd0, agc_code}) |
+                     ({16{read_select[12]}} & {2'd0, cal_trim_b, 2'd0, cal_trim_a}) |
+                     ({16{read_select[13]}} & settle_words) |
+                     ({16{read_select[14]}} & error_count) |
+                     ({16{read_select[15]}} & bit_count[15:0]) |
+                     ({16{read_select[16]}} & bit_count[31:16]);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reg_rdata <= '0;
+    else
+      reg_rdata <= read_data;
   end
 
 endmodule

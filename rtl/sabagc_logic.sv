@@ -45,6 +45,8 @@ module sabagc_logic (
   logic        bias_done, cal_finished;
   logic [2:0]  step;
   logic [15:0] settle_words, error_count, status;
+  logic        mute, trained;
+  logic [7:0]  code_out;
   logic [31:0] bit_count;
 
   // reset release
@@ -81,11 +83,11 @@ module sabagc_logic (
     .cal_done     (cal_done),
     .cal_failed   (cal_fail_a || cal_fail_b),
     .agc_settled  (agc_settled),
-    .pa_mute      (pa_mute),
+    .pa_mute      (mute),
     .cal_start    (cal_start),
     .agc_load     (agc_load),
     .agc_run      (agc_run),
-    .ready        (ready),
+    .ready        (trained),
     .bias_done    (bias_done),
     .cal_finished (cal_finished),
     .cal_fail     (cal_fail),
@@ -141,7 +143,7 @@ module sabagc_logic (
     .rst_n      (reset_n),
     .word       (word),
     .word_valid (word_valid),
-    .enable     (ready),
+    .enable     (trained),
     .clear      (counter_clear),
     .lock       (prbs_lock),
     .errors     (error_count),
@@ -149,12 +151,27 @@ module sabagc_logic (
   );
 
   // codes to the front end
-  assign agc_code = code_override_en ? code_override : loop_code;
-  assign trim_a   = trim_override_en ? trim_a_override : cal_trim_a;
-  assign trim_b   = trim_override_en ? trim_b_override : cal_trim_b;
+  assign code_out = code_override_en ? code_override : loop_code;
+
+  // The controls leave from flops, so the port paths are clock to output alone.
+  always_ff @(posedge clk250 or negedge reset_n) begin
+    if (!reset_n) begin
+      agc_code <= 8'd128;
+      trim_a   <= 6'd32;
+      trim_b   <= 6'd32;
+      pa_mute  <= 1'b0;
+      ready    <= 1'b0;
+    end else begin
+      agc_code <= code_out;
+      trim_a   <= trim_override_en ? trim_a_override : cal_trim_a;
+      trim_b   <= trim_override_en ? trim_b_override : cal_trim_b;
+      pa_mute  <= mute;
+      ready    <= trained;
+    end
+  end
 
   assign status = {2'd0, step, agc_fine, cal_fail_b, cal_fail_a, cal_finished, bias_done,
-                   prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, ready};
+                   prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, trained};
 
   regs u_regs (
     .clk              (clk250),
@@ -182,7 +199,7 @@ module sabagc_logic (
     .cal_limit        (cal_limit),
     .agc_limit        (agc_limit),
     .status           (status),
-    .agc_code         (agc_code),
+    .agc_code         (code_out),
     .cal_trim_a       (cal_trim_a),
     .cal_trim_b       (cal_trim_b),
     .settle_words     (settle_words),

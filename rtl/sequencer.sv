@@ -40,12 +40,48 @@ module sequencer (
   step_t       state;
   logic [15:0] words;
   logic        cal_started;
+  logic        clear_words;
+
+  // Each limit is marked when the count passes it, a cycle later. The count starts at 0 and steps by
+  // one, so an equality test does the work of a 16-bit compare. A limit written below the running
+  // count is met when the count saturates.
+  logic        bias_over, mute_over, cal_over, agc_over;
+  logic        count_full;
+
+  assign count_full = &words;
 
   assign step     = state;
   assign pa_mute  = state == CAL;
   assign agc_load = state == BIAS || state == CAL;
   assign agc_run  = state == TRAIN || state == READY;
   assign ready    = state == READY;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      bias_over <= 1'b0;
+      mute_over <= 1'b0;
+      cal_over  <= 1'b0;
+      agc_over  <= 1'b0;
+    end else if (restart || clear_words) begin
+      bias_over <= 1'b0;
+      mute_over <= 1'b0;
+      cal_over  <= 1'b0;
+      agc_over  <= 1'b0;
+    end else begin
+      bias_over <= bias_over || words == bias_wait || count_full;
+      mute_over <= mute_over || words == MUTE_WORDS || count_full;
+      cal_over  <= cal_over || words == cal_limit || count_full;
+      agc_over  <= agc_over || words == agc_limit || count_full;
+    end
+  end
+
+  always_comb begin
+    case (state)
+      BIAS:    clear_words = bias_over;
+      CAL:     clear_words = cal_started && !cal_start && cal_done;
+      default: clear_words = 1'b0;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -77,7 +113,7 @@ module sequencer (
 
       case (state)
         BIAS:
-          if (words >= bias_wait) begin
+          if (bias_over) begin
             if (skip_cal)
               state <= TRAIN;
             else
@@ -87,7 +123,7 @@ module sequencer (
           end
 
         CAL: begin
-          if (!cal_started && words >= MUTE_WORDS) begin
+          if (!cal_started && mute_over) begin
             cal_started <= 1'b1;
             cal_start   <= 1'b1;
           end
@@ -99,7 +135,7 @@ module sequencer (
             else
               state <= TRAIN;
             words        <= '0;
-          end else if (words >= cal_limit) begin
+          end else if (cal_over) begin
             cal_timeout <= 1'b1;
             state       <= FAULT;
           end
@@ -109,7 +145,7 @@ module sequencer (
           if (agc_settled) begin
             state        <= READY;
             settle_words <= words;
-          end else if (words >= agc_limit) begin
+          end else if (agc_over) begin
             agc_timeout <= 1'b1;
             state       <= FAULT;
           end

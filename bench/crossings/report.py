@@ -284,7 +284,7 @@ def render(config, drawn, tables, failures, incomplete):
         body = simple_table(table.header, table.lines) if table.lines else "No run of this bench left a figure."
         text += [title, "-" * len(title), "", body, ""]
     text += ["Failures", "--------", ""]
-    text += [f"- {line}" for line in failures] or ["None."]
+    text += [f"- {line}" for line in failures] or ["None among the runs that completed."]
     text += ["", "Runs that did not complete", "--------------------------", ""]
     text += [f"- {line}" for line in incomplete] or ["None."]
     return "\n".join(text) + "\n"

@@ -1,0 +1,93 @@
+"""Figures of the logic's place-and-route run, read from the flow's reports and logs."""
+
+import re
+from pathlib import Path
+
+CORNERS = ("slow", "fast")
+POWER_CORNER = "typ"
+
+SLACK_LINE = re.compile(r"^(\w+) (setup|hold) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+DRT_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+POWER_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%$")
+
+
+class FlowReportError(Exception):
+    pass
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowReportError(f"{path} is missing")
+    return path.read_text()
+
+
+def corner_slacks(text):
+    """Worst setup and hold slack (ns) of each corner, from the flow's 6_corners.rpt."""
+    slacks = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = SLACK_LINE.match(line.strip())
+        if not match:
+            raise FlowReportError(f"corner report line {number} not understood: {line!r}")
+        corner, check, value = match.groups()
+        if (corner, check) in slacks:
+            raise FlowReportError(f"corner report gives {corner} {check} twice")
+        slacks[corner, check] = float(value)
+    missing = [f"{corner} {check}" for corner in CORNERS for check in ("setup", "hold")
+               if (corner, check) not in slacks]
+    if missing:
+        raise FlowReportError("corner report has no " + ", ".join(missing))
+    return slacks
+
+
+def route_violations(drc_text, route_log):
+    """Detailed-route DRC violations and antenna nets after the route step's last check."""
+    counts = DRT_COUNT.findall(route_log)
+    if not counts:
+        raise FlowReportError("the route log gives no final DRC count (DRT-0199)")
+    antennas = ANTENNA_NETS.findall(route_log)
+    if not antennas:
+        raise FlowReportError("the route log gives no antenna check (ANT-0002)")
+    listed = drc_text.count("violation type:")
+    if listed != int(counts[-1]):
+        raise FlowReportError(f"the DRC report lists {listed} violations and the route log {counts[-1]}")
+    return int(counts[-1]) + int(antennas[-1])
+
+
+def power_mw(text, corner=POWER_CORNER):
+    """Total power (mW) of one corner in the final report's report_power section."""
+    start = text.find("finish report_power")
+    if start < 0:
+        raise FlowReportError("the final report has no report_power section")
+    section = text[start:]
+    heading = section.find(f"Corner: {corner}\n")
+    if heading < 0:
+        raise FlowReportError(f"the final report has no power at corner {corner}")
+    for line in section[heading:].splitlines()[1:]:
+        if line.startswith("Corner:") or line.startswith("====="):
+            break
+        match = POWER_TOTAL.match(line.strip())
+        if match:
+            internal, switching, leakage, total = (float(value) for value in match.groups())
+            if abs(internal + switching + leakage - total) > 0.02 * abs(total) + 1e-9:
+                raise FlowReportError(f"power total {total} W is not the sum of its parts")
+            return total * 1e3
+    raise FlowReportError(f"the power table at corner {corner} has no total line")
+
+
+def figures(reports, logs):
+    """The flow bench's figures from one run's reports and logs folders."""
+    reports, logs = Path(reports), Path(logs)
+    slacks = corner_slacks(read_text(reports / "6_corners.rpt"))
+    values = {}
+    for corner in CORNERS:
+        values[f"setup_slack_{corner}_ns"] = slacks[corner, "setup"]
+        values[f"hold_slack_{corner}_ns"] = slacks[corner, "hold"]
+    values["route_violations"] = route_violations(read_text(reports / "5_route_drc.rpt"),
+                                                  read_text(logs / "5_2_route.log"))
+    values["power_mw"] = power_mw(read_text(reports / "6_finish.rpt"))
+    return values

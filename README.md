@@ -72,7 +72,7 @@ low.
 | DCOC closed-loop lower corner (kHz) | extracted VGA, front_ac | 104 | 98 | 84 | 120 | 200 |
 | Stream transition to capturing clk500 edge (ps) | extracted VGA, lane | 399 | 375 | 368 | 415 | 150, own row |
 | data[7:0] and pd_high change after clk250 rises (ns) | extracted VGA, lane | 2.02 to 2.13 | 2.03 to 2.20 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
-| Pad common mode settled from power-up (us) | extracted VGA, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
+| Pad common mode settled from power-up (us) | schematic, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
 
 Bold figures miss their limit. The worst-case eye row is out of reach for this
 channel and front end after three recorded attempts (doc/design_notes.rst,
@@ -96,6 +96,27 @@ specification. The BER of the model is an estimate at the best phase from
 the worst-case eye, the simulated noise and an assumed 2 ps rms of random
 jitter; it is not a measurement.
 
+### Routed logic
+
+The logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`,
+the flow bench), timed at 4.0 ns with a 5 % derate at the kit's ss 1.60 V
+100 C and ff 1.95 V -40 C Liberty after the final extraction. data[7:0] and
+pd_high carry the input delays 1.0 to 3.0 ns that the lane's data_launch
+rows hold.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Setup slack, slow (ns) | 0.14 | 0 |
+| Hold slack, slow (ns) | 0.30 | 0 |
+| Setup slack, fast (ns) | 0.93 | 0 |
+| Hold slack, fast (ns) | 0.10 | 0 |
+| Detailed-route DRC and antenna violations | 0 | 0 |
+| Power at tt, default switching activity (mW, flow estimate) | 15.2 | printed |
+| Lane energy at tt with the logic's power (pJ/bit) | 14.3 | 28 |
+
+At the typical corner the setup slack is 0.87 ns. Closing the slow corner
+took the pipelining described in doc/design_notes.rst (Logic timing).
+
 ### Drawn VGA
 
 The VGA with its NEG (`layout/vga.py`, `make gds`) is the one drawn block.
@@ -106,7 +127,7 @@ The VGA with its NEG (`layout/vga.py`, `make gds`) is the one drawn block.
 | DRC, the PDK's KLayout deck and Magic's full rules | no violation | none |
 | LVS, Magic's extraction against `spice/vga.spice` (Netgen) | 23 devices and 8 ports match | match |
 | Size | 42.37 x 22.35 um, 942.7 um2 | |
-| Extracted wiring capacitance (`vga.wiring_fF`) | 154.2 fF | |
+| Extracted wiring capacitance (`vga.wiring_fF`) | 154.1 fF | |
 | dB-linear span of the extracted VGA alone, idac ahead, pa1 and the DCOC as its load (`vga_ac`) | 40.4 (ss_hot) to 44.8 (ff_cold) dB | 26 |
 | Planted slip: the second cell's inputs crossed | caught by LVS | caught |
 
@@ -121,13 +142,18 @@ configurations) the lane bench took 278 to 330 CPU seconds for its transistor
 lane deck (116 ns, 1.20 to 1.42 CPU seconds a UI), and the model 369 to 447
 CPU seconds a corner. An earlier clean-clone run with the same figures took
 25 minutes 21 seconds and 116 CPU minutes (lane deck 0.79 to 0.92 CPU seconds
-a UI), so the CPU times vary with the machine's load by about a third. The logic's OpenROAD flow and the datasheet are not
-built yet; `signoff/pending` lists them. Crossed corners beyond the locked
-ones are in `doc/crossings.rst` (`make crossings`, outside CI, extracted VGA).
-There the lane carries PRBS7 with no errors at ff_hot and ff_high_rc, but at
-ss transistors with low passives the front end's gain at code 0 is 11.5 dB,
-60 mVppd lies below the AGC's range and the logic never reaches ready; that
-case is listed in `signoff/pending`.
+a UI), so the CPU times vary with the machine's load by about a third.
+Crossed corners beyond the locked ones are in `doc/crossings.rst`
+(`make crossings`, outside CI, extracted VGA). There the lane carries PRBS7
+with no errors at ff_hot and ff_high_rc, but at ss transistors with low
+passives the front end's gain at code 0 is 11.5 dB, 60 mVppd lies below the
+AGC's range and the logic never reaches ready. That case is out of reach for
+this front end after three recorded attempts (doc/design_notes.rst, Crossed
+corners) and is listed in `signoff/pending`.
+
+`doc/datasheet.rst` is the datasheet: pins, registers, operating conditions,
+every row at each corner with the run that made it, the changes from the
+published design and a comparison with published AGC amplifiers.
 
 ## Plots
 
@@ -143,8 +169,10 @@ case is listed in `signoff/pending`.
 
 The project needs ngspice 45, Icarus Verilog, the SKY130 PDK under
 `$PDK_ROOT` (sky130A), Python 3.11 with the packages of `requirements.txt`
-(cocotb and KLayout's Python module among them) and `signoff`, the project's
-sign-off tool, which brings Magic and Netgen for the layout checks. signoff runs
+(cocotb and KLayout's Python module among them), OpenROAD-flow-scripts under
+`$FLOW_HOME` with its OpenROAD, Yosys and KLayout (for the logic's flow), and
+`signoff`, the project's sign-off tool, which brings Magic and Netgen for the
+layout checks. signoff runs
 the benches at every corner and holds each figure to the specification. Only
 a run that ends in SIGNOFF PASS is signed off. Today the VGA's configuration
 ends in SIGNOFF PASS and the lane's in SIGNOFF OPEN, with every open item
@@ -165,7 +193,8 @@ Other targets: `make gds` draws the VGA into `build/gds/vga.gds` (every
 signoff run takes it from there, and it is never committed), `make plant`
 regenerates the typical plant that the logic bench runs on (after any circuit
 change, because the own row typical_plant fails while the kept plant differs
-from the model's fresh runs at tt), `make logic` runs the logic bench, and
+from the model's fresh runs at tt), `make logic` runs the logic bench, `make flow` takes the logic through
+the stock flow (about 9 minutes on 4 cores), and
 `make crossings` runs the crossed corners outside CI and writes
 `doc/crossings.rst`.
 
@@ -230,8 +259,9 @@ counts unknown output bits.
 | `spice/top/` | the front end and the lane, instances only |
 | `rtl/` | the logic |
 | `layout/` | the VGA's layout script and its plot |
-| `bench/` | decks (front_ac, slicer_offset, front_offset, startup, block benches), the channel, the logic bench, the crossed corners, behavioural stand-ins |
-| `sabagc/` | model and lane benches, plant, training, measurements, stimulus |
+| `flow/` | the logic's flow: configuration, constraints, run script and per-corner slack report |
+| `bench/` | decks (front_ac, slicer_offset, front_offset, startup, block benches), the channel, the logic and flow benches, the crossed corners, behavioural stand-ins |
+| `sabagc/` | model and lane benches, plant, training, measurements, the flow report reader, stimulus |
 | `signoff/` | sign-off configurations (the lane, the drawn VGA), locked limits and the pending list |
-| `doc/` | block interfaces, logic, design review, design notes, crossed corners, plots |
+| `doc/` | datasheet, block interfaces, logic, design review, design notes, crossed corners, plots |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
