@@ -229,8 +229,8 @@ Registers
 Every register is 16 bits on a synchronous bus in the clk250 domain. The
 bus is registered on entry, so a write takes effect at the second clk250
 edge after reg_write is presented, and read data follows reg_addr by two
-cycles. The registers are reset with the
-rest of the logic, so a write lands during the bias wait at the earliest.
+cycles. The registers are reset with the rest of the logic, so a write
+lands during the bias wait at the earliest.
 Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
 
 .. list-table::
@@ -529,7 +529,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-f39fe9b (``.ci/run``, which runs ``signoff run`` on ``signoff/lane.toml`` and
+f122c3f (``.ci/run``, which runs ``signoff run`` on ``signoff/lane.toml`` and
 ``signoff/vga.toml``), called the CI run below. The source column says what
 made each figure:
 
@@ -683,10 +683,10 @@ low error rate, and no BER is claimed.
    * - training
      - Training, worst of 60 to 800 mVppd (word clocks)
      - 4096 at most
-     - 1312
-     - 928
-     - 1120
-     - 992
+     - 706
+     - 930
+     - 994
+     - 994
      - model with the RTL
      - met
    * - below_range_timeout
@@ -1042,8 +1042,8 @@ corners), below the regulation point, so the AGC rails, the logic never
 reaches ready and the lane run ends without a figure. The VGA's A tail at
 code 0 comes from a PMOS at full gate drive, not from the constant-gm bias,
 so the cells' gain follows their load resistors (Design notes, Crossed
-corners). At ff_high_rc the dB-linear span of
-32.1 dB meets the 26 dB row but misses the 36 dB stretch.
+corners). At ff_high_rc the dB-linear span of 32.1 dB meets the 26 dB row
+but misses the 36 dB stretch.
 
 .. list-table:: make crossings, nominal devices, VGA extracted where the bench holds it
    :header-rows: 1
@@ -1297,13 +1297,14 @@ alone, the published one the whole AGC amplifier.
      - below 25 ps
      -
    * - Power
-     - 13.4 mW at tt (6.7 pJ/bit at 2 Gb/s, lane, extracted VGA)
+     - 13.4 mW at tt (6.7 pJ/bit at 2 Gb/s, lane, extracted VGA), and
+       15.2 mW for the routed logic (flow estimate)
      - 28 mW
      - 50 mW
      - 54 mW
      - not given
    * - Energy per bit
-     - 6.7 pJ/bit at tt (lane, extracted VGA)
+     - 6.7 pJ/bit at tt (lane, extracted VGA), 14.3 pJ/bit with the logic
      - 2.8 pJ/bit
      - 5.0 pJ/bit
      - 5.4 pJ/bit
@@ -1352,8 +1353,9 @@ Plots
 .. figure:: plots/vga_layout.png
 
    The drawn VGA with its NEG (42.37 x 22.35 um), the layout itself from
-   ``make layout-plot``, with the NEG and level shifter between the loads at the top, the first
-   Gilbert cell left and the second right, and the tail mirrors below.
+   ``make layout-plot``, with the NEG and level shifter between the loads at
+   the top, the first Gilbert cell left and the second right, and the tail
+   mirrors below.
 
 
 Integration notes
@@ -1408,7 +1410,7 @@ cycles, 8 ns.
      - cal_fail, cal_timeout
    * - TRAIN
      - low
-     - Until agc_settled. The worst of 60 to 800 mVppd is 928 to 1312 words
+     - Until agc_settled. The worst of 60 to 800 mVppd is 706 to 994 words
        over the locked corners (model with the RTL, CI run)
      - AGC_LIMIT, 8192 words
      - agc_timeout

@@ -36,8 +36,9 @@ trains the logic in cocotb on Icarus and predicts the eye.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run` on
-`signoff/lane.toml` and `signoff/vga.toml` (the run that `make test` makes).
+Every figure below comes from the clean-clone CI run of commit f122c3f
+(`.ci/run`, whose `make test` runs `signoff run` on `signoff/lane.toml` and
+`signoff/vga.toml`).
 In every transistor simulation the VGA with its NEG is the netlist that
 signoff extracts from its layout (capacitance only), and every other block is
 a schematic with junction areas and estimated wire loads. "Model" marks a
@@ -60,7 +61,7 @@ low.
 | V, I, X, O, N (mV) | model | 209, 24, 85, 20, 12 | 211, 47, 75, 20, 14 | 206, 39, 75, 20, 11 | 199, 16, 96, 20, 11 | |
 | Eye width, 2 ps rms random jitter assumed (ps) | model | 232 | 211 | 225 | 225 | |
 | Noise at the slicer input (mV rms) | model (.noise, extracted VGA) | 1.65 | 2.01 | 1.51 | 1.57 | |
-| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 1312 | 928 | 1120 | 992 | 4096 |
+| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 706 | 930 | 994 | 994 | 4096 |
 | Below the range (mVppd) ends in agc_timeout | model with the logic | 15.5: yes | 14.6: yes | 13.8: yes | 15.5: yes | yes |
 | Codes for 60 and 800 mVppd | model with the logic | 56, 158 | 68, 166 | 52, 124 | 52, 170 | |
 | Their least distance inside the +-1.5 dB window (dB) | model | 4.1 | 3.6 | 4.5 | 4.6 | 3, own row |
@@ -137,12 +138,13 @@ The layout puts each Gilbert quad on one centroid, interleaves the tail
 mirrors and routes both cells' outputs as mirror images (doc/design_notes.rst,
 Drawn VGA).
 
-In that CI run (28 minutes 18 seconds on 8 cores, 132 CPU minutes, both
-configurations) the lane bench took 278 to 330 CPU seconds for its transistor
-lane deck (116 ns, 1.20 to 1.42 CPU seconds a UI), and the model 369 to 447
-CPU seconds a corner. An earlier clean-clone run with the same figures took
-25 minutes 21 seconds and 116 CPU minutes (lane deck 0.79 to 0.92 CPU seconds
-a UI), so the CPU times vary with the machine's load by about a third.
+In that CI run (32 minutes 53 seconds on 8 cores, 145 CPU minutes, both
+configurations) the lane bench took 204 to 232 CPU seconds for its transistor
+lane deck (116 ns, 0.88 to 1.00 CPU seconds a UI), the model 362 to 398 CPU
+seconds a corner, and the logic's flow 7 minutes 42 seconds on four threads.
+Earlier clean-clone runs of the same circuits took 25 to 28 minutes before
+the flow was added, and their lane deck took 0.79 to 1.42 CPU seconds a UI,
+so the CPU times vary with the machine's load.
 Crossed corners beyond the locked ones are in `doc/crossings.rst`
 (`make crossings`, outside CI, extracted VGA). There the lane carries PRBS7
 with no errors at ff_hot and ff_high_rc, but at ss transistors with low
@@ -194,7 +196,7 @@ signoff run takes it from there, and it is never committed), `make plant`
 regenerates the typical plant that the logic bench runs on (after any circuit
 change, because the own row typical_plant fails while the kept plant differs
 from the model's fresh runs at tt), `make logic` runs the logic bench, `make flow` takes the logic through
-the stock flow (about 9 minutes on 4 cores), and
+the stock flow (about 8 minutes on four threads), and
 `make crossings` runs the crossed corners outside CI and writes
 `doc/crossings.rst`.
 
@@ -249,7 +251,10 @@ prbs7_check, regs and the top, on one clock (clk250). `doc/logic.rst`
 describes the sequence, the registers and the loop's rates. The logic bench
 (`bench/logic/bench.py`) closes it around the typical plant in
 `tests/cases/plant_tt.toml` and checks 18 cases, with a reset test that
-counts unknown output bits.
+counts unknown output bits. `flow/run.sh` takes it through the stock
+OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`), and the flow bench
+(`bench/flow/bench.py`) reads its slack at each corner, its routing
+violations and its power from the flow's reports.
 
 ## Tree
 
