@@ -47,7 +47,7 @@ module agc_loop (
   logic [6:0]  high_sum;
   logic        open_pending, track_pending, close_pending;
   logic [2:0]  open_delay, track_delay, close_delay;
-  logic [3:0]  decision_delay;
+  logic [2:0]  decision_delay;
 
   // settling window pipeline
   logic        compare_open, compare_track, compare_close, compare_decision;
@@ -208,7 +208,7 @@ module agc_loop (
       open_delay     <= {open_delay[1:0], open_pending};
       track_delay    <= {track_delay[1:0], track_pending};
       close_delay    <= {close_delay[1:0], close_pending};
-      decision_delay <= {decision_delay[2:0], step_up};
+      decision_delay <= {decision_delay[1:0], step_up};
 
       // settling window: compare the new code, then take it in; a closing window is checked
       // for its span and restarts on the code
