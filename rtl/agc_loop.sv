@@ -59,7 +59,7 @@ module agc_loop (
 
   assign code = acc[11:4];
 
-  // observation and the run and window counts, registered a cycle ahead of their use
+  // update and decision, on the counts registered a cycle ahead; an update waits for the accumulator
   assign period = fine ? fine_period : coarse_period;
   assign update = run && word_tick && period_due && !(low_pending || high_pending || sum_pending);
 

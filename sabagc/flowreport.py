@@ -6,10 +6,10 @@ from pathlib import Path
 CORNERS = ("slow", "fast")
 POWER_CORNER = "typ"
 
-SLACK_LINE = re.compile(r"^(\w+) (setup|hold) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+SLACK_LINE = re.compile(rf"^(\w+) (setup|hold) ({NUMBER})$")
 DRT_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
-NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 POWER_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%$")
 
 

@@ -16,6 +16,7 @@ DESIGN = "sky130hd/sabagc_logic/base"
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build")) / "flow"
+    work.mkdir(parents=True, exist_ok=True)
     run = subprocess.run([str(ROOT / "flow/run.sh"), str(work)], cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (work / "flow.log").write_text(run.stdout)
