@@ -39,6 +39,9 @@ xslicea outp outn ck ck 0 0 0 0 0 vdd outa vbn vdd 0 slicer
 xsliceb outp outn ck 0 0 0 0 0 0 vdd outb vbn vdd 0 slicer
 cwouta outa 0 10f
 cwoutb outb 0 10f
+* wire to both slicers, as in the lane
+cwsp outp 0 20f
+cwsn outn 0 20f
 
 .control
 set wr_singlescale

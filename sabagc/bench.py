@@ -144,7 +144,7 @@ def front_with_loads(corner, code):
         "vrst rst_s 0 dc {vdd}", "rrst rst_s rst_n 1k",
         "xslicea sp sn 0 0 ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
         "xsliceb sp sn 0 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
-        "cda da 0 10f", "cdb db 0 10f"]
+        "cda da 0 10f", "cdb db 0 10f", "cwsp sp 0 20f", "cwsn sn 0 20f"]
 
 
 def victim_bits(count=SENT_BITS):

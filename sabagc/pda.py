@@ -10,6 +10,7 @@ from . import eye, linear
 POINTS_PER_UI = 32
 PERIOD_BITS = 128
 RUN_LIMIT = 7                 # longest run in PRBS7
+# N is seven sigma peak to peak, +-3.5 sigma, which a Gaussian exceeds on one side at a rate of 2.3e-4
 NOISE_SIGMAS = 7
 # No jitter is simulated. The eye width takes 7 sigma at each edge of an assumed 2 ps rms.
 RANDOM_JITTER = 2e-12
@@ -176,9 +177,9 @@ class Margin:
     """Eye budget at the best sampling phase. Voltages in mV peak-to-peak, times in ps.
 
     phase_ps is the sampling delay after the victim bit's launch edge at the
-    line source. aggressor_phase_ps is the aggressors' worst edge offset after
-    the victim's. The arrays give the eye and the opening before O and N
-    against phase, for the margin plot.
+    line source. aggressor_phases_ps holds each aggressor's worst edge offset
+    after the victim's, and x_each_mv its share of X there. The arrays give the
+    eye and the opening before O and N against phase, for the margin plot.
     """
     v_mv: float
     i_mv: float
@@ -186,8 +187,13 @@ class Margin:
     o_mv: float
     n_mv: float
     s_mv: float
+    vix_mv: float
     eye_mv: float
     eye_pct: float
+    eye_14sigma_pct: float
+    slicer_offset_mv: float
+    slicer_noise_mv_rms: float
+    decision_mv: float
     phase_ps: float
     eye_width_ps_rj2ps: float
     ber_estimate: float
@@ -195,13 +201,18 @@ class Margin:
     droop_mv: float
     worst_one_mv: float
     worst_zero_mv: float
-    aggressor_phase_ps: float
+    x_each_mv: tuple
+    aggressor_phases_ps: tuple
     phases_ps: np.ndarray
     eye_against_phase_mv: np.ndarray
     opening_against_phase_mv: np.ndarray
 
     def figures(self):
-        return {name: value for name, value in vars(self).items() if np.ndim(value) == 0}
+        found = {name: value for name, value in vars(self).items() if np.ndim(value) == 0}
+        for number, (cross, phase) in enumerate(zip(self.x_each_mv, self.aggressor_phases_ps), 1):
+            found[f"x{number}_mv"] = cross
+            found[f"aggressor{number}_phase_ps"] = phase
+        return found
 
 
 def _flat_top(values, best):
@@ -229,33 +240,47 @@ def _open_width(values, best):
     return right - left
 
 
-def peak_distortion(victim, aggressors, corner, offset, noise, run_limit=RUN_LIMIT):
-    """Eye by peak-distortion analysis over the sampling phase, worst over the aggressors' phase.
+def peak_distortion(victim, aggressors, corner, offset, noise, swing, slicer_offset, slicer_noise,
+                    run_limit=RUN_LIMIT):
+    """Eye by peak-distortion analysis over the sampling phase, each aggressor at its own worst phase.
 
-    victim and aggressors are pulses on the same grid, each at its own line's
-    amplitude. corner is the DCOC's closed-loop lower corner (Hz), whose droop
-    over a run of run_limit bits is counted in I. offset is the limit |o| of the
-    offset at the slicer (V), so O = 2|o|, and noise is the rms noise at the
-    slicer (V), so N = 7 sigma. At each phase, sampled every UI/32 over one UI
-    either side of the pulse's peak,
+    victim is the victim's pulse and aggressors holds (pulse, run limit) for
+    each neighbour, each pulse at its own line's amplitude and on the victim's
+    grid. corner is the lane's lower corner (Hz), whose droop over a run of
+    run_limit bits is counted in I. offset is the limit |o| of the front end's
+    offset at the slicer (V), so O = 2|o|, and noise is the front end's rms
+    noise at the slicer (V), so N = 7 sigma. swing is S, the regulated swing at
+    the slicer input (V). At each phase, sampled every UI/32 over one UI either
+    side of the pulse's peak,
 
-        V = 2 p0, I = V - (worst one - worst zero) + droop, X = sum of each aggressor's peak-to-peak,
-        eye = V - I - X - O - N, S = V + I + X
+        V = 2 p0, I = V - (worst one - worst zero) + droop,
+        X = sum over the aggressors of each one's peak-to-peak at its own worst edge offset,
+        eye = V - I - X - O - N, eye_pct = 100 eye / S
 
-    with X taken at the aggressors' worst common edge offset (0 to 1 UI, UI/32
-    steps). The best phase has the largest eye. The eye width is its open
-    stretch less 14 x 2 ps of an assumed 2 ps rms random jitter. The BER
-    estimate takes Q = ((V - I - X - O)/2) / sigma, sigma^2 = noise^2 +
-    (slope x 2 ps)^2, slope being the eye edge's, the steeper one-sided slope
-    of half the opening at the best phase. N is left out of that opening
-    because sigma already holds the noise. A closed eye gives 0.5.
+    with each aggressor summed over runs up to its own limit and its edge
+    offset scanned from 0 to 1 UI in UI/32 steps. The best phase has the
+    largest eye. V + I + X is reported beside S.
+
+    The decision margin is the eye as the slicers see it: the slicers' trimmed
+    residual slicer_offset (V) costs 2|o_s| as the front end's offset does,
+    and their rms input-referred noise slicer_noise adds to the front end's in
+    power, so decision = V - I - X - O - 2|o_s| - 7 sqrt(noise^2 +
+    slicer_noise^2). The BER estimate takes Q = ((V - I - X - O - 2|o_s|)/2) /
+    sigma, sigma^2 = noise^2 + slicer_noise^2 + (slope x 2 ps)^2, slope being
+    the steeper one-sided slope of half the opening at the best phase, for an
+    assumed 2 ps rms random jitter. A closed eye gives 0.5. The eye width is
+    the open stretch of the eye less 14 x 2 ps of that jitter.
     """
-    if not isinstance(victim, Pulse) or not aggressors or not all(isinstance(line, Pulse) for line in aggressors):
+    if not isinstance(victim, Pulse) or not aggressors:
         raise PeakDistortionError("give the victim's pulse and at least one aggressor's")
-    for line in aggressors:
+    for entry in aggressors:
+        if not (isinstance(entry, tuple) and len(entry) == 2 and isinstance(entry[0], Pulse)):
+            raise PeakDistortionError(f"an aggressor is (pulse, run limit), not {entry!r}")
+        line = entry[0]
         if line.ui != victim.ui or line.points != victim.points or len(line.volts) != len(victim.volts):
             raise PeakDistortionError("every pulse must share the victim's UI, grid and period")
-    for name, value in (("corner", corner), ("offset", offset), ("noise", noise)):
+    for name, value in (("corner", corner), ("offset", offset), ("noise", noise), ("slicer_offset", slicer_offset),
+                        ("slicer_noise", slicer_noise)):
         if not np.isfinite(value):
             raise PeakDistortionError(f"{name} is not a number")
     if corner < 0:
@@ -263,50 +288,57 @@ def peak_distortion(victim, aggressors, corner, offset, noise, run_limit=RUN_LIM
     if corner >= victim.lowest:
         raise PeakDistortionError(f"the response table starts at {victim.lowest:.3g} Hz, "
                                   f"not above the DCOC corner of {corner:.3g} Hz")
-    _positive(noise=noise)
+    if slicer_noise < 0:
+        raise PeakDistortionError(f"the slicers' noise must not be negative, not {slicer_noise}")
+    _positive(noise=noise, swing=swing)
 
     # victim
     if victim.volts.max() < np.abs(victim.volts).max() / 2:
         raise PeakDistortionError("the victim's pulse is inverted")
     length, points = len(victim.volts), victim.points
     phases = int(np.argmax(victim.volts)) + np.arange(-points, points + 1)
-    swing = 2 * victim.volts[phases % length]
+    height = 2 * victim.volts[phases % length]
     worst_one, worst_zero = worst_isi(victim, phases % length, run_limit)
-    droop = swing * (1 - np.exp(-2 * np.pi * corner * run_limit * victim.ui))
-    isi = swing - (worst_one - worst_zero) + droop
+    droop = height * (1 - np.exp(-2 * np.pi * corner * run_limit * victim.ui))
+    isi = height - (worst_one - worst_zero) + droop
 
-    # aggressors, sharing one edge offset
+    # each aggressor at its own worst edge offset, over its own runs
     offsets = np.arange(points)
     index = (phases[:, None] - offsets[None, :]) % length
-    total = np.zeros(index.shape)
-    for line in aggressors:
-        total += crosstalk(line, index.ravel(), run_limit).reshape(index.shape)
-    worst_offset = np.argmax(total, axis=1)
-    cross = total.max(axis=1)
+    each, worst_offsets = [], []
+    for line, limit in aggressors:
+        table = crosstalk(line, index.ravel(), limit).reshape(index.shape)
+        each.append(table.max(axis=1))
+        worst_offsets.append(np.argmax(table, axis=1))
+    cross = np.sum(each, axis=0)
 
     # budget
-    o, n = 2 * abs(offset), NOISE_SIGMAS * noise
-    opening = swing - isi - cross
+    o, n, r = 2 * abs(offset), NOISE_SIGMAS * noise, 2 * abs(slicer_offset)
+    opening = height - isi - cross
     eye_against_phase = opening - o - n
     best = _flat_top(eye_against_phase, int(np.argmax(eye_against_phase)))
-    v, i, x = swing[best], isi[best], cross[best]
-    s = v + i + x
+    v, i, x = height[best], isi[best], cross[best]
     width = _open_width(eye_against_phase, best) * victim.step - JITTER_SIGMAS * RANDOM_JITTER
+    both = np.hypot(noise, slicer_noise)
+    decision = opening[best] - o - r - NOISE_SIGMAS * both
 
     half = opening / 2
     slopes = [abs(half[best] - half[neighbour]) for neighbour in (best - 1, best + 1) if 0 <= neighbour < len(half)]
-    sigma = np.hypot(noise, max(slopes) / victim.step * RANDOM_JITTER)
-    q = (opening[best] - o) / 2 / sigma
+    sigma = np.hypot(both, max(slopes) / victim.step * RANDOM_JITTER)
+    q = (opening[best] - o - r) / 2 / sigma
     # a closed eye guesses no worse than a coin
     log_ber = min(log_ndtr(-q) / np.log(10), np.log10(0.5))
 
     return Margin(
-        v_mv=v * 1e3, i_mv=i * 1e3, x_mv=x * 1e3, o_mv=o * 1e3, n_mv=n * 1e3, s_mv=s * 1e3,
-        eye_mv=eye_against_phase[best] * 1e3, eye_pct=100 * eye_against_phase[best] / s,
+        v_mv=v * 1e3, i_mv=i * 1e3, x_mv=x * 1e3, o_mv=o * 1e3, n_mv=n * 1e3, s_mv=swing * 1e3,
+        vix_mv=(v + i + x) * 1e3, eye_mv=eye_against_phase[best] * 1e3, eye_pct=100 * eye_against_phase[best] / swing,
+        eye_14sigma_pct=100 * (opening[best] - o - 2 * NOISE_SIGMAS * noise) / swing,
+        slicer_offset_mv=abs(slicer_offset) * 1e3, slicer_noise_mv_rms=slicer_noise * 1e3, decision_mv=decision * 1e3,
         phase_ps=phases[best] * victim.step * 1e12, eye_width_ps_rj2ps=width * 1e12,
         ber_estimate=float(10 ** log_ber), ber_estimate_log10=float(log_ber),
         droop_mv=droop[best] * 1e3, worst_one_mv=worst_one[best] * 1e3, worst_zero_mv=worst_zero[best] * 1e3,
-        aggressor_phase_ps=offsets[worst_offset[best]] * victim.step * 1e12,
+        x_each_mv=tuple(float(values[best]) * 1e3 for values in each),
+        aggressor_phases_ps=tuple(float(offsets[chosen[best]] * victim.step * 1e12) for chosen in worst_offsets),
         phases_ps=phases * victim.step * 1e12, eye_against_phase_mv=eye_against_phase * 1e3,
         opening_against_phase_mv=opening * 1e3)
 

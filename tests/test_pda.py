@@ -39,12 +39,13 @@ def blip(gain, at):
 
 
 def margin(victim_response, aggressor_responses, victim_amplitude=0.1, aggressor_amplitude=0.8, corner=0.0,
-           offset=0.005, noise=0.001, edge=EDGE):
+           offset=0.005, noise=0.001, edge=EDGE, swing=0.3, slicer_offset=0.0, slicer_noise=0.0, run_limits=None):
     """Budget with aggressor edges of one sample, which keeps each blip whole."""
     victim = pulse(FREQUENCY, victim_response, UI, edge, victim_amplitude, bits=BITS)
-    aggressors = [pulse(FREQUENCY, response, UI, STEP, aggressor_amplitude, bits=BITS)
-                  for response in aggressor_responses]
-    return peak_distortion(victim, aggressors, corner, offset, noise)
+    run_limits = run_limits or [7] * len(aggressor_responses)
+    aggressors = [(pulse(FREQUENCY, response, UI, STEP, aggressor_amplitude, bits=BITS), limit)
+                  for response, limit in zip(aggressor_responses, run_limits)]
+    return peak_distortion(victim, aggressors, corner, offset, noise, swing, slicer_offset, slicer_noise)
 
 
 # Pulse
@@ -134,15 +135,30 @@ def test_aggressor_blip_peaks_at_its_own_delay():
 
 @pytest.mark.parametrize("gains", [(0.01, 0.004), (0.004, 0.01)])
 @pytest.mark.parametrize("order", [1, -1])
-def test_two_aggressors_take_the_worst_common_phase(gains, order):
-    # blips at different delays never line up, so the stronger one sets X at its own offset
+def test_two_unequal_aggressors_add_each_at_its_own_phase(gains, order):
+    # blips at different delays never line up on a common edge offset, so only a sum of each
+    # aggressor at its own offset reaches both peaks
     delays = (3 * UI + 5 * STEP, 3 * UI + 20 * STEP)
-    aggressors = [blip(gain, at) for gain, at in zip(gains, delays)][::order]
-    found = margin(delay(2 * UI), aggressors, edge=STEP)
-    assert found.x_mv == pytest.approx(4 * max(gains) * 800, rel=1e-3)
-    strong = delays[int(np.argmax(gains))] + STEP
-    apart = (found.phase_ps - found.aggressor_phase_ps - strong * 1e12) % (UI * 1e12)
-    assert min(apart, UI * 1e12 - apart) < 0.1
+    pairs = list(zip(gains, delays))[::order]
+    found = margin(delay(2 * UI), [blip(gain, at) for gain, at in pairs], edge=STEP)
+    assert found.x_mv == pytest.approx(4 * sum(gains) * 800, rel=1e-3)
+    assert found.x_mv > 4 * max(gains) * 800 * 1.3
+    for (gain, at), cross, phase in zip(pairs, found.x_each_mv, found.aggressor_phases_ps):
+        assert cross == pytest.approx(4 * gain * 800, rel=1e-3)
+        apart = (found.phase_ps - phase - (at + STEP) * 1e12) % (UI * 1e12)
+        assert min(apart, UI * 1e12 - apart) < 0.1
+    assert set(found.figures()) >= {"x1_mv", "x2_mv", "aggressor1_phase_ps", "aggressor2_phase_ps"}
+
+
+@pytest.mark.parametrize("limits", [(7, 11), (11, 7)])
+def test_each_aggressor_takes_its_own_run_limit(limits):
+    # eight equal negative taps after a positive one: a run of n ones gains min(n, 8) - 1 of them,
+    # so PRBS11's runs reach a larger peak-to-peak than PRBS7's
+    taps = delay(3 * UI) - 0.25 * sum(delay((3 + tap) * UI) for tap in range(1, 9))
+    alone = {limit: margin(delay(2 * UI), [0.01 * taps], run_limits=[limit]).x_mv for limit in (7, 11)}
+    assert alone[11] > alone[7] * 1.05
+    both = margin(delay(2 * UI), [0.01 * taps, 0.01 * taps], run_limits=list(limits))
+    assert both.x_mv == pytest.approx(alone[7] + alone[11], rel=1e-6)
 
 
 def test_aggressors_at_one_delay_add():
@@ -154,16 +170,31 @@ def test_aggressors_at_one_delay_add():
 # Whole budget
 
 def test_budget_of_a_clean_victim_with_one_aggressor():
-    found = margin(delay(2 * UI), [blip(0.01, 3 * UI)], corner=200e3, offset=0.005, noise=0.001)
+    found = margin(delay(2 * UI), [blip(0.01, 3 * UI)], corner=200e3, offset=0.005, noise=0.001, swing=0.25)
     droop = 200 * (1 - np.exp(-2 * np.pi * 200e3 * 7 * UI))
     assert found.v_mv == pytest.approx(200, rel=1e-5)
     assert found.i_mv == pytest.approx(droop, abs=1e-2) and found.droop_mv == pytest.approx(droop, rel=1e-4)
     assert found.x_mv == pytest.approx(32, rel=1e-4)
     assert found.o_mv == pytest.approx(10) and found.n_mv == pytest.approx(7)
     assert found.eye_mv == pytest.approx(200 - droop - 32 - 10 - 7, abs=1e-2)
-    assert found.s_mv == pytest.approx(200 + droop + 32, abs=1e-2)
-    assert found.eye_pct == pytest.approx(100 * found.eye_mv / found.s_mv)
+    # S is the regulated swing given, and V + I + X is printed beside it
+    assert found.s_mv == pytest.approx(250)
+    assert found.vix_mv == pytest.approx(200 + droop + 32, abs=1e-2)
+    assert found.eye_pct == pytest.approx(100 * found.eye_mv / 250)
+    assert found.eye_14sigma_pct == pytest.approx(100 * (200 - droop - 32 - 10 - 14) / 250, abs=1e-2)
     assert found.worst_one_mv == pytest.approx(100, abs=1e-2) and found.worst_zero_mv == pytest.approx(-100, abs=1e-2)
+
+
+def test_decision_margin_takes_the_slicers_offset_and_noise():
+    found = margin(delay(2 * UI), [blip(0.01, 3 * UI)], offset=0.005, noise=0.003, slicer_offset=-0.002,
+                   slicer_noise=0.004)
+    # 2 |o_s| off, and the noises add in power: 7 x 5 mV
+    assert found.decision_mv == pytest.approx(200 - 32 - 10 - 4 - 35, abs=1e-2)
+    assert found.eye_mv == pytest.approx(200 - 32 - 10 - 21, abs=1e-2)
+    assert found.slicer_offset_mv == pytest.approx(2) and found.slicer_noise_mv_rms == pytest.approx(4)
+    q = (found.v_mv - found.i_mv - found.x_mv - found.o_mv - 4) / 2 / 5
+    assert q == pytest.approx((200 - 32 - 10 - 4) / 2 / 5, abs=1e-2)
+    assert found.ber_estimate_log10 == pytest.approx(log_ndtr(-q) / np.log(10), rel=1e-6)
 
 
 def test_eye_width_and_ber_by_hand():
@@ -208,8 +239,9 @@ def test_margin_reports_the_eye_against_phase():
     assert len(found.phases_ps) == len(found.eye_against_phase_mv) == 65
     assert found.eye_mv == pytest.approx(found.eye_against_phase_mv.max())
     assert np.all(found.opening_against_phase_mv - found.eye_against_phase_mv == pytest.approx(found.o_mv + found.n_mv))
-    assert set(found.figures()) >= {"v_mv", "i_mv", "x_mv", "o_mv", "n_mv", "s_mv", "eye_pct", "eye_mv", "phase_ps",
-                                    "eye_width_ps_rj2ps", "ber_estimate", "ber_estimate_log10"}
+    assert set(found.figures()) >= {"v_mv", "i_mv", "x_mv", "o_mv", "n_mv", "s_mv", "vix_mv", "eye_pct", "eye_mv",
+                                    "eye_14sigma_pct", "decision_mv", "phase_ps", "eye_width_ps_rj2ps",
+                                    "ber_estimate", "ber_estimate_log10"}
 
 
 def test_plots_are_written(tmp_path):
@@ -283,20 +315,23 @@ def test_zero_response_fails():
 
 def test_budget_without_aggressors_or_with_bad_figures_fails():
     victim = pulse(FREQUENCY, delay(2 * UI), UI, EDGE, 0.1, bits=BITS)
-    aggressor = pulse(FREQUENCY, blip(0.01, 3 * UI), UI, EDGE, 0.8, bits=BITS)
-    other_grid = pulse(FREQUENCY, blip(0.01, 3 * UI), UI, EDGE, 0.8, bits=BITS // 2)
-    for aggressors, corner, offset, noise in [([], 0, 0.005, 0.001), ([other_grid], 0, 0.005, 0.001),
-                                              ([aggressor], 0, np.nan, 0.001), ([aggressor], 0, 0.005, 0.0),
-                                              ([aggressor], 2e6, 0.005, 0.001), ([aggressor], -1, 0.005, 0.001)]:
+    aggressor = (pulse(FREQUENCY, blip(0.01, 3 * UI), UI, EDGE, 0.8, bits=BITS), 7)
+    other_grid = (pulse(FREQUENCY, blip(0.01, 3 * UI), UI, EDGE, 0.8, bits=BITS // 2), 7)
+    good = dict(corner=0, offset=0.005, noise=0.001, swing=0.3, slicer_offset=0.001, slicer_noise=0.0005)
+    cases = [([], {}), ([other_grid], {}), ([aggressor[0]], {}), ([(aggressor[0], 0)], {}),
+             ([aggressor], {"offset": np.nan}), ([aggressor], {"noise": 0.0}), ([aggressor], {"corner": 2e6}),
+             ([aggressor], {"corner": -1}), ([aggressor], {"swing": 0.0}), ([aggressor], {"swing": np.nan}),
+             ([aggressor], {"slicer_offset": np.nan}), ([aggressor], {"slicer_noise": -1e-3})]
+    for aggressors, changed in cases:
         with pytest.raises(PeakDistortionError):
-            peak_distortion(victim, aggressors, corner, offset, noise)
+            peak_distortion(victim, aggressors, **(good | changed))
 
 
 def test_inverted_victim_fails():
     victim = pulse(FREQUENCY, -delay(2 * UI), UI, EDGE, 0.1, bits=BITS)
     aggressor = pulse(FREQUENCY, blip(0.01, 3 * UI), UI, EDGE, 0.8, bits=BITS)
     with pytest.raises(PeakDistortionError, match="inverted"):
-        peak_distortion(victim, [aggressor], 0, 0.005, 0.001)
+        peak_distortion(victim, [(aggressor, 7)], 0, 0.005, 0.001, 0.3, 0.0, 0.0)
 
 
 def test_garbled_cursors_or_run_limit_fail():
