@@ -1,7 +1,6 @@
 """Corner, bench sources and deck text shared by the model and lane benches."""
 
 import os
-import re
 from pathlib import Path
 
 from . import ngspice, stimulus
@@ -10,7 +9,6 @@ from .prbs import prbs
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice/top/front_end.spice", ROOT / "spice/top/lane.spice"]
 CHANNEL = ROOT / "bench/channel/channel.spice"
-STANDINS = ROOT / "bench/behavioural"
 
 UI = 500e-12
 IDLE = 20e-9                 # idle input with rst_n asserted
@@ -37,13 +35,15 @@ class Corner:
                    if not os.environ.get(name)]
         if missing:
             raise BenchError(f"run under signoff: {', '.join(missing)} not set")
+        # a behavioural block must never reach a sign-off figure
+        if os.environ.get("LANE_STANDINS"):
+            raise BenchError("LANE_STANDINS is set, but signoff runs every block as transistors")
         self.name = os.environ["SIGNOFF_CORNER"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.cells = self.folder / "lane_cells.spice"
-        self.cells.write_text(with_standins(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                                            os.environ.get("LANE_STANDINS", "")))
+        self.cells.write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
     def deck(self, title, body, channel=True, options=""):
         files = [self.header, self.cells, *LEVELS] + [CHANNEL] * channel
@@ -55,19 +55,6 @@ class Corner:
 
     def run(self, name, title, body, channel=True, options=""):
         return ngspice.run(self.deck(title, body, channel, options), self.folder / name, name)
-
-
-def with_standins(netlist, names):
-    """Swap listed leaf cells for their behavioural stand-ins (design use only)."""
-    for name in filter(None, (word.strip() for word in names.split(","))):
-        path = STANDINS / f"{name}.spice"
-        if not path.is_file():
-            raise BenchError(f"no stand-in for {name}")
-        netlist, count = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", "", netlist)
-        if count > 1:
-            raise BenchError(f"the netlist holds {count} definitions of {name}")
-        netlist += "\n" + path.read_text()
-    return netlist
 
 
 def levels(prefix, value, width, vdd, resistance="1k"):

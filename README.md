@@ -240,8 +240,9 @@ have), so `eye_agreement_pct` compares like with like.
 Every input reaches the lane through a source resistance: 50 ohm a side and
 80 ps edges for the lines, 50 ohm and 50 ps edges for the clock phases, and
 1 kohm for rst_n, the codes and the trims. Each lane output carries 10 fF.
-The behavioural stand-ins in `bench/behavioural/` were used to prove the
-bench before the blocks existed and are never part of a signoff run.
+The model and lane benches stop when `LANE_STANDINS` is set, the switch that
+once swapped behavioural stand-ins in for blocks, so no stand-in can reach a
+sign-off figure.
 
 ## Logic
 
@@ -265,7 +266,7 @@ violations and its power from the flow's reports.
 | `rtl/` | the logic |
 | `layout/` | the VGA's layout script and its plot |
 | `flow/` | the logic's flow: configuration, constraints, run script and per-corner slack report |
-| `bench/` | decks (front_ac, slicer_offset, front_offset, startup, block benches), the channel, the logic and flow benches, the crossed corners, behavioural stand-ins |
+| `bench/` | decks (front_ac, slicer_offset, front_offset, startup, block benches), the channel, the logic and flow benches, the crossed corners |
 | `sabagc/` | model and lane benches, plant, training, measurements, the flow report reader, stimulus |
 | `signoff/` | sign-off configurations (the lane, the drawn VGA), locked limits and the pending list |
 | `doc/` | datasheet, block interfaces, logic, design review, design notes, crossed corners, plots |
