@@ -1121,7 +1121,7 @@ where the table says "not given" the change is a sizing of our own.
        idac_codes, tt, schematic)
      - A plain I R from the constant-gm current follows 1/(mu R), so the
        NEG's window moved away from the codes at ss_cold and the code pinned
-       at 255 (Design review, finding 4)
+       at 255 (Design review, control voltage over corners)
    * - First Gilbert cell's input pairs
      - Not given, 1.2 V supply
      - Low-threshold NMOS (nfet_01v8_lvt, 16/0.15 um), second cell standard

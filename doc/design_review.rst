@@ -12,14 +12,14 @@ table says so, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 10 28 8 28 26
 
-   * - #
+   * - Finding
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 1
+   * - 1, Demux capture
      - Slicer A's output changes 150 to 350 ps after CLK rises, and a
        divide-by-2 of CLK puts the clk500 edges in the same place. The demux
        takes bits from the next UI at some corner and swaps bits in a word. The
@@ -32,7 +32,7 @@ table says so, and the item stands in ``signoff/pending``.
        each stream transition to the clk500 edges on either side), held by the
        own rows ``capture_setup`` and ``capture_hold`` (150 ps) at every
        locked corner, and compares bits over every offset.
-   * - 2
+   * - 2, DCOC closed-loop corner
      - The DCOC's RC corner was given instead of the closed loop's. With the
        loop gain that the offset needs, the lane sees a 3 to 10 MHz high pass
        that droops 7 to 22 % over a 7-bit run.
@@ -44,7 +44,7 @@ table says so, and the item stands in ``signoff/pending``.
        lower corner (coupling capacitors and DCOC together) at the corner, adds
        its droop over a 7-bit run to I, and limits the peak-distortion patterns
        to PRBS7's run lengths.
-   * - 3
+   * - 3, DCOC range
      - A Gilbert pair's offset current does not shrink with W. At the top
        gain code the VGA's offset is 36 to 41 uA sigma, against a DCOC that
        steers 60 uA.
@@ -55,7 +55,7 @@ table says so, and the item stands in ``signoff/pending``.
        the lane's code, 20 fixed-seed samples at tt, with the own rows
        ``front_offset`` (in-use offset at the slicer input) and ``dcoc_range``
        (range left).
-   * - 4
+   * - 4, Control voltage over corners
      - Vctrl = I R from a constant-gm current follows 1/(mu R), so at ss_cold
        the NEG's window moves up, the code pins at 255 and training times out
        at a legal swing.
@@ -66,7 +66,7 @@ table says so, and the item stands in ``signoff/pending``.
      - ``front_ac`` prints the gains at codes 0 and 255 and the window's first
        and last codes at every corner. The model trains the logic at 800 mVppd
        at every corner (``training`` row) and prints the code it settles at.
-   * - 5
+   * - 5, Input common mode at start-up
      - 100 nF coupling capacitors on a 13 kohm divider settle with a 2.7 ms
        time constant, far past the sequencer's calibration. A low input common
        mode starves the first Gilbert cell.
@@ -76,14 +76,14 @@ table says so, and the item stands in ``signoff/pending``.
      - ``startup``: bias, vcmref, term and the coupling capacitors from a supply
        ramp at every corner, line common mode 0.9 and 1.6 V, with the own rows
        ``startup_time`` and ``cm_settling`` held inside the 4096-word bias wait.
-   * - 6
+   * - 6, Closures enlarge S
      - The voltage budget added closures to 100 % of S, but each closure also
        enlarges S. At 60 mVppd with crosstalk the eye was about 5 % of S.
      - serious
      - eye/S = (V - I - X - O - N) / (V + I + X), with 4 dB of peaking in total.
      - The model prints V, I, X, O, N, S and ``eye_pct`` at every corner (row
        ``eye``), from peak-distortion analysis of the measured pulses.
-   * - 7
+   * - 7, pa2 headroom and drive
      - pa2 at 2.5 mA with its common mode 150 mV below VDD needs gm/Id of 19,
        and pa1 cannot drive the resulting input capacitance.
      - serious
@@ -92,13 +92,13 @@ table says so, and the item stands in ``signoff/pending``.
        balanced pair.
      - ``front_ac`` gain and bandwidth rows. The pa netlist gives each input
        device's gm/Id.
-   * - 8
+   * - 8, VGA range for the stretch window
      - The VGA's whole range was 32 dB, so a 36 dB window plus the NEG's knees
        cannot fit.
      - minor
      - The VGA reaches -40 dB or less at its lowest gain.
      - ``front_ac`` prints ``dblinear_span_db`` against the stretch row.
-   * - 9
+   * - 9, Trim common mode
      - The trim was found with pa2's tail off, at VDD, and used 110 to 200 mV
        lower.
      - minor
@@ -106,14 +106,14 @@ table says so, and the item stands in ``signoff/pending``.
      - ``slicer_offset`` finds the trim with pa2 muted by offset_cal's own
        search and reads each slicer's threshold at its inputs with mute
        released (row ``offset_trimmed``, 20 samples).
-   * - 10
+   * - 10, Swing spread
      - 1 mV of offset in pkdet or pdcomp moves S by about 4 mVppd, so S spreads
        about 30 % at 3 sigma.
      - minor
      - pkdet and pdcomp are sized for 5 % or less of S at 3 sigma.
      - ``front_offset`` prints the S at which pd_high flips in each of 20
        samples (own row ``swing_spread``).
-   * - S1
+   * - S1, Mute pair offset
      - During calibration pa2's tail flows in the balanced mute pair, whose
        mismatch reaches the slicers, about 15 mV at 3 sigma for an
        undegenerated 5 um2 pair. The trims cancel it, then mute is released
@@ -126,7 +126,7 @@ table says so, and the item stands in ``signoff/pending``.
        in each of 20 fixed-seed samples (``pa_mute``, tt, on the real bias
        block and slicers). ``slicer_offset`` reads the residual at the slicer
        inputs with mute released, pa2's mismatch in.
-   * - S2
+   * - S2, Data launch edge
      - The demux gives data valid 1 ns after clk250 rises, and the logic
        captures on the same edge. With 0.6 ns of clock-tree insertion delay
        some flops take the new byte and others the old one. The flow's input
@@ -137,9 +137,10 @@ table says so, and the item stands in ``signoff/pending``.
      - The lane bench prints ``data_change_min_ns`` and
        ``data_change_max_ns`` after each clk250 rising edge, held by the own
        rows ``data_launch_early`` (1 ns or more) and ``data_launch_late``
-       (3 ns or less) at every locked corner. Using them as the flow's input
-       delays is later work (pending).
-   * - 11
+       (3 ns or less) at every locked corner. ``flow/constraint.sdc`` gives
+       data[7:0] and pd_high these bounds as their input delays, and the flow
+       bench holds the slack at both of the flow's corners.
+   * - 11, DCOC precharge and reset
      - rst_n is the DCOC's precharge and also stops clk250. A sequencer that
        precharged the DCOC in its bias wait would freeze its own counters; one
        that set pa_mute from reset would leave the DCOC at zero correction, and
@@ -152,7 +153,7 @@ table says so, and the item stands in ``signoff/pending``.
        the ``front_offset`` limit trains within the row. The plant follows the
        same sequence (precharged in reset, settling while pa_mute is low, held
        while it is high).
-   * - 12
+   * - 12, Stale typical plant
      - The logic bench runs on a typical plant kept in a file. If a block
        changes, the file keeps the old figures and the logic passes on a plant
        the lane no longer has.
@@ -161,7 +162,7 @@ table says so, and the item stands in ``signoff/pending``.
        ``make plant``, and the model bench at tt fails when any of its figures
        moves past its stated tolerance.
      - ``model`` at tt (tolerances in ``sabagc/model.py``).
-   * - 13
+   * - 13, pa2's offset in the slicer figure
      - With pa2's mismatch in and the residual read against a zero at pa2's
        input, pa2's own offset (about 5 mV sigma at the slicers) counts as the
        slicer's, and three fixed-seed sets in five fail 10 mV.
@@ -170,7 +171,7 @@ table says so, and the item stands in ``signoff/pending``.
        residual is each slicer's threshold at its own inputs. pa2's offset is
        the DCOC's and sits in the model's O.
      - ``slicer_offset``, 20 samples at tt.
-   * - 14
+   * - 14, Offset and noise in the agreement
      - An offset o costs twice its size of a symmetric eye, so counting the offset once
        overstates eye_pct. Putting O and N into the prediction for the
        agreement row, whose transistor eye has neither, makes a correct model
@@ -180,7 +181,7 @@ table says so, and the item stands in ``signoff/pending``.
        N = 7 sigma. The agreement prediction is the opening for the lane's
        exact stimulus without O and N.
      - ``model`` and ``lane`` at every corner.
-   * - 15
+   * - 15, CI time
      - Walking the trim codes in separate runs, with the faults' reruns at every
        corner, takes CI past 30 minutes.
      - minor
@@ -188,7 +189,7 @@ table says so, and the item stands in ``signoff/pending``.
        stops once both slicers have crossed. The faults aim at the short
        benches.
      - CI wall time in the closing note.
-   * - 16
+   * - 16, vcmref sink
      - vcmref sank only its 50 uA standing current, so a line common mode of
        1.5 to 1.6 V settles the coupling network in 120 to 160 us, past the
        bias wait.
@@ -196,7 +197,7 @@ table says so, and the item stands in ``signoff/pending``.
      - vcmref has a push-pull sink stage that turns on 23 to 31 mV above its set
        point and sinks 2.4 to 4.4 mA.
      - ``startup`` at every corner with both line common modes.
-   * - 17
+   * - 17, Flip point stimulus
      - A flip point taken with a 1010 pattern or a small-signal plant misplaces
        S, because PRBS7 with crosstalk reaches its extremes rarely and the
        first Gilbert cell compresses.
@@ -205,7 +206,7 @@ table says so, and the item stands in ``signoff/pending``.
        S against code at five line swings on transistors.
      - ``model`` (``flip_mvppd``, ``compression_*``) and the lane's own rows
        ``regulated_swing_low`` and ``regulated_swing_high``.
-   * - 18
+   * - 18, Equal slicer offsets
      - Both slicers have the same nominal trim, so swapped even and odd bits in
        offset_cal pass. A fixed-direction search runs out only at its far end.
        A self-synchronising checker counts one line error three times.
