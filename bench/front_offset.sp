@@ -78,8 +78,8 @@ setplot const
 option noopiter
 
 * The DCOC's range ends where the offset at the slicer input reaches range_edge, twice the
-* in-use limit. The loop gain of about 20 keeps the offset well below it until the output pair
-* nears the end of its tail, and past that point each further uA adds about 1 mV.
+* in-use limit. The integrator holds the offset at its own until the limiter bounds the output
+* pair's drive, near the end of its tail, and past that point each further uA adds about 1 mV.
 let range_edge = 20e-3
 let swing_low = 0.28
 let swing_high = 0.32

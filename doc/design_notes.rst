@@ -100,6 +100,59 @@ DCOC loop gain of 11
    pa2 for a 170 uA offset step. At 44/0.5 um the loop gain is about 21 and
    12.7 mV is left (dcoc_loop, tt).
 
+Proportional DCOC over the offset row
+   With a loop gain of 18 to 21 the DCOC left up to 7.83 mV at the slicer
+   input, and 5 of 20 samples missed the 4 mV row (front_offset, tt,
+   extracted VGA, schematic DCOC). A resistor-loaded preamplifier cannot give
+   much more gain. The DCOC is now an integrator, so what is left is its own
+   offset: 1.15 mV worst and 0.48 mV sigma, with 101 uA of range left (same
+   bench, 20 samples).
+
+Diode clamp on the integrator
+   A single-stage integrator's output is a high-impedance node, and an LVT
+   PMOS diode pair across it leaks too early. Sized to clamp 15 uA at
+   0.45 V, it passes about 70 nA at the 0.15 V that a 170 uA correction
+   needs, a conductance as large as the stage's own, and at ss_cold the same
+   pair clamps only near 0.65 V (diode sweeps, tt and ss_cold, schematic).
+   The clamp is instead the tail of a resistor-loaded limiter inside the
+   integrator. It bounds the output pair's drive at 0.25 to 0.34 V, where the
+   pair steers 195 to 203 uA (dcoc_loop, overload, five corners, schematic).
+
+Integrator rang at 13 MHz
+   The integrating capacitors close round both stages, and that inner loop
+   crossed at 93 MHz with no phase margin (loop-gain deck with the
+   capacitors driven apart, tt, schematic). After hold was released, pa2's
+   output rang at 13 MHz by +-3 mV (dcoc_loop, tt, schematic). The AC
+   response of the closed integrator had looked flat, which says nothing
+   about a loop that is unstable. 1.27 pF across stage 1's outputs gives
+   about 65 degrees at 7 to 10 MHz at all five corners, and the ripple with
+   the loop settled is below 1 uV (dcoc_loop, schematic).
+
+Peaking from the DCOC's noise filter
+   130 kohm a side with 1.07 pF across the output pair's gates put the
+   filter's pole near 0.5 MHz and 0.92 dB of peaking into the closed-loop
+   response (dcoc_loop, tt, schematic). 18 kohm moves the pole to about
+   1.9 MHz and the peaking to 0.27 dB at tt and 0.37 dB at ss_cold. The slicer
+   noise is 1.620 mV rms against 1.614 mV with the lower pole and 1.647 mV
+   with the proportional DCOC (front end .noise, code 56, tt, extracted VGA,
+   schematic DCOC).
+
+Offset of stage 1's loads
+   LVT loads that carried the input pair's whole current gave 0.81 mV sigma
+   at pa2's output, 0.6 mV of it from the loads (dcoc_loop's circuit, op,
+   30 samples, tt, schematic). LVT PMOS matches about half as well as
+   standard-Vt at equal area. Standard-Vt bleed sources now carry half the
+   current, the loads and the input pair are larger, and the sigma is
+   0.46 mV (same run). An earlier figure of 0.38 mV came from an open-loop
+   deck whose DC servo held the limiter tens of mV off balance, which biased
+   the reading. The offset is read in the loop.
+
+Precharge switch off at ss_cold
+   A standard-Vt PMOS across stage 1's outputs, which sit at 0.86 V at
+   ss_cold, did not turn on, and 7.07 mV of correction was left after
+   precharge (dcoc_loop, ss_cold, schematic). An LVT switch clears it to
+   below 1 uV.
+
 Hysteresis in the comparators
    A NAND SR latch directly on the StrongARM outputs loaded them according
    to its own state and gave +-3 mV of hysteresis in pdcomp, and +-40 mV in
