@@ -149,8 +149,9 @@ table says so, and the item stands in ``signoff/pending``.
      - rst_n is a power-up reset from outside the logic, and its release starts
        the sequencer. The bias wait keeps pa_mute low, so the DCOC settles
        closed-loop at the reset code, and pa_mute is set only for calibration.
-     - Logic bench case ``front_offset``: a front-end offset of (1 + A) times
-       the ``front_offset`` limit trains within the row. The plant follows the
+     - Logic bench case ``front_offset``: 220 mV of front-end offset at the
+       slicers ahead of the DCOC (3.5 sigma of the VGA's offset current at
+       code 0) trains within the row. The plant follows the
        same sequence (precharged in reset, settling while pa_mute is low, held
        while it is high).
    * - 12, Stale typical plant

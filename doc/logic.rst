@@ -298,8 +298,9 @@ train_60 ... 800    60, 120, 300 and 800 mVppd                  ready, settled w
                                                                 plant's crossing
 train_knee          the swing whose code lies where a code      as above
                     moves the gain 0.14 dB or less
-front_offset        60 mVppd with (1 + A) times the             as above
-                    front_offset limit before the DCOC
+front_offset        60 mVppd with 220 mV of front-end offset    as above
+                    at the slicers before the DCOC (3.5 sigma
+                    of the VGA's offset current at code 0)
 unequal_offsets     +12 mV on slicer A, -9 mV on slicer B       as above, each trim at its own crossing
 swing_step          60, 800 from word 8000, 60 from 12000       settles again at each swing, S within
                                                                 10 %, ready held

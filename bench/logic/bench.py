@@ -21,6 +21,9 @@ KNEE_DB_PER_CODE = 0.14
 STEP_UP, STEP_DOWN, STEP_END = 8000, 12000, 16000
 ERROR_WORDS = (8000, 8001, 8100, 8300, 8700)
 GARBAGE_WORD = 8000
+# 3.5 sigma of the VGA's offset current at code 0 (140 uA) through its 500 ohm loads and the PAs'
+# 10 dB, which the DCOC must take out during the bias wait
+RAW_OFFSET_MV = 220.0
 RESTART_WORD = 3000
 JOBS = 2
 
@@ -86,8 +89,6 @@ def main():
     params = plant_module.load(Path(os.environ.get("SABAGC_PLANT", training.TYPICAL_PLANT)))
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")) / "logic"
     flip = params["detector"]["flip_mvppd"]
-    gain = params["dcoc"]["loop_gain"]
-    limit = params["front"]["offset_limit_mv"]
     noise = params["slicer"]["noise_mv_rms"]
     mute = params["slicer"]["mute_offset_mv"]
     least = plant_module.least_regulated_swing(params)
@@ -109,7 +110,7 @@ def main():
         Case(name="cal_fail_low", line_mvppd=300.0, slicer_offset_mv=(beyond_low, 0.0)),
         Case(name="cal_fail_high", line_mvppd=300.0, slicer_offset_mv=(0.0, beyond_high)),
         Case(name="unequal_offsets", line_mvppd=60.0, slicer_offset_mv=(12.0, -9.0)),
-        Case(name="front_offset", line_mvppd=60.0, front_offset_raw_mv=(1 + gain) * limit),
+        Case(name="front_offset", line_mvppd=60.0, front_offset_raw_mv=RAW_OFFSET_MV),
         Case(name="prbs_errors", line_mvppd=300.0, errors_at_words=ERROR_WORDS, max_words=9000,
              after_ready_words=None),
         Case(name="prbs_garbage", line_mvppd=300.0, garbage=GARBAGE_WORD, max_words=GARBAGE_WORD + 500,
@@ -124,7 +125,7 @@ def main():
     unknown_bits, unknown = training.reset_test(folder)
     checks = Checks()
 
-    # training over the range, in the knee and with the front-end offset at its limit
+    # training over the range, in the knee and with a large front-end offset ahead of the DCOC
     for name in ("train_60", "train_120", "train_300", "train_800", "train_knee", "front_offset"):
         checks.case(name, trained(params, results[name], cases_by_name[name].line_mvppd))
         checks.figure(f"{name}_settle_words", results[name].settle_words)
