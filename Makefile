@@ -96,3 +96,17 @@ build/crossings/runs/%/status: FORCE | $(STAMP) build/gds/vga.gds
 	tail -n 3 $(@D)/sim.log
 
 FORCE:
+
+# Shaping probe: the eye before O and N as built and through a grid of shaping filters at the
+# locked corners and ss_low_rc, then doc/shaping.rst. About 12 CPU minutes a corner, mostly the
+# grid's peak distortion. SHAPING_VARIANT sets pa1 and pa2 parameters for the run (see the probe).
+SHAPING := bench/shaping/shaping.toml
+SHAPING_CORNERS ?= tt,ss_hot,ss_cold,ff_cold,ss_low_rc
+SHAPING_JOBS ?= 3
+
+.PHONY: shaping shaping-runs
+shaping: shaping-runs
+	$(PYTHON) bench/shaping/report.py --runs build/shaping/spec/shaping_probe --out doc/shaping.rst
+
+shaping-runs: $(STAMP) build/gds/vga.gds
+	-$(SIGNOFF) sim $(SHAPING) shaping_probe --corner $(SHAPING_CORNERS) --out build/shaping -j $(SHAPING_JOBS)

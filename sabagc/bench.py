@@ -42,11 +42,12 @@ class Corner:
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.cells = self.folder / "lane_cells.spice"
+        self.levels = list(LEVELS)
         self.cells.write_text(with_standins(Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
                                             os.environ.get("LANE_STANDINS", "")))
 
     def deck(self, title, body, channel=True, options=""):
-        files = [self.header, self.cells, *LEVELS] + [CHANNEL] * channel
+        files = [self.header, self.cells, *self.levels] + [CHANNEL] * channel
         for path in files:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
