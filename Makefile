@@ -104,9 +104,15 @@ SHAPING := bench/shaping/shaping.toml
 SHAPING_CORNERS ?= tt,ss_hot,ss_cold,ff_cold,ss_low_rc
 SHAPING_JOBS ?= 3
 
-.PHONY: shaping shaping-runs
+.PHONY: shaping shaping-runs shaping-variant
 shaping: shaping-runs
 	$(PYTHON) bench/shaping/report.py --runs build/shaping/spec/shaping_probe --out doc/shaping.rst
 
 shaping-runs: $(STAMP) build/gds/vga.gds
 	-$(SIGNOFF) sim $(SHAPING) shaping_probe --corner $(SHAPING_CORNERS) --out build/shaping -j $(SHAPING_JOBS)
+
+# One set of pa1 and pa2 sizes through the probe, without the grid, into build/shaping/variant:
+# make shaping-variant SHAPING_VARIANT="pa2.ldeg=4.0 pa2.wcs=26"
+shaping-variant: $(STAMP) build/gds/vga.gds
+	SHAPING_GRID=0 SHAPING_VARIANT="$(SHAPING_VARIANT)" $(SIGNOFF) sim $(SHAPING) shaping_probe \
+	  --corner $(SHAPING_CORNERS) --out build/shaping/variant -j $(SHAPING_JOBS)

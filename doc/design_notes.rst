@@ -409,6 +409,73 @@ Noise summary counted twice
    for each of its generators, so summing every entry overstated the total by
    the square root of 2. Only the device totals are summed.
 
+Shaping over the corners
+------------------------
+
+With O at 8 mV and N at 11 to 14 mV, the eye row needs an opening before O
+and N, (V - I - X) / S, of about 33 % at every locked corner. The front end
+gives 32.5 % at tt, 28.3 % at ss_hot, 30.0 % at ss_cold, 29.5 % at ff_cold
+and 31.9 % at ss_low_rc (shaping probe, extracted VGA). ss_hot loses to ISI
+(I = 46.3 mV) and ff_cold to crosstalk (X = 96.7 mV). The bandwidth row
+leaves little room, with 1.219 GHz at ss_hot (front_ac, extracted VGA). The
+probe (``make shaping``, doc/shaping.rst) applies 550 filters of one real
+zero and two real poles to the three lines' responses at each corner, with S
+rescaled to 300 mVppd.
+
+No fixed shaping reaches 33 %
+   The best filter at fixed frequencies (zero 0.8 GHz, poles 1.2 and
+   1.8 GHz) gives 30.8 % at ss_hot and 30.6 % at ff_cold, and the best one
+   whose frequencies follow the poly resistance gives 30.2 % at worst. Set at
+   each corner, the shaping would reach 33.2 % at ss_hot and 34.4 to 35.9 %
+   elsewhere. The two ends want opposite changes: ss_hot's best filter (zero
+   0.76 GHz, poles 1.52 and 1.95 GHz) lies about 2.3 dB above ff_cold's (zero
+   0.8 GHz, poles 1.2 and 1.2 GHz) at 1 GHz and 4.4 dB above it at 2 GHz,
+   while the poly resistance, 18 % above tt at ss_hot and 16 % below it at
+   ff_cold, moves the load poles the other way. Only a shaping trim set by
+   corner can come near the row, and none is built yet (shaping probe, all
+   five corners, extracted VGA).
+
+pa1 and pa2 sizes trade ss_hot against ff_cold
+   Load capacitance alone moves the two ends against each other: pa2's at
+   wcl=40 gives 26.8 % at ss_hot and 30.6 % at ff_cold, and pa1's at wcl=20
+   gives 30.0 % and 25.1 %. More RC degeneration in pa2 peaks 0.3 to 0.8 dB
+   more at ss_hot than at ff_cold between 1 and 2 GHz (line to slicer,
+   against the response as built at the same code), because its MIM
+   capacitor runs high together with the poly. It is the only change found
+   to help both ends. The best variant below raised the worst corner from
+   28.3 to 29.2 %, short of the 30.6 % that the best fixed filter promises.
+   It costs 2.9 dB of gain at code 0 (front_ac, ss_hot), so the codes at
+   60 mVppd fall by 15 to 20 and S at ss_low_rc's code 0 falls from 256 to
+   183 mVppd. None was taken.
+
+   ======================================  =====  ======  =======  =======  =========  ===========
+   Variant                                 tt     ss_hot  ss_cold  ff_cold  ss_low_rc  bw, ss_hot
+   ======================================  =====  ======  =======  =======  =========  ===========
+   as built                                32.5   28.3    30.0     29.5     31.9       1.22
+   pa2 wcl=40                              31.7   26.8    28.7     30.6     31.7       1.11
+   pa1 wcl=20                              32.3   30.0    31.4     25.1     30.8       1.40
+   pa2 ldeg=3.0 wcs=30 wcl=36              32.8   29.4    30.9     29.1     31.8       1.29
+   pa2 ldeg=4.0 wcs=26 wcl=32, pa1 wcl=40  32.3   29.2    30.6     29.2     31.3       1.28
+   ======================================  =====  ======  =======  =======  =========  ===========
+
+   Figures are (V - I - X) / S in % (``make shaping-variant``, extracted
+   VGA). bw is the probe's estimate of front_ac's least bandwidth in GHz,
+   which front_ac gave as 1.277 GHz for the last variant (ss_hot).
+
+Decks run by hand stopped on pa1's equaliser
+   ngspice run outside signoff on signoff's header and netlist stopped in
+   the BSIM4 parameter check (Vsat not positive at 105 C in pa1's 0.5 um
+   PMOS fingers), because the kit's compatibility mode (``set
+   ngbehavior=hsa``) comes from the .spiceinit that signoff writes. A run by
+   hand needs SPICE_USERINIT_DIR set to a folder holding the same lines.
+
+Probe grid too slow
+   Peak distortion takes 0.55 s a filter, most of it in the aggressors'
+   run-limited sums over 65 sampling phases and 32 edge offsets, so a first
+   grid of 2040 filters of each kind would have taken 37 minutes a corner.
+   The grid now holds 550, in steps of 12 to 17 %, and reads S by
+   superposition alone, about 10 minutes a corner.
+
 Regulated swing over the corners
 --------------------------------
 

@@ -29,8 +29,8 @@ from sabagc.bench import CODE_BITS, TARGET, VICTIM  # noqa: E402
 # pa2's load resistor at 0.128 V, half its drop
 TEST_RESISTOR = "sky130_fd_pr__res_high_po_5p73 l=6.19"
 TEST_VOLTS = 0.128
-# The same resistor at tt (this probe, tt). The scaled grid moves every frequency by this over the
-# corner's own value, as an RC pole with a poly resistor and a fixed capacitor moves.
+# The same resistor at tt, which the probe checks there. The scaled grid moves every frequency by
+# this over the corner's own value, as an RC pole with a poly resistor and a fixed capacitor moves.
 RESISTANCE_TT = 423.37
 FRONT_SWEEP = "ac dec 20 10meg 20g"
 COLUMNS = ("mode", "zero_ghz", "pole1_ghz", "pole2_ghz", "v_mv", "i_mv", "x_mv", "s_mv", "opening_pct",
@@ -105,6 +105,8 @@ def main():
         corner.levels[0] = path
 
     resistance = poly_resistance(corner)
+    if corner.name == "tt" and abs(resistance / RESISTANCE_TT - 1) > 1e-3:
+        raise shaping.ShapingError(f"the test resistor reads {resistance:.2f} ohm at tt, not {RESISTANCE_TT}")
     factor = RESISTANCE_TT / resistance
     code, found = reference_code(corner)
     lowest = model.lower_corner(found)
