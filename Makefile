@@ -96,3 +96,23 @@ build/crossings/runs/%/status: FORCE | $(STAMP) build/gds/vga.gds
 	tail -n 3 $(@D)/sim.log
 
 FORCE:
+
+# Shaping probe: the eye before O and N as built and through a grid of shaping filters at the
+# locked corners and ss_low_rc, then doc/shaping.rst. About 12 CPU minutes a corner, mostly the
+# grid's peak distortion. SHAPING_VARIANT sets pa1 and pa2 parameters for the run (see the probe).
+SHAPING := bench/shaping/shaping.toml
+SHAPING_CORNERS ?= tt,ss_hot,ss_cold,ff_cold,ss_low_rc
+SHAPING_JOBS ?= 3
+
+.PHONY: shaping shaping-runs shaping-variant
+shaping: shaping-runs
+	$(PYTHON) bench/shaping/report.py --runs build/shaping/spec/shaping_probe --out doc/shaping.rst
+
+shaping-runs: $(STAMP) build/gds/vga.gds
+	-$(SIGNOFF) sim $(SHAPING) shaping_probe --corner $(SHAPING_CORNERS) --out build/shaping -j $(SHAPING_JOBS)
+
+# One set of pa1 and pa2 sizes through the probe, without the grid, into build/shaping/variant:
+# make shaping-variant SHAPING_VARIANT="pa2.ldeg=4.0 pa2.wcs=26"
+shaping-variant: $(STAMP) build/gds/vga.gds
+	SHAPING_GRID=0 SHAPING_VARIANT="$(SHAPING_VARIANT)" $(SIGNOFF) sim $(SHAPING) shaping_probe \
+	  --corner $(SHAPING_CORNERS) --out build/shaping/variant -j $(SHAPING_JOBS)
