@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Failures met while designing, with their cause and fix. Each figure comes
-from schematic simulation at the corner named.
+Failures met while designing, with their cause and fix. Each figure names
+the bench and corner that gave it. Figures from before the VGA was drawn come
+from schematic simulation; later ones run on the VGA extracted from its layout,
+with every other block a schematic, where the entry says so.
 
 Input side
 ----------
@@ -245,8 +247,9 @@ Swing twice the target
 Main job failed on an open row
    ``signoff sim`` exits 1 while any row of the bench is open, and the
    agreement row stays open until the model exists, so ``make lane`` stopped
-   before copying the eye. The target now goes on past the sim and copies the
-   eye, which the bench writes only once it has run to its end.
+   before copying the eye. For a while the target went on past the sim. Every
+   row of the lane bench is met now, so the target runs the sim as a plain
+   step again and fails when the bench does, before it copies any plot.
 
 Start-up and common mode
 ------------------------
@@ -460,7 +463,8 @@ Noise ten times the plan
 Noise summary counted twice
    ngspice's noise summary lists each device's integrated noise and one entry
    for each of its generators, so summing every entry overstated the total by
-   the square root of 2. Only the device totals are summed.
+   the square root of 2. The model now reads ngspice's own integrated total
+   (``onoise_total``) and sums nothing itself.
 
 Shaping over the corners
 ------------------------
