@@ -383,6 +383,7 @@ Run Change                                                    slow   typ   fast 
 6   AGC run and window counts registered ahead, the flow at a -0.01  0.87  0.92  0.14
     fixed four threads
 7   read address decoded on entry                             0.14   0.87  0.93  0.10
+8   shaping search, its registers, rc_high and shape ports    0.10   0.86  0.92  0.16
 === ========================================================= ====== ===== ===== =========
 
 Single-cycle AGC update

@@ -2,9 +2,10 @@ Lane logic
 ==========
 
 The logic brings the lane up after power-up and then keeps its gain. It
-calibrates the two slicers' offsets, closes the AGC loop around the peak
-detector's comparator, widens the demux bytes to 16-bit words and checks a
-PRBS7 pattern. It is synthesisable SystemVerilog in ``rtl/``, one module a
+calibrates the two slicers' offsets, sets the post-amplifiers' shaping code
+against an RC replica, closes the AGC loop around the peak detector's
+comparator, widens the demux bytes to 16-bit words and checks a PRBS7
+pattern. It is synthesisable SystemVerilog in ``rtl/``, one module a
 file, on a single clock, clk250 (4 ns). A word strobe every second cycle
 paces the counters, so a word clock is 8 ns.
 
@@ -24,9 +25,13 @@ clk250            in   250 MHz from the demux, captured on its rising edge
 rst_n             in   lane power-up reset
 data[7:0]         in   demux bits, data[0] oldest, even bits from slicer A
 pd_high           in   pdcomp decision, 1 when S is above the flip point
+rc_high           in   RC replica's comparator, 1 when the replica is slower than
+                       its target at the present shape code
 agc_code[7:0]     out  IDAC code, 0 is the highest gain
 trim_a, trim_b    out  6-bit slicer trims, a higher code raises the threshold
 pa_mute           out  pa2 muted and DCOC held, for the offset calibration
+shape[1:0]        out  shaping code of the post-amplifiers' load capacitance and
+                       of the RC replica
 word[15:0]        out  16-bit word, word[0] the oldest bit
 word_valid        out  one cycle in two, with each new word
 reg_write         in   register write strobe, one cycle
@@ -41,8 +46,10 @@ agc_timeout       out  training did not settle in time
 prbs_lock         out  the PRBS7 checker is locked
 ================  ===  ==========================================================
 
-agc_code, trim_a, trim_b, pa_mute and ready leave from flops, a cycle after
-the logic decides them, so their port paths hold no logic.
+agc_code, trim_a, trim_b, pa_mute, shape and ready leave from flops, a cycle
+after the logic decides them, so their port paths hold no logic. rc_high is
+launched on clk250's falling edge like pd_high and carries the same input
+delays in the flow.
 
 Bring-up sequence
 -----------------
@@ -59,6 +66,9 @@ TRAIN    low      agc_settled is asserted                              8192 word
 READY    low      restart only, the loop keeps tracking                none         ready
 FAULT    low      restart only, the code and trims hold                none         the step's
 =======  =======  ===================================================  ===========  ===========
+
+The shaping search runs beside the sequencer from the same release and
+restart, and it ends long before the bias wait does.
 
 During the bias wait pa_mute stays low, so the DCOC settles in closed loop at
 the start code while the coupling network charges. The wait of 4096 words is
@@ -96,6 +106,33 @@ A slicer that gives 32 ones or fewer already at code 0, or still more than 32
 at code 63, has no crossing and sets cal_fail. Its trim is left at that end,
 the nearest the DAC can get. The search takes 27 cycles a code, at most 864
 words for all 64 codes. The slicer_offset deck reproduces exactly this rule.
+
+Shaping search
+--------------
+
+``shape_cal`` sets the 2-bit shaping code from the RC replica, which the
+same code switches. It starts at the release of reset and again at each
+restart, in parallel with the bias wait:
+
+1. The code starts at 3.
+2. After each code change we wait 8 cycles at the ports, then count rc_high
+   over the next 16 cycles.
+3. A code with fewer than 8 highs is kept. Otherwise the code steps down by
+   one and the search repeats.
+
+Code 0 is kept when the replica is slow at every code. The kept code then
+holds until a restart. Inside the logic the wait is 10 cycles, because the
+shape output flop and the rc_high input flop each add one, so the count
+takes exactly the rc_high decisions launched 8 to 23 cycles after shape
+changes at the port. A code takes 27 cycles with the decision, so the search
+ends within 108 cycles (54 words) of the release. Its paths are a 4-bit
+cycle count, a 5-bit count of highs and a 2-bit step, well inside a cycle at
+the slow corner.
+
+While the shape override is set, shape follows SHAPE_OVERRIDE and the search
+still runs, but the replica then sees the forced code. A search that ran
+under the override must be repeated with a restart once the override is
+cleared.
 
 AGC loop
 --------
@@ -221,7 +258,8 @@ the bias wait at the earliest.
 Address  Name            R/W  Fields (reset value)
 =======  ==============  ===  ============================================================
 0x00     CONTROL         RW   [0] restart, [1] counter clear (both self-clearing, read 0),
-                              [2] agc_code override, [3] trim override (0)
+                              [2] agc_code override, [3] trim override, [4] shape
+                              override (0)
 0x01     CODE_OVERRIDE   RW   [7:0] agc_code while overridden (128)
 0x02     TRIM_OVERRIDE   RW   [5:0] trim_a, [13:8] trim_b while overridden (32, 32)
 0x03     BIAS_WAIT       RW   words of bias wait (4096)
@@ -232,6 +270,7 @@ Address  Name            R/W  Fields (reset value)
                               [15:12] equal decisions that restart coarse (16, 4, 12)
 0x08     CAL_LIMIT       RW   calibration time-out in words (2048)
 0x09     AGC_LIMIT       RW   training time-out in words (8192)
+0x0A     SHAPE_OVERRIDE  RW   [1:0] shape while overridden (3)
 0x10     STATUS          R    see below
 0x11     AGC_CODE        R    [7:0] agc_code as driven
 0x12     CAL_TRIMS       R    [5:0] trim A, [13:8] trim B found by the calibration
@@ -239,6 +278,8 @@ Address  Name            R/W  Fields (reset value)
 0x14     ERRORS          R    PRBS7 errors while locked
 0x15     BITS_LOW        R    bits checked while locked, [15:0]
 0x16     BITS_HIGH       R    bits checked while locked, [31:16]
+0x17     RC_SHAPE        R    [1:0] shape code found by the search, the code on trial
+                              while STATUS[14] is low
 =======  ==============  ===  ============================================================
 
 The bit counter is live, so read BITS_HIGH, BITS_LOW and BITS_HIGH again,
@@ -259,6 +300,7 @@ Bit    STATUS
 9      slicer B failed
 10     fine step in use
 13:11  step (0 BIAS, 1 CAL, 2 TRAIN, 3 READY, 4 FAULT)
+14     shaping search finished
 =====  ==============
 
 Plant and training
@@ -274,10 +316,18 @@ PRBS7. Below the table's least line swing, S scales with the swing, because
 the front end is linear there. The detector takes the envelope row of the
 nearest line swing.
 
+The RC replica's rc_high at each shape code comes from the file's ``[rccal]``
+table (``high``, four values of 0 or 1 for codes 0 to 3), and the plant
+returns it for the logic's present code every cycle. A case can replace the
+table. The typical plant's table holds placeholders entered by hand, high at
+codes 2 and 3 so that the search keeps code 1, until the model measures the
+replica. The model's own plant has no table yet, so its training reads
+rc_high low and keeps code 3.
+
 ``sabagc/training.py`` compiles the RTL and the testbench once per folder with
 Icarus and runs the cases in cocotb. The harness wakes once a word, at every
 second falling edge of clk250, reads the logic's outputs, steps the plant two
-cycles and hands both cycles' data and pd_high to the testbench, which
+cycles and hands both cycles' data, pd_high and rc_high to the testbench, which
 presents them on the two falling edges. The second cycle of a word therefore
 sees the logic's outputs one cycle late. That is well inside every wait of
 the logic. A case of 15000 words takes about 3 CPU seconds.
@@ -287,7 +337,7 @@ Logic bench
 
 The logic bench (``bench/logic/bench.py``, bench ``logic`` in the sign-off)
 runs every case on the typical plant, ``tests/cases/plant_tt.toml``, and
-fails when that file is missing. It prints ``case_NAME_pass`` for each case,
+fails when that file or its ``[rccal]`` table is missing. It prints ``case_NAME_pass`` for each case,
 ``failures`` (the count of failed cases) and ``reset_unknown_bits``.
 
 ==================  ==========================================  ===========================================
@@ -302,6 +352,9 @@ front_offset        60 mVppd with 220 mV of front-end offset    as above
                     at the slicers before the DCOC (3.5 sigma
                     of the VGA's offset current at code 0)
 unequal_offsets     +12 mV on slicer A, -9 mV on slicer B       as above, each trim at its own crossing
+shape_all_high      300 mVppd, the replica slow at every code   as train_300, shape 0, each code held 27
+                                                                cycles (13 or 14 words)
+shape_all_low       300 mVppd, the replica fast at every code   as train_300, shape 3
 swing_step          60, 800 from word 8000, 60 from 12000       settles again at each swing, S within
                                                                 10 %, ready held
 below_range         half the least swing code 0 can regulate    agc_timeout with the code at 0
@@ -312,9 +365,16 @@ prbs_lock_clean     the 60 mVppd run                            locked, no error
 prbs_errors         five single errors, two a word apart        exactly five counted, lock held
 prbs_garbage        random bits from word 8000                  locked before, unlocked after
 gearbox_order       the 60 mVppd run                            every word holds the sent bytes in order
-overrides           code 200 and trims 10, 50 forced            outputs forced, no calibration
-restart             restart written after ready                 ready drops, calibrates again, ready again
+overrides           code 200, trims 10, 50 and shape 0 forced   outputs forced, no calibration, the
+                                                                search never reaches shape
+restart             restart written after ready                 ready drops, calibrates again, ready again,
+                                                                the search runs again to the plant's code
 ==================  ==========================================  ===========================================
+
+Every run that does not force shape also checks the shaping search. shape must
+step down from 3 through each code to the one that the rule gives on the
+plant's table (``expected_shape`` in ``sabagc/plant.py``) and hold it,
+RC_SHAPE must read that code and STATUS must show the search finished.
 
 The reset test asserts rst_n with clk250 stopped, then runs the clock, releases
 rst_n and watches 512 cycles. Every output bit that is ever X or Z counts in

@@ -14,8 +14,9 @@ set_load 0.02 [all_outputs]
 # The demux launches data[7:0] and pd_high on clk250's falling edge. The lane's rows
 # data_launch_early and data_launch_late hold their change between 1.0 and 3.0 ns after
 # clk250 rises at every locked corner, and the lane measures 1.99 to 2.20 ns, so the
-# bounds leave about 1 ns of margin on either side.
-set lane_inputs [get_ports {data[*] pd_high}]
+# bounds leave about 1 ns of margin on either side. The RC replica's comparator launches
+# rc_high on the same edge as pdcomp, so it takes the same bounds.
+set lane_inputs [get_ports {data[*] pd_high rc_high}]
 set_input_delay -clock clk250 -min 1.0 $lane_inputs
 set_input_delay -clock clk250 -max 3.0 $lane_inputs
 

@@ -15,9 +15,11 @@ module regs (
   output logic             counter_clear,
   output logic             code_override_en,
   output logic             trim_override_en,
+  output logic             shape_override_en,
   output logic      [7:0]  code_override,
   output logic      [5:0]  trim_a_override,
   output logic      [5:0]  trim_b_override,
+  output logic      [1:0]  shape_override,
   output logic      [15:0] bias_wait,
   output logic      [7:0]  agc_start,
   output logic      [7:0]  coarse_period,
@@ -35,6 +37,7 @@ module regs (
   input  wire logic [7:0]  agc_code,
   input  wire logic [5:0]  cal_trim_a,
   input  wire logic [5:0]  cal_trim_b,
+  input  wire logic [1:0]  rc_shape,
   input  wire logic [15:0] settle_words,
   input  wire logic [15:0] error_count,
   input  wire logic [31:0] bit_count
@@ -44,26 +47,28 @@ module regs (
   logic [4:0]  addr_q;
   logic [15:0] wdata_q;
 
-  localparam logic [4:0] CONTROL       = 5'h00;
-  localparam logic [4:0] CODE_OVERRIDE = 5'h01;
-  localparam logic [4:0] TRIM_OVERRIDE = 5'h02;
-  localparam logic [4:0] BIAS_WAIT     = 5'h03;
-  localparam logic [4:0] AGC_START     = 5'h04;
-  localparam logic [4:0] AGC_PERIOD    = 5'h05;
-  localparam logic [4:0] AGC_STEP      = 5'h06;
-  localparam logic [4:0] AGC_SETTLE    = 5'h07;
-  localparam logic [4:0] CAL_LIMIT     = 5'h08;
-  localparam logic [4:0] AGC_LIMIT     = 5'h09;
-  localparam logic [4:0] STATUS        = 5'h10;
-  localparam logic [4:0] AGC_CODE      = 5'h11;
-  localparam logic [4:0] CAL_TRIMS     = 5'h12;
-  localparam logic [4:0] SETTLE_WORDS  = 5'h13;
-  localparam logic [4:0] ERRORS        = 5'h14;
-  localparam logic [4:0] BITS_LOW      = 5'h15;
-  localparam logic [4:0] BITS_HIGH     = 5'h16;
+  localparam logic [4:0] CONTROL        = 5'h00;
+  localparam logic [4:0] CODE_OVERRIDE  = 5'h01;
+  localparam logic [4:0] TRIM_OVERRIDE  = 5'h02;
+  localparam logic [4:0] BIAS_WAIT      = 5'h03;
+  localparam logic [4:0] AGC_START      = 5'h04;
+  localparam logic [4:0] AGC_PERIOD     = 5'h05;
+  localparam logic [4:0] AGC_STEP       = 5'h06;
+  localparam logic [4:0] AGC_SETTLE     = 5'h07;
+  localparam logic [4:0] CAL_LIMIT      = 5'h08;
+  localparam logic [4:0] AGC_LIMIT      = 5'h09;
+  localparam logic [4:0] SHAPE_OVERRIDE = 5'h0A;
+  localparam logic [4:0] STATUS         = 5'h10;
+  localparam logic [4:0] AGC_CODE       = 5'h11;
+  localparam logic [4:0] CAL_TRIMS      = 5'h12;
+  localparam logic [4:0] SETTLE_WORDS   = 5'h13;
+  localparam logic [4:0] ERRORS         = 5'h14;
+  localparam logic [4:0] BITS_LOW       = 5'h15;
+  localparam logic [4:0] BITS_HIGH      = 5'h16;
+  localparam logic [4:0] RC_SHAPE       = 5'h17;
 
   // one-hot read select, in the order of the map
-  logic [16:0] read_select;
+  logic [18:0] read_select;
   logic [15:0] read_data;
 
   // bus inputs
@@ -82,34 +87,37 @@ module regs (
   // writes
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      restart          <= 1'b0;
-      counter_clear    <= 1'b0;
-      code_override_en <= 1'b0;
-      trim_override_en <= 1'b0;
-      code_override    <= 8'd128;
-      trim_a_override  <= 6'd32;
-      trim_b_override  <= 6'd32;
-      bias_wait        <= 16'd4096;
-      agc_start        <= 8'd128;
-      coarse_period    <= 8'd32;
-      fine_period      <= 8'd80;
-      coarse_step      <= 8'd128;
-      fine_step        <= 8'd16;
-      blank_words      <= 8'd16;
-      settle_updates   <= 4'd4;
-      run_limit        <= 4'd12;
-      cal_limit        <= 16'd2048;
-      agc_limit        <= 16'd8192;
+      restart           <= 1'b0;
+      counter_clear <= 1'b0;
+      code_override_en  <= 1'b0;
+      trim_override_en  <= 1'b0;
+      shape_override_en <= 1'b0;
+      code_override     <= 8'd128;
+      trim_a_override   <= 6'd32;
+      trim_b_override   <= 6'd32;
+      shape_override    <= 2'd3;
+      bias_wait         <= 16'd4096;
+      agc_start         <= 8'd128;
+      coarse_period     <= 8'd32;
+      fine_period       <= 8'd80;
+      coarse_step       <= 8'd128;
+      fine_step         <= 8'd16;
+      blank_words       <= 8'd16;
+      settle_updates    <= 4'd4;
+      run_limit         <= 4'd12;
+      cal_limit         <= 16'd2048;
+      agc_limit         <= 16'd8192;
     end else begin
       restart       <= 1'b0;
       counter_clear <= 1'b0;
       if (write_q) begin
         case (addr_q)
           CONTROL: begin
-            restart          <= wdata_q[0];
-            counter_clear    <= wdata_q[1];
-            code_override_en <= wdata_q[2];
-            trim_override_en <= wdata_q[3];
+            restart           <= wdata_q[0];
+            counter_clear     <= wdata_q[1];
+            code_override_en  <= wdata_q[2];
+            trim_override_en  <= wdata_q[3];
+            shape_override_en <= wdata_q[4];
           end
           CODE_OVERRIDE: code_override <= wdata_q[7:0];
           TRIM_OVERRIDE: begin
@@ -133,6 +141,7 @@ module regs (
           end
           CAL_LIMIT: cal_limit <= wdata_q;
           AGC_LIMIT: agc_limit <= wdata_q;
+          SHAPE_OVERRIDE: shape_override <= wdata_q[1:0];
           default: ;
         endcase
       end
@@ -155,17 +164,19 @@ module regs (
       read_select[ 7] <= reg_addr == AGC_SETTLE;
       read_select[ 8] <= reg_addr == CAL_LIMIT;
       read_select[ 9] <= reg_addr == AGC_LIMIT;
-      read_select[10] <= reg_addr == STATUS;
-      read_select[11] <= reg_addr == AGC_CODE;
-      read_select[12] <= reg_addr == CAL_TRIMS;
-      read_select[13] <= reg_addr == SETTLE_WORDS;
-      read_select[14] <= reg_addr == ERRORS;
-      read_select[15] <= reg_addr == BITS_LOW;
-      read_select[16] <= reg_addr == BITS_HIGH;
+      read_select[10] <= reg_addr == SHAPE_OVERRIDE;
+      read_select[11] <= reg_addr == STATUS;
+      read_select[12] <= reg_addr == AGC_CODE;
+      read_select[13] <= reg_addr == CAL_TRIMS;
+      read_select[14] <= reg_addr == SETTLE_WORDS;
+      read_select[15] <= reg_addr == ERRORS;
+      read_select[16] <= reg_addr == BITS_LOW;
+      read_select[17] <= reg_addr == BITS_HIGH;
+      read_select[18] <= reg_addr == RC_SHAPE;
     end
   end
 
-  assign read_data = ({16{read_select[ 0]}} & {12'd0, trim_override_en, code_override_en, 2'd0}) |
+  assign read_data = ({16{read_select[ 0]}} & {11'd0, shape_override_en, trim_override_en, code_override_en, 2'd0}) |
                      ({16{read_select[ 1]}} & {8'd0, code_override}) |
                      ({16{read_select[ 2]}} & {2'd0, trim_b_override, 2'd0, trim_a_override}) |
                      ({16{read_select[ 3]}} & bias_wait) |
@@ -175,13 +186,15 @@ module regs (
                      ({16{read_select[ 7]}} & {run_limit, settle_updates, blank_words}) |
                      ({16{read_select[ 8]}} & cal_limit) |
                      ({16{read_select[ 9]}} & agc_limit) |
-                     ({16{read_select[10]}} & status) |
-                     ({16{read_select[11]}} & {8'd0, agc_code}) |
-                     ({16{read_select[12]}} & {2'd0, cal_trim_b, 2'd0, cal_trim_a}) |
-                     ({16{read_select[13]}} & settle_words) |
-                     ({16{read_select[14]}} & error_count) |
-                     ({16{read_select[15]}} & bit_count[15:0]) |
-                     ({16{read_select[16]}} & bit_count[31:16]);
+                     ({16{read_select[10]}} & {14'd0, shape_override}) |
+                     ({16{read_select[11]}} & status) |
+                     ({16{read_select[12]}} & {8'd0, agc_code}) |
+                     ({16{read_select[13]}} & {2'd0, cal_trim_b, 2'd0, cal_trim_a}) |
+                     ({16{read_select[14]}} & settle_words) |
+                     ({16{read_select[15]}} & error_count) |
+                     ({16{read_select[16]}} & bit_count[15:0]) |
+                     ({16{read_select[17]}} & bit_count[31:16]) |
+                     ({16{read_select[18]}} & {14'd0, rc_shape});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

@@ -1,4 +1,5 @@
-// sabagc lane logic: bring-up sequence, slicer offset calibration, AGC loop, word gearbox and PRBS7 checker.
+// sabagc lane logic: bring-up sequence, slicer offset calibration, shaping-code search, AGC loop, word gearbox
+// and PRBS7 checker.
 // Everything runs on clk250 with a word strobe every second cycle. rst_n is asserted asynchronously and
 // released through a two-flop synchroniser, and its release starts the sequencer.
 `default_nettype none
@@ -8,10 +9,12 @@ module sabagc_logic (
   input  wire logic        rst_n,
   input  wire logic [7:0]  data,
   input  wire logic        pd_high,
+  input  wire logic        rc_high,
   output logic      [7:0]  agc_code,
   output logic      [5:0]  trim_a,
   output logic      [5:0]  trim_b,
   output logic             pa_mute,
+  output logic      [1:0]  shape,
   output logic      [15:0] word,
   output logic             word_valid,
   input  wire logic        reg_write,
@@ -31,8 +34,10 @@ module sabagc_logic (
   logic        word_tick;
   logic [7:0]  data_q;
   logic        pd_q;
+  logic        rc_q;
 
-  logic        restart, counter_clear, code_override_en, trim_override_en;
+  logic        restart, counter_clear, code_override_en, trim_override_en, shape_override_en;
+  logic [1:0]  shape_override;
   logic [7:0]  code_override, agc_start, coarse_period, fine_period, coarse_step, fine_step, blank_words;
   logic [5:0]  trim_a_override, trim_b_override;
   logic [3:0]  settle_updates, run_limit;
@@ -43,6 +48,8 @@ module sabagc_logic (
   logic        agc_load, agc_run, agc_fine;
   logic [7:0]  loop_code;
   logic        bias_done, cal_finished;
+  logic [1:0]  search_shape;
+  logic        shape_done;
   logic [2:0]  step;
   logic [15:0] settle_words, error_count, status;
   logic        mute, trained;
@@ -64,10 +71,12 @@ module sabagc_logic (
       word_tick <= 1'b0;
       data_q    <= '0;
       pd_q      <= 1'b0;
+      rc_q      <= 1'b0;
     end else begin
       word_tick <= !word_tick;
       data_q    <= data;
       pd_q      <= pd_high;
+      rc_q      <= rc_high;
     end
   end
 
@@ -107,6 +116,15 @@ module sabagc_logic (
     .done   (cal_done),
     .fail_a (cal_fail_a),
     .fail_b (cal_fail_b)
+  );
+
+  shape_cal u_shape_cal (
+    .clk     (clk250),
+    .rst_n   (reset_n),
+    .restart (restart),
+    .rc_high (rc_q),
+    .shape   (search_shape),
+    .done    (shape_done)
   );
 
   agc_loop u_agc_loop (
@@ -160,51 +178,56 @@ module sabagc_logic (
       trim_a   <= 6'd32;
       trim_b   <= 6'd32;
       pa_mute  <= 1'b0;
+      shape    <= 2'd3;
       ready    <= 1'b0;
     end else begin
       agc_code <= code_out;
       trim_a   <= trim_override_en ? trim_a_override : cal_trim_a;
       trim_b   <= trim_override_en ? trim_b_override : cal_trim_b;
       pa_mute  <= mute;
+      shape    <= shape_override_en ? shape_override : search_shape;
       ready    <= trained;
     end
   end
 
-  assign status = {2'd0, step, agc_fine, cal_fail_b, cal_fail_a, cal_finished, bias_done,
+  assign status = {1'b0, shape_done, step, agc_fine, cal_fail_b, cal_fail_a, cal_finished, bias_done,
                    prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, trained};
 
   regs u_regs (
-    .clk              (clk250),
-    .rst_n            (reset_n),
-    .reg_write        (reg_write),
-    .reg_addr         (reg_addr),
-    .reg_wdata        (reg_wdata),
-    .reg_rdata        (reg_rdata),
-    .restart          (restart),
-    .counter_clear    (counter_clear),
-    .code_override_en (code_override_en),
-    .trim_override_en (trim_override_en),
-    .code_override    (code_override),
-    .trim_a_override  (trim_a_override),
-    .trim_b_override  (trim_b_override),
-    .bias_wait        (bias_wait),
-    .agc_start        (agc_start),
-    .coarse_period    (coarse_period),
-    .fine_period      (fine_period),
-    .coarse_step      (coarse_step),
-    .fine_step        (fine_step),
-    .blank_words      (blank_words),
-    .settle_updates   (settle_updates),
-    .run_limit        (run_limit),
-    .cal_limit        (cal_limit),
-    .agc_limit        (agc_limit),
-    .status           (status),
-    .agc_code         (code_out),
-    .cal_trim_a       (cal_trim_a),
-    .cal_trim_b       (cal_trim_b),
-    .settle_words     (settle_words),
-    .error_count      (error_count),
-    .bit_count        (bit_count)
+    .clk               (clk250),
+    .rst_n             (reset_n),
+    .reg_write         (reg_write),
+    .reg_addr          (reg_addr),
+    .reg_wdata         (reg_wdata),
+    .reg_rdata         (reg_rdata),
+    .restart           (restart),
+    .counter_clear     (counter_clear),
+    .code_override_en  (code_override_en),
+    .trim_override_en  (trim_override_en),
+    .shape_override_en (shape_override_en),
+    .code_override     (code_override),
+    .trim_a_override   (trim_a_override),
+    .trim_b_override   (trim_b_override),
+    .shape_override    (shape_override),
+    .bias_wait         (bias_wait),
+    .agc_start         (agc_start),
+    .coarse_period     (coarse_period),
+    .fine_period       (fine_period),
+    .coarse_step       (coarse_step),
+    .fine_step         (fine_step),
+    .blank_words       (blank_words),
+    .settle_updates    (settle_updates),
+    .run_limit         (run_limit),
+    .cal_limit         (cal_limit),
+    .agc_limit         (agc_limit),
+    .status            (status),
+    .agc_code          (code_out),
+    .cal_trim_a        (cal_trim_a),
+    .cal_trim_b        (cal_trim_b),
+    .rc_shape          (search_shape),
+    .settle_words      (settle_words),
+    .error_count       (error_count),
+    .bit_count         (bit_count)
   );
 
 endmodule

@@ -150,6 +150,38 @@ def expected_trim(params, slicer, extra_mv=0.0):
     return None
 
 
+# shaping codes and the logic's search over them
+SHAPES = 4
+SHAPE_COUNT_CYCLES = 16
+SHAPE_SLOW_HIGHS = 8
+
+
+def replica_highs(params, source="plant parameters"):
+    """The RC replica's rc_high at shape codes 0 to 3, from [rccal] high."""
+    table = params.get("rccal") if isinstance(params, dict) else None
+    if not isinstance(table, dict):
+        raise PlantError(f"{source}: section [rccal] is missing")
+    if "high" not in table:
+        raise PlantError(f"{source}: [rccal] high is missing")
+    values = table["high"]
+    if (not isinstance(values, list) or len(values) != SHAPES
+            or not all(isinstance(v, int) and not isinstance(v, bool) and v in (0, 1) for v in values)):
+        raise PlantError(f"{source}: [rccal] high must hold {SHAPES} values of 0 or 1, codes 0 to 3")
+    return list(values)
+
+
+def expected_shape(params):
+    """The code that the logic keeps: the first of 3, 2, 1, 0 with fewer than 8 of 16 counts high, else 0.
+
+    The replica's decision is steady at a code, so a count is 0 or 16.
+    """
+    highs = replica_highs(params)
+    for shape in reversed(range(SHAPES)):
+        if highs[shape] * SHAPE_COUNT_CYCLES < SHAPE_SLOW_HIGHS:
+            return shape
+    return 0
+
+
 def hold_step(hold, peak, attack, droop):
     """The detector's hold after one cycle whose peak is given: attack toward a higher peak, droop toward a lower."""
     if peak > hold:
@@ -304,17 +336,20 @@ class Plant:
         """Front-end offset at the slicer input after the DCOC."""
         return self.raw_offset - self.correction
 
-    def step(self, agc_code, trim_a, trim_b, pa_mute, rst_n):
-        """One clk250 cycle: the logic's outputs in, (data, pd_high) for the next rising edge out."""
+    def step(self, agc_code, trim_a, trim_b, pa_mute, rst_n, shape=3):
+        """One clk250 cycle: the logic's outputs in, (data, pd_high, rc_high) for the next rising edge out."""
         self.cycle += 1
         if not rst_n:
             self.released = None
             self.correction = 0.0
             self.h = 0.0
             self.pd_high = 0
-            return 0, 0
+            return 0, 0, 0
         if self.released is None:
             self.released = self.cycle
+            # The model's own plant has no [rccal] table until it measures the replica, so its
+            # training reads rc_high low at every code. A table that is there must be whole.
+            self.replica = replica_highs(self.params) if "rccal" in self.params else [0] * SHAPES
         age = self.cycle - self.released
         word = age >> 1
         if self._segment + 1 < len(self.schedule) and word >= self.schedule[self._segment + 1][0]:
@@ -349,4 +384,4 @@ class Plant:
             data = self._bytes[index]
             if not age & 1 and word in self.errors_at_words:
                 data ^= 1 << ERROR_BIT
-        return data, self.pd_high
+        return data, self.pd_high, self.replica[shape]

@@ -3,8 +3,8 @@ import math
 import pytest
 
 from sabagc import plant as plant_module
-from sabagc.plant import (Plant, PlantError, expected_trim, hold_threshold, least_regulated_swing, load,
-                          regulated_swing, swing_table)
+from sabagc.plant import (Plant, PlantError, expected_shape, expected_trim, hold_threshold, least_regulated_swing,
+                          load, regulated_swing, swing_table)
 
 CODES = list(range(0, 256, 8)) + [255]
 
@@ -20,6 +20,7 @@ def params(noise=0.0, envelope=None):
                    "mute_offset_mv": 0.0, "noise_mv_rms": noise},
         "dcoc": {"loop_gain": 21.0, "corner_khz": 111.0},
         "front": {"offset_limit_mv": 10.0},
+        "rccal": {"high": [0, 0, 1, 1]},
     }
 
 
@@ -59,7 +60,7 @@ def test_least_regulated_swing():
 def test_detector_attack():
     plant = Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3)
     code = 100                                    # S = 400 mVppd
-    _, pd_high = released(plant, code)
+    _, pd_high, _ = released(plant, code)
     assert plant.h == pytest.approx(400.0 * (1 - math.exp(-2.0)), rel=1e-3)
     assert pd_high == 1
     released(plant, code)
@@ -75,7 +76,7 @@ def test_detector_droop():
     assert plant.h == pytest.approx(340.0, rel=1e-4)
     lows = 0
     for cycle in range(1, 40):
-        _, pd_high = released(plant, 200)
+        _, pd_high, _ = released(plant, 200)
         if not pd_high and not lows:
             lows = cycle + 10
     assert lows == 17
@@ -156,7 +157,7 @@ def test_coupling_network_charges_from_release():
 # slicers
 
 def mute_bits(plant, trims):
-    data, _ = released(plant, trims=trims, mute=1)
+    data, _, _ = released(plant, trims=trims, mute=1)
     return [data >> bit & 1 for bit in range(0, 8, 2)], [data >> bit & 1 for bit in range(1, 8, 2)]
 
 
@@ -194,7 +195,7 @@ def test_noise_is_seeded():
 def stream(plant, cycles):
     bits = []
     for _ in range(cycles):
-        data, _ = released(plant)
+        data, _, _ = released(plant)
         bits += [data >> bit & 1 for bit in range(8)]
     return bits
 
@@ -220,7 +221,7 @@ def test_garbage_from_a_word():
 
 def test_reset_holds_outputs_low():
     plant = Plant(params(), line_mvppd=60.0)
-    assert plant.step(100, 32, 32, 0, 0) == (0, 0)
+    assert plant.step(100, 32, 32, 0, 0) == (0, 0, 0)
 
 
 def test_schedule_changes_the_swing():
@@ -229,6 +230,62 @@ def test_schedule_changes_the_swing():
     assert plant.swing(100) == pytest.approx(400.0)
     released(plant, cycles=2)
     assert plant.swing(100) == pytest.approx(800.0)
+
+
+# RC replica and the shaping search
+
+@pytest.mark.parametrize("highs, shape", [
+    ([0, 0, 1, 1], 1),
+    ([1, 1, 1, 1], 0),
+    ([0, 0, 0, 0], 3),
+    ([1, 1, 0, 1], 2),
+    ([0, 1, 0, 1], 2),
+    ([1, 0, 1, 1], 1),
+])
+def test_expected_shape(highs, shape):
+    values = params()
+    values["rccal"]["high"] = highs
+    assert expected_shape(values) == shape
+
+
+@pytest.mark.parametrize("table, message", [
+    (None, r"\[rccal\] is missing"),
+    ({}, "high is missing"),
+    ({"high": [0, 0, 1]}, "4 values"),
+    ({"high": [0, 0, 1, 2]}, "4 values"),
+    ({"high": [0, 0, 1, 0.5]}, "4 values"),
+    ({"high": [False, False, True, True]}, "4 values"),
+    ({"high": "0011"}, "4 values"),
+])
+def test_garbled_or_missing_replica_table_fails(table, message):
+    values = params()
+    if table is None:
+        del values["rccal"]
+    else:
+        values["rccal"] = table
+    with pytest.raises(PlantError, match=message):
+        expected_shape(values)
+
+
+def released_shape(plant, shape):
+    return plant.step(100, 32, 32, 0, 1, shape)[2]
+
+
+def test_replica_follows_the_shape_code():
+    plant = Plant(params(), line_mvppd=60.0)
+    assert [released_shape(plant, shape) for shape in (3, 2, 1, 0, 3)] == [1, 1, 0, 0, 1]
+
+
+def test_replica_table_is_checked_at_release_and_absent_reads_low():
+    values = params()
+    values["rccal"]["high"] = [0, 1]
+    plant = Plant(values, line_mvppd=60.0)
+    assert plant.step(100, 32, 32, 0, 0, 3) == (0, 0, 0)
+    with pytest.raises(PlantError, match="4 values"):
+        plant.step(100, 32, 32, 0, 1, 3)
+    del values["rccal"]
+    plant = Plant(values, line_mvppd=60.0)
+    assert [released_shape(plant, shape) for shape in range(4)] == [0] * 4
 
 
 # parameter file

@@ -16,14 +16,17 @@ def result(**values):
 def test_logic_outputs_are_read_from_the_top():
     ports = dict(training.logic_outputs())
     assert ports["agc_code"] == 8 and ports["word"] == 16 and ports["trim_b"] == 6 and ports["ready"] == 1
+    assert ports["shape"] == 2
     assert {"pa_mute", "word_valid", "reg_rdata", "cal_fail", "agc_timeout", "prbs_lock"} <= set(ports)
-    assert "data" not in ports and "pd_high" not in ports
+    assert "data" not in ports and "pd_high" not in ports and "rc_high" not in ports
 
 
 @pytest.mark.parametrize("cases, message", [
     ([Case(name="a", line_mvppd=60.0), Case(name="a", line_mvppd=120.0)], "differ"),
     ([Case(name="a", line_mvppd=60.0, registers={"gain": 3})], "unknown registers"),
     ([Case(name="a/b", line_mvppd=60.0)], "plain file name"),
+    ([Case(name="a", line_mvppd=60.0, rc_high=[0, 1, 1])], "4 values"),
+    ([Case(name="a", line_mvppd=60.0, rc_high=[0, 1, 1, 3])], "4 values"),
 ])
 def test_bad_cases_fail_before_the_build(tmp_path, cases, message):
     with pytest.raises(TrainingError, match=message):
@@ -81,12 +84,13 @@ def test_plot_trace(tmp_path):
 
 
 def test_short_training_on_a_known_plant(tmp_path):
-    # S = 600 - 2 code at 60 mVppd, so the flip point of 300 mVppd lies at code 150, and with no noise
-    # the slicers cross at trims 25 (A, +12 mV) and 40 (B, -9 mV)
+    # S = 600 - 2 code at 60 mVppd, so the flip point of 300 mVppd lies at code 150, with no noise the
+    # slicers cross at trims 25 (A, +12 mV) and 40 (B, -9 mV), and the replica is fast from shape code 1 down
     short = {"bias_wait": 64}
+    forcing = training.CODE_OVERRIDE | training.SHAPE_OVERRIDE
     cases = [Case(name="train", line_mvppd=60.0, slicer_offset_mv=(12.0, -9.0), registers=short, max_words=4000),
-             Case(name="forced", line_mvppd=60.0, max_words=300, after_ready_words=None,
-                  registers=short | {"control": training.CODE_OVERRIDE, "code_override": 200})]
+             Case(name="forced", line_mvppd=60.0, max_words=300, after_ready_words=None, rc_high=[1, 1, 1, 0],
+                  registers=short | {"control": forcing, "code_override": 200, "shape_override": 2})]
     train, forced = training.run(params(), cases, tmp_path)
     assert train.ready and train.agc_settled and not train.cal_fail
     assert abs(train.code - 150) <= 1
@@ -94,5 +98,7 @@ def test_short_training_on_a_known_plant(tmp_path):
     assert (train.trim_a, train.trim_b) == (25, 40)
     assert 0 < train.settle_words < 4096
     assert train.trace[-1][1] == train.code and len(train.s_trace) == len(train.trace)
-    assert forced.code == 200
+    assert train.shape == 1 and train.registers["rc_shape"] == 1 and train.registers["status"] & training.SHAPE_DONE
+    assert [value for _, flag, value in train.events if flag == "shape"] == [3, 2, 1]
+    assert forced.code == 200 and forced.shape == 2
     assert training.reset_test(tmp_path) == (0, [])

@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from sabagc import plant as plant_module                   # noqa: E402
 from sabagc import training                                # noqa: E402
-from sabagc.training import CODE_OVERRIDE, RESTART, TRIM_OVERRIDE, Case  # noqa: E402
+from sabagc.training import (CODE_OVERRIDE, RESTART, SHAPE_DONE, SHAPE_OVERRIDE, TRIM_OVERRIDE,  # noqa: E402
+                             Case)
 
 SETTLE_LIMIT = 4096          # words of training, the training row
 SWING_SHARE = 0.10           # S within 10 % of where the plant's detector turns
@@ -26,6 +27,9 @@ GARBAGE_WORD = 8000
 RAW_OFFSET_MV = 220.0
 RESTART_WORD = 3000
 JOBS = 2
+FORCED_SHAPE = 0
+# 10 cycles of wait, 16 of count and the decision: 27 cycles, 13 or 14 words a code
+SHAPE_STEP_WORDS = (13, 14)
 
 
 def knee_swing(params):
@@ -83,6 +87,23 @@ def trained(params, result, line_mvppd, offsets=(0.0, 0.0)):
           f"trim_{name} {got}, plant crossing at {want}") for name, got, want in zip("ab", found, expected)]
 
 
+def shape_path(result, after=0):
+    """The shape codes at the port, in order, from a word on."""
+    return [value for word, flag, value in result.events if flag == "shape" and word >= after]
+
+
+def searched(params, case, result):
+    """Conditions of the shaping search: it stepped down from code 3 to the plant's code and holds it."""
+    expected = plant_module.expected_shape(training.with_replica(params, case.rc_high))
+    path = shape_path(result)
+    return [
+        (result.shape == expected, f"shape {result.shape}, plant's code {expected}"),
+        (path == list(range(3, expected - 1, -1)), f"shape went {path}"),
+        (result.registers.get("rc_shape") == expected, f"RC_SHAPE reads {result.registers.get('rc_shape')}"),
+        (bool(result.registers.get("status", 0) & SHAPE_DONE), "STATUS does not show the search finished"),
+    ]
+
+
 def main():
     start = time.process_time()
     # SABAGC_PLANT names another plant file, to try the logic on it
@@ -93,14 +114,15 @@ def main():
     mute = params["slicer"]["mute_offset_mv"]
     least = plant_module.least_regulated_swing(params)
     knee_line, knee_code, knee_slope = knee_swing(params)
+    shape = plant_module.expected_shape(params)
     print(f"plant: flip {flip} mVppd, least regulated swing {least:.1f} mVppd, "
-          f"knee case {knee_line:.1f} mVppd near code {knee_code} at {knee_slope:.3f} dB a code")
+          f"knee case {knee_line:.1f} mVppd near code {knee_code} at {knee_slope:.3f} dB a code, shape code {shape}")
 
     # slicer offsets just beyond each end of the trim range
     beyond_low = mute - plant_module.threshold_mv(params, "a", 0) + 8 * noise + 2.0
     beyond_high = mute - plant_module.threshold_mv(params, "b", plant_module.TRIMS - 1) - 8 * noise - 2.0
-    overrides = {"control": CODE_OVERRIDE | TRIM_OVERRIDE, "code_override": 200,
-                 "trim_override": 10 | 50 << 8, "bias_wait": 256}
+    overrides = {"control": CODE_OVERRIDE | TRIM_OVERRIDE | SHAPE_OVERRIDE, "code_override": 200,
+                 "trim_override": 10 | 50 << 8, "shape_override": FORCED_SHAPE, "bias_wait": 256}
 
     cases = [Case(name=f"train_{line}", line_mvppd=float(line)) for line in (60, 120, 300, 800)] + [
         Case(name="train_knee", line_mvppd=knee_line),
@@ -111,6 +133,8 @@ def main():
         Case(name="cal_fail_high", line_mvppd=300.0, slicer_offset_mv=(0.0, beyond_high)),
         Case(name="unequal_offsets", line_mvppd=60.0, slicer_offset_mv=(12.0, -9.0)),
         Case(name="front_offset", line_mvppd=60.0, front_offset_raw_mv=RAW_OFFSET_MV),
+        Case(name="shape_all_high", line_mvppd=300.0, rc_high=[1, 1, 1, 1]),
+        Case(name="shape_all_low", line_mvppd=300.0, rc_high=[0, 0, 0, 0]),
         Case(name="prbs_errors", line_mvppd=300.0, errors_at_words=ERROR_WORDS, max_words=9000,
              after_ready_words=None),
         Case(name="prbs_garbage", line_mvppd=300.0, garbage=GARBAGE_WORD, max_words=GARBAGE_WORD + 500,
@@ -127,13 +151,25 @@ def main():
 
     # training over the range, in the knee and with a large front-end offset ahead of the DCOC
     for name in ("train_60", "train_120", "train_300", "train_800", "train_knee", "front_offset"):
-        checks.case(name, trained(params, results[name], cases_by_name[name].line_mvppd))
+        checks.case(name, trained(params, results[name], cases_by_name[name].line_mvppd)
+                    + searched(params, cases_by_name[name], results[name]))
         checks.figure(f"{name}_settle_words", results[name].settle_words)
         checks.figure(f"{name}_code", results[name].code)
         checks.figure(f"{name}_s_mvppd", results[name].s_final_mvppd)
-    checks.case("unequal_offsets", trained(params, results["unequal_offsets"], 60.0, (12.0, -9.0)))
+    checks.case("unequal_offsets", trained(params, results["unequal_offsets"], 60.0, (12.0, -9.0))
+                + searched(params, cases_by_name["unequal_offsets"], results["unequal_offsets"]))
     checks.figure("unequal_offsets_trim_a", results["unequal_offsets"].trim_a)
     checks.figure("unequal_offsets_trim_b", results["unequal_offsets"].trim_b)
+
+    # shaping search with the replica slow at every code, which also times each code, and fast at every code
+    slow = results["shape_all_high"]
+    steps = [word for word, flag, _ in slow.events if flag == "shape"]
+    spans = [b - a for a, b in zip(steps, steps[1:])]
+    checks.case("shape_all_high", trained(params, slow, 300.0) + searched(params, cases_by_name["shape_all_high"], slow)
+                + [(len(spans) == 3 and all(span in SHAPE_STEP_WORDS for span in spans), f"codes held {spans} words")])
+    checks.figure("shape_all_high_last_code_word", steps[-1] if steps else None)
+    fast = results["shape_all_low"]
+    checks.case("shape_all_low", trained(params, fast, 300.0) + searched(params, cases_by_name["shape_all_low"], fast))
 
     # swing step in service
     step = results["swing_step"]
@@ -147,19 +183,22 @@ def main():
         (again_down is not None, "did not settle again at 60 mVppd"),
         (swing_ok(params, 60.0, s_down), f"S {s_down:.1f} mVppd back at 60 mVppd"),
         (step.ready, "ready dropped"),
-    ])
+    ] + searched(params, cases_by_name["swing_step"], step))
     checks.figure("swing_step_up_resettle_words", None if again_up is None else again_up - STEP_UP)
     checks.figure("swing_step_down_resettle_words", None if again_down is None else again_down - STEP_DOWN)
 
     # steps that cannot succeed
     below = results["below_range"]
     checks.case("below_range", [(below.agc_timeout, "no agc_timeout"), (not below.ready, "ready"),
-                                (below.code == 0, f"code {below.code}, not pinned at 0")])
+                                (below.code == 0, f"code {below.code}, not pinned at 0")]
+                + searched(params, cases_by_name["below_range"], below))
     for name in ("cal_fail_low", "cal_fail_high"):
         result = results[name]
-        checks.case(name, [(result.cal_fail, "no cal_fail"), (not result.ready, "ready")])
+        checks.case(name, [(result.cal_fail, "no cal_fail"), (not result.ready, "ready")]
+                    + searched(params, cases_by_name[name], result))
     timeout = results["cal_timeout"]
-    checks.case("cal_timeout", [(timeout.cal_timeout, "no cal_timeout"), (not timeout.ready, "ready")])
+    checks.case("cal_timeout", [(timeout.cal_timeout, "no cal_timeout"), (not timeout.ready, "ready")]
+                + searched(params, cases_by_name["cal_timeout"], timeout))
 
     # PRBS7 checker, gearbox and register overrides
     clean = results["train_60"]
@@ -168,12 +207,14 @@ def main():
     hit = results["prbs_errors"]
     drops = [word for word, flag, value in hit.events if flag == "prbs_lock" and not value]
     checks.case("prbs_errors", [(hit.prbs_lock and not drops, "lost lock"),
-                                (hit.errors == len(ERROR_WORDS), f"{hit.errors} errors counted")])
+                                (hit.errors == len(ERROR_WORDS), f"{hit.errors} errors counted")]
+                + searched(params, cases_by_name["prbs_errors"], hit))
     checks.figure("prbs_errors_counted", hit.errors)
     garbage = results["prbs_garbage"]
     locked = [word for word, flag, value in garbage.events if flag == "prbs_lock" and value]
     checks.case("prbs_garbage", [(bool(locked) and locked[0] < GARBAGE_WORD, "no lock before the garbage"),
-                                 (not garbage.prbs_lock, "still locked on garbage")])
+                                 (not garbage.prbs_lock, "still locked on garbage")]
+                + searched(params, cases_by_name["prbs_garbage"], garbage))
     checks.case("gearbox_order", [(clean.gearbox_latency is not None and clean.gearbox_words >= 64,
                                    "words do not hold the bytes in order, oldest bit in word[0]")])
     forced = results["overrides"]
@@ -181,15 +222,20 @@ def main():
         ((forced.code, forced.trim_a, forced.trim_b) == (200, 10, 50),
          f"outputs {forced.code}, {forced.trim_a}, {forced.trim_b}"),
         (not any(flag == "pa_mute" for _, flag, _ in forced.events), "calibrated over forced trims"),
+        (shape_path(forced) == [3, FORCED_SHAPE], f"shape went {shape_path(forced)}, the search reached the port"),
     ])
 
     again = results["restart"]
     readies = [word for word, flag, value in again.events if flag == "ready"]
     mutes = [word for word, flag, value in again.events if flag == "pa_mute" and value]
+    # a search that keeps code 3 leaves the port still
+    search = list(range(3, shape - 1, -1)) if shape < 3 else []
     checks.case("restart", [
         (len(readies) == 3 and readies[0] < RESTART_WORD < readies[1], "ready did not drop at the restart"),
         (len(mutes) == 2 and mutes[1] > RESTART_WORD, "no second calibration"),
         (again.ready, "not ready again"),
+        (shape_path(again, RESTART_WORD) == search, f"shape went {shape_path(again, RESTART_WORD)} after the restart"),
+        (again.shape == shape and again.registers.get("rc_shape") == shape, f"shape {again.shape} after the restart"),
     ])
 
     if os.environ.get("SIGNOFF_DIR"):

@@ -4,20 +4,21 @@
 module tb_logic (
   input  wire logic        clk250,
   input  wire logic        rst_n,
-  input  wire logic [8:0]  first,        // {pd_high, data} for the next rising edge
-  input  wire logic [8:0]  second,       // and for the one after
+  input  wire logic [9:0]  first,        // {rc_high, pd_high, data} for the next rising edge
+  input  wire logic [9:0]  second,       // and for the one after
   input  wire logic        write,
   input  wire logic [4:0]  address,
   input  wire logic [15:0] write_data,
   output logic             phase,
-  output logic      [42:0] lane,
+  output logic      [44:0] lane,
   output logic      [15:0] read_data
 );
 
-  logic [8:0]  held;
+  logic [9:0]  held;
   logic [7:0]  data, agc_code;
-  logic        pd_high, pa_mute, word_valid;
+  logic        pd_high, rc_high, pa_mute, word_valid;
   logic [5:0]  trim_a, trim_b;
+  logic [1:0]  shape;
   logic [15:0] word;
   logic        ready, cal_fail, cal_timeout, agc_settled, agc_timeout, prbs_lock;
 
@@ -32,17 +33,19 @@ module tb_logic (
       held <= second;
     phase <= !phase;
   end
-  assign {pd_high, data} = phase ? first : held;
+  assign {rc_high, pd_high, data} = phase ? first : held;
 
   sabagc_logic lane_logic (
     .clk250      (clk250),
     .rst_n       (rst_n),
     .data        (data),
     .pd_high     (pd_high),
+    .rc_high     (rc_high),
     .agc_code    (agc_code),
     .trim_a      (trim_a),
     .trim_b      (trim_b),
     .pa_mute     (pa_mute),
+    .shape       (shape),
     .word        (word),
     .word_valid  (word_valid),
     .reg_write   (write && phase),
@@ -57,7 +60,7 @@ module tb_logic (
     .prbs_lock   (prbs_lock)
   );
 
-  assign lane = {word, prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, ready,
+  assign lane = {shape, word, prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, ready,
                  pa_mute, trim_b, trim_a, agc_code};
 
 endmodule

@@ -11,12 +11,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge
 
 from sabagc.plant import Plant
-from sabagc.training import LANE_FIELDS, REGISTERS, gearbox_latency
+from sabagc.training import LANE_FIELDS, REGISTERS, gearbox_latency, with_replica
 
 RESET_WORDS = 8
 FIRST_WRITE_WORD = 4         # the logic leaves reset two cycles after rst_n
 KEPT_WORDS = 256             # words kept for the gearbox check
-READ_BACK = ("status", "agc_code", "cal_trims", "settle_words", "errors", "bits_low", "bits_high")
+READ_BACK = ("status", "agc_code", "cal_trims", "settle_words", "errors", "bits_low", "bits_high", "rc_shape")
 FLAGS = ("pa_mute", "ready", "cal_fail", "cal_timeout", "agc_settled", "agc_timeout", "prbs_lock")
 FAILED = ("cal_fail", "cal_timeout", "agc_timeout")
 FLAG_SHIFT = LANE_FIELDS["pa_mute"][0]
@@ -29,7 +29,7 @@ def field(value, name):
 
 
 async def run_case(tb, params, case):
-    plant = Plant(params, line_mvppd=case["line_mvppd"], schedule=case["schedule"],
+    plant = Plant(with_replica(params, case["rc_high"]), line_mvppd=case["line_mvppd"], schedule=case["schedule"],
                   slicer_offset_mv=case["slicer_offset_mv"], front_offset_raw_mv=case["front_offset_raw_mv"],
                   errors_at_words=case["errors_at_words"], garbage=case["garbage"], seed=case["seed"],
                   cm_tau_ns=case["cm_tau_ns"])
@@ -56,6 +56,7 @@ async def run_case(tb, params, case):
     words, sent = deque(maxlen=KEPT_WORDS), deque(maxlen=2 * KEPT_WORDS + 32)
     flags = dict.fromkeys(FLAGS, 0)
     flag_bits = 0
+    shape = None
     stop_at = case["max_words"]
     train_start = ready_word = first_settled = None
     word = 0
@@ -65,6 +66,9 @@ async def run_case(tb, params, case):
         value = lane.value.to_unsigned()
         code, trim_a, trim_b = field(value, "agc_code"), field(value, "trim_a"), field(value, "trim_b")
         mute = field(value, "pa_mute")
+        if field(value, "shape") != shape:
+            shape = field(value, "shape")
+            events.append((word, "shape", shape))
 
         # register bus, one access a word
         while later and later[0][0] <= word:
@@ -111,10 +115,10 @@ async def run_case(tb, params, case):
 
         # two plant cycles
         words.append((plant.cycle, field(value, "word")))
-        data_a, pd_a = plant.step(code, trim_a, trim_b, mute, 1)
-        data_b, pd_b = plant.step(code, trim_a, trim_b, mute, 1)
-        first.value = pd_a << 8 | data_a
-        second.value = pd_b << 8 | data_b
+        data_a, pd_a, rc_a = plant.step(code, trim_a, trim_b, mute, 1, shape)
+        data_b, pd_b, rc_b = plant.step(code, trim_a, trim_b, mute, 1, shape)
+        first.value = rc_a << 9 | pd_a << 8 | data_a
+        second.value = rc_b << 9 | pd_b << 8 | data_b
         sent.append((plant.cycle - 1, data_a))
         sent.append((plant.cycle, data_b))
         trace.append((word, code, pd_a | pd_b, round(plant.h, 2)))
@@ -139,7 +143,7 @@ async def run_case(tb, params, case):
         "bits": read_back["bits_high"] << 16 | read_back["bits_low"], "words": word,
         "line_mvppd": plant.line_mvppd, "train_start_word": train_start, "ready_word": ready_word,
         "events": events, "s_trace": s_trace, "gearbox_latency": latency, "gearbox_words": checked,
-        "registers": read_back,
+        "registers": read_back, "shape": shape,
     }
 
 
