@@ -384,6 +384,7 @@ Run Change                                                    slow   typ   fast 
     fixed four threads
 7   read address decoded on entry                             0.14   0.87  0.93  0.10
 8   shaping search, its registers, rc_high and shape ports    0.10   0.86  0.92  0.16
+9   shape reset to 0, from reset-type flops                   0.11   0.84  0.91  0.14
 === ========================================================= ====== ===== ===== =========
 
 Single-cycle AGC update
@@ -406,6 +407,18 @@ Slack that moves between runs
    the result from depending on the machine, ``flow/run.sh`` fixes four
    threads instead of taking the core count, and two separate runs of run 6
    gave the same slack to the picosecond. Run 7 leaves 0.14 ns.
+
+Shaping output from reset-type flops
+   Run 8 added the shaping search (Logic, Shaping search), whose own paths
+   are a few gates long, but the shape port came out worst at 0.10 ns. Its
+   flops reset to code 3 and so mapped to the kit's set-type flop, whose
+   clock to Q there was 1.26 ns against about 0.8 ns for the reset-type
+   flop, on a port budgeted at 20 % of the period. Run 9 resets shape to 0,
+   which puts the port at 0.35 ns and the search's own paths at 0.56 ns. The
+   worst paths are then the PRBS7 error counter's saturation into the read
+   data (0.11 ns) and the counter's low part (0.12 ns). Neither cone holds
+   any of the new logic, so we take the 0.03 ns lost against run 7 as
+   placement.
 
 Worst-case eye
 --------------

@@ -129,6 +129,11 @@ ends within 108 cycles (54 words) of the release. Its paths are a 4-bit
 cycle count, a 5-bit count of highs and a 2-bit step, well inside a cycle at
 the slow corner.
 
+shape is 0 in reset and takes code 3 at the first edge after the release,
+so the first code gets the same wait as the others. The reset value is 0
+rather than 3 for timing, because a set-type flop's clock to Q at the slow
+corner made the shape port the worst path (Design notes, Logic timing).
+
 While the shape override is set, shape follows SHAPE_OVERRIDE and the search
 still runs, but the replica then sees the forced code. A search that ran
 under the override must be repeated with a restart once the override is
@@ -270,7 +275,7 @@ Address  Name            R/W  Fields (reset value)
                               [15:12] equal decisions that restart coarse (16, 4, 12)
 0x08     CAL_LIMIT       RW   calibration time-out in words (2048)
 0x09     AGC_LIMIT       RW   training time-out in words (8192)
-0x0A     SHAPE_OVERRIDE  RW   [1:0] shape while overridden (3)
+0x0A     SHAPE_OVERRIDE  RW   [1:0] shape while overridden (0)
 0x10     STATUS          R    see below
 0x11     AGC_CODE        R    [7:0] agc_code as driven
 0x12     CAL_TRIMS       R    [5:0] trim A, [13:8] trim B found by the calibration
@@ -365,14 +370,14 @@ prbs_lock_clean     the 60 mVppd run                            locked, no error
 prbs_errors         five single errors, two a word apart        exactly five counted, lock held
 prbs_garbage        random bits from word 8000                  locked before, unlocked after
 gearbox_order       the 60 mVppd run                            every word holds the sent bytes in order
-overrides           code 200, trims 10, 50 and shape 0 forced   outputs forced, no calibration, the
+overrides           code 200, trims 10, 50 and shape 2 forced   outputs forced, no calibration, the
                                                                 search never reaches shape
 restart             restart written after ready                 ready drops, calibrates again, ready again,
                                                                 the search runs again to the plant's code
 ==================  ==========================================  ===========================================
 
 Every run that does not force shape also checks the shaping search. shape must
-step down from 3 through each code to the one that the rule gives on the
+leave 0 for 3 and step down through each code to the one that the rule gives on the
 plant's table (``expected_shape`` in ``sabagc/plant.py``) and hold it,
 RC_SHAPE must read that code and STATUS must show the search finished.
 

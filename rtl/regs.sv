@@ -95,7 +95,7 @@ module regs (
       code_override     <= 8'd128;
       trim_a_override   <= 6'd32;
       trim_b_override   <= 6'd32;
-      shape_override    <= 2'd3;
+      shape_override    <= 2'd0;
       bias_wait         <= 16'd4096;
       agc_start         <= 8'd128;
       coarse_period     <= 8'd32;

@@ -171,14 +171,16 @@ module sabagc_logic (
   // codes to the front end
   assign code_out = code_override_en ? code_override : loop_code;
 
-  // The controls leave from flops, so the port paths are clock to output alone.
+  // The controls leave from flops, so the port paths are clock to output alone. shape resets to 0
+  // and takes the search's first code at the first edge after release, because a set-type flop's
+  // clock to Q is about 0.4 ns longer at the slow corner and made shape the worst path there.
   always_ff @(posedge clk250 or negedge reset_n) begin
     if (!reset_n) begin
       agc_code <= 8'd128;
       trim_a   <= 6'd32;
       trim_b   <= 6'd32;
       pa_mute  <= 1'b0;
-      shape    <= 2'd3;
+      shape    <= 2'd0;
       ready    <= 1'b0;
     end else begin
       agc_code <= code_out;

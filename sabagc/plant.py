@@ -336,7 +336,7 @@ class Plant:
         """Front-end offset at the slicer input after the DCOC."""
         return self.raw_offset - self.correction
 
-    def step(self, agc_code, trim_a, trim_b, pa_mute, rst_n, shape=3):
+    def step(self, agc_code, trim_a, trim_b, pa_mute, rst_n, shape=0):
         """One clk250 cycle: the logic's outputs in, (data, pd_high, rc_high) for the next rising edge out."""
         self.cycle += 1
         if not rst_n:

@@ -99,6 +99,6 @@ def test_short_training_on_a_known_plant(tmp_path):
     assert 0 < train.settle_words < 4096
     assert train.trace[-1][1] == train.code and len(train.s_trace) == len(train.trace)
     assert train.shape == 1 and train.registers["rc_shape"] == 1 and train.registers["status"] & training.SHAPE_DONE
-    assert [value for _, flag, value in train.events if flag == "shape"] == [3, 2, 1]
+    assert [value for _, flag, value in train.events if flag == "shape"] == [0, 3, 2, 1]
     assert forced.code == 200 and forced.shape == 2
     assert training.reset_test(tmp_path) == (0, [])

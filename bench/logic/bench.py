@@ -27,7 +27,8 @@ GARBAGE_WORD = 8000
 RAW_OFFSET_MV = 220.0
 RESTART_WORD = 3000
 JOBS = 2
-FORCED_SHAPE = 0
+FORCED_SHAPE = 2
+RESET_SHAPE = 0
 # 10 cycles of wait, 16 of count and the decision: 27 cycles, 13 or 14 words a code
 SHAPE_STEP_WORDS = (13, 14)
 
@@ -93,12 +94,12 @@ def shape_path(result, after=0):
 
 
 def searched(params, case, result):
-    """Conditions of the shaping search: it stepped down from code 3 to the plant's code and holds it."""
+    """Conditions of the shaping search: from reset it stepped down from code 3 to the plant's code and holds it."""
     expected = plant_module.expected_shape(training.with_replica(params, case.rc_high))
     path = shape_path(result)
     return [
         (result.shape == expected, f"shape {result.shape}, plant's code {expected}"),
-        (path == list(range(3, expected - 1, -1)), f"shape went {path}"),
+        (path == [RESET_SHAPE] + list(range(3, expected - 1, -1)), f"shape went {path}"),
         (result.registers.get("rc_shape") == expected, f"RC_SHAPE reads {result.registers.get('rc_shape')}"),
         (bool(result.registers.get("status", 0) & SHAPE_DONE), "STATUS does not show the search finished"),
     ]
@@ -121,8 +122,8 @@ def main():
     # slicer offsets just beyond each end of the trim range
     beyond_low = mute - plant_module.threshold_mv(params, "a", 0) + 8 * noise + 2.0
     beyond_high = mute - plant_module.threshold_mv(params, "b", plant_module.TRIMS - 1) - 8 * noise - 2.0
-    overrides = {"control": CODE_OVERRIDE | TRIM_OVERRIDE | SHAPE_OVERRIDE, "code_override": 200,
-                 "trim_override": 10 | 50 << 8, "shape_override": FORCED_SHAPE, "bias_wait": 256}
+    overrides = {"shape_override": FORCED_SHAPE, "control": CODE_OVERRIDE | TRIM_OVERRIDE | SHAPE_OVERRIDE,
+                 "code_override": 200, "trim_override": 10 | 50 << 8, "bias_wait": 256}
 
     cases = [Case(name=f"train_{line}", line_mvppd=float(line)) for line in (60, 120, 300, 800)] + [
         Case(name="train_knee", line_mvppd=knee_line),
@@ -164,7 +165,7 @@ def main():
     # shaping search with the replica slow at every code, which also times each code, and fast at every code
     slow = results["shape_all_high"]
     steps = [word for word, flag, _ in slow.events if flag == "shape"]
-    spans = [b - a for a, b in zip(steps, steps[1:])]
+    spans = [b - a for a, b in zip(steps[1:], steps[2:])]
     checks.case("shape_all_high", trained(params, slow, 300.0) + searched(params, cases_by_name["shape_all_high"], slow)
                 + [(len(spans) == 3 and all(span in SHAPE_STEP_WORDS for span in spans), f"codes held {spans} words")])
     checks.figure("shape_all_high_last_code_word", steps[-1] if steps else None)
@@ -222,7 +223,7 @@ def main():
         ((forced.code, forced.trim_a, forced.trim_b) == (200, 10, 50),
          f"outputs {forced.code}, {forced.trim_a}, {forced.trim_b}"),
         (not any(flag == "pa_mute" for _, flag, _ in forced.events), "calibrated over forced trims"),
-        (shape_path(forced) == [3, FORCED_SHAPE], f"shape went {shape_path(forced)}, the search reached the port"),
+        (shape_path(forced) == [RESET_SHAPE, 3, FORCED_SHAPE], f"shape went {shape_path(forced)}, the search reached the port"),
     ])
 
     again = results["restart"]
