@@ -160,7 +160,7 @@ table says so, and the item stands in ``signoff/pending``.
      - ``tests/cases/plant_tt.toml`` is generated from the tt block runs by
        ``make plant``, and the model bench at tt fails when any of its figures
        moves past its stated tolerance.
-     - ``model`` at tt (tolerances in ``sabagc/model.py``).
+     - ``model`` at tt (tolerances in ``sabagc/plant.py``).
    * - 13
      - With pa2's mismatch in and the residual read against a zero at pa2's
        input, pa2's own offset (about 5 mV sigma at the slicers) counts as the

@@ -350,3 +350,71 @@ class Plant:
             if not age & 1 and word in self.errors_at_words:
                 data ^= 1 << ERROR_BIT
         return data, self.pd_high
+
+
+# The typical plant kept for the logic bench
+
+# tolerances of the model bench's check at tt against the committed typical plant:
+# (relative, absolute) for each figure; either one passes
+TOLERANCES = {
+    "swing.s_mvppd": (0.05, 0.0), "detector.flip_mvppd": (0.03, 0.0), "detector.attack_ns": (0.3, 0.2),
+    "detector.droop_mvppd_per_ns": (0.2, 0.0), "detector.small_signal_ns": (0.3, 0.5),
+    "detector.envelope": (0.0, 0.05), "slicer.threshold_a_mv": (0.0, 1.0), "slicer.threshold_b_mv": (0.0, 1.0),
+    "slicer.mute_offset_mv": (0.0, 0.5), "slicer.noise_mv_rms": (0.1, 0.0), "dcoc.loop_gain": (0.1, 0.0),
+    "dcoc.corner_khz": (0.1, 0.0), "front.offset_limit_mv": (0.0, 1e-9),
+}
+
+
+def flatten(params, prefix=""):
+    found = {}
+    for key, value in params.items():
+        name = f"{prefix}{key}"
+        if isinstance(value, dict):
+            found |= flatten(value, name + ".")
+        else:
+            found[name] = value
+    return found
+
+
+def differences(fresh, kept):
+    """Each toleranced figure of the fresh plant that differs from the kept one by more than its tolerance."""
+    fresh, kept = flatten(fresh), flatten(kept)
+    found = []
+    for name, (relative, absolute) in TOLERANCES.items():
+        if name not in kept or name not in fresh:
+            found.append(f"{name} is missing from the {'kept' if name not in kept else 'fresh'} plant")
+            continue
+        new, old = np.asarray(fresh[name], float), np.asarray(kept[name], float)
+        if new.shape != old.shape:
+            found.append(f"{name} has shape {new.shape} against {old.shape}")
+            continue
+        allowed = np.maximum(relative * np.abs(old), absolute)
+        worst = np.argmax(np.abs(new - old) - allowed, axis=None)
+        if (np.abs(new - old) > allowed).any():
+            found.append(f"{name} moved from {old.flat[worst]:.4g} to {new.flat[worst]:.4g}")
+    if fresh.get("swing.codes") != kept.get("swing.codes") or fresh.get("swing.line_mvppd") != kept.get("swing.line_mvppd"):
+        found.append("the swing table's codes or line swings differ")
+    return found
+
+
+def toml_text(params, header):
+    """The plant as TOML: tables of numbers and lists of numbers only."""
+    lines = [f"# {line}" for line in header] + [f'corner = "{params["corner"]}"']
+    for table, values in params.items():
+        if not isinstance(values, dict):
+            continue
+        lines += ["", f"[{table}]"]
+        for key, value in values.items():
+            lines.append(f"{key} = {toml_value(value)}")
+    return "\n".join(lines) + "\n"
+
+
+def toml_value(value):
+    if isinstance(value, (list, tuple, np.ndarray)):
+        items = [toml_value(item) for item in value]
+        if value and isinstance(value[0], (list, tuple, np.ndarray)):
+            return "[\n  " + ",\n  ".join(items) + ",\n]"
+        return "[" + ", ".join(items) + "]"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.6g}"

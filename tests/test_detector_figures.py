@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from sabagc.model import CLK250, DETECTOR_PLAN, TARGET, ModelError, detector_figures, detector_profile
+from sabagc.bench import TARGET
+from sabagc.runs import CLK250, DETECTOR_PLAN, RunError, detector_figures, detector_profile
 
 VDD = 1.8
 GAIN = 0.9          # drive to slicer input
@@ -55,12 +56,12 @@ def test_attack_follows_the_hold_time_constant():
 
 
 def test_swapped_comparator_input_fails():
-    with pytest.raises(ModelError, match="does not cross zero"):
+    with pytest.raises(RunError, match="does not cross zero"):
         detector_figures(run(0.300, swap=True), VDD)
 
 
 def test_decision_against_its_input_fails():
-    with pytest.raises(ModelError, match="duty"):
+    with pytest.raises(RunError, match="duty"):
         detector_figures(run(0.300, invert_decision=True), VDD)
 
 
@@ -74,16 +75,16 @@ def test_comparator_offset_of_a_step_either_way_keeps_the_flip(offset):
 @pytest.mark.parametrize("offset", [-0.030, 0.050])
 def test_comparator_offset_beyond_a_step_fails(offset):
     # levels lie 20.5 mV of pk - ref apart, so these put the decision two steps away
-    with pytest.raises(ModelError, match="duty"):
+    with pytest.raises(RunError, match="duty"):
         detector_figures(run(0.300, offset=offset), VDD)
 
 
 def test_flip_outside_the_staircase_fails():
-    with pytest.raises(ModelError, match="does not cross zero"):
+    with pytest.raises(RunError, match="does not cross zero"):
         detector_figures(run(0.500), VDD)
 
 
 def test_missing_column_fails():
-    with pytest.raises(ModelError, match="v\\(pk\\)"):
+    with pytest.raises(RunError, match="v\\(pk\\)"):
         detector_figures(run(0.300, drop="v(pk)"), VDD)
 
