@@ -3,21 +3,26 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 STAMP := build/.requirements
 
-.PHONY: lane plant test unit signoff channel plots clean
+.PHONY: lane model plant test unit signoff channel plots clean
 
-# main job: the model, the logic's training and the whole lane at the typical corner, figures and eye
+# main job: the plant, the logic's training at 60 mVppd and the whole lane at the typical corner, figures and eye
 LANE_RUN := build/signoff/lane.sim.lane/spec/lane/tt
 lane: $(STAMP) build/gds/vga.gds
 	rm -f $(LANE_RUN)/*.png
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 	cp $(LANE_RUN)/eye.png doc/plots/eye_tt.png
-	cp $(LANE_RUN)/margin.png doc/plots/margin_tt.png
 	cp $(LANE_RUN)/training.png doc/plots/training_tt.png
+
+# the whole model at the typical corner, figures and the worst-case eye against phase
+MODEL_RUN := build/signoff/lane.sim.model/spec/model/tt
+model: $(STAMP) build/gds/vga.gds
+	rm -f $(MODEL_RUN)/*.png
+	$(SIGNOFF) sim signoff/lane.toml model --corner tt
+	cp $(MODEL_RUN)/margin.png doc/plots/margin_tt.png
 
 # The typical plant that the logic bench runs on, from the model's block runs at tt. The model's
 # typical_plant row fails while the kept file differs from its fresh runs, and the bench stops
 # while the file is missing, so its status is not what counts here: the file that it writes is.
-MODEL_RUN := build/signoff/lane.sim.model/spec/model/tt
 plant: $(STAMP) build/gds/vga.gds
 	rm -f $(MODEL_RUN)/plant.toml
 	-$(SIGNOFF) sim signoff/lane.toml model --corner tt

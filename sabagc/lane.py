@@ -40,15 +40,12 @@ def figures(corner, data, victim_bits):
     words = stimulus.words(time, [data[f"v(d{bit})"] for bit in range(8)], data["v(clk250)"], vdd, after=IDLE)
     found = bitcompare.compare(bitcompare.bytes_to_bits(words), victim_bits, LEAST_BITS)
 
-    window = (time >= IDLE) & (time <= IDLE + SENT_BITS * UI)
-    supply = -np.trapezoid(data["i(vdd)"][window], time[window]) / (time[window][-1] - time[window][0])
-    energy = supply * vdd * UI / 1e-12
+    energy, supply = energy_per_bit(time, data["i(vdd)"], vdd, IDLE, IDLE + SENT_BITS * UI)
 
     slicer = data["v(xlane.sp)"] - data["v(xlane.sn)"]
     height, eye_delay = eye.eye_height(time, slicer, IDLE + SKIP * UI, UI, victim_bits[SKIP:SENT_BITS - 8],
                                        np.arange(0, 8e-9, UI / 32))
-    settled = time >= IDLE + SKIP * UI
-    swing = slicer[settled].max() - slicer[settled].min()
+    swing = regulated_swing(time, slicer, IDLE + SKIP * UI)
 
     streams = [stimulus.crossings(time, data[name], vdd / 2, after=IDLE) for name in ("v(xlane.da)", "v(xlane.db)")]
     edges = stimulus.crossings(time, data["v(xlane.clk500)"], vdd / 2, after=IDLE)
@@ -66,8 +63,39 @@ def figures(corner, data, victim_bits):
     }, slicer, eye_delay
 
 
+def _waveform(time, volts, name):
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
+        raise bench.BenchError(f"the lane's {name} is missing or not on the run's time axis")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(volts)) or np.any(np.diff(time) <= 0):
+        raise bench.BenchError(f"the lane's {name} is garbled")
+    return time, volts
+
+
+def energy_per_bit(time, supply_current, vdd, first, last):
+    """Energy a bit (pJ) and the mean supply current (A) from first to last, from the current in the
+    supply source, which is negative while it delivers."""
+    time, current = _waveform(time, supply_current, "supply current")
+    window = (time >= first) & (time <= last)
+    if window.sum() < 2:
+        raise bench.BenchError(f"the run holds no supply current from {first * 1e9:.3g} to {last * 1e9:.3g} ns")
+    supply = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    return supply * vdd * UI / 1e-12, supply
+
+
+def regulated_swing(time, slicer, start):
+    """S at the slicer input: its largest less its smallest value from start on."""
+    time, slicer = _waveform(time, slicer, "slicer input")
+    settled = time >= start
+    if settled.sum() < 2:
+        raise bench.BenchError(f"the run ends before {start * 1e9:.3g} ns, where S is read")
+    return float(slicer[settled].max() - slicer[settled].min())
+
+
 def agreement(predicted, measured):
     """Model against transistor eye height, in per cent of the transistors'."""
+    if not np.isfinite(predicted):
+        raise bench.BenchError(f"the model's eye is not a number ({predicted})")
     if not measured > 0:
         raise bench.BenchError(f"the transistor lane's eye is closed ({measured * 1e3:.3g} mV), so nothing agrees")
     return 100 * abs(predicted - measured) / measured
@@ -75,7 +103,7 @@ def agreement(predicted, measured):
 
 def main():
     corner = bench.Corner()
-    lane_model = model.run(corner)
+    lane_model = model.run_for_lane(corner)
     prediction = lane_model.prediction
     data, victim_bits, seconds = run_lane(corner, lane_model.code, lane_model.trims, prediction.delay,
                                           lane_model.clock_delay)

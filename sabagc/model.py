@@ -26,6 +26,7 @@ CONFIG = ROOT / "signoff/lane.toml"
 TABLE_CODES = list(range(0, 256, 8)) + [255]
 SWINGS = (0.060, 0.120, 0.250, 0.500, 0.800)
 CYCLE_BITS = 8               # bits a clk250 cycle
+BOLTZMANN = 1.380649e-23
 
 
 class ModelError(RuntimeError):
@@ -98,20 +99,69 @@ def swing_table(gains, reference_code, linear_swings, measured, codes):
     return rows
 
 
+# Training
+
+def settle_clocks(results, longest=training.Case.max_words):
+    """The training row's figure: the most words that any case took to settle.
+
+    A case that never settled counts as the longest run that a case may have, or the words that it ran
+    if more. The harness stops a failed case 256 words after its flag, so its own count could pass.
+    """
+    if not results:
+        raise ModelError("no training case to read")
+    return max(result.settle_words if result.agc_settled and result.settle_words is not None
+               else max(result.words, longest) for result in results)
+
+
+# Slicer noise
+
+def slicer_noise(gm, integration, kelvin, gamma=1.0):
+    """Input-referred rms noise of a StrongARM slicer from its integration phase (V).
+
+    While the tail integrates, the input device's drain noise 4 k T gamma gm charges the x node for
+    T_int against the signal current gm v, so sigma^2 = 4 k T gamma / (gm T_int). gm is the input
+    device's own transconductance averaged over T_int, and the latch's noise after T_int is left out.
+    """
+    for name, value in (("gm", gm), ("integration", integration), ("kelvin", kelvin), ("gamma", gamma)):
+        if not np.isfinite(value) or value <= 0:
+            raise ModelError(f"the slicer's {name} must be a positive number, not {value}")
+    return math.sqrt(4 * BOLTZMANN * kelvin * gamma / (gm * integration))
+
+
 # Limits of the sign-off rows
 
-def offset_limit_mv(config=CONFIG):
-    """|o|, the front_offset row's limit in mV, from the sign-off configuration."""
+def spec_rows(config=CONFIG, root=ROOT, seen=()):
+    """Every [[spec]] row of a sign-off configuration and the files that it includes, paths from root."""
+    path = Path(config)
+    if path.resolve() in seen:
+        raise ModelError(f"{path} includes itself")
     try:
-        rows = tomllib.loads(Path(config).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ModelError(f"cannot read {config}: {error}") from error
-    for row in rows:
-        if row.get("name") == "front_offset":
-            if "max" not in row or row.get("unit") != "mV":
-                raise ModelError("the front_offset row must hold a max in mV")
-            return float(row["max"])
-    raise ModelError(f"{config} has no front_offset row")
+        text = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise ModelError(f"cannot read {path}: {error}") from error
+    included = text.get("include", [])
+    rows = list(text.get("spec", []))
+    for name in [included] if isinstance(included, str) else included:
+        rows += spec_rows(Path(root) / name, root, (*seen, path.resolve()))
+    return rows
+
+
+def row_limit(name, unit, config=CONFIG, root=ROOT):
+    """The max of the named row, which must be given in unit."""
+    found = [row for row in spec_rows(config, root) if row.get("name") == name]
+    if not found:
+        raise ModelError(f"{config} and its includes have no {name} row")
+    if len(found) > 1:
+        raise ModelError(f"{config} and its includes hold {len(found)} {name} rows")
+    row = found[0]
+    if not isinstance(row.get("max"), (int, float)) or row.get("unit") != unit:
+        raise ModelError(f"the {name} row must hold a max in {unit}")
+    return float(row["max"])
+
+
+def offset_limit_mv(config=CONFIG, root=ROOT):
+    """|o|, the front_offset row's limit in mV."""
+    return row_limit("front_offset", "mV", config, root)
 
 
 # The model at one corner
@@ -139,7 +189,7 @@ class Model:
         table = swing_table(gains, reference, linear_swings, list(zip(codes, transistor)), TABLE_CODES)
         level, mute = runs.common_mode(corner, reference)
         detected = runs.detector(corner, lambda time: superposed(found, lane_streams(VICTIM, 0.0), time), level)
-        thresholds, self.clock_delay = runs.slicer_thresholds(corner, level)
+        thresholds, self.clock_delay, self.integration = runs.slicer_thresholds(corner, level)
         dcoc_corner, loop_gain = runs.dcoc_loop(corner, reference)
         self.reference, self.gains = reference, gains
         self.params = {
@@ -158,7 +208,8 @@ class Model:
         }
         figures |= {"reference_code": reference, "hold_v_per_vppd": detected["hold_v_per_vppd"],
                     "clock_delay_ps": self.clock_delay * 1e12, "dcoc_loop_gain": loop_gain,
-                    "dcoc_corner_khz": dcoc_corner / 1e3}
+                    "dcoc_corner_khz": dcoc_corner / 1e3, "slicer_integration_ps": self.integration[0] * 1e12,
+                    "slicer_gm_ms": self.integration[1] * 1e3}
         figures |= {"flip_mvppd": detected["flip_mvppd"], "detector_attack_ns": detected["attack_ns"],
                     "detector_droop_mvppd_per_ns": detected["droop_mvppd_per_ns"],
                     "detector_small_signal_ns": detected["small_signal_ns"]}
@@ -166,34 +217,45 @@ class Model:
             name = f"{1e3 * swing:.0f}"
             figures[f"compression_{name}"] = measured / (predicted * 10 ** ((gain_at(gains, code)
                                                                              - gain_at(gains, reference)) / 20))
-        vctrl, vyx = runs.neg_curve(corner)
+
+    def control_curves(self):
+        """The NEG's refit, and the gain that it predicts through both cells against the measured table."""
+        figures, gains = self.figures, self.gains
+        vctrl, vyx = runs.neg_curve(self.corner)
         self.neg = negfit.fit_neg(vctrl, vyx)
         figures |= self.neg.figures()
-        idac = runs.idac_curve(corner, TABLE_CODES)
+        idac = runs.idac_curve(self.corner, TABLE_CODES)
         figures |= {"vctrl_code0_v": idac[0], "vctrl_code255_v": idac[255]}
+        predicted = negfit.cell_gain(self.neg, idac)
+        figures |= {"neg_gain_span_db": predicted.span_db,
+                    "gain_table_span_db": dblinear.span(TABLE_CODES, [gains[code] for code in TABLE_CODES])[0],
+                    "neg_gain_error_db": negfit.shape_error_db(predicted.gains_db,
+                                                               [gains[code] for code in predicted.codes])}
 
-    def train(self):
-        """The real logic trained on the plant, at every swing and below the range."""
-        least = plant.least_regulated_swing(self.params)
-        cases = [training.Case(name=f"train_{1e3 * swing:.0f}", line_mvppd=1e3 * swing) for swing in SWINGS]
-        cases.append(training.Case(name="below_range", line_mvppd=least / 2))
+    def train(self, lane_only=False):
+        """The real logic trained on the plant at every swing and below the range, or at 60 mVppd alone."""
+        swings = SWINGS[:1] if lane_only else SWINGS
+        cases = [training.Case(name=f"train_{1e3 * swing:.0f}", line_mvppd=1e3 * swing) for swing in swings]
+        if not lane_only:
+            least = plant.least_regulated_swing(self.params)
+            cases.append(training.Case(name="below_range", line_mvppd=least / 2))
         self.results = training.run(self.params, cases, self.corner.folder / "training")
         figures = self.figures
-        settled = [result for result in self.results[:-1] if result.agc_settled]
-        worst = max(self.results[:-1], key=lambda result: result.settle_words if result.agc_settled else math.inf)
-        for result in self.results[:-1]:
+        swept = self.results[:len(swings)]
+        for result in swept:
             if result.agc_settled:
                 figures[f"settle_words_{result.name[6:]}"] = result.settle_words
             figures[f"code_{result.name[6:]}"] = result.code
             figures[f"swing_mvppd_{result.name[6:]}"] = result.s_final_mvppd
-        figures["unsettled_cases"] = len(self.results) - 1 - len(settled)
-        # a case that never settled counts with every word it ran
-        figures["settle_clocks"] = worst.settle_words if worst.agc_settled else worst.words
-        figures["below_range_mvppd"] = least / 2
-        figures["below_range_timeout"] = int(self.results[-1].agc_timeout)
-        # the weakest and strongest swings' codes against the ends of the gain's dB-linear window
-        ends = [figures[f"code_{1e3 * swing:.0f}"] for swing in (SWINGS[0], SWINGS[-1])]
-        figures["window_margin_db"] = dblinear.margin(TABLE_CODES, [self.gains[code] for code in TABLE_CODES], ends)
+        figures["unsettled_cases"] = sum(not result.agc_settled for result in swept)
+        figures["settle_clocks"] = settle_clocks(swept)
+        if not lane_only:
+            figures["below_range_mvppd"] = least / 2
+            figures["below_range_timeout"] = int(self.results[-1].agc_timeout)
+            # the weakest and strongest swings' codes against the ends of the gain's dB-linear window
+            ends = [figures[f"code_{1e3 * swing:.0f}"] for swing in (SWINGS[0], SWINGS[-1])]
+            figures["window_margin_db"] = dblinear.margin(TABLE_CODES, [self.gains[code] for code in TABLE_CODES],
+                                                          ends)
         lane_case = self.results[0]
         if not lane_case.ready or lane_case.cal_fail:
             raise ModelError(f"the logic did not reach ready at 60 mVppd (cal_fail {lane_case.cal_fail})")
@@ -201,22 +263,35 @@ class Model:
         figures |= {"agc_code": self.code, "trim_a": self.trims[0], "trim_b": self.trims[1]}
         training.plot_trace(lane_case, self.corner.folder / "training.png")
 
+    def predict(self):
+        """The slicer input for the lane's own stimulus at the logic's code, by superposition."""
+        found = runs.responses(self.corner, self.code)
+        self.lowest = runs.lower_corner(found)
+        self.found = above(found)
+        self.prediction = pda.stimulus_eye(self.found, lane_streams(VICTIM), UI, stimulus.EDGE, bench.SENT_BITS)
+        self.figures |= {"predicted_eye_mv": self.prediction.eye * 1e3,
+                         "predicted_swing_mvppd": self.prediction.swing * 1e3,
+                         "sample_delay_ps": self.prediction.delay * 1e12}
+
     def eye(self):
-        """Peak-distortion eye at the logic's code, and the eye for the lane's own stimulus."""
-        corner, figures = self.corner, self.figures
-        found = runs.responses(corner, self.code)
+        """Peak-distortion eye at the logic's code over the regulated swing that predict() found there.
+
+        Each aggressor's runs are bounded by its own PRBS order. O is twice the front_offset row's limit
+        and the slicers' residual is the offset_trimmed row's limit. The slicers' noise is the StrongARM's
+        integration-phase estimate (slicer_noise) at the corner's temperature, from slicer A's gm and
+        integration time in the threshold run.
+        """
+        corner, figures, found = self.corner, self.figures, self.found
         sigma = runs.noise(corner, self.code)
-        lowest = runs.lower_corner(found)
-        found = above(found)
         victim = pda.pulse(*found[2], UI, stimulus.EDGE, VICTIM)
-        aggressors = [pda.pulse(*found[line], UI, stimulus.EDGE, AGGRESSOR) for line in (1, 3)]
-        self.margin = pda.peak_distortion(victim, aggressors, lowest, self.params["front"]["offset_limit_mv"] * 1e-3,
-                                          sigma)
+        aggressors = [(pda.pulse(*found[line], UI, stimulus.EDGE, AGGRESSOR), order)
+                      for line, (order, _) in bench.AGGRESSOR_PATTERNS.items()]
+        slicer_offset = row_limit("offset_trimmed", "mV") * 1e-3
+        slicer_sigma = slicer_noise(self.integration[1], self.integration[0], runs.kelvin())
+        self.margin = pda.peak_distortion(victim, aggressors, self.lowest, self.params["front"]["offset_limit_mv"] * 1e-3,
+                                          sigma, self.prediction.swing, slicer_offset, slicer_sigma)
         figures |= self.margin.figures()
-        figures |= {"noise_mv_rms": sigma * 1e3, "lower_corner_khz": lowest / 1e3}
-        self.prediction = pda.stimulus_eye(found, lane_streams(VICTIM), UI, stimulus.EDGE, bench.SENT_BITS)
-        figures |= {"predicted_eye_mv": self.prediction.eye * 1e3, "predicted_swing_mvppd": self.prediction.swing * 1e3,
-                    "sample_delay_ps": self.prediction.delay * 1e12}
+        figures |= {"noise_mv_rms": sigma * 1e3, "lower_corner_khz": self.lowest / 1e3}
         pda.plot_margin(self.margin, corner.folder / "margin.png")
 
     def check_typical(self):
@@ -229,11 +304,23 @@ class Model:
 
 
 def run(corner):
-    """The whole model at the corner: measure, train, eye."""
+    """The whole model at the corner."""
     model = Model(corner)
     model.measure()
+    model.control_curves()
     model.train()
+    model.predict()
     model.eye()
+    return model
+
+
+def run_for_lane(corner):
+    """What the lane bench's deck and its agreement need: the plant, the logic's code and trims at
+    60 mVppd, the clock buffer's delay and the prediction at the code."""
+    model = Model(corner)
+    model.measure()
+    model.train(lane_only=True)
+    model.predict()
     return model
 
 

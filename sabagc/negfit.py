@@ -22,6 +22,7 @@ NORMALISING_POINTS = 121
 # only the chosen one runs on.
 EVALUATIONS = 100
 POLISH = 1000
+CELLS = 2                     # Gilbert cells in the VGA, each with its gain linear in Vyx
 
 
 class NegFitError(ValueError):
@@ -222,3 +223,86 @@ def fit_neg(vctrl, vyx, floor=FLOOR, tolerance=TOLERANCE, grid_points=GRID_POINT
     (result.span_db, result.span_first, result.span_last), result.floored = widest_span(
         grid, result.evaluate(grid), floor, tolerance)
     return result
+
+
+# Gain through the Gilbert cells
+
+@dataclass
+class CellGain:
+    """Gain against code that a fitted NEG predicts through the VGA's cells, in dB about an unknown G0.
+
+    span_db is its widest dB-linear span, from span_first to span_last (codes).
+    """
+    codes: np.ndarray
+    gains_db: np.ndarray
+    span_db: float
+    span_first: float
+    span_last: float
+
+
+def cell_gain(neg, vctrl_by_code, cells=CELLS, floor=FLOOR, tolerance=TOLERANCE):
+    """Gain against code, G0 + cells x 20 log10|Vyx(Vctrl(code))|, from the fitted NEG and the idac's map.
+
+    In the paper's Section IV-A the level shifter gives Vcpn = sqrt(K45/K67) Vyx (equation 20) and a
+    Gilbert cell's gain is linear in Vcpn (equation 24), so each cell adds 20 log10|Vyx| and two cells
+    in cascade are twice as steep in dB as the NEG. G0 holds the cells' device constants and the fixed
+    gain of the term, pa1 and pa2. The NEG alone cannot give it, so it is left at 0 and only the shape
+    is compared with the transistor gain.
+
+    The transistor gain departs from this shape in three ways. Near the ends of the code range a tail
+    reaches its knee (its device leaves saturation, or its gate drive is set by a PMOS at the rail rather
+    than by Vcpn), so the gain flattens where Vyx still moves. Equations 18 to 24 are square law, while
+    the short input devices run near moderate inversion and velocity saturation, so gm grows more slowly
+    than the root of the tail current and the gain is not exactly linear in Vcpn. And the pa's gain is
+    fixed only while its input common mode is, and the VGA's output common mode moves a little with the
+    tail currents, which tilts the measured curve.
+
+    vctrl_by_code maps codes to Vctrl (V). Codes whose |Vyx| is under floor get no gain and are left out
+    of the span as in fit_neg, so no window spans a zero of Vyx.
+    """
+    if not isinstance(vctrl_by_code, dict) or len(vctrl_by_code) < 2:
+        raise NegFitError("give Vctrl at two codes or more")
+    try:
+        codes = np.array(sorted(vctrl_by_code), float)
+        vctrl = np.array([vctrl_by_code[code] for code in sorted(vctrl_by_code)], float)
+    except (TypeError, ValueError):
+        raise NegFitError("the idac's map must hold numbers") from None
+    if not np.all(np.isfinite(codes)) or not np.all(np.isfinite(vctrl)):
+        raise NegFitError("a code or a Vctrl of the idac's map is not a number")
+    if int(cells) != cells or cells < 1:
+        raise NegFitError(f"the VGA must have a whole number of cells, not {cells}")
+    vyx = np.asarray(neg.evaluate(vctrl), float)
+    if vyx.shape != vctrl.shape or not np.all(np.isfinite(vyx)):
+        raise NegFitError("the fitted NEG gives no Vyx at some Vctrl of the idac's map")
+    gains = cells * 20 * np.log10(np.maximum(np.abs(vyx), 1e-300))
+
+    # each window inside one stretch of |Vyx| >= floor
+    best = (0.0, codes[0], codes[0])
+    above = np.abs(vyx) >= floor
+    edges = np.flatnonzero(np.diff(np.concatenate([[0], above.astype(int), [0]])))
+    for first, last in zip(edges[::2], edges[1::2]):
+        if last - first >= 2:
+            found = dblinear.span(codes[first:last], gains[first:last], tolerance)
+            if found[0] > best[0]:
+                best = found
+    gains[~above] = np.nan
+    return CellGain(codes, gains, *best)
+
+
+def shape_error_db(predicted, measured):
+    """Largest difference between two gain curves on the same codes after the best constant offset (dB).
+
+    The best offset for the largest difference is the middle of the differences' range. Codes where
+    the prediction has no gain are left out.
+    """
+    predicted, measured = np.asarray(predicted, float), np.asarray(measured, float)
+    if predicted.ndim != 1 or predicted.shape != measured.shape:
+        raise NegFitError("the predicted and measured gains must be two equal 1-D arrays")
+    if not np.all(np.isfinite(measured)):
+        raise NegFitError("a measured gain is not a number")
+    difference = predicted - measured
+    difference = difference[np.isfinite(difference)]
+    if len(difference) < 2:
+        raise NegFitError("fewer than two codes carry a predicted gain")
+    return float((difference.max() - difference.min()) / 2)
+

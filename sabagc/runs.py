@@ -6,6 +6,7 @@ the peak detector's flip point and time constants, the slicers' thresholds, the 
 the NEG and idac curves. Nothing here decides how the figures are combined; sabagc/model.py does.
 """
 
+import os
 import re
 
 import numpy as np
@@ -28,6 +29,10 @@ RAMP_CYCLES = 64
 CLK250 = 4 * 2 * UI
 PA2_LOAD = 212               # pa2's load a side, the detector's source impedance in the lane
 NEG_SWEEP = (0.0, 1.6, 0.005)
+# slicer A's integrating nodes and input device in the threshold run, by their flattened names
+SLICER_NODES = ("v(xslicea.x1)", "v(xslicea.x2)")
+SLICER_GM = "@m.xslicea.xm1.msky130_fd_pr__nfet_01v8[gm]"
+INTEGRATION_DROP = 0.5       # V, about the latch NMOS's threshold with body effect
 
 
 class RunError(RuntimeError):
@@ -290,10 +295,12 @@ def common_mode(corner, code):
 
 
 def slicer_thresholds(corner, level):
-    """Input threshold of slicers A and B at two trim codes, from slow differential ramps."""
+    """Input threshold of slicers A and B at two trim codes, from slow differential ramps, the clock buffer's
+    delay, and slicer A's integration time and input gm at the middle trim."""
     period = 2 * UI
     stop = (RAMP_CYCLES + 3) * period
     ramp = f"pwl(0 {-RAMP / 2} {period} {-RAMP / 2} {(RAMP_CYCLES + 1) * period} {RAMP / 2} {stop} {RAMP / 2})"
+    columns = ["v(ramp)", "v(clkp)", "v(cka)", "v(ckb)", "v(da)", "v(db)", *SLICER_NODES, SLICER_GM]
     found = {}
     for code in (TRIM_MID, TRIM_MID + TRIM_STEP):
         body = [f"vcm cm 0 dc {level}", f"vramp ramp 0 {ramp}",
@@ -305,16 +312,63 @@ def slicer_thresholds(corner, level):
                 "xslicea sp sn cka cka ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
                 "xsliceb sp sn ckb 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
                 "cda da 0 10f", "cdb db 0 10f", "cckd ckd 0 10f",
-                bench.control(f"tran {bench.STEP} {stop:.6e}",
-                              ["v(ramp)", "v(clkp)", "v(cka)", "v(ckb)", "v(da)", "v(db)"], "trim.txt")]
+                ".control", "set wr_singlescale", "set wr_vecnames",
+                # a device's gm is kept in a transient only when it is saved by name
+                f"save all {SLICER_GM}",
+                f"tran {bench.STEP} {stop:.6e}", "wrdata trim.txt " + " ".join(columns), ".endc"]
         name = f"trim{code}"
         corner.run(name, f"slicer thresholds at trim {code}", "\n".join(body), channel=False)
-        data = ngspice.table(corner.folder / name / "trim.txt")
+        data = ngspice.table(corner.folder / name / "trim.txt", columns)
         for slicer, clock in (("a", "v(cka)"), ("b", "v(ckb)")):
             found[slicer, code] = stimulus.threshold(data["time"], data["v(ramp)"] * 2, data[clock],
                                                      data[f"v(d{slicer})"], corner.vdd, period)
+        if code == TRIM_MID:
+            integrating = integration(data["time"], data["v(cka)"], *(data[node] for node in SLICER_NODES),
+                                      data[SLICER_GM], corner.vdd)
     delay = stimulus.delay(data["time"], data["v(clkp)"], data["v(cka)"], corner.vdd)
-    return found, delay
+    return found, delay, integrating
+
+
+def integration(time, clock, x1, x2, gm, vdd, drop=INTEGRATION_DROP):
+    """The StrongARM's integration time and its input device's gm averaged over it, medians over the clock's
+    rising edges.
+
+    Each integration runs from the clock crossing vdd/2 rising to the x nodes' common mode falling drop
+    volts below its level at that crossing, where the latch NMOS turns on and regeneration takes over.
+    A fall that comes after the clock has fallen again belongs to no integration.
+    """
+    time = np.asarray(time, float)
+    waves = [np.asarray(wave, float) for wave in (clock, x1, x2, gm)]
+    if any(wave.shape != time.shape for wave in waves) or len(time) < 2:
+        raise RunError("the slicer's clock, x nodes and gm must be waveforms on one time axis")
+    if not all(np.all(np.isfinite(wave)) for wave in [time, *waves]) or np.any(np.diff(time) <= 0):
+        raise RunError("a slicer waveform is garbled")
+    clock, x1, x2, gm = waves
+    common = (x1 + x2) / 2
+    falling = stimulus.crossings(time, clock, vdd / 2, direction=-1)
+    seconds, siemens = [], []
+    for edge in stimulus.crossings(time, clock, vdd / 2, direction=1):
+        start = np.interp(edge, time, common)
+        fallen = stimulus.crossings(time, common, start - drop, after=edge, direction=-1)
+        reset = falling[falling > edge]
+        if len(fallen) == 0 or (len(reset) and fallen[0] > reset[0]):
+            continue
+        end = fallen[0]
+        inside = (time > edge) & (time < end)
+        span = np.concatenate([[edge], time[inside], [end]])
+        seconds.append(end - edge)
+        siemens.append(np.trapezoid(np.interp(span, time, gm), span) / (end - edge))
+    if not seconds:
+        raise RunError(f"the slicer's x nodes never fell {drop} V after a rising clock edge")
+    return float(np.median(seconds)), float(np.median(siemens))
+
+
+def kelvin():
+    """The corner's temperature, from SIGNOFF_TEMP in Celsius."""
+    try:
+        return float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    except (KeyError, ValueError):
+        raise RunError(f"SIGNOFF_TEMP must hold the corner's temperature, not {os.environ.get('SIGNOFF_TEMP')!r}") from None
 
 
 def noise(corner, code):

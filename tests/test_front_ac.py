@@ -56,3 +56,27 @@ def test_table_without_its_column_fails(tmp_path):
         (tmp_path / f"front_ac_{code}.txt").write_text(" frequency other\n 1e3 1\n 1e4 2\n")
     with pytest.raises(Exception, match="no column gain"):
         read(tmp_path)
+
+
+def test_dcoc_corner_is_the_highest_lower_corner_in_either_order():
+    codes = [0, 64, 128, 255]
+    lows = [80e3, 150e3, 100e3, 60e3]
+    for order in (lows, lows[::-1]):
+        tables = {code: (FREQUENCY, band(low, 3e9, 8 - 0.2 * code)) for code, low in zip(codes, order)}
+        assert figures(tables)["dcoc_corner_khz"] == pytest.approx(150, rel=0.03)
+
+
+def test_lower_corner_is_not_the_upper_one():
+    gain = band(100e3, 2e9)
+    assert lower_corner(FREQUENCY, gain) == pytest.approx(100e3, rel=0.03)
+    assert upper_corner(FREQUENCY, gain) == pytest.approx(2e9, rel=0.03)
+    assert lower_corner(FREQUENCY, gain + 20) == pytest.approx(100e3, rel=0.03)
+
+
+def test_lower_corner_of_a_garbled_table_fails():
+    gain = band(100e3, 2e9)
+    gain[10] = np.nan
+    with pytest.raises(CornerError):
+        lower_corner(FREQUENCY, gain)
+    with pytest.raises(CornerError):
+        lower_corner(FREQUENCY[FREQUENCY > 1e9], band(100e3, 2e9)[FREQUENCY > 1e9])

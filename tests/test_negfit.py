@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sabagc.negfit import TABLE_II, NegFitError, fit_neg, g, widest_span, worst_error_db
+from sabagc.negfit import TABLE_II, NegFitError, cell_gain, fit_neg, g, shape_error_db, widest_span, worst_error_db
 
 NEPER_DB = 20 * np.log10(np.e)
 
@@ -160,3 +160,66 @@ def test_bad_floor_fails():
     vctrl = np.linspace(0.3, 0.75, 41)
     with pytest.raises(NegFitError):
         fit_neg(vctrl, exponential(vctrl, 0.15), floor=0.0)
+
+
+# gain through the Gilbert cells
+
+class Exponential:
+    """A NEG whose Vyx is exactly level exp(-(Vctrl - 0.3) / scale)."""
+
+    def __init__(self, scale, level=0.5):
+        self.scale, self.level = scale, level
+
+    def evaluate(self, vctrl):
+        return exponential(np.asarray(vctrl, float), self.scale, self.level)
+
+
+CODES = list(range(0, 256, 8)) + [255]
+LINEAR_IDAC = {code: 0.3 + 0.45 * code / 255 for code in CODES}
+
+
+def test_two_cells_are_twice_as_steep_as_the_neg():
+    found = cell_gain(Exponential(0.15), LINEAR_IDAC)
+    # Vyx falls by 0.45 / 0.15 nepers over the codes, so two cells fall 2 x 3 x 8.69 dB
+    assert found.span_db == pytest.approx(2 * 3 * NEPER_DB, rel=1e-6)
+    assert (found.span_first, found.span_last) == (0, 255)
+    slope = np.polyfit(found.codes, found.gains_db, 1)[0]
+    assert slope == pytest.approx(-2 * NEPER_DB * 0.45 / 0.15 / 255, rel=1e-6)
+    assert cell_gain(Exponential(0.15), LINEAR_IDAC, cells=1).span_db == pytest.approx(3 * NEPER_DB, rel=1e-6)
+
+
+def test_cell_gain_from_a_fitted_neg(exponential_fit):
+    vctrl, fitted = exponential_fit
+    idac = {code: vctrl[0] + (vctrl[-1] - vctrl[0]) * code / 255 for code in CODES}
+    found = cell_gain(fitted, idac)
+    assert found.span_db == pytest.approx(2 * fitted.span_db, rel=0.02)
+
+
+def test_gain_under_the_floor_is_left_out():
+    idac = {code: 0.3 + 1.6 * code / 255 for code in CODES}
+    found = cell_gain(Exponential(0.15), idac)
+    assert np.isnan(found.gains_db[-1]) and not np.isnan(found.gains_db[0])
+    assert found.span_last < 255
+
+
+@pytest.mark.parametrize("idac", [{}, {0: 0.3}, {0: 0.3, 8: np.nan, 16: 0.4}, [0.3, 0.4], {0: 0.3, 8: "high"}])
+def test_garbled_idac_map_fails(idac):
+    with pytest.raises(NegFitError):
+        cell_gain(Exponential(0.15), idac)
+
+
+def test_shape_error_after_the_best_offset():
+    measured = np.array([40.0, 30.0, 20.0, 10.0])
+    assert shape_error_db(measured + 7.0, measured) == pytest.approx(0.0)
+    assert shape_error_db(measured + [7.0, 7.0, 7.0, 8.0], measured) == pytest.approx(0.5)
+    assert shape_error_db(measured + [8.0, 7.0, 7.0, 7.0], measured) == pytest.approx(0.5)
+    assert shape_error_db(measured + [7.0, np.nan, 7.0, 9.0], measured) == pytest.approx(1.0)
+
+
+def test_shape_error_of_garbled_gains_fails():
+    with pytest.raises(NegFitError):
+        shape_error_db([1.0, 2.0], [1.0, np.nan])
+    with pytest.raises(NegFitError):
+        shape_error_db([1.0, 2.0, 3.0], [1.0, 2.0])
+    with pytest.raises(NegFitError):
+        shape_error_db([np.nan, np.nan, 3.0], [1.0, 2.0, 3.0])

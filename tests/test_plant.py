@@ -280,3 +280,41 @@ def test_round_trip_through_a_file(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     assert load(path)["swing"]["s_mvppd"][1][0] == pytest.approx(1200.0)
     assert plant_module.CYCLE_NS == 4.0
+
+
+# the kept typical plant against a fresh one
+
+def moved(key, value):
+    values = params()
+    section, name = key.split(".")
+    values[section] = dict(values[section]) | {name: value}
+    return values
+
+
+@pytest.mark.parametrize("key, kept, within, past", [
+    ("detector.flip_mvppd", 300.0, 309.0, 309.1),                  # 3 %
+    ("detector.flip_mvppd", 300.0, 291.0, 290.9),
+    ("detector.attack_ns", 0.5, 0.7, 0.71),                        # 0.2 ns beats 30 % of a small figure
+    ("detector.attack_ns", 20.0, 26.0, 26.1),                      # and 30 % a large one
+    ("slicer.threshold_a_mv", [-1.5, 9.0], [-0.5, 9.0], [-1.5, 10.01]),
+])
+def test_plant_differences_at_and_past_a_tolerance(key, kept, within, past):
+    assert plant_module.differences(moved(key, within), moved(key, kept)) == []
+    found = plant_module.differences(moved(key, past), moved(key, kept))
+    assert len(found) == 1 and found[0].startswith(f"{key} moved")
+
+
+def test_plant_differences_name_a_missing_figure_and_a_changed_table():
+    fresh = params()
+    del fresh["dcoc"]["loop_gain"]
+    assert plant_module.differences(fresh, params()) == ["dcoc.loop_gain is missing from the fresh plant"]
+    fresh = moved("swing.line_mvppd", [60.0, 125.0])
+    assert plant_module.differences(fresh, params()) == ["the swing table's codes or line swings differ"]
+    fresh = moved("detector.envelope", [[1.0] * 126] * 2)
+    assert "detector.envelope has shape" in plant_module.differences(fresh, params())[0]
+
+
+def test_plant_text_reads_back(tmp_path):
+    path = tmp_path / "plant.toml"
+    path.write_text(plant_module.toml_text(params(), ["kept for a test"]))
+    assert plant_module.differences(load(path), params()) == []

@@ -55,9 +55,28 @@ def test_change_window_after_the_rising_edge():
     assert earliest == pytest.approx(2.3e-9) and latest == pytest.approx(2.6e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_change_window_picks_the_earliest_and_latest_in_either_order(order):
+    launches = np.arange(0, 40e-9, 4e-9)
+    changes = np.array([4e-9 + 2.3e-9, 8e-9 + 1.1e-9, 12e-9 + 2.9e-9, 16e-9 + 2.0e-9])[::order]
+    earliest, latest = change_window(changes, launches[::order])
+    assert earliest == pytest.approx(1.1e-9) and latest == pytest.approx(2.9e-9)
+
+
+def test_change_window_reads_from_the_edge_before_each_change():
+    # a change 0.5 ns before an edge belongs to the edge before it, 3.5 ns late
+    launches = np.arange(0, 40e-9, 4e-9)
+    earliest, latest = change_window([8e-9 + 2.0e-9, 16e-9 - 0.5e-9], launches)
+    assert earliest == pytest.approx(2.0e-9) and latest == pytest.approx(3.5e-9)
+
+
 def test_change_window_without_changes_fails():
     with pytest.raises(TimingError):
         change_window([], [0.0, 4e-9])
+    with pytest.raises(TimingError):
+        change_window([1e-9, 2e-9], [])
+    with pytest.raises(TimingError):
+        change_window([1e-9], [4e-9, 8e-9])
 
 
 def test_words_read_bit_zero_first():

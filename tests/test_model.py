@@ -1,0 +1,108 @@
+import numpy as np
+import pytest
+
+from sabagc import model, training
+from sabagc.model import ModelError, row_limit, settle_clocks, slicer_noise
+from sabagc.training import Result
+from sabagc.runs import integration
+from test_runs import TIME, VDD, slicer
+
+
+# slicer noise
+
+def test_slicer_noise_known_answer():
+    assert slicer_noise(1e-3, 50e-12, 300) == pytest.approx(0.576e-3, abs=0.5e-6)
+
+
+def test_slicer_noise_scales_as_the_root_of_kt_over_gm_t():
+    base = slicer_noise(1e-3, 50e-12, 300)
+    assert slicer_noise(2e-3, 50e-12, 300) == pytest.approx(base / np.sqrt(2))
+    assert slicer_noise(1e-3, 25e-12, 300) == pytest.approx(base * np.sqrt(2))
+    assert slicer_noise(1e-3, 50e-12, 600) == pytest.approx(base * np.sqrt(2))
+
+
+def test_slicer_noise_from_a_threshold_run():
+    # gm rises to 2 mS over a 50 ps integration, so its mean there is 1 mS
+    seconds, siemens = integration(TIME, *slicer(seconds=50e-12, gm_top=2e-3), VDD)
+    assert slicer_noise(siemens, seconds, 300) == pytest.approx(0.576e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("values", [(0.0, 50e-12, 300), (1e-3, -50e-12, 300), (1e-3, 50e-12, np.nan)])
+def test_slicer_noise_needs_positive_figures(values):
+    with pytest.raises(ModelError):
+        slicer_noise(*values)
+
+
+# sign-off limits
+
+def config(tmp_path, main, limits=None):
+    if limits is not None:
+        (tmp_path / "limits.toml").write_text(limits)
+    path = tmp_path / "lane.toml"
+    path.write_text(main)
+    return path
+
+
+ROW = '[[spec]]\nname = "offset_trimmed"\nfigure = "slicer_offset.offset_trimmed_mv"\n'
+
+
+def test_row_limit_through_include(tmp_path):
+    path = config(tmp_path, 'include = "limits.toml"\n', ROW + 'max = 10\nunit = "mV"\n')
+    assert row_limit("offset_trimmed", "mV", path, tmp_path) == 10.0
+    path = config(tmp_path, 'include = ["limits.toml"]\n')
+    assert row_limit("offset_trimmed", "mV", path, tmp_path) == 10.0
+
+
+def test_project_limits():
+    assert model.offset_limit_mv() == 4.0
+    assert row_limit("offset_trimmed", "mV") == 10.0
+
+
+@pytest.mark.parametrize("limits, message", [
+    ('[[spec]]\nname = "offset_untrimmed"\nmax = 10\nunit = "mV"\n', "no offset_trimmed row"),
+    (ROW + 'unit = "mV"\n', "must hold a max in mV"),
+    (ROW + 'max = 10\nunit = "uV"\n', "must hold a max in mV"),
+    (ROW + 'max = "ten"\nunit = "mV"\n', "must hold a max in mV"),
+    (ROW + 'max = 10\nunit = "mV\n', "cannot read"),
+])
+def test_row_limit_failures(tmp_path, limits, message):
+    path = config(tmp_path, 'include = "limits.toml"\n', limits)
+    with pytest.raises(ModelError, match=message):
+        row_limit("offset_trimmed", "mV", path, tmp_path)
+
+
+def test_row_limit_with_a_missing_include_fails(tmp_path):
+    path = config(tmp_path, 'include = "gone.toml"\n')
+    with pytest.raises(ModelError, match="cannot read"):
+        row_limit("offset_trimmed", "mV", path, tmp_path)
+
+
+def test_row_given_twice_fails(tmp_path):
+    path = config(tmp_path, 'include = "limits.toml"\n' + ROW + 'max = 12\nunit = "mV"\n', ROW + 'max = 10\nunit = "mV"\n')
+    with pytest.raises(ModelError, match="2 offset_trimmed rows"):
+        row_limit("offset_trimmed", "mV", path, tmp_path)
+
+
+# training row
+
+def case(settle_words, words=2000, settled=True):
+    return Result(name="train_60", ready=settled, agc_settled=settled, settle_words=settle_words, agc_timeout=False,
+                  cal_fail=False, code=56, trim_a=34, trim_b=34, s_final_mvppd=300.0, trace=[], prbs_lock=True,
+                  errors=0, words=words)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settle_clocks_is_the_slowest_case_in_either_order(order):
+    assert settle_clocks([case(706), case(994), case(310)][::order]) == 994
+
+
+def test_an_unsettled_case_fails_the_row_however_early_it_stopped():
+    # a failed case stops 256 words after its flag, so its own count is short
+    results = [case(706), case(None, words=450, settled=False), case(994)]
+    assert settle_clocks(results) == training.Case.max_words > 4096
+    assert settle_clocks([case(706), case(None, words=20000, settled=False)]) == 20000
+
+
+def test_settle_clocks_needs_a_case():
+    with pytest.raises(ModelError):
+        settle_clocks([])

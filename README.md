@@ -163,7 +163,7 @@ published design and a comparison with published AGC amplifiers.
 |---|---|
 | `doc/plots/channel_loss.png` | the channel's loss and crosstalk (`make plots`) |
 | `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, transistors with the VGA extracted and the model overlaid (`make lane`) |
-| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (`make lane`) |
+| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (`make model`) |
 | `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (`make lane`) |
 | `doc/plots/vga_layout.png` | the drawn VGA (`make layout-plot`) |
 
@@ -184,7 +184,7 @@ Two commands do all the set-up on a fresh machine (each installs the Python
 packages first):
 
 ```
-make lane    # the model, the logic's training and the whole lane at tt: figures and plots
+make lane    # the plant, the logic's training at 60 mVppd and the whole lane at tt: figures and plots
 make test    # unit tests, then signoff run on each configuration in signoff/
 ```
 
@@ -195,7 +195,7 @@ Other targets: `make gds` draws the VGA into `build/gds/vga.gds` (every
 signoff run takes it from there, and it is never committed), `make plant`
 regenerates the typical plant that the logic bench runs on (after any circuit
 change, because the own row typical_plant fails while the kept plant differs
-from the model's fresh runs at tt), `make logic` runs the logic bench, `make flow` takes the logic through
+from the model's fresh runs at tt), `make model` runs the whole model at tt and draws its eye against phase, `make logic` runs the logic bench, `make flow` takes the logic through
 the stock flow (about 8 minutes on four threads), and
 `make crossings` runs the crossed corners outside CI and writes
 `doc/crossings.rst`.
