@@ -189,6 +189,37 @@ Swing twice the target
    three PRBS streams through them, and corrects the code twice. The
    predicted swing was 297 mVppd against 294 mVppd in the transient.
 
+Compression read before the code settled
+   The swing run stepped the code and the line swing every 137 bits and read
+   S over the 127 bits that followed the first 10. The front end takes about
+   15 ns to settle after a step of 25 codes, and at ss_hot the extremes of
+   the 120, 250 and 500 mVppd segments fell 10 to 18 bits after the step,
+   where the swing over 10 bits was 305 to 390 mVppd against about 300
+   mVppd later on. The run also read other bits than the superposition that
+   it was divided by (the aggressors' alignment moved the linear S by 0.97 to
+   1.005). compression_250 and compression_500 read 1.26 and 1.29 where the
+   settled figures are 1.05 and 1.07 (ss_hot). The run now plays only the
+   pieces of the stimulus that hold each swing's predicted extremes, each
+   with 12 bits of history and 32 bits after a code step (within 0.3 % of 56
+   bits), and reads S on the same bits as the superposition.
+
+Breakpoints in the detector's drive
+   The detector's drive was a PWL source with four corners a UI. ngspice cuts
+   its step after every breakpoint, so the 1.6 us run took about 65000 steps
+   of 19 ps and 250 CPU seconds. The drives of the detector and swing runs are
+   now B sources whose pwl of time sets no breakpoints, which took both runs
+   to about 60 % of their CPU time with their figures within 1 % (ss_hot).
+   The staircase also lost its top level and most of its last, which no
+   corner reached or read.
+
+Readings weighted by the solver's steps
+   The detector's means of pk - ref over each level, the drive's gain and the
+   droop were taken over the run's own time points, which bunch where the
+   solver shortens its step. With the step changed, the flip read 1 % lower at
+   tt on the same circuit. Every column is now read on an even 10 ps grid, and
+   the runs before and after the change agree within 0.12 %. The new reading
+   puts the flip 1 % above the old one (307.5 against 304.4 mVppd, tt).
+
 Main job failed on an open row
    ``signoff sim`` exits 1 while any row of the bench is open, and the
    agreement row stays open until the model exists, so ``make lane`` stopped
@@ -386,6 +417,17 @@ for the best rational filter (it needs complex zeros near 2.2 to 2.7 GHz) and
 (20 mV, 6.4 % of S) and N take the rest. The 25 % row would need an offset limit of 5 mV or
 less, about 1 mV rms of noise and 32 % before O and N at ff_cold, so the row
 stays open as out of reach for this channel and front end.
+
+The eye is read against S, the regulated swing that superposition gives for
+the lane's stimulus at the logic's code, and each aggressor's runs are bounded
+by its own PRBS order (9 and 11). ``decision_mv`` is the eye as the slicers see
+it: their trimmed residual (the offset_trimmed row's 10 mV) costs twice its
+size, and their noise adds to the front end's in power. The slicers' noise is
+estimated from the StrongARM's integration phase, sigma^2 = 4 k T / (gm T_int),
+with gm slicer A's input device averaged over T_int, and T_int from the clock's
+rising edge to the x nodes' common mode falling 0.5 V, about where the latch's
+NMOS turns on. The threshold run gives T_int = 26 ps and gm = 0.82 mS at tt
+(0.88 mV rms), and 38 ps and 0.61 mS at ss_hot (0.95 mV rms).
 
 Peaking against crosstalk
    The PAs' 4 dB of boost at 1 GHz amplified the neighbours' far-end

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 from pathlib import Path
 
 from . import ngspice, stimulus
@@ -54,7 +55,20 @@ class Corner:
         return f"* {title} at {self.name}\n{includes}\n{options}\nvdd vdd 0 {self.vdd}\n{body}\n.end\n"
 
     def run(self, name, title, body, channel=True, options=""):
-        return ngspice.run(self.deck(title, body, channel, options), self.folder / name, name)
+        before = cpu_seconds()
+        log = ngspice.run(self.deck(title, body, channel, options), self.folder / name, name)
+        self.note_cpu(name, cpu_seconds() - before)
+        return log
+
+    def note_cpu(self, name, seconds):
+        """Adds a run's CPU seconds to cpu_seconds.txt in the corner's folder, for the CI budget."""
+        with open(self.folder / "cpu_seconds.txt", "a") as table:
+            table.write(f"{name} {seconds:.1f}\n")
+
+
+def cpu_seconds():
+    """CPU seconds of every finished child process: ngspice, and Icarus under cocotb."""
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def with_standins(netlist, names):
@@ -107,13 +121,14 @@ def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0):
 
 
 def line_sources(victim, aggressors=None):
-    """Victim on line 2 and aggressors on lines 1 and 3, each 50 ohm a side and AC-coupled."""
+    """Victim on line 2 and aggressors on lines 1 and 3, each 50 ohm a side and AC-coupled. A source
+    given as an expression (v = ...) is behavioural, and is not named vl... for alter."""
     lines, sources = [], {2: victim}
     if aggressors:
         sources[1], sources[3] = aggressors
     for line in (1, 2, 3):
         positive, negative = sources.get(line, ("dc 0.9", "dc 0.9"))
-        lines += [f"vl{line}p l{line}p_s 0 {positive}", f"vl{line}n l{line}n_s 0 {negative}",
+        lines += [source(f"l{line}p", f"l{line}p_s", positive), source(f"l{line}n", f"l{line}n_s", negative),
                   f"rl{line}p l{line}p_s l{line}p_r 50", f"rl{line}n l{line}n_s l{line}n_r 50",
                   f"cl{line}p l{line}p_r ch{line}p 10n", f"cl{line}n l{line}n_r ch{line}n 10n"]
     lines += ["xchannel ch1p ch1n ch2p ch2n ch3p ch3n f1p f1n inp inn f3p f3n 0 channel",
@@ -121,6 +136,11 @@ def line_sources(victim, aggressors=None):
               "vaux vaux 0 dc {vdd}", "vcmx vcmx_s 0 dc 1.2", "rcmx vcmx_s vcmx 50",
               "xterm1 f1p f1n vcmx vaux 0 term", "xterm3 f3p f3n vcmx vaux 0 term"]
     return lines
+
+
+def source(name, node, value):
+    """A voltage source from node to ground, behavioural where its value is an expression (v = ...)."""
+    return f"{'b' if value.startswith('v =') else 'v'}{name} {node} 0 {value}"
 
 
 def clock_sources(corner, rising):

@@ -1,7 +1,6 @@
 """Lane bench: the model and the logic's training at one corner, then the whole transistor lane at the
 logic's code and trims."""
 
-import resource
 import sys
 
 import numpy as np
@@ -29,9 +28,9 @@ def run_lane(corner, code, trim, sample_delay, clock_delay):
         "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), *bench.clock_sources(corner, sample),
         f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
         bench.control(f"tran {bench.STEP} {stop:.6e}", saves, "lane.txt")]
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = bench.cpu_seconds()
     corner.run("lane", "lane", "\n".join(body))
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    seconds = bench.cpu_seconds() - before
     return ngspice.table(corner.folder / "lane" / "lane.txt"), victim_bits, seconds
 
 

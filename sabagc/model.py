@@ -7,7 +7,6 @@ real logic, and the eye is read by peak distortion at the code that the logic fi
 """
 
 import math
-import resource
 import sys
 import tomllib
 from pathlib import Path
@@ -69,11 +68,22 @@ def superposed(found, streams, grid):
     return pda.superpose(found, streams, UI, stimulus.EDGE, grid)
 
 
-def predicted_swing(found, victim):
-    """S over one victim period of the lane's stimulus, from superposition."""
+def swing_stretch(found, victim):
+    """Two victim periods of the lane's stimulus from its first bit, by superposition: times and volts."""
     grid = np.arange(IDLE, IDLE + 2 * PATTERN * UI, UI / 32)
-    wave = superposed(found, lane_streams(victim), grid)
+    return grid, superposed(found, lane_streams(victim), grid)
+
+
+def predicted_swing(found, victim):
+    """S over the stretch, from superposition."""
+    wave = swing_stretch(found, victim)[1]
     return wave.max() - wave.min()
+
+
+def extremes(found, victim):
+    """Times of the largest and the smallest value over the stretch (s)."""
+    grid, wave = swing_stretch(found, victim)
+    return grid[np.argmax(wave)], grid[np.argmin(wave)]
 
 
 def envelope(found, victim, cycles=PATTERN):
@@ -185,7 +195,8 @@ class Model:
         linear_swings = [predicted_swing(found, swing) for swing in SWINGS]
         codes = [code_for_gain(gains, gain_at(gains, reference) + 20 * math.log10(TARGET / swing))
                  for swing in linear_swings]
-        transistor = runs.swing_segments(corner, SWINGS, codes)
+        peaks = [extremes(found, swing) for swing in SWINGS]
+        transistor = runs.swing_segments(corner, SWINGS, codes, peaks)
         table = swing_table(gains, reference, linear_swings, list(zip(codes, transistor)), TABLE_CODES)
         level, mute = runs.common_mode(corner, reference)
         detected = runs.detector(corner, lambda time: superposed(found, lane_streams(VICTIM, 0.0), time), level)
@@ -239,7 +250,9 @@ class Model:
         if not lane_only:
             least = plant.least_regulated_swing(self.params)
             cases.append(training.Case(name="below_range", line_mvppd=least / 2))
+        before = bench.cpu_seconds()
         self.results = training.run(self.params, cases, self.corner.folder / "training")
+        self.corner.note_cpu("training", bench.cpu_seconds() - before)
         figures = self.figures
         swept = self.results[:len(swings)]
         for result in swept:
@@ -330,7 +343,7 @@ def main():
     stale = model.check_typical()
     if stale is not None:
         model.figures["typical_plant_differences"] = len(stale)
-    model.figures["model_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    model.figures["model_cpu_s"] = bench.cpu_seconds()
     for name, value in model.figures.items():
         print(f"{name} = {value:.6g}")
     for line in stale or []:

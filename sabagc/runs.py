@@ -12,13 +12,12 @@ import re
 import numpy as np
 
 from . import bench, front_ac, ngspice, stimulus
-from .bench import CODE_BITS, IDLE, TARGET, TRIM_BITS, TRIM_MID, UI
+from .bench import AGGRESSOR, CODE_BITS, IDLE, TARGET, TRIM_BITS, TRIM_MID, UI
 from .prbs import prbs
 
 GAIN_FREQUENCY = 100e6       # above the DCOC corner, below the roll-off
 RESPONSE_POINTS = 100        # a decade, enough to follow the phase up to 16 GHz
 RESPONSE_TOP = 16e9
-SEGMENT_SETTLE = 10          # bits after a swing or code change before S is read
 PATTERN = 127                # PRBS7's period
 # S is read from peaks that last a bit or more behind a 1.6 GHz roll-off, so 40 ps steps lose
 # little of it against 10 ps, at about half the CPU time.
@@ -37,6 +36,17 @@ INTEGRATION_DROP = 0.5       # V, about the latch NMOS's threshold with body eff
 
 class RunError(RuntimeError):
     pass
+
+
+def behavioural(points):
+    """A B source's value that follows (time, volts) points.
+
+    Every corner of a PWL source is a breakpoint, after which ngspice cuts its step to a tenth of the
+    corner's spacing, so the detector's drive, with 4 corners a UI, held its run near 19 ps steps. A B
+    source's pwl of time sets no breakpoints and the run steps at its print step or less. That cut the
+    detector and swing runs' CPU time by about 40 % at ss_hot, for figures within 1 %.
+    """
+    return f"v = {stimulus.pwl_of_time(points)}"
 
 
 # Front end's gain and responses
@@ -102,30 +112,102 @@ def lower_corner(found):
 
 # S on transistors
 
-def swing_segments(corner, swings, codes):
-    """S at the slicer input at each line swing, each at its own code, in one transient of the front end."""
-    length = SEGMENT_SETTLE + PATTERN
-    count = len(swings) * length
-    amplitudes = np.repeat(swings, length)
-    bits = prbs(7, count)
-    stop = IDLE + count * UI
-    steps = [(0.0, codes[0])] + [(IDLE + index * length * UI - UI / 2, code) for index, code in enumerate(codes)][1:]
-    victim = tuple(stimulus.nrz(bits, IDLE, UI, stimulus.EDGE, 0.9, sign * amplitudes / 2) for sign in (1, -1))
-    body = bench.line_sources(victim, bench.aggressor_lines(stop)) + [
+# The transient plays only the pieces of the lane's stimulus where superposition puts each swing's
+# largest and smallest values, so that S on transistors and S from superposition are read on the same
+# bits. Each piece starts SEGMENT_HISTORY bits ahead of its extreme, for the lane's delay and its ISI,
+# and a swing's first piece starts SEGMENT_CODE_SETTLE bits ahead, because the front end takes about
+# 15 ns to settle after a step of 25 codes (32 bits read within 0.3 % of 56 at ss_hot).
+SEGMENT_HISTORY = 12
+SEGMENT_CODE_SETTLE = 32
+SEGMENT_AFTER = 2            # bits played after an extreme's own bit
+SEGMENT_LEAD = 4             # bits of idle victim before the first piece, with the aggressors running
+
+
+def swing_pieces(extremes, start=IDLE):
+    """The transient's plan: its pieces, each (swing index, first bit of the stimulus, bits), and its reads,
+    each (swing index, time in the transient, +1 for a largest value or -1 for a smallest). The
+    transient's first bit launches at start.
+
+    extremes holds each swing's (time of the largest value, time of the smallest) in the lane's stimulus.
+    Victim bit n of the stimulus launches at IDLE + n UI, and pieces of one swing that overlap are merged.
+    A piece may start before bit 0, where the stimulus is the periodic one that superposition assumes.
+    """
+    pieces, reads, slot = [], [], 0
+    for index, times in enumerate(extremes):
+        if len(times) != 2 or not all(np.isfinite(times)) or min(times) < IDLE:
+            raise RunError(f"swing {index} needs the times of its largest and smallest values, not {times}")
+        spans = sorted((int((moment - IDLE) // UI), moment, sign) for moment, sign in zip(times, (1, -1)))
+        merged = []
+        for bit, moment, sign in spans:
+            first = bit - (SEGMENT_HISTORY if merged else SEGMENT_CODE_SETTLE)
+            last = bit + SEGMENT_AFTER
+            if merged and first <= merged[-1][1] + 1:
+                merged[-1][1] = max(merged[-1][1], last)
+                merged[-1][2].append((moment, sign))
+            else:
+                merged.append([first, last, [(moment, sign)]])
+        for first, last, marks in merged:
+            pieces.append((index, first, last - first + 1))
+            reads += [(index, moment - IDLE + start + (slot - first) * UI, sign) for moment, sign in marks]
+            slot += last - first + 1
+    return pieces, reads
+
+
+def read_swings(time, slicer, reads, count):
+    """S of each swing: its largest read less its smallest, each within a UI of its predicted time."""
+    time, slicer = np.asarray(time, float), np.asarray(slicer, float)
+    if time.shape != slicer.shape or len(time) < 2 or not np.all(np.isfinite(slicer)):
+        raise RunError("the swing run's slicer input is missing or garbled")
+    highs, lows = {}, {}
+    for index, moment, sign in reads:
+        window = (time >= moment - UI) & (time <= moment + UI)
+        if window.sum() < 4:
+            raise RunError(f"the swing run holds too few points around {moment * 1e9:.3f} ns")
+        if sign > 0:
+            highs[index] = max(highs.get(index, -np.inf), slicer[window].max())
+        else:
+            lows[index] = min(lows.get(index, np.inf), slicer[window].min())
+    if sorted(highs) != list(range(count)) or sorted(lows) != list(range(count)):
+        raise RunError(f"the swing run's reads do not give a largest and a smallest value for each of its {count} "
+                       "swings")
+    return [float(highs[index] - lows[index]) for index in range(count)]
+
+
+def swing_segments(corner, swings, codes, extremes):
+    """S at the slicer input at each line swing, each at its own code, in one transient of the front end
+    that plays the pieces of the lane's stimulus around each swing's extremes (swing_pieces)."""
+    start = SEGMENT_LEAD * UI
+    pieces, reads = swing_pieces(extremes, start)
+    victim_pattern = prbs(7, PATTERN)
+    played = [first + bit for _, first, count in pieces for bit in range(count)]
+    bits = [victim_pattern[bit % PATTERN] for bit in played]
+    amplitudes = np.concatenate([np.full(count, swings[index]) for index, _, count in pieces])
+    stop = start + len(bits) * UI
+
+    # Each aggressor bit launches half a UI after the victim bit that it follows in the stimulus, where
+    # the aggressors run from time 0 and the victim from IDLE. The lead plays the bits before the first piece.
+    late = int(round(IDLE / UI))
+    paired = [*range(played[0] - SEGMENT_LEAD, played[0]), *played, played[-1] + 1, played[-1] + 2]
+    aggressors = []
+    for order, state in bench.AGGRESSOR_PATTERNS.values():
+        pattern = prbs(order, 2 ** order - 1, state)
+        sequence = [pattern[(bit + late) % len(pattern)] for bit in paired]
+        aggressors.append(tuple(behavioural(stimulus.nrz_points(sequence, UI / 2, UI, stimulus.EDGE, 0.9,
+                                                                sign * AGGRESSOR / 2, idle=False))
+                                for sign in (1, -1)))
+    victim = tuple(behavioural(stimulus.nrz_points(bits, start, UI, stimulus.EDGE, 0.9, sign * amplitudes / 2))
+                   for sign in (1, -1))
+
+    starts = np.cumsum([0] + [count for _, _, count in pieces])
+    steps = [(0.0, codes[pieces[0][0]])] + [(start + first * UI - UI / 2, codes[index])
+                                            for (index, _, _), first in zip(pieces[1:], starts[1:])]
+    body = bench.line_sources(victim, aggressors) + [
         line for line in bench.front_with_loads(corner, codes[0]) if not line.startswith(("vc", "rc"))]
     body += bench.code_steps("c", steps, CODE_BITS, corner.vdd)
     body.append(bench.control(f"tran {SEGMENT_STEP} {stop:.6e}", ["v(sp)", "v(sn)"], "swing.txt"))
     corner.run("swing", "regulated swing against line swing", "\n".join(body))
     data = ngspice.table(corner.folder / "swing" / "swing.txt", ["time", "v(sp)", "v(sn)"])
-    slicer = data["v(sp)"] - data["v(sn)"]
-    found = []
-    for index in range(len(swings)):
-        start = IDLE + (index * length + SEGMENT_SETTLE) * UI
-        window = (data["time"] >= start) & (data["time"] <= start + PATTERN * UI)
-        if window.sum() < PATTERN:
-            raise RunError(f"the swing run holds too few points in segment {index}")
-        found.append(float(slicer[window].max() - slicer[window].min()))
-    return found
+    return read_swings(data["time"], data["v(sp)"] - data["v(sn)"], reads, len(swings))
 
 
 # The hold node follows S with a time constant of 50 to 200 ns, slowest when it droops, so the flip
@@ -135,13 +217,17 @@ def swing_segments(corner, swings, codes):
 # one level, because the hold's ripple is small against a step, so it cannot place the flip inside
 # a step; it must cross a half at the same step as pk - ref or the next, or the run fails. The
 # first level, from no signal, gives the large-signal attack, the step across the flip the
-# small-signal time constant, and a last step down the droop.
+# small-signal time constant, and a last step down the droop. Each level keeps its 200 ns, because
+# a shorter one reads more of the step before it and moves the flip. The top level gives about
+# 330 mVppd at the slicer input, above the highest flip seen at any corner (311 mVppd).
 # Each entry: (ns, share of the target swing)
-DETECTOR_LEVELS = tuple(round(0.78 + 0.08 * index, 2) for index in range(7))
-DETECTOR_PLAN = tuple((200, share) for share in DETECTOR_LEVELS) + ((200, DETECTOR_LEVELS[0]),)
+DETECTOR_LEVELS = tuple(round(0.78 + 0.08 * index, 2) for index in range(6))
+DETECTOR_DROOP = 4e-9        # read after the last step down
+DETECTOR_PLAN = tuple((200, share) for share in DETECTOR_LEVELS) + ((10, DETECTOR_LEVELS[0]),)
 DETECTOR_READ = 100e-9       # the end of each level that is read
 DETECTOR_STEP = "100p"
-DETECTOR_POINTS = 4          # PWL points a UI; the slicer input has little above 4 GHz
+DETECTOR_GRID = 10e-12       # even grid on which the run is read
+DETECTOR_POINTS = 4          # drive points a UI; the slicer input has little above 4 GHz
 DETECTOR_COLUMNS = ("time", "v(xpk.hp)", "v(pk)", "v(ref)", "v(clk)", "v(pd_high)", "v(sp_s)", "v(sn_s)", "v(sp)", "v(sn)")
 
 
@@ -165,7 +251,7 @@ def detector(corner, lane_wave, level):
     drive = detector_profile(time)[0] * TARGET * wave
     points_p = list(zip(time, level + drive / 2))
     points_n = list(zip(time, level - drive / 2))
-    body = [f"vsp sp_s 0 {stimulus.pwl(points_p)}", f"vsn sn_s 0 {stimulus.pwl(points_n)}",
+    body = [f"bsp sp_s 0 {behavioural(points_p)}", f"bsn sn_s 0 {behavioural(points_n)}",
             f"rsp sp_s sp {PA2_LOAD}", f"rsn sn_s sn {PA2_LOAD}",
             "xbias vbn vbp vneg vdd 0 bias",
             "xpk sp sn pk ref vbn vdd 0 pkdet",
@@ -186,6 +272,10 @@ def detector_figures(data, vdd):
     missing = [name for name in DETECTOR_COLUMNS if name not in data]
     if missing:
         raise RunError(f"the detector run wrote no {', '.join(missing)}")
+    # The run's own time points bunch where its step shrinks, at the clock's edges among others, and
+    # would weigh every mean and fit, so each column is read on an even grid.
+    even = np.arange(data["time"][0], data["time"][-1], DETECTOR_GRID)
+    data = {name: np.interp(even, data["time"], data[name]) for name in DETECTOR_COLUMNS}
     time = data["time"]
     hold = data["v(xpk.hp)"]
     share, starts = detector_profile(time)
@@ -214,13 +304,13 @@ def detector_figures(data, vdd):
     above = np.nonzero(inputs >= 0)[0]
     if len(above) == 0 or above[0] == 0:
         raise RunError(f"pkdet's output pk - ref does not cross zero between {swings[0] * 1e3:.0f} and "
-                         f"{swings[-1] * 1e3:.0f} mVppd of S ({np.round(1e3 * inputs, 1).tolist()} mV)")
+                       f"{swings[-1] * 1e3:.0f} mVppd of S ({np.round(1e3 * inputs, 1).tolist()} mV)")
     cross = above[0]
     # pdcomp's own offset may move its flip to the step on either side of pk - ref's zero, no further
     decided_high = np.nonzero(duties >= 0.5)[0]
     if len(decided_high) == 0 or abs(decided_high[0] - cross) > 1:
         raise RunError(f"pd_high's duty ({np.round(duties, 2).tolist()}) does not cross a half at the step where "
-                         f"pk - ref crosses zero ({np.round(1e3 * inputs, 1).tolist()} mV)")
+                       f"pk - ref crosses zero ({np.round(1e3 * inputs, 1).tolist()} mV)")
     flip = float(np.interp(0.0, inputs[cross - 1:cross + 1], swings[cross - 1:cross + 1]))
 
     # hold against S over the levels around the flip
@@ -230,7 +320,10 @@ def detector_figures(data, vdd):
     # the step across the flip is small, so the pattern's ripple is averaged over four clk250 cycles
     small = settle_time(time, hold, starts[cross], starts[cross + 1], window=4 * CLK250)
     last = len(DETECTOR_LEVELS)
-    after = (time >= starts[last]) & (time < starts[last] + 4e-9)
+    if time[-1] < starts[last] + DETECTOR_DROOP - DETECTOR_GRID:
+        raise RunError(f"the detector run ends before its droop is read, {DETECTOR_DROOP * 1e9:.3g} ns after the "
+                       "last step down")
+    after = (time >= starts[last]) & (time < starts[last] + DETECTOR_DROOP)
     droop = -np.polyfit(time[after], hold[after], 1)[0] / sensitivity
     return {"flip_mvppd": flip * 1e3, "attack_ns": attack * 1e9, "droop_mvppd_per_ns": droop * 1e3 / 1e9,
             "small_signal_ns": small * 1e9, "hold_v_per_vppd": sensitivity, "detector_input_gain": gain}

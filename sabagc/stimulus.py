@@ -15,6 +15,11 @@ def nrz(bits, first_edge, ui, edge, middle, amplitude, idle=True):
 
     amplitude is one value or one for each bit.
     """
+    return pwl(nrz_points(bits, first_edge, ui, edge, middle, amplitude, idle))
+
+
+def nrz_points(bits, first_edge, ui, edge, middle, amplitude, idle=True):
+    """The (time, volts) corners of nrz's waveform."""
     amplitudes = np.broadcast_to(np.asarray(amplitude, float), (len(bits),))
     level = middle if idle else middle + amplitudes[0] * (2 * bits[0] - 1)
     points = [(0.0, level)]
@@ -24,7 +29,7 @@ def nrz(bits, first_edge, ui, edge, middle, amplitude, idle=True):
             start = first_edge + index * ui
             points += [(start, level), (start + edge, new)]
             level = new
-    return pwl(points)
+    return points
 
 
 def pwl(points):
@@ -34,6 +39,14 @@ def pwl(points):
     words = text.split(" ")
     lines = [" ".join(words[index:index + 16]) for index in range(0, len(words), 16)]
     return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def pwl_of_time(points):
+    """B-source expression that follows (time, volts) points, linear between them and held after the last."""
+    values = [f"{number:.6e}" if index % 2 == 0 else f"{number:.6g}"
+              for point in points for index, number in enumerate(point)]
+    lines = [", ".join(values[index:index + 16]) for index in range(0, len(values), 16)]
+    return "pwl(time,\n+ " + ",\n+ ".join(lines) + ")"
 
 
 def output_loads():

@@ -88,3 +88,24 @@ def test_missing_column_fails():
     with pytest.raises(RunError, match="v\\(pk\\)"):
         detector_figures(run(0.300, drop="v(pk)"), VDD)
 
+
+
+def test_droop_of_the_last_step_down():
+    data = run(0.300)
+    _, starts = detector_profile(data["time"])
+    after = data["time"] >= starts[-2]
+    # the hold falls at 0.2 mV/ns from the step down, read on points that bunch at its start
+    data["v(xpk.hp)"] = np.where(after, data["v(xpk.hp)"][after][0] - 0.2e6 * (data["time"] - starts[-2]),
+                                 data["v(xpk.hp)"])
+    keep = ~after | (data["time"] < starts[-2] + 0.5e-9) | (np.arange(len(after)) % 7 == 0)
+    data = {name: values[keep] for name, values in data.items()}
+    figures = detector_figures(data, VDD)
+    assert figures["droop_mvppd_per_ns"] == pytest.approx(0.2 / figures["hold_v_per_vppd"], rel=0.01)
+
+
+def test_run_that_stops_before_the_droop_is_read_fails():
+    data = run(0.300)
+    _, starts = detector_profile(data["time"])
+    keep = data["time"] < starts[-2] + 1e-9
+    with pytest.raises(RunError, match="droop"):
+        detector_figures({name: values[keep] for name, values in data.items()}, VDD)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sabagc.bench import UI, BenchError
+from sabagc.bench import UI, BenchError, line_sources
 from sabagc.lane import agreement, energy_per_bit, regulated_swing
 
 TIME = np.arange(0, 100e-9, 10e-12)
@@ -67,3 +67,9 @@ def test_agreement_is_a_share_of_the_transistor_eye(predicted, measured, expecte
 def test_agreement_with_a_closed_or_missing_eye_fails(predicted, measured):
     with pytest.raises(BenchError):
         agreement(predicted, measured)
+
+
+def test_line_sources_take_an_expression_as_a_behavioural_source():
+    lines = line_sources(("v = pwl(time, 0, 0.9, 1e-9, 0.93)", "dc 0.9"))
+    assert "bl2p l2p_s 0 v = pwl(time, 0, 0.9, 1e-9, 0.93)" in lines
+    assert "vl2n l2n_s 0 dc 0.9" in lines and "vl1p l1p_s 0 dc 0.9" in lines

@@ -97,3 +97,61 @@ def test_settle_time_of_a_flat_hold_fails():
     with pytest.raises(RunError, match="63 %"):
         runs.settle_time(time, np.full_like(time, 0.5), 50e-9, 400e-9)
 
+
+# swing pieces
+
+def test_swing_pieces_play_each_extreme_with_its_history():
+    high, low = runs.IDLE + 60.25 * runs.UI, runs.IDLE + 120.5 * runs.UI
+    pieces, reads = runs.swing_pieces([(high, low)])
+    # the swing's first piece follows its code step and starts further ahead
+    settle, history, after = runs.SEGMENT_CODE_SETTLE, runs.SEGMENT_HISTORY, runs.SEGMENT_AFTER
+    assert pieces == [(0, 60 - settle, settle + after + 1), (0, 120 - history, history + after + 1)]
+    assert reads[0] == (0, pytest.approx(runs.IDLE + (settle + 0.25) * runs.UI), 1)
+    assert reads[1] == (0, pytest.approx(runs.IDLE + (settle + after + 1 + history + 0.5) * runs.UI), -1)
+    # a transient whose first bit launches at 2 ns reads 18 ns earlier
+    early = runs.swing_pieces([(high, low)], 2e-9)[1]
+    assert early[0][1] == pytest.approx(reads[0][1] - runs.IDLE + 2e-9)
+
+
+def test_swing_pieces_merge_when_the_extremes_are_close_and_keep_the_order():
+    low, high = runs.IDLE + 60.5 * runs.UI, runs.IDLE + 65.5 * runs.UI
+    pieces, reads = runs.swing_pieces([(high, low), (high, low)])
+    length = 5 + runs.SEGMENT_CODE_SETTLE + runs.SEGMENT_AFTER + 1
+    assert [(index, count) for index, _, count in pieces] == [(0, length), (1, length)]
+    assert [sign for _, _, sign in reads] == [-1, 1, -1, 1]
+    assert reads[2][1] - reads[0][1] == pytest.approx(length * runs.UI)
+
+
+def test_swing_pieces_reach_back_into_the_periodic_stimulus():
+    pieces, _ = runs.swing_pieces([(runs.IDLE + 3.5 * runs.UI, runs.IDLE + 100.5 * runs.UI)])
+    assert pieces[0][1] == 3 - runs.SEGMENT_CODE_SETTLE
+
+
+@pytest.mark.parametrize("extremes", [[(1e-9, 30e-9)], [(30e-9,)], [(30e-9, np.nan)]])
+def test_swing_pieces_need_two_times_in_the_stimulus(extremes):
+    with pytest.raises(RunError):
+        runs.swing_pieces(extremes)
+
+
+def test_read_swings_takes_each_extreme_near_its_time():
+    time = np.arange(0, 40e-9, 40e-12)
+    slicer = np.zeros_like(time)
+    slicer[(time > 10e-9) & (time < 10.3e-9)] = 0.16
+    slicer[(time > 20e-9) & (time < 20.3e-9)] = -0.14
+    slicer[(time > 30e-9) & (time < 30.3e-9)] = 0.5         # no read here
+    reads = [(0, 10.1e-9, 1), (0, 20.1e-9, -1)]
+    assert runs.read_swings(time, slicer, reads, 1) == [pytest.approx(0.300)]
+    # a read with the wrong sign finds the other side of the wave
+    assert runs.read_swings(time, slicer, [(0, 10.1e-9, -1), (0, 20.1e-9, 1)], 1) == [pytest.approx(0.0)]
+
+
+def test_read_swings_of_a_missing_read_or_garbled_run_fails():
+    time = np.arange(0, 40e-9, 40e-12)
+    slicer = np.sin(time * 1e9)
+    with pytest.raises(RunError, match="each of its 2"):
+        runs.read_swings(time, slicer, [(0, 10e-9, 1), (0, 20e-9, -1), (1, 25e-9, 1)], 2)
+    with pytest.raises(RunError, match="too few points"):
+        runs.read_swings(time, slicer, [(0, 50e-9, 1), (0, 20e-9, -1)], 1)
+    slicer[5] = np.nan
+    with pytest.raises(RunError, match="garbled"):
+        runs.read_swings(time, slicer, [(0, 10e-9, 1), (0, 20e-9, -1)], 1)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sabagc.stimulus import TimingError, capture_margins, change_window, crossings, delay, nrz, threshold, words
+from sabagc.stimulus import (TimingError, capture_margins, change_window, crossings, delay, nrz, pwl_of_time, threshold,
+                             words)
 
 VDD = 1.8
 
@@ -117,4 +118,12 @@ def test_threshold_outside_the_ramp_fails():
 def test_nrz_idles_at_the_middle_and_keeps_cards_short():
     text = nrz([1, 0, 1, 1] * 20, 2e-9, 0.5e-9, 80e-12, 0.9, 0.03)
     assert text.startswith("pwl(0.000000e+00 0.9 2.000000e-09 0.9 2.080000e-09 0.93")
+    assert max(len(line) for line in text.split("\n")) < 300
+
+
+def test_pwl_of_time_lists_every_point_in_order():
+    text = pwl_of_time([(0.0, 0.9), (1e-9, 1.05), (2e-9, 0.75)] * 10)
+    assert text.startswith("pwl(time,\n+ 0.000000e+00, 0.9, 1.000000e-09, 1.05, 2.000000e-09, 0.75")
+    numbers = [float(word) for word in text[len("pwl(time,"):-1].replace("\n+", " ").replace(",", " ").split()]
+    assert numbers[:6] == [0.0, 0.9, 1e-9, 1.05, 2e-9, 0.75] and len(numbers) == 60
     assert max(len(line) for line in text.split("\n")) < 300
