@@ -1336,7 +1336,7 @@ Plots
 
    Model's worst-case eye against sampling delay at tt, with (eye) and
    without (V - I - X) the O and N allowances, 67.8 mV or 21.3 % of S at the
-   best delay, from ``make lane``.
+   best delay, from ``make model``.
 
 .. figure:: plots/training_tt.png
 

@@ -145,6 +145,13 @@ seconds a corner, and the logic's flow 7 minutes 42 seconds on four threads.
 Earlier clean-clone runs of the same circuits took 25 to 28 minutes before
 the flow was added, and their lane deck took 0.79 to 1.42 CPU seconds a UI,
 so the CPU times vary with the machine's load.
+Since that run the model's swing and detector runs have been shortened, and
+the lane bench repeats only the part of the model that its deck needs (How the
+model and the lane bench work). Run side by side with the earlier code at tt
+on a shared machine, the model bench took 299 CPU seconds against 685, and the
+lane bench 819 against 1345, of which its unchanged lane deck took 480 and
+457. Each run's CPU seconds are listed in `cpu_seconds.txt` in the corner's
+folder.
 Crossed corners beyond the locked ones are in `doc/crossings.rst`
 (`make crossings`, outside CI, extracted VGA). There the lane carries PRBS7
 with no errors at ff_hot and ff_high_rc, but at ss transistors with low
@@ -188,7 +195,7 @@ make lane    # the plant, the logic's training at 60 mVppd and the whole lane at
 make test    # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make lane` takes about 13 CPU minutes and fails when the lane bench does.
+`make lane` takes about 10 CPU minutes and fails when the lane bench does.
 `make test` runs every bench at all four corners, with the mismatch samples
 and the planted faults; signoff spreads the runs over the machine's cores.
 Other targets: `make gds` draws the VGA into `build/gds/vga.gds` (every
@@ -203,31 +210,46 @@ the stock flow (about 8 minutes on four threads), and
 ## How the model and the lane bench work
 
 The model bench (`sabagc/model.py`) runs under signoff, which gives it the
-corner's device models and the leaf cells. At each corner it takes, from short
-transistor runs:
+corner's device models and the leaf cells. `sabagc/runs.py` holds its
+transistor runs and the figures read from them, `sabagc/model.py` the
+superposition, the plant, training and the eye, and `sabagc/plant.py` the
+plant that the logic trains on and its comparison with the kept typical
+plant. At each corner the model takes, from short transistor runs:
 
 1. the front end's gain against code at 100 MHz, and the complex response
    from each of the three lines to the slicer input,
 2. S against code at 60, 120, 250, 500 and 800 mVppd: the lane's stimulus
    superposed through the responses, scaled by the compression that one
-   transient of the front end shows at each swing,
+   transient of the front end shows at each swing (the transient plays only
+   the stretches of the stimulus where superposition puts each swing's
+   largest and smallest values),
 3. the peak detector and its comparator driven by the lane's own stimulus on
    a rising staircase of swing: the S at which pd_high is high half the time,
    the hold node's attack, droop and small-signal time constant,
 4. the NEG's control curve and the idac's code to Vctrl, each slicer's
-   threshold at two trim codes, the clock buffer's delay, the DCOC's loop gain
-   and closed-loop corner, and the noise at the slicer input (.noise).
+   threshold at two trim codes with slicer A's integration time and input gm,
+   the clock buffer's delay, the DCOC's loop gain and closed-loop corner, and
+   the noise at the slicer input (.noise).
 
-It then refits the NEG's dual Taylor-series coefficients, closes the real
-logic around a plant built from these figures in cocotb on Icarus (training
-at five swings and below the range), prints how far the codes that it found
-at 60 and 800 mVppd lie inside the gain's +-1.5 dB window
-(`window_margin_db`), and does peak-distortion analysis of the
-victim and aggressor pulses at the code that the logic found, printing V, I,
-X, O, N, S and `eye_pct`, the eye width with an assumed 2 ps rms random
-jitter, and a BER estimate.
+It then refits the NEG's dual Taylor-series coefficients and carries them
+through both Gilbert cells (`neg_gain_span_db` beside the measured
+`gain_table_span_db`), closes the real logic around a plant built from these
+figures in cocotb on Icarus (training at five swings and below the range),
+prints how far the codes that it found at 60 and 800 mVppd lie inside the
+gain's +-1.5 dB window (`window_margin_db`), and does peak-distortion
+analysis of the victim and aggressor pulses at the code that the logic found.
+The eye is read against S, the regulated swing that superposition gives for
+the lane's stimulus at that code. Each aggressor's runs are bounded by its own
+PRBS order (9 and 11). O is twice the front_offset row's limit, and
+`decision_mv` takes off the slicers' trimmed residual (the offset_trimmed
+row's limit) and adds their noise, estimated from the StrongARM's integration
+phase as sigma^2 = 4 k T / (gm T_int) with slicer A's input gm and
+integration time. It prints V, I, X, O, N, S, `eye_pct`, the eye width with
+an assumed 2 ps rms random jitter, and a BER estimate.
 
-The lane bench (`sabagc/lane.py`) runs the same model and then the whole
+The lane bench (`sabagc/lane.py`) repeats only the part of the model that
+its deck needs (the plant, the logic's training at 60 mVppd, the clock
+buffer's delay and the prediction at the logic's code) and then runs the whole
 transistor lane deck at the logic's code and trims: 20 ns of idle input with
 rst_n asserted, then 180 bits of PRBS7 at 60 mVppd with both aggressors at
 800 mVppd switching half a UI from the victim, the clock timed to the model's
