@@ -208,7 +208,7 @@ Breakpoints in the detector's drive
    its step after every breakpoint, so the 1.6 us run took about 65000 steps
    of 19 ps and 250 CPU seconds. The drives of the detector and swing runs are
    now B sources whose pwl of time sets no breakpoints, which took both runs
-   to about 60 % of their CPU time with their figures within 1 % (ss_hot).
+   to about half their CPU time with their figures within 1 % (ss_hot).
    The staircase also lost its top level and most of its last, which no
    corner reached or read.
 

@@ -43,8 +43,8 @@ def behavioural(points):
 
     Every corner of a PWL source is a breakpoint, after which ngspice cuts its step to a tenth of the
     corner's spacing, so the detector's drive, with 4 corners a UI, held its run near 19 ps steps. A B
-    source's pwl of time sets no breakpoints and the run steps at its print step or less. That cut the
-    detector and swing runs' CPU time by about 40 % at ss_hot, for figures within 1 %.
+    source's pwl of time sets no breakpoints and the run steps at its print step or less. That took the
+    detector and swing runs to about half their CPU time, for figures within 1 %.
     """
     return f"v = {stimulus.pwl_of_time(points)}"
 
