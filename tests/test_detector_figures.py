@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from sabagc.model import CLK250, DETECTOR_PLAN, TARGET, ModelError, detector_figures, detector_profile
+from sabagc.bench import TARGET
+from sabagc.runs import CLK250, DETECTOR_PLAN, RunError, detector_figures, detector_profile
 
 VDD = 1.8
 GAIN = 0.9          # drive to slicer input
@@ -55,12 +56,12 @@ def test_attack_follows_the_hold_time_constant():
 
 
 def test_swapped_comparator_input_fails():
-    with pytest.raises(ModelError, match="does not cross zero"):
+    with pytest.raises(RunError, match="does not cross zero"):
         detector_figures(run(0.300, swap=True), VDD)
 
 
 def test_decision_against_its_input_fails():
-    with pytest.raises(ModelError, match="duty"):
+    with pytest.raises(RunError, match="duty"):
         detector_figures(run(0.300, invert_decision=True), VDD)
 
 
@@ -74,16 +75,37 @@ def test_comparator_offset_of_a_step_either_way_keeps_the_flip(offset):
 @pytest.mark.parametrize("offset", [-0.030, 0.050])
 def test_comparator_offset_beyond_a_step_fails(offset):
     # levels lie 20.5 mV of pk - ref apart, so these put the decision two steps away
-    with pytest.raises(ModelError, match="duty"):
+    with pytest.raises(RunError, match="duty"):
         detector_figures(run(0.300, offset=offset), VDD)
 
 
 def test_flip_outside_the_staircase_fails():
-    with pytest.raises(ModelError, match="does not cross zero"):
+    with pytest.raises(RunError, match="does not cross zero"):
         detector_figures(run(0.500), VDD)
 
 
 def test_missing_column_fails():
-    with pytest.raises(ModelError, match="v\\(pk\\)"):
+    with pytest.raises(RunError, match="v\\(pk\\)"):
         detector_figures(run(0.300, drop="v(pk)"), VDD)
 
+
+
+def test_droop_of_the_last_step_down():
+    data = run(0.300)
+    _, starts = detector_profile(data["time"])
+    after = data["time"] >= starts[-2]
+    # the hold falls at 0.2 mV/ns from the step down, read on points that bunch at its start
+    data["v(xpk.hp)"] = np.where(after, data["v(xpk.hp)"][after][0] - 0.2e6 * (data["time"] - starts[-2]),
+                                 data["v(xpk.hp)"])
+    keep = ~after | (data["time"] < starts[-2] + 0.5e-9) | (np.arange(len(after)) % 7 == 0)
+    data = {name: values[keep] for name, values in data.items()}
+    figures = detector_figures(data, VDD)
+    assert figures["droop_mvppd_per_ns"] == pytest.approx(0.2 / figures["hold_v_per_vppd"], rel=0.01)
+
+
+def test_run_that_stops_before_the_droop_is_read_fails():
+    data = run(0.300)
+    _, starts = detector_profile(data["time"])
+    keep = data["time"] < starts[-2] + 1e-9
+    with pytest.raises(RunError, match="droop"):
+        detector_figures({name: values[keep] for name, values in data.items()}, VDD)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sabagc.stimulus import TimingError, capture_margins, change_window, crossings, delay, nrz, threshold, words
+from sabagc.stimulus import (TimingError, capture_margins, change_window, crossings, delay, nrz, pwl_of_time, threshold,
+                             words)
 
 VDD = 1.8
 
@@ -55,9 +56,28 @@ def test_change_window_after_the_rising_edge():
     assert earliest == pytest.approx(2.3e-9) and latest == pytest.approx(2.6e-9)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_change_window_picks_the_earliest_and_latest_in_either_order(order):
+    launches = np.arange(0, 40e-9, 4e-9)
+    changes = np.array([4e-9 + 2.3e-9, 8e-9 + 1.1e-9, 12e-9 + 2.9e-9, 16e-9 + 2.0e-9])[::order]
+    earliest, latest = change_window(changes, launches[::order])
+    assert earliest == pytest.approx(1.1e-9) and latest == pytest.approx(2.9e-9)
+
+
+def test_change_window_reads_from_the_edge_before_each_change():
+    # a change 0.5 ns before an edge belongs to the edge before it, 3.5 ns late
+    launches = np.arange(0, 40e-9, 4e-9)
+    earliest, latest = change_window([8e-9 + 2.0e-9, 16e-9 - 0.5e-9], launches)
+    assert earliest == pytest.approx(2.0e-9) and latest == pytest.approx(3.5e-9)
+
+
 def test_change_window_without_changes_fails():
     with pytest.raises(TimingError):
         change_window([], [0.0, 4e-9])
+    with pytest.raises(TimingError):
+        change_window([1e-9, 2e-9], [])
+    with pytest.raises(TimingError):
+        change_window([1e-9], [4e-9, 8e-9])
 
 
 def test_words_read_bit_zero_first():
@@ -98,4 +118,12 @@ def test_threshold_outside_the_ramp_fails():
 def test_nrz_idles_at_the_middle_and_keeps_cards_short():
     text = nrz([1, 0, 1, 1] * 20, 2e-9, 0.5e-9, 80e-12, 0.9, 0.03)
     assert text.startswith("pwl(0.000000e+00 0.9 2.000000e-09 0.9 2.080000e-09 0.93")
+    assert max(len(line) for line in text.split("\n")) < 300
+
+
+def test_pwl_of_time_lists_every_point_in_order():
+    text = pwl_of_time([(0.0, 0.9), (1e-9, 1.05), (2e-9, 0.75)] * 10)
+    assert text.startswith("pwl(time,\n+ 0.000000e+00, 0.9, 1.000000e-09, 1.05, 2.000000e-09, 0.75")
+    numbers = [float(word) for word in text[len("pwl(time,"):-1].replace("\n+", " ").replace(",", " ").split()]
+    assert numbers[:6] == [0.0, 0.9, 1e-9, 1.05, 2e-9, 0.75] and len(numbers) == 60
     assert max(len(line) for line in text.split("\n")) < 300
