@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working from the specification and the plan by hand calculation. A second
 reading of the plan against the specification added two cases (S1 and S2),
-and a second review round before the logic, model and corners work added
-findings 11 to 18.
+a second review round before the logic, model and corners work added
+findings 11 to 18, and a third round before the second stage added the
+findings at the end.
 Each finding below has its failing case, its severity, the fix, and the test
 or run that covers it. Where that test belongs to work not yet built, the
 table says so, and the item stands in ``signoff/pending``.
@@ -216,3 +217,103 @@ table says so, and the item stands in ``signoff/pending``.
        end of the trim range. The checker runs free after lock, so a line error
        counts once.
      - ``logic`` bench, and the planted logic fault.
+
+Third round: margins over the corners
+-------------------------------------
+
+A third round was held on the plan for the second stage (the DCOC, the eye
+budget, shaping over the corners, the gain-range step, the AGC in service,
+headroom and the drawn slicer), reading the landed netlists and results. The
+findings below are the ones that the eye row's work answers. The gain-range
+step, the AGC in service, headroom and the drawn slicer are listed in
+``signoff/pending`` until they are built.
+
+A review of the landed eye budget at the same time reproduced the model's
+tables at tt and added findings E1 to E5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 8 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21, Shape over corners
+     - On the V, I and X of the time the eye row needed 31.5 to 32.2 % of S
+       before O and N at every corner, against 29.0 % at ss_hot and 29.2 % at
+       ff_cold. The one probe that had found more was at tt only, and the poles
+       follow the poly resistance while the load capacitance does not move.
+     - serious
+     - The shaping was probed at the four locked corners and ss_low_rc first.
+       No fixed shaping reached the worst corner, so a 2-bit shaping trim of
+       the post-amplifiers' load capacitance is set at bring-up by an RC
+       replica and the logic's search (``shape_cal``), and every corner runs
+       the same rule.
+     - ``make shaping`` (``bench/shaping/probe.py``, ``doc/shaping.rst``), the
+       ``rccal`` block bench, ``front_ac`` at the rule's code, and the model's
+       ``eye_pct`` at every corner.
+   * - 24, Bench runs and CPU time
+     - CI relied on an order of runs that signoff sets itself, and block runs
+       side by side inside a bench would oversubscribe the cores that signoff
+       already fills.
+     - minor
+     - The lane bench repeats only the model runs that its deck and the
+       agreement need, and the swing and detector runs read fewer, settled
+       samples.
+     - CPU seconds of every run in ``cpu_seconds.txt`` of each corner's
+       folder, and the CI wall time in the README.
+   * - 25, Slicer terms in the budget
+     - O left out the slicers' trimmed residual and N their input-referred
+       noise.
+     - minor
+     - The eye stays a property of the signal at the slicer input. The model
+       prints ``decision_mv``, which subtracts twice the ``offset_trimmed``
+       limit and adds the slicers' noise (an integration-phase estimate) to the
+       front end's in power, and bases its BER estimate on it.
+     - ``model`` at every corner (``decision_mv``, ``slicer_noise_mv_rms``,
+       ``ber_estimate``), with unit tests in ``tests/test_pda.py``.
+   * - E1, Offset twice its limit
+     - O was 20 mV, twice a 10 mV limit, while the worst of the 20 samples
+       measured 7.8 mV and the proportional DCOC (loop gain about 18) could not
+       hold less. With O = 8 mV the eye at tt would have met the row.
+     - serious
+     - The DCOC is a clamped Miller integrator, so only its own input offset
+       is left. The own row ``front_offset`` is 2 mV, and O is 4 mV.
+     - ``front_offset`` (20 samples, tt) and ``bench/blocks/dcoc_loop.sp``
+       (settling, hold, precharge, overload).
+   * - E2, ISI at ss_hot
+     - ss_hot was limited by ISI, not crosstalk: its I was 47 mV against 24 at
+       tt, because the least bandwidth spread from 1.24 GHz (ss_hot) to
+       1.97 GHz (ff_cold).
+     - serious
+     - As finding 21: the shaping trim sets less load capacitance where the
+       replica is slow.
+     - As finding 21.
+   * - E3, A ceiling without a script
+     - The design notes put the ceiling for real poles and zeros at 29 to
+       30 %, with no script behind it, while one real zero and two poles gave
+       34 % at tt.
+     - minor
+     - The committed probe replaces the claim with figures at five corners.
+     - ``make shaping``.
+   * - E4, The budget's definitions
+     - eye_pct divided by V + I + X at the sampling phase instead of the
+       regulated swing. Both aggressors shared one phase and were held to
+       PRBS7's run limit although they run PRBS9 and PRBS11.
+     - serious
+     - eye_pct = 100 (V - I - X - O - N) / S with S the regulated swing for the
+       lane's stimulus at the logic's code, V + I + X printed beside it, and
+       each aggressor summed over its own run limit at its own worst phase.
+     - ``tests/test_pda.py`` (two unequal aggressors at different phases, each
+       run limit) and ``model`` at every corner.
+   * - E5, What N stands for
+     - N is seven sigma peak to peak, about 2e-4 on the worst pattern, and no
+       document said so. The slicers' own terms were missing from the BER
+       estimate.
+     - minor
+     - The datasheet states the rate, the model prints the eye at fourteen
+       sigma (``eye_14sigma_pct``, gating nothing), and the BER estimate is
+       based on the decision margin of finding 25.
+     - ``model`` at every corner, and the datasheet.
