@@ -40,14 +40,28 @@ logic: $(STAMP) build/gds/vga.gds
 flow: $(STAMP)
 	$(SIGNOFF) sim signoff/lane.toml flow --corner tt
 
-# unit tests, then every sign-off configuration whole
-test: unit signoff
+# unit tests and every sign-off configuration whole, side by side. Each writes its own log, which
+# is printed once all have ended, and the target fails if any of them did.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: $(STAMP) build/gds/vga.gds
+	mkdir -p build/test
+	status=0; \
+	$(PYTHON) -m pytest -q tests > build/test/unit.log 2>&1 & pids="$$!"; \
+	for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/test/unit.log $(patsubst signoff/%.toml,build/test/%.log,$(CONFIGS)); do \
+	  echo "== $$log"; cat $$log; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(STAMP) build/gds/vga.gds
-	set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	set -e; for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config; \
 	done
 	cat signoff/pending
