@@ -99,7 +99,8 @@ FORCE:
 
 # Shaping probe: the eye before O and N as built and through a grid of shaping filters at the
 # locked corners and ss_low_rc, then doc/shaping.rst. About 12 CPU minutes a corner, mostly the
-# grid's peak distortion. SHAPING_VARIANT sets pa1 and pa2 parameters for the run (see the probe).
+# grid's peak distortion. Each corner runs at the shaping code that the RC calibration keeps there.
+# SHAPING_VARIANT sets pa1 and pa2 parameters, and shape=K the shaping code, for the run (see the probe).
 SHAPING := bench/shaping/shaping.toml
 SHAPING_CORNERS ?= tt,ss_hot,ss_cold,ff_cold,ss_low_rc
 SHAPING_JOBS ?= 3
@@ -112,7 +113,7 @@ shaping-runs: $(STAMP) build/gds/vga.gds
 	-$(SIGNOFF) sim $(SHAPING) shaping_probe --corner $(SHAPING_CORNERS) --out build/shaping -j $(SHAPING_JOBS)
 
 # One set of pa1 and pa2 sizes through the probe, without the grid, into build/shaping/variant:
-# make shaping-variant SHAPING_VARIANT="pa2.ldeg=4.0 pa2.wcs=26"
+# make shaping-variant SHAPING_VARIANT="pa2.ldeg=4.0 pa2.wcs=26 shape=1"
 shaping-variant: $(STAMP) build/gds/vga.gds
 	SHAPING_GRID=0 SHAPING_VARIANT="$(SHAPING_VARIANT)" $(SIGNOFF) sim $(SHAPING) shaping_probe \
 	  --corner $(SHAPING_CORNERS) --out build/shaping/variant -j $(SHAPING_JOBS)

@@ -1,4 +1,4 @@
-* sabagc front end: gain, bandwidth and DCOC corner against code
+* sabagc front end: gain, bandwidth and DCOC corner against code, at the calibrated shaping code
 .include "spice/top/front_end.spice"
 
 vdd vdd 0 {vdd}
@@ -31,7 +31,13 @@ rmute mutes pa_mute 1k
 vrst rsts 0 dc {vdd}
 rrst rsts rst_n 1k
 
-xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n pk ref vbn vdd 0 front_end
+* shaping code, set below to the one that the calibration keeps
+vsh0 sh0s 0 dc 0
+vsh1 sh1s 0 dc 0
+rsh0 sh0s sh0 1k
+rsh1 sh1s sh1 1k
+
+xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 pk ref vbn vdd 0 front_end
 
 * both slicers load pa2, clocks held low (reset phase)
 vck ck 0 dc 0
@@ -43,12 +49,61 @@ cwoutb outb 0 10f
 cwsp outp 0 20f
 cwsn outn 0 20f
 
+* shaping calibration as in the lane: divider from a 1 GHz ckd stand-in, rccal and its pdcomp
+* Its own code sources step 3, 2, 1 and 0 for 96 ns each from 10 ns, as the logic does, and the
+* control section applies the logic's rule to rc_high and sets vsh0 and vsh1 to the code kept.
+vckd ckds 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)
+rckd ckds ckd 50
+vcalrst calrsts 0 pwl(0 0 5.3n 0 5.5n {vdd})
+rcalrst calrsts cal_rst_n 1k
+xdivider ckd cal_rst_n clk500 clk250 vdd 0 divider
+cl5 clk500 0 15f
+cl2 clk250 0 25f
+vcsh0 csh0s 0 pwl(0 {vdd} 105.95n {vdd} 106.05n 0 201.95n 0 202.05n {vdd} 297.95n {vdd} 298.05n 0)
+vcsh1 csh1s 0 pwl(0 {vdd} 201.95n {vdd} 202.05n 0)
+rcsh0 csh0s csh0 1k
+rcsh1 csh1s csh1 1k
+xrccal clk500 clk250 csh0 csh1 rep rref vdd 0 rccal
+xrccmp rep rref clk250 rc_high vdd 0 pdcomp
+crc rc_high 0 10f
+
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
+
+* calibration: the first code from 3 down with fewer than 8 highs in its 16 counted cycles
+tran 50p 400n
+let supply = v(vdd)[0]
 set supply = "$&supply"
+let half = supply/2
+meas tran first when v(clk250)=$&half rise=1
+let kept = -1
+foreach shape 3 2 1 0
+  * the 9th to 24th clk250 rising edges after the code is set
+  let start = 10n + (3 - $shape)*96n
+  let edge = first + 4n*ceil((start - first)/4n)
+  let highs = 0
+  let index = 8
+  while index < 24
+    let when = edge + index*4n
+    meas tran sample find v(rc_high) at=$&when
+    let highs = highs + (sample gt half)
+    let index = index + 1
+  end
+  if kept < 0
+    if highs < 8
+      let kept = $shape
+    end
+  end
+end
+if kept < 0
+  let kept = 0
+end
+echo "shape_code = $&kept"
+let level0 = supply*(kept - 2*floor(kept/2))
+let level1 = supply*floor(kept/2)
+alter vsh0 dc = $&level0
+alter vsh1 dc = $&level1
 destroy all
 foreach code 0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 64 68 72 76 80 84 88 92 96 100 104 108 112 116 120 124 128 132 136 140 144 148 152 156 160 164 168 172 176 180 184 188 192 196 200 204 208 212 216 220 224 228 232 236 240 244 248 252 255
   let rest = $code

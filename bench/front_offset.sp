@@ -34,7 +34,12 @@ rmute mutes pa_mute 1k
 vrst rsts 0 dc {vdd}
 rrst rsts rst_n 1k
 
-xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n pk ref vbn vdd 0 front_end
+* shaping code that the calibration keeps at tt (rccal bench)
+vsh0 sh0s 0 dc {vdd}
+rsh0 sh0s sh0 1k
+rsh1 sh1 0 1k
+
+xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 pk ref vbn vdd 0 front_end
 
 * both slicers load pa2, clocks held low (reset phase)
 vck ck 0 dc 0

@@ -14,7 +14,12 @@ rn1 n1s n1 333
 vmute mutes 0 {vdd}
 rmute mutes pa_mute 1k
 
-xpa2 p1 n1 sp sn pa_mute vbn vdd 0 pa
+* shaping code that the calibration keeps at tt (rccal bench)
+vsh0 sh0s 0 {vdd}
+rsh0 sh0s sh0 1k
+rsh1 sh1 0 1k
+
+xpa2 p1 n1 sp sn pa_mute sh0 sh1 vbn vdd 0 pa
 
 * 1 GHz phases, 50 ps edges through 50 ohm
 vcp cps 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)

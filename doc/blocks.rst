@@ -54,7 +54,7 @@ vcmref     vcm vbn vdd vss                                        1.2 V, 100 ohm
 bias       vbn vbp vneg vdd vss                                   constant gm, start-up, 150 uA
 idac       c0 c1 c2 c3 c4 c5 c6 c7 vctrl vneg vdd vss             c7 is the MSB, code 0 is the highest gain
 vga        inp inn outp outn vctrl vneg vdd vss                   NEG, level shifter, two Gilbert cells
-pa         inp inn outp outn mute vbn vdd vss                     pa1 and pa2, pa1 with mute at vss
+pa         inp inn outp outn mute sh0 sh1 vbn vdd vss             pa1 and pa2, pa1 with mute at vss
 dcoc       inp inn outp outn hold pre_n vbn vdd vss               senses pa2, sinks into the VGA outputs
 pkdet      inp inn pk ref vbn vdd vss                             on pa2's output, threshold for the lane's stimulus
 pdcomp     pk ref clk out vdd vss                                 decides on clk rising, out changes after clk falls
@@ -63,6 +63,8 @@ clkbuf     clkp clkn cka ckb ckd vdd vss                          cka to slicer 
 divider    ck rst_n clk500 clk250 vdd vss                         edges of clk500 follow rising ck
 demux      da db clk500 clk250 rst_n d0 d1 d2 d3 d4 d5 d6 d7      d0 is the oldest bit, bits change after clk250
            clko vdd vss                                           falls, clko is the lane's clk250
+rccal      clk500 clk250 sh0 sh1 rep ref vdd vss                  RC replica for its own pdcomp, rep above ref
+                                                                  when R times C is too slow at the code
 =========  =====================================================  ===========================================
 
 Slicer A takes ``clk = rclk = cka``, so its retiming latch is transparent
@@ -84,3 +86,10 @@ the lane's own stimulus flips pdcomp near 304 mVppd at tt. pa_mute (the pa2
 ``mute`` port and the DCOC's ``hold``) steers pa2's tail into a balanced
 pair. The DCOC precharges its filter while ``pre_n`` (the lane's rst_n) is
 low.
+
+sh0 (LSB) and sh1 are the shaping code, CMOS from the logic. Code 0 switches
+the least capacitance onto both post-amplifiers' outputs and across their
+degeneration, code 3 the most. rccal sees the same code, and its pdcomp
+gives the lane's rc_high with pd_high's timing: 1 when the replica is slower
+than its target at the present code (doc/design_notes.rst, Shaping trim and
+RC calibration).

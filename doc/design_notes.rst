@@ -485,8 +485,8 @@ No fixed shaping reaches 33 %
    0.8 GHz, poles 1.2 and 1.2 GHz) at 1 GHz and 4.4 dB above it at 2 GHz,
    while the poly resistance, 18 % above tt at ss_hot and 16 % below it at
    ff_cold, moves the load poles the other way. Only a shaping trim set by
-   corner can come near the row, and none is built yet (shaping probe, all
-   five corners, extracted VGA).
+   corner can come near the row (shaping probe, all five corners, extracted
+   VGA). It is now built (Shaping trim and RC calibration, below).
 
 pa1 and pa2 sizes trade ss_hot against ff_cold
    Load capacitance alone moves the two ends against each other: pa2's at
@@ -528,6 +528,185 @@ Probe grid too slow
    grid of 2040 filters of each kind would have taken 37 minutes a corner.
    The grid now holds 550, in steps of 12 to 17 %, and reads S by
    superposition alone, about 10 minutes a corner.
+
+Shaping trim and RC calibration
+-------------------------------
+
+Both post-amplifiers carry a shaping trim that the lane sets once after reset
+from an on-chip RC measurement. A 2-bit code on sh0 (LSB) and sh1 switches
+load capacitance onto each output and part of each degeneration capacitor
+across the sources. Code 0 is the least capacitance and the fastest shaping.
+rccal holds a replica of the load pole: a res_high_po_5p73 resistor, the
+loads' type, discharging NMOS-gate capacitors that the same code switches.
+Its decision leaves the lane as rc_high on a second pdcomp, with pd_high's
+timing. After reset the logic sets codes 3, 2, 1 and 0 in turn, waits 8
+clk250 cycles at each and counts rc_high over the next 16, and keeps the
+first code with fewer than 8 highs (0 if none). High resistance therefore
+keeps less capacitance.
+
+=========================  ================================  ================================
+Part (each side)           pa1                               pa2
+=========================  ================================  ================================
+Fixed load capacitor       NMOS gate W=6.7 L=1               NMOS gate W=6.7 L=1
+Switched load, sh0 / sh1   W=11.5 / 23, switches W/4         W=11.5 / 23, switches W/4
+Fixed degeneration MIM     60 x 60 um                        39 x 39 um
+Switched MIM, sh0 / sh1    2 x 21.6^2 / 2 x 30.5^2 um^2      2 x 12.8^2 / 2 x 18.1^2 um^2
+Degeneration at code 0, 3  as 60^2 and 80^2 um^2             as 39^2 and 50^2 um^2
+=========================  ================================  ================================
+
+A switched load is a gate on the output over its own channel node, which an
+NMOS switch ties to vss. A closed unit of W=16 gives 125 fF and an open one
+35 fF, because the gate then sits in series with the channel node's junction
+and depletion capacitance. The fixed part is sized with that in, so that
+code 0 loads each output about like a fixed W=16 capacitor and code 3 like
+W=40. A switched MIM bit runs from one source through an NMOS switch to the
+other, one for each direction, and blocks DC, so the mute offset and the
+common modes do not see the code.
+
+pa1 and pa2 from a VGA stand-in (pa_ac, tt, schematic), with the pair as it
+was before the trim in the last row. The output common modes stay at
+1.560 V (pa1) and 1.544 V (pa2).
+
+======  ===============  ===============
+Code    Gain at 100 MHz  -3 dB bandwidth
+======  ===============  ===============
+0       6.68 dB          2.31 GHz
+1       7.00 dB          1.79 GHz
+2       7.28 dB          1.45 GHz
+3       7.53 dB          1.22 GHz
+before  7.06 dB          1.65 GHz
+======  ===============  ===============
+
+rccal runs every clk250 cycle, with t = 0 at clk250's rising edge:
+
+===================  ======================  ==================================
+Phase                Window                  Set by
+===================  ======================  ==================================
+Precharge rc to vdd  0.75 to 1.75 ns         clk250 high, clk500 low
+Discharge            1.75 to 2.75 ns         clk500 high, clk250 as latched at
+                                             clk500's falling edge
+Track rep and ref    2.75 to 3.75 ns         clk500 and clk250 low
+Hold                 3.75 ns to the next     pdcomp decides at 4 ns
+                     track
+===================  ======================  ==================================
+
+ref is 0.6 of vdd from five equal res_high_po_0p69 legs, so the threshold is
+R times C of about 1.9 ns against a 0.95 ns discharge. rc holds 1.11 pF at
+code 0 with rep's hold capacitor and 0.12 pF more each step (tt), about 11 %
+of R times C a step. That step is smaller than the load poles' (20 to 29 % a
+code in the table above), so the code kept moves the poles further than the
+poly resistance does, which is what the probe asked for: higher poles at slow
+corners and lower ones at fast corners than at tt.
+
+Codes kept (rccal bench, schematic). The margin is the replica's distance to
+the nearest threshold as a share of R times C, read from rep, ref and rc 20 ps
+before the decision, and in mV of rep less ref on the code beyond it:
+
+==========  ====  ======  ==========================  =================
+Corner      Code  Margin  rep - ref, codes 3 to 0     rccal's current
+==========  ====  ======  ==========================  =================
+tt          1     5.3 %   84, 29, -30, -102 mV        340 uA
+ss_hot      0     11.7 %  148, 106, 55, -4 mV         295 uA
+ss_cold     0     10.9 %  143, 101, 52, -2 mV         294 uA
+ff_cold     3     3.1 %   -18, -80, -154, -241 mV     400 uA
+ss_low_rc   2     2.6 %   13, -37, -96, -168 mV       348 uA
+ff_hot      1     3.6 %   92, 43, -19, -90 mV         323 uA
+ff_high_rc  0     3.9 %   137, 84, 22, -51 mV         339 uA
+==========  ====  ======  ==========================  =================
+
+front_ac picks its code with the same circuit and rule before its AC sweeps
+(front_ac, extracted VGA):
+
+==========  ====  ==========  ==================  =====================
+Corner      Code  bw_min_ghz  Gain, codes 0/255   dB-linear span
+==========  ====  ==========  ==================  =====================
+tt          1     1.62        17.95 / -26.18 dB   44.5 dB
+ss_hot      0     1.60        17.99 / -23.39 dB   40.4 dB
+ss_cold     0     1.67        18.26 / -32.16 dB   44.6 dB
+ff_cold     3     1.52        18.51 / -26.07 dB   44.9 dB
+==========  ====  ==========  ==================  =====================
+
+The eye before O and N at the code kept (shaping probe, ``make shaping``,
+doc/shaping.rst, extracted VGA). The last column is what the eye row's 25 %
+needs with O at 4 mV and N at 7 sigma of the front end's noise, and the one
+before it the figure with no trim (shaping probe, as built before):
+
+==========  ====  ======  ======  ======  ======  =========  ======  ======
+Corner      Code  V (mV)  I (mV)  X (mV)  S (mV)  (V-I-X)/S  Before  Needed
+==========  ====  ======  ======  ======  ======  =========  ======  ======
+tt          1     205.5   19.6    87.0    302     32.8 %     32.5 %  30.2 %
+ss_hot      0     203.0   23.6    84.5    299     31.8 %     28.3 %  31.0 %
+ss_cold     0     205.9   21.3    88.1    304     31.8 %     30.0 %  29.9 %
+ff_cold     3     204.2   21.9    83.4    299     33.0 %     29.5 %  30.0 %
+ss_low_rc   2     174.4   21.0    71.1    257     32.0 %     31.9 %
+==========  ====  ======  ======  ======  ======  =========  ======  ======
+
+ss_hot keeps the least, 0.8 points. Variants of the fixed parts near the
+chosen sizes gave 31.2 to 32.2 % there at code 0 (shaping-variant runs), and
+none was taken.
+
+Replica read on pdcomp directly
+   The first rccal put rc on pdcomp's pk input and discharged it while clk250
+   was low, as planned. Every code read slow (16 highs of 16 at all codes,
+   rccal bench, tt). rc is near vdd when pdcomp resets, and the comparator's
+   large input device then holds its internal node down while the opposite
+   output recovers. That output dips, the SR latch sets, and rc_high goes
+   high in the low phase whatever the decision was. The comparator's inputs
+   are now the held copies rep and ref, which stay near 1.1 V.
+
+Kickback from unequal sources
+   With rc on pk and ref on a 12 kohm divider, pdcomp decided rc low with rc
+   50 mV above ref just before the edge (waveform, tt). Its evaluation pulls
+   each input down by 0.15 to 0.4 V, more on the higher one, and rc was
+   still falling during the 0.3 ns decision. Between
+   equal sources pdcomp decides a 3 mV input right from 100 ohm to 100 kohm
+   and 10 fF to 3 pF (own deck, tt). rep and ref now hold on equal
+   capacitors behind equal gates. A code 2 mV from ref splits its
+   decisions (5 highs of 16, ss_cold code 0), and 4 mV decides them all
+   (ss_hot code 0, rccal bench).
+
+Gates tracking a moving replica
+   With the discharge running into the track phase, transmission gates of
+   W=2/4 held rep 160 mV above rc, and W=4/8 gates on a smaller hold
+   capacitor 70 mV (tt), a lag that follows the MOSFETs and not the poly. The discharge now ends
+   at clk500's falling edge, a whole phase before the hold, and the W=4/8
+   gates settle rep within 5 mV of the static rc.
+
+Discharge window from clk500's duty
+   The discharge lasts clk500's high phase, 961 ps at tt, 979 ps at ss_hot,
+   934 ps at ss_cold and 973 ps at ff_cold (the discharge gate's pulse at
+   half vdd, a copy of the rccal bench), so ss_cold reads about 5 % slower than its resistance says
+   (1.114 of tt against 1.18 at ss_hot). The codes were placed from the
+   replica's own readings at the seven corners, and ss_cold keeps code 0
+   like ss_hot.
+
+Open switch not open
+   A switched W=16 gate capacitor keeps 35 of its 125 fF with its switch
+   open (tt, own deck), 0.28 of the closed value, from the channel node's
+   junction and depletion capacitance. The fixed capacitors are the smaller
+   for it, and code 0 cannot go below 0.28 of the switched width.
+
+Uneven binary steps
+   sh1's capacitor drawn as one device of twice the finger width gave a step
+   from code 1 to 2 of 9.3 % of R times C against 12.5 % from 0 to 1
+   (rccal bench, tt), because its open-switch share differs. Both bits are
+   now units of the same finger width, sh1's being sixteen fingers to sh0's
+   eight, in the post-amplifiers and the replica. The step is then 10.1 %,
+   near the 10.9 % that equal steps in capacitance give.
+
+pa1's degeneration as a trim
+   The fixed-size probe runs found pa1's degeneration capacitor as strong as
+   any load: at 60 x 60 um against 70 x 70 it took ss_hot from 31.0 to
+   31.9 % (loads W=16 both) and ff_cold from 29.5 to 27.1 %, and at 80 x 80
+   ff_cold reached 31.4 % (loads W=40). pa2's capacitor at 50 x 50 gave
+   ff_cold 32.6 % but ss_hot 29.0 %. Both are therefore switched with the
+   code (shaping-variant runs, extracted VGA).
+
+Calibration in front_ac
+   front_ac runs the calibration's 400 ns transient with the whole front end
+   in the deck, so every time step evaluates the front end too: the
+   transient takes about 4.5 CPU minutes a corner and the bench 6.5 in all
+   (tt). ngspice's device bypass saved 13 % and is not used.
 
 Regulated swing over the corners
 --------------------------------

@@ -18,7 +18,7 @@ AGGRESSOR = 0.800
 # aggressor lines: PRBS order and start state, edges half a UI from the victim's
 AGGRESSOR_PATTERNS = {1: (9, 0x1A5), 3: (11, 0x5C3)}
 TARGET = 0.300               # regulated swing at the slicer input
-CODE_BITS, TRIM_BITS = 8, 6
+CODE_BITS, TRIM_BITS, SHAPE_BITS = 8, 6, 2
 TRIM_MID = 32
 # A print step of 2 ps also caps ngspice's time step at 2 ps, which cost 3.5 times the CPU
 # time of 10 ps for the same figures.
@@ -44,6 +44,8 @@ class Corner:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.cells = self.folder / "lane_cells.spice"
         self.levels = list(LEVELS)
+        # the shaping code that the benches' front ends take unless told otherwise
+        self.shape = 0
         self.cells.write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
 
     def deck(self, title, body, channel=True, options=""):
@@ -88,9 +90,10 @@ def set_code(source, code, width, vdd):
     return [f"alter v{source}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(width)]
 
 
-def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0):
+def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0, shape=None):
+    shape = corner.shape if shape is None else shape
     return (levels("c", code, CODE_BITS, corner.vdd) + levels("ta", trims[0], TRIM_BITS, corner.vdd)
-            + levels("tb", trims[1], TRIM_BITS, corner.vdd)
+            + levels("tb", trims[1], TRIM_BITS, corner.vdd) + levels("sh", shape, SHAPE_BITS, corner.vdd)
             + [f"vmute mute_s 0 dc {corner.vdd * mute}", "rmute mute_s pa_mute 1k"])
 
 
@@ -125,10 +128,11 @@ def control(run_line, saves, table):
                       f"wrdata {table} " + " ".join(saves), ".endc"])
 
 
-def front_with_loads(corner, code):
+def front_with_loads(corner, code, shape=None):
     """Front end with both slicers as loads, held in reset so that no clock is needed."""
-    return quiet_inputs(corner, code) + [
-        "xfront inp inn sp sn " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " pa_mute rst_n pk ref vbn vdd 0 front_end",
+    return quiet_inputs(corner, code, shape=shape) + [
+        "xfront inp inn sp sn " + " ".join(f"c{bit}" for bit in range(CODE_BITS))
+        + " pa_mute rst_n sh0 sh1 pk ref vbn vdd 0 front_end",
         "vrst rst_s 0 dc {vdd}", "rrst rst_s rst_n 1k",
         "xslicea sp sn 0 0 ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
         "xsliceb sp sn 0 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",

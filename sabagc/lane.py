@@ -15,18 +15,19 @@ SKIP = 10                    # bits before the eye is read
 
 LANE_PORTS = ("inp inn clkp clkn rst_n " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " "
               + " ".join(f"ta{bit}" for bit in range(TRIM_BITS)) + " " + " ".join(f"tb{bit}" for bit in range(TRIM_BITS))
-              + " pa_mute " + " ".join(f"d{bit}" for bit in range(8)) + " clk250 pd_high vdd 0")
+              + " sh0 sh1 pa_mute " + " ".join(f"d{bit}" for bit in range(8)) + " clk250 pd_high rc_high vdd 0")
 
 
 def run_lane(corner, code, trim, sample_delay, clock_delay):
     victim_bits = bench.victim_bits()
     stop = IDLE + (SENT_BITS + 12) * UI
     sample = IDLE + sample_delay - clock_delay
-    saves = ["v(clk250)", "v(pd_high)", "v(rst_n)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.da)", "v(xlane.db)",
+    saves = ["v(clk250)", "v(pd_high)", "v(rc_high)", "v(rst_n)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.da)", "v(xlane.db)",
              "v(xlane.clk500)", "i(vdd)"] + [f"v(d{bit})" for bit in range(8)]
     body = bench.line_sources(bench.victim_lines(victim_bits, IDLE), bench.aggressor_lines(stop)) + bench.quiet_inputs(
         corner, code, trim) + [
-        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), *bench.clock_sources(corner, sample),
+        "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), f"cloadrc_high rc_high 0 {stimulus.LOAD}",
+        *bench.clock_sources(corner, sample),
         f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
         bench.control(f"tran {bench.STEP} {stop:.6e}", saves, "lane.txt")]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -54,7 +55,7 @@ def figures(corner, data, victim_bits):
     edges = stimulus.crossings(time, data["v(xlane.clk500)"], vdd / 2, after=IDLE)
     setup, hold = stimulus.capture_margins(np.sort(np.concatenate(streams)), edges)
     launches = stimulus.crossings(time, data["v(clk250)"], vdd / 2, after=IDLE, direction=1)
-    outputs = [f"v(d{bit})" for bit in range(8)] + ["v(pd_high)"]
+    outputs = [f"v(d{bit})" for bit in range(8)] + ["v(pd_high)", "v(rc_high)"]
     changes = np.sort(np.concatenate([stimulus.crossings(time, data[name], vdd / 2, after=IDLE + 4e-9) for name in outputs]))
     earliest, latest = stimulus.change_window(changes, launches)
     return {

@@ -25,6 +25,7 @@ QUIET = 1e-9                  # volts rms; pda needs a positive noise, and 7 nV 
 ZEROS = (0.6, 0.7, 0.8, 0.9, 1.0, 1.15, 1.3, 1.5, 2.0, math.inf)
 POLES = (1.2, 1.4, 1.6, 1.8, 2.0, 2.3, 2.7, 3.2, 4.0, math.inf)
 NAME = re.compile(r"^(\w+)\.(\w+)$")
+SHAPE = re.compile(r"^shape=(\d+)$")
 
 
 class ShapingError(ValueError):
@@ -124,6 +125,20 @@ def front_bandwidth(tables, candidate):
 
 
 # Variants of the post-amplifiers' sizes
+
+def split_shape(text, bits=bench.SHAPE_BITS):
+    """The shape code that a word 'shape=K' sets, None without one, and the other words."""
+    shape, rest = None, []
+    for word in (text or "").replace(",", " ").split():
+        if not word.startswith("shape="):
+            rest.append(word)
+            continue
+        found = SHAPE.match(word)
+        if not found or int(found[1]) >= 1 << bits or shape is not None:
+            raise ShapingError(f"a variant sets one shape code from 0 to {(1 << bits) - 1}, not {word!r}")
+        shape = int(found[1])
+    return shape, " ".join(rest)
+
 
 def parse_variant(text):
     """{instance: {parameter: value}} from words such as 'pa1.wcl=30 pa2.ldeg=1.5'."""

@@ -133,6 +133,19 @@ def test_variant_on_a_missing_instance_is_refused():
         shaping.variant_text(FRONT, {"pa3": {"wcl": "30"}})
 
 
+def test_shape_word_is_taken_out_of_a_variant():
+    assert shaping.split_shape("pa1.wcl=30 shape=2, pa2.wcs=30") == (2, "pa1.wcl=30 pa2.wcs=30")
+    assert shaping.split_shape("shape=0") == (0, "")
+    assert shaping.split_shape("pa1.wcl=30") == (None, "pa1.wcl=30")
+    assert shaping.split_shape("") == (None, "")
+
+
+@pytest.mark.parametrize("words", ["shape=4", "shape=-1", "shape=", "shape=1.5", "shape=1 shape=2"])
+def test_bad_shape_words_are_refused(words):
+    with pytest.raises(ShapingError):
+        shaping.split_shape(words)
+
+
 def test_no_variant_changes_nothing():
     assert shaping.parse_variant("") == {}
     assert shaping.variant_text(FRONT, {}) == FRONT

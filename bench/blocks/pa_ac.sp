@@ -18,11 +18,17 @@ cwvn vin_n 0 25f
 vsup1 vdd vdd_pa1 0
 vsup2 vdd vdd_pa2 0
 
-xpa1 vin_p vin_n mid_p mid_n 0 vbn vdd_pa1 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=33 wm=2 weq=4
+* shaping code through 1 kohm, stepped from 0 to 3 below
+vsh0 sh0s 0 dc 0
+vsh1 sh1s 0 dc 0
+rsh0 sh0s sh0 1k
+rsh1 sh1s sh1 1k
+
+xpa1 vin_p vin_n mid_p mid_n 0 sh0 sh1 vbn vdd_pa1 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4
 * 40 um of met1 between the stages
 cwmp mid_p 0 8f
 cwmn mid_n 0 8f
-xpa2 mid_p mid_n out_p out_n 0 vbn vdd_pa2 0 pa
+xpa2 mid_p mid_n out_p out_n 0 sh0 sh1 vbn vdd_pa2 0 pa
 
 * pa2 loads: two slicers at 15 fF a side each, pkdet, dcoc and 60 um of met1
 cslp out_p 0 30f
@@ -42,21 +48,31 @@ let pa1_gmid = @m.xpa1.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xpa1.xm1.msky130_fd_p
 let pa2_gmid = @m.xpa2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xpa2.xm1.msky130_fd_pr__nfet_01v8[id]
 print pa1_cm pa2_cm pa1_current_ma pa2_current_ma pa1_gmid pa2_gmid
 
-ac dec 40 1e6 20e9
-let g1 = db(v(mid_p,mid_n)/v(vin_p,vin_n))
-let g2 = db(v(out_p,out_n)/v(mid_p,mid_n))
-let gp = db(v(out_p,out_n)/v(vin_p,vin_n))
-meas ac pa1_gain_100m find g1 at=100e6
-meas ac pa2_gain_100m find g2 at=100e6
-meas ac pair_gain_100m find gp at=100e6
-meas ac pair_gain_1g find gp at=1e9
-meas ac pair_gain_1g2 find gp at=1.2e9
-meas ac pair_gain_2g find gp at=2e9
-meas ac pair_peak max gp from=100e6 to=20e9
-let pair_boost_1g = pair_gain_1g - pair_gain_100m
-let pair_peak_over_1g2 = pair_peak - pair_gain_1g2
-let lim = pair_gain_100m - 3
-meas ac pair_f3db when gp=lim fall=last
-print pair_boost_1g pair_peak_over_1g2
+let supply = v(vdd)
+set supply = "$&supply"
+destroy all
+
+* each shaping code, its figures named by it
+foreach shape 0 1 2 3
+  let level0 = $supply*($shape - 2*floor($shape/2))
+  let level1 = $supply*floor($shape/2)
+  alter vsh0 dc = $&level0
+  alter vsh1 dc = $&level1
+  ac dec 40 1e6 20e9
+  let g1 = db(v(mid_p,mid_n)/v(vin_p,vin_n))
+  let g2 = db(v(out_p,out_n)/v(mid_p,mid_n))
+  let gp = db(v(out_p,out_n)/v(vin_p,vin_n))
+  meas ac pa1_gain_100m_code{$shape} find g1 at=100e6
+  meas ac pa2_gain_100m_code{$shape} find g2 at=100e6
+  meas ac pair_gain_100m_code{$shape} find gp at=100e6
+  meas ac pair_gain_1g_code{$shape} find gp at=1e9
+  meas ac pair_gain_2g_code{$shape} find gp at=2e9
+  meas ac pair_peak_code{$shape} max gp from=100e6 to=20e9
+  let lim = pair_gain_100m_code{$shape} - 3
+  meas ac pair_f3db_code{$shape} when gp=lim fall=last
+  let boost = pair_gain_1g_code{$shape} - pair_gain_100m_code{$shape}
+  echo "pair_boost_1g_code{$shape} = $&boost"
+  destroy all
+end
 .endc
 .end

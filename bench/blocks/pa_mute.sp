@@ -12,8 +12,13 @@ rinn vcm in_n 333
 vmute mute_src 0 {vdd}
 rmute mute_src mute 1k
 
+* shaping code that the calibration keeps at tt (rccal bench)
+vsh0 sh0s 0 {vdd}
+rsh0 sh0s sh0 1k
+rsh1 sh1 0 1k
+
 vsup vdd vdd_pa 0
-xpa2 in_p in_n out_p out_n mute vbn vdd_pa 0 pa
+xpa2 in_p in_n out_p out_n mute sh0 sh1 vbn vdd_pa 0 pa
 
 * both slicers as in the lane, clocks held low (reset phase), trim code 32
 vck cks 0 dc 0

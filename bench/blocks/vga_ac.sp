@@ -35,7 +35,11 @@ rc7 cd7 c7 1k
 * load, pa1 with its mute at vss and the DCOC's Gm tail (0.1 mA a side)
 ibn vdd vbn 50u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xpa1 outp outn pa1p pa1n 0 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=70 wcl=33 wm=2 weq=4
+* shaping code 1, the one that the calibration keeps at tt; it only loads pa1's output
+vsh0 sh0s 0 {vdd}
+rsh0 sh0s sh0 1k
+rsh1 sh1 0 1k
+xpa1 outp outn pa1p pa1n 0 sh0 sh1 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4
 idcocp outp 0 100u
 idcocn outn 0 100u
 * wire estimate, 100 um of met1 from the vga to pa1

@@ -4,8 +4,10 @@
 We find the code for S of 300 mVppd at 60 mVppd as the model bench does, take the three lines'
 responses to the slicer input there, and read V, I, X and S through every filter of the grid in
 sabagc.shaping, once with its frequencies fixed and once scaled with the corner's poly resistance.
-SHAPING_VARIANT (such as "pa1.wcl=30 pa2.ldeg=1.5") sets post-amplifier parameters in the front
-end that the runs include, without touching the SPICE files, and SHAPING_GRID=0 leaves the grid out.
+SHAPING_VARIANT (such as "pa1.wcl=30 pa2.ldeg=1.5 shape=2") sets post-amplifier parameters in the
+front end that the runs include, without touching the SPICE files, and may set the shaping code.
+Without a shape word the probe runs at the code that the RC calibration keeps at the corner.
+SHAPING_GRID=0 leaves the grid out.
 """
 
 import csv
@@ -23,7 +25,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from sabagc import bench, model, ngspice, shaping  # noqa: E402
+from sabagc import bench, model, ngspice, rccal, shaping  # noqa: E402
 from sabagc.bench import CODE_BITS, TARGET, VICTIM  # noqa: E402
 
 # pa2's load resistor at 0.128 V, half its drop
@@ -98,12 +100,14 @@ def run_grid(corner, found, lowest, tables, factor):
 
 def main():
     corner = bench.Corner()
-    changes = shaping.parse_variant(os.environ.get("SHAPING_VARIANT", ""))
+    shape, words = shaping.split_shape(os.environ.get("SHAPING_VARIANT", ""))
+    changes = shaping.parse_variant(words)
     if changes:
         path = corner.folder / "front_end.spice"
         path.write_text(shaping.variant_text(bench.LEVELS[0].read_text(), changes))
         corner.levels[0] = path
 
+    corner.shape = rccal.calibrate(corner) if shape is None else shape
     resistance = poly_resistance(corner)
     if corner.name == "tt" and abs(resistance / RESISTANCE_TT - 1) > 1e-3:
         raise shaping.ShapingError(f"the test resistor reads {resistance:.2f} ohm at tt, not {RESISTANCE_TT}")
@@ -119,10 +123,11 @@ def main():
     built = shaping.budget(found, lowest)
     identity = shaping.grid()[0]
     front = shaping.front_bandwidth(tables, identity)
-    figures = {"code": code, "resistance_ohm": resistance, "resistance_ratio": resistance / RESISTANCE_TT,
-               "lower_corner_khz": lowest / 1e3, "built_v_mv": built.v_mv, "built_i_mv": built.i_mv,
-               "built_x_mv": built.x_mv, "built_s_mv": built.s_mv, "built_opening_pct": built.opening_pct,
-               "built_bw_line_ghz": built.bandwidth_ghz, "built_bw_front_ghz": front}
+    figures = {"shape_code": corner.shape, "code": code, "resistance_ohm": resistance,
+               "resistance_ratio": resistance / RESISTANCE_TT, "lower_corner_khz": lowest / 1e3,
+               "built_v_mv": built.v_mv, "built_i_mv": built.i_mv, "built_x_mv": built.x_mv, "built_s_mv": built.s_mv,
+               "built_opening_pct": built.opening_pct, "built_bw_line_ghz": built.bandwidth_ghz,
+               "built_bw_front_ghz": front}
 
     if os.environ.get("SHAPING_GRID", "1") != "0":
         figures |= run_grid(corner, found, lowest, tables, factor)
@@ -131,7 +136,7 @@ def main():
     return 0
 
 
-ERRORS = model.ERRORS + (shaping.ShapingError,)
+ERRORS = model.ERRORS + (shaping.ShapingError, rccal.CalibrationError)
 
 if __name__ == "__main__":
     try:

@@ -29,6 +29,7 @@ trains the logic in cocotb on Icarus and predicts the eye.
           ▲ vctrl                         ▲ dcoc ◄─────────────────┤   slicer B (CLKB) ─────────────────┤
         idac ◄── agc_code[7:0]              pkdet ─► pdcomp ─► pd_high                                  ▼
  CLK/CLKB 1 GHz ─► clkbuf ─► slicers, divider (clk500, clk250) ─────────────────────────────► demux ─► data[7:0], clk250
+ shape[1:0] ─► pa1, pa2 trim; rccal (RC replica on clk500, clk250) ─► pdcomp ─► rc_high                 │
                                                                                                         │
  logic (clk250): sequencer, offset_cal, agc_loop ─► agc_code, trim_a, trim_b, pa_mute                   │
                  gearbox ─► 16-bit words at 125 MHz, prbs7_check, regs  ◄───────────────────────────────┘
@@ -133,7 +134,8 @@ The VGA with its NEG (`layout/vga.py`, `make gds`) is the one drawn block.
 | Planted slip: the second cell's inputs crossed | caught by LVS | caught |
 
 The other blocks (term, vcmref, bias, idac, pa, dcoc, pkdet, pdcomp,
-slicer, clkbuf, divider and demux) are schematics with estimated wire loads.
+slicer, clkbuf, divider, demux and rccal) are schematics with estimated wire
+loads.
 The layout puts each Gilbert quad on one centroid, interleaves the tail
 mirrors and routes both cells' outputs as mirror images (doc/design_notes.rst,
 Drawn VGA).
