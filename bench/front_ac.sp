@@ -50,8 +50,10 @@ cwsp outp 0 20f
 cwsn outn 0 20f
 
 * shaping calibration as in the lane: divider from a 1 GHz ckd stand-in, rccal and its pdcomp
-* Its own code sources step 3, 2, 1 and 0 for 96 ns each from 10 ns, as the logic does, and the
-* control section applies the logic's rule to rc_high and sets vsh0 and vsh1 to the code kept.
+* Its own code sources step 3, 2, 1 and 0 for 20 ns each from 10 ns, and the control section
+* applies the logic's rule to rc_high and sets vsh0 and vsh1 to the code kept. The replica is
+* precharged every cycle and the simulation has no noise, so two decisions a code stand in for the
+* logic's 16, which keeps the whole front end's transient short.
 vckd ckds 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)
 rckd ckds ckd 50
 vcalrst calrsts 0 pwl(0 0 5.3n 0 5.5n {vdd})
@@ -59,8 +61,8 @@ rcalrst calrsts cal_rst_n 1k
 xdivider ckd cal_rst_n clk500 clk250 vdd 0 divider
 cl5 clk500 0 15f
 cl2 clk250 0 25f
-vcsh0 csh0s 0 pwl(0 {vdd} 105.95n {vdd} 106.05n 0 201.95n 0 202.05n {vdd} 297.95n {vdd} 298.05n 0)
-vcsh1 csh1s 0 pwl(0 {vdd} 201.95n {vdd} 202.05n 0)
+vcsh0 csh0s 0 pwl(0 {vdd} 29.95n {vdd} 30.05n 0 49.95n 0 50.05n {vdd} 69.95n {vdd} 70.05n 0)
+vcsh1 csh1s 0 pwl(0 {vdd} 49.95n {vdd} 50.05n 0)
 rcsh0 csh0s csh0 1k
 rcsh1 csh1s csh1 1k
 xrccal clk500 clk250 csh0 csh1 rep rref vdd 0 rccal
@@ -71,27 +73,27 @@ crc rc_high 0 10f
 set wr_singlescale
 set wr_vecnames
 
-* calibration: the first code from 3 down with fewer than 8 highs in its 16 counted cycles
-tran 50p 400n
+* calibration: the first code from 3 down whose two counted decisions are both low
+tran 50p 96n
 let supply = v(vdd)[0]
 set supply = "$&supply"
 let half = supply/2
 meas tran first when v(clk250)=$&half rise=1
 let kept = -1
 foreach shape 3 2 1 0
-  * the 9th to 24th clk250 rising edges after the code is set
-  let start = 10n + (3 - $shape)*96n
+  * the 3rd and 4th clk250 rising edges after the code is set
+  let start = 10n + (3 - $shape)*20n
   let edge = first + 4n*ceil((start - first)/4n)
   let highs = 0
-  let index = 8
-  while index < 24
+  let index = 2
+  while index < 4
     let when = edge + index*4n
     meas tran sample find v(rc_high) at=$&when
     let highs = highs + (sample gt half)
     let index = index + 1
   end
   if kept < 0
-    if highs < 8
+    if highs < 1
       let kept = $shape
     end
   end

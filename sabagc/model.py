@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, dblinear, front_ac, linear, negfit, ngspice, pda, plant, runs, stimulus, training
+from . import bench, dblinear, front_ac, linear, negfit, ngspice, pda, plant, rccal, runs, stimulus, training
 from .bench import AGGRESSOR, IDLE, TARGET, TRIM_MID, UI, VICTIM, BenchError
 from .prbs import prbs
 from .runs import PATTERN, TRIM_STEP, RunError
@@ -186,6 +186,9 @@ class Model:
     def measure(self):
         """The transistor runs and the plant parameters."""
         corner, figures = self.corner, self.figures
+        # every front-end run below takes the shaping code that the logic's rule keeps at this corner
+        highs = rccal.counts(corner)
+        corner.shape = rccal.rule(highs)
         gains = runs.gain_table(corner, TABLE_CODES, "gain")
         reference = code_for_gain(gains, 20 * math.log10(TARGET / VICTIM))
         found = runs.responses(corner, reference)
@@ -216,8 +219,10 @@ class Model:
                        "mute_offset_mv": 1e3 * mute, "noise_mv_rms": 1e3 * runs.noise(corner, reference)},
             "dcoc": {"loop_gain": loop_gain, "corner_khz": dcoc_corner / 1e3},
             "front": {"offset_limit_mv": offset_limit_mv()},
+            "rccal": {"high": [int(highs[code] >= rccal.HALF) for code in sorted(highs)]},
         }
-        figures |= {"reference_code": reference, "hold_v_per_vppd": detected["hold_v_per_vppd"],
+        figures |= {"shape_code": corner.shape, "reference_code": reference,
+                    "hold_v_per_vppd": detected["hold_v_per_vppd"],
                     "clock_delay_ps": self.clock_delay * 1e12, "dcoc_loop_gain": loop_gain,
                     "dcoc_corner_khz": dcoc_corner / 1e3, "slicer_integration_ps": self.integration[0] * 1e12,
                     "slicer_gm_ms": self.integration[1] * 1e3}
@@ -272,6 +277,8 @@ class Model:
         lane_case = self.results[0]
         if not lane_case.ready or lane_case.cal_fail:
             raise ModelError(f"the logic did not reach ready at 60 mVppd (cal_fail {lane_case.cal_fail})")
+        if lane_case.shape != self.corner.shape:
+            raise ModelError(f"the logic kept shaping code {lane_case.shape}, and the runs took {self.corner.shape}")
         self.code, self.trims = lane_case.code, (lane_case.trim_a, lane_case.trim_b)
         figures |= {"agc_code": self.code, "trim_a": self.trims[0], "trim_b": self.trims[1]}
         training.plot_trace(lane_case, self.corner.folder / "training.png")
@@ -355,7 +362,7 @@ def main():
 
 ERRORS = (BenchError, ModelError, RunError, ngspice.SimulationError, stimulus.TimingError, linear.ResponseError,
           front_ac.CornerError, dblinear.SpanError, pda.PeakDistortionError, negfit.NegFitError, plant.PlantError,
-          training.TrainingError)
+          training.TrainingError, rccal.CalibrationError)
 
 if __name__ == "__main__":
     try:

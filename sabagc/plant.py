@@ -396,7 +396,7 @@ TOLERANCES = {
     "detector.droop_mvppd_per_ns": (0.2, 0.0), "detector.small_signal_ns": (0.3, 0.5),
     "detector.envelope": (0.0, 0.05), "slicer.threshold_a_mv": (0.0, 1.0), "slicer.threshold_b_mv": (0.0, 1.0),
     "slicer.mute_offset_mv": (0.0, 0.5), "slicer.noise_mv_rms": (0.1, 0.0), "dcoc.loop_gain": (0.1, 0.0),
-    "dcoc.corner_khz": (0.1, 0.0), "front.offset_limit_mv": (0.0, 1e-9),
+    "dcoc.corner_khz": (0.1, 0.0), "front.offset_limit_mv": (0.0, 1e-9), "rccal.high": (0.0, 0.0),
 }
 
 

@@ -93,9 +93,14 @@ def read(time, clk250, rc_high, rep, ref, vdd):
     return highs, margins
 
 
-def calibrate(corner):
-    """The shape code that the rule keeps at the corner."""
+def counts(corner):
+    """Each code's count of rc_high at the corner, from one transient of the calibration circuit."""
     corner.run("rccal", "shaping calibration", "\n".join(deck_body(corner)), channel=False)
     data = ngspice.table(corner.folder / "rccal" / "rccal.txt", ["time", "v(clk250)", "v(rc_high)", "v(rep)", "v(ref)"])
     highs, _ = read(data["time"], data["v(clk250)"], data["v(rc_high)"], data["v(rep)"], data["v(ref)"], corner.vdd)
-    return rule(highs)
+    return highs
+
+
+def calibrate(corner):
+    """The shape code that the rule keeps at the corner."""
+    return rule(counts(corner))
