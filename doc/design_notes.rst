@@ -479,14 +479,35 @@ bench then gives the figures in the README.
 
 The far-end crosstalk behaves like the derivative of the victim's pulse (a fit
 gives 21 to 24 ps an aggressor, 3 % residual), so its share of the victim rises
-by 20 to 30 dB a decade and bandwidth and peaking trade X against I. Shaping
-filters fitted to the measured responses at tt put the ceiling before O and N
-at 29 to 30 % for the real poles and zeros that CML stages can build, 32.4 %
-for the best rational filter (it needs complex zeros near 2.2 to 2.7 GHz) and
-45 % for a linear-program bound with an FIR filter that CML cannot build. O
-(20 mV, 6.4 % of S) and N take the rest. The 25 % row would need an offset limit of 5 mV or
-less, about 1 mV rms of noise and 32 % before O and N at ff_cold, so the row
-stays open as out of reach for this channel and front end.
+by 20 to 30 dB a decade and bandwidth and peaking trade X against I. A first
+estimate put the ceiling before O and N at 29 to 30 % for real poles and zeros,
+with no script behind it. The shaping probe below replaced it with figures at
+five corners, and the row was left out of reach after attempt 3 with O at
+20 mV.
+
+The second stage went at the terms that those attempts had left alone: the
+offset, the shape over the corners, and a shaping trim. The eye budget was
+redefined first (eye_pct over the regulated swing, each aggressor over its
+own PRBS run limit at its own worst phase), which on its own changed little.
+
+==========  ==========================================================  ======  ======  =======  =======
+Attempt     Change                                                      tt      ss_hot  ss_cold  ff_cold
+==========  ==========================================================  ======  ======  =======  =======
+3           as above, O = 20 mV (CI run of 5975fa9)                     21.3    16.5    19.1     17.9
+4           integrating DCOC, front_offset row at 2 mV, so O = 4 mV     27.7    22.6    25.3     24.7
+5           fixed shaping (probe, best filter and best pa sizes)        none    none    none     none
+6           shaping trim set by the RC calibration                      27.6    25.6    26.7     28.4
+==========  ==========================================================  ======  ======  =======  =======
+
+Figures are eye_pct in % from the model with the VGA extracted. Attempt 4 is
+a ``signoff run`` of the lane's configuration at dee1019 (the new budget, no
+trim). Attempt 5 is the shaping probe (Shaping over the corners, below), which
+found no fixed shaping to build: the best fixed filter reaches 30.6 % before O and N at its worst corner against
+the 31.0 % that ss_hot needs, and the best fixed pa sizes 29.2 %. Attempt 6
+is the model bench at 9063754 at the four locked corners, with the shaping
+code that the calibration keeps there (1, 0, 0 and 3), and meets the row at
+every corner. ss_hot keeps the least margin, because the trim's wider
+bandwidth there raises the noise to 2.21 mV rms (N = 15.5 mV).
 
 The eye is read against S, the regulated swing that superposition gives for
 the lane's stimulus at the logic's code, and each aggressor's runs are bounded
@@ -763,10 +784,14 @@ pa1's degeneration as a trim
    code (shaping-variant runs, extracted VGA).
 
 Calibration in front_ac
-   front_ac runs the calibration's 400 ns transient with the whole front end
-   in the deck, so every time step evaluates the front end too: the
-   transient takes about 4.5 CPU minutes a corner and the bench 6.5 in all
-   (tt). ngspice's device bypass saved 13 % and is not used.
+   front_ac runs the calibration with the whole front end in the deck, so
+   every time step evaluates the front end too. The logic's 400 ns search
+   took about 4.5 CPU minutes a corner and the bench 6.5 in all (tt).
+   ngspice's device bypass saved 13 % and is not used. The replica is
+   precharged every cycle and the transient has no noise, so the deck now
+   takes two decisions a code, 20 ns each, and keeps the first code whose two
+   decisions are both low. It keeps the same codes as the rccal bench at the
+   four locked corners (front_ac, 1, 0, 0 and 3).
 
 Regulated swing over the corners
 --------------------------------
