@@ -178,36 +178,60 @@ published design and a comparison with published AGC amplifiers.
 
 ## Getting started
 
-The project needs ngspice 45, Icarus Verilog, the SKY130 PDK under
-`$PDK_ROOT` (sky130A), Python 3.11 with the packages of `requirements.txt`
-(cocotb and KLayout's Python module among them), OpenROAD-flow-scripts under
-`$FLOW_HOME` with its OpenROAD, Yosys and KLayout (for the logic's flow), and
-`signoff`, the project's sign-off tool, which brings Magic and Netgen for the
-layout checks. signoff runs
-the benches at every corner and holds each figure to the specification. Only
-a run that ends in SIGNOFF PASS is signed off. Today the VGA's configuration
+The two commands below assume that the machine already has ngspice 45,
+Icarus Verilog (iverilog and vvp), the SKY130 PDK under `$PDK_ROOT`
+(sky130A), Python 3.11 with pip, OpenROAD-flow-scripts under `$FLOW_HOME`
+with its OpenROAD, Yosys and KLayout, and `signoff`, the project's sign-off
+tool, which brings Magic and Netgen for the layout checks. signoff runs the
+benches at every corner and holds each figure to the specification. Only a
+run that ends in SIGNOFF PASS is signed off. Today the VGA's configuration
 ends in SIGNOFF PASS and the lane's in SIGNOFF OPEN, with every open item
 listed in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine (each installs the Python
-packages first):
+Two commands do all the set-up on a fresh machine. Each installs the Python
+packages of `requirements.txt` (NumPy, SciPy, Matplotlib, pytest, cocotb and
+KLayout's Python module) before it runs:
 
 ```
-make lane    # the plant, the logic's training at 60 mVppd and the whole lane at tt: figures and plots
-make test    # unit tests, then signoff run on each configuration in signoff/
+make lane    # the model, the logic's training and the whole lane at tt: figures and plots
+make test    # unit tests and signoff run on each configuration in signoff/, side by side
 ```
 
-`make lane` takes about 10 CPU minutes and fails when the lane bench does.
-`make test` runs every bench at all four corners, with the mismatch samples
-and the planted faults; signoff spreads the runs over the machine's cores.
-Other targets: `make gds` draws the VGA into `build/gds/vga.gds` (every
-signoff run takes it from there, and it is never committed), `make plant`
-regenerates the typical plant that the logic bench runs on (after any circuit
-change, because the own row typical_plant fails while the kept plant differs
-from the model's fresh runs at tt), `make model` runs the whole model at tt and draws its eye against phase, `make logic` runs the logic bench, `make flow` takes the logic through
-the stock flow (about 8 minutes on four threads), and
-`make crossings` runs the crossed corners outside CI and writes
-`doc/crossings.rst`.
+`make lane` fails when the lane bench does. `make test` runs every bench at
+all four corners, with the mismatch samples and the planted faults, and
+prints each log and `signoff/pending` at its end. `.ci/run` is CI: it
+installs ngspice, make and Icarus from Debian's packages where they are
+missing, fails when signoff or OpenROAD-flow-scripts is absent, installs the
+Python packages and runs `make test`. It passes with an empty HOME.
+
+One bench at one corner, while designing:
+
+```
+signoff sim signoff/lane.toml front_ac --corner ss_hot
+signoff sim signoff/lane.toml model --corner tt,ff_cold --out build/work/model
+```
+
+`--corner` takes any corner of the configuration, or a crossing from
+`bench/crossings/crossings.toml` with that file in place of
+`signoff/lane.toml`.
+
+| Target | What it does |
+|---|---|
+| `make lane` | the lane bench at tt, and the eye and training plots in `doc/plots/` |
+| `make test` | unit tests and every sign-off configuration, as CI runs them |
+| `make unit` | unit tests alone |
+| `make signoff` | every sign-off configuration, one after another |
+| `make model` | the model bench at tt, and the margin plot |
+| `make plant` | regenerates `tests/cases/plant_tt.toml`, the typical plant that the logic bench runs on, after any circuit change (the own row typical_plant fails while it is stale) |
+| `make logic` | the logic bench |
+| `make flow` | the logic through the stock flow (about 8 minutes on four threads) |
+| `make gds` | draws the VGA into `build/gds/vga.gds`, which every signoff run takes and which is never committed |
+| `make layout-plot` | the VGA layout plot |
+| `make plots` | the channel's loss and crosstalk plot |
+| `make channel` | regenerates the channel netlist |
+| `make shaping` | the shaping probe at the four locked corners and ss_low_rc, and `doc/shaping.rst` (about 30 minutes on three cores) |
+| `make shaping-variant` | one set of post-amplifier sizes through the probe (`SHAPING_VARIANT`) |
+| `make crossings` | the crossed corners outside CI, and `doc/crossings.rst` |
 
 ## How the model and the lane bench work
 
@@ -216,7 +240,12 @@ corner's device models and the leaf cells. `sabagc/runs.py` holds its
 transistor runs and the figures read from them, `sabagc/model.py` the
 superposition, the plant, training and the eye, and `sabagc/plant.py` the
 plant that the logic trains on and its comparison with the kept typical
-plant. At each corner the model takes, from short transistor runs:
+plant. At each corner it first runs the shaping calibration (`rccal`, its
+pdcomp and the divider) and keeps the shaping code by the logic's own rule
+(`sabagc/rccal.py`), so every front-end run below is at the code that the lane
+would keep there. The plant carries the replica's decisions, and the logic's
+search on it must keep the same code. The model then takes, from short
+transistor runs:
 
 1. the front end's gain against code at 100 MHz, and the complex response
    from each of the three lines to the slicer input,
@@ -252,7 +281,7 @@ an assumed 2 ps rms random jitter, and a BER estimate.
 The lane bench (`sabagc/lane.py`) repeats only the part of the model that
 its deck needs (the plant, the logic's training at 60 mVppd, the clock
 buffer's delay and the prediction at the logic's code) and then runs the whole
-transistor lane deck at the logic's code and trims: 20 ns of idle input with
+transistor lane deck at the logic's code, trims and shaping code: 20 ns of idle input with
 rst_n asserted, then 180 bits of PRBS7 at 60 mVppd with both aggressors at
 800 mVppd switching half a UI from the victim, the clock timed to the model's
 best sampling delay less the clock buffer's delay. It reads the words on
