@@ -499,15 +499,16 @@ Attempt     Change                                                      tt      
 6           shaping trim set by the RC calibration                      27.6    25.6    26.7     28.4
 ==========  ==========================================================  ======  ======  =======  =======
 
-Figures are eye_pct in % from the model with the VGA extracted. Attempt 4 is
-a ``signoff run`` of the lane's configuration at dee1019 (the new budget, no
+Figures are eye_pct in % from the model with the VGA extracted. Attempt 4 is a
+``signoff run`` of the lane's configuration at dee1019 (the new budget, no
 trim). Attempt 5 is the shaping probe (Shaping over the corners, below), which
-found no fixed shaping to build: the best fixed filter reaches 30.6 % before O and N at its worst corner against
-the 31.0 % that ss_hot needs, and the best fixed pa sizes 29.2 %. Attempt 6
-is the model bench at 9063754 at the four locked corners, with the shaping
-code that the calibration keeps there (1, 0, 0 and 3), and meets the row at
-every corner. ss_hot keeps the least margin, because the trim's wider
-bandwidth there raises the noise to 2.21 mV rms (N = 15.5 mV).
+found no fixed shaping to build: the best fixed filter reaches 30.6 % before O
+and N at its worst corner against the 31.0 % that ss_hot needs, and the best
+fixed pa sizes 29.2 %. Attempt 6 is the model bench at 9063754 at the four
+locked corners, with the shaping code that the calibration keeps there (1, 0,
+0 and 3), and meets the row at every corner. ss_hot keeps the least margin,
+because the trim's wider bandwidth there raises the noise to 2.21 mV rms (N =
+15.5 mV).
 
 The eye is read against S, the regulated swing that superposition gives for
 the lane's stimulus at the logic's code, and each aggressor's runs are bounded
@@ -725,6 +726,11 @@ ss_low_rc   2     174.4   21.0    71.1    257     32.0 %     31.9 %
 ss_hot keeps the least, 0.8 points. Variants of the fixed parts near the
 chosen sizes gave 31.2 to 32.2 % there at code 0 (shaping-variant runs), and
 none was taken.
+
+The replica runs every clk250 cycle in service as well, and draws 0.29 to
+0.40 mA (rccal bench), about 0.3 pJ/bit, which the lane's energy row counts.
+Stopping it once the search has ended would need one more control from the
+logic, and is left for a later change.
 
 Replica read on pdcomp directly
    The first rccal put rc on pdcomp's pk input and discharged it while clk250
