@@ -2,7 +2,7 @@
 .include "spice/top/front_end.spice"
 
 * code that the logic finds on the model at 60 mVppd (model bench, tt, extracted VGA)
-.param lane_code=56
+.param lane_code=58
 
 vdd vdd 0 {vdd}
 

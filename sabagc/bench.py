@@ -2,6 +2,7 @@
 
 import os
 import resource
+import threading
 from pathlib import Path
 
 from . import ngspice, stimulus
@@ -10,6 +11,7 @@ from .prbs import prbs
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice/top/front_end.spice", ROOT / "spice/top/lane.spice"]
 CHANNEL = ROOT / "bench/channel/channel.spice"
+STORE = ROOT / "build/runs"
 
 UI = 500e-12
 IDLE = 20e-9                 # idle input with rst_n asserted
@@ -48,6 +50,8 @@ class Corner:
         # the shaping code that the benches' front ends take unless told otherwise
         self.shape = 0
         self.cells.write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        self.store = ngspice.Store(STORE)
+        self.lock = threading.Lock()
 
     def deck(self, title, body, channel=True, options=""):
         files = [self.header, self.cells, *self.levels] + [CHANNEL] * channel
@@ -58,14 +62,14 @@ class Corner:
         return f"* {title} at {self.name}\n{includes}\n{options}\nvdd vdd 0 {self.vdd}\n{body}\n.end\n"
 
     def run(self, name, title, body, channel=True, options=""):
-        before = cpu_seconds()
-        log = ngspice.run(self.deck(title, body, channel, options), self.folder / name, name)
-        self.note_cpu(name, cpu_seconds() - before)
+        log, seconds = ngspice.execute(self.deck(title, body, channel, options), self.folder / name, name, self.store)
+        self.note_cpu(name, seconds)
         return log
 
     def note_cpu(self, name, seconds):
-        """Adds a run's CPU seconds to cpu_seconds.txt in the corner's folder, for the CI budget."""
-        with open(self.folder / "cpu_seconds.txt", "a") as table:
+        """Adds a run's CPU seconds to cpu_seconds.txt in the corner's folder, for the CI budget. A run
+        read back from the store counts 0."""
+        with self.lock, open(self.folder / "cpu_seconds.txt", "a") as table:
             table.write(f"{name} {seconds:.1f}\n")
 
 

@@ -30,7 +30,9 @@ def run_lane(corner, code, trim, sample_delay, clock_delay):
         f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
         bench.control(f"tran {bench.STEP} {stop:.6e}", saves, "lane.txt")]
     before = bench.cpu_seconds()
-    corner.run("lane", "lane", "\n".join(body))
+    # KLU takes this transient in seven eighths of the sparse solver's time, with the same time points
+    # (tt). The operating points of the block runs went the other way, so they keep the sparse solver.
+    corner.run("lane", "lane", "\n".join(body), options=".option klu")
     seconds = bench.cpu_seconds() - before
     return ngspice.table(corner.folder / "lane" / "lane.txt"), victim_bits, seconds
 

@@ -7,6 +7,7 @@ real logic, and the eye is read by peak distortion at the code that the logic fi
 """
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import tomllib
 from pathlib import Path
@@ -23,6 +24,10 @@ PLANT_CASE = ROOT / "tests/cases/plant_tt.toml"
 CONFIG = ROOT / "signoff/lane.toml"
 
 TABLE_CODES = list(range(0, 256, 8)) + [255]
+# Transistor runs side by side at a corner, each ngspice on one thread. The gain table's operating
+# points take the longest, so they are split in GAIN_PARTS.
+WORKERS = 3
+GAIN_PARTS = 3
 SWINGS = (0.060, 0.120, 0.250, 0.500, 0.800)
 CYCLE_BITS = 8               # bits a clk250 cycle
 BOLTZMANN = 1.380649e-23
@@ -33,6 +38,12 @@ class ModelError(RuntimeError):
 
 
 # Gain against code
+
+def gain_table(pool, corner, parts=GAIN_PARTS):
+    """The front end's gain at TABLE_CODES, in interleaved parts that run side by side."""
+    pending = [pool.submit(runs.gain_table, corner, TABLE_CODES[index::parts], f"gain{index}") for index in range(parts)]
+    return {code: gain for part in pending for code, gain in part.result().items()}
+
 
 def gain_at(table, code):
     codes = np.array(sorted(table))
@@ -183,13 +194,13 @@ class Model:
         self.corner = corner
         self.figures = {}
 
-    def measure(self):
-        """The transistor runs and the plant parameters."""
+    def measure(self, pool):
+        """The transistor runs and the plant parameters. Runs that need nothing of each other go to pool."""
         corner, figures = self.corner, self.figures
         # every front-end run below takes the shaping code that the logic's rule keeps at this corner
         highs = rccal.counts(corner)
         corner.shape = rccal.rule(highs)
-        gains = runs.gain_table(corner, TABLE_CODES, "gain")
+        gains = gain_table(pool, corner)
         reference = code_for_gain(gains, 20 * math.log10(TARGET / VICTIM))
         found = runs.responses(corner, reference)
         # one correction for the peaking and crosstalk that the gain at one frequency misses
@@ -199,12 +210,17 @@ class Model:
         codes = [code_for_gain(gains, gain_at(gains, reference) + 20 * math.log10(TARGET / swing))
                  for swing in linear_swings]
         peaks = [extremes(found, swing) for swing in SWINGS]
-        transistor = runs.swing_segments(corner, SWINGS, codes, peaks)
-        table = swing_table(gains, reference, linear_swings, list(zip(codes, transistor)), TABLE_CODES)
+        segments = pool.submit(runs.swing_segments, corner, SWINGS, codes, peaks)
+        dcoc = pool.submit(runs.dcoc_loop, corner, reference)
+        noise = pool.submit(runs.noise, corner, reference)
         level, mute = runs.common_mode(corner, reference)
-        detected = runs.detector(corner, lambda time: superposed(found, lane_streams(VICTIM, 0.0), time), level)
+        detector = pool.submit(runs.detector, corner, lambda time: superposed(found, lane_streams(VICTIM, 0.0), time),
+                               level)
         thresholds, self.clock_delay, self.integration = runs.slicer_thresholds(corner, level)
-        dcoc_corner, loop_gain = runs.dcoc_loop(corner, reference)
+        transistor = segments.result()
+        table = swing_table(gains, reference, linear_swings, list(zip(codes, transistor)), TABLE_CODES)
+        detected = detector.result()
+        dcoc_corner, loop_gain = dcoc.result()
         self.reference, self.gains = reference, gains
         self.params = {
             "corner": corner.name,
@@ -216,7 +232,7 @@ class Model:
             "slicer": {"trim_codes": [TRIM_MID, TRIM_MID + TRIM_STEP],
                        "threshold_a_mv": [1e3 * thresholds["a", code] for code in (TRIM_MID, TRIM_MID + TRIM_STEP)],
                        "threshold_b_mv": [1e3 * thresholds["b", code] for code in (TRIM_MID, TRIM_MID + TRIM_STEP)],
-                       "mute_offset_mv": 1e3 * mute, "noise_mv_rms": 1e3 * runs.noise(corner, reference)},
+                       "mute_offset_mv": 1e3 * mute, "noise_mv_rms": 1e3 * noise.result()},
             "dcoc": {"loop_gain": loop_gain, "corner_khz": dcoc_corner / 1e3},
             "front": {"offset_limit_mv": offset_limit_mv()},
             "rccal": {"high": [int(highs[code] >= rccal.HALF) for code in sorted(highs)]},
@@ -234,13 +250,12 @@ class Model:
             figures[f"compression_{name}"] = measured / (predicted * 10 ** ((gain_at(gains, code)
                                                                              - gain_at(gains, reference)) / 20))
 
-    def control_curves(self):
-        """The NEG's refit, and the gain that it predicts through both cells against the measured table."""
+    def control_curves(self, neg, idac):
+        """The NEG's refit from its (vctrl, vyx) curve, and the gain that it predicts through both cells at
+        the idac's vctrl against the measured table."""
         figures, gains = self.figures, self.gains
-        vctrl, vyx = runs.neg_curve(self.corner)
-        self.neg = negfit.fit_neg(vctrl, vyx)
+        self.neg = negfit.fit_neg(*neg)
         figures |= self.neg.figures()
-        idac = runs.idac_curve(self.corner, TABLE_CODES)
         figures |= {"vctrl_code0_v": idac[0], "vctrl_code255_v": idac[255]}
         predicted = negfit.cell_gain(self.neg, idac)
         figures |= {"neg_gain_span_db": predicted.span_db,
@@ -326,8 +341,11 @@ class Model:
 def run(corner):
     """The whole model at the corner."""
     model = Model(corner)
-    model.measure()
-    model.control_curves()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        neg = pool.submit(runs.neg_curve, corner)
+        idac = pool.submit(runs.idac_curve, corner, TABLE_CODES)
+        model.measure(pool)
+        model.control_curves(neg.result(), idac.result())
     model.train()
     model.predict()
     model.eye()
@@ -338,7 +356,8 @@ def run_for_lane(corner):
     """What the lane bench's deck and its agreement need: the plant, the logic's code and trims at
     60 mVppd, the clock buffer's delay and the prediction at the code."""
     model = Model(corner)
-    model.measure()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        model.measure(pool)
     model.train(lane_only=True)
     model.predict()
     return model

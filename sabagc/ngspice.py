@@ -1,6 +1,12 @@
 """Batch ngspice runs and the tables that they write."""
 
+import contextlib
+import fcntl
+import functools
+import hashlib
+import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -17,20 +23,135 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, name="run"):
+def run(deck, folder, name="run", store=None):
     """Run a deck in its own folder and return the log. Any error in the log fails the run."""
+    return execute(deck, folder, name, store)[0]
+
+
+def execute(deck, folder, name="run", store=None):
+    """Run a deck in its own folder: the log and the run's CPU seconds, which are 0 for a run read back
+    from the store."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.sp").write_text(deck)
+    if store is None:
+        return simulate(folder, name)
+    key = store.key(deck, folder, name)
+    with store.held(key):
+        if store.read_back(key, folder, name):
+            log = (folder / f"{name}.log").read_text()
+            check(log, 0, folder, name)
+            return log, 0.0
+        found = simulate(folder, name)
+        store.keep(key, folder, name)
+        return found
+
+
+def simulate(folder, name):
+    with open(folder / f"{name}.log", "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / f"{name}.log").read_text()
+    check(log, process.returncode, folder, name)
+    return log, usage.ru_utime
+
+
+def check(log, code, folder, name):
     found = FAILED.search(log)
-    if done.returncode != 0 or found:
-        line = found.group(0).strip() if found else f"exit code {done.returncode}"
+    if code != 0 or found:
+        line = found.group(0).strip() if found else f"exit code {code}"
         raise SimulationError(f"ngspice failed in {folder / name}.sp: {line}")
-    return log
+
+
+# Runs kept by content
+
+INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(.*)$', re.IGNORECASE)
+
+
+@functools.lru_cache(maxsize=None)
+def _file_content(path, stamp):
+    return _content(Path(path).read_text(errors="replace"), Path(path).parent)
+
+
+def _content(text, folder):
+    """The deck's text with comment lines left out and every included file's content in place of its path."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        found = INCLUDE.match(line)
+        path = Path(found[2]) if found else None
+        if path is not None and not path.is_absolute():
+            path = folder / path
+        if path is None or not path.is_file():
+            lines.append(line)
+            continue
+        stat = path.stat()
+        lines.append(f".{found[1]} {found[3].strip()} {{")
+        lines.append(_file_content(str(path.resolve()), (stat.st_mtime_ns, stat.st_size)))
+        lines.append("}")
+    return "\n".join(lines)
+
+
+@functools.lru_cache(maxsize=None)
+def _version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    return done.stdout + done.stderr
+
+
+class Store:
+    """Finished runs, kept by what they simulate, so that a second identical run is read back.
+
+    An ngspice run on one thread gives the same log and tables for the same deck, the same included
+    files (comments aside), the same start-up file and the same ngspice. The lane and model benches at
+    a corner run many such decks. A run that is going on holds a lock on its key, so an identical run
+    waits for it rather than repeating it, and a run that fails is not kept.
+    """
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def key(self, deck, folder, name):
+        digest = hashlib.sha256()
+        startup = [Path(os.environ[variable]) / ".spiceinit" for variable in ("SPICE_USERINIT_DIR", "HOME")
+                   if os.environ.get(variable)] + [Path(folder) / ".spiceinit"]
+        for part in [_version(), name, _content(deck, Path(folder))] + [
+                path.read_text() if path.is_file() else "" for path in startup]:
+            digest.update(part.encode())
+            digest.update(b"\0")
+        return digest.hexdigest()
+
+    @contextlib.contextmanager
+    def held(self, key):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        with open(self.folder / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            try:
+                yield
+            finally:
+                fcntl.flock(lock, fcntl.LOCK_UN)
+
+    def read_back(self, key, folder, name):
+        kept = self.folder / key
+        if not (kept / "complete").is_file():
+            return False
+        for path in kept.iterdir():
+            if path.name != "complete":
+                shutil.copyfile(path, Path(folder) / path.name)
+        return True
+
+    def keep(self, key, folder, name):
+        partial = self.folder / f"{key}.partial"
+        shutil.rmtree(partial, ignore_errors=True)
+        partial.mkdir()
+        for path in Path(folder).iterdir():
+            if path.is_file() and path.name != f"{name}.sp":
+                shutil.copyfile(path, partial / path.name)
+        (partial / "complete").write_text("")
+        shutil.rmtree(self.folder / key, ignore_errors=True)
+        partial.rename(self.folder / key)
 
 
 def values(log):
