@@ -72,8 +72,8 @@ restart, and it ends long before the bias wait does.
 
 During the bias wait pa_mute stays low, so the DCOC settles in closed loop at
 the start code while the coupling network charges. The wait of 4096 words is
-32.8 us, which is 16 closed-loop DCOC time constants at the slowest corner
-(80 kHz) and 11 time constants of the 3 us coupling network. The bias wait is
+32.8 us, which is 15 closed-loop DCOC time constants at the slowest corner
+(74 kHz, front_ac, clean-clone CI run of 85b195e) and 11 time constants of the 3 us coupling network. The bias wait is
 a plain count, so it cannot hang and needs no time-out. A failed or timed-out
 step stops in FAULT with its flag set, and writing the restart bit starts
 again from BIAS. While the trims are forced from the registers the CAL step
@@ -175,7 +175,8 @@ Rates
 ~~~~~
 
 The peak detector attacks in about 2 ns but droops slowly (the plant's
-``droop_mvppd_per_ns``, 1.5 mVppd/ns at tt). After a code change that lowers
+``droop_mvppd_per_ns``, 2.9 mVppd/ns at tt in the clean-clone CI run of
+85b195e). After a code change that lowers
 S, pd_high keeps reporting the old peak until the hold node has drooped to
 the new one. The blanking time must therefore cover the droop of one coarse
 step at the flip point::
@@ -183,10 +184,10 @@ step at the flip point::
     blank_words x 8 ns x droop_mvppd_per_ns  >  flip x (10^(8 g / 20) - 1)
 
 with g the gain a code near the flip in dB. At 0.35 dB a code one coarse step
-moves S from 414 to 300 mVppd, which takes 76 ns to droop. The default
-blanking of 16 words is 128 ns (192 mVppd of droop) and includes the two
+moves S from 414 to 300 mVppd, which takes 39 ns to droop. The default
+blanking of 16 words is 128 ns (375 mVppd of droop) and includes the two
 cycles from agc_code to the captured pd_high. A fine step moves S by about
-12 mVppd, which droops in 8 ns.
+12 mVppd, which droops in 4 ns.
 
 The fine period observes pd_high for 64 words, which is 128 cycles. The lane's
 PRBS7 at 8 bits a cycle repeats every 127 cycles, so every fine decision sees
@@ -324,10 +325,9 @@ nearest line swing.
 The RC replica's rc_high at each shape code comes from the file's ``[rccal]``
 table (``high``, four values of 0 or 1 for codes 0 to 3), and the plant
 returns it for the logic's present code every cycle. A case can replace the
-table. The typical plant's table holds placeholders entered by hand, high at
-codes 2 and 3 so that the search keeps code 1, until the model measures the
-replica. The model's own plant has no table yet, so its training reads
-rc_high low and keeps code 3.
+table. The model measures the table at each corner from one transient of the
+replica (``sabagc/rccal.py``), and the typical plant carries the one that
+the model measured at tt, high at codes 2 and 3, so the search keeps code 1.
 
 ``sabagc/training.py`` compiles the RTL and the testbench once per folder with
 Icarus and runs the cases in cocotb. The harness wakes once a word, at every
