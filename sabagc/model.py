@@ -7,7 +7,7 @@ real logic, and the eye is read by peak distortion at the code that the logic fi
 """
 
 import math
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 import sys
 import tomllib
 from pathlib import Path
@@ -24,8 +24,9 @@ PLANT_CASE = ROOT / "tests/cases/plant_tt.toml"
 CONFIG = ROOT / "signoff/lane.toml"
 
 TABLE_CODES = list(range(0, 256, 8)) + [255]
-# Transistor runs side by side at a corner, each ngspice on one thread. The gain table's operating
-# points take the longest, so they are split in GAIN_PARTS.
+# The model bench's transistor runs go side by side at a corner, each ngspice on one thread. The
+# lane bench runs them one after another, because it starts while signoff fills every core. The gain
+# table's operating points take the longest, so they are split in GAIN_PARTS.
 WORKERS = 3
 GAIN_PARTS = 3
 SWINGS = (0.060, 0.120, 0.250, 0.500, 0.800)
@@ -38,6 +39,18 @@ class ModelError(RuntimeError):
 
 
 # Gain against code
+
+class InOrder:
+    """Runs each call as it is submitted, in the calling thread."""
+
+    def submit(self, function, *args):
+        done = Future()
+        try:
+            done.set_result(function(*args))
+        except Exception as error:
+            done.set_exception(error)
+        return done
+
 
 def gain_table(pool, corner, parts=GAIN_PARTS):
     """The front end's gain at TABLE_CODES, in interleaved parts that run side by side."""
@@ -356,8 +369,7 @@ def run_for_lane(corner):
     """What the lane bench's deck and its agreement need: the plant, the logic's code and trims at
     60 mVppd, the clock buffer's delay and the prediction at the code."""
     model = Model(corner)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        model.measure(pool)
+    model.measure(InOrder())
     model.train(lane_only=True)
     model.predict()
     return model
