@@ -1,4 +1,6 @@
 * sabagc VGA in the front end: its own gain against code at 100 MHz
+* KLU: half the sparse solver's time for the operating points at ss_cold, the same gains
+.option klu
 * The VGA is the drawn block. The idac drives it, pa1 and the DCOC load it, and the rest
 * of the front end closes the DCOC loop, all as schematics.
 .include "spice/top/front_end.spice"

@@ -70,29 +70,90 @@ def check(log, code, folder, name):
 INCLUDE = re.compile(r'^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?(.*)$', re.IGNORECASE)
 
 
+def _statements(text):
+    """A text's SPICE statements, comment lines left out and continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def _included(line, folder):
+    found = INCLUDE.match(line)
+    if not found:
+        return None, None
+    path = Path(found[2])
+    path = path if path.is_absolute() else Path(folder) / path
+    return (found, path.resolve()) if path.is_file() else (None, None)
+
+
 @functools.lru_cache(maxsize=None)
-def _file_content(path, stamp):
-    return _content(Path(path).read_text(errors="replace"), Path(path).parent)
+def _parsed_file(path, stamp):
+    return _parse(Path(path).read_text(errors="replace"), Path(path).parent)
+
+
+def _parse(text, folder):
+    """A text with its includes in place: the statements outside subcircuits, and each subcircuit's
+    statements by its name (a name may be defined more than once)."""
+    outside, blocks, block, depth = [], {}, None, 0
+    for line in _statements(text):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            depth += 1
+            if depth == 1:
+                block, name = [line], line.split()[1].lower()
+                continue
+        found, path = _included(line, folder)
+        if block is not None:
+            if found:
+                inner, inner_blocks = _parsed_file(str(path), _stamp(path))
+                block += inner + [text for texts in inner_blocks.values() for text in texts]
+            else:
+                block.append(line)
+            if word == ".ends":
+                depth -= 1
+                if depth == 0:
+                    blocks.setdefault(name, []).append("\n".join(block))
+                    block = None
+            continue
+        if found:
+            inner, inner_blocks = _parsed_file(str(path), _stamp(path))
+            outside += [f".{found[1]} {found[3].strip()} {{", *inner, "}"]
+            for key, texts in inner_blocks.items():
+                blocks.setdefault(key, []).extend(texts)
+        else:
+            outside.append(line)
+    return outside, blocks
+
+
+def _stamp(path):
+    stat = Path(path).stat()
+    return stat.st_mtime_ns, stat.st_size
+
+
+def _words(lines):
+    """Every word of the instance lines that is not a parameter: their nodes and subcircuit names."""
+    return {word.lower() for line in lines if line[:1] in "xX" for word in line.split()[1:] if "=" not in word}
 
 
 def _content(text, folder):
-    """The deck's text with comment lines left out and every included file's content in place of its path."""
-    lines = []
-    for line in text.splitlines():
-        if line.lstrip().startswith("*"):
-            continue
-        found = INCLUDE.match(line)
-        path = Path(found[2]) if found else None
-        if path is not None and not path.is_absolute():
-            path = folder / path
-        if path is None or not path.is_file():
-            lines.append(line)
-            continue
-        stat = path.stat()
-        lines.append(f".{found[1]} {found[3].strip()} {{")
-        lines.append(_file_content(str(path.resolve()), (stat.st_mtime_ns, stat.st_size)))
-        lines.append("}")
-    return "\n".join(lines)
+    """What a deck simulates: its statements and its includes' outside subcircuits, and the subcircuits
+    that its instances reach. A subcircuit that nothing instantiates is left out, so that a change to it
+    does not change the key."""
+    outside, blocks = _parse(text, folder)
+    wanted, reached = _words(outside), set()
+    while wanted & blocks.keys() - reached:
+        name = min(wanted & blocks.keys() - reached)
+        reached.add(name)
+        for block in blocks[name]:
+            wanted |= _words(block.split("\n"))
+    return "\n".join(outside + [block for name in sorted(reached) for block in blocks[name]])
 
 
 @functools.lru_cache(maxsize=None)

@@ -88,3 +88,28 @@ def test_a_failed_run_fails_and_is_not_kept(tmp_path):
         with pytest.raises(ngspice.SimulationError):
             ngspice.execute(broken, tmp_path / folder, "divider", store)
     assert not list((tmp_path / "store").glob("*/complete"))
+
+
+def library(folder, spare="1000", inner="1000"):
+    """half instantiates leg, and spare is in the file but in no deck."""
+    path = Path(folder) / "library.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f".subckt leg a b\nr1 a b {inner}\n.ends\n.subckt half a b g\nx1 a b leg\n"
+                    f"+ \nr2 b g 1000\n.ends\n.subckt spare a b\nr1 a b {spare}\n.ends\n")
+    return path
+
+
+def test_a_change_that_no_instance_reaches_is_read_back(tmp_path, simulated):
+    store = ngspice.Store(tmp_path / "store")
+    ngspice.execute(divider(library(tmp_path / "a")), tmp_path / "one", "divider", store)
+    log, _ = ngspice.execute(divider(library(tmp_path / "b", spare="5000")), tmp_path / "two", "divider", store)
+    assert simulated == ["one"]
+    assert ratio(log) == pytest.approx(0.5)
+
+
+def test_a_change_inside_a_reached_subcircuit_runs_again(tmp_path, simulated):
+    store = ngspice.Store(tmp_path / "store")
+    ngspice.execute(divider(library(tmp_path / "a")), tmp_path / "one", "divider", store)
+    log, _ = ngspice.execute(divider(library(tmp_path / "b", inner="3000")), tmp_path / "two", "divider", store)
+    assert simulated == ["one", "two"]
+    assert ratio(log) == pytest.approx(0.25)
