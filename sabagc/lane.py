@@ -11,9 +11,6 @@ from .bench import CODE_BITS, IDLE, SENT_BITS, TRIM_BITS, UI
 
 LEAST_BITS = 127
 SKIP = 10                    # bits before the eye is read
-# The lane deck's print step, which also caps ngspice's time step. 20 ps takes a fifth less CPU
-# time than 10 ps, with the eye height 0.3 % lower and the capture figures within 1.2 ps (tt, ss_cold).
-STEP = "20p"
 
 LANE_PORTS = ("inp inn clkp clkn rst_n " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " "
               + " ".join(f"ta{bit}" for bit in range(TRIM_BITS)) + " " + " ".join(f"tb{bit}" for bit in range(TRIM_BITS))
@@ -31,7 +28,7 @@ def run_lane(corner, code, trim, sample_delay, clock_delay):
         "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), f"cloadrc_high rc_high 0 {stimulus.LOAD}",
         *bench.clock_sources(corner, sample),
         f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
-        bench.control(f"tran {STEP} {stop:.6e}", saves, "lane.txt")]
+        bench.control(f"tran {bench.STEP} {stop:.6e}", saves, "lane.txt")]
     before = bench.cpu_seconds()
     # KLU takes this transient in seven eighths of the sparse solver's time, with the same time points
     # (tt). The operating points of the block runs went the other way, so they keep the sparse solver.

@@ -156,6 +156,14 @@ def _content(text, folder):
     return "\n".join(outside + [block for name in sorted(reached) for block in blocks[name]])
 
 
+def _startup(path):
+    """A start-up file's commands, less the source path, which names the project's own folder (a planted
+    fault runs in a copy) and which no deck here uses, because every include is absolute."""
+    if not path.is_file():
+        return ""
+    return "\n".join(line for line in path.read_text().splitlines() if not line.startswith("setcs sourcepath"))
+
+
 @functools.lru_cache(maxsize=None)
 def _version():
     done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
@@ -179,7 +187,7 @@ class Store:
         startup = [Path(os.environ[variable]) / ".spiceinit" for variable in ("SPICE_USERINIT_DIR", "HOME")
                    if os.environ.get(variable)] + [Path(folder) / ".spiceinit"]
         for part in [_version(), name, _content(deck, Path(folder))] + [
-                path.read_text() if path.is_file() else "" for path in startup]:
+                _startup(path) for path in startup]:
             digest.update(part.encode())
             digest.update(b"\0")
         return digest.hexdigest()

@@ -113,3 +113,16 @@ def test_a_change_inside_a_reached_subcircuit_runs_again(tmp_path, simulated):
     log, _ = ngspice.execute(divider(library(tmp_path / "b", inner="3000")), tmp_path / "two", "divider", store)
     assert simulated == ["one", "two"]
     assert ratio(log) == pytest.approx(0.25)
+
+
+def test_the_source_path_alone_leaves_the_key(tmp_path, monkeypatch):
+    store, deck = ngspice.Store(tmp_path / "store"), divider(cell(tmp_path / "a"))
+    keys = []
+    for name, lines in (("one", "set num_threads=1\nsetcs sourcepath = ( $sourcepath '/project' )\n"),
+                        ("two", "set num_threads=1\nsetcs sourcepath = ( $sourcepath '/copy' )\n"),
+                        ("three", "set num_threads=2\nsetcs sourcepath = ( $sourcepath '/project' )\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / ".spiceinit").write_text(lines)
+        monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / name))
+        keys.append(store.key(deck, tmp_path / "run", "divider"))
+    assert keys[0] == keys[1] != keys[2]
