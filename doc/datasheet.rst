@@ -13,13 +13,21 @@ form a dual Taylor-series approximation of e^-x. We close its loop
 digitally. A peak detector on the second post-amplifier's output feeds a
 clocked comparator (pd_high), the logic integrates that bit, and an 8-bit
 current DAC (idac) sets the NEG's control voltage. Two CML post-amplifiers
-(pa1, pa2) with RC degeneration and a DC offset loop (DCOC) follow the VGA.
+(pa1, pa2) with RC degeneration follow the VGA. A DC offset loop (DCOC)
+integrates the offset at pa2's output and steers a correction current into
+the VGA loads.
+
+Both post-amplifiers carry a 2-bit shaping trim, which switches capacitance
+onto their outputs and across their degeneration. The logic sets the code
+once after reset against an RC replica of the load pole (rccal), whose own
+comparator reports rc_high. The shaping therefore follows the poly
+resistance of the die, which sets the load poles.
 
 Two StrongARM slicers with 6-bit offset trim sample alternate bits on
 complementary 1 GHz clocks, and a transistor demux takes their streams to
 8 bits at 250 MHz. The logic widens the bytes to 16-bit words at 125 MHz. It
-also holds the bring-up sequencer, the slicer offset calibration, the AGC
-loop, a PRBS7 checker and the registers.
+also holds the bring-up sequencer, the slicer offset calibration, the
+shaping search, the AGC loop, a PRBS7 checker and the registers.
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices.
 The VGA with its NEG is drawn and extracted, and every other block is a
@@ -34,8 +42,8 @@ SystemVerilog on one clock, clk250.
              ▲ vctrl                         ▲ dcoc ◄─────────────────┤   slicer B (CLKB) ─────────────────┤
            idac ◄── agc_code[7:0]              pkdet ─► pdcomp ─► pd_high                                  ▼
     CLK/CLKB 1 GHz ─► clkbuf ─► slicers, divider (clk500, clk250) ─────────────────────────────► demux ─► data[7:0], clk250
-                                                                                                           │
-    logic (clk250): sequencer, offset_cal, agc_loop ─► agc_code, trim_a, trim_b, pa_mute                   │
+    shape[1:0] ─► sh0, sh1: pa1, pa2 and rccal (RC replica on clk500, clk250) ─► pdcomp ─► rc_high         │
+    logic (clk250): sequencer, offset_cal, shape_cal, agc_loop ─► agc_code, trim_a, trim_b, shape, pa_mute │
                     gearbox ─► 16-bit words at 125 MHz, prbs7_check, regs  ◄───────────────────────────────┘
 
 
@@ -76,8 +84,10 @@ pins are listed in subcircuit order. Bus pins are single nets in the netlist
      - in
      - 1
      - asynchronous
-     - Power-up reset, active low. Resets the divider (clk250 stops), holds
-       d0 to d7 low and precharges the DCOC filter. Shared with the logic
+     - Power-up reset, active low. Resets the divider (clk250 stops) and
+       holds d0 to d7 low. The DCOC's precharge switches short its
+       integrators while it is low, which leaves zero correction. Shared with
+       the logic
    * - c0 ... c7
      - in
      - 8
@@ -94,12 +104,21 @@ pins are listed in subcircuit order. Bus pins are single nets in the netlist
      - 6
      - static, clk250
      - Slicer B offset trim (trim_b), as for slicer A
+   * - sh0, sh1
+     - in
+     - 2
+     - static, clk250
+     - Shaping code (shape), sh0 the LSB. Switches load capacitance on pa1's
+       and pa2's outputs, capacitance across their degeneration and the
+       replica's capacitance in rccal. Code 0 is the least capacitance and
+       the fastest shaping
    * - pa_mute
      - in
      - 1
      - static, clk250
      - Steers pa2's tail into a balanced pair, ties pa2's outputs together
-       and holds the DCOC, for the offset calibration
+       and holds the DCOC (its hold switches open the integrator's inputs),
+       for the offset calibration
    * - d0 ... d7
      - out
      - 8
@@ -117,6 +136,13 @@ pins are listed in subcircuit order. Bus pins are single nets in the netlist
      - clk250
      - Peak comparator decision, 1 while S is above the flip point. Decided
        on clk250 rising, changes after clk250 falls
+   * - rc_high
+     - out
+     - 1
+     - clk250
+     - RC replica's decision, 1 while the replica at the present shaping code
+       is slower than its target. Decided by its own pdcomp with pd_high's
+       timing
    * - vdd, vss
      - supply
      - 2
@@ -146,7 +172,8 @@ rst_n.
      - in
      - 1
      - Lane power-up reset. Asserted asynchronously, released through a
-       two-flop synchroniser, and the release starts the sequencer
+       two-flop synchroniser, and the release starts the sequencer and the
+       shaping search
    * - data[7:0]
      - in
      - 8
@@ -155,6 +182,10 @@ rst_n.
      - in
      - 1
      - Peak comparator decision
+   * - rc_high
+     - in
+     - 1
+     - RC replica's decision at the present shaping code
    * - agc_code[7:0]
      - out
      - 8
@@ -168,6 +199,11 @@ rst_n.
      - out
      - 1
      - High during the offset calibration only
+   * - shape[1:0]
+     - out
+     - 2
+     - Shaping code. 0 in reset, 3 at the first edge after the release, then
+       the code that the search keeps (SHAPE_OVERRIDE while CONTROL[4] is set)
    * - word[15:0]
      - out
      - 16
@@ -218,9 +254,9 @@ rst_n.
      - PRBS7 checker locked
 
 The lane's ``c0`` to ``c7`` take agc_code[0] to agc_code[7], ``ta0`` to
-``ta5`` and ``tb0`` to ``tb5`` take trim_a and trim_b bit for bit, and
-``d0`` to ``d7`` drive data[0] to data[7]. pa_mute, clk250, pd_high and
-rst_n connect by name.
+``ta5`` and ``tb0`` to ``tb5`` take trim_a and trim_b bit for bit, ``sh0``
+and ``sh1`` take shape[0] and shape[1], and ``d0`` to ``d7`` drive data[0]
+to data[7]. pa_mute, clk250, pd_high, rc_high and rst_n connect by name.
 
 
 Registers
@@ -266,6 +302,12 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - RW
      - [3]
      - trim override enable (calibration skipped)
+     - 0
+   * -
+     -
+     - RW
+     - [4]
+     - shape override enable
      - 0
    * - 0x01
      - CODE_OVERRIDE
@@ -351,10 +393,16 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - [15:0]
      - training time-out in words
      - 8192 (0x2000)
+   * - 0x0A
+     - SHAPE_OVERRIDE
+     - RW
+     - [1:0]
+     - shape while overridden
+     - 0
    * - 0x10
      - STATUS
      - R
-     - [13:0]
+     - [14:0]
      - status bits, table below
      - 0x0000
    * - 0x11
@@ -393,11 +441,18 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - [15:0]
      - bits checked while locked, [31:16]
      - 0
+   * - 0x17
+     - RC_SHAPE
+     - R
+     - [1:0]
+     - shaping code found by the search (not the override), the code on
+       trial while STATUS[14] is low
+     - 3 (0x0003)
 
-The reset column gives each field's reset value and, in parentheses, the
-whole register's value where it holds more than one field. The bit counter
-is live, so read BITS_HIGH, BITS_LOW and BITS_HIGH again, and repeat if the
-high half changed.
+The reset column gives each field's reset value. Where a register does not
+reset to 0, its last field also gives the whole register's value in
+parentheses. The bit counter is live, so read BITS_HIGH,
+BITS_LOW and BITS_HIGH again, and repeat if the high half changed.
 
 .. list-table:: STATUS (0x10)
    :header-rows: 1
@@ -442,9 +497,12 @@ high half changed.
    * - 13:11
      - step
      - 0 BIAS, 1 CAL, 2 TRAIN, 3 READY, 4 FAULT
-   * - 15:14
+   * - 14
+     - shaping search finished
+     - RC_SHAPE holds the code that the search kept
+   * - 15
      -
-     - read 0
+     - reads 0
 
 
 Operating conditions
@@ -481,12 +539,13 @@ over the pattern.
        lines with the victim in the middle, 4 dB loss at 1 GHz and -42 dB
        far-end crosstalk from each neighbour at 1 GHz
    * - Aggressors
-     - Both neighbours at 800 mVppd (PRBS9 and PRBS11), edges half a UI
-       from the victim's so that their crosstalk peaks at the victim's
-       sampling instant
+     - Both neighbours at 800 mVppd (PRBS9 and PRBS11). In the transistor
+       lane their edges sit half a UI from the victim's, so that their
+       crosstalk peaks at the victim's sampling instant. The model's
+       worst-case eye takes each one at its own worst phase
    * - Bench sources and loads
-     - Lines 50 ohm a side with 80 ps edges. rst_n, codes and trims through
-       1 kohm. 10 fF on every lane output
+     - Lines 50 ohm a side with 80 ps edges. rst_n, codes, trims, the
+       shaping code and pa_mute through 1 kohm. 10 fF on every lane output
 
 The locked corners, from ``signoff/lane.limits.toml`` and
 ``signoff/vga.limits.toml``:
@@ -529,9 +588,11 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-f122c3f (``.ci/run``, which runs ``signoff run`` on ``signoff/lane.toml`` and
-``signoff/vga.toml``), called the CI run below. The source column says what
-made each figure:
+df3db40 (``.ci/run``, whose ``make test`` runs the unit tests and
+``signoff run`` on ``signoff/lane.toml`` and ``signoff/vga.toml`` side by
+side), called the CI run below. Both configurations ended in SIGNOFF PASS.
+All 33 rows of the lane passed, as did its goal, and its three planted
+faults were caught. The source column says what made each figure:
 
 extracted VGA
    Transistor simulation in ngspice. The VGA with its NEG is the netlist
@@ -554,9 +615,14 @@ extracted layout
    The configuration ``signoff/vga.toml``, in which the extracted VGA runs
    with the idac, pa1 and the DCOC around it as schematics.
 
-The transistor lane runs 180 bits of PRBS7 at each corner. That shows the
-data path working at each corner with the specified stimulus. It proves no
-low error rate, and no BER is claimed.
+The sign-off table of the run marks the transistor rows "met on the
+schematic", because every block but the VGA is a schematic.
+
+The transistor lane runs 180 bits of PRBS7 at each corner, at the AGC code,
+trims and shaping code that the logic found on the model there, applied as
+static inputs. That shows the data path working at each corner with the
+specified stimulus. It proves no low error rate. The model's BER estimate
+below is not a measurement.
 
 .. list-table:: Lane, CI run, signoff/lane.toml, at the four locked corners
    :header-rows: 1
@@ -610,10 +676,10 @@ low error rate, and no BER is claimed.
    * - regulated_swing_low, regulated_swing_high
      - S at the code that the logic found on the model (mVppd)
      - 270 to 330
-     - 303
-     - 307
-     - 296
-     - 298
+     - 301
+     - 313
+     - 299
+     - 306
      - lane, extracted VGA
      - met
    * - dblinear
@@ -637,20 +703,20 @@ low error rate, and no BER is claimed.
    * - bandwidth
      - VGA and post-amplifiers, least -3 dB bandwidth over the codes (GHz)
      - 1.2 at least
-     - 1.53
-     - 1.24
-     - 1.29
-     - 1.97
+     - 1.62
+     - 1.60
+     - 1.67
+     - 1.52
      - front_ac, extracted VGA
      - met
    * - window_margin
      - Least distance of the codes for 60 and 800 mVppd from the ends of the
        +-1.5 dB window (dB)
      - 3 at least
-     - 4.1
-     - 3.6
-     - 4.5
-     - 4.6
+     - 4.4
+     - 3.9
+     - 4.9
+     - 4.3
      - model, from transistor gain runs
      - met
    * - neg_fit_span
@@ -665,73 +731,75 @@ low error rate, and no BER is claimed.
    * - eye
      - Worst-case eye at 60 mVppd with crosstalk, peak distortion (% of S)
      - 25 at least
-     - **21.3**
-     - **16.5**
-     - **19.1**
-     - **17.9**
+     - 27.6
+     - 25.6
+     - 26.7
+     - 28.4
      - model
-     - **missed**
+     - met
    * - agreement
      - Model against transistor eye height at the slicer input (%)
      - 20 at most
-     - 1.7
-     - 2.3
-     - 2.4
-     - 0.2
+     - 0.12
+     - 0.68
+     - 0.22
+     - 0.08
      - lane, model against extracted VGA
      - met
    * - training
      - Training, worst of 60 to 800 mVppd (word clocks)
      - 4096 at most
-     - 706
-     - 930
-     - 994
-     - 994
+     - 770
+     - 1298
+     - 1218
+     - 866
      - model with the RTL
      - met
    * - below_range_timeout
      - Training at half the least swing that code 0 regulates ends in
        agc_timeout (that swing in mVppd)
      - flag set
-     - set (15.5)
-     - set (14.6)
-     - set (13.8)
-     - set (15.5)
+     - set (15.3)
+     - set (14.0)
+     - set (13.2)
+     - set (15.9)
      - model with the RTL
      - met
    * - capture_setup
      - Least time from a slicer-stream transition to the clk500 edge that
        captures it (ps)
      - 150 at least
-     - 399
-     - 375
-     - 368
-     - 415
+     - 423
+     - 416
+     - 402
+     - 442
      - lane, extracted VGA
      - met
    * - capture_hold
      - Least time from a clk500 edge to the next stream transition (ps)
      - 150 at least
-     - 360
-     - 304
-     - 302
-     - 394
+     - 326
+     - 267
+     - 261
+     - 363
      - lane, extracted VGA
      - met
    * - data_launch_early
-     - Earliest change of data[7:0] and pd_high after clk250 rises (ns)
+     - Earliest change of data[7:0], pd_high and rc_high after clk250 rises
+       (ns)
      - 1.0 at least
-     - 2.02
      - 2.03
+     - 2.04
      - 1.99
      - 2.01
      - lane, extracted VGA
      - met
    * - data_launch_late
-     - Latest change of data[7:0] and pd_high after clk250 rises (ns)
+     - Latest change of data[7:0], pd_high and rc_high after clk250 rises
+       (ns)
      - 3.0 at most
-     - 2.13
-     - 2.20
+     - 2.14
+     - 2.22
      - 2.14
      - 2.10
      - lane, extracted VGA
@@ -739,10 +807,10 @@ low error rate, and no BER is claimed.
    * - energy
      - Energy per bit, every supply of the transistor lane (pJ/bit)
      - 28 at most, tt
-     - 6.7
-     - (6.0)
-     - (4.7)
-     - (8.0)
+     - 7.06
+     - (6.28)
+     - (4.99)
+     - (8.41)
      - lane, extracted VGA
      - met
    * - startup_time
@@ -776,7 +844,7 @@ low error rate, and no BER is claimed.
      - model
      - met
    * - logic_failures
-     - Failed cases of the self-checking logic bench (18 cases)
+     - Failed cases of the self-checking logic bench (20 cases)
      - 0 at most
      - 0
      -
@@ -795,19 +863,141 @@ low error rate, and no BER is claimed.
      - met
 
 The energy row holds at tt alone, and the figures in parentheses are printed
-by the same bench at the other corners. The logic is not in the transistor
-lane, so its power is not in these figures. The logic rows run no circuit
-and appear under tt only.
+by the same bench at the other corners. They include the RC replica, which
+runs every clk250 cycle (see Known limits). The logic is not in the
+transistor lane, so its power is not in these figures. The logic rows run no
+circuit and appear under tt only. The lane bench reads the data_launch rows
+on rc_high as well as on data[7:0] and pd_high. The transistor lane's eye
+height agrees with the model's within 0.7 % at every corner.
 
-The worst-case eye misses its 25 % at every corner. The model's
-peak-distortion eye at 60 mVppd with both aggressors at 800 mVppd is 16.5 to
-21.3 % of S, limited by the neighbours' far-end crosstalk at the specified
-channel together with the offset (O) and noise (N) allowances. Three attempts
-to close it are recorded in the design notes (``doc/design_notes.rst``,
-section "Worst-case eye"), and the row stands as out of reach for this
-channel and front end. The transistor lane with the VGA extracted still
-carries its 180 bits with no error at every corner, and its eye height agrees
-with the model's within 2.4 %.
+Worst-case eye
+~~~~~~~~~~~~~~
+
+The eye row is peak-distortion analysis at 60 mVppd with both aggressors at
+800 mVppd, at the AGC code that the logic found on the model and the shaping
+code kept at the corner. It takes five terms, each at the best sampling
+phase:
+
+- V is the victim's pulse height, twice its peak at the slicer input.
+- I is the worst ISI over runs of up to 7 bits, with the droop of the lane's
+  lower corner (coupling capacitors and DCOC together) over such a run.
+- X is the sum of both aggressors' peak-to-peak crosstalk, each bounded by
+  its own PRBS order's run limit (9 and 11 bits) at its own worst phase.
+- O is twice the front_offset row's limit, 2 x 2 mV = 4 mV.
+- N is seven sigma of the front end's noise at the slicer input, peak to
+  peak. That is +-3.5 sigma, which a Gaussian exceeds on one side at about
+  2.3e-4, so the row stands for an error rate of roughly 2.3e-4 on the worst
+  pattern.
+
+The row reads eye_pct = (V - I - X - O - N) / S, where S is the regulated
+swing that superposition gives for the lane's stimulus at that code, and
+V + I + X is printed beside it (vix_mv). The row is met at every locked
+corner, with the least margin at ss_hot. There the trim keeps code 0, the
+least capacitance, and the wider bandwidth raises the noise to 2.21 mV rms
+(N = 15.5 mV).
+The same eye with N at fourteen sigma (eye_14sigma_pct) is printed and gates
+nothing.
+
+The decision margin (decision_mv) is the eye as the slicers see it. It
+takes off their trimmed residual at twice the offset_trimmed row's limit
+(2 x 10 mV), as O does for the front end, and adds their input-referred
+noise to the front end's in power before taking seven sigma. The slicers'
+noise is an estimate from the StrongARM's integration phase,
+sigma^2 = 4 k T gamma / (gm T_int) with gamma taken as 1, where gm is
+slicer A's input transconductance averaged over the integration time T_int,
+both from the model's threshold run at the corner. The BER estimate takes
+half of the same margin before noise over a sigma that adds an assumed 2 ps
+rms of random jitter on the eye's slope to both noises, as a Gaussian tail.
+It is an estimate with the noise and jitter that the model assumes, and no
+jitter is simulated.
+
+.. list-table:: Worst-case eye terms, CI run, model
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Shaping code kept (shape_code)
+     - 1
+     - 0
+     - 0
+     - 3
+   * - AGC code at 60 mVppd (agc_code)
+     - 58
+     - 70
+     - 54
+     - 50
+   * - V, I, X (mV)
+     - 205.5, 19.6, 87.0
+     - 214.5, 25.0, 89.2
+     - 205.9, 21.3, 88.1
+     - 207.8, 22.3, 84.9
+   * - O, N (mV)
+     - 4, 11.7
+     - 4, 15.5
+     - 4, 11.5
+     - 4, 10.2
+   * - S and V + I + X (mV)
+     - 302.0, 312.1
+     - 315.8, 328.8
+     - 303.6, 315.3
+     - 304.1, 315.0
+   * - Eye (mV)
+     - 83.3
+     - 80.8
+     - 80.9
+     - 86.5
+   * - eye_pct (% of S)
+     - 27.6
+     - 25.6
+     - 26.7
+     - 28.4
+   * - eye_14sigma_pct (% of S)
+     - 23.7
+     - 20.7
+     - 22.9
+     - 25.1
+   * - Front-end noise at the slicer input (mV rms)
+     - 1.67
+     - 2.21
+     - 1.65
+     - 1.45
+   * - Slicer T_int (ps), gm (mS)
+     - 26.4, 0.82
+     - 38.0, 0.61
+     - 31.8, 0.74
+     - 18.6, 1.09
+   * - Slicer noise (mV rms)
+     - 0.88
+     - 0.95
+     - 0.77
+     - 0.83
+   * - Decision margin, decision_mv (mV)
+     - 61.8
+     - 59.4
+     - 59.8
+     - 64.9
+   * - BER estimate (ber_estimate)
+     - 5e-87
+     - 4e-56
+     - 3e-86
+     - 2e-115
+   * - Eye width with 2 ps rms random jitter assumed (ps)
+     - 258
+     - 242
+     - 253
+     - 267
+   * - Lane's lower corner, coupling capacitors and DCOC (kHz)
+     - 171
+     - 161
+     - 154
+     - 193
+
+Mismatch
+~~~~~~~~
 
 .. list-table:: Mismatch, CI run, signoff/lane.toml, 20 fixed-seed samples at tt
    :header-rows: 1
@@ -822,42 +1012,49 @@ with the model's within 2.4 %.
    * - offset_trimmed
      - Slicer offset after trim (mV)
      - 10 at most
-     - 1.62 (7)
-     - 0.45 to 1.62
+     - 1.96 (7)
+     - 0.43 to 1.96
      - slicer_offset, schematic
    * - offset_untrimmed
      - Slicer offset before trim (mV)
      - printed
-     - 21.9 (11)
-     - 3.92 to 21.9
+     - 24.9 (8)
+     - 0.89 to 24.9
      - slicer_offset, schematic
    * - mute_pair_offset
      - pa2's output offset with mute asserted and equal inputs (mV)
      - 2 at most
-     - 0.86 (1)
-     - 0.007 to 0.86
+     - 0.45 (6)
+     - 0.022 to 0.45
      - pa_mute, schematic
    * - front_offset
      - \|Offset\| at the slicer input with the DCOC settled, worst of codes 0,
-       255 and the lane's code (mV)
-     - 10 at most
-     - 7.83 (17)
-     - 0.68 to 7.83
+       255 and 58, the lane's code at tt (mV)
+     - 2 at most
+     - 0.83 (8)
+     - 0.049 to 0.83
      - front_offset, extracted VGA
    * - dcoc_range
      - Further VGA offset current that the DCOC takes before the slicer
        offset reaches 20 mV, least of the three codes (uA)
      - 60 at least
-     - 87 (17)
-     - 87 to 214
+     - 106 (17)
+     - 106 to 230
      - front_offset, extracted VGA
    * - swing_spread
      - Spread of the swing at which pd_high flips for a steady input at
        pa2's output (sigma/mean)
      - 0.0167 at most
-     - 0.0136
+     - 0.0121
      - one figure
      - front_offset, extracted VGA
+
+The integrating DCOC leaves only its own offset at the slicer input, which
+is why the front_offset row can hold 2 mV. The model's O is twice that limit,
+not the measured worst sample.
+
+Drawn VGA
+~~~~~~~~~
 
 .. list-table:: Drawn VGA, CI run, signoff/vga.toml
    :header-rows: 1
@@ -895,6 +1092,29 @@ with the model's within 2.4 %.
 
 The VGA's configuration ends in SIGNOFF PASS.
 
+Planted faults
+~~~~~~~~~~~~~~
+
+.. list-table:: Planted faults, CI run, signoff/lane.toml
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Fault
+     - Caught by
+     - Figure under the fault
+   * - logic_cal_swapped_slicers
+     - logic_failures
+     - 1 failed case
+   * - slicer_trim_bit4_swapped
+     - offset_trimmed
+     - 25.1 mV worst, 15 of 20 samples above 10 mV
+   * - idac_output_resistor_halved
+     - training
+     - 16384 word clocks worst, 3 of 4 corners above 4096
+
+Other figures
+~~~~~~~~~~~~~
+
 .. list-table:: Figures printed by the CI run, no limit
    :header-rows: 1
    :widths: 34 12 12 12 12 18
@@ -906,64 +1126,102 @@ The VGA's configuration ends in SIGNOFF PASS.
      - ff_cold
      - Bench, source
    * - AGC code (trims A, B) that the logic found at 60 mVppd
-     - 56 (34, 34)
-     - 68 (34, 34)
-     - 52 (34, 34)
-     - 52 (33, 34)
+     - 58 (34, 34)
+     - 70 (34, 34)
+     - 54 (34, 34)
+     - 50 (33, 34)
      - lane, model with the RTL
    * - Codes for 60 and 800 mVppd
-     - 56, 158
-     - 68, 166
-     - 52, 124
-     - 52, 170
+     - 58, 158
+     - 70, 166
+     - 54, 124
+     - 50, 170
      - model with the RTL
    * - Eye height at the slicer input (mV)
-     - 157.6
-     - 141.5
-     - 141.5
-     - 158.0
+     - 160.6
+     - 163.7
+     - 158.1
+     - 157.8
      - lane, extracted VGA
    * - Model's eye height for the same stimulus (mV)
-     - 160.3
-     - 144.8
-     - 144.9
-     - 157.7
+     - 160.4
+     - 164.9
+     - 158.5
+     - 157.9
      - lane, model
-   * - V, I, X, O, N of the worst-case eye (mV)
-     - 209, 24, 85, 20, 12
-     - 211, 47, 75, 20, 14
-     - 206, 39, 75, 20, 11
-     - 199, 16, 96, 20, 11
-     - model
-   * - Eye width with an assumed 2 ps rms random jitter (ps)
-     - 232
-     - 211
-     - 225
-     - 225
-     - model
-   * - Noise at the slicer input (mV rms)
-     - 1.65
-     - 2.01
-     - 1.51
-     - 1.57
-     - model (.noise, extracted VGA)
-   * - Detector flip point with the lane's stimulus (mVppd)
-     - 304
-     - 308
-     - 294
-     - 299
-     - model bench, extracted VGA
-   * - DCOC closed-loop lower corner, highest over the codes (kHz)
-     - 104
-     - 98
-     - 84
-     - 120
+   * - Supply current of the transistor lane (mA)
+     - 7.85
+     - 7.35
+     - 5.84
+     - 8.90
+     - lane, extracted VGA
+   * - Gain at codes 0 and 255 at 100 MHz (dB)
+     - 17.95, -26.18
+     - 17.99, -23.39
+     - 18.26, -32.16
+     - 18.51, -26.07
      - front_ac, extracted VGA
+   * - Code of the least bandwidth
+     - 4
+     - 16
+     - 8
+     - 0
+     - front_ac, extracted VGA
+   * - Detector flip point with the lane's stimulus (mVppd)
+     - 307
+     - 310
+     - 295
+     - 304
+     - model bench, extracted VGA
+   * - DCOC loop gain (dcoc_loop_gain)
+     - 414
+     - 419
+     - 201
+     - 445
+     - model
+   * - DCOC closed-loop lower corner, highest over the codes (kHz)
+     - 101
+     - 91
+     - 74
+     - 132
+     - front_ac, extracted VGA
+   * - NEG through both cells, predicted span (neg_gain_span_db, dB)
+     - 45.8
+     - 40.8
+     - 45.8
+     - 44.3
+     - model
+   * - Measured gain table's span (gain_table_span_db, dB)
+     - 44.5
+     - 39.6
+     - 43.6
+     - 44.6
+     - model, from transistor gain runs
+   * - Shape error between the two (neg_gain_error_db, dB)
+     - 0.64
+     - 0.93
+     - 0.90
+     - 0.62
+     - model
 
-V is the victim's swing after equalisation, I the residual ISI, X the
-crosstalk, O twice the front_offset limit and N seven sigma of noise, so the
-eye is (V - I - X - O - N) / (V + I + X) of S. The architecture asks for a
-DCOC lower corner of 200 kHz or less.
+The DCOC's loop gain is its suppression at DC, read from the pads with no
+coupling capacitors at the model's reference code. The architecture asks for
+a DCOC lower corner of 200 kHz or less.
+
+The model carries the fitted NEG curve through the idac's code-to-Vctrl map
+and both Gilbert cells, each adding 20 log10 of abs(Vyx), to a gain against
+code. Its span exceeds the measured one by 1.2 to 2.2 dB at tt, ss_hot and
+ss_cold and falls 0.3 dB short at ff_cold. After the best constant offset
+the two curves differ by 0.6 to 0.9 dB at most. They part because the
+transistor gain flattens near the ends of the code range, where a tail
+leaves saturation or takes its gate drive from a PMOS at the rail while Vyx
+still moves. The cells' short input devices also run near moderate inversion
+and velocity saturation, where gm grows more slowly than the root of the
+tail current, so the gain is not exactly linear in Vyx as the square-law
+equations of the published design assume. The VGA's output common mode also
+moves a little with the tails and tilts the post-amplifiers' gain
+(``sabagc/negfit.py``). The measured table is read every eighth code, so its
+span differs a little from front_ac's dblinear row.
 
 
 Routed logic
@@ -973,13 +1231,13 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd
 (``flow/run.sh``, the flow bench in ``signoff/lane.toml``). It is timed at
 clk250's 4.0 ns with a 5 % derate, early and late, at the kit's ss 1.60 V
 100 C and ff 1.95 V -40 C Liberty, which bracket the lane's supply, after the
-flow's final extraction. data[7:0] and pd_high carry input delays of 1.0 to
-3.0 ns after clk250 rises, the bounds that the data_launch rows hold, which
-leave about 1 ns on either side of the 1.99 to 2.20 ns that the lane
+flow's final extraction. data[7:0], pd_high and rc_high carry input delays of
+1.0 to 3.0 ns after clk250 rises, the bounds that the data_launch rows hold,
+which leave about 1 ns on either side of the 1.99 to 2.22 ns that the lane
 measures. The register bus and every output are budgeted at 20 % of the
 period. Figures are the flow's own reports, read by the flow bench.
 
-.. list-table:: Routed logic, flow bench
+.. list-table:: Routed logic, CI run, flow bench
    :header-rows: 1
    :widths: 26 30 14 14 16
 
@@ -991,22 +1249,22 @@ period. Figures are the flow's own reports, read by the flow bench.
    * - setup_slack_slow
      - Setup slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - 0.14
+     - 0.11
      - met
    * - hold_slack_slow
      - Hold slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - 0.30
+     - 0.60
      - met
    * - setup_slack_fast
      - Setup slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - 0.93
+     - 0.91
      - met
    * - hold_slack_fast
      - Hold slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - 0.10
+     - 0.14
      - met
    * - route_violations
      - Detailed-route DRC and antenna violations
@@ -1016,71 +1274,45 @@ period. Figures are the flow's own reports, read by the flow bench.
    * - logic_power
      - Power at tt 1.80 V 25 C, the flow's default switching activity (mW)
      - printed
-     - 15.2
+     - 16.4
      - estimate
    * - energy_with_logic_pj_per_bit
      - The lane's energy at tt plus the logic's power over 2 Gb/s (pJ/bit)
      - 28 at most
-     - 14.3
+     - 15.3
      - met
 
-At the typical corner the setup slack is 0.87 ns. The logic is not in the
-transistor lane, so its power is added to the lane's energy only in the goal
-above.
+At the typical corner the setup slack is 0.84 ns and the hold slack 0.26 ns
+(the flow's corner report in the CI run). The logic is not in the transistor
+lane, so its power is added to the lane's energy only in the goal above.
+
 
 Crossed corners
 ---------------
 
 ``make crossings`` runs each bench once, outside CI, at the crossings that
 the specification's ranges allow beyond the locked corners, with the VGA
-extracted and no mismatch samples (``doc/crossings.rst``). The lane carries
-180 bits of PRBS7 with no errors at ff_hot and ff_high_rc. At ss transistors
-with low passives (ss_low_rc) the front end's gain at code 0 falls to
-11.5 dB, against 18.0 to 18.7 dB at the locked corners (front_ac, extracted
-VGA). There 60 mVppd gives S = 254 mVppd at code 0 (Design notes, Crossed
-corners), below the regulation point, so the AGC rails, the logic never
-reaches ready and the lane run ends without a figure. The VGA's A tail at
-code 0 comes from a PMOS at full gate drive, not from the constant-gm bias,
-so the cells' gain follows their load resistors (Design notes, Crossed
-corners). At ff_high_rc the dB-linear span of 32.1 dB meets the 26 dB row
-but misses the 36 dB stretch.
+extracted and no mismatch samples (``doc/crossings.rst``). It was not rerun
+with this design. Its last run was made at commit dae4e5f,
+before the integrating DCOC and the shaping trim, and what follows is what
+that run found.
 
-.. list-table:: make crossings, nominal devices, VGA extracted where the bench holds it
-   :header-rows: 1
-   :widths: 40 20 20 20
+The lane carried 180 bits of PRBS7 with no errors at ff_hot (ff, 1.71 V,
+105 C, typical passives) and ff_high_rc (ff, 1.89 V, -20 C, high passives).
+At ss transistors with low passives (ss_low_rc, 1.71 V, 105 C) the front
+end's gain at code 0 fell to 11.5 dB, against 18.0 to 18.7 dB at the locked
+corners then. There 60 mVppd gave S = 254 mVppd at code 0, below the
+regulation point, so the AGC railed, the logic never reached ready and the
+lane run ended without a figure. The VGA's A tail at code 0 comes from a
+PMOS at full gate drive, not from the constant-gm bias, so the cells' gain
+follows their load resistors (Design notes, Crossed corners). At ff_high_rc
+the dB-linear span was 32.1 dB, which meets the 26 dB row but misses the
+36 dB stretch.
 
-   * - Figure
-     - ff_hot
-     - ss_low_rc
-     - ff_high_rc
-   * - Process, vdd, temperature, passives
-     - ff, 1.71 V, 105 C, typical
-     - ss, 1.71 V, 105 C, low
-     - ff, 1.89 V, -20 C, high
-   * - Gain at code 0 (dB), front_ac
-     - 14.97
-     - **11.46**
-     - 24.24
-   * - dB-linear span within +-1.5 dB (dB), front_ac
-     - 40.61
-     - 37.75
-     - 32.13 (stretch missed)
-   * - Least -3 dB bandwidth (GHz), front_ac
-     - 1.523
-     - 1.655
-     - 1.446
-   * - PRBS7 errors in bits compared, lane
-     - 0 in 180
-     - **no ready, no figure**
-     - 0 in 180
-   * - S at the logic's code (mVppd), lane
-     - 296.6
-     - 
-     - 307.7
-   * - Pad common mode settled (us), startup
-     - 12.97
-     - 14.42
-     - 11.17
+The VGA and its bias have not changed since. The shaping probe on the
+present circuit (``make shaping``, ``doc/shaping.rst``, nominal, extracted
+VGA) keeps shaping code 2 at ss_low_rc and still finds S = 257 mVppd at
+AGC code 0 there, so the shortfall stands.
 
 
 Changes from the published design
@@ -1117,16 +1349,16 @@ where the table says "not given" the change is a sizing of our own.
      - The capacitor's voltage, 0.5 to 1 V over the dB-linear range
        (Section V)
      - Vgs of a replica of M2 over M1 plus I_dac R, with I_dac from vneg over
-       a resistor of the same type (0.52 V at code 0, 1.16 V at code 255,
-       idac_codes, tt, schematic)
-     - A plain I R from the constant-gm current follows 1/(mu R), so the
-       NEG's window moved away from the codes at ss_cold and the code pinned
-       at 255 (Design review, control voltage over corners)
+       a resistor of the same type (0.52 V at code 0, 1.16 V at code 255 at
+       tt, the model's idac run, CI run)
+     - A plain I R from the constant-gm current follows 1/(mu R), which
+       would move the NEG's window away from the codes at ss_cold and pin
+       the code at 255
    * - First Gilbert cell's input pairs
      - Not given, 1.2 V supply
      - Low-threshold NMOS (nfet_01v8_lvt, 16/0.15 um), second cell standard
      - The input common mode is 1.2 V, and LVT pairs leave the tail 0.44 V
-       against a vdsat of 0.23 V at code 0 (schematic, tt)
+       against a vdsat of 0.23 V at code 0 (spice/vga.spice, schematic, tt)
    * - NEG control device M2
      - Not given
      - LVT, W = 1.25 um, L = 0.5 um
@@ -1136,52 +1368,75 @@ where the table says "not given" the change is a sizing of our own.
        starts 0.8 to 2.2 dB below (Design notes, Drawn VGA)
    * - NEG diode M3
      - Region III narrowed by V_bias and the aspect ratios (Section III)
-     - Weak PMOS diode, 1/1 um, vy at 0.28 V for 11 uA (schematic)
+     - Weak PMOS diode, 1/1 um, vy at 0.28 V for 11 uA (spice/vga.spice,
+       schematic)
      - M2 leaves saturation about where M1 enters it, which keeps the linear
        region III short
    * - Gilbert cell loads
      - Not given
-     - 500 ohm poly resistors (3.1 um long), carrying the DCOC's 0.1 mA a
-       side as well
+     - 500 ohm poly resistors (3.1 um long), carrying the DCOC's output pair
+       current (200 uA tail) as well
      - 1.4 dB more gain, which with the narrow M2 puts the AGC's range inside
        the dB-linear window (Design notes, Drawn VGA)
    * - NEG coefficients
      - Table II, with correction factors fitted to 65 nm I-V curves
        (Section III)
      - Refit by the model at each corner to the simulated Vyx(Vctrl) curve,
-       predicting 28.1 to 32.0 dB (model, CI run)
+       predicting 28.1 to 32.0 dB for the NEG alone, and 40.8 to 45.8 dB
+       through both cells against 39.6 to 44.6 dB measured (model, CI run)
      - The published coefficients belong to other devices. The refit shows
        how far the dual Taylor series holds on SKY130
    * - Post-amplifiers
      - Eight RC-degenerated cells with active feedback, 23 dB up to 10 GHz,
        20 mW (Section IV-B)
-     - Two CML stages with RC degeneration (pa1 1.5 mA, pa2 2.5 mA),
-       peaking 1.5 dB at 0.4 GHz and rolling off at 1.6 GHz on NMOS-gate load
-       capacitors (pa_ac, tt, schematic)
+     - Two CML stages with RC degeneration (pa1 1.5 mA, pa2 2.5 mA) on
+       NMOS-gate load capacitors. The pair gives 6.7 to 7.5 dB at 100 MHz
+       and a bandwidth of 2.31 GHz at shaping code 0 down to 1.22 GHz at
+       code 3 (pa_ac, tt, schematic, Design notes, Shaping trim and RC
+       calibration)
      - The neighbours' far-end crosstalk rises faster than the channel loss,
        and 4 dB of boost at 1 GHz amplified it more than it removed ISI.
-       NMOS gates in inversion hold the bandwidth spread over the corners to
-       1.6 to 1 (Design notes, Worst-case eye)
+       NMOS gates in inversion keep the load capacitance steady over the
+       corners (Design notes, Worst-case eye)
+   * - Shaping trim
+     - None, the post-amplifiers' shaping is fixed (Section IV-B)
+     - 2-bit code switching load capacitance on pa1's and pa2's outputs and
+       capacitance across their degeneration, set once after reset by the
+       logic against an RC replica (rccal) with its own comparator. Codes
+       kept 1, 0, 0 and 3 at tt, ss_hot, ss_cold and ff_cold (model, CI run)
+     - No fixed shaping reached the worst-case eye at every corner, because
+       ss_hot wants higher poles and ff_cold lower ones while the poly loads
+       move them the other way. The best fixed filter gave 30.6 % of S
+       before O and N at its worst corner, against the 31.0 % that ss_hot
+       needs (Design notes, Shaping over the corners and Worst-case eye).
+       With the trim the eye row is met at every locked corner
    * - Bandwidth
      - About 7 GHz, constant over the gain (Section V)
-     - 1.24 GHz least, at ss_hot (front_ac, extracted VGA, CI run)
+     - 1.52 GHz least, at ff_cold (front_ac, extracted VGA, CI run)
      - The specification asks for 1.2 GHz at every code. Beyond that,
        bandwidth trades crosstalk against ISI, because the far-end crosstalk
        rises 20 to 30 dB a decade against the victim (Design notes,
        Worst-case eye)
    * - DC offset loop
      - Low-pass filter and Gm, lower cut-off below 150 kHz (Section IV-B)
-     - Low-pass filter, a preamplifier of gain 13 and a Gm into the VGA
-       loads, lower corner 84 to 120 kHz (front_ac, extracted VGA, CI run).
-       Held while pa_mute is set, precharged while rst_n is low
-     - A loop gain near 21 (dcoc_loop, tt, schematic) leaves little offset
-       at pa2 for the front_offset row. The hold keeps the loop out of the slicer calibration
+     - Clamped two-stage Miller integrator on 5 Mohm input resistors, whose
+       limiter bounds the drive of a Gm pair into the VGA loads. Loop gain
+       414 at tt (model), closed-loop lower corner 74 to 132 kHz (front_ac,
+       extracted VGA, CI run). Held while pa_mute is set, and its precharge
+       switches short the integrators while rst_n is low
+     - A proportional loop reached a loop gain of only 18 to 21 and left up
+       to 7.83 mV at the slicer input. The integrator leaves only its own
+       offset (0.83 mV worst in 20 samples, CI run), so the front_offset row
+       holds 2 mV and the eye's O is 4 mV. The limiter keeps the integrator
+       from winding up beyond what the pair can use (Design notes,
+       Post-amplifiers and loops). The hold keeps the loop out of the slicer
+       calibration
    * - Offset calibration
      - No slicers
      - pa2 mutes into a degenerated balanced pair with an equaliser, and the
        logic searches each slicer's 6-bit trim
-     - The StrongARM slicers spread 11.2 mV sigma (slicer_trim, tt,
-       schematic) against a 10 mV row
+     - The StrongARM slicers spread 11.2 mV sigma (slicer_trim, 20 samples,
+       tt, schematic, Design notes, Clocked path) against a 10 mV row
    * - Peak detector and reference
      - Source-coupled pair and low-pass filter against V_REF (Section IV-C)
      - Full-wave source-coupled detector with a replica, a gain stage of
@@ -1212,9 +1467,9 @@ run unless the cell says otherwise.
 
 Note that our dB-linear range is taken at +-1.5 dB, the published ones at
 +-1 dB. Our energy covers the whole transistor lane (termination, VGA,
-post-amplifiers, loops, slicers, clocking and demux), the published one the
-AGC amplifier without its driver. Our area is the drawn VGA with its NEG
-alone, the published one the whole AGC amplifier.
+post-amplifiers, loops, RC replica, slicers, clocking and demux), the
+published one the AGC amplifier without its driver. Our area is the drawn
+VGA with its NEG alone, the published one the whole AGC amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -1257,8 +1512,8 @@ alone, the published one the whole AGC amplifier.
      - positive (e^x), parasitic BJT, 3 MOSFETs, 2 BJTs, 2 resistors
      - none, gain linear in I_CTRL (Section II, equation 1)
    * - Gain range
-     - 18.0 to 18.7 dB at code 0 (front_ac, extracted VGA, Design notes,
-       Crossed corners)
+     - 44.1 dB at tt (17.95 to -26.18 dB, codes 0 to 255). 17.95 to 18.51 dB
+       at code 0 over the locked corners (front_ac, extracted VGA)
      - 57 dB (-26 to 31)
      - 40 dB (-15 to 25)
      - 58 dB (-37 to 21)
@@ -1271,7 +1526,7 @@ alone, the published one the whole AGC amplifier.
      - 45 dB / +-1 dB
      - not dB-linear
    * - Bandwidth
-     - 1.24 to 1.97 GHz least over the codes, lower corner 84 to 120 kHz
+     - 1.52 to 1.67 GHz least over the codes, lower corner 74 to 132 kHz
        (front_ac, extracted VGA)
      - 0.0001 to 7.0 GHz
      - 0.0001 to 5.0 GHz
@@ -1279,7 +1534,7 @@ alone, the published one the whole AGC amplifier.
      - above 1 MHz
    * - AGC input range
      - 60 to 800 mVppd (22.5 dB), trained on the model at every corner.
-       180 bits at 60 mVppd on transistors, no BER claimed
+       180 bits at 60 mVppd on transistors, no measured BER
      - 40 dB at BER below 1e-12
      - 24 dB at BER below 1e-12
      - 35 dB at BER below 1e-12
@@ -1297,14 +1552,14 @@ alone, the published one the whole AGC amplifier.
      - below 25 ps
      -
    * - Power
-     - 13.4 mW at tt (6.7 pJ/bit at 2 Gb/s, lane, extracted VGA), and
-       15.2 mW for the routed logic (flow estimate)
+     - 14.1 mW at tt (7.06 pJ/bit at 2 Gb/s, lane, extracted VGA), and
+       16.4 mW for the routed logic (flow estimate)
      - 28 mW
      - 50 mW
      - 54 mW
      - not given
    * - Energy per bit
-     - 6.7 pJ/bit at tt (lane, extracted VGA), 14.3 pJ/bit with the logic
+     - 7.06 pJ/bit at tt (lane, extracted VGA), 15.3 pJ/bit with the logic
      - 2.8 pJ/bit
      - 5.0 pJ/bit
      - 5.4 pJ/bit
@@ -1326,23 +1581,26 @@ alone, the published one the whole AGC amplifier.
 Plots
 -----
 
+The eye, margin and training plots come from the CI run at tt.
+
 .. figure:: plots/eye_tt.png
 
-   Slicer input at 60 mVppd with both aggressors at tt, code 56, two UI
-   folded on each sampling delay, the transistor lane with the VGA extracted
-   (blue) over the model (orange), from ``make lane``.
+   Slicer input at 60 mVppd with both aggressors at tt, AGC code 58 and
+   shaping code 1, two UI folded on each sampling delay, the transistor lane
+   with the VGA extracted (blue) over the model (orange), from the lane
+   bench.
 
 .. figure:: plots/margin_tt.png
 
-   Model's worst-case eye against sampling delay at tt, with (eye) and
-   without (V - I - X) the O and N allowances, 67.8 mV or 21.3 % of S at the
-   best delay, from ``make model``.
+   The model's peak-distortion eye at tt against sampling delay, with
+   V - I - X beside it, from the model bench.
 
 .. figure:: plots/training_tt.png
 
    The RTL trained in Icarus on the model's plant at 60 mVppd and tt,
    agc_code and S against word clocks from rst_n release through the bias
-   wait, calibration, training and ready, from ``make lane``.
+   wait (in which the shaping search also runs), calibration, training and
+   ready, from the lane bench.
 
 .. figure:: plots/channel_loss.png
 
@@ -1365,27 +1623,28 @@ Clocks and reset
 ~~~~~~~~~~~~~~~~
 
 CLK and CLKB must run before rst_n is released, because clk250 comes from
-CLK through the divider and the logic counts on it. The lane has no CDR, so
-the module sets the sampling phase of CLK against the data. In the benches
-the clock is timed to the model's best sampling delay less the clock
-buffer's delay.
+CLK through the divider and the logic counts on it. rccal runs on clk500 and
+clk250 as well. The lane has no CDR, so the module sets the sampling phase
+of CLK against the data. In the benches the clock is timed to the model's
+best sampling delay less the clock buffer's delay.
 
 rst_n is the lane's power-up reset and comes from outside the logic. While
 it is low the divider is held (clk250 stops), the demux outputs are low and
-the DCOC precharges its filter. Bias start-up (0.148 to 0.344 us) and the pad
-common mode (10.0 to 16.3 us) settle well inside the 32.8 us bias wait that
-follows the release, measured from vdd at 90 % (startup, schematic, CI run).
+the DCOC's precharge switches short its integrators, so it starts from zero
+correction. Bias start-up (0.148 to 0.344 us) and the pad common mode (10.0
+to 16.3 us) settle well inside the 32.8 us bias wait that follows the
+release, measured from vdd at 90 % (startup, schematic, CI run).
 
-The demux and pdcomp launch data[7:0] and pd_high on the falling edge of
-clk250, half a cycle from the logic's capturing edge. They change 1.99 to
-2.20 ns after clk250 rises over the locked corners (lane, extracted VGA, CI
-run).
+The demux and both pdcomps launch data[7:0], pd_high and rc_high on the
+falling edge of clk250, half a cycle from the logic's capturing edge. They
+change 1.99 to 2.22 ns after clk250 rises over the locked corners (lane,
+extracted VGA, CI run).
 
 Bring-up sequence
 ~~~~~~~~~~~~~~~~~
 
-The release of rst_n starts the sequencer. A word clock is two clk250
-cycles, 8 ns.
+The release of rst_n starts the sequencer, and the shaping search beside it.
+A word clock is two clk250 cycles, 8 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1402,6 +1661,12 @@ cycles, 8 ns.
        the start code while the coupling network charges
      - none
      - bias_done
+   * - shaping search, beside BIAS
+     - low
+     - Codes 3, 2, 1 and 0 in turn, 27 cycles a code, at most 108 cycles
+       (54 words) from the release
+     - none
+     - STATUS[14]
    * - CAL
      - high
      - 16 words of mute settling, then 13.5 words a trim code from code 0
@@ -1410,7 +1675,7 @@ cycles, 8 ns.
      - cal_fail, cal_timeout
    * - TRAIN
      - low
-     - Until agc_settled. The worst of 60 to 800 mVppd is 706 to 994 words
+     - Until agc_settled. The worst of 60 to 800 mVppd is 770 to 1298 words
        over the locked corners (model with the RTL, CI run)
      - AGC_LIMIT, 8192 words
      - agc_timeout
@@ -1425,19 +1690,25 @@ cycles, 8 ns.
      - none
      - the failed step's flag
 
+The shaping search starts at code 3. At each code it waits 8 cycles, counts
+rc_high over the next 16 and keeps the first code with fewer than 8 highs,
+or code 0 when every code reads slow. A high resistance therefore keeps less
+capacitance. The kept code holds until a restart, which runs the search
+again.
+
 Training starts at AGC_START (128) with steps of 8 codes and switches to 1-code
 steps at the first reversal. The loop settles where pd_high is high half the
 time. In READY, 12 equal fine decisions in a row bring the coarse step back,
 so a swing step settles again without a restart. A swing below the range
 pins the code at 0 and ends in agc_timeout. The training plot above shows
-the whole sequence at 60 mVppd and tt.
+the sequence at 60 mVppd and tt on the earlier design.
 
 Overrides
 ~~~~~~~~~
 
-Writing CONTROL sets all four control bits at once, so keep bits 2 and 3 as
-wanted in every write. Writing 1 to CONTROL[0] restarts the sequence from
-BIAS and clears its flags.
+Writing CONTROL sets all three override enables at once, so keep bits 2, 3
+and 4 as wanted in every write. Writing 1 to CONTROL[0] restarts the
+sequence from BIAS, clears its flags and runs the shaping search again.
 
 Trims
    Write TRIM_OVERRIDE, then set CONTROL[3]. The trims follow the register
@@ -1449,6 +1720,11 @@ AGC code
    but the loop still runs on pd_high against the forced code. Unless that
    code holds S at the flip point, training ends in agc_timeout and the
    sequencer stops in FAULT, where the PRBS7 checker does not run.
+
+Shaping code
+   Write SHAPE_OVERRIDE, then set CONTROL[4]. shape follows the register at
+   once. The search still runs, but the replica then sees the forced code,
+   so after the override is cleared a restart must run the search again.
 
 Bias wait, start code, loop rates and time-outs
    The sequencer and the loop read these registers live, and AGC_START is
@@ -1462,8 +1738,9 @@ Status and error counting
 
 ready, cal_fail, cal_timeout, agc_settled, agc_timeout and prbs_lock are
 ports as well as STATUS bits. STATUS[13:11] gives the sequencer's step,
-STATUS[8] and STATUS[9] the failing slicer, and AGC_CODE, CAL_TRIMS and
-SETTLE_WORDS what training found.
+STATUS[8] and STATUS[9] the failing slicer, and STATUS[14] the end of the
+shaping search. AGC_CODE, CAL_TRIMS, SETTLE_WORDS and RC_SHAPE give what
+bring-up found.
 
 The PRBS7 checker runs once the lane is ready. It locks after four
 error-free words in a row (64 bits), and then counts each line error once.
@@ -1475,21 +1752,31 @@ count.
 Known limits
 ~~~~~~~~~~~~
 
-- The worst-case eye row misses its 25 % at every locked corner (16.5 to
-  21.3 %, model), see Electrical characteristics.
 - At ss transistors with low passives, 105 C and 1.71 V, the front end is
-  short of gain at code 0 and the lane does not reach ready at 60 mVppd
-  (``make crossings``). There the VGA's A tail at code 0 is set by a PMOS at
-  full gate drive and not by the bias, so the cells' gain follows their
-  load resistors (Design notes, Crossed corners, three recorded attempts).
-- At ff transistors with high passives the dB-linear span is 32.1 dB, inside
-  the 26 dB row but short of the 36 dB stretch (``make crossings``).
+  short of gain at code 0 and the lane did not reach ready at 60 mVppd in
+  the last ``make crossings`` run. That run predates the integrating DCOC
+  and the shaping trim, but the VGA and its bias are unchanged, and the
+  shaping probe on the present circuit still gives S = 257 mVppd at code 0
+  there. The VGA's A tail at code 0 is set by a PMOS at full gate drive and
+  not by the bias, so the cells' gain follows their load resistors (Design
+  notes, Crossed corners, three recorded attempts). The same earlier run
+  found a dB-linear span of 32.1 dB at ff transistors with high passives,
+  inside the 26 dB row but short of the 36 dB stretch.
+- The RC replica runs every clk250 cycle in service as well as during the
+  search, and draws 0.29 to 0.40 mA over the corners (rccal bench,
+  schematic), about 0.3 pJ/bit of the lane's energy. Stopping it once the
+  search has ended needs one more control from the logic (Design notes,
+  Shaping trim and RC calibration).
+- The shaping code is chosen once, against the replica at the temperature
+  of bring-up, and holds until a restart.
 - The regulated swing follows the detector's flip point. For the lane's own
   stimulus the detector's slope is a third or less of its slope for a steady
   input, so an offset in pkdet or pdcomp moves S three to four times as far
   as the swing_spread row suggests (Design notes, Regulated swing over the
   corners).
 - Only the VGA with its NEG is drawn. Every other block is a schematic with
-  estimated wire loads, and the VGA's DRC does not run the antenna rules.
+  estimated wire loads, the drawn slicer is not built yet, and the VGA's DRC
+  does not run the antenna rules.
 - 180 bits a corner show that the data path works. They set no bound on the
-  error rate.
+  error rate, and the model's BER estimate rests on the Gaussian noise and
+  the 2 ps rms of jitter that it assumes.

@@ -506,7 +506,8 @@ found no fixed shaping to build: the best fixed filter reaches 30.6 % before O
 and N at its worst corner against the 31.0 % that ss_hot needs, and the best
 fixed pa sizes 29.2 %. Attempt 6 is the model bench at 9063754 at the four
 locked corners, with the shaping code that the calibration keeps there (1, 0,
-0 and 3), and meets the row at every corner. ss_hot keeps the least margin,
+0 and 3), and meets the row at every corner. ``signoff run`` in the
+clean-clone CI run of 85b195e gave the same four figures. ss_hot keeps the least margin,
 because the trim's wider bandwidth there raises the noise to 2.21 mV rms (N =
 15.5 mV).
 
@@ -973,3 +974,70 @@ Faults that crashed instead of failing
    the same way the model bench stopped at tt when the kept typical plant
    differed from its fresh runs, which any planted circuit fault causes; the
    difference is now the own row typical_plant.
+
+CI time
+-------
+
+The clean-clone CI run of 85b195e took 44 minutes 36 seconds on 8 cores:
+1672 s for the lane's spec check and 996 s for its planted faults after it.
+Three things made it long. The lane bench repeated every model run that the
+model bench made at the same corner, about 450 CPU seconds a corner. The
+flow, whose rows come last in the specification's order, started 15 minutes
+in and took 13 minutes among the transistor benches. And the idac fault
+reruns the model at four corners, two at a time, with every run of a corner
+after the other.
+
+Runs kept by content
+   Both benches now send every ngspice run through a store in ``build/runs``
+   (``sabagc/ngspice.py``), kept by the deck, the content of each file that it
+   includes (comments aside, so the benches' differing netlist headers do not
+   count), the start-up file and ngspice's version. A run on one thread gives
+   the same log and tables for the same key, so the second bench reads the
+   first's runs back, and a second identical run waits on the first's lock
+   instead of repeating it. In the CI run of 00b7383 the model benches read
+   back every run of the plant that the lane benches had made. The key holds
+   only the subcircuits that the deck's instances reach, and the start-up
+   file without its source path, which names the project's folder. A planted
+   fault in the idac then leaves the runs without it (the RC calibration,
+   the slicer thresholds, the NEG) to be read back in the fault's copy of
+   the build.
+
+Runs side by side
+   The model's runs that need nothing of each other go three at a time, and
+   the gain table is split in three. In the faults that halved the idac
+   fault (491 s against 996 s, CI run of 00b7383). The lane bench did the
+   same at first, but it starts while signoff fills every core, and its
+   extra runs slowed front_ac to 5 to 8.5 minutes, which held back the
+   flow. The lane bench now runs its model one run after another.
+
+KLU where it pays
+   With KLU in place of the sparse solver, front_ac's operating points after
+   its calibration transient took half the time at ss_cold (213 s against
+   426 s for the deck, gains within 0.003 dB), and the lane deck an eighth
+   less. vga_ac's operating points went the same way as front_ac's (113 s
+   against 245 s at ss_cold, the same gains), and front_offset took a tenth
+   less. The gain table's operating points went the other way, three times
+   slower at tt, because dynamic gmin stepping failed after a B source's
+   exponent overflowed. Only front_ac, vga_ac, front_offset and the lane deck
+   take KLU, and the noise run keeps the sparse solver, because KLU gives
+   wrong .noise results.
+
+A coarser print step for the lane deck
+   With a print step of 20 ps in place of 10 ps, which also caps ngspice's
+   time step, the lane deck took a fifth less CPU time, and at tt and
+   ss_cold the eye height read 0.3 % lower and the capture figures moved by
+   1.2 ps at most. In the CI run of c2940e1, though, ff_cold's capture margin
+   moved by 8.4 ps (433.5 against 441.9 ps) and the agreement at ss_hot went
+   from 0.68 to 1.04 %, and the whole run still took 32 minutes 29 seconds.
+   The deck keeps 10 ps.
+
+Eight threads for the flow
+   The flow ran on four threads among single-threaded transistor benches and
+   got less than three cores. Eight threads gave the same routes and slacks,
+   and 7 minutes 28 seconds on an idle machine, but among the transistor
+   benches global placement took 3 minutes 14 seconds against 1 minute, and
+   the whole flow 742 s against 686 s (CI runs of 0415378 and 00b7383). The
+   flow stays on four threads.
+
+The clean-clone CI run of df3db40 took 29 minutes 51 seconds, 1396 s for the lane's spec
+check and 385 s for its faults. That is inside 30 minutes by 9 seconds only, and the runs of 309db38 and c2940e1 took 31 minutes 8 seconds and 32 minutes 29 seconds. The flow's rows come last in the specification's order, so signoff starts the flow about 11 minutes in, behind the transistor benches, and among them it takes 11 to 13 minutes. The faults then take 6 to 8.5 minutes, most of it the idac fault's model at two corners at a time and the slicer fault's 20 samples on two cores.

@@ -189,8 +189,12 @@ table says so, and the item stands in ``signoff/pending``.
      - minor
      - ``slicer_offset`` steps both trims inside one transient a sample and
        stops once both slicers have crossed. The faults aim at the short
-       benches.
-     - CI wall time in the closing note.
+       benches. The lane and model benches read each other's identical runs
+       back from a store kept by content, the model bench's independent runs
+       go side by side, and front_ac and the lane deck take KLU (Design notes,
+       CI time).
+     - The clean-clone CI run of df3db40 took 29 minutes 51 seconds, against 44 minutes 36
+       seconds for 85b195e (README, Results). That is inside 30 minutes by 9 seconds only, and the runs of 309db38 and c2940e1 took 31 minutes 8 seconds and 32 minutes 29 seconds. The flow's rows come last in the specification's order, so signoff starts the flow about 11 minutes in, behind the transistor benches, and among them it takes 11 to 13 minutes. The faults then take 6 to 8.5 minutes, most of it the idac fault's model at two corners at a time and the slicer fault's 20 samples on two cores.
    * - 16, vcmref sink
      - vcmref sank only its 50 uA standing current, so a line common mode of
        1.5 to 1.6 V settles the coupling network in 120 to 160 us, past the
@@ -259,11 +263,20 @@ tables at tt and added findings E1 to E5.
        side by side inside a bench would oversubscribe the cores that signoff
        already fills.
      - minor
-     - The lane bench repeats only the model runs that its deck and the
-       agreement need, and the swing and detector runs read fewer, settled
-       samples.
-     - CPU seconds of every run in ``cpu_seconds.txt`` of each corner's
-       folder, and the CI wall time in the README.
+     - The lane bench takes only the model runs that its deck and the
+       agreement need, the swing and detector runs read fewer, settled
+       samples, and a run that the other bench at the same corner has made is
+       read back from the run store (``sabagc/ngspice.py``), not repeated. The
+       lane bench, which starts while signoff fills every core, runs its model
+       one run after another. The model bench's independent runs do go side
+       by side, three at a time: in the spec check it reads its runs back from
+       the lane bench's, and in the faults the idac fault runs the model two
+       corners at a time on an otherwise idle machine, where it took 491 s
+       against 996 s.
+     - ``tests/test_ngspice.py`` (a run read back, a changed include or name
+       run again, an unfinished entry ignored, a failed run not kept), CPU
+       seconds of every run in ``cpu_seconds.txt`` of each corner's folder, and
+       the CI wall time in the README.
    * - 25, Slicer terms in the budget
      - O left out the slicers' trimmed residual and N their input-referred
        noise.

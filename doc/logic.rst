@@ -73,7 +73,8 @@ restart, and it ends long before the bias wait does.
 During the bias wait pa_mute stays low, so the DCOC settles in closed loop at
 the start code while the coupling network charges. The wait of 4096 words is
 32.8 us, which is 15 closed-loop DCOC time constants at the slowest corner
-(74 kHz, front_ac, clean-clone CI run of 85b195e) and 11 time constants of the 3 us coupling network. The bias wait is
+(74 kHz, front_ac, clean-clone CI run of 85b195e) and 11 time constants of
+the 3 us coupling network. The bias wait is
 a plain count, so it cannot hang and needs no time-out. A failed or timed-out
 step stops in FAULT with its flag set, and writing the restart bit starts
 again from BIAS. While the trims are forced from the registers the CAL step

@@ -37,9 +37,12 @@ trains the logic in cocotb on Icarus and predicts the eye.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit f122c3f
-(`.ci/run`, whose `make test` runs `signoff run` on `signoff/lane.toml` and
-`signoff/vga.toml`).
+Every figure below comes from the clean-clone CI run of commit df3db40
+(`.ci/run`, whose `make test` runs the unit tests and `signoff run` on
+`signoff/lane.toml` and `signoff/vga.toml`). Both configurations gave
+SIGNOFF PASS: the lane met all 33 of its rows at every corner where they
+apply and its three planted faults were caught, and the drawn VGA passed
+DRC, LVS and its own row.
 In every transistor simulation the VGA with its NEG is the netlist that
 signoff extracts from its layout (capacitance only), and every other block is
 a schematic with junction areas and estimated wire loads. "Model" marks a
@@ -53,70 +56,89 @@ low.
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | extracted VGA, lane | 0 | 0 | 0 | 0 | 0 |
 | Bits compared after the demux | extracted VGA, lane | 180 | 180 | 180 | 180 | 127 or more |
-| AGC code and trims that the logic found on the model | model, lane | 56; 34, 34 | 68; 34, 34 | 52; 34, 34 | 52; 33, 34 | |
-| Regulated swing S at that code (mVppd) | extracted VGA, lane | 303 | 307 | 296 | 298 | 270 to 330, own rows |
-| Eye height at the slicer input (mV) | extracted VGA, lane | 157.6 | 141.5 | 141.5 | 158.0 | |
-| Model's eye for the same stimulus (mV) | model, lane | 160.3 | 144.8 | 144.9 | 157.7 | |
-| Eye agreement (%) | model against extracted VGA | 1.7 | 2.3 | 2.4 | 0.2 | 20 |
-| Worst-case eye, peak distortion (% of S) | model | **21.3** | **16.5** | **19.1** | **17.9** | 25 |
-| V, I, X, O, N (mV) | model | 209, 24, 85, 20, 12 | 211, 47, 75, 20, 14 | 206, 39, 75, 20, 11 | 199, 16, 96, 20, 11 | |
-| Eye width, 2 ps rms random jitter assumed (ps) | model | 232 | 211 | 225 | 225 | |
-| Noise at the slicer input (mV rms) | model (.noise, extracted VGA) | 1.65 | 2.01 | 1.51 | 1.57 | |
-| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 706 | 930 | 994 | 994 | 4096 |
-| Below the range (mVppd) ends in agc_timeout | model with the logic | 15.5: yes | 14.6: yes | 13.8: yes | 15.5: yes | yes |
-| Codes for 60 and 800 mVppd | model with the logic | 56, 158 | 68, 166 | 52, 124 | 52, 170 | |
-| Their least distance inside the +-1.5 dB window (dB) | model | 4.1 | 3.6 | 4.5 | 4.6 | 3, own row |
-| NEG refit: predicted dB-linear span (dB) | model | 29.9 | 28.1 | 30.3 | 32.0 | printed |
-| Detector flip point, lane stimulus (mVppd) | extracted VGA, model bench | 304 | 308 | 294 | 299 | |
-| Energy (pJ/bit, every supply of the lane) | extracted VGA, lane | 6.7 | 6.0 | 4.7 | 8.0 | 28 at tt |
+| Shaping code that the calibration keeps | schematic, model bench | 1 | 0 | 0 | 3 |  |
+| AGC code and trims that the logic found on the model | model, lane | 58; 34, 34 | 70; 34, 34 | 54; 34, 34 | 50; 33, 34 |  |
+| Regulated swing S at that code (mVppd) | extracted VGA, lane | 301.4 | 312.7 | 298.9 | 305.7 | 270 to 330, own rows |
+| Eye height at the slicer input (mV) | extracted VGA, lane | 160.6 | 163.7 | 158.1 | 157.8 |  |
+| Model's eye for the same stimulus (mV) | model, lane | 160.4 | 164.9 | 158.5 | 157.9 |  |
+| Eye agreement (%) | model against extracted VGA | 0.12 | 0.68 | 0.22 | 0.08 | 20 |
+| Worst-case eye, peak distortion (% of S) | model | 27.6 | 25.6 | 26.7 | 28.4 | 25 |
+| S and V + I + X at the sampling phase (mV) | model | 302.0, 312.1 | 315.8, 328.8 | 303.6, 315.3 | 304.1, 315.0 |  |
+| V, I, X, O, N (mV) | model | 205.5, 19.6, 87.0, 4, 11.7 | 214.5, 25.0, 89.2, 4, 15.5 | 205.9, 21.3, 88.1, 4, 11.5 | 207.8, 22.3, 84.9, 4, 10.2 |  |
+| Worst-case eye with N at fourteen sigma (% of S) | model | 23.7 | 20.7 | 22.9 | 25.1 | printed |
+| Decision margin after the slicers' residual and noise (mV) | model | 61.8 | 59.4 | 59.8 | 64.9 |  |
+| Slicer noise, integration-phase estimate (mV rms) | model | 0.88 | 0.95 | 0.77 | 0.83 |  |
+| Noise at the slicer input (mV rms) | model (.noise, extracted VGA) | 1.67 | 2.21 | 1.65 | 1.45 |  |
+| Eye width, 2 ps rms random jitter assumed (ps) | model | 258 | 242 | 253 | 267 |  |
+| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 770 | 1298 | 1218 | 866 | 4096 |
+| Below the range (mVppd) ends in agc_timeout | model with the logic | 15.3: yes | 14.0: yes | 13.2: yes | 15.9: yes | yes |
+| Codes for 60 and 800 mVppd | model with the logic | 58, 158 | 70, 166 | 54, 124 | 50, 170 |  |
+| Their least distance inside the +-1.5 dB window (dB) | model | 4.4 | 3.9 | 4.9 | 4.3 | 3, own row |
+| NEG refit: predicted dB-linear span of the NEG (dB) | model | 29.9 | 28.1 | 30.3 | 32.0 | printed |
+| Gain span through both cells: from the refit NEG, measured (dB) | model | 45.8, 44.5 | 40.8, 39.6 | 45.8, 43.6 | 44.3, 44.6 |  |
+| Detector flip point, lane stimulus (mVppd) | extracted VGA, model bench | 307 | 310 | 295 | 304 |  |
+| Energy (pJ/bit, every supply of the lane) | extracted VGA, lane | 7.06 | 6.28 | 4.99 | 8.41 | 28 at tt |
 | dB-linear span within +-1.5 dB (dB) | extracted VGA, front_ac | 44.5 | 40.4 | 44.6 | 44.9 | 26, stretch 36 |
-| Least -3 dB bandwidth over the codes (GHz) | extracted VGA, front_ac | 1.53 | 1.24 | 1.29 | 1.97 | 1.2 |
-| DCOC closed-loop lower corner (kHz) | extracted VGA, front_ac | 104 | 98 | 84 | 120 | 200 |
-| Stream transition to capturing clk500 edge (ps) | extracted VGA, lane | 399 | 375 | 368 | 415 | 150, own row |
-| data[7:0] and pd_high change after clk250 rises (ns) | extracted VGA, lane | 2.02 to 2.13 | 2.03 to 2.20 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
-| Pad common mode settled from power-up (us) | schematic, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
+| Least -3 dB bandwidth over the codes (GHz) | extracted VGA, front_ac | 1.62 | 1.60 | 1.67 | 1.52 | 1.2 |
+| DCOC closed-loop lower corner (kHz) | extracted VGA, front_ac | 101 | 91 | 74 | 132 | 200 |
+| DCOC loop gain | extracted VGA, model bench | 414 | 419 | 201 | 445 |  |
+| Stream transition to capturing clk500 edge (ps) | extracted VGA, lane | 423 | 416 | 402 | 442 | 150, own row |
+| clk500 edge to the next stream transition (ps) | extracted VGA, lane | 326 | 267 | 261 | 363 | 150, own row |
+| data[7:0], pd_high and rc_high change after clk250 rises (ns) | extracted VGA, lane | 2.03 to 2.14 | 2.04 to 2.22 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
+| Bias start-up from vdd at 90 % (us) | schematic, startup | 0.16 | 0.16 | 0.34 | 0.15 | 32.8, own row |
+| Pad common mode settled from vdd at 90 % (us) | schematic, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
 
-Bold figures miss their limit. The worst-case eye row is out of reach for this
-channel and front end after three recorded attempts (doc/design_notes.rst,
-Worst-case eye) and stands in `signoff/pending` with every other open item.
+The worst-case eye is the model's peak-distortion eye at 60 mVppd with both
+aggressors at 800 mVppd, at the codes that the logic found, over the
+regulated swing S: (V - I - X - O - N) / S. V is the victim's pulse height, I
+the residual ISI over runs of up to 7 bits with the droop of the lane's lower
+corner, X both aggressors' crosstalk, each over its own PRBS run limit (9 and
+11 bits) at its own worst phase, O twice the front_offset row's limit and N
+seven sigma of the front end's noise, peak to peak. A Gaussian passes 3.5
+sigma on one side with a probability of about 2.3e-4, so the row stands for
+an error rate of roughly 2.3e-4 on the worst pattern. The eye with N at
+fourteen sigma is printed beside it and gates nothing. The decision margin
+also takes off the slicers' trimmed residual (twice the offset_trimmed row's
+10 mV) and adds their input-referred noise in power, which the model
+estimates from the StrongARM's integration phase. The model's BER estimate
+rests on that margin, the simulated noise and an assumed 2 ps rms of random
+jitter. It is an estimate, not a measurement, and 180 bits a corner prove no
+low error rate: they show that the data path works at each corner with the
+stimulus of the specification.
 
 Mismatch, 20 fixed-seed samples at tt (extracted VGA where the bench holds it):
 
 | Figure | Bench | Worst | Limit |
 |---|---|---|---|
-| Slicer offset after trim (mV) | slicer_offset | 1.62 | 10 |
-| Slicer offset before trim (mV) | slicer_offset | 21.9 | printed |
-| Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 56 (mV) | front_offset | 7.83 | 10, own row (the model's O is twice it) |
-| DCOC range left (uA) | front_offset | 87 | 60, own row |
-| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0136 | 0.0167, own row |
-| pa2's output offset in mute (mV) | pa_mute | 0.86 | 2, own row |
+| Slicer offset after trim (mV) | slicer_offset | 1.96 | 10 |
+| Slicer offset before trim (mV) | slicer_offset | 24.9 | printed |
+| Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 58 (mV) | front_offset | 0.83 | 2, own row (the model's O is twice it) |
+| DCOC range left (uA) | front_offset | 106 | 60, own row |
+| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0121 | 0.0167, own row |
+| pa2's output offset in mute (mV) | pa_mute | 0.45 | 2, own row |
 
-The logic bench passes its 18 cases on the typical plant, with no unknown
-output bit after reset (Icarus). 180 bits a corner prove no low error rate:
-they show that the data path works at each corner with the stimulus of the
-specification. The BER of the model is an estimate at the best phase from
-the worst-case eye, the simulated noise and an assumed 2 ps rms of random
-jitter; it is not a measurement.
+The logic bench passes its 20 cases on the typical plant, with no unknown
+output bit after reset (Icarus).
 
 ### Routed logic
 
 The logic goes through the stock OpenROAD flow on sky130hd (`flow/run.sh`,
 the flow bench), timed at 4.0 ns with a 5 % derate at the kit's ss 1.60 V
-100 C and ff 1.95 V -40 C Liberty after the final extraction. data[7:0] and
-pd_high carry the input delays 1.0 to 3.0 ns that the lane's data_launch
-rows hold.
+100 C and ff 1.95 V -40 C Liberty after the final extraction. data[7:0],
+pd_high and rc_high carry the input delays 1.0 to 3.0 ns that the lane's
+data_launch rows hold.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Setup slack, slow (ns) | 0.14 | 0 |
-| Hold slack, slow (ns) | 0.30 | 0 |
-| Setup slack, fast (ns) | 0.93 | 0 |
-| Hold slack, fast (ns) | 0.10 | 0 |
+| Setup slack, slow (ns) | 0.11 | 0 |
+| Hold slack, slow (ns) | 0.60 | 0 |
+| Setup slack, fast (ns) | 0.91 | 0 |
+| Hold slack, fast (ns) | 0.14 | 0 |
 | Detailed-route DRC and antenna violations | 0 | 0 |
-| Power at tt, default switching activity (mW, flow estimate) | 15.2 | printed |
-| Lane energy at tt with the logic's power (pJ/bit) | 14.3 | 28 |
+| Power at tt, default switching activity (mW, flow estimate) | 16.4 | printed |
+| Lane energy at tt with the logic's power (pJ/bit) | 15.3 | 28 |
 
-At the typical corner the setup slack is 0.87 ns. Closing the slow corner
+At the typical corner the setup slack is 0.84 ns. Closing the slow corner
 took the pipelining described in doc/design_notes.rst (Logic timing).
 
 ### Drawn VGA
@@ -140,27 +162,28 @@ The layout puts each Gilbert quad on one centroid, interleaves the tail
 mirrors and routes both cells' outputs as mirror images (doc/design_notes.rst,
 Drawn VGA).
 
-In that CI run (32 minutes 53 seconds on 8 cores, 145 CPU minutes, both
-configurations) the lane bench took 204 to 232 CPU seconds for its transistor
-lane deck (116 ns, 0.88 to 1.00 CPU seconds a UI), the model 362 to 398 CPU
-seconds a corner, and the logic's flow 7 minutes 42 seconds on four threads.
-Earlier clean-clone runs of the same circuits took 25 to 28 minutes before
-the flow was added, and their lane deck took 0.79 to 1.42 CPU seconds a UI,
-so the CPU times vary with the machine's load.
-Since that run the model's swing and detector runs have been shortened, and
-the lane bench repeats only the part of the model that its deck needs (How the
-model and the lane bench work). Run side by side with the earlier code at tt
-on a shared machine, the model bench took 299 CPU seconds against 685, and the
-lane bench 819 against 1345, of which its unchanged lane deck took 480 and
-457. Each run's CPU seconds are listed in `cpu_seconds.txt` in the corner's
-folder.
+In that CI run (29 minutes 51 seconds on 8 cores, both configurations side by side) the
+lane's spec check took 1396 s and its planted faults 385 s. The lane
+deck took 369 to 400 CPU seconds at the four corners (116 ns, 1.59 to 1.72 CPU seconds
+a UI among the other benches, against 0.99 at tt on an idle machine), and a
+whole model took 380 to 521 CPU seconds a corner: the lane bench's plant runs
+and the model bench's own (NEG, idac, training and the runs at its code),
+because the model bench read the plant runs back from the lane bench's
+(How the model and the lane bench work). The flow took 12 minutes 51 seconds on four
+threads. The CPU times vary with the machine's load. Each run's CPU seconds
+are listed in `cpu_seconds.txt` in the corner's folder, 0 for a run read back.
+The clean-clone CI run of 85b195e, before the run store, the side-by-side runs
+and KLU, took 44 minutes 36 seconds. That is inside the 30 minutes that CI is held to by 9 seconds only: the clean-clone runs of 309db38 and c2940e1 on the same machine took 31 minutes 8 seconds and 32 minutes 29 seconds (doc/design_notes.rst, CI time).
+
 Crossed corners beyond the locked ones are in `doc/crossings.rst`
-(`make crossings`, outside CI, extracted VGA). There the lane carries PRBS7
-with no errors at ff_hot and ff_high_rc, but at ss transistors with low
-passives the front end's gain at code 0 is 11.5 dB, 60 mVppd lies below the
-AGC's range and the logic never reaches ready. That case is out of reach for
-this front end after three recorded attempts (doc/design_notes.rst, Crossed
-corners) and is listed in `signoff/pending`.
+(`make crossings`, outside CI, extracted VGA). That page comes from a run at dae4e5f, before the
+integrating DCOC and the shaping trim, and was not run again with this
+design. There the lane carried PRBS7 with no errors at ff_hot and
+ff_high_rc, but at ss transistors with low passives the front end's gain at
+code 0 was 11.5 dB, 60 mVppd lay below the AGC's range and the logic never
+reached ready. The VGA and its bias have not changed since, and the shaping
+probe on the present circuit still gives S = 257 mVppd at code 0 there
+(`doc/shaping.rst`), so the case stays in `signoff/pending`.
 
 `doc/datasheet.rst` is the datasheet: pins, registers, operating conditions,
 every row at each corner with the run that made it, the changes from the
@@ -171,10 +194,12 @@ published design and a comparison with published AGC amplifiers.
 | Plot | Made by |
 |---|---|
 | `doc/plots/channel_loss.png` | the channel's loss and crosstalk (`make plots`) |
-| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, transistors with the VGA extracted and the model overlaid (`make lane`) |
-| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (`make model`) |
-| `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (`make lane`) |
+| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, transistors with the VGA extracted and the model overlaid (lane bench, CI run of df3db40) |
+| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (model bench, CI run of df3db40) |
+| `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (lane bench, CI run of df3db40) |
 | `doc/plots/vga_layout.png` | the drawn VGA (`make layout-plot`) |
+
+`make lane` and `make model` write the same plots from a run at tt.
 
 ## Getting started
 
@@ -224,7 +249,7 @@ signoff sim signoff/lane.toml model --corner tt,ff_cold --out build/work/model
 | `make model` | the model bench at tt, and the margin plot |
 | `make plant` | regenerates `tests/cases/plant_tt.toml`, the typical plant that the logic bench runs on, after any circuit change (the own row typical_plant fails while it is stale) |
 | `make logic` | the logic bench |
-| `make flow` | the logic through the stock flow (about 8 minutes on four threads) |
+| `make flow` | the logic through the stock flow (11 to 13 minutes on four threads among the CI run's other benches) |
 | `make gds` | draws the VGA into `build/gds/vga.gds`, which every signoff run takes and which is never committed |
 | `make layout-plot` | the VGA layout plot |
 | `make plots` | the channel's loss and crosstalk plot |
@@ -278,9 +303,14 @@ phase as sigma^2 = 4 k T / (gm T_int) with slicer A's input gm and
 integration time. It prints V, I, X, O, N, S, `eye_pct`, the eye width with
 an assumed 2 ps rms random jitter, and a BER estimate.
 
-The lane bench (`sabagc/lane.py`) repeats only the part of the model that
-its deck needs (the plant, the logic's training at 60 mVppd, the clock
-buffer's delay and the prediction at the logic's code) and then runs the whole
+In the model bench, runs that need nothing of each other go side by side,
+three at a time, each ngspice on one thread, and the gain table's operating
+points are split in three parts.
+
+The lane bench (`sabagc/lane.py`) takes only the part of the model that its
+deck needs (the plant, the logic's training at 60 mVppd, the clock buffer's
+delay and the prediction at the logic's code), one run after another,
+because it starts while signoff fills every core, and then runs the whole
 transistor lane deck at the logic's code, trims and shaping code: 20 ns of idle input with
 rst_n asserted, then 180 bits of PRBS7 at 60 mVppd with both aggressors at
 800 mVppd switching half a UI from the victim, the clock timed to the model's
@@ -289,6 +319,16 @@ clk250's rising edges, compares their bits with those sent at every offset,
 and prints the eye at the slicer input beside the model's prediction for the
 same stimulus (without offset or noise, which the transistor run does not
 have), so `eye_agreement_pct` compares like with like.
+
+The lane and model benches at a corner simulate many identical decks. Each
+run goes through a store in `build/runs` (`sabagc/ngspice.py`), kept by the
+content of the deck, of every file that it includes (comments aside, and
+only the subcircuits that its instances reach) and of ngspice's start-up
+file, and by ngspice's version. An ngspice run on one
+thread is deterministic, so a run whose key is already there is read back
+instead of repeated, and a second identical run waits for the first rather
+than repeating it. A failed run is never kept. Each corner's
+`cpu_seconds.txt` lists every run's CPU seconds, 0 for one read back.
 
 Every input reaches the lane through a source resistance: 50 ohm a side and
 80 ps edges for the lines, 50 ohm and 50 ps edges for the clock phases, and
@@ -304,7 +344,7 @@ ready, each with a time-out and a flag), offset_cal, agc_loop, gearbox,
 prbs7_check, regs and the top, on one clock (clk250). `doc/logic.rst`
 describes the sequence, the registers and the loop's rates. The logic bench
 (`bench/logic/bench.py`) closes it around the typical plant in
-`tests/cases/plant_tt.toml` and checks 18 cases, with a reset test that
+`tests/cases/plant_tt.toml` and checks 20 cases, with a reset test that
 counts unknown output bits. `flow/run.sh` takes it through the stock
 OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`), and the flow bench
 (`bench/flow/bench.py`) reads its slack at each corner, its routing
