@@ -30,6 +30,8 @@ TABLE_CODES = list(range(0, 256, 8)) + [255]
 WORKERS = 3
 GAIN_PARTS = 3
 SWINGS = (0.060, 0.120, 0.250, 0.500, 0.800)
+# the training row's swings, log-spaced over the specified input range
+SWEEP = 40
 CYCLE_BITS = 8               # bits a clk250 cycle
 BOLTZMANN = 1.380649e-23
 
@@ -147,6 +149,40 @@ def settle_clocks(results, longest=training.Case.max_words):
                else max(result.words, longest) for result in results)
 
 
+def sweep_swings(count=SWEEP, least=SWINGS[0], largest=SWINGS[-1]):
+    """count line swings (V) log-spaced from least to largest, both ends included."""
+    if count < 2 or not 0 < least < largest:
+        raise ModelError(f"a sweep needs two or more swings between two rising positive ends, not {count} "
+                         f"from {least} to {largest}")
+    return [float(swing) for swing in np.geomspace(least, largest, count)]
+
+
+def regulated_extremes(results):
+    """The least and largest final S (mVppd) over the cases, with the line swing of each.
+
+    A case that did not settle has no regulated swing, so it fails here rather than drop out.
+    """
+    if not results:
+        raise ModelError("no training case to read")
+    unsettled = [result.name for result in results if not result.agc_settled]
+    if unsettled:
+        raise ModelError(f"no regulated swing where the AGC did not settle: {', '.join(unsettled)}")
+    for result in results:
+        if not math.isfinite(result.s_final_mvppd) or result.s_final_mvppd <= 0:
+            raise ModelError(f"case {result.name} ended at S = {result.s_final_mvppd} mVppd")
+    least = min(results, key=lambda result: result.s_final_mvppd)
+    largest = max(results, key=lambda result: result.s_final_mvppd)
+    return (least.s_final_mvppd, least.line_mvppd), (largest.s_final_mvppd, largest.line_mvppd)
+
+
+def write_sweep(results, path):
+    """The sweep's cases as CSV: line swing, words to settle (empty if none), final code and S."""
+    lines = ["line_mvppd,settle_words,code,s_final_mvppd,ready"]
+    lines += [f"{result.line_mvppd:.4g},{'' if result.settle_words is None else result.settle_words},"
+              f"{result.code},{result.s_final_mvppd:.4g},{int(result.ready)}" for result in results]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # Slicer noise
 
 def slicer_noise(gm, integration, kelvin, gamma=1.0):
@@ -160,6 +196,27 @@ def slicer_noise(gm, integration, kelvin, gamma=1.0):
         if not np.isfinite(value) or value <= 0:
             raise ModelError(f"the slicer's {name} must be a positive number, not {value}")
     return math.sqrt(4 * BOLTZMANN * kelvin * gamma / (gm * integration))
+
+
+# The settled dither
+
+def one_code_cost(gains, code, margin):
+    """What one code of lower gain costs the eye: the step (dB) and the eye's fall in % of S.
+
+    The settled loop dithers between adjacent codes. V, I and X scale with the gain and O and N do not,
+    so the step costs the eye in proportion to what O and N take from it.
+    """
+    if not 0 <= code < 255:
+        raise ModelError(f"code {code} has no code of lower gain above it")
+    step = gain_at(gains, code) - gain_at(gains, code + 1)
+    if step < 0:
+        raise ModelError(f"the gain rises from code {code} to {code + 1}")
+    if margin.s_mv <= 0:
+        raise ModelError(f"S is {margin.s_mv} mV")
+    ratio = 10 ** (-step / 20)
+    fixed = margin.vix_mv - margin.eye_mv
+    stepped = 100 * (margin.vix_mv * ratio - fixed) / (margin.s_mv * ratio)
+    return step, margin.eye_pct - stepped
 
 
 # Limits of the sign-off rows
@@ -277,31 +334,38 @@ class Model:
                                                                [gains[code] for code in predicted.codes])}
 
     def train(self, lane_only=False):
-        """The real logic trained on the plant at every swing and below the range, or at 60 mVppd alone."""
-        swings = SWINGS[:1] if lane_only else SWINGS
-        cases = [training.Case(name=f"train_{1e3 * swing:.0f}", line_mvppd=1e3 * swing) for swing in swings]
+        """The real logic trained on the plant over the sweep and below the range, or at 60 mVppd alone."""
+        swings = SWINGS[:1] if lane_only else sweep_swings()
+        cases = [training.Case(name=f"train_{index:02d}", line_mvppd=1e3 * swing) for index, swing in enumerate(swings)]
         if not lane_only:
             least = plant.least_regulated_swing(self.params)
             cases.append(training.Case(name="below_range", line_mvppd=least / 2))
         before = bench.cpu_seconds()
-        self.results = training.run(self.params, cases, self.corner.folder / "training")
+        self.results = training.run(self.params, cases, self.corner.folder / "training", jobs=1 if lane_only else 2)
         self.corner.note_cpu("training", bench.cpu_seconds() - before)
         figures = self.figures
         swept = self.results[:len(swings)]
-        for result in swept:
-            if result.agc_settled:
-                figures[f"settle_words_{result.name[6:]}"] = result.settle_words
-            figures[f"code_{result.name[6:]}"] = result.code
-            figures[f"swing_mvppd_{result.name[6:]}"] = result.s_final_mvppd
+        write_sweep(swept, self.corner.folder / "training_sweep.csv")
         figures["unsettled_cases"] = sum(not result.agc_settled for result in swept)
         figures["settle_clocks"] = settle_clocks(swept)
+        slowest = max(swept, key=lambda result: result.settle_words if result.agc_settled else math.inf)
+        figures["slowest_swing_mvppd"] = slowest.line_mvppd
+        ends = [("60", swept[0])] + ([] if lane_only else [("800", swept[-1])])
+        for label, result in ends:
+            figures[f"code_{label}"] = result.code
+            figures[f"swing_mvppd_{label}"] = result.s_final_mvppd
+            if result.agc_settled:
+                figures[f"settle_words_{label}"] = result.settle_words
         if not lane_only:
+            (low, low_line), (high, high_line) = regulated_extremes(swept)
+            figures |= {"regulated_min_mvppd": low, "regulated_min_line_mvppd": low_line,
+                        "regulated_max_mvppd": high, "regulated_max_line_mvppd": high_line}
+            figures["input_floor_mvppd"] = least
             figures["below_range_mvppd"] = least / 2
             figures["below_range_timeout"] = int(self.results[-1].agc_timeout)
             # the weakest and strongest swings' codes against the ends of the gain's dB-linear window
-            ends = [figures[f"code_{1e3 * swing:.0f}"] for swing in (SWINGS[0], SWINGS[-1])]
             figures["window_margin_db"] = dblinear.margin(TABLE_CODES, [self.gains[code] for code in TABLE_CODES],
-                                                          ends)
+                                                          [swept[0].code, swept[-1].code])
         lane_case = self.results[0]
         if not lane_case.ready or lane_case.cal_fail:
             raise ModelError(f"the logic did not reach ready at 60 mVppd (cal_fail {lane_case.cal_fail})")
@@ -340,6 +404,8 @@ class Model:
                                           sigma, self.prediction.swing, slicer_offset, slicer_sigma)
         figures |= self.margin.figures()
         figures |= {"noise_mv_rms": sigma * 1e3, "lower_corner_khz": self.lowest / 1e3}
+        step, cost = one_code_cost(self.gains, self.code, self.margin)
+        figures |= {"one_code_step_db": step, "one_code_eye_cost_pct": cost}
         pda.plot_margin(self.margin, corner.folder / "margin.png")
 
     def check_typical(self):

@@ -85,10 +85,10 @@ def test_row_given_twice_fails(tmp_path):
 
 # training row
 
-def case(settle_words, words=2000, settled=True):
+def case(settle_words, words=2000, settled=True, swing=300.0, line=60.0):
     return Result(name="train_60", ready=settled, agc_settled=settled, settle_words=settle_words, agc_timeout=False,
-                  cal_fail=False, code=56, trim_a=34, trim_b=34, s_final_mvppd=300.0, trace=[], prbs_lock=True,
-                  errors=0, words=words)
+                  cal_fail=False, code=56, trim_a=34, trim_b=34, s_final_mvppd=swing, trace=[], prbs_lock=True,
+                  errors=0, words=words, line_mvppd=line)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -106,3 +106,85 @@ def test_an_unsettled_case_fails_the_row_however_early_it_stopped():
 def test_settle_clocks_needs_a_case():
     with pytest.raises(ModelError):
         settle_clocks([])
+
+
+# the training sweep and its regulated swing
+
+def test_sweep_is_log_spaced_with_both_ends():
+    swings = model.sweep_swings(40, 0.060, 0.800)
+    assert len(swings) == 40
+    assert swings[0] == pytest.approx(0.060) and swings[-1] == pytest.approx(0.800)
+    ratios = np.diff(np.log(swings))
+    assert np.allclose(ratios, np.log(0.800 / 0.060) / 39)
+
+
+@pytest.mark.parametrize("count, least, largest", [(1, 0.06, 0.8), (40, 0.8, 0.06), (40, 0.0, 0.8)])
+def test_a_sweep_without_two_rising_ends_fails(count, least, largest):
+    with pytest.raises(ModelError):
+        model.sweep_swings(count, least, largest)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_regulated_extremes_in_either_order(order):
+    results = [case(700, swing=301.0, line=60.0), case(800, swing=244.0, line=749.0), case(900, swing=312.0, line=78.0)]
+    (low, low_line), (high, high_line) = model.regulated_extremes(results[::order])
+    assert (low, low_line) == (244.0, 749.0)
+    assert (high, high_line) == (312.0, 78.0)
+
+
+def test_an_unsettled_case_has_no_regulated_swing():
+    with pytest.raises(ModelError, match="did not settle"):
+        model.regulated_extremes([case(700), case(None, settled=False)])
+
+
+@pytest.mark.parametrize("swing", [float("nan"), 0.0])
+def test_a_garbled_final_swing_fails(swing):
+    with pytest.raises(ModelError):
+        model.regulated_extremes([case(700, swing=swing)])
+
+
+def test_regulated_extremes_need_a_case():
+    with pytest.raises(ModelError):
+        model.regulated_extremes([])
+
+
+def test_sweep_file_holds_every_case(tmp_path):
+    path = tmp_path / "sweep.csv"
+    model.write_sweep([case(700, swing=301.0, line=60.0), case(None, settled=False, line=800.0)], path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "line_mvppd,settle_words,code,s_final_mvppd,ready"
+    assert lines[1] == "60,700,56,301,1"
+    assert lines[2] == "800,,56,300,0"
+
+
+# what one code costs the eye
+
+class Budget:
+    s_mv, vix_mv, eye_mv, eye_pct = 300.0, 120.0, 80.0, 80.0 / 300.0 * 100
+
+
+def test_one_code_cost_known_answer():
+    # 0.2 dB a code: V, I and X fall by that step and O + N = 40 mV stays
+    gains = {0: 20.0, 8: 18.4, 255: -20.0}
+    step, cost = model.one_code_cost(gains, 0, Budget())
+    assert step == pytest.approx(0.2)
+    ratio = 10 ** (-0.2 / 20)
+    assert cost == pytest.approx(Budget.eye_pct - 100 * (120 * ratio - 40) / (300 * ratio))
+    assert 0.3 < cost < 0.4
+
+
+def test_one_code_cost_is_zero_when_o_and_n_are_zero():
+    class Clean(Budget):
+        eye_mv, eye_pct = 120.0, 40.0
+    assert model.one_code_cost({0: 20.0, 8: 18.4, 255: -20.0}, 0, Clean())[1] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("code", [255, -1])
+def test_one_code_cost_needs_a_code_below_the_last(code):
+    with pytest.raises(ModelError):
+        model.one_code_cost({0: 20.0, 255: -20.0}, code, Budget())
+
+
+def test_one_code_cost_fails_on_a_rising_gain():
+    with pytest.raises(ModelError, match="rises"):
+        model.one_code_cost({0: 18.0, 8: 20.0, 255: -20.0}, 0, Budget())
