@@ -5,21 +5,36 @@ vdd vdd 0 {vdd}
 ibn vdd vbn 50u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* VGA stand-in: 450 ohm kit loads, 456 uA a side plus the dcoc's own 100 uA gives 1.55 V
-xrvp vdd vin_p 0 sky130_fd_pr__res_high_po_5p73 l=6.65
-xrvn vdd vin_n 0 sky130_fd_pr__res_high_po_5p73 l=6.65
-ivp vin_p 0 dc 456u ac 0.5m
-ivn vin_n 0 dc 456u ac -0.5m
-* Gilbert-cell drains and 30 um of met1
-cwvp vin_p 0 25f
-cwvn vin_n 0 25f
+* VGA stand-in
+* The VGA's second Gilbert cell at code 0 on its own loads (500 ohm at tt), with the dcoc's
+* 100 uA a side on top, so the outputs sit near 1.53 V at tt as in the lane.
+xrvp vdd vin_p 0 sky130_fd_pr__res_high_po_2p85 l=3.1
+xrvn vdd vin_n 0 sky130_fd_pr__res_high_po_2p85 l=3.1
+xvap vin_n gate_p tail_a 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xvan vin_p gate_n tail_a 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xvbp vin_p gate_p tail_b 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xvbn vin_n gate_n tail_b 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 0.9 mA in all, as the VGA's two tails, nearly all of it in A as at code 0
+xvta tail_a vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=17 mult=17 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvtb tail_b vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 30 um of met1
+cwvp vin_p 0 6f
+cwvn vin_n 0 6f
 
 * VGA offset current
-* ioff from 1 us to 31 us, then zero, then 300 uA (beyond the range) from 45 us to 55 us
-.param ioff=170u
-.param iover=300u
-ioffp vin_p 0 pwl(0 0 1u 0 1.001u {ioff/2} 31u {ioff/2} 31.001u 0 45u 0 45.001u {iover/2} 55u {iover/2} 55.001u 0)
-ioffn vin_n 0 pwl(0 0 1u 0 1.001u {-ioff/2} 31u {-ioff/2} 31.001u 0 45u 0 45.001u {-iover/2} 55u {-iover/2} 55.001u 0)
+* The first cell's outputs step apart to unbalance the stand-in's pairs. voff gives about 170 uA at tt
+* from 1 us to 31 us, and voverload about 300 uA (beyond the range) from 45 us to 55 us. The currents
+* that they give at the corner are printed as offset_ua and overload_ua.
+.param voff=46.5m
+.param voverload=85m
+.param vfirst={vdd - 0.215}
+vgp gate_ps 0 dc {vfirst} ac 0.5 pwl(0 {vfirst} 1u {vfirst} 1.001u {vfirst - voff/2} 31u {vfirst - voff/2}
++ 31.001u {vfirst} 45u {vfirst} 45.001u {vfirst - voverload/2} 55u {vfirst - voverload/2} 55.001u {vfirst})
+vgn gate_ns 0 dc {vfirst} ac -0.5 pwl(0 {vfirst} 1u {vfirst} 1.001u {vfirst + voff/2} 31u {vfirst + voff/2}
++ 31.001u {vfirst} 45u {vfirst} 45.001u {vfirst + voverload/2} 55u {vfirst + voverload/2} 55.001u {vfirst})
+* behind the first cell's own 500 ohm loads
+xrgp gate_ps gate_p 0 sky130_fd_pr__res_high_po_2p85 l=3.1
+xrgn gate_ns gate_n 0 sky130_fd_pr__res_high_po_2p85 l=3.1
 
 * pa_mute (hold) from 30 us to 42 us, rst_n (pre_n) low to 200 ns and from 40 us to 41 us
 vhold hold_src 0 pwl(0 0 30u 0 30.001u {vdd} 42u {vdd} 42.001u 0)
@@ -57,6 +72,8 @@ xdc sense_p sense_n vin_p vin_n hold pre_n vbn vdd_dc 0 dcoc
 
 * output pair currents for the steering figure
 .save all @m.xdc.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdc.xm4.msky130_fd_pr__nfet_01v8[id]
+.save @m.xvap.msky130_fd_pr__nfet_01v8[id] @m.xvan.msky130_fd_pr__nfet_01v8[id]
+.save @m.xvbp.msky130_fd_pr__nfet_01v8[id] @m.xvbn.msky130_fd_pr__nfet_01v8[id]
 
 .control
 op
@@ -79,7 +96,7 @@ print dcoc_current_ua steer_max_ua vga_cm limiter_cm stage1_cm
 print headroom_pair_tail_mv headroom_limiter_tail_mv headroom_output_tail_mv headroom_bleed_mv headroom_bleed_bias_mv headroom_input_pair_mv
 destroy all
 
-* closed-loop lower corner, pa2 output against a current at the VGA loads
+* closed-loop lower corner, pa2 output against the stand-in's input
 ac dec 40 100 1e8
 let closed = v(out_p,out_n)
 let h = db(closed)
@@ -111,6 +128,16 @@ alter lsensen = 1n
 
 tran 5n 75u
 let vout = v(out_p) - v(out_n)
+
+* the stand-in's offset current, drawn from vin_p less that from vin_n
+let drawn = @m.xvan.msky130_fd_pr__nfet_01v8[id] + @m.xvbp.msky130_fd_pr__nfet_01v8[id] - @m.xvap.msky130_fd_pr__nfet_01v8[id] - @m.xvbn.msky130_fd_pr__nfet_01v8[id]
+meas tran drawn_base find drawn at=0.99u
+meas tran drawn_offset find drawn at=29.9u
+meas tran drawn_overload find drawn at=54.9u
+let offset_ua = 1e6*(drawn_offset - drawn_base)
+let overload_ua = 1e6*(drawn_overload - drawn_base)
+print offset_ua overload_ua
+
 meas tran v_base find vout at=0.99u
 meas tran v_open find vout at=1.05u
 meas tran v_settled find vout at=29.9u

@@ -24,7 +24,7 @@ rc7 cd7 c7 1k
 
 * load, the NEG of the vga
 xm1 vx vneg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 vy vctrl vx 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 vy vctrl vx 0 sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 xm3 vy vy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire estimate, 150 um of met2 from the idac to the vga
 cwctrl vctrl 0 15f

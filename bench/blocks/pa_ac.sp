@@ -5,14 +5,27 @@ vdd vdd 0 {vdd}
 ibn vdd vbn 50u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* VGA stand-in: 450 ohm kit loads at 1.55 V, 456 uA a side plus the dcoc's 100 uA, ac drive as a current
-xrvp vdd vin_p 0 sky130_fd_pr__res_high_po_5p73 l=6.65
-xrvn vdd vin_n 0 sky130_fd_pr__res_high_po_5p73 l=6.65
-ivp vin_p 0 dc 456u ac 0.5m
-ivn vin_n 0 dc 456u ac -0.5m
-* Gilbert-cell drains and 30 um of met1
-cwvp vin_p 0 25f
-cwvn vin_n 0 25f
+* VGA stand-in
+* The VGA's second Gilbert cell at code 0 on its own loads (500 ohm at tt), with the dcoc's
+* 100 uA a side on top, so the outputs sit near 1.53 V at tt as in the lane.
+xrvp vdd vin_p 0 sky130_fd_pr__res_high_po_2p85 l=3.1
+xrvn vdd vin_n 0 sky130_fd_pr__res_high_po_2p85 l=3.1
+xvap vin_n gate_p tail_a 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xvan vin_p gate_n tail_a 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xvbp vin_p gate_p tail_b 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xvbn vin_n gate_n tail_b 0 sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* 0.9 mA in all, as the VGA's two tails, nearly all of it in A as at code 0
+xvta tail_a vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=17 mult=17 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xvtb tail_b vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 30 um of met1
+cwvp vin_p 0 6f
+cwvn vin_n 0 6f
+
+* first cell's outputs, behind its own 500 ohm loads
+vgp gate_ps 0 dc {vdd - 0.215} ac 0.5
+vgn gate_ns 0 dc {vdd - 0.215} ac -0.5
+xrgp gate_ps gate_p 0 sky130_fd_pr__res_high_po_2p85 l=3.1
+xrgn gate_ns gate_n 0 sky130_fd_pr__res_high_po_2p85 l=3.1
 
 * supplies kept apart to read each stage's current
 vsup1 vdd vdd_pa1 0
@@ -40,13 +53,14 @@ xdc out_p out_n vin_p vin_n 0 vdd vbn vdd 0 dcoc
 
 .control
 op
+let vga_cm = (v(vin_p)+v(vin_n))/2
 let pa1_cm = (v(mid_p)+v(mid_n))/2
 let pa2_cm = (v(out_p)+v(out_n))/2
 let pa1_current_ma = 1000*i(vsup1)
 let pa2_current_ma = 1000*i(vsup2)
 let pa1_gmid = @m.xpa1.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xpa1.xm1.msky130_fd_pr__nfet_01v8[id]
 let pa2_gmid = @m.xpa2.xm1.msky130_fd_pr__nfet_01v8[gm]/@m.xpa2.xm1.msky130_fd_pr__nfet_01v8[id]
-print pa1_cm pa2_cm pa1_current_ma pa2_current_ma pa1_gmid pa2_gmid
+print vga_cm pa1_cm pa2_cm pa1_current_ma pa2_current_ma pa1_gmid pa2_gmid
 
 let supply = v(vdd)
 set supply = "$&supply"

@@ -32,7 +32,7 @@ rc5 cd5 c5 1k
 rc6 cd6 c6 1k
 rc7 cd7 c7 1k
 
-* load, pa1 with its mute at vss and the DCOC's Gm tail (0.1 mA a side)
+* load, pa1 with its mute at vss and the DCOC
 ibn vdd vbn 50u
 xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * shaping code 1, the one that the calibration keeps at tt; it only loads pa1's output
@@ -40,8 +40,13 @@ vsh0 sh0s 0 {vdd}
 rsh0 sh0s sh0 1k
 rsh1 sh1 0 1k
 xpa1 outp outn pa1p pa1n 0 sh0 sh1 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4
-idcocp outp 0 100u
-idcocn outn 0 100u
+* The DCOC senses pa1's outputs, because pa2 is only its input capacitance here. Its loop
+* sets the same balanced point, and its corner sits far below the 10 MHz where the sweep starts.
+xdc pa1p pa1n outp outn hold pre_n vbn vdd 0 dcoc
+vhold hold_src 0 dc 0
+rhold hold_src hold 1k
+vpre pre_src 0 dc {vdd}
+rpre pre_src pre_n 1k
 * wire estimate, 100 um of met1 from the vga to pa1
 cwoutp outp 0 10f
 cwoutn outn 0 10f
