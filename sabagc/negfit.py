@@ -138,16 +138,75 @@ class NegFit:
                              level ** 2 * (e / scale - 2 * f * shift / scale ** 2), level ** 2 * f / scale ** 2)
         return found
 
+    def expansion_points(self):
+        """Each region's expansion point (V), the middle of its part of the dB-linear span."""
+        parts = {1: (self.span_first, min(self.vm, self.span_last)), 2: (max(self.vm, self.span_first), self.span_last)}
+        points = {}
+        for region, (first, last) in parts.items():
+            if not np.isfinite(first) or not np.isfinite(last) or last <= first:
+                raise NegFitError(f"region {region} has no part in the dB-linear span "
+                                  f"({self.span_first:.4g} to {self.span_last:.4g} V, vm {self.vm:.4g} V)")
+            points[region] = (first + last) / 2
+        return points
+
+    def published(self, region, expansion):
+        """The region's curve in Table II's form, normalised at its own expansion point (V).
+
+        Vyx = level G((Vctrl - expansion) / scale) with G(u) = A + B u + C sqrt(D + E u + F u^2), G(0) = 1
+        and G'(0) = -1, as equation 5 of the paper. The root's argument is made positive at the expansion
+        point, which flips C, D, E and F together and leaves G unchanged. Returns (A, B, C, D, E, F), level
+        (V) and scale (V of Vctrl a neper), and order2, the second-order Taylor coefficient of G at 0
+        (exp(-u) gives 0.5).
+        """
+        if region not in self.coefficients:
+            raise NegFitError(f"the fit has no region {region}")
+        coefficients = np.asarray(self.coefficients[region], float)
+        values = [*coefficients, expansion, self.centre, self.scale, self.level]
+        if coefficients.shape != (6,) or not np.all(np.isfinite(values)) or self.scale == 0:
+            raise NegFitError(f"region {region} of the fit is not a set of six finite coefficients")
+        a, b, c, d, e, f = coefficients
+        point = (expansion - self.centre) / self.scale
+        inner = d + e * point + f * point ** 2
+        if inner == 0:
+            raise NegFitError(f"region {region}'s root has no slope at {expansion:.4g} V")
+        value = g(coefficients, point)
+        slope = b + c * (e + 2 * f * point) / (2 * np.sqrt(abs(inner)))
+        if value == 0 or not np.isfinite(slope) or slope / value >= 0:
+            raise NegFitError(f"region {region} does not fall like exp(-x) at {expansion:.4g} V "
+                              f"(g {value:.4g}, slope {slope:.4g})")
+        rate = -slope / value
+        side = np.sign(inner)
+        normal = (float((a + b * point) / value), float(b / (rate * value)), float(c * side * np.sign(value)),
+                  float(side * inner / value ** 2), float(side * (e + 2 * f * point) / (rate * value ** 2)),
+                  float(side * f / (rate * value) ** 2))
+        _, _, C, D, E, F = normal
+        order2 = C * (D * F - E ** 2 / 4) / (2 * D ** 1.5)
+        return normal, float(self.level * value), float(self.scale / rate), float(order2)
+
+    def published_figures(self):
+        """Table II's coefficients of each region at its own expansion point, with that point, level and scale."""
+        found = {}
+        for region, expansion in self.expansion_points().items():
+            normal, level, scale, order2 = self.published(region, expansion)
+            prefix = f"neg_region{region}"
+            found |= {f"{prefix}_{name.lower()}": value for name, value in zip(NAMES, normal)}
+            found |= {f"{prefix}_order2": order2, f"{prefix}_expansion_v": expansion,
+                      f"{prefix}_level_v": level, f"{prefix}_scale_v": scale}
+        return found
+
     def table(self):
-        """The coefficients laid out as Table II."""
-        lines = [f"{'':4}{'G1(x)':>10}{'G2(x)':>10}"]
+        """The coefficients at each region's expansion point, laid out as Table II."""
+        points = self.expansion_points()
+        columns = {region: self.published(region, point)[0] for region, point in points.items()}
+        lines = [f"{'':4}{'G1(x)':>10}{'G2(x)':>10}",
+                 f"{'at':4}{points[1]:9.4g}V{points[2]:9.4g}V"]
         for place, name in enumerate(NAMES):
-            lines.append(f"{name}_n {self.coefficients[1][place]:10.4g}{self.coefficients[2][place]:10.4g}")
+            lines.append(f"{name}_n {columns[1][place]:10.4g}{columns[2][place]:10.4g}")
         return "\n".join(lines)
 
     def figures(self):
         return {"neg_span_db": self.span_db, "neg_fit_error_db": self.worst_error_db, "neg_vm_v": self.vm,
-                "neg_span_first_v": self.span_first, "neg_span_last_v": self.span_last}
+                "neg_span_first_v": self.span_first, "neg_span_last_v": self.span_last} | self.published_figures()
 
 
 def fit_neg(vctrl, vyx, floor=FLOOR, tolerance=TOLERANCE, grid_points=GRID_POINTS):

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sabagc.negfit import TABLE_II, NegFitError, cell_gain, fit_neg, g, shape_error_db, widest_span, worst_error_db
+from sabagc.negfit import (TABLE_II, NegFit, NegFitError, cell_gain, fit_neg, g, shape_error_db, widest_span,
+                           worst_error_db)
 
 NEPER_DB = 20 * np.log10(np.e)
 
@@ -139,8 +140,121 @@ def test_widest_stretch_wins_on_either_side_of_a_zero(longer):
 def test_table_reads_like_table_ii(exponential_fit):
     _, found = exponential_fit
     lines = found.table().splitlines()
-    assert [line.split()[0] for line in lines[1:]] == ["A_n", "B_n", "C_n", "D_n", "E_n", "F_n"]
+    assert [line.split()[0] for line in lines[2:]] == ["A_n", "B_n", "C_n", "D_n", "E_n", "F_n"]
     assert set(found.figures()) >= {"neg_span_db", "neg_fit_error_db", "neg_vm_v"}
+
+
+# Table II's form at each region's own expansion point
+
+# G(0) = 1 and G'(0) = -1 exactly, G1 with the root subtracted as in Table II
+NORMAL = {1: (2.0, -1.25, -1.0, 1.0, -0.5, -0.25), 2: (-1.0, -1.5, 1.0, 4.0, 2.0, 1.0)}
+# C (D F - E^2 / 4) / (2 D^1.5)
+ORDER2 = {1: 0.15625, 2: 0.1875}
+# expansion point, level and scale (V) of each region
+PLACES = {1: (0.6, 0.3, 0.12), 2: (1.0, 0.05, 0.2)}
+
+
+def in_fit_units(normal, expansion, level, scale, centre=0.8, fit_scale=0.15, fit_level=0.1):
+    """level G((Vctrl - expansion) / scale) as g of the fit's x = (Vctrl - centre) / fit_scale, over fit_level."""
+    a, b, c, d, e, f = normal
+    offset, stretch, ratio = (centre - expansion) / scale, fit_scale / scale, level / fit_level
+    return (ratio * (a + b * offset), ratio * b * stretch, c * np.sign(ratio),
+            ratio ** 2 * (d + e * offset + f * offset ** 2), ratio ** 2 * (e + 2 * f * offset) * stretch,
+            ratio ** 2 * f * stretch ** 2)
+
+
+def known_fit(coefficients=None, vm=0.75, first=0.45, last=1.25):
+    if coefficients is None:
+        coefficients = {region: in_fit_units(NORMAL[region], *PLACES[region]) for region in (1, 2)}
+    return NegFit(coefficients, vm, 0.8, 0.15, 0.1, 0.0, 20.0, first, last, 0)
+
+
+@pytest.mark.parametrize("region", [1, 2])
+def test_published_form_gives_back_known_coefficients(region):
+    expansion, level, scale = PLACES[region]
+    normal, found_level, found_scale, order2 = known_fit().published(region, expansion)
+    assert np.allclose(normal, NORMAL[region], rtol=1e-9, atol=1e-12)
+    assert (found_level, found_scale) == (pytest.approx(level), pytest.approx(scale))
+    assert order2 == pytest.approx(ORDER2[region])
+
+
+def test_published_form_is_g_normalised_at_its_point():
+    fit = known_fit()
+    for region, (expansion, level, scale) in PLACES.items():
+        normal, found_level, found_scale, _ = fit.published(region, expansion)
+        vctrl = expansion + scale * np.linspace(-0.3, 0.3, 7)
+        x = (vctrl - fit.centre) / fit.scale
+        assert np.allclose(found_level * g(normal, (vctrl - expansion) / found_scale),
+                           fit.level * g(fit.coefficients[region], x), rtol=1e-9)
+
+
+def test_published_figures_name_region_and_coefficient():
+    figures = known_fit().figures()
+    # each region's part of the span, 0.45 to 0.75 V and 0.75 to 1.25 V, has its middle at its point
+    for region, (expansion, level, scale) in PLACES.items():
+        prefix = f"neg_region{region}"
+        assert [figures[f"{prefix}_{name}"] for name in "abcdef"] == pytest.approx(NORMAL[region])
+        assert figures[f"{prefix}_order2"] == pytest.approx(ORDER2[region])
+        assert figures[f"{prefix}_expansion_v"] == pytest.approx(expansion)
+        assert figures[f"{prefix}_level_v"] == pytest.approx(level)
+        assert figures[f"{prefix}_scale_v"] == pytest.approx(scale)
+
+
+def test_root_taken_with_the_other_sign_reads_the_same():
+    coefficients = {}
+    for region in (1, 2):
+        a, b, c, d, e, f = in_fit_units(NORMAL[region], *PLACES[region])
+        coefficients[region] = (a, b, -c, -d, -e, -f)
+    fit = known_fit(coefficients)
+    for region in (1, 2):
+        assert np.allclose(fit.published(region, PLACES[region][0])[0], NORMAL[region], rtol=1e-9)
+
+
+def test_exponential_reads_as_exp_minus_x(exponential_fit):
+    _, found = exponential_fit
+    figures = found.figures()
+    for region in (1, 2):
+        prefix = f"neg_region{region}"
+        assert figures[f"{prefix}_scale_v"] == pytest.approx(0.15, rel=0.02)
+        assert figures[f"{prefix}_level_v"] == pytest.approx(exponential(figures[f"{prefix}_expansion_v"], 0.15),
+                                                            rel=0.01)
+        assert figures[f"{prefix}_order2"] == pytest.approx(0.5, abs=0.05)
+    assert figures["neg_region1_expansion_v"] < found.vm < figures["neg_region2_expansion_v"]
+
+
+def test_mirrored_curve_reads_with_its_signs(exponential_fit):
+    vctrl, found = exponential_fit
+    mirrored = fit_neg(vctrl, -exponential(vctrl, 0.15)[::-1], grid_points=91).figures()
+    # a pure exponential leaves A to F free along a valley, so only what the curve fixes is compared
+    for region in (1, 2):
+        prefix = f"neg_region{region}"
+        assert mirrored[f"{prefix}_scale_v"] == pytest.approx(-0.15, rel=0.02)
+        assert mirrored[f"{prefix}_level_v"] < 0
+        assert mirrored[f"{prefix}_order2"] == pytest.approx(0.5, abs=0.05)
+
+
+@pytest.mark.parametrize("garbled", ["rising", "flat", "not_a_number", "five", "below", "above", "no_region"])
+def test_garbled_fit_has_no_published_form(garbled):
+    coefficients = {region: in_fit_units(NORMAL[region], *PLACES[region]) for region in (1, 2)}
+    vm = 0.75
+    if garbled == "rising":
+        a, b, c, d, e, f = coefficients[2]
+        coefficients[2] = (a, -b, c, d, -e, f)
+    elif garbled == "flat":
+        coefficients[2] = (0.5, 0.0, 1.0, 0.25, 0.0, 0.0)
+    elif garbled == "not_a_number":
+        coefficients[1] = (*coefficients[1][:5], np.nan)
+    elif garbled == "five":
+        coefficients[1] = coefficients[1][:5]
+    elif garbled == "below":
+        vm = 0.4
+    elif garbled == "above":
+        vm = 1.3
+    elif garbled == "no_region":
+        del coefficients[2]
+    fit = known_fit(coefficients, vm)
+    with pytest.raises(NegFitError):
+        fit.figures()
 
 
 @pytest.mark.parametrize("vctrl, vyx", [
