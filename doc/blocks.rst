@@ -93,3 +93,245 @@ degeneration, code 3 the most. rccal sees the same code, and its pdcomp
 gives the lane's rc_high with pd_high's timing: 1 when the replica is slower
 than its target at the present code (doc/design_notes.rst, Shaping trim and
 RC calibration).
+
+Block benches
+-------------
+
+Each deck in ``bench/blocks`` loads its block with the neighbours that the
+lane gives it. idac_codes hangs the VGA's NEG on vctrl, with M2 at its
+present 1.25/0.5 um LVT. vga_ac loads the VGA with pa1 and the DCOC. The
+DCOC's inputs sit on pa1's outputs there, because pa2 is only its input
+capacitance in that deck, and the loop still sets the balanced point.
+
+pa_ac and dcoc_loop drive pa1 from a stand-in for the VGA built from the
+PDK's devices. It is the VGA's second Gilbert cell at code 0: the same four
+input devices, tails mirrored from vbn (17 units in A and 1 in B, about
+0.9 mA in all) and the VGA's own 3.1 um poly loads (about 496 ohm a side at
+tt). Its gates stand for the first cell's outputs, at vdd - 0.215 V behind
+the same 500 ohm poly loads. With the DCOC's 100 uA a side the outputs sit
+at 1.530 V at tt. dcoc_loop makes its offset steps by moving those gates
+apart (voff and voverload) and prints the current that the cell then draws
+from one side less the other as offset_ua and overload_ua. Because the
+step is a voltage, this current moves a little with the corner.
+
+The table lists the figures that moved when the decks changed. Before is
+the previous deck and after the present one, both run once with
+``signoff sim`` at each corner on the circuit of commit ee3cb28, without
+mismatch. Every block is its schematic with wire estimates, except the VGA
+in vga_ac, which is its extracted layout. Figures not listed moved by less
+than 0.5 %, 0.02 dB or 0.1 mV. The exceptions are vga_ac's gain and
+bandwidth at the other codes, which moved as at code 0, and h_20meg, the
+level of dcoc_loop's ac response, which now comes from a voltage drive.
+
+.. list-table:: Block benches before and after today's neighbours
+   :header-rows: 1
+   :widths: 14 30 14 14 14 14
+
+   * - Bench
+     - Figure
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - idac_codes
+     - Least and largest code step (step_min_lsb, step_max_lsb, LSB)
+     - 0.890, 1.020
+     - 0.892, 1.022
+     - 0.864, 1.013
+     - 0.866, 1.015
+   * - pa_ac, dcoc_loop
+     - VGA output common mode (vga_cm, V)
+     - 1.550
+     - 1.530
+     - 1.432
+     - 1.415
+   * - pa_ac
+     - pa1's gain at 100 MHz, shaping codes 0 and 3 (dB)
+     - 1.896, 2.677
+     - 1.910, 2.692
+     - 3.045, 3.963
+     - 3.047, 3.968
+   * - dcoc_loop
+     - Offset and overload steps (offset_ua, overload_ua, uA)
+     - 170, 300 (set)
+     - 172.3, 299.5
+     - 170, 300 (set)
+     - 175.7, 307.0
+   * - dcoc_loop
+     - Closed-loop lower corner (dcoc_corner_khz, kHz)
+     - 76.9
+     - 74.3
+     - 85.4
+     - 83.7
+   * - dcoc_loop
+     - Loop gain at 100 Hz (loop_gain_100hz_db, dB)
+     - 51.07
+     - 50.77
+     - 52.79
+     - 52.60
+   * - dcoc_loop
+     - Output step when the offset arrives (open_mv, mV)
+     - -146.9
+     - -144.7
+     - -197.5
+     - -200.9
+   * - dcoc_loop
+     - Correction held after the offset goes (held_mv, mV)
+     - 147.1
+     - 144.1
+     - 198.0
+     - 200.3
+   * - dcoc_loop
+     - Settling to 1 mV (settle_us, us)
+     - 18.3
+     - 19.1
+     - 18.5
+     - 20.3
+   * - dcoc_loop
+     - Residual after settling (residual_mv, mV)
+     - -0.68
+     - -0.77
+     - -0.72
+     - -0.95
+   * - dcoc_loop
+     - Output at the end of the overload (overload_mv, mV)
+     - -87.3
+     - -95.9
+     - -120.3
+     - -141.5
+   * - dcoc_loop
+     - Recovery from the overload to 1 mV (recovery_us, us)
+     - 14.5
+     - 15.3
+     - 14.2
+     - 15.0
+   * - vga_ac
+     - Gain at code 0 at 200 MHz (gain_db_code0, dB)
+     - 10.87
+     - 10.78
+     - 11.09
+     - 10.99
+   * - vga_ac
+     - Least bandwidth over the codes (bw_min_ghz, GHz)
+     - 3.49
+     - 3.07
+     - 2.99
+     - 2.62
+
+The VGA loses about 12 % of its bandwidth and 0.09 dB of gain in vga_ac
+because the DCOC's output pair puts its drains on the VGA's outputs, which
+the ideal sinks left out. The front end's own benches (front_ac and the
+signed-off vga_ac) always carried the DCOC, so their figures do not move.
+The dB-linear window (37.8 dB at tt, 38.2 dB at ss_cold) is unchanged. The
+crossed corners in ``doc/crossings.rst`` still show the previous decks.
+
+
+NEG refit in the published form
+-------------------------------
+
+The model refits the NEG's Vyx against Vctrl at every corner with the
+dual Taylor series of the published design ("A Wideband Inductorless
+dB-Linear Automatic Gain Control Amplifier Using a Single-Branch Negative
+Exponential Generator for Wireline Applications", IEEE Transactions on
+Circuits and Systems I, 2018, Section III). Its Table II normalises each
+region at its own expansion point, so that G(0) = 1 and G'(0) = -1 with x
+counted in nepers of that region's own exponential.
+
+``sabagc/negfit.py`` puts each fitted region in the same form. A region's
+expansion point is the middle of its part of the dB-linear span (region I
+from the span's start to vm, region II from vm to its end). The fit carries
+the square root with the sign of its argument, so where the argument is
+negative at the point, C, D, E and F change sign together and G stays the
+same. The model prints these figures.
+
+.. list-table:: NEG figures of each region n (1 or 2)
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Meaning
+   * - neg_region1_a to neg_region1_f, neg_region2_a to neg_region2_f
+     - A_n to F_n of G_n(x), as in Table II
+   * - neg_region1_order2, neg_region2_order2
+     - second-order Taylor term of G_n at 0 (0.5 for exp(-x))
+   * - neg_region1_expansion_v, neg_region2_expansion_v
+     - the expansion point (Vctrl, V)
+   * - neg_region1_level_v, neg_region2_level_v
+     - Vyx at the expansion point (V)
+   * - neg_region1_scale_v, neg_region2_scale_v
+     - Vctrl for one neper of the region's exponential (V)
+
+Vyx = level G_n((Vctrl - expansion) / scale) then holds on the region. The
+table sets the refit at tt beside Table II. The refit comes from the NEG
+sweep that the model's CI run of df3db40 made at tt on the extracted VGA,
+refitted with the present ``sabagc/negfit.py``. That sweep gives the CI
+run's own span of 29.9 dB. The model has not been rerun since, so its next
+CI run is the first to print these figures. The second-order terms of Table
+II are worked out from its printed coefficients, and its expansion points
+are the control voltages that Section III names.
+
+.. list-table:: NEG refit at tt against Table II
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * -
+     - Table II, G1
+     - Refit, region I
+     - Table II, G2
+     - Refit, region II
+   * - A_n
+     - 1.8
+     - 0.704
+     - -1.95
+     - -1.089
+   * - B_n
+     - -1.15
+     - -0.881
+     - -2.74
+     - -2.199
+   * - C_n
+     - -1
+     - 1
+     - 1
+     - 1
+   * - D_n
+     - 0.64
+     - 0.0877
+     - 8.73
+     - 4.365
+   * - E_n
+     - -0.22
+     - -0.0707
+     - 10.2
+     - 5.012
+   * - F_n
+     - -0.37
+     - -0.1003
+     - 7.6
+     - 4.826
+   * - Second-order term
+     - 0.243
+     - -0.193
+     - 0.782
+     - 0.811
+   * - Expansion point (V)
+     - 0.59
+     - 0.546
+     - 0.85
+     - 0.982
+   * - Scale (V a neper)
+     - not given
+     - 0.427
+     - not given
+     - 0.217
+
+Region II comes out close to the published G2. Both bend upward more than
+the exponential (0.81 against 0.78, where exp(-x) gives 0.5). Region I
+differs in kind. Its root enters with the opposite sign and it bends
+downward (-0.19), where the published G1 only bends up less than the
+exponential (0.24). The published design also sets K1 = K2 so that both
+expansions follow one line. On SKY130 region I falls about half as steeply
+as region II (0.43 against 0.22 V a neper), and vm (0.653 V) lies a quarter
+of the way along the span from 0.44 to 1.31 V. The span is still one
++-1.5 dB window over both regions, because the fit follows the simulated
+curve within 0.08 dB.
