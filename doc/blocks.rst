@@ -262,11 +262,12 @@ same. The model prints these figures.
      - Vctrl for one neper of the region's exponential (V)
 
 Vyx = level G_n((Vctrl - expansion) / scale) then holds on the region. The
-table sets the refit at tt beside Table II. The refit comes from the NEG
-sweep that the model's CI run of df3db40 made at tt on the extracted VGA,
-refitted with the present ``sabagc/negfit.py``. That sweep gives the CI
-run's own span of 29.9 dB. The model has not been rerun since, so its next
-CI run is the first to print these figures. The second-order terms of Table
+table sets the refit at tt beside Table II. It comes from the model's own
+NEG sweep (``runs.neg_curve``) at tt on the extracted VGA, run alone under
+``signoff sim`` and fitted by the present ``sabagc/negfit.py``. The sweep
+equals the one stored by the model's CI run of df3db40 and gives its span
+of 29.9 dB. The whole model has not been rerun, so its next CI run is the
+first to print these figures with the rest. The second-order terms of Table
 II are worked out from its printed coefficients, and its expansion points
 are the control voltages that Section III names.
 
