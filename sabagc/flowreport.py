@@ -11,6 +11,13 @@ SLACK_LINE = re.compile(rf"^(\w+) (setup|hold) ({NUMBER})$")
 DRT_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
 POWER_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%$")
+ANNOTATED = re.compile(r"^Annotated (\d+) pin activities\.$")
+ANNOTATION_ROW = re.compile(r"^(vcd|saif|input|unannotated)\s+(\d+)$")
+
+# A VCD of the routed netlist reaches every cell pin, so a lower share means names that did not match.
+LEAST_ANNOTATED_SHARE = 0.99
+# The activity run reloads the routed design, so its default-activity power must be the flow's.
+DEFAULT_AGREEMENT = 0.01
 
 
 class FlowReportError(Exception):
@@ -58,11 +65,11 @@ def route_violations(drc_text, route_log):
     return int(counts[-1]) + int(antennas[-1])
 
 
-def power_mw(text, corner=POWER_CORNER):
-    """Total power (mW) of one corner in the final report's report_power section."""
-    start = text.find("finish report_power")
+def power_mw(text, corner=POWER_CORNER, section="finish"):
+    """Total power (mW) of one corner in a report's report_power section, the final report's by default."""
+    start = text.find(f"{section} report_power")
     if start < 0:
-        raise FlowReportError("the final report has no report_power section")
+        raise FlowReportError(f"the report has no {section} report_power section")
     section = text[start:]
     heading = section.find(f"Corner: {corner}\n")
     if heading < 0:
@@ -79,6 +86,46 @@ def power_mw(text, corner=POWER_CORNER):
     raise FlowReportError(f"the power table at corner {corner} has no total line")
 
 
+def annotation(text):
+    """Pins that read_vcd annotated and pins left unannotated, from the activity report."""
+    counts, rows = [], {}
+    for line in text.splitlines():
+        line = line.strip()
+        match = ANNOTATED.match(line)
+        if match:
+            counts.append(int(match.group(1)))
+            continue
+        match = ANNOTATION_ROW.match(line)
+        if match:
+            if match.group(1) in rows:
+                raise FlowReportError(f"the activity report gives {match.group(1)} twice")
+            rows[match.group(1)] = int(match.group(2))
+    if len(counts) != 1:
+        raise FlowReportError(f"the activity report gives {len(counts)} read_vcd counts, not one")
+    if "vcd" not in rows or "unannotated" not in rows:
+        raise FlowReportError("the activity report has no annotation summary (vcd and unannotated)")
+    others = sorted(set(rows) - {"vcd", "unannotated"})
+    if others:
+        raise FlowReportError(f"the activity report has activity from {', '.join(others)} as well")
+    if rows["vcd"] != counts[0]:
+        raise FlowReportError(f"read_vcd annotated {counts[0]} pins and the summary counts {rows['vcd']}")
+    return rows["vcd"], rows["unannotated"]
+
+
+def activity_power(text, default_mw):
+    """Power (mW) from the simulation's activity, once enough pins were annotated and the design is the flow's."""
+    annotated, unannotated = annotation(text)
+    share = annotated / (annotated + unannotated) if annotated else 0.0
+    if share < LEAST_ANNOTATED_SHARE:
+        raise FlowReportError(f"only {annotated} of {annotated + unannotated} pins took the VCD's activity")
+    rerun = power_mw(text, section="default")
+    if abs(rerun - default_mw) > DEFAULT_AGREEMENT * default_mw:
+        raise FlowReportError(f"the activity run gives {rerun:.3f} mW at the default activity and the flow "
+                              f"{default_mw:.3f} mW, so it did not load the routed design")
+    return {"power_mw": power_mw(text, section="vcd"), "power_annotated_pins": annotated,
+            "power_unannotated_pins": unannotated}
+
+
 def figures(reports, logs):
     """The flow bench's figures from one run's reports and logs folders."""
     reports, logs = Path(reports), Path(logs)
@@ -89,5 +136,6 @@ def figures(reports, logs):
         values[f"hold_slack_{corner}_ns"] = slacks[corner, "hold"]
     values["route_violations"] = route_violations(read_text(reports / "5_route_drc.rpt"),
                                                   read_text(logs / "5_2_route.log"))
-    values["power_mw"] = power_mw(read_text(reports / "6_finish.rpt"))
+    values["power_default_mw"] = power_mw(read_text(reports / "6_finish.rpt"))
+    values.update(activity_power(read_text(reports / "6_activity.rpt"), values["power_default_mw"]))
     return values
