@@ -17,6 +17,14 @@ CELL_MODELS = ("primitives.v", "sky130_fd_sc_hd.v")
 # the dumper's $dumpvars target, as OpenSTA's read_vcd -scope names it
 SCOPE = ("tb_logic", "lane_logic")
 
+# service checks
+WATCHED = ("clk250", "data", "pd_high", "agc_code", "ready")
+# A data bit toggles when a PRBS7 bit differs from the one 8 bits on, in 64 of every 127.
+PRBS7_TOGGLE = 64 / 127
+TOGGLE_SHARE = 0.10
+LEAST_PD_TOGGLES = 10
+LEAST_CODE_STEPS = 4         # two up and two down of the one-code dither
+
 TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 TIMESCALE = re.compile(r"^\s*(1|10|100)\s*(s|ms|us|ns|ps|fs)\s*$")
 
@@ -210,14 +218,6 @@ def read_dump_file(path, names, scope=SCOPE):
         raise ActivityError(f"{path} is missing")
     with path.open() as lines:
         return read_dump(lines, names, scope)
-
-
-# PRBS7 data at the logic's byte input
-WATCHED = ("clk250", "data", "pd_high", "agc_code", "ready")
-PRBS7_TOGGLE = 64 / 127      # per bit and cycle, the share of ones in the sequence XOR itself 8 bits on
-TOGGLE_SHARE = 0.10
-LEAST_PD_TOGGLES = 10
-LEAST_CODE_STEPS = 4         # two up and two down of the one-code dither
 
 
 def service_figures(dump, period_s):

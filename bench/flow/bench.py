@@ -16,8 +16,8 @@ from sabagc import training                                # noqa: E402
 DESIGN = "sky130hd/sabagc_logic/base"
 PERIOD_S = 4e-9
 
-# in service on the typical plant: 64 words after ready to let the first decisions pass, then 4000
-# words (32 us, 50 fine AGC updates)
+# In service on the typical plant. The dump starts 64 words after ready and takes 4000 words
+# (32 us, 50 fine AGC updates).
 SERVICE_LINE_MVPPD = 300.0
 SKIP_WORDS = 64
 SERVICE_WORDS = 4000
