@@ -385,3 +385,64 @@ RC_SHAPE must read that code and STATUS must show the search finished.
 The reset test asserts rst_n with clk250 stopped, then runs the clock, releases
 rst_n and watches 512 cycles. Every output bit that is ever X or Z counts in
 ``reset_unknown_bits``. ``make logic`` runs the bench as the sign-off does.
+
+Power
+-----
+
+The flow bench prints two power figures for the routed logic. Both are
+OpenSTA's report_power at the kit's typical Liberty (tt, 1.80 V, 25 C) on the
+flow's final extraction, and they differ only in the switching activity.
+``power_mw`` takes the activity of the logic in service from a simulation of
+the routed netlist, and it is the figure that the logic_power row and the
+energy goal read. ``power_default_mw`` is the flow's own figure, with
+OpenSTA's default activity of one toggle in ten clock cycles at every input,
+carried through the gates and flops.
+
+After the flow has finished, the bench runs the routed netlist (``6_final.v``)
+in Icarus with the kit's functional cell models, through the logic bench's
+testbench and harness around the typical plant at 300 mVppd. A second root
+module (``bench/flow/service_dump.sv``) starts the VCD 64 words after ready,
+and the case runs 4000 words more, so the dump holds service alone: PRBS7
+data, pd_high toggling and the AGC dithering by one code. OpenROAD then
+reloads the routed design as the final report does (``flow/activity.tcl``),
+reports power at the default activity, reads the VCD with
+``read_vcd -scope tb_logic/lane_logic`` and reports power again, all into
+``6_activity.rpt``. The run folder's ``power_sources.txt`` names the report and
+section that each figure comes from.
+
+The bench fails when any of these holds:
+
+* fewer than 99 % of the cell pins took an activity from the VCD,
+* the default-activity power of the reloaded design differs from the flow's
+  by more than 1 %,
+* ready dropped, or a watched port went X, during the dump,
+* the data bits toggle more than 10 % away from PRBS7's 64/127 a cycle,
+* pd_high toggled fewer than 10 times or agc_code changed fewer than 4 times.
+
+The flops carry a unit delay and the gates none, so every clock edge reaches
+every flop before any output moves. The simulation therefore sees no
+glitches, and the activity figure leaves out the glitch power of the
+combinational logic.
+
+The figures below come from the flow bench at tt on commit 146e0a8
+(``signoff sim signoff/lane.toml flow --corner tt``). They are flow estimates
+on the routed and extracted logic, not transistor runs. The dump covered
+32.07 us (8016 cycles) from word 5679, with data bits toggling 0.504 a cycle,
+pd_high 0.073 a cycle and 50 code steps, and 12464 of 12465 pins were
+annotated. The one pin left is an antenna diode's.
+
+=============  ========================  ==================
+Group          Default activity (mW)     In service (mW)
+=============  ========================  ==================
+Sequential     7.39                      6.43
+Combinational  3.03                      1.18
+Clock          6.00                      6.00
+Total          16.4                      13.6
+=============  ========================  ==================
+
+The clock tree and the flops' clock pins draw about 12 mW of the 13.6 mW in
+service, and no activity changes them. The default overstates the rest
+because most of the logic holds still in service. In the dump 433 of the 607
+flops never toggle (the register file, the offset calibration, the shaping search),
+and the flops toggle 0.047 a cycle on average, while the default carries the
+inputs' activity into every one of them.
