@@ -443,6 +443,6 @@ Total          16.4                      13.6
 The clock tree and the flops' clock pins draw about 12 mW of the 13.6 mW in
 service, and no activity changes them. The default overstates the rest
 because most of the logic holds still in service. In the dump 433 of the 607
-flops never toggle (the register file, the offset calibration, the shaping search),
-and the flops toggle 0.047 a cycle on average, while the default carries the
-inputs' activity into every one of them.
+flops never toggle (the register file, the offset calibration, the shaping
+search), and the flops toggle 0.047 a cycle on average, while the default
+carries the inputs' activity into every one of them.

@@ -70,11 +70,13 @@ def power_mw(text, corner=POWER_CORNER, section="finish"):
     start = text.find(f"{section} report_power")
     if start < 0:
         raise FlowReportError(f"the report has no {section} report_power section")
-    section = text[start:]
-    heading = section.find(f"Corner: {corner}\n")
+    body = text[start:]
+    end = body.find("\n=====")
+    body = body if end < 0 else body[:end]
+    heading = body.find(f"Corner: {corner}\n")
     if heading < 0:
-        raise FlowReportError(f"the final report has no power at corner {corner}")
-    for line in section[heading:].splitlines()[1:]:
+        raise FlowReportError(f"the {section} report_power section has no power at corner {corner}")
+    for line in body[heading:].splitlines()[1:]:
         if line.startswith("Corner:") or line.startswith("====="):
             break
         match = POWER_TOTAL.match(line.strip())

@@ -136,6 +136,11 @@ def test_power_reads_the_named_section():
     assert flowreport.power_mw(ACTIVITY, section="vcd") == pytest.approx(11.9)
     with pytest.raises(FlowReportError, match="finish report_power"):
         flowreport.power_mw(ACTIVITY)
+    # a section without its own table never reads the next one's
+    without_table = ACTIVITY.replace("Corner: typ", "Corner: tt", 1)
+    with pytest.raises(FlowReportError, match="default report_power section has no power at corner typ"):
+        flowreport.power_mw(without_table, section="default")
+    assert flowreport.power_mw(without_table, section="vcd") == pytest.approx(11.9)
 
 
 def test_annotation_counts_pins():
