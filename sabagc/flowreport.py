@@ -104,14 +104,16 @@ def annotation(text):
             rows[match.group(1)] = int(match.group(2))
     if len(counts) != 1:
         raise FlowReportError(f"the activity report gives {len(counts)} read_vcd counts, not one")
-    if "vcd" not in rows or "unannotated" not in rows:
-        raise FlowReportError("the activity report has no annotation summary (vcd and unannotated)")
+    if "unannotated" not in rows:
+        raise FlowReportError("the activity report has no annotation summary")
     others = sorted(set(rows) - {"vcd", "unannotated"})
     if others:
         raise FlowReportError(f"the activity report has activity from {', '.join(others)} as well")
-    if rows["vcd"] != counts[0]:
-        raise FlowReportError(f"read_vcd annotated {counts[0]} pins and the summary counts {rows['vcd']}")
-    return rows["vcd"], rows["unannotated"]
+    # the summary leaves out the vcd row when no pin matched
+    annotated = rows.get("vcd", 0)
+    if annotated != counts[0]:
+        raise FlowReportError(f"read_vcd annotated {counts[0]} pins and the summary counts {annotated}")
+    return annotated, rows["unannotated"]
 
 
 def activity_power(text, default_mw):

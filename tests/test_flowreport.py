@@ -158,6 +158,8 @@ def test_annotation_missing_or_garbled_fails():
         flowreport.annotation(ACTIVITY + "vcd         12464\n")
     with pytest.raises(FlowReportError, match="summary counts 12000"):
         flowreport.annotation(ACTIVITY.replace("vcd         12464", "vcd         12000"))
+    with pytest.raises(FlowReportError, match="summary counts 0"):
+        flowreport.annotation(ACTIVITY.replace("vcd         12464\n", ""))
     with pytest.raises(FlowReportError, match="input"):
         flowreport.annotation(ACTIVITY.replace("unannotated     1", "input          40\nunannotated     1"))
 
@@ -171,7 +173,8 @@ def test_activity_power_fails_on_too_few_annotated_pins():
     few = ACTIVITY.replace("12464", "12300").replace("unannotated     1", "unannotated   165")
     with pytest.raises(FlowReportError, match="only 12300 of 12465"):
         flowreport.activity_power(few, 19.1)
-    none = ACTIVITY.replace("12464", "0").replace("unannotated     1", "unannotated 12465")
+    none = ACTIVITY.replace("Annotated 12464", "Annotated 0").replace("vcd         12464\n", "").replace(
+        "unannotated     1", "unannotated 12465")
     with pytest.raises(FlowReportError, match="only 0 of 12465"):
         flowreport.activity_power(none, 19.1)
     assert flowreport.activity_power(ACTIVITY.replace("unannotated     1", "unannotated   125"),
