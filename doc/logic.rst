@@ -422,9 +422,10 @@ The bench fails when any of these holds:
 The flops carry a unit delay and the gates none, so every clock edge reaches
 every flop before any output moves. The simulation therefore sees no
 glitches, and the activity figure leaves out the glitch power of the
-combinational logic.
+combinational logic. The simulation and the second OpenROAD run add about
+45 s to the flow bench.
 
-The figures below come from the flow bench at tt on commit 146e0a8
+The figures below come from the flow bench at tt on commit 90cd6f6
 (``signoff sim signoff/lane.toml flow --corner tt``). They are flow estimates
 on the routed and extracted logic, not transistor runs. The dump covered
 32.07 us (8016 cycles) from word 5679, with data bits toggling 0.504 a cycle,
