@@ -3,10 +3,15 @@
 
 * reference, vneg across R'
 * The loop forces ref to vneg, so the full scale is vneg/R' times R. That is a
-* resistor ratio times vneg, which is 0.806 to 0.809 V at every corner (bias_op).
-xtail tail vneg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinr fold ref tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv pbias vneg tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* resistor ratio times vneg, which is 0.806 to 0.809 V at the four locked corners
+* and moves to 0.786 V at ff_hot and 0.869 V at ss_low_rc (headroom bench, op).
+* The tail shares vneg's gate drive, so its Vdsat is 0.17 to 0.28 V and only a pair
+* in weak inversion leaves it room. At 2/1 the pair put the tail 31 mV under Vdsat
+* at tt. Now the tail keeps 83 mV at ss_hot, the least of the locked corners, and
+* 72 mV at ss_low_rc (headroom bench).
+xtail tail vneg vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinr fold ref tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xinv pbias vneg tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xldr fold fold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xldg pbias fold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 128 units, 12.6 uA. The unit gates on pbias (965 um2) make the dominant pole.

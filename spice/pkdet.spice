@@ -81,7 +81,14 @@ xpr pg da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * The cascodes keep pdcomp's kickback off the hold nodes, where the detector would rectify it.
 xm5 cr hp sa vss sky130_fd_pr__nfet_01v8 w=240 l=1.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
 xm6 cp hr sa vss sky130_fd_pr__nfet_01v8 w=240 l=1.5 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
-xmt sa vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=2 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Tail at a tenth of the unit's current density, from a copy of the threshold current, because
+* sa sits only 0.14 to 0.25 V up and two vbn units left the tail 37 mV under Vdsat at ss_hot.
+* 22 units of 5 uA give 104 uA at tt. The current follows vdd over rt's poly like the loads, so
+* the stage's gain does not move with the poly corner. Least margin 57 mV at ss_cold among the
+* locked corners, 39 mV at ss_low_rc (headroom bench).
+xpt tb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmtb tb tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmt sa tb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=22 mult=22 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm7 ref vdd cr vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xm8 pk vdd cp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * 10 kohm, outputs at 1.37 V for pdcomp

@@ -1,0 +1,152 @@
+"""The headroom bench's device choice and its reading of ngspice's values."""
+
+import pytest
+
+from sabagc import headroom
+from sabagc.headroom import HeadroomError
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def values(rows, points=1):
+    """A values file as the bench's control section writes it: rows of (path, model, vds, vdsat)."""
+    lines = []
+    for index in range(points):
+        lines.append(f"headroom point {index}")
+        for path, model, vds, vdsat in rows:
+            lines.append(f"@m.{path}.m{model}[vds] = {vds:.10e}")
+            lines.append(f"@m.{path}.m{model}[vdsat] = {vdsat:.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_known_margin():
+    chosen = [("xlane.xfront.xpkdet.xmt", NFET)]
+    table = headroom.parse(values([(*chosen[0], 0.30, 0.20)]), chosen, points=1)
+    assert table[(0, "xlane.xfront.xpkdet.xmt")] == (0.30, 0.20)
+    least = headroom.margins(table)
+    assert least["xlane.xfront.xpkdet.xmt"][0] == pytest.approx(100.0)
+
+
+def test_below_saturation_is_negative():
+    assert headroom.margin_mv(0.165, 0.196) == pytest.approx(-31.0)
+
+
+def test_drain_and_source_named_the_other_way():
+    # an extracted finger whose drain is on vss reads a negative vds of the same size
+    assert headroom.margin_mv(-0.40, 0.25) == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_in_either_order(order):
+    rows = [("xlane.a", NFET, 0.50, 0.20), ("xlane.b", PFET, 0.25, 0.20), ("xlane.c", NFET, 0.90, 0.30)][::order]
+    chosen = [(path, model) for path, model, _, _ in rows]
+    least = headroom.margins(headroom.parse(values(rows), chosen, points=1))
+    path, value, index = headroom.worst(least)
+    assert (path, index) == ("xlane.b", 0)
+    assert value == pytest.approx(50.0)
+
+
+def test_least_over_points():
+    chosen = [("xlane.a", NFET)]
+    text = ("headroom point 0\n@m.xlane.a.msky130_fd_pr__nfet_01v8[vds] = 0.5\n"
+            "@m.xlane.a.msky130_fd_pr__nfet_01v8[vdsat] = 0.2\n"
+            "headroom point 1\n@m.xlane.a.msky130_fd_pr__nfet_01v8[vds] = 0.3\n"
+            "@m.xlane.a.msky130_fd_pr__nfet_01v8[vdsat] = 0.2\n")
+    least = headroom.margins(headroom.parse(text, chosen, points=2))
+    assert least["xlane.a"][0] == pytest.approx(100.0)
+    assert least["xlane.a"][1] == 1
+
+
+def test_missing_device_fails():
+    chosen = [("xlane.a", NFET), ("xlane.b", NFET)]
+    with pytest.raises(HeadroomError, match="xlane.b"):
+        headroom.parse(values([("xlane.a", NFET, 0.5, 0.2)]), chosen, points=1)
+
+
+def test_missing_vdsat_fails():
+    chosen = [("xlane.a", NFET)]
+    text = "headroom point 0\n@m.xlane.a.msky130_fd_pr__nfet_01v8[vds] = 0.5\n"
+    with pytest.raises(HeadroomError):
+        headroom.parse(text, chosen, points=1)
+
+
+def test_missing_point_fails():
+    chosen = [("xlane.a", NFET)]
+    with pytest.raises(HeadroomError, match="points"):
+        headroom.parse(values([("xlane.a", NFET, 0.5, 0.2)], points=1), chosen, points=2)
+
+
+def test_garbled_value_fails():
+    chosen = [("xlane.a", NFET)]
+    text = values([("xlane.a", NFET, 0.5, 0.2)]).replace("2.0000000000e-01", "nan-ish")
+    with pytest.raises(HeadroomError):
+        headroom.parse(text, chosen, points=1)
+
+
+def test_nan_fails():
+    chosen = [("xlane.a", NFET)]
+    text = values([("xlane.a", NFET, 0.5, 0.2)]).replace("2.0000000000e-01", "nan")
+    with pytest.raises(HeadroomError, match="not a number"):
+        headroom.parse(text, chosen, points=1)
+
+
+def test_empty_input_fails():
+    with pytest.raises(HeadroomError):
+        headroom.parse("", [("xlane.a", NFET)], points=1)
+    with pytest.raises(HeadroomError):
+        headroom.margins({})
+
+
+NETLIST = """* cells
+.subckt vga inp inn outp outn vctrl vneg vdd vss
+X0 sa1 vcp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X1 vss vcp sa1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X2 vss vcp vcp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X4 vx vneg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+X5 vdd vx vcp vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+X6 mn inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+.ends vga
+"""
+
+
+def cells(vga=NETLIST):
+    text = vga
+    for cell, names in headroom.DEVICES.items():
+        text += f".subckt {cell} a vdd vss\n"
+        text += "".join(f"{name} d{index} g{index} vss vss {NFET} w=1 l=1\n" for index, name in enumerate(names))
+        text += f".ends {cell}\n"
+    return text
+
+
+def test_vga_found_by_gate():
+    chosen = dict(headroom.devices(cells()))
+    vga = sorted(path.rsplit(".", 1)[1] for path in chosen if ".xvga." in path)
+    # tails either way round, and M4; not the diode, the dummy, M1 or the pair
+    assert vga == ["x0", "x1", "x5"]
+    assert chosen["xlane.xfront.xvga.x5"] == PFET
+
+
+def test_named_devices_and_both_post_amplifiers():
+    chosen = dict(headroom.devices(cells()))
+    assert "xlane.xfront.xpa1.xmt" in chosen and "xlane.xfront.xpa2.xmt" in chosen
+    assert "xlane.xfront.xidac.xtail" in chosen and "xlane.xsliceb.xmb0" in chosen
+
+
+def test_missing_named_device_fails():
+    text = cells().replace("xtail d", "xtailx d")
+    with pytest.raises(HeadroomError, match="xtail"):
+        headroom.devices(text)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(HeadroomError, match="vga"):
+        headroom.devices(cells(vga=""))
+
+
+def test_control_covers_every_point():
+    lines = headroom.control([("xlane.a", NFET)], 1.8)
+    assert sum(line == "op" for line in lines) == len(headroom.POINTS)
+    assert "alter vrange dc = 1.8" in lines
+    assert "alter vsh1 dc = 1.8" in lines
