@@ -78,8 +78,11 @@ side at balance, so the VGA's loads carry that current too.
 Trim code 32 is the middle of the slicer's trim range, and a higher code
 raises the slicer's threshold, so it gives fewer ones. The demux holds d0 to
 d7 low while rst_n is low. pkdet's ``pk`` and ``ref`` leave through a gain
-stage of about 9.5 at about 1.37 V, so ``pk - ref`` is the amplified
-difference of the hold node and the replica. The replica sits on pa2's
+stage of about 9.5 at about 1.3 V, so ``pk - ref`` is the amplified
+difference of the hold node and the replica. The stage's tail (104 uA at tt)
+is not a vbn unit but 22 copies of a diode fed from the threshold current, at
+a tenth of the unit's current density, because the pair's sources sit only
+0.14 to 0.25 V above vss. The replica sits on pa2's
 common mode, and the threshold is a resistor's drop at a current set from a
 supply divider, so it does not follow the bias current. It is set so that
 the lane's own stimulus flips pdcomp near 304 mVppd at tt. pa_mute (the pa2
@@ -93,3 +96,60 @@ degeneration, code 3 the most. rccal sees the same code, and its pdcomp
 gives the lane's rc_high with pd_high's timing: 1 when the replica is slower
 than its target at the present code (doc/design_notes.rst, Shaping trim and
 RC calibration).
+
+Bias headroom
+-------------
+
+Every device that sets a current as a tail or a mirror output must keep
+Vds - Vdsat of 50 mV or more at every locked corner, with the gain range in
+either state. The headroom bench (``sabagc/headroom.py`` on
+``bench/headroom.sp``) puts the whole lane at its operating point with .op:
+line inputs AC-coupled, clocks held low so both StrongARMs sit in reset, reset
+released, the lane's code (58), trims at 32, and shaping codes 0 and 3, each
+with range_hi low and high. It prints the least margin as
+``headroom_min_mv`` and writes every device's figure to ``headroom.txt`` in
+its run folder.
+
+Vds and Vdsat come from ngspice's BSIM4 operating-point values, for example
+``@m.xlane.xfront.xidac.xref.msky130_fd_pr__pfet_01v8[vdsat]``. Both are
+given in the device's own sense, so they are positive for a conducting PMOS as
+well. As a check by hand, the idac's xref (pfet_01v8, 0.42/6, long channel
+in strong inversion) has Vsg 1.093 V and Vth -0.901 V at tt, so the square law
+gives Vdsat = Vsg - |Vth| = 0.192 V, and ngspice reports 0.188 V (headroom
+bench, tt).
+
+The devices are listed by name in each block, except in the drawn VGA. Its
+extraction numbers the devices and splits every finger, so the bench takes
+each VGA device whose gate is on vx, vy, vcp or vcn and that is neither a
+diode nor a dummy. The following are left out on purpose.
+
+* The StrongARM tails of the slicers and of pdcomp, which are clock switches
+  and leave saturation as the latch regenerates.
+* The NEG's M1 in the VGA (gate on vneg), which the dB-linear curve drives
+  into triode over the upper codes (40 mV of Vds at code 58, tt).
+* vcmref's xmshed, which at rest sinks more than xmcopy gives and must sit in
+  triode to hold xmpull off.
+* clkbuf, divider, demux, rccal and the logic parts of pdcomp, which have no
+  tail or mirror.
+
+Results on the schematic with the VGA extracted, from
+``signoff sim signoff/lane.toml headroom --corner C`` at the locked corners and
+``signoff sim bench/crossings/crossings.toml headroom --corner C`` at the
+crossings. range_hi does not reach a block yet, so both range states give the
+same point.
+
+==========  =========================  ==========  ===========  ============
+Corner      Worst device               Margin      pkdet xmt    idac xtail
+==========  =========================  ==========  ===========  ============
+tt          idac xtail                 100 mV      131 mV       100 mV
+ss_hot      idac xtail                 83 mV       93 mV        83 mV
+ss_cold     pkdet xmt                  57 mV       57 mV        111 mV
+ff_cold     idac xtail                 113 mV      179 mV       113 mV
+ff_hot      vcmref xmmirror            41 mV       128 mV       87 mV
+ss_low_rc   pa1 xmt                    -1 mV       39 mV        72 mV
+ff_high_rc  idac xtail                 120 mV      222 mV       120 mV
+==========  =========================  ==========  ===========  ============
+
+At ss_low_rc pa2's tail (12 mV), pkdet's error-amplifier tail xnt (16 mV) and
+the slicers' trim reference xmb0 (29 mV) are also under 50 mV. The crossings
+are reported, not judged.

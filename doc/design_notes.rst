@@ -69,6 +69,14 @@ xhigh_po resistors broke the operating point
    iterations ("out of range for ^"), which voids a run. The idac uses
    res_high_po_0p69 units instead.
 
+idac loop tail under Vdsat
+   The reference loop's tail shares vneg's gate drive, so its Vdsat is 0.17
+   to 0.28 V, while the 2/1 LVT pair needed 0.64 V of Vgs at 5 uA. The tail
+   sat 31 mV under Vdsat at tt and 64 mV under at ss_hot (headroom bench).
+   A 32/1 pair in weak inversion over a 2/2 tail (7 uA at tt) leaves 83 mV at
+   ss_hot, the least of the locked corners. The loop's systematic offset
+   fell from 2.2 to 1.5 mV at ss_hot with it.
+
 idac current read in a transient
    Slow capacitive currents on the supply put the idac's current 3 uA off.
    The bench reads it from the operating point.
@@ -357,11 +365,57 @@ Flip point with the lane's stimulus
    maximum of the waveform, which PRBS7 with crosstalk reaches rarely. rt is
    now set for the lane's stimulus (flip near 300 mVppd at tt).
 
+Gain-stage tail under Vdsat
+   The pair's sources sit 0.14 to 0.25 V above vss, below the 0.22 V Vdsat
+   of two vbn units at ss_hot, so the tail was 37 mV under Vdsat there and
+   carried 84 uA instead of about 104 (headroom bench, ss_hot). An LVT pair
+   bought only 50 mV and doubled the pair's current mismatch (0.26 to 0.57 %
+   sigma, 20 pairs at the operating point, tt). The tail now runs at a tenth
+   of the unit's current density, from a copy of the threshold current into
+   a diode, with Vdsat of 60 to 87 mV. It keeps 57 mV at ss_cold, the least
+   of the locked corners.
+
 Slow hold node
    The hold node follows S with a time constant of 60 to 120 ns (model bench,
    tt), far longer than the 2 ns that a first plant assumed. The model reads
    the flip point on a slow triangle of swing, up and down so the lag cancels,
    and the logic blanks its observation after each code change.
+
+Regulated swing falls with the line swing
+   The hold follows something near the median of each clk250 cycle's peak.
+   At 60 mVppd the aggressors' crosstalk is a large part of S and the cycle
+   peaks spread (10, 50 and 90 % of the largest at 0.75, 0.83 and 0.95),
+   while at 800 mVppd they hardly spread (0.94, 0.975 and 0.99). So S at the
+   flip point falls as the line swing rises, and misses 300 mVppd +-10 % for
+   most of 40 line swings from 60 to 800 mVppd. These are the model bench's
+   detector figures with pkdet's new gain-stage tail, and S comes from the
+   plant's regulated_swing over the 40 swings.
+
+   ======  ======  =========  =============  ============  ===================
+   Corner  Flip    Attack     Droop          S over sweep  Swings outside
+   ======  ======  =========  =============  ============  ===================
+   tt      307     100.5 ns   2.78 mVppd/ns  247 to 307    24 of 40
+   ss_cold 295     92.1 ns    2.28 mVppd/ns  243 to 295    34 of 40
+   ======  ======  =========  =============  ============  ===================
+
+   In the plant the spread depends on the product of attack time and droop
+   rate alone. Trading one against the other does nothing. On the typical
+   plant the least S over the sweep, as a share of S at 60 mVppd, is 0.81
+   for a product of 290 mVppd (today), 0.86 for 30, 0.88 for 10 and 0.95 for
+   1. Holding +-10 % at every corner, with the flip point moving 295 to 307
+   mVppd, needs a product near 10 mVppd, about 30 times smaller than today.
+
+   pkdet cannot get there by sizing. Its followers work in weak inversion,
+   where the hold's attack time constant is C nVt/I and its droop is I/C, so
+   the product is nVt over the hold's sensitivity to S, whatever the droop
+   current, the hold capacitor or the followers' width. At 300 mVppd a side's
+   cycle peaks spread by about 15 mV between the 10 and 90 % points, less than
+   nVt (about 35 mV), so the followers average the peaks instead of picking
+   the largest. Gain in front of the
+   followers divides the product by that gain, but it needs about 30 and a
+   linear range past the largest peak. A detector that picks the largest
+   peak directly needs an amplitude comparator at the data rate and a logic
+   change, and is not built yet.
 
 Logic
 -----

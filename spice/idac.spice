@@ -4,7 +4,7 @@
 * reference, vneg across R'
 * The loop forces ref to vneg, so the full scale is vneg/R' times R. That is a
 * resistor ratio times vneg, which is 0.806 to 0.809 V at the four locked corners
-* and moves to 0.786 V at ff_hot and 0.869 V at ss_low_rc (headroom bench, op).
+* and 0.773 to 0.869 V at the crossings (headroom bench, op).
 * The tail shares vneg's gate drive, so its Vdsat is 0.17 to 0.28 V and only a pair
 * in weak inversion leaves it room. At 2/1 the pair put the tail 31 mV under Vdsat
 * at tt. Now the tail keeps 83 mV at ss_hot, the least of the locked corners, and
