@@ -41,9 +41,15 @@ POINTS = [(0, 0), (0, 3), (1, 0), (1, 3)]
 
 # ngspice's notes on stderr land inside buffered prints in the log, so the values go to a file
 VALUES = "values.txt"
+QUANTITIES = ("vds", "vdsat", "id")
+
+# A device under this current at a point is off there, as the VGA's range legs are while range_hi
+# is low, and is judged only where it conducts. The least current that is meant is the idac's
+# 100 nA unit.
+OFF_AMPS = 10e-9
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
-PROBE = re.compile(r"^\s*@m\.(\S+)\.(msky130_fd_pr__[np]fet_\w+)\[(vds|vdsat)\]\s*=\s*(\S+)\s*$", re.MULTILINE)
+PROBE = re.compile(r"^\s*@m\.(\S+)\.(msky130_fd_pr__[np]fet_\w+)\[(vds|vdsat|id)\]\s*=\s*(\S+)\s*$", re.MULTILINE)
 MARK = re.compile(r"^headroom point (\d+)\s*$", re.MULTILINE)
 
 
@@ -100,7 +106,7 @@ def control(chosen, vdd):
         lines += [f"alter vrange dc = {vdd * range_hi}", f"alter vsh0 dc = {vdd * (shape & 1)}",
                   f"alter vsh1 dc = {vdd * (shape >> 1)}", "op", f"echo headroom point {index} >> {VALUES}"]
         lines += [f"print {probe(path, model, quantity)} >> {VALUES}" for path, model in chosen
-                  for quantity in ("vds", "vdsat")]
+                  for quantity in QUANTITIES]
         lines.append("destroy all")
     return lines + [".endc"]
 
@@ -112,7 +118,8 @@ def deck(header, cells, chosen, vdd, corner):
 
 
 def parse(log, chosen, points=len(POINTS)):
-    """Vds and Vdsat of each device at each point, as {(point, path): (vds, vdsat)}, from the values file."""
+    """Vds, Vdsat and drain current of each device at each point, as {(point, path): (vds, vdsat, id)},
+    from the values file."""
     marks = list(MARK.finditer(log))
     if [int(mark.group(1)) for mark in marks] != list(range(points)):
         raise HeadroomError(f"the log holds points {[mark.group(1) for mark in marks]}, not 0 to {points - 1}")
@@ -132,9 +139,10 @@ def parse(log, chosen, points=len(POINTS)):
     for index in range(points):
         for path, _ in chosen:
             read = values.get((index, path), {})
-            if set(read) != {"vds", "vdsat"}:
-                raise HeadroomError(f"the log has no vds and vdsat of {path} at point {index}")
-            table[(index, path)] = (read["vds"], read["vdsat"])
+            if set(read) != set(QUANTITIES):
+                raise HeadroomError(f"the values lack {', '.join(sorted(set(QUANTITIES) - set(read)))} of {path} "
+                                    f"at point {index}")
+            table[(index, path)] = tuple(read[quantity] for quantity in QUANTITIES)
     return table
 
 
@@ -145,14 +153,20 @@ def margin_mv(vds, vdsat):
 
 
 def margins(table):
-    """Each device's least margin over the points, in mV, and the point where it is least."""
-    least = {}
-    for (index, path), (vds, vdsat) in table.items():
+    """Each device's least margin over the points where it conducts, in mV, and the point where it is least."""
+    least, paths = {}, set()
+    for (index, path), (vds, vdsat, current) in table.items():
+        paths.add(path)
+        if abs(current) < OFF_AMPS:
+            continue
         value = margin_mv(vds, vdsat)
         if path not in least or value < least[path][0]:
             least[path] = (value, index)
-    if not least:
+    if not paths:
         raise HeadroomError("no device was read")
+    off = sorted(paths - set(least))
+    if off:
+        raise HeadroomError(f"{', '.join(off)} carry under {OFF_AMPS * 1e9:.0f} nA at every point")
     return least
 
 

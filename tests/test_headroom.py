@@ -9,7 +9,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
-def values(rows, points=1):
+def values(rows, points=1, current=50e-6):
     """A values file as the bench's control section writes it: rows of (path, model, vds, vdsat)."""
     lines = []
     for index in range(points):
@@ -17,13 +17,19 @@ def values(rows, points=1):
         for path, model, vds, vdsat in rows:
             lines.append(f"@m.{path}.m{model}[vds] = {vds:.10e}")
             lines.append(f"@m.{path}.m{model}[vdsat] = {vdsat:.10e}")
+            lines.append(f"@m.{path}.m{model}[id] = {current:.10e}")
     return "\n".join(lines) + "\n"
+
+
+def point(index, path, vds, vdsat, current=50e-6, model=NFET):
+    return (f"headroom point {index}\n@m.{path}.m{model}[vds] = {vds}\n@m.{path}.m{model}[vdsat] = {vdsat}\n"
+            f"@m.{path}.m{model}[id] = {current}\n")
 
 
 def test_known_margin():
     chosen = [("xlane.xfront.xpkdet.xmt", NFET)]
     table = headroom.parse(values([(*chosen[0], 0.30, 0.20)]), chosen, points=1)
-    assert table[(0, "xlane.xfront.xpkdet.xmt")] == (0.30, 0.20)
+    assert table[(0, "xlane.xfront.xpkdet.xmt")] == (0.30, 0.20, 50e-6)
     least = headroom.margins(table)
     assert least["xlane.xfront.xpkdet.xmt"][0] == pytest.approx(100.0)
 
@@ -49,13 +55,31 @@ def test_worst_in_either_order(order):
 
 def test_least_over_points():
     chosen = [("xlane.a", NFET)]
-    text = ("headroom point 0\n@m.xlane.a.msky130_fd_pr__nfet_01v8[vds] = 0.5\n"
-            "@m.xlane.a.msky130_fd_pr__nfet_01v8[vdsat] = 0.2\n"
-            "headroom point 1\n@m.xlane.a.msky130_fd_pr__nfet_01v8[vds] = 0.3\n"
-            "@m.xlane.a.msky130_fd_pr__nfet_01v8[vdsat] = 0.2\n")
+    text = point(0, "xlane.a", 0.5, 0.2) + point(1, "xlane.a", 0.3, 0.2)
     least = headroom.margins(headroom.parse(text, chosen, points=2))
     assert least["xlane.a"][0] == pytest.approx(100.0)
     assert least["xlane.a"][1] == 1
+
+
+def test_off_leg_judged_where_it_conducts():
+    # a range leg with range_hi low has its source floating up to its drain
+    chosen = [("xlane.leg", NFET)]
+    text = point(0, "xlane.leg", 0.001, 0.2, current=2e-12) + point(1, "xlane.leg", 0.35, 0.2)
+    least = headroom.margins(headroom.parse(text, chosen, points=2))
+    assert least["xlane.leg"] == (pytest.approx(150.0), 1)
+
+
+def test_device_off_everywhere_fails():
+    chosen = [("xlane.a", NFET)]
+    text = point(0, "xlane.a", 0.5, 0.2, current=1e-12)
+    with pytest.raises(HeadroomError, match="xlane.a"):
+        headroom.margins(headroom.parse(text, chosen, points=1))
+
+
+def test_idac_unit_current_counts():
+    chosen = [("xlane.xfront.xidac.xu0", PFET)]
+    text = point(0, "xlane.xfront.xidac.xu0", 0.9, 0.2, current=-100e-9, model=PFET)
+    assert headroom.margins(headroom.parse(text, chosen, points=1))["xlane.xfront.xidac.xu0"][0] == pytest.approx(700.0)
 
 
 def test_missing_device_fails():
@@ -66,8 +90,8 @@ def test_missing_device_fails():
 
 def test_missing_vdsat_fails():
     chosen = [("xlane.a", NFET)]
-    text = "headroom point 0\n@m.xlane.a.msky130_fd_pr__nfet_01v8[vds] = 0.5\n"
-    with pytest.raises(HeadroomError):
+    text = point(0, "xlane.a", 0.5, 0.2).replace("[vdsat]", "[vdsatx]")
+    with pytest.raises(HeadroomError, match="vdsat"):
         headroom.parse(text, chosen, points=1)
 
 
@@ -107,6 +131,8 @@ X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
 X4 vx vneg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 X5 vdd vx vcp vdd sky130_fd_pr__pfet_01v8 w=2 l=1
 X6 mn inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+X7 sa1 vcp ls1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+X8 ls1 range_hi vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 .ends vga
 """
 
@@ -123,8 +149,8 @@ def cells(vga=NETLIST):
 def test_vga_found_by_gate():
     chosen = dict(headroom.devices(cells()))
     vga = sorted(path.rsplit(".", 1)[1] for path in chosen if ".xvga." in path)
-    # tails either way round, and M4; not the diode, the dummy, M1 or the pair
-    assert vga == ["x0", "x1", "x5"]
+    # tails either way round, M4 and a range leg; not the diode, the dummy, M1, the pair or the range switch
+    assert vga == ["x0", "x1", "x5", "x7"]
     assert chosen["xlane.xfront.xvga.x5"] == PFET
 
 
