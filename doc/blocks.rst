@@ -121,9 +121,10 @@ bench, tt).
 The devices are listed by name in each block, except in the drawn VGA. Its
 extraction numbers the devices and splits every finger, so the bench takes
 each VGA device whose gate is on vx, vy, vcp or vcn and that is neither a
-diode nor a dummy. That takes in the range legs as well. A device under 10 nA
-at a point is off there (a range leg while range_hi is low) and is judged only
-where it conducts, and one that is off at every point fails the bench. The
+diode nor a dummy. That takes in the range legs as well. A device under a
+tenth of its largest current over the points is off there (a range leg while
+range_hi is low) and is judged only where it conducts, and one that never
+reaches 10 nA fails the bench. The
 following are left out on purpose.
 
 * The StrongARM tails of the slicers and of pdcomp, which are clock switches

@@ -43,9 +43,11 @@ POINTS = [(0, 0), (0, 3), (1, 0), (1, 3)]
 VALUES = "values.txt"
 QUANTITIES = ("vds", "vdsat", "id")
 
-# A device under this current at a point is off there, as the VGA's range legs are while range_hi
-# is low, and is judged only where it conducts. The least current that is meant is the idac's
-# 100 nA unit.
+# A device under a tenth of its largest current over the points is off there, as the VGA's range
+# legs are while range_hi is low (their switch still leaks some tens of nA at 105 C), and is judged
+# only where it conducts. One that never reaches 10 nA fails, since the least current meant is
+# the idac's 100 nA unit.
+OFF_SHARE = 0.1
 OFF_AMPS = 10e-9
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
@@ -154,19 +156,21 @@ def margin_mv(vds, vdsat):
 
 def margins(table):
     """Each device's least margin over the points where it conducts, in mV, and the point where it is least."""
-    least, paths = {}, set()
+    largest = {}
+    for (index, path), (_, _, current) in table.items():
+        largest[path] = max(largest.get(path, 0.0), abs(current))
+    if not largest:
+        raise HeadroomError("no device was read")
+    off = sorted(path for path, current in largest.items() if current < OFF_AMPS)
+    if off:
+        raise HeadroomError(f"{', '.join(off)} carry under {OFF_AMPS * 1e9:.0f} nA at every point")
+    least = {}
     for (index, path), (vds, vdsat, current) in table.items():
-        paths.add(path)
-        if abs(current) < OFF_AMPS:
+        if abs(current) < OFF_SHARE * largest[path]:
             continue
         value = margin_mv(vds, vdsat)
         if path not in least or value < least[path][0]:
             least[path] = (value, index)
-    if not paths:
-        raise HeadroomError("no device was read")
-    off = sorted(paths - set(least))
-    if off:
-        raise HeadroomError(f"{', '.join(off)} carry under {OFF_AMPS * 1e9:.0f} nA at every point")
     return least
 
 

@@ -69,6 +69,14 @@ def test_off_leg_judged_where_it_conducts():
     assert least["xlane.leg"] == (pytest.approx(150.0), 1)
 
 
+def test_leaking_leg_judged_where_it_conducts():
+    # tens of nA of switch leakage at 105 C still count as off against the leg's own current
+    chosen = [("xlane.leg", NFET)]
+    text = point(0, "xlane.leg", 0.02, 0.2, current=40e-9) + point(1, "xlane.leg", 0.35, 0.2, current=200e-6)
+    least = headroom.margins(headroom.parse(text, chosen, points=2))
+    assert least["xlane.leg"] == (pytest.approx(150.0), 1)
+
+
 def test_device_off_everywhere_fails():
     chosen = [("xlane.a", NFET)]
     text = point(0, "xlane.a", 0.5, 0.2, current=1e-12)
