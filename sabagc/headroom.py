@@ -119,16 +119,16 @@ def deck(header, cells, chosen, vdd, corner):
                       f"vdd vdd 0 {vdd}", DECK.read_text(), *control(chosen, vdd), ".end", ""])
 
 
-def parse(log, chosen, points=len(POINTS)):
+def parse(text, chosen, points=len(POINTS)):
     """Vds, Vdsat and drain current of each device at each point, as {(point, path): (vds, vdsat, id)},
     from the values file."""
-    marks = list(MARK.finditer(log))
+    marks = list(MARK.finditer(text))
     if [int(mark.group(1)) for mark in marks] != list(range(points)):
-        raise HeadroomError(f"the log holds points {[mark.group(1) for mark in marks]}, not 0 to {points - 1}")
+        raise HeadroomError(f"the values hold points {[mark.group(1) for mark in marks]}, not 0 to {points - 1}")
     values = {}
     for index, mark in enumerate(marks):
-        end = marks[index + 1].start() if index + 1 < len(marks) else len(log)
-        for found in PROBE.finditer(log, mark.end(), end):
+        end = marks[index + 1].start() if index + 1 < len(marks) else len(text)
+        for found in PROBE.finditer(text, mark.end(), end):
             path, _, quantity, text = found.groups()
             try:
                 number = float(text)
