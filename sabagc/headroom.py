@@ -129,13 +129,13 @@ def parse(text, chosen, points=len(POINTS)):
     for index, mark in enumerate(marks):
         end = marks[index + 1].start() if index + 1 < len(marks) else len(text)
         for found in PROBE.finditer(text, mark.end(), end):
-            path, _, quantity, text = found.groups()
+            path, _, quantity, written = found.groups()
             try:
-                number = float(text)
+                number = float(written)
             except ValueError:
                 number = math.nan
             if not math.isfinite(number):
-                raise HeadroomError(f"{quantity} of {path} at point {index} is not a number: {text}")
+                raise HeadroomError(f"{quantity} of {path} at point {index} is not a number: {written}")
             values.setdefault((index, path), {})[quantity] = number
     table = {}
     for index in range(points):
