@@ -54,10 +54,26 @@ class InOrder:
         return done
 
 
-def gain_table(pool, corner, parts=GAIN_PARTS):
-    """The front end's gain at TABLE_CODES, in interleaved parts that run side by side."""
-    pending = [pool.submit(runs.gain_table, corner, TABLE_CODES[index::parts], f"gain{index}") for index in range(parts)]
-    return {code: gain for part in pending for code, gain in part.result().items()}
+def gain_table(pool, corner, range_hi=0, parts=GAIN_PARTS):
+    """The front end's gain at TABLE_CODES in one range, in interleaved parts that run side by side. Returns a
+    call that collects the parts, so that both ranges can be submitted before either is waited for."""
+    prefix = "gain_hi" if range_hi else "gain"
+    pending = [pool.submit(runs.gain_table, corner, TABLE_CODES[index::parts], f"{prefix}{index}", range_hi)
+               for index in range(parts)]
+    return lambda: {code: gain for part in pending for code, gain in part.result().items()}
+
+
+def range_step(low, high):
+    """The high range's gain over the low range's at each table code (dB), which must be a rise at every code."""
+    if set(low) != set(high):
+        raise ModelError("the two ranges' gain tables hold different codes")
+    step = [high[code] - low[code] for code in sorted(low)]
+    failing = [code for code, value in zip(sorted(low), step) if not (math.isfinite(value) and value > 0)]
+    if failing:
+        worst = failing[0]
+        raise ModelError(f"the high range does not raise the gain at code {worst} "
+                         f"({high[worst]:.2f} dB against {low[worst]:.2f} dB)")
+    return step
 
 
 def gain_at(table, code):
@@ -270,7 +286,8 @@ class Model:
         # every front-end run below takes the shaping code that the logic's rule keeps at this corner
         highs = rccal.counts(corner)
         corner.shape = rccal.rule(highs)
-        gains = gain_table(pool, corner)
+        collect_low, collect_high = gain_table(pool, corner), gain_table(pool, corner, range_hi=1)
+        gains, gains_hi = collect_low(), collect_high()
         reference = code_for_gain(gains, 20 * math.log10(TARGET / VICTIM))
         found = runs.responses(corner, reference)
         # one correction for the peaking and crosstalk that the gain at one frequency misses
@@ -291,10 +308,11 @@ class Model:
         table = swing_table(gains, reference, linear_swings, list(zip(codes, transistor)), TABLE_CODES)
         detected = detector.result()
         dcoc_corner, loop_gain = dcoc.result()
-        self.reference, self.gains = reference, gains
+        self.reference, self.gains, self.tables = reference, gains, {0: gains, 1: gains_hi}
         self.params = {
             "corner": corner.name,
-            "swing": {"codes": TABLE_CODES, "line_mvppd": [1e3 * swing for swing in SWINGS], "s_mvppd": table},
+            "swing": {"codes": TABLE_CODES, "line_mvppd": [1e3 * swing for swing in SWINGS], "s_mvppd": table,
+                      "range_step_db": range_step(gains, gains_hi)},
             "detector": {key: detected[key] for key in ("flip_mvppd", "attack_ns", "droop_mvppd_per_ns",
                                                         "small_signal_ns")}
             | {"envelope_line_mvppd": [1e3 * swing for swing in SWINGS],
@@ -307,6 +325,8 @@ class Model:
             "front": {"offset_limit_mv": offset_limit_mv()},
             "rccal": {"high": [int(highs[code] >= rccal.HALF) for code in sorted(highs)]},
         }
+        figures |= {"gain_code0_db": gains[0], "gain_code0_hi_db": gains_hi[0],
+                    "range_step_code0_db": gains_hi[0] - gains[0], "range_step_code255_db": gains_hi[255] - gains[255]}
         figures |= {"shape_code": corner.shape, "reference_code": reference,
                     "hold_v_per_vppd": detected["hold_v_per_vppd"],
                     "clock_delay_ps": self.clock_delay * 1e12, "dcoc_loop_gain": loop_gain,
@@ -353,6 +373,7 @@ class Model:
         ends = [("60", swept[0])] + ([] if lane_only else [("800", swept[-1])])
         for label, result in ends:
             figures[f"code_{label}"] = result.code
+            figures[f"gain_range_{label}"] = result.gain_range
             figures[f"swing_mvppd_{label}"] = result.s_final_mvppd
             if result.agc_settled:
                 figures[f"settle_words_{label}"] = result.settle_words
@@ -363,21 +384,24 @@ class Model:
             figures["input_floor_mvppd"] = least
             figures["below_range_mvppd"] = least / 2
             figures["below_range_timeout"] = int(self.results[-1].agc_timeout)
-            # the weakest and strongest swings' codes against the ends of the gain's dB-linear window
-            figures["window_margin_db"] = dblinear.margin(TABLE_CODES, [self.gains[code] for code in TABLE_CODES],
-                                                          [swept[0].code, swept[-1].code])
+            figures["below_range_gain_range"] = self.results[-1].gain_range
+            figures["high_range_cases"] = sum(result.gain_range for result in swept)
+            # the weakest and strongest swings' codes against the ends of the dB-linear window of the range in use
+            figures["window_margin_db"] = min(
+                dblinear.margin(TABLE_CODES, [self.tables[result.gain_range][code] for code in TABLE_CODES], [result.code])
+                for result in (swept[0], swept[-1]))
         lane_case = self.results[0]
         if not lane_case.ready or lane_case.cal_fail:
             raise ModelError(f"the logic did not reach ready at 60 mVppd (cal_fail {lane_case.cal_fail})")
         if lane_case.shape != self.corner.shape:
             raise ModelError(f"the logic kept shaping code {lane_case.shape}, and the runs took {self.corner.shape}")
-        self.code, self.trims = lane_case.code, (lane_case.trim_a, lane_case.trim_b)
-        figures |= {"agc_code": self.code, "trim_a": self.trims[0], "trim_b": self.trims[1]}
+        self.code, self.trims, self.range = lane_case.code, (lane_case.trim_a, lane_case.trim_b), lane_case.gain_range
+        figures |= {"agc_code": self.code, "trim_a": self.trims[0], "trim_b": self.trims[1], "gain_range": self.range}
         training.plot_trace(lane_case, self.corner.folder / "training.png")
 
     def predict(self):
         """The slicer input for the lane's own stimulus at the logic's code, by superposition."""
-        found = runs.responses(self.corner, self.code)
+        found = runs.responses(self.corner, self.code, range_hi=self.range)
         self.lowest = runs.lower_corner(found)
         self.found = above(found)
         self.prediction = pda.stimulus_eye(self.found, lane_streams(VICTIM), UI, stimulus.EDGE, bench.SENT_BITS)
@@ -394,7 +418,7 @@ class Model:
         integration time in the threshold run.
         """
         corner, figures, found = self.corner, self.figures, self.found
-        sigma = runs.noise(corner, self.code)
+        sigma = runs.noise(corner, self.code, range_hi=self.range)
         victim = pda.pulse(*found[2], UI, stimulus.EDGE, VICTIM)
         aggressors = [(pda.pulse(*found[line], UI, stimulus.EDGE, AGGRESSOR), order)
                       for line, (order, _) in bench.AGGRESSOR_PATTERNS.items()]
@@ -404,7 +428,7 @@ class Model:
                                           sigma, self.prediction.swing, slicer_offset, slicer_sigma)
         figures |= self.margin.figures()
         figures |= {"noise_mv_rms": sigma * 1e3, "lower_corner_khz": self.lowest / 1e3}
-        step, cost = one_code_cost(self.gains, self.code, self.margin)
+        step, cost = one_code_cost(self.tables[self.range], self.code, self.margin)
         figures |= {"one_code_step_db": step, "one_code_eye_cost_pct": cost}
         pda.plot_margin(self.margin, corner.folder / "margin.png")
 

@@ -188,3 +188,20 @@ def test_one_code_cost_needs_a_code_below_the_last(code):
 def test_one_code_cost_fails_on_a_rising_gain():
     with pytest.raises(ModelError, match="rises"):
         model.one_code_cost({0: 18.0, 8: 20.0, 255: -20.0}, 0, Budget())
+
+
+# the gain range's step
+
+def test_range_step_known_answer():
+    assert model.range_step({0: 11.5, 8: 11.0, 255: -20.0}, {0: 18.5, 8: 17.5, 255: -18.0}) == [7.0, 6.5, 2.0]
+
+
+@pytest.mark.parametrize("high", [{0: 18.5, 8: 10.0, 255: -18.0}, {0: 18.5, 8: float("nan"), 255: -18.0}])
+def test_a_range_that_does_not_raise_the_gain_fails(high):
+    with pytest.raises(ModelError, match="code 8"):
+        model.range_step({0: 11.5, 8: 11.0, 255: -20.0}, high)
+
+
+def test_range_tables_must_hold_the_same_codes():
+    with pytest.raises(ModelError, match="different codes"):
+        model.range_step({0: 11.5, 255: -20.0}, {0: 18.5, 8: 17.5, 255: -18.0})
