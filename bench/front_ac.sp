@@ -1,4 +1,4 @@
-* sabagc front end: gain, bandwidth and DCOC corner against code, at the calibrated shaping code
+* sabagc front end: gain, bandwidth and DCOC corner against code in both ranges, at the calibrated shaping code
 * KLU takes the operating points after the calibration in half the sparse solver's time at ss_cold,
 * for gains within 0.003 dB
 .option klu
@@ -40,7 +40,11 @@ vsh1 sh1s 0 dc 0
 rsh0 sh0s sh0 1k
 rsh1 sh1s sh1 1k
 
-xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 pk ref vbn vdd 0 front_end
+* gain range, low first and then high
+vrange ranges 0 dc 0
+rrange ranges range_hi 1k
+
+xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 range_hi pk ref vbn vdd 0 front_end
 
 * both slicers load pa2, clocks held low (reset phase)
 vck ck 0 dc 0
@@ -110,6 +114,13 @@ let level1 = supply*floor(kept/2)
 alter vsh0 dc = $&level0
 alter vsh1 dc = $&level1
 destroy all
+* the low range's tables are front_ac_CODE.txt and the high range's front_hi_CODE.txt
+foreach range 0 1
+set tag = ac
+if $range > 0
+  set tag = hi
+  alter vrange dc = $supply
+end
 foreach code 0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 64 68 72 76 80 84 88 92 96 100 104 108 112 116 120 124 128 132 136 140 144 148 152 156 160 164 168 172 176 180 184 188 192 196 200 204 208 212 216 220 224 228 232 236 240 244 248 252 255
   let rest = $code
   let bit = rest - 2*floor(rest/2)
@@ -145,8 +156,9 @@ foreach code 0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 64 68 72 76 80 84 88 9
   alter vc7 dc = $&level
   ac dec 20 1k 20g
   let gain = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
-  wrdata front_ac_{$code}.txt gain
+  wrdata front_{$tag}_{$code}.txt gain
   destroy all
+end
 end
 .endc
 .end

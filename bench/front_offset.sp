@@ -41,7 +41,11 @@ vsh0 sh0s 0 dc {vdd}
 rsh0 sh0s sh0 1k
 rsh1 sh1 0 1k
 
-xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 pk ref vbn vdd 0 front_end
+* gain range, low until the last of the codes below
+vrange ranges 0 dc 0
+rrange ranges range_hi 1k
+
+xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 range_hi pk ref vbn vdd 0 front_end
 
 * both slicers load pa2, clocks held low (reset phase)
 vck ck 0 dc 0
@@ -90,8 +94,8 @@ option noopiter
 let range_edge = 20e-3
 let swing_low = 0.28
 let swing_high = 0.32
-let offsets = vector(3)
-let ranges = vector(3)
+let offsets = vector(4)
+let ranges = vector(4)
 let detector = vector(4)
 let supply = 0
 let code = 0
@@ -167,9 +171,9 @@ let flip_pos_mvppd = 1000*flip_pos
 let flip_neg_mvppd = 1000*flip_neg
 print flip_pos_mvppd flip_neg_mvppd flip_mvppd
 
-* in-use offset and range left at the lane's code, code 0 and code 255
+* in-use offset and range left at the lane's code, code 0, code 255 and the high range's code 0
 let k = 0
-while k lt 3
+while k lt 4
   if k eq 1
     let n = 0
     while n lt 8
@@ -183,6 +187,14 @@ while k lt 3
       alter vc$&n dc = $&supply
       let n = n + 1
     end
+  end
+  if k eq 3
+    let n = 0
+    while n lt 8
+      alter vc$&n dc = 0
+      let n = n + 1
+    end
+    alter vrange dc = $&supply
   end
   op
   let offsets[k] = 1000*(v(outp) - v(outn))
@@ -224,12 +236,14 @@ end
 let offset_lane_code_mv = offsets[0]
 let offset_code0_mv = offsets[1]
 let offset_code255_mv = offsets[2]
+let offset_code0_hi_mv = offsets[3]
 let offset_inuse_mv = vecmax(abs(offsets))
 let range_lane_code_ua = ranges[0]
 let range_code0_ua = ranges[1]
 let range_code255_ua = ranges[2]
+let range_code0_hi_ua = ranges[3]
 let dcoc_range_left_ua = vecmin(ranges)
-print offset_lane_code_mv offset_code0_mv offset_code255_mv offset_inuse_mv
-print range_lane_code_ua range_code0_ua range_code255_ua dcoc_range_left_ua
+print offset_lane_code_mv offset_code0_mv offset_code255_mv offset_code0_hi_mv offset_inuse_mv
+print range_lane_code_ua range_code0_ua range_code255_ua range_code0_hi_ua dcoc_range_left_ua
 .endc
 .end

@@ -19,7 +19,7 @@ vsh0 sh0s 0 {vdd}
 rsh0 sh0s sh0 1k
 rsh1 sh1 0 1k
 
-xpa2 p1 n1 sp sn pa_mute sh0 sh1 vbn vdd 0 pa
+xpa2 p1 n1 sp sn pa_mute sh0 sh1 0 vbn vdd 0 pa
 
 * 1 GHz phases, 50 ps edges through 50 ohm
 vcp cps 0 pulse(0 {vdd} 1n 50p 50p 450p 1n)

@@ -47,8 +47,10 @@ rrst rsts rst_n 1k
 vsh0 sh0s 0 dc {vdd}
 rsh0 sh0s sh0 1k
 rsh1 sh1 0 1k
+* low gain range, the one that the row holds
+rrange range_hi 0 1k
 
-xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 pk ref vbn vdd 0 front_end
+xfront inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 range_hi pk ref vbn vdd 0 front_end
 
 * both slicers load pa2, clocks held low (reset phase)
 vck ck 0 dc 0

@@ -13,6 +13,8 @@ M2_W, M2_L = 1250, 500
 M3_W, M3_L = 1000, 1000
 MIRROR_W, MIRROR_L = 2000, 1000                 # M4, M5
 LOAD_W, LOAD_L = 2850, 3100                     # res_high_po_2p85 body
+LEG_NF = 6                                      # la1 .. lb2, on the tails' finger and length
+SWITCH_L, SWITCH_NF = 150, 8                    # sw1, sw2, on the tails' finger
 
 PAIR_FINGER = PAIR_W // PAIR_NF
 TAIL_FINGER = TAIL_W // TAIL_NF
@@ -254,7 +256,12 @@ def label(net, layer, x1, y1, x2, y2, edge="left"):
 
 
 # floorplan
-X0 = 1000
+# Each half of the tail row holds, from the edge in, the range switch, the range legs and the tails.
+X_SWITCH = 1000
+SWITCH_WIDTH = SWITCH_NF * SWITCH_L + (SWITCH_NF + 1) * SD
+X_LEGS = X_SWITCH + SWITCH_WIDTH + 400
+LEG_WIDTH = 2 * LEG_NF * TAIL_L + (2 * LEG_NF + 1) * SD
+X0 = X_LEGS + LEG_WIDTH + 400
 HALF = (2 * TAIL_NF + 2) * TAIL_L + (2 * TAIL_NF + 3) * SD
 X_DIODES = X0 + HALF + 600
 XC = X_DIODES + (3 * SD + 2 * DIODE_L) // 2
@@ -300,12 +307,50 @@ tail2 = island(flip_x(X0 + HALF), YB_TAIL, TAIL_FINGER, TAIL_L, regions2, finger
 diodes = island(X_DIODES, YB_TAIL + (TAIL_FINGER - DIODE_W) // 2, DIODE_W, DIODE_L,
                 ["vcp", "vss", "vcn"], [Finger("vcp", "top", 0), Finger("vcn", "bot", 2)],
                 bars=(YB_TAIL, YB_TAIL + TAIL_FINGER), run_to={0: [y_vcp], 1: rails, 2: [y_vcn]})
+
+# range legs and their source switches
+# The legs of a cell share the tails' gate bars and drain tracks, and run ABBAAB. Their common
+# source is a track of its own down the middle of the row, out to the switch at the row's end.
+y_source = YB_TAIL + 2000
+la, lb = ("vcp", "top", "sa1"), ("vcn", "bot", "sb1")
+leg_regions, leg_fingers = units("ls1", [la, lb, lb, la, la, lb])
+switch_regions, switch_fingers = units("vss", [("range_hi", "top", "ls1")] * (SWITCH_NF // 2))
+switch_ext = {i: rails for i, net in enumerate(switch_regions) if net == "vss"}
+legs1 = island(X_LEGS, YB_TAIL, TAIL_FINGER, TAIL_L, leg_regions, leg_fingers,
+               tracks={"sa1": tail_y["sa"], "sb1": tail_y["sb"], "ls1": y_source})
+switch1 = island(X_SWITCH, YB_TAIL, TAIL_FINGER, SWITCH_L, switch_regions, switch_fingers,
+                 tracks={"ls1": y_source}, run_to=switch_ext)
+second.update(ls1="ls2")
+legs2 = island(flip_x(X_LEGS + LEG_WIDTH), YB_TAIL, TAIL_FINGER, TAIL_L,
+               *mirrored([second.get(net, net) for net in leg_regions], leg_fingers),
+               tracks={"sa2": tail_y["sa"], "sb2": tail_y["sb"], "ls2": y_source})
+switch2 = island(flip_x(X_SWITCH + SWITCH_WIDTH), YB_TAIL, TAIL_FINGER, SWITCH_L,
+                 *mirrored([second.get(net, net) for net in switch_regions], switch_fingers),
+                 tracks={"ls2": y_source},
+                 run_to={len(switch_regions) - 1 - i: rail for i, rail in switch_ext.items()})
+
 for net, y in (("vcp", y_vcp), ("vcn", y_vcn)):
-    xs = [c[0] for part in (tail1, tail2, diodes) for c in part["gates"][net]]
+    xs = [c[0] for part in (legs1, tail1, tail2, legs2, diodes) for c in part["gates"][net]]
     horizontal("met2", min(xs) - 180, max(xs) + 180, y, BUS_W)
-for part in (tail1, tail2):
+for x1, x2 in ((legs1["x1"], tail1["x2"]), (tail2["x1"], legs2["x2"])):
     for y in tail_y.values():
-        horizontal("met2", part["x1"], part["x2"], y, 600)
+        horizontal("met2", x1, x2, y, 600)
+for x1, x2 in ((switch1["x1"], legs1["x2"]), (legs2["x1"], switch2["x2"])):
+    horizontal("met2", x1, x2, y_source, 500)
+
+# range_hi, from the pin under the vss rail up to both switches
+y_range = T0 - 1400
+x_range = []
+for part in (switch1, switch2):
+    xs = [c[0] for c in part["gates"]["range_hi"]]
+    horizontal("met2", min(xs) - 180, max(xs) + 180, y_vcp, BUS_W)
+    x = xs[len(xs) // 2]
+    via2(x, y_vcp)
+    via2(x, y_range)
+    vertical("met3", x, y_range, y_vcp, 400)
+    x_range.append(x)
+horizontal("met3", 0, max(x_range) + 165, y_range, 400)
+label("range_hi", "met3", 0, y_range - 200, 500, y_range + 200)
 
 # Gilbert quads
 # Units run a_p a_n | b_p b_n b_n b_p | a_n a_p, one diffusion for each source net. The

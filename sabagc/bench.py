@@ -108,11 +108,12 @@ def set_code(source, code, width, vdd):
     return [f"alter v{source}{bit} dc = {vdd if (code >> bit) & 1 else 0}" for bit in range(width)]
 
 
-def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0, shape=None):
+def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0, shape=None, range_hi=0):
     shape = corner.shape if shape is None else shape
     return (levels("c", code, CODE_BITS, corner.vdd) + levels("ta", trims[0], TRIM_BITS, corner.vdd)
             + levels("tb", trims[1], TRIM_BITS, corner.vdd) + levels("sh", shape, SHAPE_BITS, corner.vdd)
-            + [f"vmute mute_s 0 dc {corner.vdd * mute}", "rmute mute_s pa_mute 1k"])
+            + [f"vmute mute_s 0 dc {corner.vdd * mute}", "rmute mute_s pa_mute 1k",
+               f"vrange range_s 0 dc {corner.vdd * range_hi}", "rrange range_s range_hi 1k"])
 
 
 def line_sources(victim, aggressors=None):
@@ -152,11 +153,11 @@ def control(run_line, saves, table):
                       f"wrdata {table} " + " ".join(saves), ".endc"])
 
 
-def front_with_loads(corner, code, shape=None):
+def front_with_loads(corner, code, shape=None, range_hi=0):
     """Front end with both slicers as loads, held in reset so that no clock is needed."""
-    return quiet_inputs(corner, code, shape=shape) + [
+    return quiet_inputs(corner, code, shape=shape, range_hi=range_hi) + [
         "xfront inp inn sp sn " + " ".join(f"c{bit}" for bit in range(CODE_BITS))
-        + " pa_mute rst_n sh0 sh1 pk ref vbn vdd 0 front_end",
+        + " pa_mute rst_n sh0 sh1 range_hi pk ref vbn vdd 0 front_end",
         "vrst rst_s 0 dc {vdd}", "rrst rst_s rst_n 1k",
         "xslicea sp sn 0 0 ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
         "xsliceb sp sn 0 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",

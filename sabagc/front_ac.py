@@ -89,24 +89,38 @@ def figures(tables):
     }
 
 
-def post(prefix, reading):
-    """A bench's post script: the figures that reading gives from the tables PREFIX_CODE.txt."""
+def high_name(name):
+    """A figure's name for the high range: gain_code0_db becomes gain_code0_hi_db."""
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}_hi_{unit}"
+
+
+def both_ranges(folder):
+    """The low range's figures under their own names and the high range's (tables front_hi_CODE.txt)
+    under high_name."""
+    results = figures(read(folder, "front_ac"))
+    high = figures(read(folder, "front_hi"))
+    return results | {high_name(name): value for name, value in high.items()}
+
+
+def post(name, reading):
+    """A bench's post script: the figures that reading gives from the run folder."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print(f"{prefix}: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{name}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        results = reading(read(folder, prefix))
+        results = reading(folder)
     except (CornerError, dblinear.SpanError, ngspice.SimulationError) as error:
-        print(f"{prefix}: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in results.items():
+        print(f"{figure} = {value:.6g}")
     return 0
 
 
 def main():
-    return post("front_ac", figures)
+    return post("front_ac", both_ranges)
 
 
 if __name__ == "__main__":

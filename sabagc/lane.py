@@ -11,20 +11,21 @@ from .bench import CODE_BITS, IDLE, SENT_BITS, TRIM_BITS, UI
 
 LEAST_BITS = 127
 SKIP = 10                    # bits before the eye is read
+RANGE_HI = 0                 # gain range that the lane runs in, until the logic's training reports it
 
 LANE_PORTS = ("inp inn clkp clkn rst_n " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " "
               + " ".join(f"ta{bit}" for bit in range(TRIM_BITS)) + " " + " ".join(f"tb{bit}" for bit in range(TRIM_BITS))
-              + " sh0 sh1 pa_mute " + " ".join(f"d{bit}" for bit in range(8)) + " clk250 pd_high rc_high vdd 0")
+              + " sh0 sh1 range_hi pa_mute " + " ".join(f"d{bit}" for bit in range(8)) + " clk250 pd_high rc_high vdd 0")
 
 
-def run_lane(corner, code, trim, sample_delay, clock_delay):
+def run_lane(corner, code, trim, sample_delay, clock_delay, range_hi=0):
     victim_bits = bench.victim_bits()
     stop = IDLE + (SENT_BITS + 12) * UI
     sample = IDLE + sample_delay - clock_delay
     saves = ["v(clk250)", "v(pd_high)", "v(rc_high)", "v(rst_n)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.da)", "v(xlane.db)",
              "v(xlane.clk500)", "i(vdd)"] + [f"v(d{bit})" for bit in range(8)]
     body = bench.line_sources(bench.victim_lines(victim_bits, IDLE), bench.aggressor_lines(stop)) + bench.quiet_inputs(
-        corner, code, trim) + [
+        corner, code, trim, range_hi=range_hi) + [
         "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), f"cloadrc_high rc_high 0 {stimulus.LOAD}",
         *bench.clock_sources(corner, sample),
         f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
@@ -108,7 +109,7 @@ def main():
     lane_model = model.run_for_lane(corner)
     prediction = lane_model.prediction
     data, victim_bits, seconds = run_lane(corner, lane_model.code, lane_model.trims, prediction.delay,
-                                          lane_model.clock_delay)
+                                          lane_model.clock_delay, RANGE_HI)
     results, slicer, eye_delay = figures(corner, data, victim_bits)
     results |= {"eye_agreement_pct": agreement(prediction.eye, results["eye_height_mv"] / 1e3),
                 "predicted_eye_mv": prediction.eye * 1e3, "predicted_swing_mvppd": prediction.swing * 1e3,

@@ -51,9 +51,9 @@ def behavioural(points):
 
 # Front end's gain and responses
 
-def gain_table(corner, codes, name):
+def gain_table(corner, codes, name, range_hi=0):
     """Gain from the line (matched level) to the slicer input at GAIN_FREQUENCY, in dB, at each code."""
-    body = bench.line_sources(("dc 0.9 ac 0.5", "dc 0.9 ac -0.5")) + bench.front_with_loads(corner, 0) + [".control"]
+    body = bench.line_sources(("dc 0.9 ac 0.5", "dc 0.9 ac -0.5")) + bench.front_with_loads(corner, 0, range_hi=range_hi) + [".control"]
     for code in codes:
         body += bench.set_code("c", code, CODE_BITS, corner.vdd)
         body += [f"ac lin 1 {GAIN_FREQUENCY} {GAIN_FREQUENCY}",
@@ -67,10 +67,10 @@ def gain_table(corner, codes, name):
     return found
 
 
-def responses(corner, code):
+def responses(corner, code, range_hi=0):
     """Slicer-input response to 1 V (open circuit, differential) on each line, and the victim's down to 1 kHz."""
     quiet = ("dc 0.9 ac 0", "dc 0.9 ac 0")
-    body = bench.line_sources(quiet, [quiet, quiet]) + bench.front_with_loads(corner, code) + [
+    body = bench.line_sources(quiet, [quiet, quiet]) + bench.front_with_loads(corner, code, range_hi=range_hi) + [
         ".control", "set wr_singlescale", "set wr_vecnames"]
     for line in (2, 1, 3):
         start = "1k" if line == 2 else "1meg"
@@ -89,10 +89,10 @@ def responses(corner, code):
     return found
 
 
-def dcoc_loop(corner, code):
+def dcoc_loop(corner, code, range_hi=0):
     """Closed-loop lower corner (Hz) and loop gain of the DCOC, from the pads with no coupling capacitors."""
     body = ["vinp linep 0 dc 1.2 ac 0.5", "vinn linen 0 dc 1.2 ac -0.5", "rinp linep inp 50", "rinn linen inn 50",
-            *bench.front_with_loads(corner, code), ".control", "set wr_singlescale", "set wr_vecnames",
+            *bench.front_with_loads(corner, code, range_hi=range_hi), ".control", "set wr_singlescale", "set wr_vecnames",
             "ac dec 20 100 1g", "let gain = db(v(sp) - v(sn))", "wrdata dcoc.txt gain", ".endc"]
     corner.run("dcoc", "DCOC loop from the pads", "\n".join(body), channel=False)
     data = ngspice.table(corner.folder / "dcoc" / "dcoc.txt", ["frequency", "gain"])
@@ -173,7 +173,7 @@ def read_swings(time, slicer, reads, count):
     return [float(highs[index] - lows[index]) for index in range(count)]
 
 
-def swing_segments(corner, swings, codes, extremes):
+def swing_segments(corner, swings, codes, extremes, range_hi=0):
     """S at the slicer input at each line swing, each at its own code, in one transient of the front end
     that plays the pieces of the lane's stimulus around each swing's extremes (swing_pieces)."""
     start = SEGMENT_LEAD * UI
@@ -202,7 +202,7 @@ def swing_segments(corner, swings, codes, extremes):
     steps = [(0.0, codes[pieces[0][0]])] + [(start + first * UI - UI / 2, codes[index])
                                             for (index, _, _), first in zip(pieces[1:], starts[1:])]
     body = bench.line_sources(victim, aggressors) + [
-        line for line in bench.front_with_loads(corner, codes[0]) if not line.startswith(("vc", "rc"))]
+        line for line in bench.front_with_loads(corner, codes[0], range_hi=range_hi) if not line.startswith(("vc", "rc"))]
     body += bench.code_steps("c", steps, CODE_BITS, corner.vdd)
     body.append(bench.control(f"tran {SEGMENT_STEP} {stop:.6e}", ["v(sp)", "v(sn)"], "swing.txt"))
     corner.run("swing", "regulated swing against line swing", "\n".join(body))
@@ -351,7 +351,7 @@ def neg_curve(corner):
     low, high, step = NEG_SWEEP
     body = ["xbias vbn vbp vneg vdd 0 bias", "vcm cm 0 dc 1.2", "rcmp cm inp 50", "rcmn cm inn 50",
             "vctrl ctrl_s 0 dc 0", "rctrl ctrl_s vctrl 1k",
-            "xvga inp inn vgap vgan vctrl vneg vdd 0 vga",
+            "xvga inp inn vgap vgan vctrl vneg 0 vdd 0 vga",
             "rlp vgap 0 1meg", "rln vgan 0 1meg",
             bench.control(f"dc vctrl {low} {high} {step}", ["v(vctrl)", "v(xvga.vy)", "v(xvga.vx)"], "neg.txt")]
     corner.run("neg", "NEG control curve", "\n".join(body), channel=False)
@@ -364,7 +364,7 @@ def idac_curve(corner, codes):
     body = ["xbias vbn vbp vneg vdd 0 bias", *bench.levels("c", 0, CODE_BITS, corner.vdd),
             "xidac c0 c1 c2 c3 c4 c5 c6 c7 vctrl vneg vdd 0 idac",
             "vcm cm 0 dc 1.2", "rcmp cm inp 50", "rcmn cm inn 50",
-            "xvga inp inn vgap vgan vctrl vneg vdd 0 vga", "cwctrl vctrl 0 15f", ".control"]
+            "xvga inp inn vgap vgan vctrl vneg 0 vdd 0 vga", "cwctrl vctrl 0 15f", ".control"]
     for code in codes:
         body += bench.set_code("c", code, CODE_BITS, corner.vdd) + ["op", f'echo "code{code} $&v(vctrl)"']
     body.append(".endc")
@@ -375,9 +375,9 @@ def idac_curve(corner, codes):
     return found
 
 
-def common_mode(corner, code):
+def common_mode(corner, code, range_hi=0):
     """pa2's output common mode in use, and its differential output in mute (both slicers' calibration input)."""
-    body = bench.line_sources(("dc 0.9", "dc 0.9")) + bench.front_with_loads(corner, code) + [
+    body = bench.line_sources(("dc 0.9", "dc 0.9")) + bench.front_with_loads(corner, code, range_hi=range_hi) + [
         ".control", "op", "let level = (v(sp) + v(sn))/2", 'echo "level $&level"',
         f"alter vmute dc = {corner.vdd}", "op", "let muted = v(sp) - v(sn)", 'echo "muted $&muted"', ".endc"]
     log = corner.run("op", "operating point", "\n".join(body))
@@ -464,9 +464,9 @@ def kelvin():
         raise RunError(f"SIGNOFF_TEMP must hold the corner's temperature, not {os.environ.get('SIGNOFF_TEMP')!r}") from None
 
 
-def noise(corner, code):
+def noise(corner, code, range_hi=0):
     """rms differential noise at the slicer input, 1 MHz to 10 GHz, from a .noise run of the front end."""
-    body = bench.line_sources(("dc 0.9 ac 0.5", "dc 0.9")) + bench.front_with_loads(corner, code) + [
+    body = bench.line_sources(("dc 0.9 ac 0.5", "dc 0.9")) + bench.front_with_loads(corner, code, range_hi=range_hi) + [
         ".control", "noise v(sp,sn) vl2p dec 20 1meg 10g", "setplot noise2",
         'echo "total $&onoise_total"', ".endc"]
     # KLU gives wrong .noise results, so this run takes the sparse solver

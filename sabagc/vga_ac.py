@@ -13,7 +13,7 @@ def figures(tables):
 
 
 def main():
-    return front_ac.post("vga_ac", figures)
+    return front_ac.post("vga_ac", lambda folder: figures(front_ac.read(folder, "vga_ac")))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 * pa: CML post-amplifier with RC source degeneration and a shaping trim
 * The defaults are pa2 (2.5 mA). pa1 (1.5 mA, mute at vss) takes
-* wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4.
-.subckt pa inp inn outp outn mute sh0 sh1 vbn vdd vss
+* wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4 wsw=160 nfsw=32.
+.subckt pa inp inn outp outn mute sh0 sh1 range_hi vbn vdd vss
 + params: wi=70 nfi=14 ntail=50 lload=6.19 ldeg=1.3 wcs=39 wcst=12.8 wcl=6.7 wtr=11.5 wm=24 weq=40
++ wsw=40 nfsw=8
 
 * mute inverter
 xinvn muteb mute vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,6 +81,14 @@ xrs2c sb ta vss sky130_fd_pr__res_high_po_5p73 l={ldeg}
 xrs2d sb ta vss sky130_fd_pr__res_high_po_5p73 l={ldeg}
 xcs sa sb sky130_fd_pr__cap_mim_m3_1 w={wcs} l={wcs}
 
+* range bypass
+* range_hi closes a switch beside each degeneration leg. Each is about 45 ohm at tt, so the legs
+* fall to about a third and the DC drop across them with them. The shelf starts higher and
+* is lower, so pa1 gives about 1.2 dB more at 100 MHz and peaks less (front_ac, both ranges).
+* pa2 ties range_hi to vss.
+xbya sa range_hi ta vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xbyb sb range_hi ta vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
 * switched degeneration capacitors
 * Each bit is two MIM capacitors of side wcst (sqrt(2)*wcst for sh1), each from one source
 * through an NMOS switch to the other, so a closed bit adds 2*wcst^2 (4*wcst^2) of area across
@@ -95,11 +104,12 @@ xcd1b sb cd1b sky130_fd_pr__cap_mim_m3_1 w={1.4142*wcst} l={1.4142*wcst}
 xsd1b cd1b sh1 sa vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * tail and steering switch
-* One tail for both pairs, so tail mismatch never reaches the mute offset.
+* One tail for both pairs, so tail mismatch never reaches the mute offset. pa1 takes a switch
+* four times as wide (wsw=160), whose drop at ss_low_rc left its tail 10 mV over Vdsat.
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m={ntail} mult={ntail}
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmsw ta muteb tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
-+ ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmsw ta muteb tail vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf={nfsw}
++ ad={nfsw/2*wsw/nfsw*0.29} as={(nfsw/2+1)*wsw/nfsw*0.29} pd={nfsw*(wsw/nfsw+0.29)} ps={(nfsw+2)*(wsw/nfsw+0.29)}
 
 * mute pair
 * Sized so the tail sits at 0.47 V in mute as in use (0.51 V), which keeps the output

@@ -1,5 +1,5 @@
 * vga: NEG, level shifter and two pseudo-folded Gilbert cells
-.subckt vga inp inn outp outn vctrl vneg vdd vss
+.subckt vga inp inn outp outn vctrl vneg range_hi vdd vss
 
 * NEG
 * M1 matches the vneg diode in the bias block, so it saturates at about 11 uA.
@@ -43,5 +43,18 @@ xtb2 sb2 vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=
 * With the DCOC's 0.1 mA a side the loads drop 0.27 to 0.29 V (vga_ac, tt).
 xrl2p vdd outp vss sky130_fd_pr__res_high_po_2p85 l=3.1
 xrl2n vdd outn vss sky130_fd_pr__res_high_po_2p85 l=3.1
+
+* range legs
+* range_hi puts a leg of 0.6 of its tail's width beside each of the four tails, on the same gate
+* voltage, so A and B rise by the same share and the gain law keeps its shape. Each cell's two
+* legs share one source switch, whose drop (about 8 mV at the legs' 0.52 mA) is the same at every
+* code because the legs' sum is. 0.6 is the most that leaves pa1's tail 50 mV over Vdsat at the
+* locked corners once the second cell's loads carry it.
+xla1 sa1 vcp ls1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xlb1 sb1 vcn ls1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xsw1 ls1 range_hi vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xla2 sa2 vcp ls2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xlb2 sb2 vcn ls2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xsw2 ls2 range_hi vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 .ends vga

@@ -35,11 +35,11 @@ vsh0 sh0s 0 {vdd}
 rsh0 sh0s sh0 1k
 rsh1 sh1 0 1k
 
-xpa1 vin_p vin_n mid_p mid_n 0 sh0 sh1 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4
+xpa1 vin_p vin_n mid_p mid_n 0 sh0 sh1 0 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4 wsw=160 nfsw=32
 * 40 um of met1 between the stages
 cwmp mid_p 0 8f
 cwmn mid_n 0 8f
-xpa2 mid_p mid_n out_p out_n 0 sh0 sh1 vbn vdd 0 pa
+xpa2 mid_p mid_n out_p out_n 0 sh0 sh1 0 vbn vdd 0 pa
 
 * pa2 loads: two slicers at 15 fF a side each, pkdet and 60 um of met1
 cslp out_p 0 30f

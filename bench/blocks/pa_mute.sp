@@ -18,7 +18,7 @@ rsh0 sh0s sh0 1k
 rsh1 sh1 0 1k
 
 vsup vdd vdd_pa 0
-xpa2 in_p in_n out_p out_n mute sh0 sh1 vbn vdd_pa 0 pa
+xpa2 in_p in_n out_p out_n mute sh0 sh1 0 vbn vdd_pa 0 pa
 
 * both slicers as in the lane, clocks held low (reset phase), trim code 32
 vck cks 0 dc 0

@@ -1,7 +1,9 @@
 * vga gain and bandwidth against the idac code
 xbias bias_vbn bias_vbp vneg vddr 0 bias
 xidac c0 c1 c2 c3 c4 c5 c6 c7 vctrl vneg vddr 0 idac
-xvga inp inn outp outn vctrl vneg vddv 0 vga
+xvga inp inn outp outn vctrl vneg range_hi vddv 0 vga
+* low gain range
+rrange range_hi 0 1k
 vdd vdd 0 {vdd}
 vsensev vdd vddv 0
 vsenser vdd vddr 0
@@ -39,7 +41,7 @@ xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10
 vsh0 sh0s 0 {vdd}
 rsh0 sh0s sh0 1k
 rsh1 sh1 0 1k
-xpa1 outp outn pa1p pa1n 0 sh0 sh1 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4
+xpa1 outp outn pa1p pa1n 0 sh0 sh1 0 vbn vdd 0 pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4 wsw=160 nfsw=32
 idcocp outp 0 100u
 idcocn outn 0 100u
 * wire estimate, 100 um of met1 from the vga to pa1

@@ -1,5 +1,5 @@
 * sabagc front end: termination to slicer inputs, with the gain control and offset loops
-.subckt front_end inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 pk ref vbn vdd vss
+.subckt front_end inp inn outp outn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 range_hi pk ref vbn vdd vss
 
 * references
 xbias vbn vbp vneg vdd vss bias
@@ -8,9 +8,9 @@ xterm inp inn vcm vdd vss term
 
 * gain
 xidac c0 c1 c2 c3 c4 c5 c6 c7 vctrl vneg vdd vss idac
-xvga inp inn vgap vgan vctrl vneg vdd vss vga
-xpa1 vgap vgan pa1p pa1n vss sh0 sh1 vbn vdd vss pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4
-xpa2 pa1p pa1n outp outn pa_mute sh0 sh1 vbn vdd vss pa
+xvga inp inn vgap vgan vctrl vneg range_hi vdd vss vga
+xpa1 vgap vgan pa1p pa1n vss sh0 sh1 range_hi vbn vdd vss pa wi=16 nfi=4 ntail=30 lload=10.46 ldeg=4.1 wcs=60 wcst=21.6 wcl=6.7 wtr=11.5 wm=2 weq=4 wsw=160 nfsw=32
+xpa2 pa1p pa1n outp outn pa_mute sh0 sh1 vss vbn vdd vss pa
 
 * loops on pa2's output
 xdcoc outp outn vgap vgan pa_mute rst_n vbn vdd vss dcoc

@@ -1,8 +1,8 @@
 * sabagc receive lane
 .subckt lane inp inn clkp clkn rst_n c0 c1 c2 c3 c4 c5 c6 c7 ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
-+ sh0 sh1 pa_mute d0 d1 d2 d3 d4 d5 d6 d7 clk250 pd_high rc_high vdd vss
++ sh0 sh1 range_hi pa_mute d0 d1 d2 d3 d4 d5 d6 d7 clk250 pd_high rc_high vdd vss
 
-xfront inp inn sp sn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 pk ref vbn vdd vss front_end
+xfront inp inn sp sn c0 c1 c2 c3 c4 c5 c6 c7 pa_mute rst_n sh0 sh1 range_hi pk ref vbn vdd vss front_end
 
 * half-rate slicing
 xclkbuf clkp clkn cka ckb ckd vdd vss clkbuf
@@ -31,6 +31,8 @@ cwclk250 clk250i vss 15f
 * shaping code from the logic's edge to both post-amplifiers and rccal, about 100 um each
 cwsh0 sh0 vss 20f
 cwsh1 sh1 vss 20f
+* gain range from the logic to pa1 and the VGA, about 100 um
+cwrange range_hi vss 20f
 * rccal to its comparator, 20 um each
 cwrep rep vss 4f
 cwrref rref vss 4f
