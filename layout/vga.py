@@ -13,7 +13,7 @@ M2_W, M2_L = 1250, 500
 M3_W, M3_L = 1000, 1000
 MIRROR_W, MIRROR_L = 2000, 1000                 # M4, M5
 LOAD_W, LOAD_L = 2850, 3100                     # res_high_po_2p85 body
-LEG_NF = 6                                      # la1 .. lb2, on the tails' finger and length
+LEG1_NF, LEG2_NF = 10, 6                        # la1 .. lb2, on the tails' finger and length
 SWITCH_L, SWITCH_NF = 150, 8                    # sw1, sw2, on the tails' finger
 
 PAIR_FINGER = PAIR_W // PAIR_NF
@@ -260,7 +260,7 @@ def label(net, layer, x1, y1, x2, y2, edge="left"):
 X_SWITCH = 1000
 SWITCH_WIDTH = SWITCH_NF * SWITCH_L + (SWITCH_NF + 1) * SD
 X_LEGS = X_SWITCH + SWITCH_WIDTH + 400
-LEG_WIDTH = 2 * LEG_NF * TAIL_L + (2 * LEG_NF + 1) * SD
+LEG_WIDTH = 2 * LEG1_NF * TAIL_L + (2 * LEG1_NF + 1) * SD
 X0 = X_LEGS + LEG_WIDTH + 400
 HALF = (2 * TAIL_NF + 2) * TAIL_L + (2 * TAIL_NF + 3) * SD
 X_DIODES = X0 + HALF + 600
@@ -309,22 +309,24 @@ diodes = island(X_DIODES, YB_TAIL + (TAIL_FINGER - DIODE_W) // 2, DIODE_W, DIODE
                 bars=(YB_TAIL, YB_TAIL + TAIL_FINGER), run_to={0: [y_vcp], 1: rails, 2: [y_vcn]})
 
 # range legs and their source switches
-# The legs of a cell share the tails' gate bars and drain tracks, and run ABBAAB. Their common
-# source is a track of its own down the middle of the row, out to the switch at the row's end.
+# The legs of a cell share the tails' gate bars and drain tracks, and run in the tails' order
+# (ABBAABBAAB in the first cell, ABBAAB in the second). Their common source is a track of its
+# own down the middle of the row, out to the switch at the row's end.
 y_source = YB_TAIL + 2000
 la, lb = ("vcp", "top", "sa1"), ("vcn", "bot", "sb1")
-leg_regions, leg_fingers = units("ls1", [la, lb, lb, la, la, lb])
+legs1_regions, legs1_fingers = units("ls1", [la, lb, lb, la, la, lb, lb, la, la, lb])
+legs2_regions, legs2_fingers = units("ls1", [la, lb, lb, la, la, lb])
 switch_regions, switch_fingers = units("vss", [("range_hi", "top", "ls1")] * (SWITCH_NF // 2))
 switch_ext = {i: rails for i, net in enumerate(switch_regions) if net == "vss"}
-legs1 = island(X_LEGS, YB_TAIL, TAIL_FINGER, TAIL_L, leg_regions, leg_fingers,
+legs1 = island(X_LEGS, YB_TAIL, TAIL_FINGER, TAIL_L, legs1_regions, legs1_fingers,
                tracks={"sa1": tail_y["sa"], "sb1": tail_y["sb"], "ls1": y_source})
 switch1 = island(X_SWITCH, YB_TAIL, TAIL_FINGER, SWITCH_L, switch_regions, switch_fingers,
                  tracks={"ls1": y_source}, run_to=switch_ext)
 second.update(ls1="ls2")
-legs2 = island(flip_x(X_LEGS + LEG_WIDTH), YB_TAIL, TAIL_FINGER, TAIL_L,
-               *mirrored([second.get(net, net) for net in leg_regions], leg_fingers),
+legs2 = island(tail2["x2"] + 400, YB_TAIL, TAIL_FINGER, TAIL_L,
+               *mirrored([second.get(net, net) for net in legs2_regions], legs2_fingers),
                tracks={"sa2": tail_y["sa"], "sb2": tail_y["sb"], "ls2": y_source})
-switch2 = island(flip_x(X_SWITCH + SWITCH_WIDTH), YB_TAIL, TAIL_FINGER, SWITCH_L,
+switch2 = island(legs2["x2"] + 400, YB_TAIL, TAIL_FINGER, SWITCH_L,
                  *mirrored([second.get(net, net) for net in switch_regions], switch_fingers),
                  tracks={"ls2": y_source},
                  run_to={len(switch_regions) - 1 - i: rail for i, rail in switch_ext.items()})

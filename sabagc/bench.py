@@ -113,7 +113,7 @@ def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0, shape=None,
     return (levels("c", code, CODE_BITS, corner.vdd) + levels("ta", trims[0], TRIM_BITS, corner.vdd)
             + levels("tb", trims[1], TRIM_BITS, corner.vdd) + levels("sh", shape, SHAPE_BITS, corner.vdd)
             + [f"vmute mute_s 0 dc {corner.vdd * mute}", "rmute mute_s pa_mute 1k",
-               f"vrange range_s 0 dc {corner.vdd * range_hi}", "rrange range_s range_hi 1k"])
+               f"vrange range_s 0 dc {corner.vdd if range_hi else 0}", "rrange range_s range_hi 1k"])
 
 
 def line_sources(victim, aggressors=None):

@@ -82,12 +82,12 @@ xrs2d sb ta vss sky130_fd_pr__res_high_po_5p73 l={ldeg}
 xcs sa sb sky130_fd_pr__cap_mim_m3_1 w={wcs} l={wcs}
 
 * range bypass
-* range_hi closes a switch beside each degeneration leg. Each is about 45 ohm at tt, so the legs
-* fall to about a third and the DC drop across them with them. The shelf starts higher and
-* is lower, so pa1 gives about 1.2 dB more at 100 MHz and peaks less (front_ac, both ranges).
-* pa2 ties range_hi to vss.
-xbya sa range_hi ta vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xbyb sb range_hi ta vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* range_hi closes a switch beside each degeneration leg, 13 to 22 ohm against the leg's 76, so the
+* degeneration and its DC drop fall to about a fifth. The zero moves up with it and the shelf
+* flattens, so pa1 gives 1.4 to 2.1 dB more at 100 MHz and peaks less above it. pa2 ties
+* range_hi to vss.
+xbya sa range_hi ta vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xbyb sb range_hi ta vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * switched degeneration capacitors
 * Each bit is two MIM capacitors of side wcst (sqrt(2)*wcst for sh1), each from one source

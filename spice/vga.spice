@@ -2,7 +2,9 @@
 .subckt vga inp inn outp outn vctrl vneg range_hi vdd vss
 
 * NEG
-* M1 matches the vneg diode in the bias block, so it saturates at about 11 uA.
+* M1 matches the vneg diode in the bias block, so it saturates at about 11 uA. At code 255 it is
+* 36 mV over Vdsat at tt and 43 to 108 mV at the cold corners, but 43 mV under at ss_hot, so at
+* 105 C the top codes end in the linear region (op, every locked corner).
 xm1 vx vneg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * LVT keeps vctrl well inside the idac's compliance at 1.71 V. A narrow M2 moves the
 * dB-linear window up against the top of the gain curve (front_ac, every corner): at
@@ -26,7 +28,9 @@ xa1p mn inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48
 xa1n mp inn sa1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xb1p mp inp sb1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xb1n mn inn sb1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* 20 times M6 and M7. The two tails sum to about 0.86 mA at every code.
+* 20 times M6 and M7. The two tails sum to 0.86 to 0.96 mA over the codes at tt, and to 0.63 mA
+* (ss_cold) to 1.17 mA (ff_cold) at the other locked corners. The sum is not held by the
+* circuit: it is the two mirror outputs, which follow vctrl separately.
 xta1 sa1 vcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtb1 sb1 vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 * 500 ohm in ngspice at tt, heads included
@@ -45,13 +49,14 @@ xrl2p vdd outp vss sky130_fd_pr__res_high_po_2p85 l=3.1
 xrl2n vdd outn vss sky130_fd_pr__res_high_po_2p85 l=3.1
 
 * range legs
-* range_hi puts a leg of 0.6 of its tail's width beside each of the four tails, on the same gate
-* voltage, so A and B rise by the same share and the gain law keeps its shape. Each cell's two
-* legs share one source switch, whose drop (about 8 mV at the legs' 0.52 mA) is the same at every
-* code because the legs' sum is. 0.6 is the most that leaves pa1's tail 50 mV over Vdsat at the
-* locked corners once the second cell's loads carry it.
-xla1 sa1 vcp ls1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xlb1 sb1 vcn ls1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* range_hi puts a leg beside each tail on the same gate voltage, so A and B of a cell rise by the
+* same share and the gain law keeps its shape. The first cell takes legs as wide as its tails,
+* because its input sits at the line's 1.2 V and its tail keeps about 70 mV over Vdsat with them
+* at ss_hot. The second cell's legs are 0.6 of its tails, because their current also lowers pa1's
+* input and pa1's tail keeps about 80 mV at ss_hot. Each cell's two legs share one source switch,
+* whose drop (13 to 26 mV) is the same at every code because the legs' sum is.
+xla1 sa1 vcp ls1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+xlb1 sb1 vcn ls1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xsw1 ls1 range_hi vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xla2 sa2 vcp ls2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xlb2 sb2 vcn ls2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sabagc.front_ac import CornerError, figures, lower_corner, read, upper_corner
+from sabagc import front_ac
+from sabagc.front_ac import CornerError, both_ranges, figures, high_name, lower_corner, read, upper_corner
 
 FREQUENCY = np.logspace(3, np.log10(20e9), 200)
 
@@ -80,3 +81,49 @@ def test_lower_corner_of_a_garbled_table_fails():
         lower_corner(FREQUENCY, gain)
     with pytest.raises(CornerError):
         lower_corner(FREQUENCY[FREQUENCY > 1e9], band(100e3, 2e9)[FREQUENCY > 1e9])
+
+
+SWEEP = list(range(0, 256, 16)) + [255]
+
+
+def write_range(folder, prefix, top_db, high=2e9):
+    """Gain tables that fall 0.2 dB a code from top_db, each with one pole at high."""
+    for code in SWEEP:
+        gain = band(100e3, high, top_db - 0.2 * code)
+        rows = "\n".join(f" {frequency:.6e} {value:.6e}" for frequency, value in zip(FREQUENCY, gain))
+        (folder / f"{prefix}_{code}.txt").write_text(" frequency gain\n" + rows + "\n")
+
+
+def test_high_range_names_carry_hi_before_the_unit():
+    assert high_name("gain_code0_db") == "gain_code0_hi_db"
+    assert high_name("dblinear_span_db") == "dblinear_span_hi_db"
+    assert high_name("bw_min_ghz") == "bw_min_hi_ghz"
+    assert high_name("window_first_code") == "window_first_hi_code"
+
+
+def test_both_ranges_keep_their_own_tables(tmp_path):
+    write_range(tmp_path, "front_ac", 8, high=2e9)
+    write_range(tmp_path, "front_hi", 14, high=1.5e9)
+    found = both_ranges(tmp_path)
+    assert found["gain_code0_db"] == pytest.approx(8, abs=0.05)
+    assert found["gain_code0_hi_db"] == pytest.approx(14, abs=0.05)
+    assert found["bw_min_ghz"] == pytest.approx(2, rel=0.03)
+    assert found["bw_min_hi_ghz"] == pytest.approx(1.5, rel=0.03)
+    assert found["dblinear_span_hi_db"] == pytest.approx(found["dblinear_span_db"], abs=0.05)
+
+
+def test_missing_high_range_fails(tmp_path, monkeypatch, capsys):
+    write_range(tmp_path, "front_ac", 8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert front_ac.main() == 1
+    assert "front_ac:" in capsys.readouterr().err
+
+
+def test_bench_prints_both_ranges(tmp_path, monkeypatch, capsys):
+    write_range(tmp_path, "front_ac", 8)
+    write_range(tmp_path, "front_hi", 14)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert front_ac.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_code0_db"]) == pytest.approx(8, abs=0.05)
+    assert float(printed["gain_code0_hi_db"]) == pytest.approx(14, abs=0.05)

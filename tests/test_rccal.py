@@ -113,6 +113,13 @@ def test_deck_body_holds_the_lane_circuit():
 def test_front_end_takes_the_corner_shape_unless_told():
     lines = bench.front_with_loads(Corner(), 0)
     assert "vsh0 sh0_s 0 dc 0" in lines and f"vsh1 sh1_s 0 dc {VDD}" in lines
-    assert any(line.startswith("xfront ") and " rst_n sh0 sh1 pk " in line for line in lines)
+    assert any(line.startswith("xfront ") and " rst_n sh0 sh1 range_hi pk " in line for line in lines)
     lines = bench.quiet_inputs(Corner(), shape=1)
     assert f"vsh0 sh0_s 0 dc {VDD}" in lines and "vsh1 sh1_s 0 dc 0" in lines
+
+
+def test_front_end_runs_the_low_range_unless_told():
+    lines = bench.front_with_loads(Corner(), 0)
+    assert "vrange range_s 0 dc 0" in lines and "rrange range_s range_hi 1k" in lines
+    lines = bench.front_with_loads(Corner(), 0, range_hi=1)
+    assert f"vrange range_s 0 dc {VDD}" in lines
