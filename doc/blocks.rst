@@ -12,13 +12,14 @@ levels above. They hold only instances and wire loads.
 Levels at the typical corner
 ----------------------------
 
-A swing is differential peak-to-peak. CM is the common-mode voltage.
+A swing is differential peak-to-peak. CM is the common-mode voltage, and a
+value in parentheses holds in the high gain range.
 
 ============================  ==================  ==================================
 Node                          CM                  Swing
 ============================  ==================  ==================================
 pads, VGA input               1.2 V (vcmref)      15 to 600 mVppd after the channel
-VGA output, pa1 input         1.52 V +-0.05 V     up to 300 mVppd
+VGA output, pa1 input         1.50 V (1.39 V)     up to 300 mVppd
 pa1 output, pa2 input         1.55 V +-0.05 V     up to 300 mVppd
 pa2 output, slicer input      1.55 V or lower     300 mVppd regulated
 clocks, codes, logic          0 to vdd            CMOS
@@ -53,8 +54,9 @@ term       inp inn vcm vdd vss                                    2 x 50 ohm to 
 vcmref     vcm vbn vdd vss                                        1.2 V, 100 ohm or less, 150 uA
 bias       vbn vbp vneg vdd vss                                   constant gm, start-up, 150 uA
 idac       c0 c1 c2 c3 c4 c5 c6 c7 vctrl vneg vdd vss             c7 is the MSB, code 0 is the highest gain
-vga        inp inn outp outn vctrl vneg vdd vss                   NEG, level shifter, two Gilbert cells
-pa         inp inn outp outn mute sh0 sh1 vbn vdd vss             pa1 and pa2, pa1 with mute at vss
+vga        inp inn outp outn vctrl vneg range_hi vdd vss          NEG, level shifter, two Gilbert cells, range legs
+pa         inp inn outp outn mute sh0 sh1 range_hi vbn vdd vss    pa1 and pa2, pa1 with mute at vss, pa2 with
+                                                                  range_hi at vss
 dcoc       inp inn outp outn hold pre_n vbn vdd vss               senses pa2, sinks into the VGA outputs
 pkdet      inp inn pk ref vbn vdd vss                             on pa2's output, threshold for the lane's stimulus
 pdcomp     pk ref clk out vdd vss                                 decides on clk rising, out changes after clk falls
@@ -72,7 +74,7 @@ while the clock is low and its stream changes just after CLK falls. Slicer B
 takes ``clk = ckb`` and ``rclk = vss``, so its latch is always transparent
 and its stream also changes just after CLK falls, with the same latch delay.
 
-The DCOC's Gm draws its tail current from the VGA outputs, about 100 uA a
+The DCOC's Gm draws its tail current from the VGA outputs, about 150 uA a
 side at balance, so the VGA's loads carry that current too.
 
 Trim code 32 is the middle of the slicer's trim range, and a higher code

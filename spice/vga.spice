@@ -44,7 +44,8 @@ xb2p outp mp sb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd
 xb2n outn mn sb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xta2 sa2 vcp vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xtb2 sb2 vcn vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-* With the DCOC's 0.1 mA a side the loads drop 0.27 to 0.29 V (vga_ac, tt).
+* With the DCOC's 0.15 mA a side the loads drop 0.30 V, and 0.41 V in the high range (front end,
+* op, tt).
 xrl2p vdd outp vss sky130_fd_pr__res_high_po_2p85 l=3.1
 xrl2n vdd outn vss sky130_fd_pr__res_high_po_2p85 l=3.1
 
