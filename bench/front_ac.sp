@@ -114,6 +114,9 @@ let level1 = supply*floor(kept/2)
 alter vsh0 dc = $&level0
 alter vsh1 dc = $&level1
 destroy all
+* Skip the direct Newton try: at ff_cold it overflowed the DCOC's xhigh_po bodies at code 20,
+* which voids the run, and gmin stepping reaches the same points.
+option noopiter
 * the low range's tables are front_ac_CODE.txt and the high range's front_hi_CODE.txt
 foreach range 0 1
 set tag = ac

@@ -95,3 +95,91 @@ degeneration, code 3 the most. rccal sees the same code, and its pdcomp
 gives the lane's rc_high with pd_high's timing: 1 when the replica is slower
 than its target at the present code (doc/design_notes.rst, Shaping trim and
 RC calibration).
+
+Gain range
+----------
+
+range_hi is CMOS from the logic, and 1.8 V selects the high gain range. The
+logic raises it during training when the AGC rails at code 0, so that weak
+lines at corners with low poly resistance still train. It switches three
+things, all on the kit's devices:
+
+* In the VGA, a leg beside each of the four tails on the tail's own gate
+  voltage, so A and B of a cell rise by the same share and the gain law keeps
+  its shape. The first cell's legs are as wide as its tails (40 um), the
+  second cell's are 0.6 of theirs (24 um). Each cell's two legs share a
+  32/0.15 source switch to vss. The legs are drawn at the outer ends of the
+  tail row in the tails' unit order, with the switches beyond them.
+* In pa1, a 64/0.15 switch beside each degeneration leg, which takes the
+  degeneration to about a fifth. The shelf's zero moves up and the shelf
+  flattens, so pa1 gives 1.4 to 2.1 dB more at 100 MHz and peaks less, and
+  the high range's bandwidth is lower than the low range's. pa2 ties the
+  port to vss.
+* Nothing in the DCOC. Its output tail is 300 uA in both ranges so that it
+  covers the high range's offset current.
+
+The low range's gain law is the one the lane was tuned on. At code 0 it
+lost 0.03 to 0.05 dB to the DCOC's larger current over the locked corners,
+and its spans (40.4 to 44.9 dB) and least bandwidths (1.52 to 1.66 GHz) are
+those of the last CI run.
+
+Front-end gain at 100 MHz from front_ac, on the extracted VGA with the other
+blocks as schematics:
+
+==========  ==========  =========  ========  ==========  =========  ========  =======
+Corner      Low range                        High range                       Step
+----------  -------------------------------  -------------------------------  -------
+\           Code 0      Span       Least bw  Code 0      Span       Least bw  Code 0
+==========  ==========  =========  ========  ==========  =========  ========  =======
+tt          17.92 dB    44.5 dB    1.61 GHz  22.45 dB    45.5 dB    1.36 GHz  4.53 dB
+ss_hot      17.97 dB    40.4 dB    1.59 GHz  22.90 dB    41.2 dB    1.38 GHz  4.93 dB
+ss_cold     18.24 dB    44.6 dB    1.66 GHz  23.34 dB    45.5 dB    1.42 GHz  5.10 dB
+ff_cold     18.46 dB    44.9 dB    1.52 GHz  22.57 dB    47.2 dB    1.28 GHz  4.11 dB
+ss_low_rc   11.57 dB    37.8 dB    1.47 GHz  16.44 dB    39.9 dB    1.26 GHz  4.87 dB
+ff_hot      14.83 dB    40.6 dB    1.61 GHz  19.73 dB    41.8 dB    1.38 GHz  4.90 dB
+ff_high_rc  FFHRLO      FFHRSPAN   FFHRBW    FFHRHI      FFHRSPANH  FFHRBWH   FFHRST
+==========  ==========  =========  ========  ==========  =========  ========  =======
+
+The step falls short of the 6.7 dB that ss_low_rc needs (doc/design_notes.rst,
+Gain range). The DCOC's closed-loop corner is 100 to 171 kHz in both ranges
+at every corner above.
+
+Least Vds - Vdsat over codes 0 to 255 in steps of 16 and 255, from the
+front end's operating points (schematic). The VGA's tails and legs, M4 and
+M5 are counted together as the VGA row.
+
+==========  =================  =================  =================  =================
+Corner      VGA                pa1's tail         pa2's tail         DCOC output tail
+----------  -----------------  -----------------  -----------------  -----------------
+\           Low      High      Low      High      Low      High      Low      High
+==========  =======  ========  =======  ========  =======  ========  =======  ========
+tt          163 mV   140 mV    282 mV   228 mV    358 mV   359 mV    615 mV   614 mV
+ss_hot      61 mV    61 mV     98 mV    54 mV     156 mV   158 mV    479 mV   478 mV
+ss_cold     209 mV   152 mV    293 mV   247 mV    360 mV   361 mV    602 mV   601 mV
+ff_cold     220 mV   212 mV    441 mV   377 mV    542 mV   543 mV    720 mV   719 mV
+ss_low_rc   62 mV    62 mV     -1 mV    -25 mV    8 mV     10 mV     378 mV   377 mV
+ff_hot      72 mV    72 mV     169 mV   126 mV    190 mV   191 mV    478 mV   477 mV
+ff_high_rc  219 mV   199 mV    465 mV   373 mV    634 mV   635 mV    777 mV   776 mV
+==========  =======  ========  =======  ========  =======  ========  =======  ========
+
+M4 at code 0 is the least of the VGA row in the low range at every corner
+but ss_cold, and it does not move with the range. Among the legs and tails
+alone the least is 70 mV (the first cell's A leg, ss_hot, code 0). pa1's and
+pa2's tails stay under 50 mV at ss_low_rc, where the bias's current rises as
+the poly falls.
+
+The DCOC's range and the in-use offset, from front_offset (20 samples, tt,
+extracted VGA), now with the high range's code 0 among the codes:
+
+=====================================  ==================  =========
+Figure                                 Worst of 20         Row
+=====================================  ==================  =========
+offset_inuse_mv                        0.80 mV (code 255)  2 mV max
+dcoc_range_left_ua                     128 uA (high, 0)    60 uA min
+swing_spread                           0.0138              0.0167 max
+=====================================  ==================  =========
+
+signoff/vga.toml passes (``signoff run signoff/vga.toml``): DRC and LVS of the
+drawn VGA with its range legs and switches, vga_dblinear at 40.4 dB or more
+at the four locked corners (extracted, low range), and the planted fault with
+the second cell's inputs crossed, caught by LVS.

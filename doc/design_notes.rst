@@ -962,6 +962,63 @@ Gain short with low passives
    code 0 (S = 254 mVppd at 60 mVppd). Attempts 2 and 3 were run on a hand
    edit of the extracted netlist and were not drawn.
 
+Gain range
+----------
+
+Range step short at ss_low_rc
+   The crossing needs 6.7 dB more at code 0 from the high range. Legs beside
+   the VGA's tails and a bypass of pa1's degeneration could not give that
+   within the headroom rows. Each attempt was run on a front-end deck of
+   operating points and 100 MHz gains at codes 0 and 255 (schematic, not
+   kept), and the one taken on front_ac as well.
+
+   ======= ==================================================== ========= ==========================
+   Attempt Change in the high range                             ss_low_rc  Why not taken
+                                                                code 0
+   ======= ==================================================== ========= ==========================
+   1       legs of 0.4 in both cells, one 16/0.15 switch         +3.4 dB   short, and pa1's tail
+           across pa1's sources                                            25 mV under Vdsat
+   2       legs of 0.6, a 24/0.15 switch from each source to     +4.1 dB   short
+           the tail, pa1's steering switch 3 times as wide
+   3       legs of 0.8                                           +4.7 dB   pa1's tail 0.5 mV over
+                                                                           Vdsat at ss_low_rc
+   4       first cell's legs 1.0, second cell's 0.6, bypass      +5.0 dB   taken (+4.9 dB on front_ac,
+           switches 64/0.15                                                extracted VGA)
+   5       first cell's legs 1.4                                 +5.3 dB   leg 49 mV over Vdsat at
+                                                                           ss_hot
+   6       pa1's tail a third larger (ntail=40)                  +0.1 dB   pa1's and pa2's tails out
+                                                                           of saturation
+   ======= ==================================================== ========= ==========================
+
+   A bypass across pa1's sources gave only 0.9 dB at 100 MHz, because the
+   degeneration capacitor already shorts much of the resistor there. The
+   second cell's legs lower pa1's input as well as raising its own gain, so
+   pa1's tail sets their share (54 mV over Vdsat at ss_hot with 0.6). The
+   first cell's input sits at the line's 1.2 V, so its share is set by its
+   own tail and legs. Tail current alone costs headroom in proportion to the
+   gain it gives. The rest of the step would need the code-0 current to come
+   from the constant-gm bias, whose current rises as the poly falls, and that
+   is the repair already named under Crossed corners. The lane at ss_low_rc
+   stays 1.8 dB short of the need in the high range.
+
+pa1's tail at ss_low_rc
+   pa1's tail was 10 mV over Vdsat at ss_low_rc, because its 40/0.15
+   steering switch dropped 79 mV at 1.5 mA. pa1 now takes wsw=160, which
+   brings the tail to 35 mV at code 0 and 59 mV without the DCOC's extra
+   current. At code 255, where the VGA's outputs sit lowest, it is 1 mV
+   under, and 25 mV under in the high range. The bias's current rises as
+   the poly falls at this crossing, and every bias-referenced tail loses
+   margin with it (pa2's tail keeps 8 to 19 mV there and was not changed).
+   At the locked corners pa1's tail keeps 54 mV or more (ss_hot, high range,
+   code 176).
+
+DCOC range at the high gain
+   The legs raise the VGA's offset current, and with the 200 uA output tail
+   one sample of front_offset left only 50 uA of range at the high range's
+   code 0 (tt). A 300 uA tail leaves 128 uA or more in every sample. It
+   lowers the VGA's outputs by another 25 mV (tt) and moves the DCOC's corner from
+   91 to 118 kHz at ss_hot (front_ac).
+
 Planted faults
 --------------
 

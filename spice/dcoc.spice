@@ -29,7 +29,8 @@ xspy yp pre_n yn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 
 * integrating capacitors, 0.52 pF a side
 * The integrator gives 1/(s R C) from pa2's output to the limiter's, and the output pair and the
-* PAs give about 1.5 back, so the closed-loop corner is 102 kHz (front_ac, tt).
+* PAs give about 2 back, so the closed-loop corner is 132 kHz with the 300 uA output tail
+* (front_ac, tt).
 xcfp gp yn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcfn gn yp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 

@@ -23,7 +23,7 @@ xm7 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 
 * first Gilbert cell
 * LVT pairs because the input sits at 1.2 V. The tail under them keeps 0.44 V
-* against a vdsat of 0.23 V at code 0 (tt).
+* against a vdsat of 0.23 V at code 0 in the low range (tt).
 xa1p mn inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xa1n mp inn sa1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xb1p mp inp sb1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -54,8 +54,9 @@ xrl2n vdd outn vss sky130_fd_pr__res_high_po_2p85 l=3.1
 * same share and the gain law keeps its shape. The first cell takes legs as wide as its tails,
 * because its input sits at the line's 1.2 V and its tail keeps about 70 mV over Vdsat with them
 * at ss_hot. The second cell's legs are 0.6 of its tails, because their current also lowers pa1's
-* input and pa1's tail keeps about 80 mV at ss_hot. Each cell's two legs share one source switch,
-* whose drop (13 to 26 mV) is the same at every code because the legs' sum is.
+* input and pa1's tail keeps 54 mV at ss_hot. Each cell's two legs share one source switch,
+* whose drop (11 to 26 mV over the corners) hardly moves with the code, because the legs' sum
+* hardly does.
 xla1 sa1 vcp ls1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xlb1 sb1 vcn ls1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xsw1 ls1 range_hi vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
