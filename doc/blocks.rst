@@ -137,18 +137,18 @@ ss_cold     18.24 dB    44.6 dB    1.66 GHz  23.34 dB    45.5 dB    1.42 GHz  5.
 ff_cold     18.46 dB    44.9 dB    1.52 GHz  22.57 dB    47.2 dB    1.28 GHz  4.11 dB
 ss_low_rc   11.57 dB    37.8 dB    1.47 GHz  16.44 dB    39.9 dB    1.26 GHz  4.87 dB
 ff_hot      14.83 dB    40.6 dB    1.61 GHz  19.73 dB    41.8 dB    1.38 GHz  4.90 dB
-ff_high_rc  FFHRLO      FFHRSPAN   FFHRBW    FFHRHI      FFHRSPANH  FFHRBWH   FFHRST
+ff_high_rc  23.69 dB    32.1 dB    1.91 GHz  28.14 dB    36.2 dB    1.58 GHz  4.45 dB
 ==========  ==========  =========  ========  ==========  =========  ========  =======
 
 The step falls short of the 6.7 dB that ss_low_rc needs (doc/design_notes.rst,
-Gain range). The DCOC's closed-loop corner is 100 to 171 kHz in both ranges
-at every corner above.
+Gain range). The DCOC's closed-loop corner is 97 to 171 kHz in both ranges
+at every corner above, against 74 to 132 kHz with its 200 uA tail.
 
 Least Vds - Vdsat over codes 0 to 255 in steps of 16 and 255, from the
 front end's operating points (schematic). The VGA's tails and legs, M4 and
 M5 are counted together as the VGA row.
 
-==========  =================  =================  =================  =================
+==========  =======  ========  =======  ========  =======  ========  =======  ========
 Corner      VGA                pa1's tail         pa2's tail         DCOC output tail
 ----------  -----------------  -----------------  -----------------  -----------------
 \           Low      High      Low      High      Low      High      Low      High
