@@ -114,8 +114,8 @@ let level1 = supply*floor(kept/2)
 alter vsh0 dc = $&level0
 alter vsh1 dc = $&level1
 destroy all
-* Skip the direct Newton try: at ff_cold it overflowed the DCOC's xhigh_po bodies at code 20,
-* which voids the run, and gmin stepping reaches the same points.
+* The direct Newton try is skipped, because at ff_cold it overflowed the DCOC's xhigh_po bodies
+* at code 20 and voided the run. gmin stepping reaches the same points (tt, identical figures).
 option noopiter
 * the low range's tables are front_ac_CODE.txt and the high range's front_hi_CODE.txt
 foreach range 0 1
