@@ -112,9 +112,9 @@ things, all on the kit's devices:
   tail row in the tails' unit order, with the switches beyond them.
 * In pa1, a 64/0.15 switch beside each degeneration leg, which takes the
   degeneration to about a fifth. The shelf's zero moves up and the shelf
-  flattens, so pa1 gives 1.4 to 2.1 dB more at 100 MHz and peaks less, and
-  the high range's bandwidth is lower than the low range's. pa2 ties the
-  port to vss.
+  flattens, so pa1 gives 1.4 to 2.1 dB more at 100 MHz (tt, ss_low_rc and
+  ff_cold, schematic) and peaks less, and the high range's bandwidth is
+  lower than the low range's. pa2 ties the port to vss.
 * Nothing in the DCOC. Its output tail is 300 uA in both ranges so that it
   covers the high range's offset current.
 
