@@ -60,10 +60,8 @@ rsh1 sh1_s sh1 1k
 vrange range_s 0 dc 0
 rrange range_s range_hi 1k
 
-* range_hi is driven in both states. On a lane without the range_hi port (after sh1) it ends
-* here, and both states give the same operating point.
 xlane inp inn clkp clkn rst_n c0 c1 c2 c3 c4 c5 c6 c7 ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5
-+ sh0 sh1 pa_mute d0 d1 d2 d3 d4 d5 d6 d7 clk250 pd_high rc_high vdd 0 lane
++ sh0 sh1 range_hi pa_mute d0 d1 d2 d3 d4 d5 d6 d7 clk250 pd_high rc_high vdd 0 lane
 
 * the logic's inputs
 cd0 d0 0 5f

@@ -402,9 +402,8 @@ ff_high_rc  idac xtail                 120 mV      222 mV       120 mV
 
 At ss_low_rc pa2's tail (12 mV), pkdet's error-amplifier tail xnt (16 mV) and
 the slicers' trim reference xmb0 (29 mV) are also under 50 mV. The crossings
-
 are reported, not judged.
-=======
+
 Gain range
 ----------
 

@@ -11,7 +11,6 @@ from .bench import CODE_BITS, IDLE, SENT_BITS, TRIM_BITS, UI
 
 LEAST_BITS = 127
 SKIP = 10                    # bits before the eye is read
-RANGE_HI = 0                 # gain range that the lane runs in, until the logic's training reports it
 
 LANE_PORTS = ("inp inn clkp clkn rst_n " + " ".join(f"c{bit}" for bit in range(CODE_BITS)) + " "
               + " ".join(f"ta{bit}" for bit in range(TRIM_BITS)) + " " + " ".join(f"tb{bit}" for bit in range(TRIM_BITS))
@@ -109,11 +108,12 @@ def main():
     lane_model = model.run_for_lane(corner)
     prediction = lane_model.prediction
     data, victim_bits, seconds = run_lane(corner, lane_model.code, lane_model.trims, prediction.delay,
-                                          lane_model.clock_delay, RANGE_HI)
+                                          lane_model.clock_delay, lane_model.range)
     results, slicer, eye_delay = figures(corner, data, victim_bits)
     results |= {"eye_agreement_pct": agreement(prediction.eye, results["eye_height_mv"] / 1e3),
                 "predicted_eye_mv": prediction.eye * 1e3, "predicted_swing_mvppd": prediction.swing * 1e3,
-                "agc_code": lane_model.code, "trim_a": lane_model.trims[0], "trim_b": lane_model.trims[1],
+                "agc_code": lane_model.code, "gain_range": lane_model.range, "trim_a": lane_model.trims[0],
+                "trim_b": lane_model.trims[1],
                 "sample_delay_ps": prediction.delay * 1e12, "clock_delay_ps": lane_model.clock_delay * 1e12,
                 "flip_mvppd": lane_model.params["detector"]["flip_mvppd"], "lane_cpu_s": seconds,
                 "lane_cpu_s_per_ui": seconds / ((SENT_BITS + 12) * UI + IDLE) * UI}

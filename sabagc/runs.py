@@ -80,7 +80,7 @@ def responses(corner, code, range_hi=0):
                  f"wrdata line{line}.txt hr hi", "destroy all",
                  f"alter vl{line}p acmag = 0", f"alter vl{line}n acmag = 0"]
     body.append(".endc")
-    name = f"response{code}"
+    name = f"response{code}" + ("_hi" if range_hi else "")
     corner.run(name, "line to slicer responses", "\n".join(body))
     found = {}
     for line in (2, 1, 3):
@@ -470,7 +470,7 @@ def noise(corner, code, range_hi=0):
         ".control", "noise v(sp,sn) vl2p dec 20 1meg 10g", "setplot noise2",
         'echo "total $&onoise_total"', ".endc"]
     # KLU gives wrong .noise results, so this run takes the sparse solver
-    log = corner.run("noise", "noise at the slicer input", "\n".join(body), options=".options sparse")
+    log = corner.run("noise_hi" if range_hi else "noise", "noise at the slicer input", "\n".join(body), options=".options sparse")
     found = re.search(r"^total (\S+)", log, re.M)
     if not found:
         raise RunError("the noise run gave no total")
