@@ -7,6 +7,7 @@
 // Every step is pipelined to a few gate delays: the majority and the period end are registered a cycle
 // ahead, the step goes through the accumulator in three cycles (low half, high half, saturation) and the
 // settling window in three more, so agc_code follows a decision by three cycles and settled by six.
+// A blanking written at or above the update period is held at half the period.
 `default_nettype none
 
 module agc_loop (
@@ -26,7 +27,10 @@ module agc_loop (
   input  wire logic [3:0] run_limit,       // equal fine decisions that restart the coarse search
   output logic      [7:0] code,
   output logic            settled,
-  output logic            fine
+  output logic            fine,
+  output logic            decided,         // a step entered the accumulator
+  output logic            decided_up,
+  output logic      [7:0] blank          // blanking in use
 );
 
   logic [11:0] acc;
@@ -58,6 +62,8 @@ module agc_loop (
   logic [7:0]  span_low, span_high;
 
   assign code = acc[11:4];
+  assign decided    = low_pending;
+  assign decided_up = step_up;
 
   // update and decision, on the counts registered a cycle ahead; an update waits for the accumulator
   assign period = fine ? fine_period : coarse_period;
@@ -67,6 +73,15 @@ module agc_loop (
   assign to_fine    = !fine && have_last && majority != last_decision;
   assign to_coarse  = fine && majority == last_decision && run_due;
   assign window_end = window_due;
+
+  // A blanking at or above the period would leave nothing to observe, so every decision would ask for
+  // more gain. It is registered here to keep the compare off the observation path.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      blank <= 8'd16;
+    else
+      blank <= blank_words >= period ? {1'b0, period[7:1]} : blank_words;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -139,7 +154,7 @@ module agc_loop (
     end else begin
       // observe after the blanking time; words moves only on word_tick, so the period end
       // registered in the cycle between two ticks is current at the next one
-      if (words == blank_words)
+      if (words == blank)
         observing <= 1'b1;
       if (observing && looks != '1) begin
         looks <= looks + 10'd1;

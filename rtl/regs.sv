@@ -16,7 +16,9 @@ module regs (
   output logic             code_override_en,
   output logic             trim_override_en,
   output logic             shape_override_en,
+  output logic             range_override_en,
   output logic      [7:0]  code_override,
+  output logic             range_override,
   output logic      [5:0]  trim_a_override,
   output logic      [5:0]  trim_b_override,
   output logic      [1:0]  shape_override,
@@ -31,10 +33,13 @@ module regs (
   output logic      [3:0]  run_limit,
   output logic      [15:0] cal_limit,
   output logic      [15:0] agc_limit,
+  output logic      [15:0] range_wait,
+  output logic      [15:0] los_wait,
 
   // status and counters
   input  wire logic [15:0] status,
   input  wire logic [7:0]  agc_code,
+  input  wire logic        gain_range,
   input  wire logic [5:0]  cal_trim_a,
   input  wire logic [5:0]  cal_trim_b,
   input  wire logic [1:0]  rc_shape,
@@ -58,6 +63,8 @@ module regs (
   localparam logic [4:0] CAL_LIMIT      = 5'h08;
   localparam logic [4:0] AGC_LIMIT      = 5'h09;
   localparam logic [4:0] SHAPE_OVERRIDE = 5'h0A;
+  localparam logic [4:0] RANGE_WAIT     = 5'h0B;
+  localparam logic [4:0] LOS_WAIT       = 5'h0C;
   localparam logic [4:0] STATUS         = 5'h10;
   localparam logic [4:0] AGC_CODE       = 5'h11;
   localparam logic [4:0] CAL_TRIMS      = 5'h12;
@@ -68,7 +75,7 @@ module regs (
   localparam logic [4:0] RC_SHAPE       = 5'h17;
 
   // one-hot read select, in the order of the map
-  logic [18:0] read_select;
+  logic [20:0] read_select;
   logic [15:0] read_data;
 
   // bus inputs
@@ -88,11 +95,13 @@ module regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       restart           <= 1'b0;
-      counter_clear <= 1'b0;
+      counter_clear     <= 1'b0;
       code_override_en  <= 1'b0;
       trim_override_en  <= 1'b0;
       shape_override_en <= 1'b0;
+      range_override_en <= 1'b0;
       code_override     <= 8'd128;
+      range_override    <= 1'b0;
       trim_a_override   <= 6'd32;
       trim_b_override   <= 6'd32;
       shape_override    <= 2'd0;
@@ -107,6 +116,8 @@ module regs (
       run_limit         <= 4'd12;
       cal_limit         <= 16'd2048;
       agc_limit         <= 16'd8192;
+      range_wait        <= 16'd1536;
+      los_wait          <= 16'd1024;
     end else begin
       restart       <= 1'b0;
       counter_clear <= 1'b0;
@@ -118,8 +129,12 @@ module regs (
             code_override_en  <= wdata_q[2];
             trim_override_en  <= wdata_q[3];
             shape_override_en <= wdata_q[4];
+            range_override_en <= wdata_q[5];
           end
-          CODE_OVERRIDE: code_override <= wdata_q[7:0];
+          CODE_OVERRIDE: begin
+            code_override  <= wdata_q[7:0];
+            range_override <= wdata_q[8];
+          end
           TRIM_OVERRIDE: begin
             trim_a_override <= wdata_q[5:0];
             trim_b_override <= wdata_q[13:8];
@@ -142,6 +157,8 @@ module regs (
           CAL_LIMIT: cal_limit <= wdata_q;
           AGC_LIMIT: agc_limit <= wdata_q;
           SHAPE_OVERRIDE: shape_override <= wdata_q[1:0];
+          RANGE_WAIT: range_wait <= wdata_q;
+          LOS_WAIT: los_wait <= wdata_q;
           default: ;
         endcase
       end
@@ -165,19 +182,22 @@ module regs (
       read_select[ 8] <= reg_addr == CAL_LIMIT;
       read_select[ 9] <= reg_addr == AGC_LIMIT;
       read_select[10] <= reg_addr == SHAPE_OVERRIDE;
-      read_select[11] <= reg_addr == STATUS;
-      read_select[12] <= reg_addr == AGC_CODE;
-      read_select[13] <= reg_addr == CAL_TRIMS;
-      read_select[14] <= reg_addr == SETTLE_WORDS;
-      read_select[15] <= reg_addr == ERRORS;
-      read_select[16] <= reg_addr == BITS_LOW;
-      read_select[17] <= reg_addr == BITS_HIGH;
-      read_select[18] <= reg_addr == RC_SHAPE;
+      read_select[11] <= reg_addr == RANGE_WAIT;
+      read_select[12] <= reg_addr == LOS_WAIT;
+      read_select[13] <= reg_addr == STATUS;
+      read_select[14] <= reg_addr == AGC_CODE;
+      read_select[15] <= reg_addr == CAL_TRIMS;
+      read_select[16] <= reg_addr == SETTLE_WORDS;
+      read_select[17] <= reg_addr == ERRORS;
+      read_select[18] <= reg_addr == BITS_LOW;
+      read_select[19] <= reg_addr == BITS_HIGH;
+      read_select[20] <= reg_addr == RC_SHAPE;
     end
   end
 
-  assign read_data = ({16{read_select[ 0]}} & {11'd0, shape_override_en, trim_override_en, code_override_en, 2'd0}) |
-                     ({16{read_select[ 1]}} & {8'd0, code_override}) |
+  assign read_data = ({16{read_select[ 0]}} & {10'd0, range_override_en, shape_override_en, trim_override_en,
+                                                 code_override_en, 2'd0}) |
+                     ({16{read_select[ 1]}} & {7'd0, range_override, code_override}) |
                      ({16{read_select[ 2]}} & {2'd0, trim_b_override, 2'd0, trim_a_override}) |
                      ({16{read_select[ 3]}} & bias_wait) |
                      ({16{read_select[ 4]}} & {8'd0, agc_start}) |
@@ -187,14 +207,16 @@ module regs (
                      ({16{read_select[ 8]}} & cal_limit) |
                      ({16{read_select[ 9]}} & agc_limit) |
                      ({16{read_select[10]}} & {14'd0, shape_override}) |
-                     ({16{read_select[11]}} & status) |
-                     ({16{read_select[12]}} & {8'd0, agc_code}) |
-                     ({16{read_select[13]}} & {2'd0, cal_trim_b, 2'd0, cal_trim_a}) |
-                     ({16{read_select[14]}} & settle_words) |
-                     ({16{read_select[15]}} & error_count) |
-                     ({16{read_select[16]}} & bit_count[15:0]) |
-                     ({16{read_select[17]}} & bit_count[31:16]) |
-                     ({16{read_select[18]}} & {14'd0, rc_shape});
+                     ({16{read_select[11]}} & range_wait) |
+                     ({16{read_select[12]}} & los_wait) |
+                     ({16{read_select[13]}} & status) |
+                     ({16{read_select[14]}} & {7'd0, gain_range, agc_code}) |
+                     ({16{read_select[15]}} & {2'd0, cal_trim_b, 2'd0, cal_trim_a}) |
+                     ({16{read_select[16]}} & settle_words) |
+                     ({16{read_select[17]}} & error_count) |
+                     ({16{read_select[18]}} & bit_count[15:0]) |
+                     ({16{read_select[19]}} & bit_count[31:16]) |
+                     ({16{read_select[20]}} & {14'd0, rc_shape});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

@@ -1,5 +1,5 @@
-// sabagc lane logic: bring-up sequence, slicer offset calibration, shaping-code search, AGC loop, word gearbox
-// and PRBS7 checker.
+// sabagc lane logic: bring-up sequence, slicer offset calibration, shaping-code search, AGC loop with its
+// gain range and loss-of-signal flag, word gearbox and PRBS7 checker.
 // Everything runs on clk250 with a word strobe every second cycle. rst_n is asserted asynchronously and
 // released through a two-flop synchroniser, and its release starts the sequencer.
 `default_nettype none
@@ -11,6 +11,7 @@ module sabagc_logic (
   input  wire logic        pd_high,
   input  wire logic        rc_high,
   output logic      [7:0]  agc_code,
+  output logic             gain_range,
   output logic      [5:0]  trim_a,
   output logic      [5:0]  trim_b,
   output logic             pa_mute,
@@ -26,7 +27,8 @@ module sabagc_logic (
   output logic             cal_timeout,
   output logic             agc_settled,
   output logic             agc_timeout,
-  output logic             prbs_lock
+  output logic             prbs_lock,
+  output logic             los
 );
 
   logic [1:0]  release_sync;
@@ -36,18 +38,20 @@ module sabagc_logic (
   logic        pd_q;
   logic        rc_q;
 
-  logic        restart, counter_clear, code_override_en, trim_override_en, shape_override_en;
+  logic        restart, counter_clear, code_override_en, trim_override_en, shape_override_en, range_override_en;
+  logic        range_override;
   logic [1:0]  shape_override;
   logic [7:0]  code_override, agc_start, coarse_period, fine_period, coarse_step, fine_step, blank_words;
   logic [5:0]  trim_a_override, trim_b_override;
   logic [3:0]  settle_updates, run_limit;
-  logic [15:0] bias_wait, cal_limit, agc_limit;
+  logic [15:0] bias_wait, cal_limit, agc_limit, range_wait, los_wait;
 
   logic        cal_start, cal_done, cal_fail_a, cal_fail_b;
   logic [5:0]  cal_trim_a, cal_trim_b;
-  logic        agc_load, agc_run, agc_fine;
-  logic [7:0]  loop_code;
-  logic        bias_done, cal_finished;
+  logic        agc_load, agc_run, agc_fine, agc_hold, decided, decided_up;
+  logic [7:0]  loop_code, blank;
+  logic        loop_range, range_out;
+  logic        cal_finished;
   logic [1:0]  search_shape;
   logic        shape_done;
   logic [2:0]  step;
@@ -97,7 +101,6 @@ module sabagc_logic (
     .agc_load     (agc_load),
     .agc_run      (agc_run),
     .ready        (trained),
-    .bias_done    (bias_done),
     .cal_finished (cal_finished),
     .cal_fail     (cal_fail),
     .cal_timeout  (cal_timeout),
@@ -127,11 +130,28 @@ module sabagc_logic (
     .done    (shape_done)
   );
 
+  range_ctl u_range_ctl (
+    .clk           (clk250),
+    .rst_n         (reset_n),
+    .word_tick     (word_tick),
+    .restart       (restart),
+    .sequence_load (agc_load),
+    .training      (agc_run && !trained),
+    .forced        (range_override_en || code_override_en),
+    .decided       (decided),
+    .decided_up    (decided_up),
+    .code          (agc_code),
+    .blank         (blank),
+    .range_wait    (range_wait),
+    .gain_range    (loop_range),
+    .hold          (agc_hold)
+  );
+
   agc_loop u_agc_loop (
     .clk            (clk250),
     .rst_n          (reset_n),
     .word_tick      (word_tick),
-    .load           (agc_load),
+    .load           (agc_hold),
     .run            (agc_run),
     .pd_high        (pd_q),
     .start_code     (agc_start),
@@ -144,7 +164,20 @@ module sabagc_logic (
     .run_limit      (run_limit),
     .code           (loop_code),
     .settled        (agc_settled),
-    .fine           (agc_fine)
+    .fine           (agc_fine),
+    .decided        (decided),
+    .decided_up     (decided_up),
+    .blank          (blank)
+  );
+
+  los_detect u_los_detect (
+    .clk       (clk250),
+    .rst_n     (reset_n),
+    .word_tick (word_tick),
+    .ready     (trained),
+    .code      (agc_code),
+    .los_wait  (los_wait),
+    .los       (los)
   );
 
   gearbox u_gearbox (
@@ -169,30 +202,33 @@ module sabagc_logic (
   );
 
   // codes to the front end
-  assign code_out = code_override_en ? code_override : loop_code;
+  assign code_out  = code_override_en ? code_override : loop_code;
+  assign range_out = range_override_en ? range_override : loop_range;
 
   // The controls leave from flops, so the port paths are clock to output alone. shape resets to 0
   // and takes the search's first code at the first edge after release, because a set-type flop's
   // clock to Q is about 0.4 ns longer at the slow corner and made shape the worst path there.
   always_ff @(posedge clk250 or negedge reset_n) begin
     if (!reset_n) begin
-      agc_code <= 8'd128;
-      trim_a   <= 6'd32;
-      trim_b   <= 6'd32;
-      pa_mute  <= 1'b0;
-      shape    <= 2'd0;
-      ready    <= 1'b0;
+      agc_code   <= 8'd128;
+      gain_range <= 1'b0;
+      trim_a     <= 6'd32;
+      trim_b     <= 6'd32;
+      pa_mute    <= 1'b0;
+      shape      <= 2'd0;
+      ready      <= 1'b0;
     end else begin
-      agc_code <= code_out;
-      trim_a   <= trim_override_en ? trim_a_override : cal_trim_a;
-      trim_b   <= trim_override_en ? trim_b_override : cal_trim_b;
-      pa_mute  <= mute;
-      shape    <= shape_override_en ? shape_override : search_shape;
-      ready    <= trained;
+      agc_code   <= code_out;
+      gain_range <= range_out;
+      trim_a     <= trim_override_en ? trim_a_override : cal_trim_a;
+      trim_b     <= trim_override_en ? trim_b_override : cal_trim_b;
+      pa_mute    <= mute;
+      shape      <= shape_override_en ? shape_override : search_shape;
+      ready      <= trained;
     end
   end
 
-  assign status = {1'b0, shape_done, step, agc_fine, cal_fail_b, cal_fail_a, cal_finished, bias_done,
+  assign status = {range_out, shape_done, step, agc_fine, cal_fail_b, cal_fail_a, cal_finished, los,
                    prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, trained};
 
   regs u_regs (
@@ -207,7 +243,9 @@ module sabagc_logic (
     .code_override_en  (code_override_en),
     .trim_override_en  (trim_override_en),
     .shape_override_en (shape_override_en),
+    .range_override_en (range_override_en),
     .code_override     (code_override),
+    .range_override    (range_override),
     .trim_a_override   (trim_a_override),
     .trim_b_override   (trim_b_override),
     .shape_override    (shape_override),
@@ -222,8 +260,11 @@ module sabagc_logic (
     .run_limit         (run_limit),
     .cal_limit         (cal_limit),
     .agc_limit         (agc_limit),
+    .range_wait        (range_wait),
+    .los_wait          (los_wait),
     .status            (status),
     .agc_code          (code_out),
+    .gain_range        (range_out),
     .cal_trim_a        (cal_trim_a),
     .cal_trim_b        (cal_trim_b),
     .rc_shape          (search_shape),

@@ -23,7 +23,6 @@ module sequencer (
   output logic             agc_load,
   output logic             agc_run,
   output logic             ready,
-  output logic             bias_done,
   output logic             cal_finished,
   output logic             cal_fail,
   output logic             cal_timeout,
@@ -89,7 +88,6 @@ module sequencer (
       words        <= '0;
       cal_started  <= 1'b0;
       cal_start    <= 1'b0;
-      bias_done    <= 1'b0;
       cal_finished <= 1'b0;
       cal_fail     <= 1'b0;
       cal_timeout  <= 1'b0;
@@ -100,7 +98,6 @@ module sequencer (
       words        <= '0;
       cal_started  <= 1'b0;
       cal_start    <= 1'b0;
-      bias_done    <= 1'b0;
       cal_finished <= 1'b0;
       cal_fail     <= 1'b0;
       cal_timeout  <= 1'b0;
@@ -119,7 +116,6 @@ module sequencer (
             else
               state <= CAL;
             words     <= '0;
-            bias_done <= 1'b1;
           end
 
         CAL: begin

@@ -15,6 +15,7 @@ CODES = 256
 TRIMS = 64
 CM_TAU_NS = 3000.0           # coupling network, charged from zero at rst_n release
 ERROR_BIT = 3                # bit flipped in a word's first byte by an injected error
+RANGE_OFFSET_RATIO = 1.45    # the VGA's offset current in the high range over the low range's
 
 
 class PlantError(ValueError):
@@ -82,6 +83,7 @@ def check(params, source="plant parameters"):
     _rising(codes, "[swing] codes", source)
     if codes[0] != 0 or codes[-1] != CODES - 1 or any(b - a > 8 for a, b in zip(codes, codes[1:])):
         raise PlantError(f"{source}: [swing] codes must run from 0 to 255 with no gap above 8")
+    _numbers(params, "swing", "range_step_db", source, count=len(codes), low=0)
     lines = _numbers(params, "swing", "line_mvppd", source, low=0)
     _rising(lines, "[swing] line_mvppd", source)
     swings = _rows(params, "swing", "s_mvppd", len(lines), len(codes), source)
@@ -108,15 +110,17 @@ def check(params, source="plant parameters"):
     _numbers(params, "front", "offset_limit_mv", source, low=0)
 
 
-def swing_table(params, line_mvppd):
-    """S in mVppd at every code for one line swing, before the common-mode factor.
+def swing_table(params, line_mvppd, gain_range=0):
+    """S in mVppd at every code for one line swing and gain range, before the common-mode factor.
 
     Linear in code and in log(line swing) inside the table. Below its least line swing the lowest row
     scales with the swing (the front end is linear there), and above its largest there is no figure.
+    The high range is the low range's table raised by range_step_db, interpolated in dB between codes.
     """
     codes = params["swing"]["codes"]
     lines = params["swing"]["line_mvppd"]
-    rows = [np.interp(np.arange(CODES), codes, row) for row in params["swing"]["s_mvppd"]]
+    scale = 10 ** (np.interp(np.arange(CODES), codes, params["swing"]["range_step_db"]) / 20) if gain_range else 1.0
+    rows = [scale * np.interp(np.arange(CODES), codes, row) for row in params["swing"]["s_mvppd"]]
     if line_mvppd <= 0:
         raise PlantError(f"line swing {line_mvppd} mVppd must be positive")
     if line_mvppd > lines[-1] * (1 + 1e-9):
@@ -235,16 +239,17 @@ def regulated_swing(params, line_mvppd):
     return (low + high) / 2
 
 
-def least_regulated_swing(params):
-    """Least line swing that code 0 brings up to the flip point."""
+def least_regulated_swing(params, gain_range=1):
+    """Least line swing that code 0 brings up to the flip point, by default in the high range, the least
+    that the lane can train at."""
     flip = params["detector"]["flip_mvppd"]
     top = params["swing"]["line_mvppd"][-1]
-    if swing_table(params, top)[0] < flip:
+    if swing_table(params, top, gain_range)[0] < flip:
         raise PlantError("code 0 does not reach the flip point at the largest line swing")
     low, high = 1e-3, top
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if swing_table(params, middle)[0] >= flip:
+        if swing_table(params, middle, gain_range)[0] >= flip:
             high = middle
         else:
             low = middle
@@ -255,7 +260,8 @@ class Plant:
     """The lane around the logic: step() takes the logic's outputs of one cycle and gives the next data and pd_high."""
 
     def __init__(self, params, line_mvppd=None, schedule=None, slicer_offset_mv=(0.0, 0.0),
-                 front_offset_raw_mv=0.0, errors_at_words=(), garbage=False, seed=1, cm_tau_ns=CM_TAU_NS):
+                 front_offset_raw_mv=0.0, errors_at_words=(), garbage=False, seed=1, cm_tau_ns=CM_TAU_NS,
+                 range_offset_ratio=RANGE_OFFSET_RATIO):
         check(params)
         if (line_mvppd is None) == (schedule is None):
             raise PlantError("give either a line swing or a schedule")
@@ -263,7 +269,8 @@ class Plant:
         self.schedule = sorted((int(word), float(line)) for word, line in (schedule or [(0, line_mvppd)]))
         if self.schedule[0][0] != 0:
             raise PlantError("a schedule starts at word 0")
-        self._tables = {line: swing_table(params, line).tolist() for _, line in self.schedule}
+        self._tables = {line: [swing_table(params, line, gain_range).tolist() for gain_range in (0, 1)]
+                        for _, line in self.schedule}
 
         detector = params["detector"]
         self.flip = hold_threshold(params)
@@ -277,15 +284,16 @@ class Plant:
         self._thresholds = [[threshold_mv(params, name, trim, extra) for trim in range(TRIMS)]
                             for name, extra in zip("ab", self.slicer_offset)]
 
+        # the DCOC's settled correction in each range; the VGA's offset current rises in the high range
         gain = params["dcoc"]["loop_gain"]
-        self.raw_offset = float(front_offset_raw_mv)
-        self.settled_correction = self.raw_offset * gain / (1.0 + gain)
+        self.raw_offsets = (float(front_offset_raw_mv), float(front_offset_raw_mv) * float(range_offset_ratio))
+        self.settled_corrections = tuple(raw * gain / (1.0 + gain) for raw in self.raw_offsets)
         tau_ns = 1e6 / (2 * math.pi * params["dcoc"]["corner_khz"])
         self.dcoc = 1.0 - math.exp(-CYCLE_NS / tau_ns)
         self.cm_tau = float(cm_tau_ns)
 
         bits = prbs(7, BITS * ENVELOPE_CYCLES)
-        self._bytes = [sum(bits[BITS * k + i] << i for i in range(BITS)) for k in range(ENVELOPE_CYCLES)]
+        self._bits = [bits[BITS * k:BITS * (k + 1)] for k in range(ENVELOPE_CYCLES)]
         self.errors_at_words = set(int(word) for word in errors_at_words)
         self.garbage_from = None if garbage is False else (0 if garbage is True else int(garbage))
         self._rng = np.random.default_rng(seed)
@@ -293,6 +301,7 @@ class Plant:
         self._random_bytes = []
 
         self.cycle = -1
+        self.gain_range = 0
         self.released = None
         self.correction = 0.0
         self.h = 0.0
@@ -328,17 +337,23 @@ class Plant:
         return 1.0 - math.exp(-time_ns / self.cm_tau) if time_ns < 40 * self.cm_tau else 1.0
 
     def swing(self, code):
-        """Regulated swing S now at a code, common-mode factor included."""
-        return self._table[code] * self.cm_factor()
+        """Regulated swing S now at a code in the present range, common-mode factor included."""
+        return self._table[self.gain_range][code] * self.cm_factor()
+
+    @property
+    def raw_offset(self):
+        """Front-end offset at the slicer input ahead of the DCOC, in the present range."""
+        return self.raw_offsets[self.gain_range]
 
     @property
     def offset_mv(self):
         """Front-end offset at the slicer input after the DCOC."""
         return self.raw_offset - self.correction
 
-    def step(self, agc_code, trim_a, trim_b, pa_mute, rst_n, shape=0):
+    def step(self, agc_code, trim_a, trim_b, pa_mute, rst_n, shape=0, gain_range=0):
         """One clk250 cycle: the logic's outputs in, (data, pd_high, rc_high) for the next rising edge out."""
         self.cycle += 1
+        self.gain_range = 1 if gain_range else 0
         if not rst_n:
             self.released = None
             self.correction = 0.0
@@ -357,7 +372,7 @@ class Plant:
 
         # DCOC, held in mute
         if not pa_mute:
-            self.correction += (self.settled_correction - self.correction) * self.dcoc
+            self.correction += (self.settled_corrections[self.gain_range] - self.correction) * self.dcoc
         offset = self.raw_offset - self.correction
 
         # peak detector and pdcomp
@@ -369,10 +384,11 @@ class Plant:
         self.h = hold_step(self.h, peak, self.attack, self.droop)
         self.pd_high = 1 if self.h > self.flip else 0
 
-        # slicer decisions
+        # slicer decisions: pa2's mute output in mute, and in use each bit at +S/2 or -S/2 on the offset
+        # left by the DCOC, against each slicer's trimmed threshold
+        threshold_a = self._thresholds[0][trim_a]
+        threshold_b = self._thresholds[1][trim_b]
         if pa_mute:
-            threshold_a = self._thresholds[0][trim_a]
-            threshold_b = self._thresholds[1][trim_b]
             data = 0
             for bit in range(BITS):
                 level = self.mute_offset + self.noise * self._normal()
@@ -381,7 +397,12 @@ class Plant:
         elif self.garbage_from is not None and word >= self.garbage_from:
             data = self._random_byte()
         else:
-            data = self._bytes[index]
+            half = self.swing(agc_code) / 2
+            data = 0
+            for bit, value in enumerate(self._bits[index]):
+                level = offset + (half if value else -half) + self.noise * self._normal()
+                if level > (threshold_b if bit & 1 else threshold_a):
+                    data |= 1 << bit
             if not age & 1 and word in self.errors_at_words:
                 data ^= 1 << ERROR_BIT
         return data, self.pd_high, self.replica[shape]
@@ -392,7 +413,7 @@ class Plant:
 # tolerances of the model bench's check at tt against the committed typical plant:
 # (relative, absolute) for each figure; either one passes
 TOLERANCES = {
-    "swing.s_mvppd": (0.05, 0.0), "detector.flip_mvppd": (0.03, 0.0), "detector.attack_ns": (0.3, 0.2),
+    "swing.s_mvppd": (0.05, 0.0), "swing.range_step_db": (0.0, 0.5), "detector.flip_mvppd": (0.03, 0.0), "detector.attack_ns": (0.3, 0.2),
     "detector.droop_mvppd_per_ns": (0.2, 0.0), "detector.small_signal_ns": (0.3, 0.5),
     "detector.envelope": (0.0, 0.05), "slicer.threshold_a_mv": (0.0, 1.0), "slicer.threshold_b_mv": (0.0, 1.0),
     "slicer.mute_offset_mv": (0.0, 0.5), "slicer.noise_mv_rms": (0.1, 0.0), "dcoc.loop_gain": (0.1, 0.0),

@@ -15,7 +15,8 @@ from . import plant as plant_module
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 BENCH = ROOT / "bench/logic"
-MODULES = ["sequencer", "offset_cal", "shape_cal", "agc_loop", "gearbox", "prbs7_check", "regs", "sabagc_logic"]
+MODULES = ["sequencer", "offset_cal", "shape_cal", "range_ctl", "agc_loop", "los_detect", "gearbox", "prbs7_check",
+           "regs", "sabagc_logic"]
 TOPLEVEL = "tb_logic"
 
 # the typical plant that the logic bench runs on
@@ -24,17 +25,21 @@ TYPICAL_PLANT = ROOT / "tests/cases/plant_tt.toml"
 REGISTERS = {
     "control": 0x00, "code_override": 0x01, "trim_override": 0x02, "bias_wait": 0x03, "agc_start": 0x04,
     "agc_period": 0x05, "agc_step": 0x06, "agc_settle": 0x07, "cal_limit": 0x08, "agc_limit": 0x09,
-    "shape_override": 0x0A, "status": 0x10, "agc_code": 0x11, "cal_trims": 0x12, "settle_words": 0x13,
+    "shape_override": 0x0A, "range_wait": 0x0B, "los_wait": 0x0C, "status": 0x10, "agc_code": 0x11, "cal_trims": 0x12, "settle_words": 0x13,
     "errors": 0x14, "bits_low": 0x15, "bits_high": 0x16, "rc_shape": 0x17,
 }
-RESTART, COUNTER_CLEAR, CODE_OVERRIDE, TRIM_OVERRIDE, SHAPE_OVERRIDE = 1, 2, 4, 8, 16
-SHAPE_DONE = 1 << 14         # STATUS bit
+RESTART, COUNTER_CLEAR, CODE_OVERRIDE, TRIM_OVERRIDE, SHAPE_OVERRIDE, RANGE_OVERRIDE = 1, 2, 4, 8, 16, 32
+RANGE_FORCED_HIGH = 1 << 8   # CODE_OVERRIDE bit
+# STATUS bits
+LOS = 1 << 6
+SHAPE_DONE = 1 << 14
+GAIN_RANGE = 1 << 15
 
 # fields of the testbench's packed lane vector: (lowest bit, width)
 LANE_FIELDS = {
     "agc_code": (0, 8), "trim_a": (8, 6), "trim_b": (14, 6), "pa_mute": (20, 1), "ready": (21, 1),
     "cal_fail": (22, 1), "cal_timeout": (23, 1), "agc_settled": (24, 1), "agc_timeout": (25, 1),
-    "prbs_lock": (26, 1), "word": (27, 16), "shape": (43, 2),
+    "prbs_lock": (26, 1), "word": (27, 16), "shape": (43, 2), "gain_range": (45, 1), "los": (46, 1),
 }
 
 
@@ -60,6 +65,7 @@ class Case:
     seed: int = 1
     cm_tau_ns: float = plant_module.CM_TAU_NS
     rc_high: list | None = None              # the replica's rc_high at shape codes 0 to 3, over the plant's table
+    range_offset_ratio: float = plant_module.RANGE_OFFSET_RATIO
     # Register writes land in the first words of the bias wait, because the registers are held in
     # reset with the rest of the logic until rst_n is released.
     registers: dict = field(default_factory=dict)
@@ -94,6 +100,8 @@ class Result:
     gearbox_words: int = 0
     registers: dict = field(default_factory=dict)     # read back at the end
     shape: int | None = None
+    gain_range: int = 0                               # at the end, 1 for the high range
+    los: bool = False
 
 
 def logic_outputs():

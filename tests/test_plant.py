@@ -13,7 +13,8 @@ def params(noise=0.0, envelope=None):
     low = [600.0 - 2.0 * code for code in CODES]
     return {
         "corner": "tt",
-        "swing": {"codes": CODES, "line_mvppd": [60.0, 120.0], "s_mvppd": [low, [2 * v for v in low]]},
+        "swing": {"codes": CODES, "line_mvppd": [60.0, 120.0], "s_mvppd": [low, [2 * v for v in low]],
+                  "range_step_db": [6.0] * len(CODES)},
         "detector": {"flip_mvppd": 300.0, "attack_ns": 2.0, "droop_mvppd_per_ns": 1.5, "small_signal_ns": 20.0,
                      "envelope_line_mvppd": [60.0, 120.0], "envelope": [envelope or [1.0] * 127] * 2},
         "slicer": {"trim_codes": [32, 40], "threshold_a_mv": [-1.8, 8.8], "threshold_b_mv": [-1.5, 9.1],
@@ -51,8 +52,69 @@ def test_swing_below_the_table_scales_and_above_fails():
 
 
 def test_least_regulated_swing():
-    # S(0) is 600 mVppd at 60 mVppd and scales below it
-    assert least_regulated_swing(params()) == pytest.approx(30.0, rel=1e-6)
+    # S(0) is 600 mVppd at 60 mVppd and scales below it, and the high range adds 6 dB
+    assert least_regulated_swing(params(), gain_range=0) == pytest.approx(30.0, rel=1e-6)
+    assert least_regulated_swing(params()) == pytest.approx(30.0 / 10 ** 0.3, rel=1e-6)
+
+
+# gain range
+
+def test_high_range_scales_the_table_by_its_step():
+    values = params()
+    values["swing"]["range_step_db"] = [6.0, 2.0] + [0.5] * (len(CODES) - 2)
+    high = swing_table(values, 60.0, gain_range=1)
+    assert high[0] == pytest.approx(600.0 * 10 ** 0.3)
+    assert high[4] == pytest.approx(592.0 * 10 ** 0.2)             # 4 dB, halfway in dB
+    assert high[8] == pytest.approx(584.0 * 10 ** 0.1)
+    assert high[255] == pytest.approx(90.0 * 10 ** 0.025)
+    assert swing_table(values, 60.0, gain_range=0)[0] == pytest.approx(600.0)
+
+
+def test_plant_follows_the_logic_range():
+    plant = Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3)
+    released(plant, 100, cycles=4)
+    assert plant.swing(100) == pytest.approx(400.0)
+    plant.step(100, 32, 32, 0, 1, gain_range=1)
+    assert plant.swing(100) == pytest.approx(400.0 * 10 ** 0.3)
+    plant.step(100, 32, 32, 0, 1, gain_range=0)
+    assert plant.swing(100) == pytest.approx(400.0)
+
+
+def test_range_steps_the_front_offset_and_the_dcoc_settles_it():
+    tau_cycles = 1e6 / (2 * math.pi * 111.0) / 4.0
+    plant = Plant(params(), line_mvppd=60.0, front_offset_raw_mv=220.0)
+    released(plant, cycles=round(30 * tau_cycles))
+    assert plant.offset_mv == pytest.approx(10.0, rel=1e-4)
+    # 319 mV raw in the high range against 210 mV of correction, then 319/22 once settled
+    plant.step(100, 32, 32, 0, 1, gain_range=1)
+    assert plant.offset_mv == pytest.approx(14.5 + 94.5 * math.exp(-1 / tau_cycles), rel=1e-3)
+    for _ in range(round(tau_cycles) - 1):
+        plant.step(100, 32, 32, 0, 1, gain_range=1)
+    assert plant.offset_mv == pytest.approx(14.5 + 94.5 * math.exp(-1), rel=0.01)
+    for _ in range(round(30 * tau_cycles)):
+        plant.step(100, 32, 32, 0, 1, gain_range=1)
+    assert plant.offset_mv == pytest.approx(14.5, rel=1e-4)
+
+    plant = Plant(params(), line_mvppd=60.0, front_offset_raw_mv=220.0, range_offset_ratio=1.0)
+    released(plant, cycles=round(30 * tau_cycles))
+    plant.step(100, 32, 32, 0, 1, gain_range=1)
+    assert plant.offset_mv == pytest.approx(10.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("value, message", [
+    (None, "range_step_db is missing"),
+    ([7.0] * 32, "has 32 values, expected 33"),
+    ([7.0] * 32 + ["7"], "finite number"),
+    ([7.0] * 32 + [0.0], "must be above 0"),
+])
+def test_garbled_range_step(value, message):
+    values = params()
+    if value is None:
+        del values["swing"]["range_step_db"]
+    else:
+        values["swing"]["range_step_db"] = value
+    with pytest.raises(PlantError, match=message):
+        Plant(values, line_mvppd=60.0)
 
 
 # detector
@@ -181,6 +243,42 @@ def test_trim_out_of_range_has_no_crossing():
     assert expected_trim(params(), "a", -50.0) is None
 
 
+def in_use_bits(plant, code, cycles=40):
+    bits = []
+    for _ in range(cycles):
+        data, _, _ = released(plant, code)
+        bits.append([data >> bit & 1 for bit in range(8)])
+    return bits
+
+
+def test_in_use_decisions_against_the_offset_and_the_thresholds():
+    # 6 mVppd of line swing gives S = 9 mVppd at code 255, so each bit lies 4.5 mV either side of the offset
+    sent = in_use_bits(Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3), 0)
+    clean = in_use_bits(Plant(params(), line_mvppd=6.0, cm_tau_ns=1e-3), 255)
+    assert clean == sent
+    # 10 mV left by the DCOC of 220 mV puts every bit above both thresholds (-1.8 and -1.5 mV at trim 32)
+    settled = Plant(params(), line_mvppd=6.0, front_offset_raw_mv=220.0, cm_tau_ns=1e-3)
+    released(settled, 255, cycles=20000)
+    assert in_use_bits(settled, 255) == [[1] * 8] * 40
+    # +12 mV on slicer A alone raises its threshold to 10.2 mV, so the even bits read 0 and the odd bits are clean
+    tilted = in_use_bits(Plant(params(), line_mvppd=6.0, slicer_offset_mv=(12.0, 0.0), cm_tau_ns=1e-3), 255)
+    assert all(row[0::2] == [0] * 4 for row in tilted)
+    assert [row[1::2] for row in tilted] == [row[1::2] for row in sent]
+    # a larger S clears the same slicer offset
+    assert in_use_bits(Plant(params(), line_mvppd=60.0, slicer_offset_mv=(12.0, 0.0), cm_tau_ns=1e-3), 255) == sent
+
+
+def test_in_use_noise_makes_errors_only_on_a_small_swing():
+    small = in_use_bits(Plant(params(noise=3.0), line_mvppd=6.0, cm_tau_ns=1e-3), 255, cycles=400)
+    large = in_use_bits(Plant(params(noise=3.0), line_mvppd=60.0, cm_tau_ns=1e-3), 255, cycles=400)
+    sent = in_use_bits(Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3), 255, cycles=400)
+    wrong = sum(a != b for row, want in zip(small, sent) for a, b in zip(row, want))
+    # bits 4.5 mV either side of thresholds near -1.7 mV with 3 mV rms expect about 307 of 3200 wrong,
+    # and 45 mV none
+    assert 230 < wrong < 390
+    assert large == sent
+
+
 def test_noise_is_seeded():
     runs = []
     for _ in range(2):
@@ -201,20 +299,20 @@ def stream(plant, cycles):
 
 
 def test_data_is_prbs7_oldest_bit_first():
-    bits = stream(Plant(params(), line_mvppd=60.0), 40)
+    bits = stream(Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3), 40)
     assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, len(bits)))
     assert bits[:7] != [1] * 7 or bits[7] == 0
 
 
 def test_injected_errors_flip_one_bit_each():
-    clean = stream(Plant(params(), line_mvppd=60.0), 40)
-    hit = stream(Plant(params(), line_mvppd=60.0, errors_at_words=(3, 10)), 40)
+    clean = stream(Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3), 40)
+    hit = stream(Plant(params(), line_mvppd=60.0, errors_at_words=(3, 10), cm_tau_ns=1e-3), 40)
     assert [n for n, (a, b) in enumerate(zip(clean, hit)) if a != b] == [6 * 8 + 3, 20 * 8 + 3]
 
 
 def test_garbage_from_a_word():
-    clean = stream(Plant(params(), line_mvppd=60.0), 40)
-    garbage = stream(Plant(params(), line_mvppd=60.0, garbage=10), 40)
+    clean = stream(Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3), 40)
+    garbage = stream(Plant(params(), line_mvppd=60.0, garbage=10, cm_tau_ns=1e-3), 40)
     assert clean[:160] == garbage[:160]
     assert sum(a != b for a, b in zip(clean[160:], garbage[160:])) > 40
 
@@ -354,6 +452,7 @@ def moved(key, value):
     ("detector.attack_ns", 0.5, 0.7, 0.71),                        # 0.2 ns beats 30 % of a small figure
     ("detector.attack_ns", 20.0, 26.0, 26.1),                      # and 30 % a large one
     ("slicer.threshold_a_mv", [-1.5, 9.0], [-0.5, 9.0], [-1.5, 10.01]),
+    ("swing.range_step_db", [7.0] * 33, [7.5] + [7.0] * 32, [7.0] * 32 + [6.49]),
 ])
 def test_plant_differences_at_and_past_a_tolerance(key, kept, within, past):
     assert plant_module.differences(moved(key, within), moved(key, kept)) == []

@@ -10,7 +10,7 @@ module tb_logic (
   input  wire logic [4:0]  address,
   input  wire logic [15:0] write_data,
   output logic             phase,
-  output logic      [44:0] lane,
+  output logic      [46:0] lane,
   output logic      [15:0] read_data
 );
 
@@ -20,7 +20,7 @@ module tb_logic (
   logic [5:0]  trim_a, trim_b;
   logic [1:0]  shape;
   logic [15:0] word;
-  logic        ready, cal_fail, cal_timeout, agc_settled, agc_timeout, prbs_lock;
+  logic        ready, cal_fail, cal_timeout, agc_settled, agc_timeout, prbs_lock, gain_range, los;
 
   // Python wakes on phase rising, at every second falling edge, and writes both cycles' inputs.
   // The second is held here from the next falling edge, as the demux would launch it.
@@ -42,6 +42,7 @@ module tb_logic (
     .pd_high     (pd_high),
     .rc_high     (rc_high),
     .agc_code    (agc_code),
+    .gain_range  (gain_range),
     .trim_a      (trim_a),
     .trim_b      (trim_b),
     .pa_mute     (pa_mute),
@@ -57,10 +58,11 @@ module tb_logic (
     .cal_timeout (cal_timeout),
     .agc_settled (agc_settled),
     .agc_timeout (agc_timeout),
-    .prbs_lock   (prbs_lock)
+    .prbs_lock   (prbs_lock),
+    .los         (los)
   );
 
-  assign lane = {shape, word, prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, ready,
+  assign lane = {los, gain_range, shape, word, prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, ready,
                  pa_mute, trim_b, trim_a, agc_code};
 
 endmodule

@@ -32,7 +32,7 @@ async def run_case(tb, params, case):
     plant = Plant(with_replica(params, case["rc_high"]), line_mvppd=case["line_mvppd"], schedule=case["schedule"],
                   slicer_offset_mv=case["slicer_offset_mv"], front_offset_raw_mv=case["front_offset_raw_mv"],
                   errors_at_words=case["errors_at_words"], garbage=case["garbage"], seed=case["seed"],
-                  cm_tau_ns=case["cm_tau_ns"])
+                  cm_tau_ns=case["cm_tau_ns"], range_offset_ratio=case["range_offset_ratio"])
     wake = RisingEdge(tb.phase)
     lane, first, second = tb.lane, tb.first, tb.second
 
@@ -56,7 +56,7 @@ async def run_case(tb, params, case):
     words, sent = deque(maxlen=KEPT_WORDS), deque(maxlen=2 * KEPT_WORDS + 32)
     flags = dict.fromkeys(FLAGS, 0)
     flag_bits = 0
-    shape = None
+    shape = gain_range = los = None
     stop_at = case["max_words"]
     train_start = ready_word = first_settled = None
     word = 0
@@ -69,6 +69,12 @@ async def run_case(tb, params, case):
         if field(value, "shape") != shape:
             shape = field(value, "shape")
             events.append((word, "shape", shape))
+        if field(value, "gain_range") != gain_range:
+            gain_range = field(value, "gain_range")
+            events.append((word, "gain_range", gain_range))
+        if field(value, "los") != los:
+            los = field(value, "los")
+            events.append((word, "los", los))
 
         # register bus, one access a word
         while later and later[0][0] <= word:
@@ -115,8 +121,8 @@ async def run_case(tb, params, case):
 
         # two plant cycles
         words.append((plant.cycle, field(value, "word")))
-        data_a, pd_a, rc_a = plant.step(code, trim_a, trim_b, mute, 1, shape)
-        data_b, pd_b, rc_b = plant.step(code, trim_a, trim_b, mute, 1, shape)
+        data_a, pd_a, rc_a = plant.step(code, trim_a, trim_b, mute, 1, shape, gain_range)
+        data_b, pd_b, rc_b = plant.step(code, trim_a, trim_b, mute, 1, shape, gain_range)
         first.value = rc_a << 9 | pd_a << 8 | data_a
         second.value = rc_b << 9 | pd_b << 8 | data_b
         sent.append((plant.cycle - 1, data_a))
@@ -143,7 +149,7 @@ async def run_case(tb, params, case):
         "bits": read_back["bits_high"] << 16 | read_back["bits_low"], "words": word,
         "line_mvppd": plant.line_mvppd, "train_start_word": train_start, "ready_word": ready_word,
         "events": events, "s_trace": s_trace, "gearbox_latency": latency, "gearbox_words": checked,
-        "registers": read_back, "shape": shape,
+        "registers": read_back, "shape": shape, "gain_range": gain_range, "los": bool(los),
     }
 
 

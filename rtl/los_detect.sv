@@ -1,0 +1,41 @@
+// Loss of signal in service: los rises once agc_code has sat at either end of its range for LOS_WAIT
+// words while the lane is ready. It falls as soon as the code leaves the end or the lane leaves ready.
+`default_nettype none
+
+module los_detect (
+  input  wire logic        clk,
+  input  wire logic        rst_n,
+  input  wire logic        word_tick,
+  input  wire logic        ready,
+  input  wire logic [7:0]  code,            // agc_code as driven
+  input  wire logic [15:0] los_wait,
+  output logic             los
+);
+
+  logic        at_end, over;
+  logic [15:0] words;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      at_end <= 1'b0;
+      over   <= 1'b0;
+      words  <= '0;
+      los    <= 1'b0;
+    end else begin
+      at_end <= code == 8'd0 || code == 8'd255;
+      if (!ready || !at_end) begin
+        over  <= 1'b0;
+        words <= '0;
+        los   <= 1'b0;
+      end else begin
+        if (word_tick && !(&words))
+          words <= words + 16'd1;
+        over <= words == los_wait;
+        los  <= los || over;
+      end
+    end
+  end
+
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,80 @@
+// Gain range of the front end and the holds that keep the AGC loop at its start code.
+// The loop is held through the bias wait and calibration, then for four blanking times after mute so that
+// the detector's hold node, discharged during calibration, can attack before the first decision. When a
+// training decision asks for more gain with the code already at 0, the range rises and the loop is held
+// for RANGE_WAIT words while the DCOC takes out the VGA's offset step, then searches again from the start.
+// The range rises once a training, holds in service and returns to low at a restart.
+`default_nettype none
+
+module range_ctl (
+  input  wire logic        clk,
+  input  wire logic        rst_n,
+  input  wire logic        word_tick,
+  input  wire logic        restart,
+  input  wire logic        sequence_load,   // bias wait and calibration
+  input  wire logic        training,
+  input  wire logic        forced,          // range or code taken from the registers
+  input  wire logic        decided,
+  input  wire logic        decided_up,
+  input  wire logic [7:0]  code,            // agc_code as driven
+  input  wire logic [7:0]  blank,
+  input  wire logic [15:0] range_wait,
+  output logic             gain_range,
+  output logic             hold
+);
+
+  logic        at_floor, floor_hit;
+  logic        waiting, wait_over;
+  logic [15:0] words, limit;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      at_floor   <= 1'b0;
+      floor_hit  <= 1'b0;
+      gain_range <= 1'b0;
+      waiting    <= 1'b0;
+      wait_over  <= 1'b0;
+      words      <= '0;
+      limit      <= '0;
+      hold       <= 1'b0;
+    end else if (restart) begin
+      at_floor   <= 1'b0;
+      floor_hit  <= 1'b0;
+      gain_range <= 1'b0;
+      waiting    <= 1'b0;
+      wait_over  <= 1'b0;
+      words      <= '0;
+      hold       <= 1'b1;
+    end else begin
+      // rail at code 0, from registered terms only
+      at_floor  <= code == 8'd0;
+      floor_hit <= decided && !decided_up && at_floor && training && !gain_range && !forced;
+
+      // The limit is taken when a wait is armed, so a RANGE_WAIT written later applies to the next
+      // training, like the sequencer's limits.
+      if (sequence_load) begin
+        waiting   <= 1'b1;
+        wait_over <= 1'b0;
+        words     <= '0;
+        limit     <= {6'd0, blank, 2'b00};
+      end else if (floor_hit) begin
+        gain_range <= 1'b1;
+        waiting    <= 1'b1;
+        wait_over  <= 1'b0;
+        words      <= '0;
+        limit      <= range_wait;
+      end else if (waiting) begin
+        if (word_tick && !(&words))
+          words <= words + 16'd1;
+        wait_over <= words == limit;
+        if (wait_over)
+          waiting <= 1'b0;
+      end
+
+      hold <= sequence_load || waiting || floor_hit;
+    end
+  end
+
+endmodule
+
+`default_nettype wire
