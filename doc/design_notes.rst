@@ -390,6 +390,21 @@ Loop regulating below the flip point
    decides by the majority of pd_high over the period and settles at the
    flip point.
 
+First decision inside the detector's attack
+   The detector's hold node is discharged during calibration and attacks
+   with about 99 ns, so the first coarse window after mute could read a
+   swing above the flip point as low, and the search first ran the wrong
+   way. 315.7 mVppd took 1970 words, the worst of 40 swings from 60 to
+   800 mVppd on the typical plant. The loop is now held at the start code for
+   four blanking times after mute, and the worst of the same sweep is
+   1347 words (logic bench, train_sweep).
+
+Blanking at or above the update period
+   A blanking written at or above the update period left no cycle to
+   observe, so every decision read a majority of zero and the code ran to 0
+   (300 mVppd with 255 words of blanking ended in agc_timeout). The loop now
+   uses half the period in its place.
+
 Logic timing
 ------------
 

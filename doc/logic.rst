@@ -4,8 +4,9 @@ Lane logic
 The logic brings the lane up after power-up and then keeps its gain. It
 calibrates the two slicers' offsets, sets the post-amplifiers' shaping code
 against an RC replica, closes the AGC loop around the peak detector's
-comparator, widens the demux bytes to 16-bit words and checks a PRBS7
-pattern. It is synthesisable SystemVerilog in ``rtl/``, one module a
+comparator, raises the front end's gain range when code 0 is not enough,
+flags a loss of signal in service, widens the demux bytes to 16-bit words and
+checks a PRBS7 pattern. It is synthesisable SystemVerilog in ``rtl/``, one module a
 file, on a single clock, clk250 (4 ns). A word strobe every second cycle
 paces the counters, so a word clock is 8 ns.
 
@@ -28,6 +29,7 @@ pd_high           in   pdcomp decision, 1 when S is above the flip point
 rc_high           in   RC replica's comparator, 1 when the replica is slower than
                        its target at the present shape code
 agc_code[7:0]     out  IDAC code, 0 is the highest gain
+gain_range        out  front end's range_hi, 1 for the high-gain range
 trim_a, trim_b    out  6-bit slicer trims, a higher code raises the threshold
 pa_mute           out  pa2 muted and DCOC held, for the offset calibration
 shape[1:0]        out  shaping code of the post-amplifiers' load capacitance and
@@ -44,10 +46,13 @@ cal_timeout       out  the calibration did not finish in time
 agc_settled       out  the AGC loop is settled (live)
 agc_timeout       out  training did not settle in time
 prbs_lock         out  the PRBS7 checker is locked
+los               out  loss of signal, the code has sat at an end of its range in
+                       service
 ================  ===  ==========================================================
 
-agc_code, trim_a, trim_b, pa_mute, shape and ready leave from flops, a cycle
-after the logic decides them, so their port paths hold no logic. rc_high is
+agc_code, gain_range, trim_a, trim_b, pa_mute, shape and ready leave from
+flops, a cycle after the logic decides them, so their port paths hold no
+logic. rc_high is
 launched on clk250's falling edge like pd_high and carries the same input
 delays in the flow.
 
@@ -175,9 +180,10 @@ Steps are in 1/16 of a code, the accumulator's lowest four bits.
 Rates
 ~~~~~
 
-The peak detector attacks in about 2 ns but droops slowly (the plant's
-``droop_mvppd_per_ns``, 2.9 mVppd/ns at tt in the clean-clone CI run of
-85b195e). After a code change that lowers
+The peak detector's hold node attacks with a time constant of about 99 ns
+and droops at a fixed rate (the typical plant's ``attack_ns`` of 99.3 ns and
+``droop_mvppd_per_ns`` of 2.9 mVppd/ns, from the model bench's transistor
+runs at tt). After a code change that lowers
 S, pd_high keeps reporting the old peak until the hold node has drooped to
 the new one. The blanking time must therefore cover the droop of one coarse
 step at the flip point::
@@ -196,11 +202,15 @@ the pattern's largest peak and is exact: the code dithers between the two
 codes around the flip point. The coarse period observes only 16 words, so a
 coarse search may stop a code or two early, and the fine step corrects it.
 
-Training must settle within the 4096-word training row. The coarse search
-from code 128 reaches either end in at most 16 updates (512 words). The
-reversal leaves the code within 8 codes of the flip point, so the fine walk
-takes at most 8 updates (640 words), and the settling window 320 words. The
-worst case is about 1500 words.
+Training must settle within the 4096-word training row. After the first
+decision's wait of 64 words, the coarse search from code 128 reaches either
+end in at most 16 updates (512 words). The reversal leaves the code within
+8 codes of the flip point, so the fine walk takes at most 8 updates
+(640 words), and the settling window 320 words. The worst case is about
+1550 words in the low range. Over 40 log-spaced swings from 60 to 800 mVppd
+on the typical plant the worst was 1347 words, at 68.5 mVppd (logic bench,
+``train_sweep``). A range change adds the wait and a second search, about
+2200 words (below).
 
 Settled
 ~~~~~~~
@@ -211,7 +221,8 @@ cycles of some periods and not of others). Because the decisions are exact, this
 the NEG's knee too, where a code moves the gain by only 0.14 dB (ff_cold's
 60 mVppd code lies there): the code still dithers by one code. A code pinned
 at either end never sees both decisions, so it never counts as settled. A
-swing below the range pins the code at 0 and ends in agc_timeout.
+swing below the extended range pins the code at 0 in the high range and ends
+in agc_timeout.
 
 Every step of the loop is pipelined so that no path holds more than a few
 gate delays at the kit's slow corner (Design notes, Logic timing). The
@@ -222,6 +233,85 @@ then saturation), and the window takes three more (compare, take in, span).
 agc_code at the port follows a decision by four cycles and agc_settled by
 six, which is nothing against an update period of 32 words or more. An
 update waits while a step is still in the accumulator.
+
+First decision
+~~~~~~~~~~~~~~
+
+During calibration the detector sees only pa2's mute output, so its hold
+node is close to zero when mute is released. With an attack of about 99 ns
+the hold reaches only 72 % of the peak by the end of a 128 ns blanking, and
+a swing above the flip point at the start code can read low in the first
+window. The first decision then asks for more gain, and the coarse search
+runs the wrong way before it turns. Without a wait, the swing of
+315.7 mVppd saw pd_high high in 17 of 32 cycles of its first window and took
+1970 words to settle, the worst of the 40-swing sweep (the same sweep run on
+the logic before the wait was added, typical plant).
+
+The loop is therefore held at the start code for four blanking times after
+mute is released (64 words, 512 ns, about five attack time constants at the
+default blanking) before its first update period starts. The hold uses the
+blanking in use, so it scales with AGC_SETTLE[7:0]. 315.7 mVppd now settles
+in 771 words, and train_300 in 771 words against 1026 before (logic bench).
+
+Blanking held below the period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A blanking at or above the update period leaves no cycle to observe, so
+every decision would read a majority of zero and run the code to 0. The loop
+therefore uses half the period in place of any blanking written at or above
+it, separately for the coarse and the fine period. For example AGC_SETTLE
+written with 255 blanking words gives 16 words of blanking in coarse updates
+and 40 in fine ones. AGC_SETTLE reads back the written value.
+
+Gain range
+~~~~~~~~~~
+
+The front end has two gain ranges, selected by gain_range (range_hi), and
+the high range adds about 7 dB at code 0. gain_range is 0 after reset and
+after a restart. It rises only during training, in this sequence:
+
+1. The loop makes a decision that asks for more gain while agc_code is
+   already 0. In a coarse search from code 128 that is the decision after
+   the one that reached code 0.
+2. gain_range rises, and the loop is held at the start code for RANGE_WAIT
+   words (1536 words, 12.3 us by default). The VGA's offset current rises
+   about 1.45 times in the high range, and the DCOC must take out that step
+   before the detector is read again. Its lower corner is 74 to 132 kHz over
+   the corners, so five time constants take up to 10.8 us.
+3. The loop starts a new coarse search from the start code, with the same
+   first-decision rules as at the start of training.
+
+The range rises once per training. A swing below the extended range rails
+at code 0 in the high range too, and training ends in agc_timeout with
+gain_range set. In service (READY) the range holds whatever the code does,
+because a range change there would step the offset at the slicers by more
+than half the eye for some 200 words.
+
+While the range override (CONTROL[5]) is set, gain_range follows
+CODE_OVERRIDE[8]. While the range or the code is forced, the automatic raise
+is off, so a loop that rails at code 0 ends in agc_timeout.
+
+On the typical plant, 20.4 mVppd rails at code 0 in the low range. The range
+rose 610 words into training, and the loop then settled at code 40 of the
+high range, 2853 words after mute (logic bench, ``range_change``, with a
+220 mV front-end offset ahead of the DCOC).
+
+Loss of signal
+~~~~~~~~~~~~~~
+
+Once the lane is ready, los rises when agc_code has stayed at 0 or at 255
+for LOS_WAIT words (1024 words, 8.2 us by default). It falls as soon as the
+code leaves that end, and at a restart. A swing that drops in service first
+walks the code to its end (12 fine decisions bring back the coarse step, then
+the coarse search runs), so los follows the drop by that walk plus LOS_WAIT.
+ready and the loop are left alone, so a returning signal is tracked again
+without a restart.
+
+On the typical plant a drop from 300 to 15 mVppd at word 8000 pinned the
+code at 0, and los rose 2383 words after the drop, 1025 words after the
+code reached 0. S at code 0 is still about 150 mVppd there, so ready and
+prbs_lock held with no errors. When the swing returned to 300 mVppd the
+code left 0 and los fell (logic bench, ``loss_of_signal``).
 
 Gearbox
 -------
@@ -266,8 +356,9 @@ Address  Name            R/W  Fields (reset value)
 =======  ==============  ===  ============================================================
 0x00     CONTROL         RW   [0] restart, [1] counter clear (both self-clearing, read 0),
                               [2] agc_code override, [3] trim override, [4] shape
-                              override (0)
-0x01     CODE_OVERRIDE   RW   [7:0] agc_code while overridden (128)
+                              override, [5] range override (0)
+0x01     CODE_OVERRIDE   RW   [7:0] agc_code while the code is overridden, [8] gain_range
+                              while the range is overridden (128, 0)
 0x02     TRIM_OVERRIDE   RW   [5:0] trim_a, [13:8] trim_b while overridden (32, 32)
 0x03     BIAS_WAIT       RW   words of bias wait (4096)
 0x04     AGC_START       RW   [7:0] start code of training (128)
@@ -278,8 +369,10 @@ Address  Name            R/W  Fields (reset value)
 0x08     CAL_LIMIT       RW   calibration time-out in words (2048)
 0x09     AGC_LIMIT       RW   training time-out in words (8192)
 0x0A     SHAPE_OVERRIDE  RW   [1:0] shape while overridden (0)
+0x0B     RANGE_WAIT      RW   words the loop is held after the range rises (1536)
+0x0C     LOS_WAIT        RW   words at an end of the code range before los (1024)
 0x10     STATUS          R    see below
-0x11     AGC_CODE        R    [7:0] agc_code as driven
+0x11     AGC_CODE        R    [7:0] agc_code, [8] gain_range, both as driven
 0x12     CAL_TRIMS       R    [5:0] trim A, [13:8] trim B found by the calibration
 0x13     SETTLE_WORDS    R    words of training until agc_settled
 0x14     ERRORS          R    PRBS7 errors while locked
@@ -301,14 +394,19 @@ Bit    STATUS
 3      agc_settled
 4      agc_timeout
 5      prbs_lock
-6      bias_done
+6      los
 7      calibration finished
 8      slicer A failed
 9      slicer B failed
 10     fine step in use
 13:11  step (0 BIAS, 1 CAL, 2 TRAIN, 3 READY, 4 FAULT)
 14     shaping search finished
+15     gain_range as driven
 =====  ==============
+
+Bit 6 held bias_done before the range and LOS were added. It was the same as
+a step other than BIAS in bits 13:11, which is how the end of the bias wait
+is read now.
 
 Plant and training
 ------------------
@@ -317,11 +415,25 @@ The logic trains against a behavioural plant of the lane (``sabagc/plant.py``),
 one step a clk250 cycle. The plant reads its figures from a parameter file.
 S follows the file's table against code and line swing, and the DCOC leaves
 o_raw/(1+A) of a front-end offset in use and holds in mute. The detector
-attacks, droops and flips as measured, the slicers decide against their
-trimmed thresholds with noise in mute, and the data in use is the victim's
-PRBS7. Below the table's least line swing, S scales with the swing, because
-the front end is linear there. The detector takes the envelope row of the
-nearest line swing.
+attacks, droops and flips as measured. The slicers decide against their
+trimmed thresholds with noise, on pa2's mute output in mute and in use on
+the victim's PRBS7, each bit at +S/2 or -S/2 on the offset left by the
+DCOC. A case therefore loses bits, and lock, when S is too small against the
+offset and the noise. Below the table's least line swing, S scales with the
+swing, because the front end is linear there. The detector takes the
+envelope row of the nearest line swing.
+
+Both gain ranges are in the plant. ``[swing] range_step_db`` gives the high
+range's gain over the low range's at each code of the table, and the high
+range's S is the low range's times 10^(step/20), with the step interpolated
+in dB between codes. The plant follows the logic's gain_range each cycle.
+While the range is high, the front-end offset ahead of the DCOC is a case's
+``range_offset_ratio`` (1.45 by default) times its own, and the DCOC moves to
+the new correction with its own time constant, so a range change shows up at
+the slicers and in the detector until the DCOC has settled.
+``least_regulated_swing`` gives the least swing that code 0 of the high
+range brings to the flip point, the least that the lane can train at, unless
+it is asked for the low range.
 
 The RC replica's rc_high at each shape code comes from the file's ``[rccal]``
 table (``high``, four values of 0 or 1 for codes 0 to 3), and the plant
@@ -351,7 +463,11 @@ Case                Stimulus                                    Passes when
 ==================  ==========================================  ===========================================
 train_60 ... 800    60, 120, 300 and 800 mVppd                  ready, settled within 4096 words, S within
                                                                 10 % of the flip point, trims at the
-                                                                plant's crossing
+                                                                plant's crossing, and train_300 settled
+                                                                within 985 words (half the 1970 that the
+                                                                sweep's worst took without the first
+                                                                decision's wait)
+train_sweep         40 log-spaced swings, 60 to 800 mVppd       each as train_60, locked with no errors
 train_knee          the swing whose code lies where a code      as above
                     moves the gain 0.14 dB or less
 front_offset        60 mVppd with 220 mV of front-end offset    as above
@@ -362,8 +478,21 @@ shape_all_high      300 mVppd, the replica slow at every code   as train_300, sh
                                                                 cycles (13 or 14 words)
 shape_all_low       300 mVppd, the replica fast at every code   as train_300, shape 3
 swing_step          60, 800 from word 8000, 60 from 12000       settles again at each swing, S within
-                                                                10 %, ready held
-below_range         half the least swing code 0 can regulate    agc_timeout with the code at 0
+                                                                10 %, ready held, locked at the end of
+                                                                each swing, range held low
+range_change        the geometric mean of the least swings      as train_60, the range rises once during
+                    that the two ranges regulate, with 220 mV   training with the code at 0, the code
+                    of front-end offset ahead of the DCOC       holds the start code for RANGE_WAIT words
+                                                                and then moves, locked with no errors,
+                                                                STATUS[15] and AGC_CODE[8] read 1
+loss_of_signal      300 mVppd, 15 from word 8000, 300 from      ready before the drop, los rises once,
+                    word 12000                                  1024 to 1032 words after the code pins at
+                                                                0, and falls after the swing returns,
+                                                                ready and lock held with no errors, range
+                                                                held low
+blanking_held       300 mVppd with 255 words of blanking        as train_300 without its word limit
+below_range         half the least swing that code 0 of the     agc_timeout with the code at 0 and the
+                    high range can regulate                     range high
 cal_fail_low/high   a slicer offset beyond each end of the      cal_fail, not ready
                     trim range
 cal_timeout         CAL_LIMIT of 64 words                       cal_timeout, not ready
@@ -371,8 +500,8 @@ prbs_lock_clean     the 60 mVppd run                            locked, no error
 prbs_errors         five single errors, two a word apart        exactly five counted, lock held
 prbs_garbage        random bits from word 8000                  locked before, unlocked after
 gearbox_order       the 60 mVppd run                            every word holds the sent bytes in order
-overrides           code 200, trims 10, 50 and shape 2 forced   outputs forced, no calibration, the
-                                                                search never reaches shape
+overrides           code 200, the high range, trims 10, 50 and  outputs forced, no calibration, the
+                    shape 2 forced                              search never reaches shape
 restart             restart written after ready                 ready drops, calibrates again, ready again,
                                                                 the search runs again to the plant's code
 ==================  ==========================================  ===========================================

@@ -7,7 +7,7 @@ module los_detect (
   input  wire logic        rst_n,
   input  wire logic        word_tick,
   input  wire logic        ready,
-  input  wire logic [7:0]  code,            // agc_code as driven
+  input  wire logic [7:0]  code,            // agc_code a cycle ahead of the port
   input  wire logic [15:0] los_wait,
   output logic             los
 );

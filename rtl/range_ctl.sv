@@ -16,7 +16,7 @@ module range_ctl (
   input  wire logic        forced,          // range or code taken from the registers
   input  wire logic        decided,
   input  wire logic        decided_up,
-  input  wire logic [7:0]  code,            // agc_code as driven
+  input  wire logic [7:0]  code,            // agc_code a cycle ahead of the port
   input  wire logic [7:0]  blank,
   input  wire logic [15:0] range_wait,
   output logic             gain_range,

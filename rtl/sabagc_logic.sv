@@ -130,6 +130,8 @@ module sabagc_logic (
     .done    (shape_done)
   );
 
+  // The range and LOS compares take the code ahead of its port flop, because a second load on that
+  // set-type flop made agc_code[7] the worst port path at the slow corner.
   range_ctl u_range_ctl (
     .clk           (clk250),
     .rst_n         (reset_n),
@@ -140,7 +142,7 @@ module sabagc_logic (
     .forced        (range_override_en || code_override_en),
     .decided       (decided),
     .decided_up    (decided_up),
-    .code          (agc_code),
+    .code          (code_out),
     .blank         (blank),
     .range_wait    (range_wait),
     .gain_range    (loop_range),
@@ -175,7 +177,7 @@ module sabagc_logic (
     .rst_n     (reset_n),
     .word_tick (word_tick),
     .ready     (trained),
-    .code      (agc_code),
+    .code      (code_out),
     .los_wait  (los_wait),
     .los       (los)
   );

@@ -32,7 +32,8 @@ RESET_SHAPE = 0
 # 10 cycles of wait, 16 of count and the decision: 27 cycles, 13 or 14 words a code
 SHAPE_STEP_WORDS = (13, 14)
 SWEEP = 40                   # log-spaced line swings from 60 to 800 mVppd
-# train_300 took 1970 words while its first decision came inside the detector's attack
+# half the 1970 words that the sweep's worst swing (315.7 mVppd) took while the first decision came
+# inside the detector's attack; train_300 took 1026 then
 TRAIN_300_LIMIT = 985
 START_CODE = 128
 RANGE_WAIT = 1536
