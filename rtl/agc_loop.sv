@@ -41,7 +41,7 @@ module agc_loop (
   logic [3:0]  run_length;
   logic [3:0]  window_updates;
 
-  logic [7:0]  period;
+  logic [7:0]  period, blank_period;
   logic        update, to_fine, to_coarse, window_end;
 
   // accumulator pipeline
@@ -75,12 +75,17 @@ module agc_loop (
   assign window_end = window_due;
 
   // A blanking at or above the period would leave nothing to observe, so every decision would ask for
-  // more gain. It is registered here to keep the compare off the observation path.
+  // more gain. The period and the held blanking are registered to keep the compare off the observation
+  // path. A switch between the coarse and fine period reaches the blanking two cycles later, inside the
+  // first word of the new period.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      blank <= 8'd16;
-    else
-      blank <= blank_words >= period ? {1'b0, period[7:1]} : blank_words;
+    if (!rst_n) begin
+      blank_period <= 8'd32;
+      blank        <= 8'd16;
+    end else begin
+      blank_period <= period;
+      blank        <= blank_words >= blank_period ? {1'b0, blank_period[7:1]} : blank_words;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

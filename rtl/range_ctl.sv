@@ -23,55 +23,66 @@ module range_ctl (
   output logic             hold
 );
 
-  logic        at_floor, floor_hit;
-  logic        waiting, wait_over;
-  logic [15:0] words, limit;
+  logic        loading, at_floor, floor_hit;
+  logic        waiting, wait_over, carry;
+  logic [7:0]  words_low, words_high;
+  logic [15:0] limit;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      loading    <= 1'b0;
       at_floor   <= 1'b0;
       floor_hit  <= 1'b0;
       gain_range <= 1'b0;
       waiting    <= 1'b0;
       wait_over  <= 1'b0;
-      words      <= '0;
+      carry      <= 1'b0;
+      words_low  <= '0;
+      words_high <= '0;
       limit      <= '0;
       hold       <= 1'b0;
     end else if (restart) begin
+      loading    <= 1'b0;
       at_floor   <= 1'b0;
       floor_hit  <= 1'b0;
       gain_range <= 1'b0;
       waiting    <= 1'b0;
       wait_over  <= 1'b0;
-      words      <= '0;
+      carry      <= 1'b0;
+      words_low  <= '0;
+      words_high <= '0;
       hold       <= 1'b1;
     end else begin
       // rail at code 0, from registered terms only
+      loading   <= sequence_load;
       at_floor  <= code == 8'd0;
       floor_hit <= decided && !decided_up && at_floor && training && !gain_range && !forced;
 
       // The limit is taken when a wait is armed, so a RANGE_WAIT written later applies to the next
       // training, like the sequencer's limits.
-      if (sequence_load) begin
-        waiting   <= 1'b1;
-        wait_over <= 1'b0;
-        words     <= '0;
-        limit     <= {6'd0, blank, 2'b00};
-      end else if (floor_hit) begin
-        gain_range <= 1'b1;
+      if (loading || floor_hit) begin
+        if (!loading)
+          gain_range <= 1'b1;
         waiting    <= 1'b1;
         wait_over  <= 1'b0;
-        words      <= '0;
-        limit      <= range_wait;
+        carry      <= 1'b0;
+        words_low  <= '0;
+        words_high <= '0;
+        limit      <= loading ? {6'd0, blank, 2'b00} : range_wait;
       end else if (waiting) begin
-        if (word_tick && !(&words))
-          words <= words + 16'd1;
-        wait_over <= words == limit;
+        // The count is cut at 8 bits with a registered carry, so for one cycle after the low half
+        // wraps it reads 256 words low. That value has passed already, so it cannot end a wait early.
+        if (word_tick)
+          words_low <= words_low + 8'd1;
+        carry <= word_tick && words_low == 8'hFF;
+        if (carry)
+          words_high <= words_high + 8'd1;
+        wait_over <= {words_high, words_low} == limit;
         if (wait_over)
           waiting <= 1'b0;
       end
 
-      hold <= sequence_load || waiting || floor_hit;
+      hold <= loading || waiting || floor_hit;
     end
   end
 

@@ -56,7 +56,7 @@ module sabagc_logic (
   logic        shape_done;
   logic [2:0]  step;
   logic [15:0] settle_words, error_count, status;
-  logic        mute, trained;
+  logic        mute, trained, training, serving;
   logic [7:0]  code_out;
   logic [31:0] bit_count;
 
@@ -101,6 +101,8 @@ module sabagc_logic (
     .agc_load     (agc_load),
     .agc_run      (agc_run),
     .ready        (trained),
+    .training     (training),
+    .serving      (serving),
     .cal_finished (cal_finished),
     .cal_fail     (cal_fail),
     .cal_timeout  (cal_timeout),
@@ -138,7 +140,7 @@ module sabagc_logic (
     .word_tick     (word_tick),
     .restart       (restart),
     .sequence_load (agc_load),
-    .training      (agc_run && !trained),
+    .training      (training),
     .forced        (range_override_en || code_override_en),
     .decided       (decided),
     .decided_up    (decided_up),
@@ -176,7 +178,7 @@ module sabagc_logic (
     .clk       (clk250),
     .rst_n     (reset_n),
     .word_tick (word_tick),
-    .ready     (trained),
+    .ready     (serving),
     .code      (code_out),
     .los_wait  (los_wait),
     .los       (los)

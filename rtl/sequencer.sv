@@ -23,6 +23,8 @@ module sequencer (
   output logic             agc_load,
   output logic             agc_run,
   output logic             ready,
+  output logic             training,        // TRAIN and READY as flops, for loads off the state decode
+  output logic             serving,
   output logic             cal_finished,
   output logic             cal_fail,
   output logic             cal_timeout,
@@ -93,6 +95,8 @@ module sequencer (
       cal_timeout  <= 1'b0;
       agc_timeout  <= 1'b0;
       settle_words <= '0;
+      training     <= 1'b0;
+      serving      <= 1'b0;
     end else if (restart) begin
       state        <= BIAS;
       words        <= '0;
@@ -103,6 +107,8 @@ module sequencer (
       cal_timeout  <= 1'b0;
       agc_timeout  <= 1'b0;
       settle_words <= '0;
+      training     <= 1'b0;
+      serving      <= 1'b0;
     end else begin
       cal_start <= 1'b0;
       if (word_tick && words != 16'hFFFF)
@@ -111,9 +117,10 @@ module sequencer (
       case (state)
         BIAS:
           if (bias_over) begin
-            if (skip_cal)
-              state <= TRAIN;
-            else
+            if (skip_cal) begin
+              state    <= TRAIN;
+              training <= 1'b1;
+            end else
               state <= CAL;
             words     <= '0;
           end
@@ -128,8 +135,10 @@ module sequencer (
             cal_fail     <= cal_failed;
             if (cal_failed)
               state <= FAULT;
-            else
-              state <= TRAIN;
+            else begin
+              state    <= TRAIN;
+              training <= 1'b1;
+            end
             words        <= '0;
           end else if (cal_over) begin
             cal_timeout <= 1'b1;
@@ -141,9 +150,12 @@ module sequencer (
           if (agc_settled) begin
             state        <= READY;
             settle_words <= words;
+            training     <= 1'b0;
+            serving      <= 1'b1;
           end else if (agc_over) begin
             agc_timeout <= 1'b1;
             state       <= FAULT;
+            training    <= 1'b0;
           end
 
         default: ;

@@ -1,4 +1,5 @@
 import json
+import re
 
 import pytest
 
@@ -13,10 +14,18 @@ def result(**values):
     return Result(**(base | values))
 
 
+def test_lane_fields_tile_the_testbench_vector():
+    width = int(re.search(r"output logic\s*\[(\d+):0\] lane", (training.BENCH / "tb_logic.sv").read_text())[1]) + 1
+    flat = sorted(bit for low, size in training.LANE_FIELDS.values() for bit in range(low, low + size))
+    assert flat == list(range(width))
+    outputs = dict(training.logic_outputs())
+    assert all(outputs[name] == size for name, (_, size) in training.LANE_FIELDS.items())
+
+
 def test_logic_outputs_are_read_from_the_top():
     ports = dict(training.logic_outputs())
     assert ports["agc_code"] == 8 and ports["word"] == 16 and ports["trim_b"] == 6 and ports["ready"] == 1
-    assert ports["shape"] == 2
+    assert ports["shape"] == 2 and ports["gain_range"] == 1 and ports["los"] == 1
     assert {"pa_mute", "word_valid", "reg_rdata", "cal_fail", "agc_timeout", "prbs_lock"} <= set(ports)
     assert "data" not in ports and "pd_high" not in ports and "rc_high" not in ports
 
@@ -100,5 +109,6 @@ def test_short_training_on_a_known_plant(tmp_path):
     assert train.trace[-1][1] == train.code and len(train.s_trace) == len(train.trace)
     assert train.shape == 1 and train.registers["rc_shape"] == 1 and train.registers["status"] & training.SHAPE_DONE
     assert [value for _, flag, value in train.events if flag == "shape"] == [0, 3, 2, 1]
+    assert train.gain_range == 0 and not train.los
     assert forced.code == 200 and forced.shape == 2
     assert training.reset_test(tmp_path) == (0, [])

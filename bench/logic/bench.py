@@ -257,18 +257,19 @@ def main():
     ranged = results["range_change"]
     rises = flag_words(ranged, "gain_range")
     rise = rises[0] if rises else None
-    codes = {word: code for word, code, _, _ in ranged.trace}
-    before = codes.get(rise - 1) if rise is not None else None
-    waited = [codes[word] for word in range(rise + 2, rise + RANGE_WAIT)] if rise is not None else []
-    moved = next((word for word in range(rise + 2, ranged.words) if codes.get(word) != START_CODE), None) \
-        if rise is not None else None
+    before, waited, moved = None, [], None
+    if rise is not None:
+        codes = {word: code for word, code, _, _ in ranged.trace}
+        before = codes.get(rise - 1)
+        waited = [codes.get(word) for word in range(rise + 2, rise + RANGE_WAIT)]
+        moved = next((word - rise for word in range(rise + 2, ranged.words) if codes.get(word) != START_CODE), None)
     checks.case("range_change", trained(params, ranged, range_line) + searched(params, cases_by_name["range_change"], ranged)
                 + [(len(rises) == 1 and ranged.gain_range == 1, f"range rose at {rises}, ends at {ranged.gain_range}"),
                    (rise is not None and ranged.ready_word is not None and rise < ranged.ready_word,
                     "range did not rise during training"),
                    (before == 0, f"code {before} when the range rose"),
                    (waited and all(code == START_CODE for code in waited), "the loop moved during the wait"),
-                   (moved is not None and moved - rise >= RANGE_WAIT, f"the code moved {moved} words after the rise"),
+                   (moved is not None and moved >= RANGE_WAIT, f"the code moved {moved} words after the rise"),
                    (ranged.prbs_lock and ranged.errors == 0, f"lock {ranged.prbs_lock}, {ranged.errors} errors"),
                    (bool(ranged.registers.get("status", 0) & GAIN_RANGE), "STATUS does not show the high range"),
                    (ranged.registers.get("agc_code", 0) >> 8 == 1, "AGC_CODE does not show the high range")])
