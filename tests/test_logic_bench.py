@@ -1,10 +1,13 @@
-import sys
+import importlib.util
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench/logic"))
+from test_training import result
 
-import bench  # noqa: E402
-from test_training import result  # noqa: E402
+# loaded by path, because bench/logic on sys.path would shadow this folder's test_training with the
+# cocotb harness of the same name
+SPEC = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parents[1] / "bench/logic/bench.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
 
 
 def test_held_from_takes_the_last_settling_before_the_limit():
