@@ -397,7 +397,7 @@ First decision inside the detector's attack
    way. 315.7 mVppd took 1970 words, the worst of 40 swings from 60 to
    800 mVppd on the typical plant. The loop is now held at the start code for
    four blanking times after mute, and the worst of the same sweep is
-   1347 words (logic bench, train_sweep).
+   1348 words (logic bench, train_sweep).
 
 Blanking at or above the update period
    A blanking written at or above the update period left no cycle to
@@ -434,6 +434,12 @@ Run Change                                                    slow   typ   fast 
 7   read address decoded on entry                             0.14   0.87  0.93  0.10
 8   shaping search, its registers, rc_high and shape ports    0.10   0.86  0.92  0.16
 9   shape reset to 0, from reset-type flops                   0.11   0.84  0.91  0.14
+10  gain range, loss of signal, first-decision hold, held     -0.05  0.86  0.92  0.12
+    blanking
+11  TRAIN and READY as flops for the new logic, its counts    0.03   0.89  0.94  0.10
+    cut at 8 bits, the held blanking on a registered period
+12  as 11, with the control bits that reset to 1 held         0.05   0.89  0.95  -0.12
+    inverted in reset-type flops (not kept)
 === ========================================================= ====== ===== ===== =========
 
 Single-cycle AGC update
@@ -468,6 +474,25 @@ Shaping output from reset-type flops
    data (0.11 ns) and the counter's low part (0.12 ns). Neither cone holds
    any of the new logic, so we take the 0.03 ns lost against run 7 as
    placement.
+
+Range and LOS on the state decode
+   Run 10 added the gain range, the loss-of-signal flag and the first
+   decision's hold (Logic, AGC loop). Their enables read the sequencer's
+   READY decode and agc_code's port flops. The extra loads put the decode,
+   already on the path into the PRBS7 error counter's carry, at -0.05 ns,
+   and before routing agc_code[7], a set-type flop, had gone to -0.13 ns on
+   its second load. Run 11 gives the new logic flops of its own for TRAIN
+   and READY, takes the code ahead of the port flops, cuts its word counts at
+   8 bits with a registered carry and compares the blanking against a
+   registered period. Its worst path is then agc_code[7] at 0.03 ns, and the
+   new logic's own paths have 0.28 ns or more (OpenSTA on the routed
+   netlist, slow Liberty).
+
+Set-type port flops
+   Run 12 held agc_code[7], trim_a[5] and trim_b[5] inverted in reset-type
+   flops, as was done for shape, and gained 0.03 ns of setup, but the new
+   placement left the register bus input reg_addr[3] 0.12 ns short of hold
+   at the fast corner. We kept run 11, whose RTL is the one in the tree.
 
 Worst-case eye
 --------------

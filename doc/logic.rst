@@ -208,7 +208,7 @@ end in at most 16 updates (512 words). The reversal leaves the code within
 8 codes of the flip point, so the fine walk takes at most 8 updates
 (640 words), and the settling window 320 words. The worst case is about
 1550 words in the low range. Over 40 log-spaced swings from 60 to 800 mVppd
-on the typical plant the worst was 1347 words, at 68.5 mVppd (logic bench,
+on the typical plant the worst was 1348 words, at 68.5 mVppd (logic bench,
 ``train_sweep``). A range change adds the wait and a second search, about
 2200 words (below).
 
@@ -243,15 +243,17 @@ the hold reaches only 72 % of the peak by the end of a 128 ns blanking, and
 a swing above the flip point at the start code can read low in the first
 window. The first decision then asks for more gain, and the coarse search
 runs the wrong way before it turns. Without a wait, the swing of
-315.7 mVppd saw pd_high high in 17 of 32 cycles of its first window and took
-1970 words to settle, the worst of the 40-swing sweep (the same sweep run on
-the logic before the wait was added, typical plant).
+315.7 mVppd saw pd_high high in only about half the cycles of its first
+window, so the first decision took the code from 128 to 120 and the fine
+step then walked it back up to 132. It took 1970 words to settle, the worst
+of the 40-swing sweep (the same sweep run on the logic before the wait was
+added, typical plant).
 
 The loop is therefore held at the start code for four blanking times after
 mute is released (64 words, 512 ns, about five attack time constants at the
 default blanking) before its first update period starts. The hold uses the
 blanking in use, so it scales with AGC_SETTLE[7:0]. 315.7 mVppd now settles
-in 771 words, and train_300 in 771 words against 1026 before (logic bench).
+in 772 words, and train_300 in 772 words against 1026 before (logic bench).
 
 Blanking held below the period
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -292,8 +294,8 @@ CODE_OVERRIDE[8]. While the range or the code is forced, the automatic raise
 is off, so a loop that rails at code 0 ends in agc_timeout.
 
 On the typical plant, 20.4 mVppd rails at code 0 in the low range. The range
-rose 610 words into training, and the loop then settled at code 40 of the
-high range, 2853 words after mute (logic bench, ``range_change``, with a
+rose 611 words into training, and the loop then settled at code 40 of the
+high range, 2855 words after mute (logic bench, ``range_change``, with a
 220 mV front-end offset ahead of the DCOC).
 
 Loss of signal
@@ -308,7 +310,7 @@ ready and the loop are left alone, so a returning signal is tracked again
 without a restart.
 
 On the typical plant a drop from 300 to 15 mVppd at word 8000 pinned the
-code at 0, and los rose 2383 words after the drop, 1025 words after the
+code at 0, and los rose 2385 words after the drop, 1026 words after the
 code reached 0. S at code 0 is still about 150 mVppd there, so ready and
 prbs_lock held with no errors. When the swing returned to 300 mVppd the
 code left 0 and los fell (logic bench, ``loss_of_signal``).
