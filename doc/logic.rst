@@ -296,7 +296,9 @@ is off, so a loop that rails at code 0 ends in agc_timeout.
 On the typical plant, 20.4 mVppd rails at code 0 in the low range. The range
 rose 611 words into training, and the loop then settled at code 40 of the
 high range, 2855 words after mute (logic bench, ``range_change``, with a
-220 mV front-end offset ahead of the DCOC).
+220 mV front-end offset ahead of the DCOC). The typical plant's range step is
+a provisional 7 dB at every code until the model measures it, so these
+figures will move with the measured step.
 
 Loss of signal
 ~~~~~~~~~~~~~~
