@@ -62,6 +62,9 @@ cwoutb outb 0 10f
 .control
 set wr_singlescale
 set wr_vecnames
+* The direct Newton try is skipped, as in front_ac, because at ss_cold it overflowed the DCOC's
+* xhigh_po bodies and voided the run. gmin stepping reaches the operating points.
+option noopiter
 op
 let supply = v(vdd)
 set supply = "$&supply"

@@ -13,7 +13,7 @@ M2_W, M2_L = 1250, 500
 M3_W, M3_L = 1000, 1000
 MIRROR_W, MIRROR_L = 2000, 1000                 # M4, M5
 LOAD_W, LOAD_L = 2850, 3100                     # res_high_po_2p85 body
-LEG1_NF, LEG2_NF = 10, 6                        # la1 .. lb2, on the tails' finger and length
+LEG1_NF, LEG2_NF = 6, 6                         # la1 .. lb2, on the tails' finger and length
 SWITCH_L, SWITCH_NF = 150, 8                    # sw1, sw2, on the tails' finger
 
 PAIR_FINGER = PAIR_W // PAIR_NF
@@ -310,11 +310,11 @@ diodes = island(X_DIODES, YB_TAIL + (TAIL_FINGER - DIODE_W) // 2, DIODE_W, DIODE
 
 # range legs and their source switches
 # The legs of a cell share the tails' gate bars and drain tracks, and run in the tails' order
-# (ABBAABBAAB in the first cell, ABBAAB in the second). Their common source is a track of its
+# (ABBAAB in both cells). Their common source is a track of its
 # own down the middle of the row, out to the switch at the row's end.
 y_source = YB_TAIL + 2000
 la, lb = ("vcp", "top", "sa1"), ("vcn", "bot", "sb1")
-legs1_regions, legs1_fingers = units("ls1", [la, lb, lb, la, la, lb, lb, la, la, lb])
+legs1_regions, legs1_fingers = units("ls1", [la, lb, lb, la, la, lb])
 legs2_regions, legs2_fingers = units("ls1", [la, lb, lb, la, la, lb])
 switch_regions, switch_fingers = units("vss", [("range_hi", "top", "ls1")] * (SWITCH_NF // 2))
 switch_ext = {i: rails for i, net in enumerate(switch_regions) if net == "vss"}

@@ -230,8 +230,9 @@ def one_code_cost(gains, code, margin):
     if margin.s_mv <= 0:
         raise ModelError(f"S is {margin.s_mv} mV")
     ratio = 10 ** (-step / 20)
-    fixed = margin.vix_mv - margin.eye_mv
-    stepped = 100 * (margin.vix_mv * ratio - fixed) / (margin.s_mv * ratio)
+    opening = margin.v_mv - margin.i_mv - margin.x_mv
+    fixed = opening - margin.eye_mv
+    stepped = 100 * (opening * ratio - fixed) / (margin.s_mv * ratio)
     return step, margin.eye_pct - stepped
 
 

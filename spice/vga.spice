@@ -50,15 +50,15 @@ xrl2p vdd outp vss sky130_fd_pr__res_high_po_2p85 l=3.1
 xrl2n vdd outn vss sky130_fd_pr__res_high_po_2p85 l=3.1
 
 * range legs
-* range_hi puts a leg beside each tail on the same gate voltage, so A and B of a cell rise by the
-* same share and the gain law keeps its shape. The first cell takes legs as wide as its tails,
-* because its input sits at the line's 1.2 V and its tail keeps about 70 mV over Vdsat with them
-* at ss_hot. The second cell's legs are 0.6 of its tails, because their current also lowers pa1's
-* input and pa1's tail keeps 54 mV at ss_hot. Each cell's two legs share one source switch,
-* whose drop (11 to 26 mV over the corners) hardly moves with the code, because the legs' sum
-* hardly does.
-xla1 sa1 vcp ls1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-xlb1 sb1 vcn ls1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* range_hi puts a leg of 0.6 of its tail's width beside each tail on the same gate voltage, so
+* A and B of a cell rise by the same share and the gain law keeps its shape. The share is set by
+* headroom in the high range at ss_hot: the first cell's tail keeps about 65 mV over Vdsat with
+* these legs, and legs as wide as the tails left it at 46 mV (headroom bench). In the second cell
+* the legs' current also lowers pa1's input, and pa1's tail keeps 54 mV at ss_hot. Each cell's
+* two legs share one source switch, whose drop (11 to 26 mV over the corners) hardly moves with
+* the code, because the legs' sum hardly does.
+xla1 sa1 vcp ls1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xlb1 sb1 vcn ls1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xsw1 ls1 range_hi vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xla2 sa2 vcp ls2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xlb2 sb2 vcn ls2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32

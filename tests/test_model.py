@@ -160,7 +160,8 @@ def test_sweep_file_holds_every_case(tmp_path):
 # what one code costs the eye
 
 class Budget:
-    s_mv, vix_mv, eye_mv, eye_pct = 300.0, 120.0, 80.0, 80.0 / 300.0 * 100
+    # V - I - X = 120 mV opening, of which O and N take 40
+    s_mv, v_mv, i_mv, x_mv, eye_mv, eye_pct = 300.0, 200.0, 30.0, 50.0, 80.0, 80.0 / 300.0 * 100
 
 
 def test_one_code_cost_known_answer():
