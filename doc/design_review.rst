@@ -228,9 +228,9 @@ Third round: margins over the corners
 A third round was held on the plan for the second stage (the DCOC, the eye
 budget, shaping over the corners, the gain-range step, the AGC in service,
 headroom and the drawn slicer), reading the landed netlists and results. The
-findings below are the ones that the eye row's work answers. The gain-range
-step, the AGC in service, headroom and the drawn slicer are listed in
-``signoff/pending`` until they are built.
+first table holds the findings that the eye row's work answers, and the next
+section the gain-range step, the AGC in service and headroom. The drawn slicer
+(finding 22) is listed in ``signoff/pending`` until it is built.
 
 A review of the landed eye budget at the same time reproduced the model's
 tables at tt and added findings E1 to E5.
@@ -330,3 +330,121 @@ tables at tt and added findings E1 to E5.
        sigma (``eye_14sigma_pct``, gating nothing), and the BER estimate is
        based on the decision margin of finding 25.
      - ``model`` at every corner, and the datasheet.
+
+
+Third round: gain range, headroom and the AGC in service
+--------------------------------------------------------
+
+Findings 19, 20 and 23 come from the third round. G1 to G8 come from a review
+of the netlists and of the logic with cases that the logic bench did not run
+then. Figures in the last column are from the clean-clone CI run of
+|ci_commit| unless a bench run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 8 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19, Gain at ss_low_rc
+     - At ss_low_rc code 0 gave S = 254 mVppd at 60 mVppd and the lane never
+       reached ready. Legs adding 60 % to every VGA tail give about 3.5 dB,
+       short of the 6.7 dB that 3 dB of window margin needs there.
+     - serious
+     - A high gain range: VGA range legs at 0.6 of every tail, A and B alike,
+       and a bypass of pa1's degeneration, switched by the logic's
+       gain_range. The step is 4.3 dB at ss_low_rc, still short of 6.7 dB, so
+       it stays in ``signoff/pending`` (lane_range_step_ss_low_rc). The lane
+       trains in the high range there and carries data.
+     - ``front_ac`` in both ranges at every corner, ``make crossings`` (the
+       lane and the model at ss_low_rc), the headroom row with the range in
+       either state.
+   * - 20, Offset in the high range
+     - The legs raise the VGA's offset current 1.4 to 1.5 times, and a range
+       switch while ready steps the slicer offset past half the eye.
+     - serious
+     - The DCOC's output tail went from 200 to 300 uA. The range changes only
+       during training, the logic then holds the AGC for RANGE_WAIT (1536
+       words, over five DCOC time constants at the slowest corner) and
+       searches the code again, and in service the range holds.
+     - ``front_offset`` and ``dcoc_range`` with the high range's code 0 among
+       the codes; the logic bench's range_change case (raw offset stepped by
+       1.45 in the plant).
+   * - 23, Dead band and dither
+     - A dead band of equal decisions cannot stop the one-code dither,
+       because adjacent codes decide exactly.
+     - minor
+     - The dither stays. The model prints one_code_step_db and
+       one_code_eye_cost_pct, what one code of lower gain takes from the eye.
+     - ``model`` at every corner.
+   * - G1, Tails under Vdsat
+     - pkdet's gain-stage tail was 37 mV under Vdsat at ss_hot and the idac
+       loop's tail under it at every corner (31 mV at tt). At ss_low_rc
+       pa1's tail was 10 mV under.
+     - serious
+     - pkdet's tail runs from a copy of the threshold current at a tenth of
+       the unit's density, the idac loop pair is a weak-inversion LVT pair
+       over a longer tail, and pa1's steering switch is four times as wide.
+       An own row holds the least Vds - Vdsat of every tail and mirror
+       output at 50 mV.
+     - The ``headroom`` bench and row at every locked corner, both ranges
+       and shaping codes 0 and 3; the crossings report it.
+   * - G2, AGC not watched in service
+     - After ready, 300 mVppd dropping to 15 mVppd left the code at 0 with
+       ready, prbs_lock and no flag.
+     - serious
+     - ``los`` (a port and STATUS[6]) rises when the code sits at 0 or 255
+       for LOS_WAIT words while ready.
+     - The logic bench's loss_of_signal case.
+   * - G3, Training under-sampled
+     - The training row sampled five swings. Over 40 the worst was 1970
+       words, because the first decision after mute came before the
+       detector's attack (about 99 ns) and moved the code the wrong way.
+     - serious
+     - The model's training row sweeps 40 log-spaced swings from 60 to 800
+       mVppd. The first decision waits four blanking times after mute.
+     - ``model`` at every corner (settle_clocks), the logic bench's
+       train_sweep case.
+   * - G4, Regulation over the input range
+     - S at the flip point falls from about 307 to 247 mVppd from 60 to 800
+       mVppd of line swing on the typical plant.
+     - serious
+     - An own row holds S at 300 mVppd +-10 % over the sweep. It is not met:
+       the detector's followers average the cycle peaks, and the mend, a
+       detector that picks the largest peak, is not built. The row stays in
+       ``signoff/pending``.
+     - ``model`` at every corner (regulated_min_mvppd, regulated_max_mvppd).
+   * - G5, A plant that cannot lose lock
+     - The plant's in-use data never depended on S, offset or trims.
+     - serious
+     - Each bit is +S/2 or -S/2 on the DCOC's residual offset with the slicer
+       noise, against each slicer's trimmed threshold. The swing-step cases
+       judge lock.
+     - ``tests/test_plant.py``, the logic bench's swing_step and
+       loss_of_signal cases.
+   * - G6, Blanking at the period
+     - A blanking written at or above the update period zeroed the majority
+       and ran the code to 0.
+     - minor
+     - agc_loop replaces such a blanking by half the period.
+     - The logic bench's blanking_held case.
+   * - G7, Logic power from activity
+     - The logic's power came from the flow's default activity.
+     - minor
+     - The flow bench simulates the routed netlist in service and reads its
+       VCD. power_mw (and so energy_with_logic) is the in-service figure,
+       with power_default_mw beside it.
+     - ``flow`` (power_sources.txt in its run folder).
+   * - G8, Stale neighbours in block benches
+     - idac_codes loaded vctrl with a 4 um M2, and pa_ac, dcoc_loop and
+       blocks/vga_ac used ideal sinks for the VGA or the DCOC.
+     - minor
+     - The benches use today's neighbours (doc/blocks.rst, Block benches).
+       negfit prints the NEG coefficients in the form of Table II of the
+       dB-linear AGC paper.
+     - The block benches in ``make crossings``; ``tests/test_negfit.py``.
+
+.. |ci_commit| replace:: CI_COMMIT
