@@ -24,6 +24,8 @@ PLANT_CASE = ROOT / "tests/cases/plant_tt.toml"
 CONFIG = ROOT / "signoff/lane.toml"
 
 TABLE_CODES = list(range(0, 256, 8)) + [255]
+# The high range's step moves slowly with the code, so it is measured at fewer codes and interpolated.
+STEP_CODES = list(range(0, 256, 32)) + [255]
 # The model bench's transistor runs go side by side at a corner, each ngspice on one thread. The
 # lane bench runs them one after another, because it starts while signoff fills every core. The gain
 # table's operating points take the longest, so they are split in GAIN_PARTS.
@@ -54,26 +56,30 @@ class InOrder:
         return done
 
 
-def gain_table(pool, corner, range_hi=0, parts=GAIN_PARTS):
-    """The front end's gain at TABLE_CODES in one range, in interleaved parts that run side by side. Returns a
+def gain_table(pool, corner, range_hi=0, codes=TABLE_CODES, parts=GAIN_PARTS):
+    """The front end's gain at the codes in one range, in interleaved parts that run side by side. Returns a
     call that collects the parts, so that both ranges can be submitted before either is waited for."""
     prefix = "gain_hi" if range_hi else "gain"
-    pending = [pool.submit(runs.gain_table, corner, TABLE_CODES[index::parts], f"{prefix}{index}", range_hi)
+    pending = [pool.submit(runs.gain_table, corner, codes[index::parts], f"{prefix}{index}", range_hi)
                for index in range(parts)]
     return lambda: {code: gain for part in pending for code, gain in part.result().items()}
 
 
-def range_step(low, high):
-    """The high range's gain over the low range's at each table code (dB), which must be a rise at every code."""
-    if set(low) != set(high):
-        raise ModelError("the two ranges' gain tables hold different codes")
-    step = [high[code] - low[code] for code in sorted(low)]
-    failing = [code for code, value in zip(sorted(low), step) if not (math.isfinite(value) and value > 0)]
+def range_step(low, high, codes=TABLE_CODES):
+    """The high range's gain over the low range's (dB) at each of codes, interpolated between the codes that the
+    high range was measured at. Each measured step must be a rise."""
+    measured = sorted(high)
+    if not set(measured) <= set(low):
+        raise ModelError("the high range's gain table holds codes that the low range's does not")
+    if measured[0] > min(codes) or measured[-1] < max(codes):
+        raise ModelError(f"the high range's codes {measured[0]} to {measured[-1]} do not span the table")
+    step = [high[code] - low[code] for code in measured]
+    failing = [code for code, value in zip(measured, step) if not (math.isfinite(value) and value > 0)]
     if failing:
         worst = failing[0]
         raise ModelError(f"the high range does not raise the gain at code {worst} "
                          f"({high[worst]:.2f} dB against {low[worst]:.2f} dB)")
-    return step
+    return [float(value) for value in np.interp(codes, measured, step)]
 
 
 def gain_at(table, code):
@@ -287,8 +293,10 @@ class Model:
         # every front-end run below takes the shaping code that the logic's rule keeps at this corner
         highs = rccal.counts(corner)
         corner.shape = rccal.rule(highs)
-        collect_low, collect_high = gain_table(pool, corner), gain_table(pool, corner, range_hi=1)
-        gains, gains_hi = collect_low(), collect_high()
+        collect_low, collect_high = gain_table(pool, corner), gain_table(pool, corner, range_hi=1, codes=STEP_CODES)
+        gains, measured_hi = collect_low(), collect_high()
+        step = range_step(gains, measured_hi)
+        gains_hi = {code: gains[code] + rise for code, rise in zip(TABLE_CODES, step)}
         reference = code_for_gain(gains, 20 * math.log10(TARGET / VICTIM))
         found = runs.responses(corner, reference)
         # one correction for the peaking and crosstalk that the gain at one frequency misses
@@ -313,7 +321,7 @@ class Model:
         self.params = {
             "corner": corner.name,
             "swing": {"codes": TABLE_CODES, "line_mvppd": [1e3 * swing for swing in SWINGS], "s_mvppd": table,
-                      "range_step_db": range_step(gains, gains_hi)},
+                      "range_step_db": step},
             "detector": {key: detected[key] for key in ("flip_mvppd", "attack_ns", "droop_mvppd_per_ns",
                                                         "small_signal_ns")}
             | {"envelope_line_mvppd": [1e3 * swing for swing in SWINGS],

@@ -193,16 +193,30 @@ def test_one_code_cost_fails_on_a_rising_gain():
 
 # the gain range's step
 
+LOW = {0: 11.5, 8: 11.0, 16: 10.0, 255: -20.0}
+
+
 def test_range_step_known_answer():
-    assert model.range_step({0: 11.5, 8: 11.0, 255: -20.0}, {0: 18.5, 8: 17.5, 255: -18.0}) == [7.0, 6.5, 2.0]
+    assert model.range_step(LOW, {0: 18.5, 8: 17.5, 16: 16.0, 255: -18.0}, [0, 8, 16, 255]) == [7.0, 6.5, 6.0, 2.0]
+
+
+def test_range_step_interpolates_between_measured_codes():
+    # steps of 7 dB at code 0 and 2 dB at code 255, so 6.843 dB at code 8
+    step = model.range_step(LOW, {0: 18.5, 255: -18.0}, [0, 8, 255])
+    assert step == pytest.approx([7.0, 7.0 - 5.0 * 8 / 255, 2.0])
 
 
 @pytest.mark.parametrize("high", [{0: 18.5, 8: 10.0, 255: -18.0}, {0: 18.5, 8: float("nan"), 255: -18.0}])
 def test_a_range_that_does_not_raise_the_gain_fails(high):
     with pytest.raises(ModelError, match="code 8"):
-        model.range_step({0: 11.5, 8: 11.0, 255: -20.0}, high)
+        model.range_step(LOW, high, [0, 8, 255])
 
 
-def test_range_tables_must_hold_the_same_codes():
-    with pytest.raises(ModelError, match="different codes"):
-        model.range_step({0: 11.5, 255: -20.0}, {0: 18.5, 8: 17.5, 255: -18.0})
+def test_high_range_codes_must_be_in_the_low_table():
+    with pytest.raises(ModelError, match="does not"):
+        model.range_step({0: 11.5, 255: -20.0}, {0: 18.5, 8: 17.5, 255: -18.0}, [0, 255])
+
+
+def test_high_range_codes_must_span_the_table():
+    with pytest.raises(ModelError, match="do not span"):
+        model.range_step(LOW, {0: 18.5, 16: 16.0}, [0, 8, 16, 255])
