@@ -125,6 +125,18 @@ if $range > 0
   alter vrange dc = $supply
 end
 foreach code 0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 64 68 72 76 80 84 88 92 96 100 104 108 112 116 120 124 128 132 136 140 144 148 152 156 160 164 168 172 176 180 184 188 192 196 200 204 208 212 216 220 224 228 232 236 240 244 248 252 255
+* the high range every 8 codes, which its span and bandwidth need, to save CI time
+let keep = 1
+let eighth = $code - 8*floor($code/8)
+if $range > 0
+  if eighth > 0
+    let keep = 0
+  end
+  if $code > 254
+    let keep = 1
+  end
+end
+if keep > 0
   let rest = $code
   let bit = rest - 2*floor(rest/2)
   let level = bit*$supply
@@ -161,6 +173,7 @@ foreach code 0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 64 68 72 76 80 84 88 9
   let gain = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
   wrdata front_{$tag}_{$code}.txt gain
   destroy all
+end
 end
 end
 .endc

@@ -205,20 +205,21 @@ let vos = ($xhi + $xlo)/2
 
 * threshold ramps at pa2's input, mute released
 * The ramp is set by the differential input x that it gives at the slicers.
-* At trim 32 it runs from -46 to +46 mV at 3 mV/ns. At the found trims it runs
+* At trim 32 it runs from -80 to +80 mV at 5.2 mV/ns, wide enough for a slicer
+* whose trim is miswired at its middle code. At the found trims it runs
 * from -61 to +61 mV, at 1 mV/ns between -11 and +11 mV and at 4 mV/ns
 * outside, so a threshold beyond the limit never reads inside it and a failed
 * calibration's residual is still read.
 let tx = vector(10)
 let xx = vector(10)
 let tx[0] = 0
-let xx[0] = -46m
+let xx[0] = -80m
 let tx[1] = 2n
-let xx[1] = -46m
+let xx[1] = -80m
 let tx[2] = 32.67n
-let xx[2] = 46m
+let xx[2] = 80m
 let tx[3] = 33.5n
-let xx[3] = 46m
+let xx[3] = 80m
 let tx[4] = 34n
 let xx[4] = -61m
 let tx[5] = 36.5n

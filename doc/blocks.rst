@@ -99,7 +99,6 @@ gives the lane's rc_high with pd_high's timing: 1 when the replica is slower
 than its target at the present code (doc/design_notes.rst, Shaping trim and
 RC calibration).
 
-<<<<<<< HEAD
 Block benches
 -------------
 
@@ -414,8 +413,8 @@ things, all on the kit's devices:
 
 * In the VGA, a leg beside each of the four tails on the tail's own gate
   voltage, so A and B of a cell rise by the same share and the gain law keeps
-  its shape. The first cell's legs are as wide as its tails (40 um), the
-  second cell's are 0.6 of theirs (24 um). Each cell's two legs share a
+  its shape. Every leg is 0.6 of its tail (24 um), a share that the first
+  cell's tail headroom at ss_hot sets (Bias headroom). Each cell's two legs share a
   32/0.15 source switch to vss. The legs are drawn at the outer ends of the
   tail row in the tails' unit order, with the switches beyond them.
 * In pa1, a 64/0.15 switch beside each degeneration leg, which takes the
@@ -491,4 +490,3 @@ signoff/vga.toml passes (``signoff run signoff/vga.toml``): DRC and LVS of the
 drawn VGA with its range legs and switches, vga_dblinear at 40.4 dB or more
 at the four locked corners (extracted, low range), and the planted fault with
 the second cell's inputs crossed, caught by LVS.
->>>>>>> range

@@ -1092,8 +1092,24 @@ Range step short at ss_low_rc
    own tail and legs. Tail current alone costs headroom in proportion to the
    gain it gives. The rest of the step would need the code-0 current to come
    from the constant-gm bias, whose current rises as the poly falls, and that
-   is the repair already named under Crossed corners. The lane at ss_low_rc
-   stays 1.8 dB short of the need in the high range.
+   is the repair already named under Crossed corners.
+
+First cell's legs against the headroom row
+   Attempt 4 was taken on the front-end deck's operating points, whose line
+   common mode is an ideal 1.2 V. The headroom bench, which runs the whole
+   lane with vcmref and the termination, found the first cell's tail 46 mV
+   and its legs 42 mV over Vdsat at ss_hot in the high range (code 58). The
+   first cell's legs went back to 0.6 of the tails, which keeps the tail 64
+   mV over Vdsat there (headroom bench, ss_hot) and leaves a step of 4.3 dB
+   at code 0 at ss_low_rc (front_ac, schematic VGA). The lane trains in the
+   high range at ss_low_rc and carries data (make crossings), but it stays
+   2.4 dB short of the step that 3 dB of window margin needs there.
+
+vga_ac's operating point at ss_cold
+   With the narrower legs, the direct Newton try of vga_ac's first operating
+   point overflowed the DCOC's xhigh_po bodies at ss_cold and voided the run.
+   vga_ac now skips it (option noopiter), as front_ac already did, and gmin
+   stepping reaches the point.
 
 pa1's tail at ss_low_rc
    pa1's tail was 10 mV over Vdsat at ss_low_rc, because its 40/0.15

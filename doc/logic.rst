@@ -269,7 +269,7 @@ Gain range
 ~~~~~~~~~~
 
 The front end has two gain ranges, selected by gain_range (range_hi), and
-the high range adds about 7 dB at code 0. gain_range is 0 after reset and
+the high range adds about 4 dB at code 0 (4.07 dB at tt, model). gain_range is 0 after reset and
 after a restart. It rises only during training, in this sequence:
 
 1. The loop makes a decision that asks for more gain while agc_code is
@@ -278,8 +278,8 @@ after a restart. It rises only during training, in this sequence:
 2. gain_range rises, and the loop is held at the start code for RANGE_WAIT
    words (1536 words, 12.3 us by default). The VGA's offset current rises
    about 1.45 times in the high range, and the DCOC must take out that step
-   before the detector is read again. Its lower corner is 74 to 132 kHz over
-   the corners, so five time constants take up to 10.8 us.
+   before the detector is read again. Its lower corner is 97 to 171 kHz over
+   the corners (front_ac), so five time constants take up to 8.2 us.
 3. The loop starts a new coarse search from the start code, with the same
    first-decision rules as at the start of training.
 
@@ -293,12 +293,11 @@ While the range override (CONTROL[5]) is set, gain_range follows
 CODE_OVERRIDE[8]. While the range or the code is forced, the automatic raise
 is off, so a loop that rails at code 0 ends in agc_timeout.
 
-On the typical plant, 20.4 mVppd rails at code 0 in the low range. The range
-rose 611 words into training, and the loop then settled at code 40 of the
-high range, 2855 words after mute (logic bench, ``range_change``, with a
-220 mV front-end offset ahead of the DCOC). The typical plant's range step is
-a provisional 7 dB at every code until the model measures it, so these
-figures will move with the measured step.
+On the typical plant, 24.3 mVppd rails at code 0 in the low range. The range
+rose 611 words into training, and the loop then settled at code 26 of the
+high range, 2919 words after mute (logic bench, ``range_change``, with a
+220 mV front-end offset ahead of the DCOC, on the typical plant that the model
+wrote at a37810b).
 
 Loss of signal
 ~~~~~~~~~~~~~~

@@ -182,13 +182,11 @@ def sweep_swings(count=SWEEP, least=SWINGS[0], largest=SWINGS[-1]):
 def regulated_extremes(results):
     """The least and largest final S (mVppd) over the cases, with the line swing of each.
 
-    A case that did not settle has no regulated swing, so it fails here rather than drop out.
+    A case that did not settle counts at the S where it stopped, so it stays in the figures, and the
+    training row fails it on its own.
     """
     if not results:
         raise ModelError("no training case to read")
-    unsettled = [result.name for result in results if not result.agc_settled]
-    if unsettled:
-        raise ModelError(f"no regulated swing where the AGC did not settle: {', '.join(unsettled)}")
     for result in results:
         if not math.isfinite(result.s_final_mvppd) or result.s_final_mvppd <= 0:
             raise ModelError(f"case {result.name} ended at S = {result.s_final_mvppd} mVppd")

@@ -132,9 +132,9 @@ def test_regulated_extremes_in_either_order(order):
     assert (high, high_line) == (312.0, 78.0)
 
 
-def test_an_unsettled_case_has_no_regulated_swing():
-    with pytest.raises(ModelError, match="did not settle"):
-        model.regulated_extremes([case(700), case(None, settled=False)])
+def test_an_unsettled_case_counts_where_it_stopped():
+    results = [case(700, swing=301.0, line=60.0), case(None, settled=False, swing=120.0, line=700.0)]
+    assert model.regulated_extremes(results) == ((120.0, 700.0), (301.0, 60.0))
 
 
 @pytest.mark.parametrize("swing", [float("nan"), 0.0])
