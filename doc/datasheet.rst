@@ -17,6 +17,13 @@ current DAC (idac) sets the NEG's control voltage. Two CML post-amplifiers
 integrates the offset at pa2's output and steers a correction current into
 the VGA loads.
 
+A second, higher gain range serves weak lines at the corners where code 0
+falls short, which are those with low poly resistance. range_hi puts a leg of
+0.6 of its tail's width beside each of the VGA's four tails, so both halves
+of each Gilbert cell gain the same share and the gain law keeps its shape,
+and it switches most of pa1's degeneration out. The logic raises the range
+during training only, and holds it in service.
+
 Both post-amplifiers carry a 2-bit shaping trim, which switches capacitance
 onto their outputs and across their degeneration. The logic sets the code
 once after reset against an RC replica of the load pole (rccal), whose own
@@ -27,7 +34,8 @@ Two StrongARM slicers with 6-bit offset trim sample alternate bits on
 complementary 1 GHz clocks, and a transistor demux takes their streams to
 8 bits at 250 MHz. The logic widens the bytes to 16-bit words at 125 MHz. It
 also holds the bring-up sequencer, the slicer offset calibration, the
-shaping search, the AGC loop, a PRBS7 checker and the registers.
+shaping search, the AGC loop with its gain range and loss-of-signal flag, a
+PRBS7 checker and the registers.
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices.
 The VGA with its NEG is drawn and extracted, and every other block is a
@@ -39,12 +47,12 @@ SystemVerilog on one clock, clk250.
     line, 60..800 mVppd ─► 10 nF ─► package trace (4 dB at 1 GHz, FEXT -42 dB x 2) ─► pads
       term (2 x 50 ohm, ESD, vcm from vcmref)
         ─► vga (NEG, level shifter, 2 Gilbert cells) ─► pa1 ─► pa2 ─┬─► slicer A (CLK) ─► retiming latch ─┐
-             ▲ vctrl                         ▲ dcoc ◄─────────────────┤   slicer B (CLKB) ─────────────────┤
+             ▲ vctrl, range_hi               ▲ dcoc ◄─────────────────┤   slicer B (CLKB) ─────────────────┤
            idac ◄── agc_code[7:0]              pkdet ─► pdcomp ─► pd_high                                  ▼
     CLK/CLKB 1 GHz ─► clkbuf ─► slicers, divider (clk500, clk250) ─────────────────────────────► demux ─► data[7:0], clk250
     shape[1:0] ─► sh0, sh1: pa1, pa2 and rccal (RC replica on clk500, clk250) ─► pdcomp ─► rc_high         │
-    logic (clk250): sequencer, offset_cal, shape_cal, agc_loop ─► agc_code, trim_a, trim_b, shape, pa_mute │
-                    gearbox ─► 16-bit words at 125 MHz, prbs7_check, regs  ◄───────────────────────────────┘
+    logic: sequencer, offset_cal, shape_cal, agc_loop ─► agc_code, gain_range, trims, shape, pa_mute       │
+           gearbox ─► 16-bit words at 125 MHz, prbs7_check, regs  ◄────────────────────────────────────────┘
 
 
 Pins
@@ -92,7 +100,8 @@ pins are listed in subcircuit order. Bus pins are single nets in the netlist
      - in
      - 8
      - static, clk250
-     - idac code (agc_code), c7 the MSB. Code 0 is the highest gain
+     - idac code (agc_code), c7 the MSB. Code 0 is the highest gain of the
+       range in use
    * - ta0 ... ta5
      - in
      - 6
@@ -112,6 +121,13 @@ pins are listed in subcircuit order. Bus pins are single nets in the netlist
        and pa2's outputs, capacitance across their degeneration and the
        replica's capacitance in rccal. Code 0 is the least capacitance and
        the fastest shaping
+   * - range_hi
+     - in
+     - 1
+     - static, clk250
+     - Gain range (gain_range). High selects the high range, which switches
+       on the VGA's range legs and the bypass of pa1's degeneration. Low is
+       the range that the gain law was tuned on
    * - pa_mute
      - in
      - 1
@@ -191,6 +207,11 @@ rst_n.
      - 8
      - idac code, 0 the highest gain. AGC_START (128) from reset until
        training
+   * - gain_range
+     - out
+     - 1
+     - Gain range, 1 for the high range. 0 from reset and after a restart,
+       raised during training only
    * - trim_a[5:0], trim_b[5:0]
      - out
      - 6 + 6
@@ -252,11 +273,16 @@ rst_n.
      - out
      - 1
      - PRBS7 checker locked
+   * - los
+     - out
+     - 1
+     - Loss of signal, agc_code has sat at 0 or 255 for LOS_WAIT words while
+       ready
 
 The lane's ``c0`` to ``c7`` take agc_code[0] to agc_code[7], ``ta0`` to
 ``ta5`` and ``tb0`` to ``tb5`` take trim_a and trim_b bit for bit, ``sh0``
-and ``sh1`` take shape[0] and shape[1], and ``d0`` to ``d7`` drive data[0]
-to data[7]. pa_mute, clk250, pd_high, rc_high and rst_n connect by name.
+and ``sh1`` take shape[0] and shape[1], ``range_hi`` takes gain_range, and
+``d0`` to ``d7`` drive data[0] to data[7]. pa_mute, clk250, pd_high, rc_high and rst_n connect by name.
 
 
 Registers
@@ -309,12 +335,24 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - [4]
      - shape override enable
      - 0
+   * -
+     -
+     - RW
+     - [5]
+     - range override enable
+     - 0
    * - 0x01
      - CODE_OVERRIDE
      - RW
      - [7:0]
-     - agc_code while overridden
-     - 128 (0x0080)
+     - agc_code while the code is overridden
+     - 128
+   * -
+     -
+     - RW
+     - [8]
+     - gain_range while the range is overridden
+     - 0 (0x0080)
    * - 0x02
      - TRIM_OVERRIDE
      - RW
@@ -367,7 +405,8 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - AGC_SETTLE
      - RW
      - [7:0]
-     - blanking after an update, in words
+     - blanking after an update, in words (half the update period when
+       written at or above it)
      - 16
    * -
      -
@@ -399,10 +438,22 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - [1:0]
      - shape while overridden
      - 0
+   * - 0x0B
+     - RANGE_WAIT
+     - RW
+     - [15:0]
+     - words that the loop is held after the range rises
+     - 1536 (0x0600)
+   * - 0x0C
+     - LOS_WAIT
+     - RW
+     - [15:0]
+     - words at an end of the code range before los rises
+     - 1024 (0x0400)
    * - 0x10
      - STATUS
      - R
-     - [14:0]
+     - [15:0]
      - status bits, table below
      - 0x0000
    * - 0x11
@@ -410,7 +461,13 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - R
      - [7:0]
      - agc_code as driven, override included
-     - 128 (0x0080)
+     - 128
+   * -
+     -
+     - R
+     - [8]
+     - gain_range as driven, override included
+     - 0 (0x0080)
    * - 0x12
      - CAL_TRIMS
      - R
@@ -480,8 +537,8 @@ BITS_LOW and BITS_HIGH again, and repeat if the high half changed.
      - prbs_lock
      - PRBS7 checker locked
    * - 6
-     - bias_done
-     - bias wait over
+     - los
+     - loss of signal, agc_code at 0 or 255 for LOS_WAIT words while ready
    * - 7
      - calibration finished
      - the trim search has ended, with or without a failure
@@ -501,8 +558,8 @@ BITS_LOW and BITS_HIGH again, and repeat if the high half changed.
      - shaping search finished
      - RC_SHAPE holds the code that the search kept
    * - 15
-     -
-     - reads 0
+     - gain_range
+     - the gain range as driven, 1 for the high range
 
 
 Operating conditions
