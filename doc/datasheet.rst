@@ -587,7 +587,10 @@ over the pattern.
      - 0.9 to 1.6 V ahead of the coupling capacitors (both ends run in the
        startup bench). The pads settle to vcm (1.2 V)
    * - Regulated swing S
-     - 300 mVppd, held to 270 to 330 mVppd by the project's own rows
+     - 300 mVppd at the peak detector's flip point. The project's own rows
+       ask for 270 to 330 mVppd at 60 mVppd on transistors and at every
+       swing of the input range in the model, and the low end of the second
+       is not met yet (Known limits)
    * - Clock
      - CLK and CLKB, complementary 1 GHz phases, 0 to vdd. The benches drive
        them through 50 ohm with 50 ps edges. There is no CDR in the lane
@@ -1688,14 +1691,17 @@ best sampling delay less the clock buffer's delay.
 rst_n is the lane's power-up reset and comes from outside the logic. While
 it is low the divider is held (clk250 stops), the demux outputs are low and
 the DCOC's precharge switches short its integrators, so it starts from zero
-correction. Bias start-up (0.148 to 0.344 us) and the pad common mode (10.0
-to 16.3 us) settle well inside the 32.8 us bias wait that follows the
-release, measured from vdd at 90 % (startup, schematic, CI run).
+correction. Bias start-up (@@startup.startup_us.least@@ to
+@@startup.startup_us.greatest@@ us) and the pad common mode
+(@@startup.cm_settle_us.least@@ to @@startup.cm_settle_us.greatest@@ us)
+settle inside the 32.8 us bias wait that follows the release, measured from
+vdd at 90 % (startup, schematic, CI run).
 
 The demux and both pdcomps launch data[7:0], pd_high and rc_high on the
 falling edge of clk250, half a cycle from the logic's capturing edge. They
-change 1.99 to 2.22 ns after clk250 rises over the locked corners (lane,
-extracted VGA, CI run).
+change @@lane.data_change_min_ns.least@@ to
+@@lane.data_change_max_ns.greatest@@ ns after clk250 rises over the locked
+corners (lane, extracted VGA, CI run).
 
 Bring-up sequence
 ~~~~~~~~~~~~~~~~~
@@ -1717,7 +1723,7 @@ A word clock is two clk250 cycles, 8 ns.
      - BIAS_WAIT, 4096 words (32.8 us). The DCOC settles in closed loop at
        the start code while the coupling network charges
      - none
-     - bias_done
+     - STATUS[13:11] leaves 0
    * - shaping search, beside BIAS
      - low
      - Codes 3, 2, 1 and 0 in turn, 27 cycles a code, at most 108 cycles
@@ -1732,15 +1738,18 @@ A word clock is two clk250 cycles, 8 ns.
      - cal_fail, cal_timeout
    * - TRAIN
      - low
-     - Until agc_settled. The worst of 60 to 800 mVppd is 770 to 1298 words
-       over the locked corners (model with the RTL, CI run)
+     - Until agc_settled. The worst of 40 swings from 60 to 800 mVppd is
+       @@model.settle_clocks.least@@ to @@model.settle_clocks.greatest@@
+       words over the locked corners (model with the RTL, CI run). A rise of
+       the range adds RANGE_WAIT and a second search
      - AGC_LIMIT, 8192 words
      - agc_timeout
    * - READY
      - low
-     - The loop keeps tracking, the PRBS7 checker runs
+     - The loop keeps tracking with the range held, the PRBS7 checker runs
+       and los watches the code
      - none
-     - ready
+     - ready, los
    * - FAULT
      - low
      - Code and trims hold until a restart
@@ -1756,15 +1765,68 @@ again.
 Training starts at AGC_START (128) with steps of 8 codes and switches to 1-code
 steps at the first reversal. The loop settles where pd_high is high half the
 time. In READY, 12 equal fine decisions in a row bring the coarse step back,
-so a swing step settles again without a restart. A swing below the range
-pins the code at 0 and ends in agc_timeout. The training plot above shows
-the sequence at 60 mVppd and tt on the earlier design.
+so a swing step settles again without a restart. The training plot shows
+the sequence at 60 mVppd and tt.
+
+The first decision after mute waits four blanking times (64 words, 512 ns,
+by default). The detector's hold node is discharged during the calibration
+and attacks with a time constant of about 100 ns
+(@@model.detector_attack_ns.tt@@ ns at tt, model, CI run), so without the
+wait a swing above the flip point could read low in the first window and the
+coarse search ran the wrong way before it turned. The wait scales with the
+blanking in use.
+
+Gain range
+~~~~~~~~~~
+
+gain_range is low after reset and after every restart. The logic raises it
+during training only, when the loop asks for more gain while agc_code is
+already at 0. The loop is then held at the start code for RANGE_WAIT words
+(1536 words, 12.3 us, by default) while the DCOC takes out the step in the
+VGA's offset current, which rises about 1.45 times in the high range. After
+the wait the coarse search starts again, with the same wait before its first
+decision. The DCOC's closed-loop corner is 97 to 171 kHz over the corners
+(front_ac, extracted VGA, Block interfaces, Gain range), so five of its time
+constants take at most 8.2 us.
+
+The range rises at most once in a training and holds in service whatever
+the code does, because a change there would step the offset at the slicers
+by more than half the eye until the DCOC caught up. A swing below what code 0
+of the high range brings to the flip point still rails at code 0 and ends in
+agc_timeout, with gain_range set.
+
+The high range adds @@model.range_step_code0_db.least@@ to
+@@model.range_step_code0_db.greatest@@ dB at code 0 over the locked corners
+and less at the low-gain end (@@model.range_step_code255_db.tt@@ dB at code
+255 at tt), from the model's gain runs in both ranges (CI run).
+
+Loss of signal
+~~~~~~~~~~~~~~
+
+Once the lane is ready, los rises when agc_code has sat at 0 or at 255 for
+LOS_WAIT words (1024 words, 8.2 us, by default). It falls as soon as the code
+leaves that end, and at a restart. A swing that drops in service first walks
+the code to its end, so los follows the drop by that walk plus LOS_WAIT.
+
+For the module, los means that the optical input is lost or lies far outside
+60 to 800 mVppd. The host should treat the lane's data as invalid while los
+is set. The loop keeps tracking, so a signal that comes back within the range
+in use pulls the code off the end and los falls. Once light is back, a
+restart (CONTROL[0]) trains the lane again from the bias wait, range and
+calibration included.
+
+Note that ready and prbs_lock can stay at 1 while los is set, because S at
+the rail may still be large enough to decide correctly. In the logic bench's
+loss_of_signal case (typical plant, 300 mVppd dropping to 15 mVppd in
+service) S at code 0 was still about 150 mVppd, ready and lock held with no
+errors, and los rose 1026 words after the code pinned at 0. The flag to
+watch is therefore los, not ready.
 
 Overrides
 ~~~~~~~~~
 
-Writing CONTROL sets all three override enables at once, so keep bits 2, 3
-and 4 as wanted in every write. Writing 1 to CONTROL[0] restarts the
+Writing CONTROL sets all four override enables at once, so keep bits 2 to 5
+as wanted in every write. Writing 1 to CONTROL[0] restarts the
 sequence from BIAS, clears its flags and runs the shaping search again.
 
 Trims
@@ -1773,30 +1835,40 @@ Trims
    first bring-up the write must land during the bias wait.
 
 AGC code
-   Write CODE_OVERRIDE, then set CONTROL[2]. agc_code follows the register,
+   Write CODE_OVERRIDE[7:0], then set CONTROL[2]. agc_code follows the register,
    but the loop still runs on pd_high against the forced code. Unless that
    code holds S at the flip point, training ends in agc_timeout and the
    sequencer stops in FAULT, where the PRBS7 checker does not run.
+
+Gain range
+   Write CODE_OVERRIDE[8], then set CONTROL[5]. gain_range follows the
+   register at once. While the range or the code is forced, the logic never
+   raises the range, so a loop that rails at code 0 ends in agc_timeout.
 
 Shaping code
    Write SHAPE_OVERRIDE, then set CONTROL[4]. shape follows the register at
    once. The search still runs, but the replica then sees the forced code,
    so after the override is cleared a restart must run the search again.
 
-Bias wait, start code, loop rates and time-outs
+Bias wait, start code, loop rates, waits and time-outs
    The sequencer and the loop read these registers live, and AGC_START is
    loaded during BIAS and CAL. Write them during the bias wait, or restart
    after writing them. The blanking time must cover the detector's droop
    after a coarse step (16 words, 128 ns, by default), because a shorter one
-   lets pd_high report the old peak.
+   lets pd_high report the old peak. A blanking written at or above an
+   update period is replaced by half that period, separately for the coarse
+   and the fine period, and AGC_SETTLE reads back the written value.
+   RANGE_WAIT should stay above five DCOC time constants at the slowest
+   corner.
 
 Status and error counting
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ready, cal_fail, cal_timeout, agc_settled, agc_timeout and prbs_lock are
-ports as well as STATUS bits. STATUS[13:11] gives the sequencer's step,
-STATUS[8] and STATUS[9] the failing slicer, and STATUS[14] the end of the
-shaping search. AGC_CODE, CAL_TRIMS, SETTLE_WORDS and RC_SHAPE give what
+ready, cal_fail, cal_timeout, agc_settled, agc_timeout, prbs_lock and los
+are ports as well as STATUS bits. STATUS[13:11] gives the sequencer's step
+(any step but 0 means that the bias wait is over), STATUS[8] and STATUS[9]
+the failing slicer, STATUS[14] the end of the shaping search and STATUS[15]
+the gain range. AGC_CODE, CAL_TRIMS, SETTLE_WORDS and RC_SHAPE give what
 bring-up found.
 
 The PRBS7 checker runs once the lane is ready. It locks after four
@@ -1809,16 +1881,30 @@ count.
 Known limits
 ~~~~~~~~~~~~
 
-- At ss transistors with low passives, 105 C and 1.71 V, the front end is
-  short of gain at code 0 and the lane did not reach ready at 60 mVppd in
-  the last ``make crossings`` run. That run predates the integrating DCOC
-  and the shaping trim, but the VGA and its bias are unchanged, and the
-  shaping probe on the present circuit still gives S = 257 mVppd at code 0
-  there. The VGA's A tail at code 0 is set by a PMOS at full gate drive and
-  not by the bias, so the cells' gain follows their load resistors (Design
-  notes, Crossed corners, three recorded attempts). The same earlier run
-  found a dB-linear span of 32.1 dB at ff transistors with high passives,
-  inside the 26 dB row but short of the 36 dB stretch.
+- The regulated swing falls as the line swing rises, and regulation_low
+  is not met. Over the 40 swings S falls to
+  @@model.regulated_min_mvppd.tt@@ mVppd at tt, at
+  @@model.regulated_min_line_mvppd.tt@@ mVppd of line swing (model, CI
+  run). The detector's hold follows about the median of each cycle's peak,
+  and the crosstalk spreads those peaks at weak lines but hardly at strong
+  ones. pkdet's weak-inversion followers set that spread whatever their
+  sizing, and a detector that picks the largest peak is not built yet
+  (Design notes, Peak detector, Regulated swing falls with the line swing).
+- At ss transistors with low passives (ss_low_rc, 105 C, 1.71 V) the lane
+  trains in the high range and carried data in the last ``make crossings``
+  run, but the range step there is 4.35 dB at code 0 (model) against the
+  6.7 dB that 3 dB of window margin needs. The 60 mVppd code therefore sits
+  at the first code of the dB-linear window (Crossed corners). The legs stop
+  at 0.6 of the tails for the first cell's headroom at ss_hot. The rest
+  needs the VGA's code-0 tail current to follow the bias instead of M4's
+  full gate drive (Design notes, Gain range).
+- The range holds in service. A line that weakens after training below what
+  code 0 of the low range regulates pins the code at 0 and raises los, and
+  a restart then trains it in the high range.
+- Once settled, the code dithers by one code, because the decisions at the
+  two codes around the flip point are exact. One code moves the gain by
+  @@model.one_code_step_db.tt@@ dB at tt and costs the eye
+  @@model.one_code_eye_cost_pct.tt@@ % of S (model, CI run).
 - The RC replica runs every clk250 cycle in service as well as during the
   search, and draws 0.29 to 0.40 mA over the corners (rccal bench,
   schematic), about 0.3 pJ/bit of the lane's energy. Stopping it once the
