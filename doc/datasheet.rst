@@ -648,11 +648,15 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-df3db40 (``.ci/run``, whose ``make test`` runs the unit tests and
+@@ci.commit@@ (``.ci/run``, whose ``make test`` runs the unit tests and
 ``signoff run`` on ``signoff/lane.toml`` and ``signoff/vga.toml`` side by
-side), called the CI run below. Both configurations ended in SIGNOFF PASS.
-All 33 rows of the lane passed, as did its goal, and its three planted
-faults were caught. The source column says what made each figure:
+side), called the CI run below. The lane's configuration ended in
+@@ci.lane_verdict@@ and the VGA's in @@ci.vga_verdict@@. @@ci.lane_rows_met@@
+of the lane's @@ci.lane_rows@@ rows were met, the goal was
+@@status.energy_with_logic@@, and @@ci.lane_faults_caught@@ of its three
+planted faults were caught. regulation_low is on the pending list and is not
+expected to be met (Known limits). The source column says what made each
+figure:
 
 extracted VGA
    Transistor simulation in ngspice. The VGA with its NEG is the netlist
@@ -679,10 +683,10 @@ The sign-off table of the run marks the transistor rows "met on the
 schematic", because every block but the VGA is a schematic.
 
 The transistor lane runs 180 bits of PRBS7 at each corner, at the AGC code,
-trims and shaping code that the logic found on the model there, applied as
-static inputs. That shows the data path working at each corner with the
-specified stimulus. It proves no low error rate. The model's BER estimate
-below is not a measurement.
+gain range, trims and shaping code that the logic found on the model there,
+applied as static inputs. That shows the data path working at each corner
+with the specified stimulus. It proves no low error rate. The model's BER
+estimate below is not a measurement.
 
 .. list-table:: Lane, CI run, signoff/lane.toml, at the four locked corners
    :header-rows: 1
@@ -700,243 +704,394 @@ below is not a measurement.
    * - prbs_tt
      - PRBS7 errors at 60 mVppd with both aggressors, tt
      - 0 at most
-     - 0
+     - @@lane.errors.tt@@
      -
      -
      -
      - lane, extracted VGA
-     - met
+     - @@status.prbs_tt@@
    * - prbs_tt_bits
      - PRBS7 bits compared, tt
      - 127 at least
-     - 180
+     - @@lane.bits.tt@@
      -
      -
      -
      - lane, extracted VGA
-     - met
+     - @@status.prbs_tt_bits@@
    * - prbs
      - PRBS7 errors at 60 mVppd with both aggressors
      - 0 at most
-     - 0
-     - 0
-     - 0
-     - 0
+     - @@lane.errors.tt@@
+     - @@lane.errors.ss_hot@@
+     - @@lane.errors.ss_cold@@
+     - @@lane.errors.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.prbs@@
    * - prbs_bits
      - PRBS7 bits compared
      - 127 at least
-     - 180
-     - 180
-     - 180
-     - 180
+     - @@lane.bits.tt@@
+     - @@lane.bits.ss_hot@@
+     - @@lane.bits.ss_cold@@
+     - @@lane.bits.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.prbs_bits@@
    * - regulated_swing_low, regulated_swing_high
-     - S at the code that the logic found on the model (mVppd)
+     - S at the code and range that the logic found on the model
+       (mVppd)
      - 270 to 330
-     - 301
-     - 313
-     - 299
-     - 306
+     - @@lane.swing_mvppd.tt@@
+     - @@lane.swing_mvppd.ss_hot@@
+     - @@lane.swing_mvppd.ss_cold@@
+     - @@lane.swing_mvppd.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.regulated_swing_low@@,
+       @@status.regulated_swing_high@@
+   * - regulation_low
+     - Least S over 40 line swings log-spaced from 60 to 800 mVppd
+       (mVppd)
+     - 270 at least
+     - @@model.regulated_min_mvppd.tt@@
+     - @@model.regulated_min_mvppd.ss_hot@@
+     - @@model.regulated_min_mvppd.ss_cold@@
+     - @@model.regulated_min_mvppd.ff_cold@@
+     - model with the RTL
+     - @@status.regulation_low@@
+   * - regulation_high
+     - Largest S over the same 40 swings (mVppd)
+     - 330 at most
+     - @@model.regulated_max_mvppd.tt@@
+     - @@model.regulated_max_mvppd.ss_hot@@
+     - @@model.regulated_max_mvppd.ss_cold@@
+     - @@model.regulated_max_mvppd.ff_cold@@
+     - model with the RTL
+     - @@status.regulation_high@@
    * - dblinear
-     - Gain within +-1.5 dB of a line over this span of code (dB)
+     - Gain within +-1.5 dB of a line over this span of code, low
+       range (dB)
      - 26 at least
-     - 44.5
-     - 40.4
-     - 44.6
-     - 44.9
+     - @@front_ac.dblinear_span_db.tt@@
+     - @@front_ac.dblinear_span_db.ss_hot@@
+     - @@front_ac.dblinear_span_db.ss_cold@@
+     - @@front_ac.dblinear_span_db.ff_cold@@
      - front_ac, extracted VGA
-     - met
+     - @@status.dblinear@@
    * - dblinear_36
      - The same span, stretch row (dB)
      - 36 at least
-     - 44.5
-     - 40.4
-     - 44.6
-     - 44.9
+     - @@front_ac.dblinear_span_db.tt@@
+     - @@front_ac.dblinear_span_db.ss_hot@@
+     - @@front_ac.dblinear_span_db.ss_cold@@
+     - @@front_ac.dblinear_span_db.ff_cold@@
      - front_ac, extracted VGA
-     - met (stretch)
+     - @@status.dblinear_36@@
    * - bandwidth
-     - VGA and post-amplifiers, least -3 dB bandwidth over the codes (GHz)
+     - VGA and post-amplifiers, least -3 dB bandwidth over the codes,
+       low range (GHz)
      - 1.2 at least
-     - 1.62
-     - 1.60
-     - 1.67
-     - 1.52
+     - @@front_ac.bw_min_ghz.tt@@
+     - @@front_ac.bw_min_ghz.ss_hot@@
+     - @@front_ac.bw_min_ghz.ss_cold@@
+     - @@front_ac.bw_min_ghz.ff_cold@@
      - front_ac, extracted VGA
-     - met
+     - @@status.bandwidth@@
    * - window_margin
-     - Least distance of the codes for 60 and 800 mVppd from the ends of the
-       +-1.5 dB window (dB)
+     - Least distance of the codes for 60 and 800 mVppd from the ends of
+       the +-1.5 dB window of the range in use (dB)
      - 3 at least
-     - 4.4
-     - 3.9
-     - 4.9
-     - 4.3
+     - @@model.window_margin_db.tt@@
+     - @@model.window_margin_db.ss_hot@@
+     - @@model.window_margin_db.ss_cold@@
+     - @@model.window_margin_db.ff_cold@@
      - model, from transistor gain runs
-     - met
+     - @@status.window_margin@@
    * - neg_fit_span
      - dB-linear span that the refit NEG coefficients predict (dB)
      - printed
-     - 29.9
-     - 28.1
-     - 30.3
-     - 32.0
+     - @@model.neg_span_db.tt@@
+     - @@model.neg_span_db.ss_hot@@
+     - @@model.neg_span_db.ss_cold@@
+     - @@model.neg_span_db.ff_cold@@
      - model
-     - printed
+     - @@status.neg_fit_span@@
    * - eye
-     - Worst-case eye at 60 mVppd with crosstalk, peak distortion (% of S)
+     - Worst-case eye at 60 mVppd with crosstalk, peak distortion
+       (% of S)
      - 25 at least
-     - 27.6
-     - 25.6
-     - 26.7
-     - 28.4
+     - @@model.eye_pct.tt@@
+     - @@model.eye_pct.ss_hot@@
+     - @@model.eye_pct.ss_cold@@
+     - @@model.eye_pct.ff_cold@@
      - model
-     - met
+     - @@status.eye@@
    * - agreement
      - Model against transistor eye height at the slicer input (%)
      - 20 at most
-     - 0.12
-     - 0.68
-     - 0.22
-     - 0.08
+     - @@lane.eye_agreement_pct.tt@@
+     - @@lane.eye_agreement_pct.ss_hot@@
+     - @@lane.eye_agreement_pct.ss_cold@@
+     - @@lane.eye_agreement_pct.ff_cold@@
      - lane, model against extracted VGA
-     - met
+     - @@status.agreement@@
    * - training
-     - Training, worst of 60 to 800 mVppd (word clocks)
+     - Training, worst of 40 line swings log-spaced from 60 to
+       800 mVppd (word clocks)
      - 4096 at most
-     - 770
-     - 1298
-     - 1218
-     - 866
+     - @@model.settle_clocks.tt@@
+     - @@model.settle_clocks.ss_hot@@
+     - @@model.settle_clocks.ss_cold@@
+     - @@model.settle_clocks.ff_cold@@
      - model with the RTL
-     - met
+     - @@status.training@@
    * - below_range_timeout
-     - Training at half the least swing that code 0 regulates ends in
-       agc_timeout (that swing in mVppd)
+     - Training at half the least swing that code 0 of the high range
+       regulates ends in agc_timeout (that swing in mVppd)
      - flag set
-     - set (15.3)
-     - set (14.0)
-     - set (13.2)
-     - set (15.9)
+     - @@model.below_range_timeout.tt@@
+       (@@model.below_range_mvppd.tt@@)
+     - @@model.below_range_timeout.ss_hot@@
+       (@@model.below_range_mvppd.ss_hot@@)
+     - @@model.below_range_timeout.ss_cold@@
+       (@@model.below_range_mvppd.ss_cold@@)
+     - @@model.below_range_timeout.ff_cold@@
+       (@@model.below_range_mvppd.ff_cold@@)
      - model with the RTL
-     - met
+     - @@status.below_range_timeout@@
    * - capture_setup
      - Least time from a slicer-stream transition to the clk500 edge that
        captures it (ps)
      - 150 at least
-     - 423
-     - 416
-     - 402
-     - 442
+     - @@lane.capture_margin_ps.tt@@
+     - @@lane.capture_margin_ps.ss_hot@@
+     - @@lane.capture_margin_ps.ss_cold@@
+     - @@lane.capture_margin_ps.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.capture_setup@@
    * - capture_hold
      - Least time from a clk500 edge to the next stream transition (ps)
      - 150 at least
-     - 326
-     - 267
-     - 261
-     - 363
+     - @@lane.capture_hold_ps.tt@@
+     - @@lane.capture_hold_ps.ss_hot@@
+     - @@lane.capture_hold_ps.ss_cold@@
+     - @@lane.capture_hold_ps.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.capture_hold@@
    * - data_launch_early
-     - Earliest change of data[7:0], pd_high and rc_high after clk250 rises
-       (ns)
+     - Earliest change of data[7:0], pd_high and rc_high after clk250
+       rises (ns)
      - 1.0 at least
-     - 2.03
-     - 2.04
-     - 1.99
-     - 2.01
+     - @@lane.data_change_min_ns.tt@@
+     - @@lane.data_change_min_ns.ss_hot@@
+     - @@lane.data_change_min_ns.ss_cold@@
+     - @@lane.data_change_min_ns.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.data_launch_early@@
    * - data_launch_late
      - Latest change of data[7:0], pd_high and rc_high after clk250 rises
        (ns)
      - 3.0 at most
-     - 2.14
-     - 2.22
-     - 2.14
-     - 2.10
+     - @@lane.data_change_max_ns.tt@@
+     - @@lane.data_change_max_ns.ss_hot@@
+     - @@lane.data_change_max_ns.ss_cold@@
+     - @@lane.data_change_max_ns.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.data_launch_late@@
    * - energy
      - Energy per bit, every supply of the transistor lane (pJ/bit)
      - 28 at most, tt
-     - 7.06
-     - (6.28)
-     - (4.99)
-     - (8.41)
+     - @@lane.energy_pj_per_bit.tt@@
+     - (@@lane.energy_pj_per_bit.ss_hot@@)
+     - (@@lane.energy_pj_per_bit.ss_cold@@)
+     - (@@lane.energy_pj_per_bit.ff_cold@@)
      - lane, extracted VGA
-     - met
+     - @@status.energy@@
    * - startup_time
      - Bias start-up, vbn within 1 % of its final value from vdd at 90 %
        (us)
      - 32.8 at most
-     - 0.161
-     - 0.158
-     - 0.344
-     - 0.148
+     - @@startup.startup_us.tt@@
+     - @@startup.startup_us.ss_hot@@
+     - @@startup.startup_us.ss_cold@@
+     - @@startup.startup_us.ff_cold@@
      - startup, schematic
-     - met
+     - @@status.startup_time@@
    * - cm_settling
      - Pad common mode within 10 mV of its final value from vdd at 90 %,
        worst of line common modes 0.9 and 1.6 V (us)
      - 32.8 at most
-     - 12.5
-     - 15.4
-     - 16.3
-     - 10.0
+     - @@startup.cm_settle_us.tt@@
+     - @@startup.cm_settle_us.ss_hot@@
+     - @@startup.cm_settle_us.ss_cold@@
+     - @@startup.cm_settle_us.ff_cold@@
      - startup, schematic
-     - met
+     - @@status.cm_settling@@
+   * - headroom
+     - Least Vds - Vdsat over every tail and mirror output, range in
+       either state, shaping codes 0 and 3 (mV)
+     - 50 at least
+     - @@headroom.headroom_min_mv.tt@@
+     - @@headroom.headroom_min_mv.ss_hot@@
+     - @@headroom.headroom_min_mv.ss_cold@@
+     - @@headroom.headroom_min_mv.ff_cold@@
+     - headroom, extracted VGA
+     - @@status.headroom@@
    * - typical_plant
-     - Figures of the fresh plant at tt beyond their tolerance from the kept
-       typical plant
+     - Figures of the fresh plant at tt beyond their tolerance from the
+       kept typical plant
      - 0 at most
-     - 0
+     - @@model.typical_plant_differences.tt@@
      -
      -
      -
      - model
-     - met
+     - @@status.typical_plant@@
    * - logic_failures
-     - Failed cases of the self-checking logic bench (20 cases)
+     - Failed cases of the self-checking logic bench
      - 0 at most
-     - 0
+     - @@logic.failures@@
      -
      -
      -
      - logic, RTL
-     - met
+     - @@status.logic_failures@@
    * - reset_unknowns
      - Output bits ever X or Z after reset
      - 0 at most
-     - 0
+     - @@logic.reset_unknown_bits@@
      -
      -
      -
      - logic, RTL
-     - met
+     - @@status.reset_unknowns@@
 
 The energy row holds at tt alone, and the figures in parentheses are printed
 by the same bench at the other corners. They include the RC replica, which
 runs every clk250 cycle (see Known limits). The logic is not in the
 transistor lane, so its power is not in these figures. The logic rows run no
 circuit and appear under tt only. The lane bench reads the data_launch rows
-on rc_high as well as on data[7:0] and pd_high. The transistor lane's eye
-height agrees with the model's within 0.7 % at every corner.
+on rc_high as well as on data[7:0] and pd_high.
+
+The regulation rows train the logic on the model's plant at each of 40 line
+swings, log-spaced from 60 to 800 mVppd, and read S where each settled. The
+training row takes the slowest of the same 40 runs. The window margin is
+read in the range that the logic kept at each end of the sweep.
+
+Gain range and regulation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Gain range and regulation, CI run, no limit
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench, source
+   * - Gain range at 60 and 800 mVppd (gain_range_60, gain_range_800)
+     - @@model.gain_range_60.tt@@, @@model.gain_range_800.tt@@
+     - @@model.gain_range_60.ss_hot@@, @@model.gain_range_800.ss_hot@@
+     - @@model.gain_range_60.ss_cold@@, @@model.gain_range_800.ss_cold@@
+     - @@model.gain_range_60.ff_cold@@, @@model.gain_range_800.ff_cold@@
+     - model with the RTL
+   * - Swings of the 40 that trained in the high range (high_range_cases)
+     - @@model.high_range_cases.tt@@
+     - @@model.high_range_cases.ss_hot@@
+     - @@model.high_range_cases.ss_cold@@
+     - @@model.high_range_cases.ff_cold@@
+     - model with the RTL
+   * - Least line swing that trains, high range (input_floor_mvppd)
+     - @@model.input_floor_mvppd.tt@@
+     - @@model.input_floor_mvppd.ss_hot@@
+     - @@model.input_floor_mvppd.ss_cold@@
+     - @@model.input_floor_mvppd.ff_cold@@
+     - model
+   * - Range step at codes 0 and 255 (range_step_code0_db,
+       range_step_code255_db, dB)
+     - @@model.range_step_code0_db.tt@@, @@model.range_step_code255_db.tt@@
+     - @@model.range_step_code0_db.ss_hot@@, @@model.range_step_code255_db.ss_hot@@
+     - @@model.range_step_code0_db.ss_cold@@, @@model.range_step_code255_db.ss_cold@@
+     - @@model.range_step_code0_db.ff_cold@@, @@model.range_step_code255_db.ff_cold@@
+     - model, from transistor gain runs
+   * - Gain at code 0, high range (gain_code0_hi_db, dB)
+     - @@front_ac.gain_code0_hi_db.tt@@
+     - @@front_ac.gain_code0_hi_db.ss_hot@@
+     - @@front_ac.gain_code0_hi_db.ss_cold@@
+     - @@front_ac.gain_code0_hi_db.ff_cold@@
+     - front_ac, extracted VGA
+   * - dB-linear span, high range (dblinear_span_hi_db, dB)
+     - @@front_ac.dblinear_span_hi_db.tt@@
+     - @@front_ac.dblinear_span_hi_db.ss_hot@@
+     - @@front_ac.dblinear_span_hi_db.ss_cold@@
+     - @@front_ac.dblinear_span_hi_db.ff_cold@@
+     - front_ac, extracted VGA
+   * - Least bandwidth over the codes, high range (bw_min_hi_ghz, GHz)
+     - @@front_ac.bw_min_hi_ghz.tt@@
+     - @@front_ac.bw_min_hi_ghz.ss_hot@@
+     - @@front_ac.bw_min_hi_ghz.ss_cold@@
+     - @@front_ac.bw_min_hi_ghz.ff_cold@@
+     - front_ac, extracted VGA
+   * - DCOC lower corner, highest over the codes, high range
+       (dcoc_corner_hi_khz, kHz)
+     - @@front_ac.dcoc_corner_hi_khz.tt@@
+     - @@front_ac.dcoc_corner_hi_khz.ss_hot@@
+     - @@front_ac.dcoc_corner_hi_khz.ss_cold@@
+     - @@front_ac.dcoc_corner_hi_khz.ff_cold@@
+     - front_ac, extracted VGA
+   * - Least S and its line swing (regulated_min_mvppd,
+       regulated_min_line_mvppd, mVppd)
+     - @@model.regulated_min_mvppd.tt@@, @@model.regulated_min_line_mvppd.tt@@
+     - @@model.regulated_min_mvppd.ss_hot@@, @@model.regulated_min_line_mvppd.ss_hot@@
+     - @@model.regulated_min_mvppd.ss_cold@@, @@model.regulated_min_line_mvppd.ss_cold@@
+     - @@model.regulated_min_mvppd.ff_cold@@, @@model.regulated_min_line_mvppd.ff_cold@@
+     - model with the RTL
+   * - Largest S and its line swing (regulated_max_mvppd,
+       regulated_max_line_mvppd, mVppd)
+     - @@model.regulated_max_mvppd.tt@@, @@model.regulated_max_line_mvppd.tt@@
+     - @@model.regulated_max_mvppd.ss_hot@@, @@model.regulated_max_line_mvppd.ss_hot@@
+     - @@model.regulated_max_mvppd.ss_cold@@, @@model.regulated_max_line_mvppd.ss_cold@@
+     - @@model.regulated_max_mvppd.ff_cold@@, @@model.regulated_max_line_mvppd.ff_cold@@
+     - model with the RTL
+   * - Slowest swing of the training row (slowest_swing_mvppd, mVppd)
+     - @@model.slowest_swing_mvppd.tt@@
+     - @@model.slowest_swing_mvppd.ss_hot@@
+     - @@model.slowest_swing_mvppd.ss_cold@@
+     - @@model.slowest_swing_mvppd.ff_cold@@
+     - model with the RTL
+   * - Gain of one code at the 60 mVppd code (one_code_step_db, dB)
+     - @@model.one_code_step_db.tt@@
+     - @@model.one_code_step_db.ss_hot@@
+     - @@model.one_code_step_db.ss_cold@@
+     - @@model.one_code_step_db.ff_cold@@
+     - model
+   * - Eye lost to one code of lower gain (one_code_eye_cost_pct,
+       % of S)
+     - @@model.one_code_eye_cost_pct.tt@@
+     - @@model.one_code_eye_cost_pct.ss_hot@@
+     - @@model.one_code_eye_cost_pct.ss_cold@@
+     - @@model.one_code_eye_cost_pct.ff_cold@@
+     - model
+
+The high range trains the lines that code 0 of the low range cannot bring to
+the flip point. high_range_cases counts the swings of the sweep that needed
+it, and input_floor_mvppd is the least line swing that code 0 of the high
+range still brings there. The below_range_timeout row trains at half of that
+swing.
+
+Once settled, the loop dithers between the two codes around the flip point,
+because the decisions at adjacent codes are exact and a dead band would only
+halve the rate. one_code_eye_cost_pct is what one code of lower gain takes
+from the worst-case eye at the 60 mVppd code, as a share of S.
 
 Worst-case eye
 ~~~~~~~~~~~~~~
 
 The eye row is peak-distortion analysis at 60 mVppd with both aggressors at
-800 mVppd, at the AGC code that the logic found on the model and the shaping
-code kept at the corner. It takes five terms, each at the best sampling
-phase:
+800 mVppd, at the AGC code and range that the logic found on the model and
+the shaping code kept at the corner. It takes five terms, each at the best
+sampling phase:
 
 - V is the victim's pulse height, twice its peak at the slicer input.
 - I is the worst ISI over runs of up to 7 bits, with the droop of the lane's
@@ -951,10 +1106,8 @@ phase:
 
 The row reads eye_pct = (V - I - X - O - N) / S, where S is the regulated
 swing that superposition gives for the lane's stimulus at that code, and
-V + I + X is printed beside it (vix_mv). The row is met at every locked
-corner, with the least margin at ss_hot. There the trim keeps code 0, the
-least capacitance, and the wider bandwidth raises the noise to 2.21 mV rms
-(N = 15.5 mV).
+V + I + X is printed beside it (vix_mv). Where the trim keeps code 0, the
+least capacitance, the wider bandwidth raises the noise and with it N.
 The same eye with N at fourteen sigma (eye_14sigma_pct) is printed and gates
 nothing.
 
@@ -981,80 +1134,84 @@ jitter is simulated.
      - ss_cold
      - ff_cold
    * - Shaping code kept (shape_code)
-     - 1
-     - 0
-     - 0
-     - 3
-   * - AGC code at 60 mVppd (agc_code)
-     - 58
-     - 70
-     - 54
-     - 50
+     - @@model.shape_code.tt@@
+     - @@model.shape_code.ss_hot@@
+     - @@model.shape_code.ss_cold@@
+     - @@model.shape_code.ff_cold@@
+   * - AGC code and gain range at 60 mVppd (agc_code, gain_range)
+     - @@model.agc_code.tt@@, @@model.gain_range.tt@@
+     - @@model.agc_code.ss_hot@@, @@model.gain_range.ss_hot@@
+     - @@model.agc_code.ss_cold@@, @@model.gain_range.ss_cold@@
+     - @@model.agc_code.ff_cold@@, @@model.gain_range.ff_cold@@
    * - V, I, X (mV)
-     - 205.5, 19.6, 87.0
-     - 214.5, 25.0, 89.2
-     - 205.9, 21.3, 88.1
-     - 207.8, 22.3, 84.9
+     - @@model.v_mv.tt@@, @@model.i_mv.tt@@,
+       @@model.x_mv.tt@@
+     - @@model.v_mv.ss_hot@@, @@model.i_mv.ss_hot@@,
+       @@model.x_mv.ss_hot@@
+     - @@model.v_mv.ss_cold@@, @@model.i_mv.ss_cold@@,
+       @@model.x_mv.ss_cold@@
+     - @@model.v_mv.ff_cold@@, @@model.i_mv.ff_cold@@,
+       @@model.x_mv.ff_cold@@
    * - O, N (mV)
-     - 4, 11.7
-     - 4, 15.5
-     - 4, 11.5
-     - 4, 10.2
+     - @@model.o_mv.tt@@, @@model.n_mv.tt@@
+     - @@model.o_mv.ss_hot@@, @@model.n_mv.ss_hot@@
+     - @@model.o_mv.ss_cold@@, @@model.n_mv.ss_cold@@
+     - @@model.o_mv.ff_cold@@, @@model.n_mv.ff_cold@@
    * - S and V + I + X (mV)
-     - 302.0, 312.1
-     - 315.8, 328.8
-     - 303.6, 315.3
-     - 304.1, 315.0
+     - @@model.s_mv.tt@@, @@model.vix_mv.tt@@
+     - @@model.s_mv.ss_hot@@, @@model.vix_mv.ss_hot@@
+     - @@model.s_mv.ss_cold@@, @@model.vix_mv.ss_cold@@
+     - @@model.s_mv.ff_cold@@, @@model.vix_mv.ff_cold@@
    * - Eye (mV)
-     - 83.3
-     - 80.8
-     - 80.9
-     - 86.5
+     - @@model.eye_mv.tt@@
+     - @@model.eye_mv.ss_hot@@
+     - @@model.eye_mv.ss_cold@@
+     - @@model.eye_mv.ff_cold@@
    * - eye_pct (% of S)
-     - 27.6
-     - 25.6
-     - 26.7
-     - 28.4
+     - @@model.eye_pct.tt@@
+     - @@model.eye_pct.ss_hot@@
+     - @@model.eye_pct.ss_cold@@
+     - @@model.eye_pct.ff_cold@@
    * - eye_14sigma_pct (% of S)
-     - 23.7
-     - 20.7
-     - 22.9
-     - 25.1
+     - @@model.eye_14sigma_pct.tt@@
+     - @@model.eye_14sigma_pct.ss_hot@@
+     - @@model.eye_14sigma_pct.ss_cold@@
+     - @@model.eye_14sigma_pct.ff_cold@@
    * - Front-end noise at the slicer input (mV rms)
-     - 1.67
-     - 2.21
-     - 1.65
-     - 1.45
+     - @@model.noise_mv_rms.tt@@
+     - @@model.noise_mv_rms.ss_hot@@
+     - @@model.noise_mv_rms.ss_cold@@
+     - @@model.noise_mv_rms.ff_cold@@
    * - Slicer T_int (ps), gm (mS)
-     - 26.4, 0.82
-     - 38.0, 0.61
-     - 31.8, 0.74
-     - 18.6, 1.09
+     - @@model.slicer_integration_ps.tt@@, @@model.slicer_gm_ms.tt@@
+     - @@model.slicer_integration_ps.ss_hot@@, @@model.slicer_gm_ms.ss_hot@@
+     - @@model.slicer_integration_ps.ss_cold@@, @@model.slicer_gm_ms.ss_cold@@
+     - @@model.slicer_integration_ps.ff_cold@@, @@model.slicer_gm_ms.ff_cold@@
    * - Slicer noise (mV rms)
-     - 0.88
-     - 0.95
-     - 0.77
-     - 0.83
+     - @@model.slicer_noise_mv_rms.tt@@
+     - @@model.slicer_noise_mv_rms.ss_hot@@
+     - @@model.slicer_noise_mv_rms.ss_cold@@
+     - @@model.slicer_noise_mv_rms.ff_cold@@
    * - Decision margin, decision_mv (mV)
-     - 61.8
-     - 59.4
-     - 59.8
-     - 64.9
+     - @@model.decision_mv.tt@@
+     - @@model.decision_mv.ss_hot@@
+     - @@model.decision_mv.ss_cold@@
+     - @@model.decision_mv.ff_cold@@
    * - BER estimate (ber_estimate)
-     - 5e-87
-     - 4e-56
-     - 3e-86
-     - 2e-115
+     - @@model.ber_estimate.tt@@
+     - @@model.ber_estimate.ss_hot@@
+     - @@model.ber_estimate.ss_cold@@
+     - @@model.ber_estimate.ff_cold@@
    * - Eye width with 2 ps rms random jitter assumed (ps)
-     - 258
-     - 242
-     - 253
-     - 267
+     - @@model.eye_width_ps_rj2ps.tt@@
+     - @@model.eye_width_ps_rj2ps.ss_hot@@
+     - @@model.eye_width_ps_rj2ps.ss_cold@@
+     - @@model.eye_width_ps_rj2ps.ff_cold@@
    * - Lane's lower corner, coupling capacitors and DCOC (kHz)
-     - 171
-     - 161
-     - 154
-     - 193
+     - @@model.lower_corner_khz.tt@@
+     - @@model.lower_corner_khz.ss_hot@@
+     - @@model.lower_corner_khz.ss_cold@@
+     - @@model.lower_corner_khz.ff_cold@@
 
 Mismatch
 ~~~~~~~~
@@ -1072,46 +1229,59 @@ Mismatch
    * - offset_trimmed
      - Slicer offset after trim (mV)
      - 10 at most
-     - 1.96 (7)
-     - 0.43 to 1.96
+     - @@slicer_offset.offset_trimmed_mv.worst@@
+       (@@slicer_offset.offset_trimmed_mv.where@@)
+     - @@slicer_offset.offset_trimmed_mv.least@@ to
+       @@slicer_offset.offset_trimmed_mv.greatest@@
      - slicer_offset, schematic
    * - offset_untrimmed
      - Slicer offset before trim (mV)
      - printed
-     - 24.9 (8)
-     - 0.89 to 24.9
+     - @@slicer_offset.offset_untrimmed_mv.worst@@
+       (@@slicer_offset.offset_untrimmed_mv.where@@)
+     - @@slicer_offset.offset_untrimmed_mv.least@@ to
+       @@slicer_offset.offset_untrimmed_mv.greatest@@
      - slicer_offset, schematic
    * - mute_pair_offset
      - pa2's output offset with mute asserted and equal inputs (mV)
      - 2 at most
-     - 0.45 (6)
-     - 0.022 to 0.45
+     - @@pa_mute.mute_offset_abs_mv.worst@@
+       (@@pa_mute.mute_offset_abs_mv.where@@)
+     - @@pa_mute.mute_offset_abs_mv.least@@ to
+       @@pa_mute.mute_offset_abs_mv.greatest@@
      - pa_mute, schematic
    * - front_offset
      - \|Offset\| at the slicer input with the DCOC settled, worst of codes 0,
-       255 and 58, the lane's code at tt (mV)
+       255 and the lane's code in the low range and code 0 in the high range
+       (mV)
      - 2 at most
-     - 0.83 (8)
-     - 0.049 to 0.83
+     - @@front_offset.offset_inuse_mv.worst@@
+       (@@front_offset.offset_inuse_mv.where@@)
+     - @@front_offset.offset_inuse_mv.least@@ to
+       @@front_offset.offset_inuse_mv.greatest@@
      - front_offset, extracted VGA
    * - dcoc_range
      - Further VGA offset current that the DCOC takes before the slicer
-       offset reaches 20 mV, least of the three codes (uA)
+       offset reaches 20 mV, least of the four codes (uA)
      - 60 at least
-     - 106 (17)
-     - 106 to 230
+     - @@front_offset.dcoc_range_left_ua.worst@@
+       (@@front_offset.dcoc_range_left_ua.where@@)
+     - @@front_offset.dcoc_range_left_ua.least@@ to
+       @@front_offset.dcoc_range_left_ua.greatest@@
      - front_offset, extracted VGA
    * - swing_spread
      - Spread of the swing at which pd_high flips for a steady input at
        pa2's output (sigma/mean)
      - 0.0167 at most
-     - 0.0121
+     - @@front_offset.flip_mvppd.sigma_mean@@
      - one figure
      - front_offset, extracted VGA
 
 The integrating DCOC leaves only its own offset at the slicer input, which
 is why the front_offset row can hold 2 mV. The model's O is twice that limit,
-not the measured worst sample.
+not the measured worst sample. The high range raises the VGA's offset current
+about 1.45 times, and the DCOC's output tail is 300 uA so that its range
+covers that code as well.
 
 Drawn VGA
 ~~~~~~~~~
@@ -1125,32 +1295,35 @@ Drawn VGA
      - Limit
      - Source
    * - vga_dblinear, span of the gain within +-1.5 dB of a line against the
-       idac's code (dB)
-     - 44.5 (tt), 40.4 (ss_hot), 44.6 (ss_cold), 44.8 (ff_cold)
-     - 26 at least, met
+       idac's code, low range (dB)
+     - @@vga_ac.dblinear_span_db.tt@@ (tt), @@vga_ac.dblinear_span_db.ss_hot@@
+       (ss_hot), @@vga_ac.dblinear_span_db.ss_cold@@ (ss_cold),
+       @@vga_ac.dblinear_span_db.ff_cold@@ (ff_cold)
+     - 26 at least, @@status.vga_dblinear@@
      - vga_ac, extracted layout
    * - DRC, the PDK's KLayout deck and Magic's full rules
-     - no violation
+     - @@vga.drc_violations@@
      - none
      - layout. Antenna rules are not run
    * - LVS against ``spice/vga.spice`` (Netgen)
-     - 23 devices and 8 ports match
+     - @@vga.lvs_devices@@ devices and 9 ports, @@vga.lvs_result@@
      - match
      - Magic's extraction
    * - Size
-     - 42.37 x 22.35 um, 942.7 um2
+     - @@vga.size_um@@ um, @@vga.area_um2@@ um2
      -
      - layout
    * - Extracted wiring capacitance
-     - 154.1 fF, no resistors
+     - @@vga.wiring_ff@@ fF, no resistors
      -
      - Magic's extraction
    * - Planted slip, the second cell's inputs crossed
-     - caught by LVS
+     - @@vga.fault_second_cell_inputs_crossed@@
      - caught
      - layout
 
-The VGA's configuration ends in SIGNOFF PASS.
+The drawn VGA holds the range legs beside the tails and their two source
+switches, so range_hi is its seventh port.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -1164,13 +1337,13 @@ Planted faults
      - Figure under the fault
    * - logic_cal_swapped_slicers
      - logic_failures
-     - 1 failed case
+     - @@fault.logic_cal_swapped_slicers@@
    * - slicer_trim_bit4_swapped
      - offset_trimmed
-     - 25.1 mV worst, 15 of 20 samples above 10 mV
+     - @@fault.slicer_trim_bit4_swapped@@
    * - idac_output_resistor_halved
      - training
-     - 16384 word clocks worst, 3 of 4 corners above 4096
+     - @@fault.idac_output_resistor_halved@@
 
 Other figures
 ~~~~~~~~~~~~~
@@ -1186,82 +1359,99 @@ Other figures
      - ff_cold
      - Bench, source
    * - AGC code (trims A, B) that the logic found at 60 mVppd
-     - 58 (34, 34)
-     - 70 (34, 34)
-     - 54 (34, 34)
-     - 50 (33, 34)
+     - @@lane.agc_code.tt@@
+       (@@lane.trim_a.tt@@, @@lane.trim_b.tt@@)
+     - @@lane.agc_code.ss_hot@@
+       (@@lane.trim_a.ss_hot@@, @@lane.trim_b.ss_hot@@)
+     - @@lane.agc_code.ss_cold@@
+       (@@lane.trim_a.ss_cold@@, @@lane.trim_b.ss_cold@@)
+     - @@lane.agc_code.ff_cold@@
+       (@@lane.trim_a.ff_cold@@, @@lane.trim_b.ff_cold@@)
      - lane, model with the RTL
    * - Codes for 60 and 800 mVppd
-     - 58, 158
-     - 70, 166
-     - 54, 124
-     - 50, 170
+     - @@model.code_60.tt@@, @@model.code_800.tt@@
+     - @@model.code_60.ss_hot@@, @@model.code_800.ss_hot@@
+     - @@model.code_60.ss_cold@@, @@model.code_800.ss_cold@@
+     - @@model.code_60.ff_cold@@, @@model.code_800.ff_cold@@
      - model with the RTL
    * - Eye height at the slicer input (mV)
-     - 160.6
-     - 163.7
-     - 158.1
-     - 157.8
+     - @@lane.eye_height_mv.tt@@
+     - @@lane.eye_height_mv.ss_hot@@
+     - @@lane.eye_height_mv.ss_cold@@
+     - @@lane.eye_height_mv.ff_cold@@
      - lane, extracted VGA
    * - Model's eye height for the same stimulus (mV)
-     - 160.4
-     - 164.9
-     - 158.5
-     - 157.9
+     - @@lane.predicted_eye_mv.tt@@
+     - @@lane.predicted_eye_mv.ss_hot@@
+     - @@lane.predicted_eye_mv.ss_cold@@
+     - @@lane.predicted_eye_mv.ff_cold@@
      - lane, model
    * - Supply current of the transistor lane (mA)
-     - 7.85
-     - 7.35
-     - 5.84
-     - 8.90
+     - @@lane.supply_ma.tt@@
+     - @@lane.supply_ma.ss_hot@@
+     - @@lane.supply_ma.ss_cold@@
+     - @@lane.supply_ma.ff_cold@@
      - lane, extracted VGA
-   * - Gain at codes 0 and 255 at 100 MHz (dB)
-     - 17.95, -26.18
-     - 17.99, -23.39
-     - 18.26, -32.16
-     - 18.51, -26.07
+   * - Gain at codes 0 and 255 at 100 MHz, low range (dB)
+     - @@front_ac.gain_code0_db.tt@@, @@front_ac.gain_code255_db.tt@@
+     - @@front_ac.gain_code0_db.ss_hot@@, @@front_ac.gain_code255_db.ss_hot@@
+     - @@front_ac.gain_code0_db.ss_cold@@, @@front_ac.gain_code255_db.ss_cold@@
+     - @@front_ac.gain_code0_db.ff_cold@@, @@front_ac.gain_code255_db.ff_cold@@
      - front_ac, extracted VGA
-   * - Code of the least bandwidth
-     - 4
-     - 16
-     - 8
-     - 0
+   * - Code of the least bandwidth, low range
+     - @@front_ac.bw_min_code.tt@@
+     - @@front_ac.bw_min_code.ss_hot@@
+     - @@front_ac.bw_min_code.ss_cold@@
+     - @@front_ac.bw_min_code.ff_cold@@
      - front_ac, extracted VGA
    * - Detector flip point with the lane's stimulus (mVppd)
-     - 307
-     - 310
-     - 295
-     - 304
+     - @@model.flip_mvppd.tt@@
+     - @@model.flip_mvppd.ss_hot@@
+     - @@model.flip_mvppd.ss_cold@@
+     - @@model.flip_mvppd.ff_cold@@
+     - model bench, extracted VGA
+   * - Detector attack time constant (detector_attack_ns, ns)
+     - @@model.detector_attack_ns.tt@@
+     - @@model.detector_attack_ns.ss_hot@@
+     - @@model.detector_attack_ns.ss_cold@@
+     - @@model.detector_attack_ns.ff_cold@@
+     - model bench, extracted VGA
+   * - Detector droop (detector_droop_mvppd_per_ns, mVppd/ns)
+     - @@model.detector_droop_mvppd_per_ns.tt@@
+     - @@model.detector_droop_mvppd_per_ns.ss_hot@@
+     - @@model.detector_droop_mvppd_per_ns.ss_cold@@
+     - @@model.detector_droop_mvppd_per_ns.ff_cold@@
      - model bench, extracted VGA
    * - DCOC loop gain (dcoc_loop_gain)
-     - 414
-     - 419
-     - 201
-     - 445
+     - @@model.dcoc_loop_gain.tt@@
+     - @@model.dcoc_loop_gain.ss_hot@@
+     - @@model.dcoc_loop_gain.ss_cold@@
+     - @@model.dcoc_loop_gain.ff_cold@@
      - model
-   * - DCOC closed-loop lower corner, highest over the codes (kHz)
-     - 101
-     - 91
-     - 74
-     - 132
+   * - DCOC closed-loop lower corner, highest over the codes, low range
+       (kHz)
+     - @@front_ac.dcoc_corner_khz.tt@@
+     - @@front_ac.dcoc_corner_khz.ss_hot@@
+     - @@front_ac.dcoc_corner_khz.ss_cold@@
+     - @@front_ac.dcoc_corner_khz.ff_cold@@
      - front_ac, extracted VGA
    * - NEG through both cells, predicted span (neg_gain_span_db, dB)
-     - 45.8
-     - 40.8
-     - 45.8
-     - 44.3
+     - @@model.neg_gain_span_db.tt@@
+     - @@model.neg_gain_span_db.ss_hot@@
+     - @@model.neg_gain_span_db.ss_cold@@
+     - @@model.neg_gain_span_db.ff_cold@@
      - model
    * - Measured gain table's span (gain_table_span_db, dB)
-     - 44.5
-     - 39.6
-     - 43.6
-     - 44.6
+     - @@model.gain_table_span_db.tt@@
+     - @@model.gain_table_span_db.ss_hot@@
+     - @@model.gain_table_span_db.ss_cold@@
+     - @@model.gain_table_span_db.ff_cold@@
      - model, from transistor gain runs
    * - Shape error between the two (neg_gain_error_db, dB)
-     - 0.64
-     - 0.93
-     - 0.90
-     - 0.62
+     - @@model.neg_gain_error_db.tt@@
+     - @@model.neg_gain_error_db.ss_hot@@
+     - @@model.neg_gain_error_db.ss_cold@@
+     - @@model.neg_gain_error_db.ff_cold@@
      - model
 
 The DCOC's loop gain is its suppression at DC, read from the pads with no
@@ -1270,9 +1460,9 @@ a DCOC lower corner of 200 kHz or less.
 
 The model carries the fitted NEG curve through the idac's code-to-Vctrl map
 and both Gilbert cells, each adding 20 log10 of abs(Vyx), to a gain against
-code. Its span exceeds the measured one by 1.2 to 2.2 dB at tt, ss_hot and
-ss_cold and falls 0.3 dB short at ff_cold. After the best constant offset
-the two curves differ by 0.6 to 0.9 dB at most. They part because the
+code. Its span is printed beside the measured one, and neg_gain_error_db is
+the largest difference between the two curves after the best constant
+offset. They part because the
 transistor gain flattens near the ends of the code range, where a tail
 leaves saturation or takes its gate drive from a PMOS at the rail while Vyx
 still moves. The cells' short input devices also run near moderate inversion
@@ -1292,10 +1482,19 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd
 clk250's 4.0 ns with a 5 % derate, early and late, at the kit's ss 1.60 V
 100 C and ff 1.95 V -40 C Liberty, which bracket the lane's supply, after the
 flow's final extraction. data[7:0], pd_high and rc_high carry input delays of
-1.0 to 3.0 ns after clk250 rises, the bounds that the data_launch rows hold,
-which leave about 1 ns on either side of the 1.99 to 2.22 ns that the lane
-measures. The register bus and every output are budgeted at 20 % of the
-period. Figures are the flow's own reports, read by the flow bench.
+1.0 to 3.0 ns after clk250 rises, the bounds that the data_launch rows hold.
+The register bus and every output are budgeted at 20 % of the period.
+Figures are the flow's own reports, read by the flow bench.
+
+The logic's power is OpenSTA's report_power at the kit's typical Liberty
+(tt, 1.80 V, 25 C) on the final extraction. power_mw takes its switching
+activity from a simulation of the routed netlist in service (300 mVppd on
+the typical plant, PRBS7 data, the AGC dithering by one code), and it is the
+figure that the logic_power row and the energy goal read.
+power_default_mw is the flow's own figure at OpenSTA's default activity of
+one toggle in ten cycles at every input, printed beside it. The simulation
+sees no glitches, so the in-service figure leaves out the glitch power of the
+gates (Lane logic, Power).
 
 .. list-table:: Routed logic, CI run, flow bench
    :header-rows: 1
@@ -1309,42 +1508,48 @@ period. Figures are the flow's own reports, read by the flow bench.
    * - setup_slack_slow
      - Setup slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - 0.11
-     - met
+     - @@flow.setup_slack_slow_ns@@
+     - @@status.setup_slack_slow@@
    * - hold_slack_slow
      - Hold slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - 0.60
-     - met
+     - @@flow.hold_slack_slow_ns@@
+     - @@status.hold_slack_slow@@
    * - setup_slack_fast
      - Setup slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - 0.91
-     - met
+     - @@flow.setup_slack_fast_ns@@
+     - @@status.setup_slack_fast@@
    * - hold_slack_fast
      - Hold slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - 0.14
-     - met
+     - @@flow.hold_slack_fast_ns@@
+     - @@status.hold_slack_fast@@
    * - route_violations
      - Detailed-route DRC and antenna violations
      - 0 at most
-     - 0
-     - met
+     - @@flow.route_violations@@
+     - @@status.route_violations@@
    * - logic_power
-     - Power at tt 1.80 V 25 C, the flow's default switching activity (mW)
+     - Power at tt 1.80 V 25 C with the activity in service (power_mw, mW)
      - printed
-     - 16.4
+     - @@flow.power_mw@@
+     - estimate
+   * -
+     - The same at the flow's default activity (power_default_mw, mW)
+     - printed
+     - @@flow.power_default_mw@@
      - estimate
    * - energy_with_logic_pj_per_bit
-     - The lane's energy at tt plus the logic's power over 2 Gb/s (pJ/bit)
+     - The lane's energy at tt plus power_mw over 2 Gb/s (pJ/bit)
      - 28 at most
-     - 15.3
-     - met
+     - @@goal.energy_with_logic_pj_per_bit@@
+     - @@status.energy_with_logic@@
 
-At the typical corner the setup slack is 0.84 ns and the hold slack 0.26 ns
-(the flow's corner report in the CI run). The logic is not in the transistor
-lane, so its power is added to the lane's energy only in the goal above.
+At the typical corner the setup slack is @@flow.report.setup_slack_typ_ns@@ ns
+and the hold slack @@flow.report.hold_slack_typ_ns@@ ns (the flow's corner
+report in the CI run). The logic is not in the transistor lane, so its power
+is added to the lane's energy only in the goal above.
 
 
 Crossed corners
