@@ -980,6 +980,9 @@ read in the range that the logic kept at each end of the sweep.
 Gain range and regulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
+The model prints these figures beside its rows. They show where the high
+range comes in, what it adds and how far S strays over the input range.
+
 .. list-table:: Gain range and regulation, CI run, no limit
    :header-rows: 1
    :widths: 34 12 12 12 12 18
@@ -1002,7 +1005,8 @@ Gain range and regulation
      - @@model.high_range_cases.ss_cold@@
      - @@model.high_range_cases.ff_cold@@
      - model with the RTL
-   * - Least line swing that trains, high range (input_floor_mvppd)
+   * - Least line swing that trains, high range (input_floor_mvppd,
+       mVppd)
      - @@model.input_floor_mvppd.tt@@
      - @@model.input_floor_mvppd.ss_hot@@
      - @@model.input_floor_mvppd.ss_cold@@
@@ -1557,27 +1561,82 @@ Crossed corners
 
 ``make crossings`` runs each bench once, outside CI, at the crossings that
 the specification's ranges allow beyond the locked corners, with the VGA
-extracted and no mismatch samples (``doc/crossings.rst``). It was not rerun
-with this design. Its last run was made at commit dae4e5f,
-before the integrating DCOC and the shaping trim, and what follows is what
-that run found.
+extracted and no mismatch samples (Crossed corners page). Its figures are
+reported, not judged. The table comes from the last run of its lane and
+model benches, made on the circuit with the gain range and before the CI
+run. The crossings page itself still shows an earlier run.
 
-The lane carried 180 bits of PRBS7 with no errors at ff_hot (ff, 1.71 V,
-105 C, typical passives) and ff_high_rc (ff, 1.89 V, -20 C, high passives).
-At ss transistors with low passives (ss_low_rc, 1.71 V, 105 C) the front
-end's gain at code 0 fell to 11.5 dB, against 18.0 to 18.7 dB at the locked
-corners then. There 60 mVppd gave S = 254 mVppd at code 0, below the
-regulation point, so the AGC railed, the logic never reached ready and the
-lane run ended without a figure. The VGA's A tail at code 0 comes from a
-PMOS at full gate drive, not from the constant-gm bias, so the cells' gain
-follows their load resistors (Design notes, Crossed corners). At ff_high_rc
-the dB-linear span was 32.1 dB, which meets the 26 dB row but misses the
-36 dB stretch.
+.. list-table:: Crossed corners, last ``make crossings`` run
+   :header-rows: 1
+   :widths: 40 15 15 15 15
 
-The VGA and its bias have not changed since. The shaping probe on the
-present circuit (``make shaping``, ``doc/shaping.rst``, nominal, extracted
-VGA) keeps shaping code 2 at ss_low_rc and still finds S = 257 mVppd at
-AGC code 0 there, so the shortfall stands.
+   * - Figure
+     - ff_hot
+     - ss_low_rc
+     - ff_high_rc
+     - Bench, source
+   * - Gain range and AGC code at 60 mVppd
+     - low, 44
+     - high, 30
+     - low, 114
+     - lane, model with the RTL
+   * - PRBS7 errors in 180 bits
+     - 0
+     - 0
+     - 0
+     - lane, extracted VGA
+   * - S at that code (mVppd)
+     - 296.9
+     - 282.9
+     - 303.9
+     - lane, extracted VGA
+   * - Worst-case eye (% of S)
+     - 27.0
+     - 15.6
+     - 20.8
+     - model
+   * - Window margin in the range in use (dB)
+     - 0.43
+     - -0.26
+     - 1.76
+     - model, from transistor gain runs
+   * - Range step at code 0 (dB)
+     - 4.37
+     - 4.35
+     - 3.91
+     - model, from transistor gain runs
+   * - Training, worst of the 40 swings (word clocks)
+     - 1411
+     - 3238
+     - 1508
+     - model with the RTL
+   * - Least line swing that trains, high range (mVppd)
+     - 25.8
+     - 43.5
+     - 8.7
+     - model
+   * - Least S over the 40 swings (mVppd)
+     - 231.5
+     - 233.3
+     - 245.4
+     - model with the RTL
+
+At ss transistors with low passives (ss_low_rc, 1.71 V, 105 C) the low
+range's code 0 cannot bring 60 mVppd to the flip point, because the VGA's
+A tail at code 0 comes from M4 at full gate drive and the cells' gain follows
+their load resistors (Design notes, Crossed corners). The logic raised the
+range and settled at code 30 of the high range, and the lane carried 180
+bits with no errors there. Before the range the lane never reached ready at
+this crossing. The step of 4.35 dB is still short of the 6.7 dB that 3 dB of
+window margin needs, so the 60 mVppd code sits just outside the window's
+first code and the eye is far below the locked corners'. That crossing
+stays on the pending list (lane_range_step_ss_low_rc).
+
+At ff_high_rc the low range's dB-linear span is 32.1 dB, which meets the
+26 dB row but misses the 36 dB stretch, and the high range's is 36.2 dB
+(front_ac, extracted VGA, Block interfaces, Gain range). The least S over
+the 40 swings misses 270 mVppd at every crossing, as it does at the locked
+corners.
 
 
 Changes from the published design
@@ -1614,8 +1673,9 @@ where the table says "not given" the change is a sizing of our own.
      - The capacitor's voltage, 0.5 to 1 V over the dB-linear range
        (Section V)
      - Vgs of a replica of M2 over M1 plus I_dac R, with I_dac from vneg over
-       a resistor of the same type (0.52 V at code 0, 1.16 V at code 255 at
-       tt, the model's idac run, CI run)
+       a resistor of the same type (@@model.vctrl_code0_v.tt@@ V at code 0,
+       @@model.vctrl_code255_v.tt@@ V at code 255 at tt, the model's idac
+       run, CI run)
      - A plain I R from the constant-gm current follows 1/(mu R), which
        would move the NEG's window away from the codes at ss_cold and pin
        the code at 255
@@ -1640,15 +1700,20 @@ where the table says "not given" the change is a sizing of our own.
    * - Gilbert cell loads
      - Not given
      - 500 ohm poly resistors (3.1 um long), carrying the DCOC's output pair
-       current (200 uA tail) as well
+       current (300 uA tail) as well
      - 1.4 dB more gain, which with the narrow M2 puts the AGC's range inside
        the dB-linear window (Design notes, Drawn VGA)
    * - NEG coefficients
      - Table II, with correction factors fitted to 65 nm I-V curves
        (Section III)
      - Refit by the model at each corner to the simulated Vyx(Vctrl) curve,
-       predicting 28.1 to 32.0 dB for the NEG alone, and 40.8 to 45.8 dB
-       through both cells against 39.6 to 44.6 dB measured (model, CI run)
+       predicting @@model.neg_span_db.least@@ to
+       @@model.neg_span_db.greatest@@ dB for the NEG alone, and
+       @@model.neg_gain_span_db.least@@ to @@model.neg_gain_span_db.greatest@@
+       dB through both cells against @@model.gain_table_span_db.least@@ to
+       @@model.gain_table_span_db.greatest@@ dB measured (model, CI run). The
+       coefficients in Table II's own form are on the Block interfaces page
+       (NEG refit in the published form)
      - The published coefficients belong to other devices. The refit shows
        how far the dual Taylor series holds on SKY130
    * - Post-amplifiers
@@ -1668,16 +1733,33 @@ where the table says "not given" the change is a sizing of our own.
      - 2-bit code switching load capacitance on pa1's and pa2's outputs and
        capacitance across their degeneration, set once after reset by the
        logic against an RC replica (rccal) with its own comparator. Codes
-       kept 1, 0, 0 and 3 at tt, ss_hot, ss_cold and ff_cold (model, CI run)
+       kept @@model.shape_code.tt@@, @@model.shape_code.ss_hot@@,
+       @@model.shape_code.ss_cold@@ and @@model.shape_code.ff_cold@@ at tt,
+       ss_hot, ss_cold and ff_cold (model, CI run)
      - No fixed shaping reached the worst-case eye at every corner, because
        ss_hot wants higher poles and ff_cold lower ones while the poly loads
        move them the other way. The best fixed filter gave 30.6 % of S
        before O and N at its worst corner, against the 31.0 % that ss_hot
-       needs (Design notes, Shaping over the corners and Worst-case eye).
-       With the trim the eye row is met at every locked corner
+       needs (Design notes, Shaping over the corners and Worst-case eye)
+   * - Gain range
+     - None
+     - A high range (range_hi) with a leg of 0.6 of every VGA tail, A and B
+       alike, and a bypass of pa1's degeneration, raised by the logic during
+       training when the code rails at 0
+     - With low poly resistance code 0's gain follows the VGA's loads,
+       because its A tail comes from M4 at full gate drive. Without the range
+       ss_low_rc never reached ready at 60 mVppd. The legs stop at 0.6 for the
+       first cell's headroom at ss_hot (Design notes, Gain range)
+   * - Loss of signal
+     - None
+     - los from the code held at either end for LOS_WAIT words in service
+     - A module must know when its optical input has gone, and the loop
+       alone then rails with ready still set
    * - Bandwidth
      - About 7 GHz, constant over the gain (Section V)
-     - 1.52 GHz least, at ff_cold (front_ac, extracted VGA, CI run)
+     - @@front_ac.bw_min_ghz.least@@ GHz least in the low range and
+       @@front_ac.bw_min_hi_ghz.least@@ GHz in the high range (front_ac,
+       extracted VGA, CI run)
      - The specification asks for 1.2 GHz at every code. Beyond that,
        bandwidth trades crosstalk against ISI, because the far-end crosstalk
        rises 20 to 30 dB a decade against the victim (Design notes,
@@ -1685,13 +1767,16 @@ where the table says "not given" the change is a sizing of our own.
    * - DC offset loop
      - Low-pass filter and Gm, lower cut-off below 150 kHz (Section IV-B)
      - Clamped two-stage Miller integrator on 5 Mohm input resistors, whose
-       limiter bounds the drive of a Gm pair into the VGA loads. Loop gain
-       414 at tt (model), closed-loop lower corner 74 to 132 kHz (front_ac,
-       extracted VGA, CI run). Held while pa_mute is set, and its precharge
-       switches short the integrators while rst_n is low
+       limiter bounds the drive of a Gm pair (300 uA tail) into the VGA
+       loads. Loop gain @@model.dcoc_loop_gain.tt@@ at tt (model),
+       closed-loop lower corner @@front_ac.dcoc_corner_khz.least@@ to
+       @@front_ac.dcoc_corner_khz.greatest@@ kHz (front_ac, extracted VGA,
+       CI run). Held while pa_mute is set, and its precharge switches short
+       the integrators while rst_n is low
      - A proportional loop reached a loop gain of only 18 to 21 and left up
        to 7.83 mV at the slicer input. The integrator leaves only its own
-       offset (0.83 mV worst in 20 samples, CI run), so the front_offset row
+       offset (@@front_offset.offset_inuse_mv.worst@@ mV worst in 20
+       samples, CI run), so the front_offset row
        holds 2 mV and the eye's O is 4 mV. The limiter keeps the integrator
        from winding up beyond what the pair can use (Design notes,
        Post-amplifiers and loops). The hold keeps the loop out of the slicer
@@ -1728,7 +1813,8 @@ which also tabulates two earlier 10 Gb/s AGC amplifiers under the labels
 JSSC'16 and ISSCC'06. The last column is the VGA of "Analog/Digital Circuit
 Design in SiGe for Space Applications" (University of Arkansas), Sections II
 and III, which gives fewer comparable figures. Our figures come from the CI
-run unless the cell says otherwise.
+run unless the cell says otherwise, and the low range's unless it names the
+high range.
 
 Note that our dB-linear range is taken at +-1.5 dB, the published ones at
 +-1 dB. Our energy covers the whole transistor lane (termination, VGA,
@@ -1777,29 +1863,37 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
      - positive (e^x), parasitic BJT, 3 MOSFETs, 2 BJTs, 2 resistors
      - none, gain linear in I_CTRL (Section II, equation 1)
    * - Gain range
-     - 44.1 dB at tt (17.95 to -26.18 dB, codes 0 to 255). 17.95 to 18.51 dB
-       at code 0 over the locked corners (front_ac, extracted VGA)
+     - @@front_ac.gain_code0_hi_db.tt@@ dB (high range, code 0) down to
+       @@front_ac.gain_code255_db.tt@@ dB (low range, code 255) at tt. Code 0
+       gives @@front_ac.gain_code0_db.least@@ to
+       @@front_ac.gain_code0_db.greatest@@ dB in the low range over the locked
+       corners (front_ac, extracted VGA)
      - 57 dB (-26 to 31)
      - 40 dB (-15 to 25)
      - 58 dB (-37 to 21)
      - 1 to 50 V/V
    * - dB-linear range / tolerance
-     - 40.4 to 44.9 dB / +-1.5 dB (front_ac, extracted VGA). VGA alone 40.4
-       to 44.8 dB (vga_ac, extracted layout)
+     - @@front_ac.dblinear_span_db.least@@ to
+       @@front_ac.dblinear_span_db.greatest@@ dB / +-1.5 dB (front_ac,
+       extracted VGA). VGA alone @@vga_ac.dblinear_span_db.least@@ to
+       @@vga_ac.dblinear_span_db.greatest@@ dB (vga_ac, extracted layout)
      - 40 dB / +-1 dB
      - 40 dB / +-1 dB
      - 45 dB / +-1 dB
      - not dB-linear
    * - Bandwidth
-     - 1.52 to 1.67 GHz least over the codes, lower corner 74 to 132 kHz
-       (front_ac, extracted VGA)
+     - @@front_ac.bw_min_ghz.least@@ to @@front_ac.bw_min_ghz.greatest@@ GHz
+       least over the codes, lower corner @@front_ac.dcoc_corner_khz.least@@
+       to @@front_ac.dcoc_corner_khz.greatest@@ kHz (front_ac, extracted
+       VGA)
      - 0.0001 to 7.0 GHz
      - 0.0001 to 5.0 GHz
      - N/A
      - above 1 MHz
    * - AGC input range
-     - 60 to 800 mVppd (22.5 dB), trained on the model at every corner.
-       180 bits at 60 mVppd on transistors, no measured BER
+     - 60 to 800 mVppd (22.5 dB), trained on the model over 40 swings at
+       every locked corner. 180 bits at 60 mVppd on transistors, no measured
+       BER
      - 40 dB at BER below 1e-12
      - 24 dB at BER below 1e-12
      - 35 dB at BER below 1e-12
@@ -1817,20 +1911,24 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
      - below 25 ps
      -
    * - Power
-     - 14.1 mW at tt (7.06 pJ/bit at 2 Gb/s, lane, extracted VGA), and
-       16.4 mW for the routed logic (flow estimate)
+     - @@lane.supply_ma.tt@@ mA from 1.8 V at tt
+       (@@lane.energy_pj_per_bit.tt@@ pJ/bit at 2 Gb/s, lane, extracted VGA),
+       and @@flow.power_mw@@ mW for the routed logic in service (flow
+       estimate)
      - 28 mW
      - 50 mW
      - 54 mW
      - not given
    * - Energy per bit
-     - 7.06 pJ/bit at tt (lane, extracted VGA), 15.3 pJ/bit with the logic
+     - @@lane.energy_pj_per_bit.tt@@ pJ/bit at tt (lane, extracted VGA),
+       @@goal.energy_with_logic_pj_per_bit@@ pJ/bit with the logic
      - 2.8 pJ/bit
      - 5.0 pJ/bit
      - 5.4 pJ/bit
      -
    * - Area
-     - 942.7 um2, VGA with NEG (extracted layout, signoff/vga.toml)
+     - @@vga.area_um2@@ um2, VGA with NEG and range legs (extracted layout,
+       signoff/vga.toml)
      - 0.045 mm2
      - 0.4 mm2
      - 1.32 mm2
@@ -1850,8 +1948,8 @@ The eye, margin and training plots come from the CI run at tt.
 
 .. figure:: plots/eye_tt.png
 
-   Slicer input at 60 mVppd with both aggressors at tt, AGC code 58 and
-   shaping code 1, two UI folded on each sampling delay, the transistor lane
+   Slicer input at 60 mVppd with both aggressors at tt, AGC code
+   @@lane.agc_code.tt@@ and shaping code @@model.shape_code.tt@@, two UI folded on each sampling delay, the transistor lane
    with the VGA extracted (blue) over the model (orange), from the lane
    bench.
 
@@ -1875,10 +1973,11 @@ The eye, margin and training plots come from the CI run at tt.
 
 .. figure:: plots/vga_layout.png
 
-   The drawn VGA with its NEG (42.37 x 22.35 um), the layout itself from
+   The drawn VGA with its NEG (@@vga.size_um@@ um), the layout itself from
    ``make layout-plot``, with the NEG and level shifter between the loads at
    the top, the first Gilbert cell left and the second right, and the tail
-   mirrors below.
+   mirrors below with the range legs and their switches at the ends of the
+   row.
 
 
 Integration notes
@@ -1975,11 +2074,10 @@ the sequence at 60 mVppd and tt.
 
 The first decision after mute waits four blanking times (64 words, 512 ns,
 by default). The detector's hold node is discharged during the calibration
-and attacks with a time constant of about 100 ns
-(@@model.detector_attack_ns.tt@@ ns at tt, model, CI run), so without the
-wait a swing above the flip point could read low in the first window and the
-coarse search ran the wrong way before it turned. The wait scales with the
-blanking in use.
+and attacks with a time constant of about 100 ns (detector_attack_ns under
+Other figures). Without the wait a swing above the flip point could read low
+in the first window, and the coarse search ran the wrong way before it
+turned. The wait scales with the blanking in use.
 
 Gain range
 ~~~~~~~~~~
@@ -1990,9 +2088,9 @@ already at 0. The loop is then held at the start code for RANGE_WAIT words
 (1536 words, 12.3 us, by default) while the DCOC takes out the step in the
 VGA's offset current, which rises about 1.45 times in the high range. After
 the wait the coarse search starts again, with the same wait before its first
-decision. The DCOC's closed-loop corner is 97 to 171 kHz over the corners
-(front_ac, extracted VGA, Block interfaces, Gain range), so five of its time
-constants take at most 8.2 us.
+decision. The DCOC's closed-loop corner, the highest over the codes, is 97
+to 171 kHz over the corners in both ranges (front_ac, extracted VGA, Block
+interfaces, Gain range), and five time constants at 97 kHz take 8.2 us.
 
 The range rises at most once in a training and holds in service whatever
 the code does, because a change there would step the offset at the slicers
@@ -2000,10 +2098,9 @@ by more than half the eye until the DCOC caught up. A swing below what code 0
 of the high range brings to the flip point still rails at code 0 and ends in
 agc_timeout, with gain_range set.
 
-The high range adds @@model.range_step_code0_db.least@@ to
-@@model.range_step_code0_db.greatest@@ dB at code 0 over the locked corners
-and less at the low-gain end (@@model.range_step_code255_db.tt@@ dB at code
-255 at tt), from the model's gain runs in both ranges (CI run).
+The high range adds about 4 to 5 dB at code 0 over the locked corners and
+less toward code 255. The model's figures for each corner are under Gain
+range and regulation.
 
 Loss of signal
 ~~~~~~~~~~~~~~
@@ -2087,10 +2184,7 @@ Known limits
 ~~~~~~~~~~~~
 
 - The regulated swing falls as the line swing rises, and regulation_low
-  is not met. Over the 40 swings S falls to
-  @@model.regulated_min_mvppd.tt@@ mVppd at tt, at
-  @@model.regulated_min_line_mvppd.tt@@ mVppd of line swing (model, CI
-  run). The detector's hold follows about the median of each cycle's peak,
+  is not met (Gain range and regulation). The detector's hold follows about the median of each cycle's peak,
   and the crosstalk spreads those peaks at weak lines but hardly at strong
   ones. pkdet's weak-inversion followers set that spread whatever their
   sizing, and a detector that picks the largest peak is not built yet
@@ -2106,10 +2200,6 @@ Known limits
 - The range holds in service. A line that weakens after training below what
   code 0 of the low range regulates pins the code at 0 and raises los, and
   a restart then trains it in the high range.
-- Once settled, the code dithers by one code, because the decisions at the
-  two codes around the flip point are exact. One code moves the gain by
-  @@model.one_code_step_db.tt@@ dB at tt and costs the eye
-  @@model.one_code_eye_cost_pct.tt@@ % of S (model, CI run).
 - The RC replica runs every clk250 cycle in service as well as during the
   search, and draws 0.29 to 0.40 mA over the corners (rccal bench,
   schematic), about 0.3 pJ/bit of the lane's energy. Stopping it once the
