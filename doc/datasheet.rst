@@ -282,7 +282,8 @@ rst_n.
 The lane's ``c0`` to ``c7`` take agc_code[0] to agc_code[7], ``ta0`` to
 ``ta5`` and ``tb0`` to ``tb5`` take trim_a and trim_b bit for bit, ``sh0``
 and ``sh1`` take shape[0] and shape[1], ``range_hi`` takes gain_range, and
-``d0`` to ``d7`` drive data[0] to data[7]. pa_mute, clk250, pd_high, rc_high and rst_n connect by name.
+``d0`` to ``d7`` drive data[0] to data[7]. pa_mute, clk250, pd_high, rc_high
+and rst_n connect by name.
 
 
 Registers
@@ -2119,10 +2120,10 @@ calibration included.
 
 Note that ready and prbs_lock can stay at 1 while los is set, because S at
 the rail may still be large enough to decide correctly. In the logic bench's
-loss_of_signal case (typical plant, 300 mVppd dropping to 15 mVppd in
-service) S at code 0 was still about 150 mVppd, ready and lock held with no
-errors, and los rose 1026 words after the code pinned at 0. The flag to
-watch is therefore los, not ready.
+loss_of_signal case (RTL on the typical plant, 300 mVppd dropping to 15
+mVppd in service) S at code 0 was still about 150 mVppd, ready and lock held
+with no errors, and los rose 1026 words after the code pinned at 0. The flag
+to watch is therefore los, not ready.
 
 Overrides
 ~~~~~~~~~
@@ -2183,17 +2184,18 @@ count.
 Known limits
 ~~~~~~~~~~~~
 
-- The regulated swing falls as the line swing rises, and regulation_low
-  is not met (Gain range and regulation). The detector's hold follows about the median of each cycle's peak,
-  and the crosstalk spreads those peaks at weak lines but hardly at strong
-  ones. pkdet's weak-inversion followers set that spread whatever their
-  sizing, and a detector that picks the largest peak is not built yet
-  (Design notes, Peak detector, Regulated swing falls with the line swing).
+- The regulated swing falls as the line swing rises, and regulation_low is
+  not met (Gain range and regulation). The detector's hold follows about the
+  median of each cycle's peak, and the crosstalk spreads those peaks at weak
+  lines but hardly at strong ones. pkdet's weak-inversion followers set that
+  spread whatever their sizing, and a detector that picks the largest peak
+  is not built yet (Design notes, Peak detector, Regulated swing falls with
+  the line swing).
 - At ss transistors with low passives (ss_low_rc, 105 C, 1.71 V) the lane
   trains in the high range and carried data in the last ``make crossings``
-  run, but the range step there is 4.35 dB at code 0 (model) against the
-  6.7 dB that 3 dB of window margin needs. The 60 mVppd code therefore sits
-  at the first code of the dB-linear window (Crossed corners). The legs stop
+  run, but the range step there is 4.35 dB at code 0 (model) against the 6.7
+  dB that 3 dB of window margin needs. The 60 mVppd code therefore sits just
+  outside the dB-linear window's first code (Crossed corners). The legs stop
   at 0.6 of the tails for the first cell's headroom at ss_hot. The rest
   needs the VGA's code-0 tail current to follow the bias instead of M4's
   full gate drive (Design notes, Gain range).
