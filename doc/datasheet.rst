@@ -17,6 +17,13 @@ current DAC (idac) sets the NEG's control voltage. Two CML post-amplifiers
 integrates the offset at pa2's output and steers a correction current into
 the VGA loads.
 
+A second, higher gain range serves weak lines at the corners where code 0
+falls short, which are those with low poly resistance. range_hi puts a leg of
+0.6 of its tail's width beside each of the VGA's four tails, so both halves
+of each Gilbert cell gain the same share and the gain law keeps its shape,
+and it switches most of pa1's degeneration out. The logic raises the range
+during training only, and holds it in service.
+
 Both post-amplifiers carry a 2-bit shaping trim, which switches capacitance
 onto their outputs and across their degeneration. The logic sets the code
 once after reset against an RC replica of the load pole (rccal), whose own
@@ -27,7 +34,8 @@ Two StrongARM slicers with 6-bit offset trim sample alternate bits on
 complementary 1 GHz clocks, and a transistor demux takes their streams to
 8 bits at 250 MHz. The logic widens the bytes to 16-bit words at 125 MHz. It
 also holds the bring-up sequencer, the slicer offset calibration, the
-shaping search, the AGC loop, a PRBS7 checker and the registers.
+shaping search, the AGC loop with its gain range and loss-of-signal flag, a
+PRBS7 checker and the registers.
 
 Every analog block is a hand-written SPICE subcircuit on the PDK's devices.
 The VGA with its NEG is drawn and extracted, and every other block is a
@@ -39,12 +47,12 @@ SystemVerilog on one clock, clk250.
     line, 60..800 mVppd ─► 10 nF ─► package trace (4 dB at 1 GHz, FEXT -42 dB x 2) ─► pads
       term (2 x 50 ohm, ESD, vcm from vcmref)
         ─► vga (NEG, level shifter, 2 Gilbert cells) ─► pa1 ─► pa2 ─┬─► slicer A (CLK) ─► retiming latch ─┐
-             ▲ vctrl                         ▲ dcoc ◄─────────────────┤   slicer B (CLKB) ─────────────────┤
+             ▲ vctrl, range_hi               ▲ dcoc ◄─────────────────┤   slicer B (CLKB) ─────────────────┤
            idac ◄── agc_code[7:0]              pkdet ─► pdcomp ─► pd_high                                  ▼
     CLK/CLKB 1 GHz ─► clkbuf ─► slicers, divider (clk500, clk250) ─────────────────────────────► demux ─► data[7:0], clk250
     shape[1:0] ─► sh0, sh1: pa1, pa2 and rccal (RC replica on clk500, clk250) ─► pdcomp ─► rc_high         │
-    logic (clk250): sequencer, offset_cal, shape_cal, agc_loop ─► agc_code, trim_a, trim_b, shape, pa_mute │
-                    gearbox ─► 16-bit words at 125 MHz, prbs7_check, regs  ◄───────────────────────────────┘
+    logic: sequencer, offset_cal, shape_cal, agc_loop ─► agc_code, gain_range, trims, shape, pa_mute       │
+           gearbox ─► 16-bit words at 125 MHz, prbs7_check, regs  ◄────────────────────────────────────────┘
 
 
 Pins
@@ -92,7 +100,8 @@ pins are listed in subcircuit order. Bus pins are single nets in the netlist
      - in
      - 8
      - static, clk250
-     - idac code (agc_code), c7 the MSB. Code 0 is the highest gain
+     - idac code (agc_code), c7 the MSB. Code 0 is the highest gain of the
+       range in use
    * - ta0 ... ta5
      - in
      - 6
@@ -112,6 +121,13 @@ pins are listed in subcircuit order. Bus pins are single nets in the netlist
        and pa2's outputs, capacitance across their degeneration and the
        replica's capacitance in rccal. Code 0 is the least capacitance and
        the fastest shaping
+   * - range_hi
+     - in
+     - 1
+     - static, clk250
+     - Gain range (gain_range). High selects the high range, which switches
+       on the VGA's range legs and the bypass of pa1's degeneration. Low is
+       the range that the gain law was tuned on
    * - pa_mute
      - in
      - 1
@@ -191,6 +207,11 @@ rst_n.
      - 8
      - idac code, 0 the highest gain. AGC_START (128) from reset until
        training
+   * - gain_range
+     - out
+     - 1
+     - Gain range, 1 for the high range. 0 from reset and after a restart,
+       raised during training only
    * - trim_a[5:0], trim_b[5:0]
      - out
      - 6 + 6
@@ -252,11 +273,17 @@ rst_n.
      - out
      - 1
      - PRBS7 checker locked
+   * - los
+     - out
+     - 1
+     - Loss of signal, agc_code has sat at 0 or 255 for LOS_WAIT words while
+       ready
 
 The lane's ``c0`` to ``c7`` take agc_code[0] to agc_code[7], ``ta0`` to
 ``ta5`` and ``tb0`` to ``tb5`` take trim_a and trim_b bit for bit, ``sh0``
-and ``sh1`` take shape[0] and shape[1], and ``d0`` to ``d7`` drive data[0]
-to data[7]. pa_mute, clk250, pd_high, rc_high and rst_n connect by name.
+and ``sh1`` take shape[0] and shape[1], ``range_hi`` takes gain_range, and
+``d0`` to ``d7`` drive data[0] to data[7]. pa_mute, clk250, pd_high, rc_high
+and rst_n connect by name.
 
 
 Registers
@@ -309,12 +336,24 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - [4]
      - shape override enable
      - 0
+   * -
+     -
+     - RW
+     - [5]
+     - range override enable
+     - 0
    * - 0x01
      - CODE_OVERRIDE
      - RW
      - [7:0]
-     - agc_code while overridden
-     - 128 (0x0080)
+     - agc_code while the code is overridden
+     - 128
+   * -
+     -
+     - RW
+     - [8]
+     - gain_range while the range is overridden
+     - 0 (0x0080)
    * - 0x02
      - TRIM_OVERRIDE
      - RW
@@ -367,7 +406,8 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - AGC_SETTLE
      - RW
      - [7:0]
-     - blanking after an update, in words
+     - blanking after an update, in words (half the update period when
+       written at or above it)
      - 16
    * -
      -
@@ -399,10 +439,22 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - [1:0]
      - shape while overridden
      - 0
+   * - 0x0B
+     - RANGE_WAIT
+     - RW
+     - [15:0]
+     - words that the loop is held after the range rises
+     - 1536 (0x0600)
+   * - 0x0C
+     - LOS_WAIT
+     - RW
+     - [15:0]
+     - words at an end of the code range before los rises
+     - 1024 (0x0400)
    * - 0x10
      - STATUS
      - R
-     - [14:0]
+     - [15:0]
      - status bits, table below
      - 0x0000
    * - 0x11
@@ -410,7 +462,13 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - R
      - [7:0]
      - agc_code as driven, override included
-     - 128 (0x0080)
+     - 128
+   * -
+     -
+     - R
+     - [8]
+     - gain_range as driven, override included
+     - 0 (0x0080)
    * - 0x12
      - CAL_TRIMS
      - R
@@ -480,8 +538,8 @@ BITS_LOW and BITS_HIGH again, and repeat if the high half changed.
      - prbs_lock
      - PRBS7 checker locked
    * - 6
-     - bias_done
-     - bias wait over
+     - los
+     - loss of signal, agc_code at 0 or 255 for LOS_WAIT words while ready
    * - 7
      - calibration finished
      - the trim search has ended, with or without a failure
@@ -501,8 +559,8 @@ BITS_LOW and BITS_HIGH again, and repeat if the high half changed.
      - shaping search finished
      - RC_SHAPE holds the code that the search kept
    * - 15
-     -
-     - reads 0
+     - gain_range
+     - the gain range as driven, 1 for the high range
 
 
 Operating conditions
@@ -530,7 +588,10 @@ over the pattern.
      - 0.9 to 1.6 V ahead of the coupling capacitors (both ends run in the
        startup bench). The pads settle to vcm (1.2 V)
    * - Regulated swing S
-     - 300 mVppd, held to 270 to 330 mVppd by the project's own rows
+     - 300 mVppd at the peak detector's flip point. The project's own rows
+       ask for 270 to 330 mVppd at 60 mVppd on transistors and at every
+       swing of the input range in the model, and the low end of the second
+       is not met yet (Known limits)
    * - Clock
      - CLK and CLKB, complementary 1 GHz phases, 0 to vdd. The benches drive
        them through 50 ohm with 50 ps edges. There is no CDR in the lane
@@ -588,11 +649,15 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-df3db40 (``.ci/run``, whose ``make test`` runs the unit tests and
+@@ci.commit@@ (``.ci/run``, whose ``make test`` runs the unit tests and
 ``signoff run`` on ``signoff/lane.toml`` and ``signoff/vga.toml`` side by
-side), called the CI run below. Both configurations ended in SIGNOFF PASS.
-All 33 rows of the lane passed, as did its goal, and its three planted
-faults were caught. The source column says what made each figure:
+side), called the CI run below. The lane's configuration ended in
+@@ci.lane_verdict@@ and the VGA's in @@ci.vga_verdict@@. @@ci.lane_rows_met@@
+of the lane's @@ci.lane_rows@@ rows were met, the goal was
+@@status.energy_with_logic@@, and @@ci.lane_faults_caught@@ of its three
+planted faults were caught. regulation_low is on the pending list and is not
+expected to be met (Known limits). The source column says what made each
+figure:
 
 extracted VGA
    Transistor simulation in ngspice. The VGA with its NEG is the netlist
@@ -619,10 +684,10 @@ The sign-off table of the run marks the transistor rows "met on the
 schematic", because every block but the VGA is a schematic.
 
 The transistor lane runs 180 bits of PRBS7 at each corner, at the AGC code,
-trims and shaping code that the logic found on the model there, applied as
-static inputs. That shows the data path working at each corner with the
-specified stimulus. It proves no low error rate. The model's BER estimate
-below is not a measurement.
+gain range, trims and shaping code that the logic found on the model there,
+applied as static inputs. That shows the data path working at each corner
+with the specified stimulus. It proves no low error rate. The model's BER
+estimate below is not a measurement.
 
 .. list-table:: Lane, CI run, signoff/lane.toml, at the four locked corners
    :header-rows: 1
@@ -640,243 +705,398 @@ below is not a measurement.
    * - prbs_tt
      - PRBS7 errors at 60 mVppd with both aggressors, tt
      - 0 at most
-     - 0
+     - @@lane.errors.tt@@
      -
      -
      -
      - lane, extracted VGA
-     - met
+     - @@status.prbs_tt@@
    * - prbs_tt_bits
      - PRBS7 bits compared, tt
      - 127 at least
-     - 180
+     - @@lane.bits.tt@@
      -
      -
      -
      - lane, extracted VGA
-     - met
+     - @@status.prbs_tt_bits@@
    * - prbs
      - PRBS7 errors at 60 mVppd with both aggressors
      - 0 at most
-     - 0
-     - 0
-     - 0
-     - 0
+     - @@lane.errors.tt@@
+     - @@lane.errors.ss_hot@@
+     - @@lane.errors.ss_cold@@
+     - @@lane.errors.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.prbs@@
    * - prbs_bits
      - PRBS7 bits compared
      - 127 at least
-     - 180
-     - 180
-     - 180
-     - 180
+     - @@lane.bits.tt@@
+     - @@lane.bits.ss_hot@@
+     - @@lane.bits.ss_cold@@
+     - @@lane.bits.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.prbs_bits@@
    * - regulated_swing_low, regulated_swing_high
-     - S at the code that the logic found on the model (mVppd)
+     - S at the code and range that the logic found on the model
+       (mVppd)
      - 270 to 330
-     - 301
-     - 313
-     - 299
-     - 306
+     - @@lane.swing_mvppd.tt@@
+     - @@lane.swing_mvppd.ss_hot@@
+     - @@lane.swing_mvppd.ss_cold@@
+     - @@lane.swing_mvppd.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.regulated_swing_low@@,
+       @@status.regulated_swing_high@@
+   * - regulation_low
+     - Least S over 40 line swings log-spaced from 60 to 800 mVppd
+       (mVppd)
+     - 270 at least
+     - @@model.regulated_min_mvppd.tt@@
+     - @@model.regulated_min_mvppd.ss_hot@@
+     - @@model.regulated_min_mvppd.ss_cold@@
+     - @@model.regulated_min_mvppd.ff_cold@@
+     - model with the RTL
+     - @@status.regulation_low@@
+   * - regulation_high
+     - Largest S over the same 40 swings (mVppd)
+     - 330 at most
+     - @@model.regulated_max_mvppd.tt@@
+     - @@model.regulated_max_mvppd.ss_hot@@
+     - @@model.regulated_max_mvppd.ss_cold@@
+     - @@model.regulated_max_mvppd.ff_cold@@
+     - model with the RTL
+     - @@status.regulation_high@@
    * - dblinear
-     - Gain within +-1.5 dB of a line over this span of code (dB)
+     - Gain within +-1.5 dB of a line over this span of code, low
+       range (dB)
      - 26 at least
-     - 44.5
-     - 40.4
-     - 44.6
-     - 44.9
+     - @@front_ac.dblinear_span_db.tt@@
+     - @@front_ac.dblinear_span_db.ss_hot@@
+     - @@front_ac.dblinear_span_db.ss_cold@@
+     - @@front_ac.dblinear_span_db.ff_cold@@
      - front_ac, extracted VGA
-     - met
+     - @@status.dblinear@@
    * - dblinear_36
      - The same span, stretch row (dB)
      - 36 at least
-     - 44.5
-     - 40.4
-     - 44.6
-     - 44.9
+     - @@front_ac.dblinear_span_db.tt@@
+     - @@front_ac.dblinear_span_db.ss_hot@@
+     - @@front_ac.dblinear_span_db.ss_cold@@
+     - @@front_ac.dblinear_span_db.ff_cold@@
      - front_ac, extracted VGA
-     - met (stretch)
+     - @@status.dblinear_36@@
    * - bandwidth
-     - VGA and post-amplifiers, least -3 dB bandwidth over the codes (GHz)
+     - VGA and post-amplifiers, least -3 dB bandwidth over the codes,
+       low range (GHz)
      - 1.2 at least
-     - 1.62
-     - 1.60
-     - 1.67
-     - 1.52
+     - @@front_ac.bw_min_ghz.tt@@
+     - @@front_ac.bw_min_ghz.ss_hot@@
+     - @@front_ac.bw_min_ghz.ss_cold@@
+     - @@front_ac.bw_min_ghz.ff_cold@@
      - front_ac, extracted VGA
-     - met
+     - @@status.bandwidth@@
    * - window_margin
-     - Least distance of the codes for 60 and 800 mVppd from the ends of the
-       +-1.5 dB window (dB)
+     - Least distance of the codes for 60 and 800 mVppd from the ends of
+       the +-1.5 dB window of the range in use (dB)
      - 3 at least
-     - 4.4
-     - 3.9
-     - 4.9
-     - 4.3
+     - @@model.window_margin_db.tt@@
+     - @@model.window_margin_db.ss_hot@@
+     - @@model.window_margin_db.ss_cold@@
+     - @@model.window_margin_db.ff_cold@@
      - model, from transistor gain runs
-     - met
+     - @@status.window_margin@@
    * - neg_fit_span
      - dB-linear span that the refit NEG coefficients predict (dB)
      - printed
-     - 29.9
-     - 28.1
-     - 30.3
-     - 32.0
+     - @@model.neg_span_db.tt@@
+     - @@model.neg_span_db.ss_hot@@
+     - @@model.neg_span_db.ss_cold@@
+     - @@model.neg_span_db.ff_cold@@
      - model
-     - printed
+     - @@status.neg_fit_span@@
    * - eye
-     - Worst-case eye at 60 mVppd with crosstalk, peak distortion (% of S)
+     - Worst-case eye at 60 mVppd with crosstalk, peak distortion
+       (% of S)
      - 25 at least
-     - 27.6
-     - 25.6
-     - 26.7
-     - 28.4
+     - @@model.eye_pct.tt@@
+     - @@model.eye_pct.ss_hot@@
+     - @@model.eye_pct.ss_cold@@
+     - @@model.eye_pct.ff_cold@@
      - model
-     - met
+     - @@status.eye@@
    * - agreement
      - Model against transistor eye height at the slicer input (%)
      - 20 at most
-     - 0.12
-     - 0.68
-     - 0.22
-     - 0.08
+     - @@lane.eye_agreement_pct.tt@@
+     - @@lane.eye_agreement_pct.ss_hot@@
+     - @@lane.eye_agreement_pct.ss_cold@@
+     - @@lane.eye_agreement_pct.ff_cold@@
      - lane, model against extracted VGA
-     - met
+     - @@status.agreement@@
    * - training
-     - Training, worst of 60 to 800 mVppd (word clocks)
+     - Training, worst of 40 line swings log-spaced from 60 to
+       800 mVppd (word clocks)
      - 4096 at most
-     - 770
-     - 1298
-     - 1218
-     - 866
+     - @@model.settle_clocks.tt@@
+     - @@model.settle_clocks.ss_hot@@
+     - @@model.settle_clocks.ss_cold@@
+     - @@model.settle_clocks.ff_cold@@
      - model with the RTL
-     - met
+     - @@status.training@@
    * - below_range_timeout
-     - Training at half the least swing that code 0 regulates ends in
-       agc_timeout (that swing in mVppd)
+     - Training at half the least swing that code 0 of the high range
+       regulates ends in agc_timeout (that swing in mVppd)
      - flag set
-     - set (15.3)
-     - set (14.0)
-     - set (13.2)
-     - set (15.9)
+     - @@model.below_range_timeout.tt@@
+       (@@model.below_range_mvppd.tt@@)
+     - @@model.below_range_timeout.ss_hot@@
+       (@@model.below_range_mvppd.ss_hot@@)
+     - @@model.below_range_timeout.ss_cold@@
+       (@@model.below_range_mvppd.ss_cold@@)
+     - @@model.below_range_timeout.ff_cold@@
+       (@@model.below_range_mvppd.ff_cold@@)
      - model with the RTL
-     - met
+     - @@status.below_range_timeout@@
    * - capture_setup
      - Least time from a slicer-stream transition to the clk500 edge that
        captures it (ps)
      - 150 at least
-     - 423
-     - 416
-     - 402
-     - 442
+     - @@lane.capture_margin_ps.tt@@
+     - @@lane.capture_margin_ps.ss_hot@@
+     - @@lane.capture_margin_ps.ss_cold@@
+     - @@lane.capture_margin_ps.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.capture_setup@@
    * - capture_hold
      - Least time from a clk500 edge to the next stream transition (ps)
      - 150 at least
-     - 326
-     - 267
-     - 261
-     - 363
+     - @@lane.capture_hold_ps.tt@@
+     - @@lane.capture_hold_ps.ss_hot@@
+     - @@lane.capture_hold_ps.ss_cold@@
+     - @@lane.capture_hold_ps.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.capture_hold@@
    * - data_launch_early
-     - Earliest change of data[7:0], pd_high and rc_high after clk250 rises
-       (ns)
+     - Earliest change of data[7:0], pd_high and rc_high after clk250
+       rises (ns)
      - 1.0 at least
-     - 2.03
-     - 2.04
-     - 1.99
-     - 2.01
+     - @@lane.data_change_min_ns.tt@@
+     - @@lane.data_change_min_ns.ss_hot@@
+     - @@lane.data_change_min_ns.ss_cold@@
+     - @@lane.data_change_min_ns.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.data_launch_early@@
    * - data_launch_late
      - Latest change of data[7:0], pd_high and rc_high after clk250 rises
        (ns)
      - 3.0 at most
-     - 2.14
-     - 2.22
-     - 2.14
-     - 2.10
+     - @@lane.data_change_max_ns.tt@@
+     - @@lane.data_change_max_ns.ss_hot@@
+     - @@lane.data_change_max_ns.ss_cold@@
+     - @@lane.data_change_max_ns.ff_cold@@
      - lane, extracted VGA
-     - met
+     - @@status.data_launch_late@@
    * - energy
      - Energy per bit, every supply of the transistor lane (pJ/bit)
      - 28 at most, tt
-     - 7.06
-     - (6.28)
-     - (4.99)
-     - (8.41)
+     - @@lane.energy_pj_per_bit.tt@@
+     - (@@lane.energy_pj_per_bit.ss_hot@@)
+     - (@@lane.energy_pj_per_bit.ss_cold@@)
+     - (@@lane.energy_pj_per_bit.ff_cold@@)
      - lane, extracted VGA
-     - met
+     - @@status.energy@@
    * - startup_time
      - Bias start-up, vbn within 1 % of its final value from vdd at 90 %
        (us)
      - 32.8 at most
-     - 0.161
-     - 0.158
-     - 0.344
-     - 0.148
+     - @@startup.startup_us.tt@@
+     - @@startup.startup_us.ss_hot@@
+     - @@startup.startup_us.ss_cold@@
+     - @@startup.startup_us.ff_cold@@
      - startup, schematic
-     - met
+     - @@status.startup_time@@
    * - cm_settling
      - Pad common mode within 10 mV of its final value from vdd at 90 %,
        worst of line common modes 0.9 and 1.6 V (us)
      - 32.8 at most
-     - 12.5
-     - 15.4
-     - 16.3
-     - 10.0
+     - @@startup.cm_settle_us.tt@@
+     - @@startup.cm_settle_us.ss_hot@@
+     - @@startup.cm_settle_us.ss_cold@@
+     - @@startup.cm_settle_us.ff_cold@@
      - startup, schematic
-     - met
+     - @@status.cm_settling@@
+   * - headroom
+     - Least Vds - Vdsat over every tail and mirror output, range in
+       either state, shaping codes 0 and 3 (mV)
+     - 50 at least
+     - @@headroom.headroom_min_mv.tt@@
+     - @@headroom.headroom_min_mv.ss_hot@@
+     - @@headroom.headroom_min_mv.ss_cold@@
+     - @@headroom.headroom_min_mv.ff_cold@@
+     - headroom, extracted VGA
+     - @@status.headroom@@
    * - typical_plant
-     - Figures of the fresh plant at tt beyond their tolerance from the kept
-       typical plant
+     - Figures of the fresh plant at tt beyond their tolerance from the
+       kept typical plant
      - 0 at most
-     - 0
+     - @@model.typical_plant_differences.tt@@
      -
      -
      -
      - model
-     - met
+     - @@status.typical_plant@@
    * - logic_failures
-     - Failed cases of the self-checking logic bench (20 cases)
+     - Failed cases of the self-checking logic bench
      - 0 at most
-     - 0
+     - @@logic.failures@@
      -
      -
      -
      - logic, RTL
-     - met
+     - @@status.logic_failures@@
    * - reset_unknowns
      - Output bits ever X or Z after reset
      - 0 at most
-     - 0
+     - @@logic.reset_unknown_bits@@
      -
      -
      -
      - logic, RTL
-     - met
+     - @@status.reset_unknowns@@
 
 The energy row holds at tt alone, and the figures in parentheses are printed
 by the same bench at the other corners. They include the RC replica, which
 runs every clk250 cycle (see Known limits). The logic is not in the
 transistor lane, so its power is not in these figures. The logic rows run no
 circuit and appear under tt only. The lane bench reads the data_launch rows
-on rc_high as well as on data[7:0] and pd_high. The transistor lane's eye
-height agrees with the model's within 0.7 % at every corner.
+on rc_high as well as on data[7:0] and pd_high.
+
+The regulation rows train the logic on the model's plant at each of 40 line
+swings, log-spaced from 60 to 800 mVppd, and read S where each settled. The
+training row takes the slowest of the same 40 runs. The window margin is
+read in the range that the logic kept at each end of the sweep.
+
+Gain range and regulation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model prints these figures beside its rows. They show where the high
+range comes in, what it adds and how far S strays over the input range.
+
+.. list-table:: Gain range and regulation, CI run, no limit
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Bench, source
+   * - Gain range at 60 and 800 mVppd (gain_range_60, gain_range_800)
+     - @@model.gain_range_60.tt@@, @@model.gain_range_800.tt@@
+     - @@model.gain_range_60.ss_hot@@, @@model.gain_range_800.ss_hot@@
+     - @@model.gain_range_60.ss_cold@@, @@model.gain_range_800.ss_cold@@
+     - @@model.gain_range_60.ff_cold@@, @@model.gain_range_800.ff_cold@@
+     - model with the RTL
+   * - Swings of the 40 that trained in the high range (high_range_cases)
+     - @@model.high_range_cases.tt@@
+     - @@model.high_range_cases.ss_hot@@
+     - @@model.high_range_cases.ss_cold@@
+     - @@model.high_range_cases.ff_cold@@
+     - model with the RTL
+   * - Least line swing that trains, high range (input_floor_mvppd,
+       mVppd)
+     - @@model.input_floor_mvppd.tt@@
+     - @@model.input_floor_mvppd.ss_hot@@
+     - @@model.input_floor_mvppd.ss_cold@@
+     - @@model.input_floor_mvppd.ff_cold@@
+     - model
+   * - Range step at codes 0 and 255 (range_step_code0_db,
+       range_step_code255_db, dB)
+     - @@model.range_step_code0_db.tt@@, @@model.range_step_code255_db.tt@@
+     - @@model.range_step_code0_db.ss_hot@@, @@model.range_step_code255_db.ss_hot@@
+     - @@model.range_step_code0_db.ss_cold@@, @@model.range_step_code255_db.ss_cold@@
+     - @@model.range_step_code0_db.ff_cold@@, @@model.range_step_code255_db.ff_cold@@
+     - model, from transistor gain runs
+   * - Gain at code 0, high range (gain_code0_hi_db, dB)
+     - @@front_ac.gain_code0_hi_db.tt@@
+     - @@front_ac.gain_code0_hi_db.ss_hot@@
+     - @@front_ac.gain_code0_hi_db.ss_cold@@
+     - @@front_ac.gain_code0_hi_db.ff_cold@@
+     - front_ac, extracted VGA
+   * - dB-linear span, high range (dblinear_span_hi_db, dB)
+     - @@front_ac.dblinear_span_hi_db.tt@@
+     - @@front_ac.dblinear_span_hi_db.ss_hot@@
+     - @@front_ac.dblinear_span_hi_db.ss_cold@@
+     - @@front_ac.dblinear_span_hi_db.ff_cold@@
+     - front_ac, extracted VGA
+   * - Least bandwidth over the codes, high range (bw_min_hi_ghz, GHz)
+     - @@front_ac.bw_min_hi_ghz.tt@@
+     - @@front_ac.bw_min_hi_ghz.ss_hot@@
+     - @@front_ac.bw_min_hi_ghz.ss_cold@@
+     - @@front_ac.bw_min_hi_ghz.ff_cold@@
+     - front_ac, extracted VGA
+   * - DCOC lower corner, highest over the codes, high range
+       (dcoc_corner_hi_khz, kHz)
+     - @@front_ac.dcoc_corner_hi_khz.tt@@
+     - @@front_ac.dcoc_corner_hi_khz.ss_hot@@
+     - @@front_ac.dcoc_corner_hi_khz.ss_cold@@
+     - @@front_ac.dcoc_corner_hi_khz.ff_cold@@
+     - front_ac, extracted VGA
+   * - Least S and its line swing (regulated_min_mvppd,
+       regulated_min_line_mvppd, mVppd)
+     - @@model.regulated_min_mvppd.tt@@, @@model.regulated_min_line_mvppd.tt@@
+     - @@model.regulated_min_mvppd.ss_hot@@, @@model.regulated_min_line_mvppd.ss_hot@@
+     - @@model.regulated_min_mvppd.ss_cold@@, @@model.regulated_min_line_mvppd.ss_cold@@
+     - @@model.regulated_min_mvppd.ff_cold@@, @@model.regulated_min_line_mvppd.ff_cold@@
+     - model with the RTL
+   * - Largest S and its line swing (regulated_max_mvppd,
+       regulated_max_line_mvppd, mVppd)
+     - @@model.regulated_max_mvppd.tt@@, @@model.regulated_max_line_mvppd.tt@@
+     - @@model.regulated_max_mvppd.ss_hot@@, @@model.regulated_max_line_mvppd.ss_hot@@
+     - @@model.regulated_max_mvppd.ss_cold@@, @@model.regulated_max_line_mvppd.ss_cold@@
+     - @@model.regulated_max_mvppd.ff_cold@@, @@model.regulated_max_line_mvppd.ff_cold@@
+     - model with the RTL
+   * - Slowest swing of the training row (slowest_swing_mvppd, mVppd)
+     - @@model.slowest_swing_mvppd.tt@@
+     - @@model.slowest_swing_mvppd.ss_hot@@
+     - @@model.slowest_swing_mvppd.ss_cold@@
+     - @@model.slowest_swing_mvppd.ff_cold@@
+     - model with the RTL
+   * - Gain of one code at the 60 mVppd code (one_code_step_db, dB)
+     - @@model.one_code_step_db.tt@@
+     - @@model.one_code_step_db.ss_hot@@
+     - @@model.one_code_step_db.ss_cold@@
+     - @@model.one_code_step_db.ff_cold@@
+     - model
+   * - Eye lost to one code of lower gain (one_code_eye_cost_pct,
+       % of S)
+     - @@model.one_code_eye_cost_pct.tt@@
+     - @@model.one_code_eye_cost_pct.ss_hot@@
+     - @@model.one_code_eye_cost_pct.ss_cold@@
+     - @@model.one_code_eye_cost_pct.ff_cold@@
+     - model
+
+The high range trains the lines that code 0 of the low range cannot bring to
+the flip point. high_range_cases counts the swings of the sweep that needed
+it, and input_floor_mvppd is the least line swing that code 0 of the high
+range still brings there. The below_range_timeout row trains at half of that
+swing.
+
+Once settled, the loop dithers between the two codes around the flip point,
+because the decisions at adjacent codes are exact and a dead band would only
+halve the rate. one_code_eye_cost_pct is what one code of lower gain takes
+from the worst-case eye at the 60 mVppd code, as a share of S.
 
 Worst-case eye
 ~~~~~~~~~~~~~~
 
 The eye row is peak-distortion analysis at 60 mVppd with both aggressors at
-800 mVppd, at the AGC code that the logic found on the model and the shaping
-code kept at the corner. It takes five terms, each at the best sampling
-phase:
+800 mVppd, at the AGC code and range that the logic found on the model and
+the shaping code kept at the corner. It takes five terms, each at the best
+sampling phase:
 
 - V is the victim's pulse height, twice its peak at the slicer input.
 - I is the worst ISI over runs of up to 7 bits, with the droop of the lane's
@@ -891,10 +1111,8 @@ phase:
 
 The row reads eye_pct = (V - I - X - O - N) / S, where S is the regulated
 swing that superposition gives for the lane's stimulus at that code, and
-V + I + X is printed beside it (vix_mv). The row is met at every locked
-corner, with the least margin at ss_hot. There the trim keeps code 0, the
-least capacitance, and the wider bandwidth raises the noise to 2.21 mV rms
-(N = 15.5 mV).
+V + I + X is printed beside it (vix_mv). Where the trim keeps code 0, the
+least capacitance, the wider bandwidth raises the noise and with it N.
 The same eye with N at fourteen sigma (eye_14sigma_pct) is printed and gates
 nothing.
 
@@ -921,80 +1139,84 @@ jitter is simulated.
      - ss_cold
      - ff_cold
    * - Shaping code kept (shape_code)
-     - 1
-     - 0
-     - 0
-     - 3
-   * - AGC code at 60 mVppd (agc_code)
-     - 58
-     - 70
-     - 54
-     - 50
+     - @@model.shape_code.tt@@
+     - @@model.shape_code.ss_hot@@
+     - @@model.shape_code.ss_cold@@
+     - @@model.shape_code.ff_cold@@
+   * - AGC code and gain range at 60 mVppd (agc_code, gain_range)
+     - @@model.agc_code.tt@@, @@model.gain_range.tt@@
+     - @@model.agc_code.ss_hot@@, @@model.gain_range.ss_hot@@
+     - @@model.agc_code.ss_cold@@, @@model.gain_range.ss_cold@@
+     - @@model.agc_code.ff_cold@@, @@model.gain_range.ff_cold@@
    * - V, I, X (mV)
-     - 205.5, 19.6, 87.0
-     - 214.5, 25.0, 89.2
-     - 205.9, 21.3, 88.1
-     - 207.8, 22.3, 84.9
+     - @@model.v_mv.tt@@, @@model.i_mv.tt@@,
+       @@model.x_mv.tt@@
+     - @@model.v_mv.ss_hot@@, @@model.i_mv.ss_hot@@,
+       @@model.x_mv.ss_hot@@
+     - @@model.v_mv.ss_cold@@, @@model.i_mv.ss_cold@@,
+       @@model.x_mv.ss_cold@@
+     - @@model.v_mv.ff_cold@@, @@model.i_mv.ff_cold@@,
+       @@model.x_mv.ff_cold@@
    * - O, N (mV)
-     - 4, 11.7
-     - 4, 15.5
-     - 4, 11.5
-     - 4, 10.2
+     - @@model.o_mv.tt@@, @@model.n_mv.tt@@
+     - @@model.o_mv.ss_hot@@, @@model.n_mv.ss_hot@@
+     - @@model.o_mv.ss_cold@@, @@model.n_mv.ss_cold@@
+     - @@model.o_mv.ff_cold@@, @@model.n_mv.ff_cold@@
    * - S and V + I + X (mV)
-     - 302.0, 312.1
-     - 315.8, 328.8
-     - 303.6, 315.3
-     - 304.1, 315.0
+     - @@model.s_mv.tt@@, @@model.vix_mv.tt@@
+     - @@model.s_mv.ss_hot@@, @@model.vix_mv.ss_hot@@
+     - @@model.s_mv.ss_cold@@, @@model.vix_mv.ss_cold@@
+     - @@model.s_mv.ff_cold@@, @@model.vix_mv.ff_cold@@
    * - Eye (mV)
-     - 83.3
-     - 80.8
-     - 80.9
-     - 86.5
+     - @@model.eye_mv.tt@@
+     - @@model.eye_mv.ss_hot@@
+     - @@model.eye_mv.ss_cold@@
+     - @@model.eye_mv.ff_cold@@
    * - eye_pct (% of S)
-     - 27.6
-     - 25.6
-     - 26.7
-     - 28.4
+     - @@model.eye_pct.tt@@
+     - @@model.eye_pct.ss_hot@@
+     - @@model.eye_pct.ss_cold@@
+     - @@model.eye_pct.ff_cold@@
    * - eye_14sigma_pct (% of S)
-     - 23.7
-     - 20.7
-     - 22.9
-     - 25.1
+     - @@model.eye_14sigma_pct.tt@@
+     - @@model.eye_14sigma_pct.ss_hot@@
+     - @@model.eye_14sigma_pct.ss_cold@@
+     - @@model.eye_14sigma_pct.ff_cold@@
    * - Front-end noise at the slicer input (mV rms)
-     - 1.67
-     - 2.21
-     - 1.65
-     - 1.45
+     - @@model.noise_mv_rms.tt@@
+     - @@model.noise_mv_rms.ss_hot@@
+     - @@model.noise_mv_rms.ss_cold@@
+     - @@model.noise_mv_rms.ff_cold@@
    * - Slicer T_int (ps), gm (mS)
-     - 26.4, 0.82
-     - 38.0, 0.61
-     - 31.8, 0.74
-     - 18.6, 1.09
+     - @@model.slicer_integration_ps.tt@@, @@model.slicer_gm_ms.tt@@
+     - @@model.slicer_integration_ps.ss_hot@@, @@model.slicer_gm_ms.ss_hot@@
+     - @@model.slicer_integration_ps.ss_cold@@, @@model.slicer_gm_ms.ss_cold@@
+     - @@model.slicer_integration_ps.ff_cold@@, @@model.slicer_gm_ms.ff_cold@@
    * - Slicer noise (mV rms)
-     - 0.88
-     - 0.95
-     - 0.77
-     - 0.83
+     - @@model.slicer_noise_mv_rms.tt@@
+     - @@model.slicer_noise_mv_rms.ss_hot@@
+     - @@model.slicer_noise_mv_rms.ss_cold@@
+     - @@model.slicer_noise_mv_rms.ff_cold@@
    * - Decision margin, decision_mv (mV)
-     - 61.8
-     - 59.4
-     - 59.8
-     - 64.9
+     - @@model.decision_mv.tt@@
+     - @@model.decision_mv.ss_hot@@
+     - @@model.decision_mv.ss_cold@@
+     - @@model.decision_mv.ff_cold@@
    * - BER estimate (ber_estimate)
-     - 5e-87
-     - 4e-56
-     - 3e-86
-     - 2e-115
+     - @@model.ber_estimate.tt@@
+     - @@model.ber_estimate.ss_hot@@
+     - @@model.ber_estimate.ss_cold@@
+     - @@model.ber_estimate.ff_cold@@
    * - Eye width with 2 ps rms random jitter assumed (ps)
-     - 258
-     - 242
-     - 253
-     - 267
+     - @@model.eye_width_ps_rj2ps.tt@@
+     - @@model.eye_width_ps_rj2ps.ss_hot@@
+     - @@model.eye_width_ps_rj2ps.ss_cold@@
+     - @@model.eye_width_ps_rj2ps.ff_cold@@
    * - Lane's lower corner, coupling capacitors and DCOC (kHz)
-     - 171
-     - 161
-     - 154
-     - 193
+     - @@model.lower_corner_khz.tt@@
+     - @@model.lower_corner_khz.ss_hot@@
+     - @@model.lower_corner_khz.ss_cold@@
+     - @@model.lower_corner_khz.ff_cold@@
 
 Mismatch
 ~~~~~~~~
@@ -1012,46 +1234,59 @@ Mismatch
    * - offset_trimmed
      - Slicer offset after trim (mV)
      - 10 at most
-     - 1.96 (7)
-     - 0.43 to 1.96
+     - @@slicer_offset.offset_trimmed_mv.worst@@
+       (@@slicer_offset.offset_trimmed_mv.where@@)
+     - @@slicer_offset.offset_trimmed_mv.least@@ to
+       @@slicer_offset.offset_trimmed_mv.greatest@@
      - slicer_offset, schematic
    * - offset_untrimmed
      - Slicer offset before trim (mV)
      - printed
-     - 24.9 (8)
-     - 0.89 to 24.9
+     - @@slicer_offset.offset_untrimmed_mv.worst@@
+       (@@slicer_offset.offset_untrimmed_mv.where@@)
+     - @@slicer_offset.offset_untrimmed_mv.least@@ to
+       @@slicer_offset.offset_untrimmed_mv.greatest@@
      - slicer_offset, schematic
    * - mute_pair_offset
      - pa2's output offset with mute asserted and equal inputs (mV)
      - 2 at most
-     - 0.45 (6)
-     - 0.022 to 0.45
+     - @@pa_mute.mute_offset_abs_mv.worst@@
+       (@@pa_mute.mute_offset_abs_mv.where@@)
+     - @@pa_mute.mute_offset_abs_mv.least@@ to
+       @@pa_mute.mute_offset_abs_mv.greatest@@
      - pa_mute, schematic
    * - front_offset
      - \|Offset\| at the slicer input with the DCOC settled, worst of codes 0,
-       255 and 58, the lane's code at tt (mV)
+       255 and the lane's code in the low range and code 0 in the high range
+       (mV)
      - 2 at most
-     - 0.83 (8)
-     - 0.049 to 0.83
+     - @@front_offset.offset_inuse_mv.worst@@
+       (@@front_offset.offset_inuse_mv.where@@)
+     - @@front_offset.offset_inuse_mv.least@@ to
+       @@front_offset.offset_inuse_mv.greatest@@
      - front_offset, extracted VGA
    * - dcoc_range
      - Further VGA offset current that the DCOC takes before the slicer
-       offset reaches 20 mV, least of the three codes (uA)
+       offset reaches 20 mV, least of the four codes (uA)
      - 60 at least
-     - 106 (17)
-     - 106 to 230
+     - @@front_offset.dcoc_range_left_ua.worst@@
+       (@@front_offset.dcoc_range_left_ua.where@@)
+     - @@front_offset.dcoc_range_left_ua.least@@ to
+       @@front_offset.dcoc_range_left_ua.greatest@@
      - front_offset, extracted VGA
    * - swing_spread
      - Spread of the swing at which pd_high flips for a steady input at
        pa2's output (sigma/mean)
      - 0.0167 at most
-     - 0.0121
+     - @@front_offset.flip_mvppd.sigma_mean@@
      - one figure
      - front_offset, extracted VGA
 
 The integrating DCOC leaves only its own offset at the slicer input, which
 is why the front_offset row can hold 2 mV. The model's O is twice that limit,
-not the measured worst sample.
+not the measured worst sample. The high range raises the VGA's offset current
+about 1.45 times, and the DCOC's output tail is 300 uA so that its range
+covers that code as well.
 
 Drawn VGA
 ~~~~~~~~~
@@ -1065,32 +1300,35 @@ Drawn VGA
      - Limit
      - Source
    * - vga_dblinear, span of the gain within +-1.5 dB of a line against the
-       idac's code (dB)
-     - 44.5 (tt), 40.4 (ss_hot), 44.6 (ss_cold), 44.8 (ff_cold)
-     - 26 at least, met
+       idac's code, low range (dB)
+     - @@vga_ac.dblinear_span_db.tt@@ (tt), @@vga_ac.dblinear_span_db.ss_hot@@
+       (ss_hot), @@vga_ac.dblinear_span_db.ss_cold@@ (ss_cold),
+       @@vga_ac.dblinear_span_db.ff_cold@@ (ff_cold)
+     - 26 at least, @@status.vga_dblinear@@
      - vga_ac, extracted layout
    * - DRC, the PDK's KLayout deck and Magic's full rules
-     - no violation
+     - @@vga.drc_violations@@
      - none
      - layout. Antenna rules are not run
    * - LVS against ``spice/vga.spice`` (Netgen)
-     - 23 devices and 8 ports match
+     - @@vga.lvs_devices@@ devices and 9 ports, @@vga.lvs_result@@
      - match
      - Magic's extraction
    * - Size
-     - 42.37 x 22.35 um, 942.7 um2
+     - @@vga.size_um@@ um, @@vga.area_um2@@ um2
      -
      - layout
    * - Extracted wiring capacitance
-     - 154.1 fF, no resistors
+     - @@vga.wiring_ff@@ fF, no resistors
      -
      - Magic's extraction
    * - Planted slip, the second cell's inputs crossed
-     - caught by LVS
+     - @@vga.fault_second_cell_inputs_crossed@@
      - caught
      - layout
 
-The VGA's configuration ends in SIGNOFF PASS.
+The drawn VGA holds the range legs beside the tails and their two source
+switches, so range_hi is its seventh port.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -1104,13 +1342,13 @@ Planted faults
      - Figure under the fault
    * - logic_cal_swapped_slicers
      - logic_failures
-     - 1 failed case
+     - @@fault.logic_cal_swapped_slicers@@
    * - slicer_trim_bit4_swapped
      - offset_trimmed
-     - 25.1 mV worst, 15 of 20 samples above 10 mV
+     - @@fault.slicer_trim_bit4_swapped@@
    * - idac_output_resistor_halved
      - training
-     - 16384 word clocks worst, 3 of 4 corners above 4096
+     - @@fault.idac_output_resistor_halved@@
 
 Other figures
 ~~~~~~~~~~~~~
@@ -1126,82 +1364,99 @@ Other figures
      - ff_cold
      - Bench, source
    * - AGC code (trims A, B) that the logic found at 60 mVppd
-     - 58 (34, 34)
-     - 70 (34, 34)
-     - 54 (34, 34)
-     - 50 (33, 34)
+     - @@lane.agc_code.tt@@
+       (@@lane.trim_a.tt@@, @@lane.trim_b.tt@@)
+     - @@lane.agc_code.ss_hot@@
+       (@@lane.trim_a.ss_hot@@, @@lane.trim_b.ss_hot@@)
+     - @@lane.agc_code.ss_cold@@
+       (@@lane.trim_a.ss_cold@@, @@lane.trim_b.ss_cold@@)
+     - @@lane.agc_code.ff_cold@@
+       (@@lane.trim_a.ff_cold@@, @@lane.trim_b.ff_cold@@)
      - lane, model with the RTL
    * - Codes for 60 and 800 mVppd
-     - 58, 158
-     - 70, 166
-     - 54, 124
-     - 50, 170
+     - @@model.code_60.tt@@, @@model.code_800.tt@@
+     - @@model.code_60.ss_hot@@, @@model.code_800.ss_hot@@
+     - @@model.code_60.ss_cold@@, @@model.code_800.ss_cold@@
+     - @@model.code_60.ff_cold@@, @@model.code_800.ff_cold@@
      - model with the RTL
    * - Eye height at the slicer input (mV)
-     - 160.6
-     - 163.7
-     - 158.1
-     - 157.8
+     - @@lane.eye_height_mv.tt@@
+     - @@lane.eye_height_mv.ss_hot@@
+     - @@lane.eye_height_mv.ss_cold@@
+     - @@lane.eye_height_mv.ff_cold@@
      - lane, extracted VGA
    * - Model's eye height for the same stimulus (mV)
-     - 160.4
-     - 164.9
-     - 158.5
-     - 157.9
+     - @@lane.predicted_eye_mv.tt@@
+     - @@lane.predicted_eye_mv.ss_hot@@
+     - @@lane.predicted_eye_mv.ss_cold@@
+     - @@lane.predicted_eye_mv.ff_cold@@
      - lane, model
    * - Supply current of the transistor lane (mA)
-     - 7.85
-     - 7.35
-     - 5.84
-     - 8.90
+     - @@lane.supply_ma.tt@@
+     - @@lane.supply_ma.ss_hot@@
+     - @@lane.supply_ma.ss_cold@@
+     - @@lane.supply_ma.ff_cold@@
      - lane, extracted VGA
-   * - Gain at codes 0 and 255 at 100 MHz (dB)
-     - 17.95, -26.18
-     - 17.99, -23.39
-     - 18.26, -32.16
-     - 18.51, -26.07
+   * - Gain at codes 0 and 255 at 100 MHz, low range (dB)
+     - @@front_ac.gain_code0_db.tt@@, @@front_ac.gain_code255_db.tt@@
+     - @@front_ac.gain_code0_db.ss_hot@@, @@front_ac.gain_code255_db.ss_hot@@
+     - @@front_ac.gain_code0_db.ss_cold@@, @@front_ac.gain_code255_db.ss_cold@@
+     - @@front_ac.gain_code0_db.ff_cold@@, @@front_ac.gain_code255_db.ff_cold@@
      - front_ac, extracted VGA
-   * - Code of the least bandwidth
-     - 4
-     - 16
-     - 8
-     - 0
+   * - Code of the least bandwidth, low range
+     - @@front_ac.bw_min_code.tt@@
+     - @@front_ac.bw_min_code.ss_hot@@
+     - @@front_ac.bw_min_code.ss_cold@@
+     - @@front_ac.bw_min_code.ff_cold@@
      - front_ac, extracted VGA
    * - Detector flip point with the lane's stimulus (mVppd)
-     - 307
-     - 310
-     - 295
-     - 304
+     - @@model.flip_mvppd.tt@@
+     - @@model.flip_mvppd.ss_hot@@
+     - @@model.flip_mvppd.ss_cold@@
+     - @@model.flip_mvppd.ff_cold@@
+     - model bench, extracted VGA
+   * - Detector attack time constant (detector_attack_ns, ns)
+     - @@model.detector_attack_ns.tt@@
+     - @@model.detector_attack_ns.ss_hot@@
+     - @@model.detector_attack_ns.ss_cold@@
+     - @@model.detector_attack_ns.ff_cold@@
+     - model bench, extracted VGA
+   * - Detector droop (detector_droop_mvppd_per_ns, mVppd/ns)
+     - @@model.detector_droop_mvppd_per_ns.tt@@
+     - @@model.detector_droop_mvppd_per_ns.ss_hot@@
+     - @@model.detector_droop_mvppd_per_ns.ss_cold@@
+     - @@model.detector_droop_mvppd_per_ns.ff_cold@@
      - model bench, extracted VGA
    * - DCOC loop gain (dcoc_loop_gain)
-     - 414
-     - 419
-     - 201
-     - 445
+     - @@model.dcoc_loop_gain.tt@@
+     - @@model.dcoc_loop_gain.ss_hot@@
+     - @@model.dcoc_loop_gain.ss_cold@@
+     - @@model.dcoc_loop_gain.ff_cold@@
      - model
-   * - DCOC closed-loop lower corner, highest over the codes (kHz)
-     - 101
-     - 91
-     - 74
-     - 132
+   * - DCOC closed-loop lower corner, highest over the codes, low range
+       (kHz)
+     - @@front_ac.dcoc_corner_khz.tt@@
+     - @@front_ac.dcoc_corner_khz.ss_hot@@
+     - @@front_ac.dcoc_corner_khz.ss_cold@@
+     - @@front_ac.dcoc_corner_khz.ff_cold@@
      - front_ac, extracted VGA
    * - NEG through both cells, predicted span (neg_gain_span_db, dB)
-     - 45.8
-     - 40.8
-     - 45.8
-     - 44.3
+     - @@model.neg_gain_span_db.tt@@
+     - @@model.neg_gain_span_db.ss_hot@@
+     - @@model.neg_gain_span_db.ss_cold@@
+     - @@model.neg_gain_span_db.ff_cold@@
      - model
    * - Measured gain table's span (gain_table_span_db, dB)
-     - 44.5
-     - 39.6
-     - 43.6
-     - 44.6
+     - @@model.gain_table_span_db.tt@@
+     - @@model.gain_table_span_db.ss_hot@@
+     - @@model.gain_table_span_db.ss_cold@@
+     - @@model.gain_table_span_db.ff_cold@@
      - model, from transistor gain runs
    * - Shape error between the two (neg_gain_error_db, dB)
-     - 0.64
-     - 0.93
-     - 0.90
-     - 0.62
+     - @@model.neg_gain_error_db.tt@@
+     - @@model.neg_gain_error_db.ss_hot@@
+     - @@model.neg_gain_error_db.ss_cold@@
+     - @@model.neg_gain_error_db.ff_cold@@
      - model
 
 The DCOC's loop gain is its suppression at DC, read from the pads with no
@@ -1210,9 +1465,9 @@ a DCOC lower corner of 200 kHz or less.
 
 The model carries the fitted NEG curve through the idac's code-to-Vctrl map
 and both Gilbert cells, each adding 20 log10 of abs(Vyx), to a gain against
-code. Its span exceeds the measured one by 1.2 to 2.2 dB at tt, ss_hot and
-ss_cold and falls 0.3 dB short at ff_cold. After the best constant offset
-the two curves differ by 0.6 to 0.9 dB at most. They part because the
+code. Its span is printed beside the measured one, and neg_gain_error_db is
+the largest difference between the two curves after the best constant
+offset. They part because the
 transistor gain flattens near the ends of the code range, where a tail
 leaves saturation or takes its gate drive from a PMOS at the rail while Vyx
 still moves. The cells' short input devices also run near moderate inversion
@@ -1232,10 +1487,19 @@ The logic goes through the kit's stock OpenROAD flow on sky130hd
 clk250's 4.0 ns with a 5 % derate, early and late, at the kit's ss 1.60 V
 100 C and ff 1.95 V -40 C Liberty, which bracket the lane's supply, after the
 flow's final extraction. data[7:0], pd_high and rc_high carry input delays of
-1.0 to 3.0 ns after clk250 rises, the bounds that the data_launch rows hold,
-which leave about 1 ns on either side of the 1.99 to 2.22 ns that the lane
-measures. The register bus and every output are budgeted at 20 % of the
-period. Figures are the flow's own reports, read by the flow bench.
+1.0 to 3.0 ns after clk250 rises, the bounds that the data_launch rows hold.
+The register bus and every output are budgeted at 20 % of the period.
+Figures are the flow's own reports, read by the flow bench.
+
+The logic's power is OpenSTA's report_power at the kit's typical Liberty
+(tt, 1.80 V, 25 C) on the final extraction. power_mw takes its switching
+activity from a simulation of the routed netlist in service (300 mVppd on
+the typical plant, PRBS7 data, the AGC dithering by one code), and it is the
+figure that the logic_power row and the energy goal read.
+power_default_mw is the flow's own figure at OpenSTA's default activity of
+one toggle in ten cycles at every input, printed beside it. The simulation
+sees no glitches, so the in-service figure leaves out the glitch power of the
+gates (Lane logic, Power).
 
 .. list-table:: Routed logic, CI run, flow bench
    :header-rows: 1
@@ -1249,42 +1513,48 @@ period. Figures are the flow's own reports, read by the flow bench.
    * - setup_slack_slow
      - Setup slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - 0.11
-     - met
+     - @@flow.setup_slack_slow_ns@@
+     - @@status.setup_slack_slow@@
    * - hold_slack_slow
      - Hold slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - 0.60
-     - met
+     - @@flow.hold_slack_slow_ns@@
+     - @@status.hold_slack_slow@@
    * - setup_slack_fast
      - Setup slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - 0.91
-     - met
+     - @@flow.setup_slack_fast_ns@@
+     - @@status.setup_slack_fast@@
    * - hold_slack_fast
      - Hold slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - 0.14
-     - met
+     - @@flow.hold_slack_fast_ns@@
+     - @@status.hold_slack_fast@@
    * - route_violations
      - Detailed-route DRC and antenna violations
      - 0 at most
-     - 0
-     - met
+     - @@flow.route_violations@@
+     - @@status.route_violations@@
    * - logic_power
-     - Power at tt 1.80 V 25 C, the flow's default switching activity (mW)
+     - Power at tt 1.80 V 25 C with the activity in service (power_mw, mW)
      - printed
-     - 16.4
+     - @@flow.power_mw@@
+     - estimate
+   * -
+     - The same at the flow's default activity (power_default_mw, mW)
+     - printed
+     - @@flow.power_default_mw@@
      - estimate
    * - energy_with_logic_pj_per_bit
-     - The lane's energy at tt plus the logic's power over 2 Gb/s (pJ/bit)
+     - The lane's energy at tt plus power_mw over 2 Gb/s (pJ/bit)
      - 28 at most
-     - 15.3
-     - met
+     - @@goal.energy_with_logic_pj_per_bit@@
+     - @@status.energy_with_logic@@
 
-At the typical corner the setup slack is 0.84 ns and the hold slack 0.26 ns
-(the flow's corner report in the CI run). The logic is not in the transistor
-lane, so its power is added to the lane's energy only in the goal above.
+At the typical corner the setup slack is @@flow.report.setup_slack_typ_ns@@ ns
+and the hold slack @@flow.report.hold_slack_typ_ns@@ ns (the flow's corner
+report in the CI run). The logic is not in the transistor lane, so its power
+is added to the lane's energy only in the goal above.
 
 
 Crossed corners
@@ -1292,27 +1562,82 @@ Crossed corners
 
 ``make crossings`` runs each bench once, outside CI, at the crossings that
 the specification's ranges allow beyond the locked corners, with the VGA
-extracted and no mismatch samples (``doc/crossings.rst``). It was not rerun
-with this design. Its last run was made at commit dae4e5f,
-before the integrating DCOC and the shaping trim, and what follows is what
-that run found.
+extracted and no mismatch samples (Crossed corners page). Its figures are
+reported, not judged. The table comes from the last run of its lane and
+model benches, made on the circuit with the gain range and before the CI
+run. The crossings page itself still shows an earlier run.
 
-The lane carried 180 bits of PRBS7 with no errors at ff_hot (ff, 1.71 V,
-105 C, typical passives) and ff_high_rc (ff, 1.89 V, -20 C, high passives).
-At ss transistors with low passives (ss_low_rc, 1.71 V, 105 C) the front
-end's gain at code 0 fell to 11.5 dB, against 18.0 to 18.7 dB at the locked
-corners then. There 60 mVppd gave S = 254 mVppd at code 0, below the
-regulation point, so the AGC railed, the logic never reached ready and the
-lane run ended without a figure. The VGA's A tail at code 0 comes from a
-PMOS at full gate drive, not from the constant-gm bias, so the cells' gain
-follows their load resistors (Design notes, Crossed corners). At ff_high_rc
-the dB-linear span was 32.1 dB, which meets the 26 dB row but misses the
-36 dB stretch.
+.. list-table:: Crossed corners, last ``make crossings`` run
+   :header-rows: 1
+   :widths: 40 15 15 15 15
 
-The VGA and its bias have not changed since. The shaping probe on the
-present circuit (``make shaping``, ``doc/shaping.rst``, nominal, extracted
-VGA) keeps shaping code 2 at ss_low_rc and still finds S = 257 mVppd at
-AGC code 0 there, so the shortfall stands.
+   * - Figure
+     - ff_hot
+     - ss_low_rc
+     - ff_high_rc
+     - Bench, source
+   * - Gain range and AGC code at 60 mVppd
+     - low, 44
+     - high, 30
+     - low, 114
+     - lane, model with the RTL
+   * - PRBS7 errors in 180 bits
+     - 0
+     - 0
+     - 0
+     - lane, extracted VGA
+   * - S at that code (mVppd)
+     - 296.9
+     - 282.9
+     - 303.9
+     - lane, extracted VGA
+   * - Worst-case eye (% of S)
+     - 27.0
+     - 15.6
+     - 20.8
+     - model
+   * - Window margin in the range in use (dB)
+     - 0.43
+     - -0.26
+     - 1.76
+     - model, from transistor gain runs
+   * - Range step at code 0 (dB)
+     - 4.37
+     - 4.35
+     - 3.91
+     - model, from transistor gain runs
+   * - Training, worst of the 40 swings (word clocks)
+     - 1411
+     - 3238
+     - 1508
+     - model with the RTL
+   * - Least line swing that trains, high range (mVppd)
+     - 25.8
+     - 43.5
+     - 8.7
+     - model
+   * - Least S over the 40 swings (mVppd)
+     - 231.5
+     - 233.3
+     - 245.4
+     - model with the RTL
+
+At ss transistors with low passives (ss_low_rc, 1.71 V, 105 C) the low
+range's code 0 cannot bring 60 mVppd to the flip point, because the VGA's
+A tail at code 0 comes from M4 at full gate drive and the cells' gain follows
+their load resistors (Design notes, Crossed corners). The logic raised the
+range and settled at code 30 of the high range, and the lane carried 180
+bits with no errors there. Before the range the lane never reached ready at
+this crossing. The step of 4.35 dB is still short of the 6.7 dB that 3 dB of
+window margin needs, so the 60 mVppd code sits just outside the window's
+first code and the eye is far below the locked corners'. That crossing
+stays on the pending list (lane_range_step_ss_low_rc).
+
+At ff_high_rc the low range's dB-linear span is 32.1 dB, which meets the
+26 dB row but misses the 36 dB stretch, and the high range's is 36.2 dB
+(front_ac, extracted VGA, Block interfaces, Gain range). The least S over
+the 40 swings misses 270 mVppd at every crossing, as it does at the locked
+corners.
 
 
 Changes from the published design
@@ -1349,8 +1674,9 @@ where the table says "not given" the change is a sizing of our own.
      - The capacitor's voltage, 0.5 to 1 V over the dB-linear range
        (Section V)
      - Vgs of a replica of M2 over M1 plus I_dac R, with I_dac from vneg over
-       a resistor of the same type (0.52 V at code 0, 1.16 V at code 255 at
-       tt, the model's idac run, CI run)
+       a resistor of the same type (@@model.vctrl_code0_v.tt@@ V at code 0,
+       @@model.vctrl_code255_v.tt@@ V at code 255 at tt, the model's idac
+       run, CI run)
      - A plain I R from the constant-gm current follows 1/(mu R), which
        would move the NEG's window away from the codes at ss_cold and pin
        the code at 255
@@ -1375,15 +1701,20 @@ where the table says "not given" the change is a sizing of our own.
    * - Gilbert cell loads
      - Not given
      - 500 ohm poly resistors (3.1 um long), carrying the DCOC's output pair
-       current (200 uA tail) as well
+       current (300 uA tail) as well
      - 1.4 dB more gain, which with the narrow M2 puts the AGC's range inside
        the dB-linear window (Design notes, Drawn VGA)
    * - NEG coefficients
      - Table II, with correction factors fitted to 65 nm I-V curves
        (Section III)
      - Refit by the model at each corner to the simulated Vyx(Vctrl) curve,
-       predicting 28.1 to 32.0 dB for the NEG alone, and 40.8 to 45.8 dB
-       through both cells against 39.6 to 44.6 dB measured (model, CI run)
+       predicting @@model.neg_span_db.least@@ to
+       @@model.neg_span_db.greatest@@ dB for the NEG alone, and
+       @@model.neg_gain_span_db.least@@ to @@model.neg_gain_span_db.greatest@@
+       dB through both cells against @@model.gain_table_span_db.least@@ to
+       @@model.gain_table_span_db.greatest@@ dB measured (model, CI run). The
+       coefficients in Table II's own form are on the Block interfaces page
+       (NEG refit in the published form)
      - The published coefficients belong to other devices. The refit shows
        how far the dual Taylor series holds on SKY130
    * - Post-amplifiers
@@ -1403,16 +1734,33 @@ where the table says "not given" the change is a sizing of our own.
      - 2-bit code switching load capacitance on pa1's and pa2's outputs and
        capacitance across their degeneration, set once after reset by the
        logic against an RC replica (rccal) with its own comparator. Codes
-       kept 1, 0, 0 and 3 at tt, ss_hot, ss_cold and ff_cold (model, CI run)
+       kept @@model.shape_code.tt@@, @@model.shape_code.ss_hot@@,
+       @@model.shape_code.ss_cold@@ and @@model.shape_code.ff_cold@@ at tt,
+       ss_hot, ss_cold and ff_cold (model, CI run)
      - No fixed shaping reached the worst-case eye at every corner, because
        ss_hot wants higher poles and ff_cold lower ones while the poly loads
        move them the other way. The best fixed filter gave 30.6 % of S
        before O and N at its worst corner, against the 31.0 % that ss_hot
-       needs (Design notes, Shaping over the corners and Worst-case eye).
-       With the trim the eye row is met at every locked corner
+       needs (Design notes, Shaping over the corners and Worst-case eye)
+   * - Gain range
+     - None
+     - A high range (range_hi) with a leg of 0.6 of every VGA tail, A and B
+       alike, and a bypass of pa1's degeneration, raised by the logic during
+       training when the code rails at 0
+     - With low poly resistance code 0's gain follows the VGA's loads,
+       because its A tail comes from M4 at full gate drive. Without the range
+       ss_low_rc never reached ready at 60 mVppd. The legs stop at 0.6 for the
+       first cell's headroom at ss_hot (Design notes, Gain range)
+   * - Loss of signal
+     - None
+     - los from the code held at either end for LOS_WAIT words in service
+     - A module must know when its optical input has gone, and the loop
+       alone then rails with ready still set
    * - Bandwidth
      - About 7 GHz, constant over the gain (Section V)
-     - 1.52 GHz least, at ff_cold (front_ac, extracted VGA, CI run)
+     - @@front_ac.bw_min_ghz.least@@ GHz least in the low range and
+       @@front_ac.bw_min_hi_ghz.least@@ GHz in the high range (front_ac,
+       extracted VGA, CI run)
      - The specification asks for 1.2 GHz at every code. Beyond that,
        bandwidth trades crosstalk against ISI, because the far-end crosstalk
        rises 20 to 30 dB a decade against the victim (Design notes,
@@ -1420,13 +1768,16 @@ where the table says "not given" the change is a sizing of our own.
    * - DC offset loop
      - Low-pass filter and Gm, lower cut-off below 150 kHz (Section IV-B)
      - Clamped two-stage Miller integrator on 5 Mohm input resistors, whose
-       limiter bounds the drive of a Gm pair into the VGA loads. Loop gain
-       414 at tt (model), closed-loop lower corner 74 to 132 kHz (front_ac,
-       extracted VGA, CI run). Held while pa_mute is set, and its precharge
-       switches short the integrators while rst_n is low
+       limiter bounds the drive of a Gm pair (300 uA tail) into the VGA
+       loads. Loop gain @@model.dcoc_loop_gain.tt@@ at tt (model),
+       closed-loop lower corner @@front_ac.dcoc_corner_khz.least@@ to
+       @@front_ac.dcoc_corner_khz.greatest@@ kHz (front_ac, extracted VGA,
+       CI run). Held while pa_mute is set, and its precharge switches short
+       the integrators while rst_n is low
      - A proportional loop reached a loop gain of only 18 to 21 and left up
        to 7.83 mV at the slicer input. The integrator leaves only its own
-       offset (0.83 mV worst in 20 samples, CI run), so the front_offset row
+       offset (@@front_offset.offset_inuse_mv.worst@@ mV worst in 20
+       samples, CI run), so the front_offset row
        holds 2 mV and the eye's O is 4 mV. The limiter keeps the integrator
        from winding up beyond what the pair can use (Design notes,
        Post-amplifiers and loops). The hold keeps the loop out of the slicer
@@ -1463,7 +1814,8 @@ which also tabulates two earlier 10 Gb/s AGC amplifiers under the labels
 JSSC'16 and ISSCC'06. The last column is the VGA of "Analog/Digital Circuit
 Design in SiGe for Space Applications" (University of Arkansas), Sections II
 and III, which gives fewer comparable figures. Our figures come from the CI
-run unless the cell says otherwise.
+run unless the cell says otherwise, and the low range's unless it names the
+high range.
 
 Note that our dB-linear range is taken at +-1.5 dB, the published ones at
 +-1 dB. Our energy covers the whole transistor lane (termination, VGA,
@@ -1512,29 +1864,37 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
      - positive (e^x), parasitic BJT, 3 MOSFETs, 2 BJTs, 2 resistors
      - none, gain linear in I_CTRL (Section II, equation 1)
    * - Gain range
-     - 44.1 dB at tt (17.95 to -26.18 dB, codes 0 to 255). 17.95 to 18.51 dB
-       at code 0 over the locked corners (front_ac, extracted VGA)
+     - @@front_ac.gain_code0_hi_db.tt@@ dB (high range, code 0) down to
+       @@front_ac.gain_code255_db.tt@@ dB (low range, code 255) at tt. Code 0
+       gives @@front_ac.gain_code0_db.least@@ to
+       @@front_ac.gain_code0_db.greatest@@ dB in the low range over the locked
+       corners (front_ac, extracted VGA)
      - 57 dB (-26 to 31)
      - 40 dB (-15 to 25)
      - 58 dB (-37 to 21)
      - 1 to 50 V/V
    * - dB-linear range / tolerance
-     - 40.4 to 44.9 dB / +-1.5 dB (front_ac, extracted VGA). VGA alone 40.4
-       to 44.8 dB (vga_ac, extracted layout)
+     - @@front_ac.dblinear_span_db.least@@ to
+       @@front_ac.dblinear_span_db.greatest@@ dB / +-1.5 dB (front_ac,
+       extracted VGA). VGA alone @@vga_ac.dblinear_span_db.least@@ to
+       @@vga_ac.dblinear_span_db.greatest@@ dB (vga_ac, extracted layout)
      - 40 dB / +-1 dB
      - 40 dB / +-1 dB
      - 45 dB / +-1 dB
      - not dB-linear
    * - Bandwidth
-     - 1.52 to 1.67 GHz least over the codes, lower corner 74 to 132 kHz
-       (front_ac, extracted VGA)
+     - @@front_ac.bw_min_ghz.least@@ to @@front_ac.bw_min_ghz.greatest@@ GHz
+       least over the codes, lower corner @@front_ac.dcoc_corner_khz.least@@
+       to @@front_ac.dcoc_corner_khz.greatest@@ kHz (front_ac, extracted
+       VGA)
      - 0.0001 to 7.0 GHz
      - 0.0001 to 5.0 GHz
      - N/A
      - above 1 MHz
    * - AGC input range
-     - 60 to 800 mVppd (22.5 dB), trained on the model at every corner.
-       180 bits at 60 mVppd on transistors, no measured BER
+     - 60 to 800 mVppd (22.5 dB), trained on the model over 40 swings at
+       every locked corner. 180 bits at 60 mVppd on transistors, no measured
+       BER
      - 40 dB at BER below 1e-12
      - 24 dB at BER below 1e-12
      - 35 dB at BER below 1e-12
@@ -1552,20 +1912,24 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
      - below 25 ps
      -
    * - Power
-     - 14.1 mW at tt (7.06 pJ/bit at 2 Gb/s, lane, extracted VGA), and
-       16.4 mW for the routed logic (flow estimate)
+     - @@lane.supply_ma.tt@@ mA from 1.8 V at tt
+       (@@lane.energy_pj_per_bit.tt@@ pJ/bit at 2 Gb/s, lane, extracted VGA),
+       and @@flow.power_mw@@ mW for the routed logic in service (flow
+       estimate)
      - 28 mW
      - 50 mW
      - 54 mW
      - not given
    * - Energy per bit
-     - 7.06 pJ/bit at tt (lane, extracted VGA), 15.3 pJ/bit with the logic
+     - @@lane.energy_pj_per_bit.tt@@ pJ/bit at tt (lane, extracted VGA),
+       @@goal.energy_with_logic_pj_per_bit@@ pJ/bit with the logic
      - 2.8 pJ/bit
      - 5.0 pJ/bit
      - 5.4 pJ/bit
      -
    * - Area
-     - 942.7 um2, VGA with NEG (extracted layout, signoff/vga.toml)
+     - @@vga.area_um2@@ um2, VGA with NEG and range legs (extracted layout,
+       signoff/vga.toml)
      - 0.045 mm2
      - 0.4 mm2
      - 1.32 mm2
@@ -1585,8 +1949,8 @@ The eye, margin and training plots come from the CI run at tt.
 
 .. figure:: plots/eye_tt.png
 
-   Slicer input at 60 mVppd with both aggressors at tt, AGC code 58 and
-   shaping code 1, two UI folded on each sampling delay, the transistor lane
+   Slicer input at 60 mVppd with both aggressors at tt, AGC code
+   @@lane.agc_code.tt@@ and shaping code @@model.shape_code.tt@@, two UI folded on each sampling delay, the transistor lane
    with the VGA extracted (blue) over the model (orange), from the lane
    bench.
 
@@ -1610,10 +1974,11 @@ The eye, margin and training plots come from the CI run at tt.
 
 .. figure:: plots/vga_layout.png
 
-   The drawn VGA with its NEG (42.37 x 22.35 um), the layout itself from
+   The drawn VGA with its NEG (@@vga.size_um@@ um), the layout itself from
    ``make layout-plot``, with the NEG and level shifter between the loads at
    the top, the first Gilbert cell left and the second right, and the tail
-   mirrors below.
+   mirrors below with the range legs and their switches at the ends of the
+   row.
 
 
 Integration notes
@@ -1631,14 +1996,17 @@ best sampling delay less the clock buffer's delay.
 rst_n is the lane's power-up reset and comes from outside the logic. While
 it is low the divider is held (clk250 stops), the demux outputs are low and
 the DCOC's precharge switches short its integrators, so it starts from zero
-correction. Bias start-up (0.148 to 0.344 us) and the pad common mode (10.0
-to 16.3 us) settle well inside the 32.8 us bias wait that follows the
-release, measured from vdd at 90 % (startup, schematic, CI run).
+correction. Bias start-up (@@startup.startup_us.least@@ to
+@@startup.startup_us.greatest@@ us) and the pad common mode
+(@@startup.cm_settle_us.least@@ to @@startup.cm_settle_us.greatest@@ us)
+settle inside the 32.8 us bias wait that follows the release, measured from
+vdd at 90 % (startup, schematic, CI run).
 
 The demux and both pdcomps launch data[7:0], pd_high and rc_high on the
 falling edge of clk250, half a cycle from the logic's capturing edge. They
-change 1.99 to 2.22 ns after clk250 rises over the locked corners (lane,
-extracted VGA, CI run).
+change @@lane.data_change_min_ns.least@@ to
+@@lane.data_change_max_ns.greatest@@ ns after clk250 rises over the locked
+corners (lane, extracted VGA, CI run).
 
 Bring-up sequence
 ~~~~~~~~~~~~~~~~~
@@ -1660,7 +2028,7 @@ A word clock is two clk250 cycles, 8 ns.
      - BIAS_WAIT, 4096 words (32.8 us). The DCOC settles in closed loop at
        the start code while the coupling network charges
      - none
-     - bias_done
+     - STATUS[13:11] leaves 0
    * - shaping search, beside BIAS
      - low
      - Codes 3, 2, 1 and 0 in turn, 27 cycles a code, at most 108 cycles
@@ -1675,15 +2043,18 @@ A word clock is two clk250 cycles, 8 ns.
      - cal_fail, cal_timeout
    * - TRAIN
      - low
-     - Until agc_settled. The worst of 60 to 800 mVppd is 770 to 1298 words
-       over the locked corners (model with the RTL, CI run)
+     - Until agc_settled. The worst of 40 swings from 60 to 800 mVppd is
+       @@model.settle_clocks.least@@ to @@model.settle_clocks.greatest@@
+       words over the locked corners (model with the RTL, CI run). A rise of
+       the range adds RANGE_WAIT and a second search
      - AGC_LIMIT, 8192 words
      - agc_timeout
    * - READY
      - low
-     - The loop keeps tracking, the PRBS7 checker runs
+     - The loop keeps tracking with the range held, the PRBS7 checker runs
+       and los watches the code
      - none
-     - ready
+     - ready, los
    * - FAULT
      - low
      - Code and trims hold until a restart
@@ -1699,15 +2070,66 @@ again.
 Training starts at AGC_START (128) with steps of 8 codes and switches to 1-code
 steps at the first reversal. The loop settles where pd_high is high half the
 time. In READY, 12 equal fine decisions in a row bring the coarse step back,
-so a swing step settles again without a restart. A swing below the range
-pins the code at 0 and ends in agc_timeout. The training plot above shows
-the sequence at 60 mVppd and tt on the earlier design.
+so a swing step settles again without a restart. The training plot shows
+the sequence at 60 mVppd and tt.
+
+The first decision after mute waits four blanking times (64 words, 512 ns,
+by default). The detector's hold node is discharged during the calibration
+and attacks with a time constant of about 100 ns (detector_attack_ns under
+Other figures). Without the wait a swing above the flip point could read low
+in the first window, and the coarse search ran the wrong way before it
+turned. The wait scales with the blanking in use.
+
+Gain range
+~~~~~~~~~~
+
+gain_range is low after reset and after every restart. The logic raises it
+during training only, when the loop asks for more gain while agc_code is
+already at 0. The loop is then held at the start code for RANGE_WAIT words
+(1536 words, 12.3 us, by default) while the DCOC takes out the step in the
+VGA's offset current, which rises about 1.45 times in the high range. After
+the wait the coarse search starts again, with the same wait before its first
+decision. The DCOC's closed-loop corner, the highest over the codes, is 97
+to 171 kHz over the corners in both ranges (front_ac, extracted VGA, Block
+interfaces, Gain range), and five time constants at 97 kHz take 8.2 us.
+
+The range rises at most once in a training and holds in service whatever
+the code does, because a change there would step the offset at the slicers
+by more than half the eye until the DCOC caught up. A swing below what code 0
+of the high range brings to the flip point still rails at code 0 and ends in
+agc_timeout, with gain_range set.
+
+The high range adds about 4 to 5 dB at code 0 over the locked corners and
+less toward code 255. The model's figures for each corner are under Gain
+range and regulation.
+
+Loss of signal
+~~~~~~~~~~~~~~
+
+Once the lane is ready, los rises when agc_code has sat at 0 or at 255 for
+LOS_WAIT words (1024 words, 8.2 us, by default). It falls as soon as the code
+leaves that end, and at a restart. A swing that drops in service first walks
+the code to its end, so los follows the drop by that walk plus LOS_WAIT.
+
+For the module, los means that the optical input is lost or lies far outside
+60 to 800 mVppd. The host should treat the lane's data as invalid while los
+is set. The loop keeps tracking, so a signal that comes back within the range
+in use pulls the code off the end and los falls. Once light is back, a
+restart (CONTROL[0]) trains the lane again from the bias wait, range and
+calibration included.
+
+Note that ready and prbs_lock can stay at 1 while los is set, because S at
+the rail may still be large enough to decide correctly. In the logic bench's
+loss_of_signal case (RTL on the typical plant, 300 mVppd dropping to 15
+mVppd in service) S at code 0 was still about 150 mVppd, ready and lock held
+with no errors, and los rose 1026 words after the code pinned at 0. The flag
+to watch is therefore los, not ready.
 
 Overrides
 ~~~~~~~~~
 
-Writing CONTROL sets all three override enables at once, so keep bits 2, 3
-and 4 as wanted in every write. Writing 1 to CONTROL[0] restarts the
+Writing CONTROL sets all four override enables at once, so keep bits 2 to 5
+as wanted in every write. Writing 1 to CONTROL[0] restarts the
 sequence from BIAS, clears its flags and runs the shaping search again.
 
 Trims
@@ -1716,30 +2138,40 @@ Trims
    first bring-up the write must land during the bias wait.
 
 AGC code
-   Write CODE_OVERRIDE, then set CONTROL[2]. agc_code follows the register,
+   Write CODE_OVERRIDE[7:0], then set CONTROL[2]. agc_code follows the register,
    but the loop still runs on pd_high against the forced code. Unless that
    code holds S at the flip point, training ends in agc_timeout and the
    sequencer stops in FAULT, where the PRBS7 checker does not run.
+
+Gain range
+   Write CODE_OVERRIDE[8], then set CONTROL[5]. gain_range follows the
+   register at once. While the range or the code is forced, the logic never
+   raises the range, so a loop that rails at code 0 ends in agc_timeout.
 
 Shaping code
    Write SHAPE_OVERRIDE, then set CONTROL[4]. shape follows the register at
    once. The search still runs, but the replica then sees the forced code,
    so after the override is cleared a restart must run the search again.
 
-Bias wait, start code, loop rates and time-outs
+Bias wait, start code, loop rates, waits and time-outs
    The sequencer and the loop read these registers live, and AGC_START is
    loaded during BIAS and CAL. Write them during the bias wait, or restart
    after writing them. The blanking time must cover the detector's droop
    after a coarse step (16 words, 128 ns, by default), because a shorter one
-   lets pd_high report the old peak.
+   lets pd_high report the old peak. A blanking written at or above an
+   update period is replaced by half that period, separately for the coarse
+   and the fine period, and AGC_SETTLE reads back the written value.
+   RANGE_WAIT should stay above five DCOC time constants at the slowest
+   corner.
 
 Status and error counting
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ready, cal_fail, cal_timeout, agc_settled, agc_timeout and prbs_lock are
-ports as well as STATUS bits. STATUS[13:11] gives the sequencer's step,
-STATUS[8] and STATUS[9] the failing slicer, and STATUS[14] the end of the
-shaping search. AGC_CODE, CAL_TRIMS, SETTLE_WORDS and RC_SHAPE give what
+ready, cal_fail, cal_timeout, agc_settled, agc_timeout, prbs_lock and los
+are ports as well as STATUS bits. STATUS[13:11] gives the sequencer's step
+(any step but 0 means that the bias wait is over), STATUS[8] and STATUS[9]
+the failing slicer, STATUS[14] the end of the shaping search and STATUS[15]
+the gain range. AGC_CODE, CAL_TRIMS, SETTLE_WORDS and RC_SHAPE give what
 bring-up found.
 
 The PRBS7 checker runs once the lane is ready. It locks after four
@@ -1752,16 +2184,24 @@ count.
 Known limits
 ~~~~~~~~~~~~
 
-- At ss transistors with low passives, 105 C and 1.71 V, the front end is
-  short of gain at code 0 and the lane did not reach ready at 60 mVppd in
-  the last ``make crossings`` run. That run predates the integrating DCOC
-  and the shaping trim, but the VGA and its bias are unchanged, and the
-  shaping probe on the present circuit still gives S = 257 mVppd at code 0
-  there. The VGA's A tail at code 0 is set by a PMOS at full gate drive and
-  not by the bias, so the cells' gain follows their load resistors (Design
-  notes, Crossed corners, three recorded attempts). The same earlier run
-  found a dB-linear span of 32.1 dB at ff transistors with high passives,
-  inside the 26 dB row but short of the 36 dB stretch.
+- The regulated swing falls as the line swing rises, and regulation_low is
+  not met (Gain range and regulation). The detector's hold follows about the
+  median of each cycle's peak, and the crosstalk spreads those peaks at weak
+  lines but hardly at strong ones. pkdet's weak-inversion followers set that
+  spread whatever their sizing, and a detector that picks the largest peak
+  is not built yet (Design notes, Peak detector, Regulated swing falls with
+  the line swing).
+- At ss transistors with low passives (ss_low_rc, 105 C, 1.71 V) the lane
+  trains in the high range and carried data in the last ``make crossings``
+  run, but the range step there is 4.35 dB at code 0 (model) against the 6.7
+  dB that 3 dB of window margin needs. The 60 mVppd code therefore sits just
+  outside the dB-linear window's first code (Crossed corners). The legs stop
+  at 0.6 of the tails for the first cell's headroom at ss_hot. The rest
+  needs the VGA's code-0 tail current to follow the bias instead of M4's
+  full gate drive (Design notes, Gain range).
+- The range holds in service. A line that weakens after training below what
+  code 0 of the low range regulates pins the code at 0 and raises los, and
+  a restart then trains it in the high range.
 - The RC replica runs every clk250 cycle in service as well as during the
   search, and draws 0.29 to 0.40 mA over the corners (rccal bench,
   schematic), about 0.3 pJ/bit of the lane's energy. Stopping it once the
