@@ -649,12 +649,12 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-@@ci.commit@@ (``.ci/run``, whose ``make test`` runs the unit tests and
+c958b58 (``.ci/run``, whose ``make test`` runs the unit tests and
 ``signoff run`` on ``signoff/lane.toml`` and ``signoff/vga.toml`` side by
 side), called the CI run below. The lane's configuration ended in
-@@ci.lane_verdict@@ and the VGA's in @@ci.vga_verdict@@. @@ci.lane_rows_met@@
-of the lane's @@ci.lane_rows@@ rows were met, the goal was
-@@status.energy_with_logic@@, and @@ci.lane_faults_caught@@ of its three
+SIGNOFF OPEN and the VGA's in SIGNOFF PASS. 35
+of the lane's 36 rows were met, the goal was
+met, and 3 of its three
 planted faults were caught. regulation_low is on the pending list and is not
 expected to be met (Known limits). The source column says what made each
 figure:
@@ -705,266 +705,266 @@ estimate below is not a measurement.
    * - prbs_tt
      - PRBS7 errors at 60 mVppd with both aggressors, tt
      - 0 at most
-     - @@lane.errors.tt@@
+     - 0
      -
      -
      -
      - lane, extracted VGA
-     - @@status.prbs_tt@@
+     - met
    * - prbs_tt_bits
      - PRBS7 bits compared, tt
      - 127 at least
-     - @@lane.bits.tt@@
+     - 180
      -
      -
      -
      - lane, extracted VGA
-     - @@status.prbs_tt_bits@@
+     - met
    * - prbs
      - PRBS7 errors at 60 mVppd with both aggressors
      - 0 at most
-     - @@lane.errors.tt@@
-     - @@lane.errors.ss_hot@@
-     - @@lane.errors.ss_cold@@
-     - @@lane.errors.ff_cold@@
+     - 0
+     - 0
+     - 0
+     - 0
      - lane, extracted VGA
-     - @@status.prbs@@
+     - met
    * - prbs_bits
      - PRBS7 bits compared
      - 127 at least
-     - @@lane.bits.tt@@
-     - @@lane.bits.ss_hot@@
-     - @@lane.bits.ss_cold@@
-     - @@lane.bits.ff_cold@@
+     - 180
+     - 180
+     - 180
+     - 180
      - lane, extracted VGA
-     - @@status.prbs_bits@@
+     - met
    * - regulated_swing_low, regulated_swing_high
      - S at the code and range that the logic found on the model
        (mVppd)
      - 270 to 330
-     - @@lane.swing_mvppd.tt@@
-     - @@lane.swing_mvppd.ss_hot@@
-     - @@lane.swing_mvppd.ss_cold@@
-     - @@lane.swing_mvppd.ff_cold@@
+     - 311
+     - 312
+     - 298
+     - 304
      - lane, extracted VGA
-     - @@status.regulated_swing_low@@,
-       @@status.regulated_swing_high@@
+     - met,
+       met
    * - regulation_low
      - Least S over 40 line swings log-spaced from 60 to 800 mVppd
        (mVppd)
      - 270 at least
-     - @@model.regulated_min_mvppd.tt@@
-     - @@model.regulated_min_mvppd.ss_hot@@
-     - @@model.regulated_min_mvppd.ss_cold@@
-     - @@model.regulated_min_mvppd.ff_cold@@
+     - 243
+     - 250
+     - 237
+     - 244
      - model with the RTL
-     - @@status.regulation_low@@
+     - missed, pending
    * - regulation_high
      - Largest S over the same 40 swings (mVppd)
      - 330 at most
-     - @@model.regulated_max_mvppd.tt@@
-     - @@model.regulated_max_mvppd.ss_hot@@
-     - @@model.regulated_max_mvppd.ss_cold@@
-     - @@model.regulated_max_mvppd.ff_cold@@
+     - 312
+     - 314
+     - 302
+     - 308
      - model with the RTL
-     - @@status.regulation_high@@
+     - met
    * - dblinear
      - Gain within +-1.5 dB of a line over this span of code, low
        range (dB)
      - 26 at least
-     - @@front_ac.dblinear_span_db.tt@@
-     - @@front_ac.dblinear_span_db.ss_hot@@
-     - @@front_ac.dblinear_span_db.ss_cold@@
-     - @@front_ac.dblinear_span_db.ff_cold@@
+     - 44.4
+     - 40.4
+     - 44.6
+     - 44.8
      - front_ac, extracted VGA
-     - @@status.dblinear@@
+     - met
    * - dblinear_36
      - The same span, stretch row (dB)
      - 36 at least
-     - @@front_ac.dblinear_span_db.tt@@
-     - @@front_ac.dblinear_span_db.ss_hot@@
-     - @@front_ac.dblinear_span_db.ss_cold@@
-     - @@front_ac.dblinear_span_db.ff_cold@@
+     - 44.4
+     - 40.4
+     - 44.6
+     - 44.8
      - front_ac, extracted VGA
-     - @@status.dblinear_36@@
+     - None
    * - bandwidth
      - VGA and post-amplifiers, least -3 dB bandwidth over the codes,
        low range (GHz)
      - 1.2 at least
-     - @@front_ac.bw_min_ghz.tt@@
-     - @@front_ac.bw_min_ghz.ss_hot@@
-     - @@front_ac.bw_min_ghz.ss_cold@@
-     - @@front_ac.bw_min_ghz.ff_cold@@
+     - 1.61
+     - 1.60
+     - 1.66
+     - 1.52
      - front_ac, extracted VGA
-     - @@status.bandwidth@@
+     - met
    * - window_margin
      - Least distance of the codes for 60 and 800 mVppd from the ends of
        the +-1.5 dB window of the range in use (dB)
      - 3 at least
-     - @@model.window_margin_db.tt@@
-     - @@model.window_margin_db.ss_hot@@
-     - @@model.window_margin_db.ss_cold@@
-     - @@model.window_margin_db.ff_cold@@
+     - 4.05
+     - 3.92
+     - 4.92
+     - 4.26
      - model, from transistor gain runs
-     - @@status.window_margin@@
+     - met
    * - neg_fit_span
      - dB-linear span that the refit NEG coefficients predict (dB)
      - printed
-     - @@model.neg_span_db.tt@@
-     - @@model.neg_span_db.ss_hot@@
-     - @@model.neg_span_db.ss_cold@@
-     - @@model.neg_span_db.ff_cold@@
+     - 29.9
+     - 28.1
+     - 30.3
+     - 32.0
      - model
-     - @@status.neg_fit_span@@
+     - None
    * - eye
      - Worst-case eye at 60 mVppd with crosstalk, peak distortion
        (% of S)
      - 25 at least
-     - @@model.eye_pct.tt@@
-     - @@model.eye_pct.ss_hot@@
-     - @@model.eye_pct.ss_cold@@
-     - @@model.eye_pct.ff_cold@@
+     - 27.6
+     - 25.1
+     - 26.4
+     - 28.4
      - model
-     - @@status.eye@@
+     - met
    * - agreement
      - Model against transistor eye height at the slicer input (%)
      - 20 at most
-     - @@lane.eye_agreement_pct.tt@@
-     - @@lane.eye_agreement_pct.ss_hot@@
-     - @@lane.eye_agreement_pct.ss_cold@@
-     - @@lane.eye_agreement_pct.ff_cold@@
+     - 0.0584
+     - 0.794
+     - 0.339
+     - 0.150
      - lane, model against extracted VGA
-     - @@status.agreement@@
+     - met
    * - training
      - Training, worst of 40 line swings log-spaced from 60 to
        800 mVppd (word clocks)
      - 4096 at most
-     - @@model.settle_clocks.tt@@
-     - @@model.settle_clocks.ss_hot@@
-     - @@model.settle_clocks.ss_cold@@
-     - @@model.settle_clocks.ff_cold@@
+     - 1348
+     - 1283
+     - 1283
+     - 1348
      - model with the RTL
-     - @@status.training@@
+     - met
    * - below_range_timeout
      - Training at half the least swing that code 0 of the high range
        regulates ends in agc_timeout (that swing in mVppd)
      - flag set
-     - @@model.below_range_timeout.tt@@
-       (@@model.below_range_mvppd.tt@@)
-     - @@model.below_range_timeout.ss_hot@@
-       (@@model.below_range_mvppd.ss_hot@@)
-     - @@model.below_range_timeout.ss_cold@@
-       (@@model.below_range_mvppd.ss_cold@@)
-     - @@model.below_range_timeout.ff_cold@@
-       (@@model.below_range_mvppd.ff_cold@@)
+     - 1
+       (9.62)
+     - 1
+       (8.40)
+     - 1
+       (7.85)
+     - 1
+       (10.6)
      - model with the RTL
-     - @@status.below_range_timeout@@
+     - met
    * - capture_setup
      - Least time from a slicer-stream transition to the clk500 edge that
        captures it (ps)
      - 150 at least
-     - @@lane.capture_margin_ps.tt@@
-     - @@lane.capture_margin_ps.ss_hot@@
-     - @@lane.capture_margin_ps.ss_cold@@
-     - @@lane.capture_margin_ps.ff_cold@@
+     - 424
+     - 416
+     - 403
+     - 442
      - lane, extracted VGA
-     - @@status.capture_setup@@
+     - met
    * - capture_hold
      - Least time from a clk500 edge to the next stream transition (ps)
      - 150 at least
-     - @@lane.capture_hold_ps.tt@@
-     - @@lane.capture_hold_ps.ss_hot@@
-     - @@lane.capture_hold_ps.ss_cold@@
-     - @@lane.capture_hold_ps.ff_cold@@
+     - 326
+     - 267
+     - 261
+     - 363
      - lane, extracted VGA
-     - @@status.capture_hold@@
+     - met
    * - data_launch_early
      - Earliest change of data[7:0], pd_high and rc_high after clk250
        rises (ns)
      - 1.0 at least
-     - @@lane.data_change_min_ns.tt@@
-     - @@lane.data_change_min_ns.ss_hot@@
-     - @@lane.data_change_min_ns.ss_cold@@
-     - @@lane.data_change_min_ns.ff_cold@@
+     - 2.03
+     - 2.04
+     - 1.99
+     - 2.01
      - lane, extracted VGA
-     - @@status.data_launch_early@@
+     - met
    * - data_launch_late
      - Latest change of data[7:0], pd_high and rc_high after clk250 rises
        (ns)
      - 3.0 at most
-     - @@lane.data_change_max_ns.tt@@
-     - @@lane.data_change_max_ns.ss_hot@@
-     - @@lane.data_change_max_ns.ss_cold@@
-     - @@lane.data_change_max_ns.ff_cold@@
+     - 2.14
+     - 2.22
+     - 2.15
+     - 2.10
      - lane, extracted VGA
-     - @@status.data_launch_late@@
+     - met
    * - energy
      - Energy per bit, every supply of the transistor lane (pJ/bit)
      - 28 at most, tt
-     - @@lane.energy_pj_per_bit.tt@@
-     - (@@lane.energy_pj_per_bit.ss_hot@@)
-     - (@@lane.energy_pj_per_bit.ss_cold@@)
-     - (@@lane.energy_pj_per_bit.ff_cold@@)
+     - 7.16
+     - (6.38)
+     - (5.07)
+     - (8.53)
      - lane, extracted VGA
-     - @@status.energy@@
+     - met
    * - startup_time
      - Bias start-up, vbn within 1 % of its final value from vdd at 90 %
        (us)
      - 32.8 at most
-     - @@startup.startup_us.tt@@
-     - @@startup.startup_us.ss_hot@@
-     - @@startup.startup_us.ss_cold@@
-     - @@startup.startup_us.ff_cold@@
+     - 0.161
+     - 0.158
+     - 0.344
+     - 0.148
      - startup, schematic
-     - @@status.startup_time@@
+     - met
    * - cm_settling
      - Pad common mode within 10 mV of its final value from vdd at 90 %,
        worst of line common modes 0.9 and 1.6 V (us)
      - 32.8 at most
-     - @@startup.cm_settle_us.tt@@
-     - @@startup.cm_settle_us.ss_hot@@
-     - @@startup.cm_settle_us.ss_cold@@
-     - @@startup.cm_settle_us.ff_cold@@
+     - 12.5
+     - 15.4
+     - 16.3
+     - 10.0
      - startup, schematic
-     - @@status.cm_settling@@
+     - met
    * - headroom
      - Least Vds - Vdsat over every tail and mirror output, range in
        either state, shaping codes 0 and 3 (mV)
      - 50 at least
-     - @@headroom.headroom_min_mv.tt@@
-     - @@headroom.headroom_min_mv.ss_hot@@
-     - @@headroom.headroom_min_mv.ss_cold@@
-     - @@headroom.headroom_min_mv.ff_cold@@
+     - 100
+     - 64.3
+     - 57.0
+     - 113
      - headroom, extracted VGA
-     - @@status.headroom@@
+     - met
    * - typical_plant
      - Figures of the fresh plant at tt beyond their tolerance from the
        kept typical plant
      - 0 at most
-     - @@model.typical_plant_differences.tt@@
+     - 0
      -
      -
      -
      - model
-     - @@status.typical_plant@@
+     - met
    * - logic_failures
      - Failed cases of the self-checking logic bench
      - 0 at most
-     - @@logic.failures@@
+     - 0
      -
      -
      -
      - logic, RTL
-     - @@status.logic_failures@@
+     - met
    * - reset_unknowns
      - Output bits ever X or Z after reset
      - 0 at most
-     - @@logic.reset_unknown_bits@@
+     - 0
      -
      -
      -
      - logic, RTL
-     - @@status.reset_unknowns@@
+     - met
 
 The energy row holds at tt alone, and the figures in parentheses are printed
 by the same bench at the other corners. They include the RC replica, which
@@ -995,88 +995,88 @@ range comes in, what it adds and how far S strays over the input range.
      - ff_cold
      - Bench, source
    * - Gain range at 60 and 800 mVppd (gain_range_60, gain_range_800)
-     - @@model.gain_range_60.tt@@, @@model.gain_range_800.tt@@
-     - @@model.gain_range_60.ss_hot@@, @@model.gain_range_800.ss_hot@@
-     - @@model.gain_range_60.ss_cold@@, @@model.gain_range_800.ss_cold@@
-     - @@model.gain_range_60.ff_cold@@, @@model.gain_range_800.ff_cold@@
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
      - model with the RTL
    * - Swings of the 40 that trained in the high range (high_range_cases)
-     - @@model.high_range_cases.tt@@
-     - @@model.high_range_cases.ss_hot@@
-     - @@model.high_range_cases.ss_cold@@
-     - @@model.high_range_cases.ff_cold@@
+     - 0
+     - 0
+     - 0
+     - 0
      - model with the RTL
    * - Least line swing that trains, high range (input_floor_mvppd,
        mVppd)
-     - @@model.input_floor_mvppd.tt@@
-     - @@model.input_floor_mvppd.ss_hot@@
-     - @@model.input_floor_mvppd.ss_cold@@
-     - @@model.input_floor_mvppd.ff_cold@@
+     - 19.2
+     - 16.8
+     - 15.7
+     - 21.2
      - model
    * - Range step at codes 0 and 255 (range_step_code0_db,
        range_step_code255_db, dB)
-     - @@model.range_step_code0_db.tt@@, @@model.range_step_code255_db.tt@@
-     - @@model.range_step_code0_db.ss_hot@@, @@model.range_step_code255_db.ss_hot@@
-     - @@model.range_step_code0_db.ss_cold@@, @@model.range_step_code255_db.ss_cold@@
-     - @@model.range_step_code0_db.ff_cold@@, @@model.range_step_code255_db.ff_cold@@
+     - 4.07, 2.79
+     - 4.45, 2.98
+     - 4.58, 3.65
+     - 3.61, 2.45
      - model, from transistor gain runs
    * - Gain at code 0, high range (gain_code0_hi_db, dB)
-     - @@front_ac.gain_code0_hi_db.tt@@
-     - @@front_ac.gain_code0_hi_db.ss_hot@@
-     - @@front_ac.gain_code0_hi_db.ss_cold@@
-     - @@front_ac.gain_code0_hi_db.ff_cold@@
+     - 22.0
+     - 22.4
+     - 22.8
+     - 22.1
      - front_ac, extracted VGA
    * - dB-linear span, high range (dblinear_span_hi_db, dB)
-     - @@front_ac.dblinear_span_hi_db.tt@@
-     - @@front_ac.dblinear_span_hi_db.ss_hot@@
-     - @@front_ac.dblinear_span_hi_db.ss_cold@@
-     - @@front_ac.dblinear_span_hi_db.ff_cold@@
+     - 44.1
+     - 40.7
+     - 44.5
+     - 46.5
      - front_ac, extracted VGA
    * - Least bandwidth over the codes, high range (bw_min_hi_ghz, GHz)
-     - @@front_ac.bw_min_hi_ghz.tt@@
-     - @@front_ac.bw_min_hi_ghz.ss_hot@@
-     - @@front_ac.bw_min_hi_ghz.ss_cold@@
-     - @@front_ac.bw_min_hi_ghz.ff_cold@@
+     - 1.37
+     - 1.38
+     - 1.42
+     - 1.28
      - front_ac, extracted VGA
    * - DCOC lower corner, highest over the codes, high range
        (dcoc_corner_hi_khz, kHz)
-     - @@front_ac.dcoc_corner_hi_khz.tt@@
-     - @@front_ac.dcoc_corner_hi_khz.ss_hot@@
-     - @@front_ac.dcoc_corner_hi_khz.ss_cold@@
-     - @@front_ac.dcoc_corner_hi_khz.ff_cold@@
+     - 129
+     - 114
+     - 96.3
+     - 165
      - front_ac, extracted VGA
    * - Least S and its line swing (regulated_min_mvppd,
        regulated_min_line_mvppd, mVppd)
-     - @@model.regulated_min_mvppd.tt@@, @@model.regulated_min_line_mvppd.tt@@
-     - @@model.regulated_min_mvppd.ss_hot@@, @@model.regulated_min_line_mvppd.ss_hot@@
-     - @@model.regulated_min_mvppd.ss_cold@@, @@model.regulated_min_line_mvppd.ss_cold@@
-     - @@model.regulated_min_mvppd.ff_cold@@, @@model.regulated_min_line_mvppd.ff_cold@@
+     - 243, 574
+     - 250, 749
+     - 237, 537
+     - 244, 800
      - model with the RTL
    * - Largest S and its line swing (regulated_max_mvppd,
        regulated_max_line_mvppd, mVppd)
-     - @@model.regulated_max_mvppd.tt@@, @@model.regulated_max_line_mvppd.tt@@
-     - @@model.regulated_max_mvppd.ss_hot@@, @@model.regulated_max_line_mvppd.ss_hot@@
-     - @@model.regulated_max_mvppd.ss_cold@@, @@model.regulated_max_line_mvppd.ss_cold@@
-     - @@model.regulated_max_mvppd.ff_cold@@, @@model.regulated_max_line_mvppd.ff_cold@@
+     - 312, 64.1
+     - 314, 83.6
+     - 302, 73.2
+     - 308, 78.3
      - model with the RTL
    * - Slowest swing of the training row (slowest_swing_mvppd, mVppd)
-     - @@model.slowest_swing_mvppd.tt@@
-     - @@model.slowest_swing_mvppd.ss_hot@@
-     - @@model.slowest_swing_mvppd.ss_cold@@
-     - @@model.slowest_swing_mvppd.ff_cold@@
+     - 68.5
+     - 73.2
+     - 117
+     - 78.3
      - model with the RTL
    * - Gain of one code at the 60 mVppd code (one_code_step_db, dB)
-     - @@model.one_code_step_db.tt@@
-     - @@model.one_code_step_db.ss_hot@@
-     - @@model.one_code_step_db.ss_cold@@
-     - @@model.one_code_step_db.ff_cold@@
+     - 0.160
+     - 0.153
+     - 0.197
+     - 0.156
      - model
    * - Eye lost to one code of lower gain (one_code_eye_cost_pct,
        % of S)
-     - @@model.one_code_eye_cost_pct.tt@@
-     - @@model.one_code_eye_cost_pct.ss_hot@@
-     - @@model.one_code_eye_cost_pct.ss_cold@@
-     - @@model.one_code_eye_cost_pct.ff_cold@@
+     - 0.0949
+     - 0.112
+     - 0.119
+     - 0.0853
      - model
 
 The high range trains the lines that code 0 of the low range cannot bring to
@@ -1139,84 +1139,84 @@ jitter is simulated.
      - ss_cold
      - ff_cold
    * - Shaping code kept (shape_code)
-     - @@model.shape_code.tt@@
-     - @@model.shape_code.ss_hot@@
-     - @@model.shape_code.ss_cold@@
-     - @@model.shape_code.ff_cold@@
+     - 1
+     - 0
+     - 0
+     - 3
    * - AGC code and gain range at 60 mVppd (agc_code, gain_range)
-     - @@model.agc_code.tt@@, @@model.gain_range.tt@@
-     - @@model.agc_code.ss_hot@@, @@model.gain_range.ss_hot@@
-     - @@model.agc_code.ss_cold@@, @@model.gain_range.ss_cold@@
-     - @@model.agc_code.ff_cold@@, @@model.gain_range.ff_cold@@
+     - 56, 0
+     - 70, 0
+     - 54, 0
+     - 50, 0
    * - V, I, X (mV)
-     - @@model.v_mv.tt@@, @@model.i_mv.tt@@,
-       @@model.x_mv.tt@@
-     - @@model.v_mv.ss_hot@@, @@model.i_mv.ss_hot@@,
-       @@model.x_mv.ss_hot@@
-     - @@model.v_mv.ss_cold@@, @@model.i_mv.ss_cold@@,
-       @@model.x_mv.ss_cold@@
-     - @@model.v_mv.ff_cold@@, @@model.i_mv.ff_cold@@,
-       @@model.x_mv.ff_cold@@
+     - 213, 20.7,
+       89.6
+     - 215, 27.1,
+       88.8
+     - 207, 23.2,
+       87.6
+     - 207, 22.4,
+       84.4
    * - O, N (mV)
-     - @@model.o_mv.tt@@, @@model.n_mv.tt@@
-     - @@model.o_mv.ss_hot@@, @@model.n_mv.ss_hot@@
-     - @@model.o_mv.ss_cold@@, @@model.n_mv.ss_cold@@
-     - @@model.o_mv.ff_cold@@, @@model.n_mv.ff_cold@@
+     - 4, 11.9
+     - 4, 15.8
+     - 4, 11.7
+     - 4, 10.3
    * - S and V + I + X (mV)
-     - @@model.s_mv.tt@@, @@model.vix_mv.tt@@
-     - @@model.s_mv.ss_hot@@, @@model.vix_mv.ss_hot@@
-     - @@model.s_mv.ss_cold@@, @@model.vix_mv.ss_cold@@
-     - @@model.s_mv.ff_cold@@, @@model.vix_mv.ff_cold@@
+     - 312, 323
+     - 315, 331
+     - 303, 317
+     - 303, 314
    * - Eye (mV)
-     - @@model.eye_mv.tt@@
-     - @@model.eye_mv.ss_hot@@
-     - @@model.eye_mv.ss_cold@@
-     - @@model.eye_mv.ff_cold@@
+     - 86.3
+     - 79.2
+     - 80.1
+     - 85.9
    * - eye_pct (% of S)
-     - @@model.eye_pct.tt@@
-     - @@model.eye_pct.ss_hot@@
-     - @@model.eye_pct.ss_cold@@
-     - @@model.eye_pct.ff_cold@@
+     - 27.6
+     - 25.1
+     - 26.4
+     - 28.4
    * - eye_14sigma_pct (% of S)
-     - @@model.eye_14sigma_pct.tt@@
-     - @@model.eye_14sigma_pct.ss_hot@@
-     - @@model.eye_14sigma_pct.ss_cold@@
-     - @@model.eye_14sigma_pct.ff_cold@@
+     - 23.8
+     - 20.1
+     - 22.6
+     - 25.0
    * - Front-end noise at the slicer input (mV rms)
-     - @@model.noise_mv_rms.tt@@
-     - @@model.noise_mv_rms.ss_hot@@
-     - @@model.noise_mv_rms.ss_cold@@
-     - @@model.noise_mv_rms.ff_cold@@
+     - 1.71
+     - 2.25
+     - 1.67
+     - 1.47
    * - Slicer T_int (ps), gm (mS)
-     - @@model.slicer_integration_ps.tt@@, @@model.slicer_gm_ms.tt@@
-     - @@model.slicer_integration_ps.ss_hot@@, @@model.slicer_gm_ms.ss_hot@@
-     - @@model.slicer_integration_ps.ss_cold@@, @@model.slicer_gm_ms.ss_cold@@
-     - @@model.slicer_integration_ps.ff_cold@@, @@model.slicer_gm_ms.ff_cold@@
+     - 26.4, 0.816
+     - 38.0, 0.611
+     - 31.8, 0.745
+     - 18.6, 1.09
    * - Slicer noise (mV rms)
-     - @@model.slicer_noise_mv_rms.tt@@
-     - @@model.slicer_noise_mv_rms.ss_hot@@
-     - @@model.slicer_noise_mv_rms.ss_cold@@
-     - @@model.slicer_noise_mv_rms.ff_cold@@
+     - 0.877
+     - 0.948
+     - 0.768
+     - 0.832
    * - Decision margin, decision_mv (mV)
-     - @@model.decision_mv.tt@@
-     - @@model.decision_mv.ss_hot@@
-     - @@model.decision_mv.ss_cold@@
-     - @@model.decision_mv.ff_cold@@
+     - 64.8
+     - 57.9
+     - 58.9
+     - 64.3
    * - BER estimate (ber_estimate)
-     - @@model.ber_estimate.tt@@
-     - @@model.ber_estimate.ss_hot@@
-     - @@model.ber_estimate.ss_cold@@
-     - @@model.ber_estimate.ff_cold@@
+     - 0
+     - 0
+     - 0
+     - 0
    * - Eye width with 2 ps rms random jitter assumed (ps)
-     - @@model.eye_width_ps_rj2ps.tt@@
-     - @@model.eye_width_ps_rj2ps.ss_hot@@
-     - @@model.eye_width_ps_rj2ps.ss_cold@@
-     - @@model.eye_width_ps_rj2ps.ff_cold@@
+     - 258
+     - 239
+     - 251
+     - 266
    * - Lane's lower corner, coupling capacitors and DCOC (kHz)
-     - @@model.lower_corner_khz.tt@@
-     - @@model.lower_corner_khz.ss_hot@@
-     - @@model.lower_corner_khz.ss_cold@@
-     - @@model.lower_corner_khz.ff_cold@@
+     - 185
+     - 173
+     - 163
+     - 213
 
 Mismatch
 ~~~~~~~~
@@ -1234,51 +1234,51 @@ Mismatch
    * - offset_trimmed
      - Slicer offset after trim (mV)
      - 10 at most
-     - @@slicer_offset.offset_trimmed_mv.worst@@
-       (@@slicer_offset.offset_trimmed_mv.where@@)
-     - @@slicer_offset.offset_trimmed_mv.least@@ to
-       @@slicer_offset.offset_trimmed_mv.greatest@@
+     - 1.99
+       (tt sample 7)
+     - 0.460 to
+       1.99
      - slicer_offset, schematic
    * - offset_untrimmed
      - Slicer offset before trim (mV)
      - printed
-     - @@slicer_offset.offset_untrimmed_mv.worst@@
-       (@@slicer_offset.offset_untrimmed_mv.where@@)
-     - @@slicer_offset.offset_untrimmed_mv.least@@ to
-       @@slicer_offset.offset_untrimmed_mv.greatest@@
+     - 27.7
+       (tt sample 2)
+     - 1.60 to
+       27.7
      - slicer_offset, schematic
    * - mute_pair_offset
      - pa2's output offset with mute asserted and equal inputs (mV)
      - 2 at most
-     - @@pa_mute.mute_offset_abs_mv.worst@@
-       (@@pa_mute.mute_offset_abs_mv.where@@)
-     - @@pa_mute.mute_offset_abs_mv.least@@ to
-       @@pa_mute.mute_offset_abs_mv.greatest@@
+     - 0.765
+       (tt sample 7)
+     - 0.00642 to
+       0.765
      - pa_mute, schematic
    * - front_offset
      - \|Offset\| at the slicer input with the DCOC settled, worst of codes 0,
        255 and the lane's code in the low range and code 0 in the high range
        (mV)
      - 2 at most
-     - @@front_offset.offset_inuse_mv.worst@@
-       (@@front_offset.offset_inuse_mv.where@@)
-     - @@front_offset.offset_inuse_mv.least@@ to
-       @@front_offset.offset_inuse_mv.greatest@@
+     - 0.619
+       (tt sample 9)
+     - 0.0458 to
+       0.619
      - front_offset, extracted VGA
    * - dcoc_range
      - Further VGA offset current that the DCOC takes before the slicer
        offset reaches 20 mV, least of the four codes (uA)
      - 60 at least
-     - @@front_offset.dcoc_range_left_ua.worst@@
-       (@@front_offset.dcoc_range_left_ua.where@@)
-     - @@front_offset.dcoc_range_left_ua.least@@ to
-       @@front_offset.dcoc_range_left_ua.greatest@@
+     - 176
+       (tt sample 3)
+     - 176 to
+       300
      - front_offset, extracted VGA
    * - swing_spread
      - Spread of the swing at which pd_high flips for a steady input at
        pa2's output (sigma/mean)
      - 0.0167 at most
-     - @@front_offset.flip_mvppd.sigma_mean@@
+     - 0.0145
      - one figure
      - front_offset, extracted VGA
 
@@ -1301,29 +1301,29 @@ Drawn VGA
      - Source
    * - vga_dblinear, span of the gain within +-1.5 dB of a line against the
        idac's code, low range (dB)
-     - @@vga_ac.dblinear_span_db.tt@@ (tt), @@vga_ac.dblinear_span_db.ss_hot@@
-       (ss_hot), @@vga_ac.dblinear_span_db.ss_cold@@ (ss_cold),
-       @@vga_ac.dblinear_span_db.ff_cold@@ (ff_cold)
-     - 26 at least, @@status.vga_dblinear@@
+     - 44.5 (tt), 40.4
+       (ss_hot), 44.6 (ss_cold),
+       44.8 (ff_cold)
+     - 26 at least, met
      - vga_ac, extracted layout
    * - DRC, the PDK's KLayout deck and Magic's full rules
-     - @@vga.drc_violations@@
+     - no violation
      - none
      - layout. Antenna rules are not run
    * - LVS against ``spice/vga.spice`` (Netgen)
-     - @@vga.lvs_devices@@ devices and 9 ports, @@vga.lvs_result@@
+     - 29 devices and 9 ports, match
      - match
      - Magic's extraction
    * - Size
-     - @@vga.size_um@@ um, @@vga.area_um2@@ um2
+     - 72.89 x 23.25 um, 1695 um2
      -
      - layout
    * - Extracted wiring capacitance
-     - @@vga.wiring_ff@@ fF, no resistors
+     - 227 fF, no resistors
      -
      - Magic's extraction
    * - Planted slip, the second cell's inputs crossed
-     - @@vga.fault_second_cell_inputs_crossed@@
+     - caught by LVS
      - caught
      - layout
 
@@ -1342,13 +1342,13 @@ Planted faults
      - Figure under the fault
    * - logic_cal_swapped_slicers
      - logic_failures
-     - @@fault.logic_cal_swapped_slicers@@
+     - caught by spec:logic_failures: 13 cases (at most 0) at tt
    * - slicer_trim_bit4_swapped
      - offset_trimmed
-     - @@fault.slicer_trim_bit4_swapped@@
+     - caught by spec:offset_trimmed: 23.0291 mV (at most 10) at tt sample 7; 20 values from 0.4184 to 23.029, 16 outside
    * - idac_output_resistor_halved
      - training
-     - @@fault.idac_output_resistor_halved@@
+     - caught by spec:training: 16384 word clocks (at most 4096) at tt; 4 values from 1443 to 16384, 3 outside
 
 Other figures
 ~~~~~~~~~~~~~
@@ -1364,99 +1364,99 @@ Other figures
      - ff_cold
      - Bench, source
    * - AGC code (trims A, B) that the logic found at 60 mVppd
-     - @@lane.agc_code.tt@@
-       (@@lane.trim_a.tt@@, @@lane.trim_b.tt@@)
-     - @@lane.agc_code.ss_hot@@
-       (@@lane.trim_a.ss_hot@@, @@lane.trim_b.ss_hot@@)
-     - @@lane.agc_code.ss_cold@@
-       (@@lane.trim_a.ss_cold@@, @@lane.trim_b.ss_cold@@)
-     - @@lane.agc_code.ff_cold@@
-       (@@lane.trim_a.ff_cold@@, @@lane.trim_b.ff_cold@@)
+     - 56
+       (34, 33)
+     - 70
+       (33, 33)
+     - 54
+       (35, 34)
+     - 50
+       (33, 34)
      - lane, model with the RTL
    * - Codes for 60 and 800 mVppd
-     - @@model.code_60.tt@@, @@model.code_800.tt@@
-     - @@model.code_60.ss_hot@@, @@model.code_800.ss_hot@@
-     - @@model.code_60.ss_cold@@, @@model.code_800.ss_cold@@
-     - @@model.code_60.ff_cold@@, @@model.code_800.ff_cold@@
+     - 56, 158
+     - 70, 166
+     - 54, 124
+     - 50, 170
      - model with the RTL
    * - Eye height at the slicer input (mV)
-     - @@lane.eye_height_mv.tt@@
-     - @@lane.eye_height_mv.ss_hot@@
-     - @@lane.eye_height_mv.ss_cold@@
-     - @@lane.eye_height_mv.ff_cold@@
+     - 165
+     - 163
+     - 157
+     - 157
      - lane, extracted VGA
    * - Model's eye height for the same stimulus (mV)
-     - @@lane.predicted_eye_mv.tt@@
-     - @@lane.predicted_eye_mv.ss_hot@@
-     - @@lane.predicted_eye_mv.ss_cold@@
-     - @@lane.predicted_eye_mv.ff_cold@@
+     - 166
+     - 164
+     - 158
+     - 157
      - lane, model
    * - Supply current of the transistor lane (mA)
-     - @@lane.supply_ma.tt@@
-     - @@lane.supply_ma.ss_hot@@
-     - @@lane.supply_ma.ss_cold@@
-     - @@lane.supply_ma.ff_cold@@
+     - 7.96
+     - 7.46
+     - 5.93
+     - 9.03
      - lane, extracted VGA
    * - Gain at codes 0 and 255 at 100 MHz, low range (dB)
-     - @@front_ac.gain_code0_db.tt@@, @@front_ac.gain_code255_db.tt@@
-     - @@front_ac.gain_code0_db.ss_hot@@, @@front_ac.gain_code255_db.ss_hot@@
-     - @@front_ac.gain_code0_db.ss_cold@@, @@front_ac.gain_code255_db.ss_cold@@
-     - @@front_ac.gain_code0_db.ff_cold@@, @@front_ac.gain_code255_db.ff_cold@@
+     - 17.9, -26.2
+     - 18.0, -23.4
+     - 18.2, -32.2
+     - 18.5, -26.1
      - front_ac, extracted VGA
    * - Code of the least bandwidth, low range
-     - @@front_ac.bw_min_code.tt@@
-     - @@front_ac.bw_min_code.ss_hot@@
-     - @@front_ac.bw_min_code.ss_cold@@
-     - @@front_ac.bw_min_code.ff_cold@@
+     - 4
+     - 12
+     - 8
+     - 0
      - front_ac, extracted VGA
    * - Detector flip point with the lane's stimulus (mVppd)
-     - @@model.flip_mvppd.tt@@
-     - @@model.flip_mvppd.ss_hot@@
-     - @@model.flip_mvppd.ss_cold@@
-     - @@model.flip_mvppd.ff_cold@@
+     - 307
+     - 310
+     - 295
+     - 304
      - model bench, extracted VGA
    * - Detector attack time constant (detector_attack_ns, ns)
-     - @@model.detector_attack_ns.tt@@
-     - @@model.detector_attack_ns.ss_hot@@
-     - @@model.detector_attack_ns.ss_cold@@
-     - @@model.detector_attack_ns.ff_cold@@
+     - 101
+     - 120
+     - 92.1
+     - 85.6
      - model bench, extracted VGA
    * - Detector droop (detector_droop_mvppd_per_ns, mVppd/ns)
-     - @@model.detector_droop_mvppd_per_ns.tt@@
-     - @@model.detector_droop_mvppd_per_ns.ss_hot@@
-     - @@model.detector_droop_mvppd_per_ns.ss_cold@@
-     - @@model.detector_droop_mvppd_per_ns.ff_cold@@
+     - 2.78
+     - 3.02
+     - 2.28
+     - 2.27
      - model bench, extracted VGA
    * - DCOC loop gain (dcoc_loop_gain)
-     - @@model.dcoc_loop_gain.tt@@
-     - @@model.dcoc_loop_gain.ss_hot@@
-     - @@model.dcoc_loop_gain.ss_cold@@
-     - @@model.dcoc_loop_gain.ff_cold@@
+     - 547
+     - 553
+     - 271
+     - 589
      - model
    * - DCOC closed-loop lower corner, highest over the codes, low range
        (kHz)
-     - @@front_ac.dcoc_corner_khz.tt@@
-     - @@front_ac.dcoc_corner_khz.ss_hot@@
-     - @@front_ac.dcoc_corner_khz.ss_cold@@
-     - @@front_ac.dcoc_corner_khz.ff_cold@@
+     - 132
+     - 118
+     - 97.3
+     - 171
      - front_ac, extracted VGA
    * - NEG through both cells, predicted span (neg_gain_span_db, dB)
-     - @@model.neg_gain_span_db.tt@@
-     - @@model.neg_gain_span_db.ss_hot@@
-     - @@model.neg_gain_span_db.ss_cold@@
-     - @@model.neg_gain_span_db.ff_cold@@
+     - 45.8
+     - 40.8
+     - 45.8
+     - 44.3
      - model
    * - Measured gain table's span (gain_table_span_db, dB)
-     - @@model.gain_table_span_db.tt@@
-     - @@model.gain_table_span_db.ss_hot@@
-     - @@model.gain_table_span_db.ss_cold@@
-     - @@model.gain_table_span_db.ff_cold@@
+     - 44.4
+     - 39.6
+     - 43.6
+     - 44.6
      - model, from transistor gain runs
    * - Shape error between the two (neg_gain_error_db, dB)
-     - @@model.neg_gain_error_db.tt@@
-     - @@model.neg_gain_error_db.ss_hot@@
-     - @@model.neg_gain_error_db.ss_cold@@
-     - @@model.neg_gain_error_db.ff_cold@@
+     - 0.633
+     - 0.925
+     - 0.897
+     - 0.621
      - model
 
 The DCOC's loop gain is its suppression at DC, read from the pads with no
@@ -1513,46 +1513,46 @@ gates (Lane logic, Power).
    * - setup_slack_slow
      - Setup slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - @@flow.setup_slack_slow_ns@@
-     - @@status.setup_slack_slow@@
+     - 0.0275
+     - met
    * - hold_slack_slow
      - Hold slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - @@flow.hold_slack_slow_ns@@
-     - @@status.hold_slack_slow@@
+     - 0.270
+     - met
    * - setup_slack_fast
      - Setup slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - @@flow.setup_slack_fast_ns@@
-     - @@status.setup_slack_fast@@
+     - 0.941
+     - met
    * - hold_slack_fast
      - Hold slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - @@flow.hold_slack_fast_ns@@
-     - @@status.hold_slack_fast@@
+     - 0.0991
+     - met
    * - route_violations
      - Detailed-route DRC and antenna violations
      - 0 at most
-     - @@flow.route_violations@@
-     - @@status.route_violations@@
+     - 0
+     - met
    * - logic_power
      - Power at tt 1.80 V 25 C with the activity in service (power_mw, mW)
      - printed
-     - @@flow.power_mw@@
+     - 16.0
      - estimate
    * -
      - The same at the flow's default activity (power_default_mw, mW)
      - printed
-     - @@flow.power_default_mw@@
+     - 19.9
      - estimate
    * - energy_with_logic_pj_per_bit
      - The lane's energy at tt plus power_mw over 2 Gb/s (pJ/bit)
      - 28 at most
-     - @@goal.energy_with_logic_pj_per_bit@@
-     - @@status.energy_with_logic@@
+     - 15.2
+     - met
 
-At the typical corner the setup slack is @@flow.report.setup_slack_typ_ns@@ ns
-and the hold slack @@flow.report.hold_slack_typ_ns@@ ns (the flow's corner
+At the typical corner the setup slack is 0.889 ns
+and the hold slack 0.150 ns (the flow's corner
 report in the CI run). The logic is not in the transistor lane, so its power
 is added to the lane's energy only in the goal above.
 
@@ -1674,8 +1674,8 @@ where the table says "not given" the change is a sizing of our own.
      - The capacitor's voltage, 0.5 to 1 V over the dB-linear range
        (Section V)
      - Vgs of a replica of M2 over M1 plus I_dac R, with I_dac from vneg over
-       a resistor of the same type (@@model.vctrl_code0_v.tt@@ V at code 0,
-       @@model.vctrl_code255_v.tt@@ V at code 255 at tt, the model's idac
+       a resistor of the same type (0.515 V at code 0,
+       1.16 V at code 255 at tt, the model's idac
        run, CI run)
      - A plain I R from the constant-gm current follows 1/(mu R), which
        would move the NEG's window away from the codes at ss_cold and pin
@@ -1708,11 +1708,11 @@ where the table says "not given" the change is a sizing of our own.
      - Table II, with correction factors fitted to 65 nm I-V curves
        (Section III)
      - Refit by the model at each corner to the simulated Vyx(Vctrl) curve,
-       predicting @@model.neg_span_db.least@@ to
-       @@model.neg_span_db.greatest@@ dB for the NEG alone, and
-       @@model.neg_gain_span_db.least@@ to @@model.neg_gain_span_db.greatest@@
-       dB through both cells against @@model.gain_table_span_db.least@@ to
-       @@model.gain_table_span_db.greatest@@ dB measured (model, CI run). The
+       predicting 28.1 to
+       32.0 dB for the NEG alone, and
+       40.8 to 45.8
+       dB through both cells against 39.6 to
+       44.6 dB measured (model, CI run). The
        coefficients in Table II's own form are on the Block interfaces page
        (NEG refit in the published form)
      - The published coefficients belong to other devices. The refit shows
@@ -1734,8 +1734,8 @@ where the table says "not given" the change is a sizing of our own.
      - 2-bit code switching load capacitance on pa1's and pa2's outputs and
        capacitance across their degeneration, set once after reset by the
        logic against an RC replica (rccal) with its own comparator. Codes
-       kept @@model.shape_code.tt@@, @@model.shape_code.ss_hot@@,
-       @@model.shape_code.ss_cold@@ and @@model.shape_code.ff_cold@@ at tt,
+       kept 1, 0,
+       0 and 3 at tt,
        ss_hot, ss_cold and ff_cold (model, CI run)
      - No fixed shaping reached the worst-case eye at every corner, because
        ss_hot wants higher poles and ff_cold lower ones while the poly loads
@@ -1758,8 +1758,8 @@ where the table says "not given" the change is a sizing of our own.
        alone then rails with ready still set
    * - Bandwidth
      - About 7 GHz, constant over the gain (Section V)
-     - @@front_ac.bw_min_ghz.least@@ GHz least in the low range and
-       @@front_ac.bw_min_hi_ghz.least@@ GHz in the high range (front_ac,
+     - 1.52 GHz least in the low range and
+       1.28 GHz in the high range (front_ac,
        extracted VGA, CI run)
      - The specification asks for 1.2 GHz at every code. Beyond that,
        bandwidth trades crosstalk against ISI, because the far-end crosstalk
@@ -1769,14 +1769,14 @@ where the table says "not given" the change is a sizing of our own.
      - Low-pass filter and Gm, lower cut-off below 150 kHz (Section IV-B)
      - Clamped two-stage Miller integrator on 5 Mohm input resistors, whose
        limiter bounds the drive of a Gm pair (300 uA tail) into the VGA
-       loads. Loop gain @@model.dcoc_loop_gain.tt@@ at tt (model),
-       closed-loop lower corner @@front_ac.dcoc_corner_khz.least@@ to
-       @@front_ac.dcoc_corner_khz.greatest@@ kHz (front_ac, extracted VGA,
+       loads. Loop gain 547 at tt (model),
+       closed-loop lower corner 97.3 to
+       171 kHz (front_ac, extracted VGA,
        CI run). Held while pa_mute is set, and its precharge switches short
        the integrators while rst_n is low
      - A proportional loop reached a loop gain of only 18 to 21 and left up
        to 7.83 mV at the slicer input. The integrator leaves only its own
-       offset (@@front_offset.offset_inuse_mv.worst@@ mV worst in 20
+       offset (0.619 mV worst in 20
        samples, CI run), so the front_offset row
        holds 2 mV and the eye's O is 4 mV. The limiter keeps the integrator
        from winding up beyond what the pair can use (Design notes,
@@ -1864,28 +1864,28 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
      - positive (e^x), parasitic BJT, 3 MOSFETs, 2 BJTs, 2 resistors
      - none, gain linear in I_CTRL (Section II, equation 1)
    * - Gain range
-     - @@front_ac.gain_code0_hi_db.tt@@ dB (high range, code 0) down to
-       @@front_ac.gain_code255_db.tt@@ dB (low range, code 255) at tt. Code 0
-       gives @@front_ac.gain_code0_db.least@@ to
-       @@front_ac.gain_code0_db.greatest@@ dB in the low range over the locked
+     - 22.0 dB (high range, code 0) down to
+       -26.2 dB (low range, code 255) at tt. Code 0
+       gives 17.9 to
+       18.5 dB in the low range over the locked
        corners (front_ac, extracted VGA)
      - 57 dB (-26 to 31)
      - 40 dB (-15 to 25)
      - 58 dB (-37 to 21)
      - 1 to 50 V/V
    * - dB-linear range / tolerance
-     - @@front_ac.dblinear_span_db.least@@ to
-       @@front_ac.dblinear_span_db.greatest@@ dB / +-1.5 dB (front_ac,
-       extracted VGA). VGA alone @@vga_ac.dblinear_span_db.least@@ to
-       @@vga_ac.dblinear_span_db.greatest@@ dB (vga_ac, extracted layout)
+     - 40.4 to
+       44.8 dB / +-1.5 dB (front_ac,
+       extracted VGA). VGA alone 40.4 to
+       44.8 dB (vga_ac, extracted layout)
      - 40 dB / +-1 dB
      - 40 dB / +-1 dB
      - 45 dB / +-1 dB
      - not dB-linear
    * - Bandwidth
-     - @@front_ac.bw_min_ghz.least@@ to @@front_ac.bw_min_ghz.greatest@@ GHz
-       least over the codes, lower corner @@front_ac.dcoc_corner_khz.least@@
-       to @@front_ac.dcoc_corner_khz.greatest@@ kHz (front_ac, extracted
+     - 1.52 to 1.66 GHz
+       least over the codes, lower corner 97.3
+       to 171 kHz (front_ac, extracted
        VGA)
      - 0.0001 to 7.0 GHz
      - 0.0001 to 5.0 GHz
@@ -1912,23 +1912,23 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
      - below 25 ps
      -
    * - Power
-     - @@lane.supply_ma.tt@@ mA from 1.8 V at tt
-       (@@lane.energy_pj_per_bit.tt@@ pJ/bit at 2 Gb/s, lane, extracted VGA),
-       and @@flow.power_mw@@ mW for the routed logic in service (flow
+     - 7.96 mA from 1.8 V at tt
+       (7.16 pJ/bit at 2 Gb/s, lane, extracted VGA),
+       and 16.0 mW for the routed logic in service (flow
        estimate)
      - 28 mW
      - 50 mW
      - 54 mW
      - not given
    * - Energy per bit
-     - @@lane.energy_pj_per_bit.tt@@ pJ/bit at tt (lane, extracted VGA),
-       @@goal.energy_with_logic_pj_per_bit@@ pJ/bit with the logic
+     - 7.16 pJ/bit at tt (lane, extracted VGA),
+       15.2 pJ/bit with the logic
      - 2.8 pJ/bit
      - 5.0 pJ/bit
      - 5.4 pJ/bit
      -
    * - Area
-     - @@vga.area_um2@@ um2, VGA with NEG and range legs (extracted layout,
+     - 1695 um2, VGA with NEG and range legs (extracted layout,
        signoff/vga.toml)
      - 0.045 mm2
      - 0.4 mm2
@@ -1950,7 +1950,7 @@ The eye, margin and training plots come from the CI run at tt.
 .. figure:: plots/eye_tt.png
 
    Slicer input at 60 mVppd with both aggressors at tt, AGC code
-   @@lane.agc_code.tt@@ and shaping code @@model.shape_code.tt@@, two UI folded on each sampling delay, the transistor lane
+   56 and shaping code 1, two UI folded on each sampling delay, the transistor lane
    with the VGA extracted (blue) over the model (orange), from the lane
    bench.
 
@@ -1974,7 +1974,7 @@ The eye, margin and training plots come from the CI run at tt.
 
 .. figure:: plots/vga_layout.png
 
-   The drawn VGA with its NEG (@@vga.size_um@@ um), the layout itself from
+   The drawn VGA with its NEG (72.89 x 23.25 um), the layout itself from
    ``make layout-plot``, with the NEG and level shifter between the loads at
    the top, the first Gilbert cell left and the second right, and the tail
    mirrors below with the range legs and their switches at the ends of the
@@ -1996,16 +1996,16 @@ best sampling delay less the clock buffer's delay.
 rst_n is the lane's power-up reset and comes from outside the logic. While
 it is low the divider is held (clk250 stops), the demux outputs are low and
 the DCOC's precharge switches short its integrators, so it starts from zero
-correction. Bias start-up (@@startup.startup_us.least@@ to
-@@startup.startup_us.greatest@@ us) and the pad common mode
-(@@startup.cm_settle_us.least@@ to @@startup.cm_settle_us.greatest@@ us)
+correction. Bias start-up (0.148 to
+0.344 us) and the pad common mode
+(10.0 to 16.3 us)
 settle inside the 32.8 us bias wait that follows the release, measured from
 vdd at 90 % (startup, schematic, CI run).
 
 The demux and both pdcomps launch data[7:0], pd_high and rc_high on the
 falling edge of clk250, half a cycle from the logic's capturing edge. They
-change @@lane.data_change_min_ns.least@@ to
-@@lane.data_change_max_ns.greatest@@ ns after clk250 rises over the locked
+change 1.99 to
+2.22 ns after clk250 rises over the locked
 corners (lane, extracted VGA, CI run).
 
 Bring-up sequence
@@ -2044,7 +2044,7 @@ A word clock is two clk250 cycles, 8 ns.
    * - TRAIN
      - low
      - Until agc_settled. The worst of 40 swings from 60 to 800 mVppd is
-       @@model.settle_clocks.least@@ to @@model.settle_clocks.greatest@@
+       1283 to 1348
        words over the locked corners (model with the RTL, CI run). A rise of
        the range adds RANGE_WAIT and a second search
      - AGC_LIMIT, 8192 words

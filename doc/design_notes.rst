@@ -1132,6 +1132,18 @@ DCOC range at the high gain
 Planted faults
 --------------
 
+Faults that gave no value
+   In the CI run of a37810b two planted faults were not counted as caught,
+   because their runs gave no value instead of a failing one. With the trim's
+   bit 4 swapped, two slicer_offset samples had their untrimmed threshold past
+   the 46 mV end of the ramp at trim 32, and the deck stopped. The ramp at
+   trim 32 now reaches 80 mV (5.2 mV/ns), and the fault reads 16 of 20 samples
+   over the row's limit (slicer_offset, tt). With the idac's output resistor
+   halved, the strong swings never settled and the model stopped on their
+   missing regulated swing. An unsettled case now counts at the S where it
+   stopped, so the training row fails with a value. Both faults were caught
+   in the CI run of c958b58.
+
 Faults that crashed instead of failing
    The slicer_offset deck stopped on a calibration with no crossing, so under
    the planted trim fault 2 of 20 samples gave no figure and signoff counted
@@ -1144,6 +1156,21 @@ Faults that crashed instead of failing
 
 CI time
 -------
+
+Gain range and the AGC in service over 30 minutes
+   The clean-clone CI run of c958b58 took 40 min 41 s, against 29 min 51 s
+   for df3db40. The lane's spec check took 1852 s and its planted faults
+   577 s. The flow bench started 14 minutes in, behind the lane, front_ac,
+   slicer_offset, model and logic runs that the specification's order puts
+   first, and took 16.7 minutes among the transistor benches, 10.5 of them in
+   global and detailed routing of the larger logic. The high range added a
+   gain table at every 32nd code to each corner's plant, a second sweep to
+   front_ac (every 8 codes, which cut front_ac from 375 to 607 s down to 370
+   to 547 s a corner) and a fourth code to front_offset. The planted idac
+   fault now trains all 40 swings, and the strong ones run to the time-out.
+   The run before it (a37810b, red on two faults that gave no value) took
+   35 min 21 s. Not tried yet: a cheaper row for the idac fault, fewer bits
+   in the lane deck, and shorter swing-segment and detector runs.
 
 The clean-clone CI run of 85b195e took 44 minutes 36 seconds on 8 cores:
 1672 s for the lane's spec check and 996 s for its planted faults after it.

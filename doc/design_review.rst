@@ -447,4 +447,4 @@ then. Figures in the last column are from the clean-clone CI run of
        dB-linear AGC paper.
      - The block benches in ``make crossings``; ``tests/test_negfit.py``.
 
-.. |ci_commit| replace:: CI_COMMIT
+.. |ci_commit| replace:: c958b58

@@ -14,6 +14,10 @@ an 8-bit current DAC at the NEG's control node. Two StrongARM slicers with
 6-bit offset trim sample alternate bits, a transistor demux takes their
 streams to 8 bits at 250 MHz, and the logic widens them to 16-bit words at
 125 MHz. The logic also calibrates the slicers' offsets and checks PRBS7.
+When code 0 cannot bring a weak line up to the regulation point during
+training, the logic switches the front end into a high gain range (range
+legs beside every VGA tail and a bypass of pa1's degeneration). In service
+the range holds, and a code pinned at either end raises a loss-of-signal flag.
 
 Every block of the data path is a hand-written SPICE subcircuit on the PDK's
 devices, simulated in ngspice. The logic is SystemVerilog, and a Python model
@@ -31,18 +35,21 @@ trains the logic in cocotb on Icarus and predicts the eye.
  CLK/CLKB 1 GHz ─► clkbuf ─► slicers, divider (clk500, clk250) ─────────────────────────────► demux ─► data[7:0], clk250
  shape[1:0] ─► pa1, pa2 trim; rccal (RC replica on clk500, clk250) ─► pdcomp ─► rc_high                 │
                                                                                                         │
- logic (clk250): sequencer, offset_cal, agc_loop ─► agc_code, trim_a, trim_b, pa_mute                   │
+ logic (clk250): sequencer, offset_cal, agc_loop ─► agc_code, gain_range, trim_a, trim_b, pa_mute, los  │
                  gearbox ─► 16-bit words at 125 MHz, prbs7_check, regs  ◄───────────────────────────────┘
 ```
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit df3db40
+Every figure below comes from the clean-clone CI run of commit c958b58
 (`.ci/run`, whose `make test` runs the unit tests and `signoff run` on
-`signoff/lane.toml` and `signoff/vga.toml`). Both configurations gave
-SIGNOFF PASS: the lane met all 33 of its rows at every corner where they
-apply and its three planted faults were caught, and the drawn VGA passed
-DRC, LVS and its own row.
+`signoff/lane.toml` and `signoff/vga.toml`). The lane's configuration ended
+in SIGNOFF OPEN and the drawn VGA's in SIGNOFF PASS. The lane met
+35 of its 36 rows at every corner where they
+apply, and 3 of its three planted faults were caught.
+The one row missed, regulation_low, is on `signoff/pending`, so the lane is
+not signed off (Known limits below and in the datasheet). The drawn VGA
+passed DRC, LVS and its own row.
 In every transistor simulation the VGA with its NEG is the netlist that
 signoff extracts from its layout (capacitance only), and every other block is
 a schematic with junction areas and estimated wire loads. "Model" marks a
@@ -57,34 +64,40 @@ low.
 | PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | extracted VGA, lane | 0 | 0 | 0 | 0 | 0 |
 | Bits compared after the demux | extracted VGA, lane | 180 | 180 | 180 | 180 | 127 or more |
 | Shaping code that the calibration keeps | schematic, model bench | 1 | 0 | 0 | 3 |  |
-| AGC code and trims that the logic found on the model | model, lane | 58; 34, 34 | 70; 34, 34 | 54; 34, 34 | 50; 33, 34 |  |
-| Regulated swing S at that code (mVppd) | extracted VGA, lane | 301.4 | 312.7 | 298.9 | 305.7 | 270 to 330, own rows |
-| Eye height at the slicer input (mV) | extracted VGA, lane | 160.6 | 163.7 | 158.1 | 157.8 |  |
-| Model's eye for the same stimulus (mV) | model, lane | 160.4 | 164.9 | 158.5 | 157.9 |  |
-| Eye agreement (%) | model against extracted VGA | 0.12 | 0.68 | 0.22 | 0.08 | 20 |
-| Worst-case eye, peak distortion (% of S) | model | 27.6 | 25.6 | 26.7 | 28.4 | 25 |
-| S and V + I + X at the sampling phase (mV) | model | 302.0, 312.1 | 315.8, 328.8 | 303.6, 315.3 | 304.1, 315.0 |  |
-| V, I, X, O, N (mV) | model | 205.5, 19.6, 87.0, 4, 11.7 | 214.5, 25.0, 89.2, 4, 15.5 | 205.9, 21.3, 88.1, 4, 11.5 | 207.8, 22.3, 84.9, 4, 10.2 |  |
-| Worst-case eye with N at fourteen sigma (% of S) | model | 23.7 | 20.7 | 22.9 | 25.1 | printed |
-| Decision margin after the slicers' residual and noise (mV) | model | 61.8 | 59.4 | 59.8 | 64.9 |  |
+| AGC code and trims that the logic found on the model | model, lane | 56; 34, 33 | 70; 33, 33 | 54; 35, 34 | 50; 33, 34 |  |
+| Regulated swing S at that code (mVppd) | extracted VGA, lane | 310.8 | 312.0 | 298.0 | 304.0 | 270 to 330, own rows |
+| Eye height at the slicer input (mV) | extracted VGA, lane | 165.5 | 162.8 | 157.3 | 156.8 |  |
+| Model's eye for the same stimulus (mV) | model, lane | 165.6 | 164.1 | 157.9 | 157.0 |  |
+| Eye agreement (%) | model against extracted VGA | 0.06 | 0.79 | 0.34 | 0.15 | 20 |
+| Worst-case eye, peak distortion (% of S) | model | 27.6 | 25.1 | 26.4 | 28.4 | 25 |
+| S and V + I + X at the sampling phase (mV) | model | 312.2, 322.9 | 315.2, 330.8 | 303.0, 317.4 | 302.7, 313.7 |  |
+| V, I, X, O, N (mV) | model | 212.5, 20.7, 89.6, 4, 11.9 | 214.9, 27.1, 88.8, 4, 15.8 | 206.6, 23.2, 87.6, 4, 11.7 | 206.9, 22.4, 84.4, 4, 10.3 |  |
+| Worst-case eye with N at fourteen sigma (% of S) | model | 23.8 | 20.1 | 22.6 | 25.0 | printed |
+| Decision margin after the slicers' residual and noise (mV) | model | 64.8 | 57.9 | 58.9 | 64.3 |  |
 | Slicer noise, integration-phase estimate (mV rms) | model | 0.88 | 0.95 | 0.77 | 0.83 |  |
-| Noise at the slicer input (mV rms) | model (.noise, extracted VGA) | 1.67 | 2.21 | 1.65 | 1.45 |  |
-| Eye width, 2 ps rms random jitter assumed (ps) | model | 258 | 242 | 253 | 267 |  |
-| Training, worst of 60 to 800 mVppd (word clocks) | model with the logic | 770 | 1298 | 1218 | 866 | 4096 |
-| Below the range (mVppd) ends in agc_timeout | model with the logic | 15.3: yes | 14.0: yes | 13.2: yes | 15.9: yes | yes |
-| Codes for 60 and 800 mVppd | model with the logic | 58, 158 | 70, 166 | 54, 124 | 50, 170 |  |
-| Their least distance inside the +-1.5 dB window (dB) | model | 4.4 | 3.9 | 4.9 | 4.3 | 3, own row |
+| Noise at the slicer input (mV rms) | model (.noise, extracted VGA) | 1.71 | 2.25 | 1.67 | 1.47 |  |
+| Eye width, 2 ps rms random jitter assumed (ps) | model | 258 | 239 | 251 | 266 |  |
+| Training, worst of 40 swings from 60 to 800 mVppd (word clocks) | model with the logic | 1348 | 1283 | 1283 | 1348 | 4096 |
+| Regulated swing over those 40 swings, least and largest (mVppd) | model with the logic | 243, 312 | 250, 314 | 237, 302 | 244, 308 | 270 to 330, own rows |
+| Least line swing that trains, high range (mVppd) | model | 19.2 | 16.8 | 15.7 | 21.2 | printed |
+| One code of lower gain: step (dB) and eye cost (% of S) | model | 0.16, 0.09 | 0.15, 0.11 | 0.20, 0.12 | 0.16, 0.09 |  |
+| Below the range (mVppd) ends in agc_timeout | model with the logic | 9.6: yes | 8.4: yes | 7.9: yes | 10.6: yes | yes |
+| Codes for 60 and 800 mVppd | model with the logic | 56, 158 | 70, 166 | 54, 124 | 50, 170 |  |
+| Their least distance inside the +-1.5 dB window (dB) | model | 4.0 | 3.9 | 4.9 | 4.3 | 3, own row |
 | NEG refit: predicted dB-linear span of the NEG (dB) | model | 29.9 | 28.1 | 30.3 | 32.0 | printed |
-| Gain span through both cells: from the refit NEG, measured (dB) | model | 45.8, 44.5 | 40.8, 39.6 | 45.8, 43.6 | 44.3, 44.6 |  |
+| Gain span through both cells: from the refit NEG, measured (dB) | model | 45.8, 44.4 | 40.8, 39.6 | 45.8, 43.6 | 44.3, 44.6 |  |
 | Detector flip point, lane stimulus (mVppd) | extracted VGA, model bench | 307 | 310 | 295 | 304 |  |
-| Energy (pJ/bit, every supply of the lane) | extracted VGA, lane | 7.06 | 6.28 | 4.99 | 8.41 | 28 at tt |
-| dB-linear span within +-1.5 dB (dB) | extracted VGA, front_ac | 44.5 | 40.4 | 44.6 | 44.9 | 26, stretch 36 |
-| Least -3 dB bandwidth over the codes (GHz) | extracted VGA, front_ac | 1.62 | 1.60 | 1.67 | 1.52 | 1.2 |
-| DCOC closed-loop lower corner (kHz) | extracted VGA, front_ac | 101 | 91 | 74 | 132 | 200 |
-| DCOC loop gain | extracted VGA, model bench | 414 | 419 | 201 | 445 |  |
-| Stream transition to capturing clk500 edge (ps) | extracted VGA, lane | 423 | 416 | 402 | 442 | 150, own row |
+| Energy (pJ/bit, every supply of the lane) | extracted VGA, lane | 7.16 | 6.38 | 5.07 | 8.53 | 28 at tt |
+| dB-linear span within +-1.5 dB (dB) | extracted VGA, front_ac | 44.4 | 40.4 | 44.6 | 44.8 | 26, stretch 36 |
+| Gain at code 0, low and high range (dB) | extracted VGA, front_ac | 17.92, 21.99 | 17.97, 22.41 | 18.24, 22.81 | 18.46, 22.07 |  |
+| High range: dB-linear span (dB) and least bandwidth (GHz) | extracted VGA, front_ac | 44.1, 1.37 | 40.7, 1.38 | 44.5, 1.42 | 46.5, 1.28 |  |
+| Least Vds - Vdsat of every tail and mirror output, both ranges (mV) | extracted VGA, headroom | 100.5 | 64.3 | 57.0 | 113.4 | 50, own row |
+| Least -3 dB bandwidth over the codes (GHz) | extracted VGA, front_ac | 1.61 | 1.60 | 1.66 | 1.52 | 1.2 |
+| DCOC closed-loop lower corner (kHz) | extracted VGA, front_ac | 132 | 118 | 97 | 171 | 200 |
+| DCOC loop gain | extracted VGA, model bench | 547 | 553 | 271 | 589 |  |
+| Stream transition to capturing clk500 edge (ps) | extracted VGA, lane | 424 | 416 | 403 | 442 | 150, own row |
 | clk500 edge to the next stream transition (ps) | extracted VGA, lane | 326 | 267 | 261 | 363 | 150, own row |
-| data[7:0], pd_high and rc_high change after clk250 rises (ns) | extracted VGA, lane | 2.03 to 2.14 | 2.04 to 2.22 | 1.99 to 2.14 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
+| data[7:0], pd_high and rc_high change after clk250 rises (ns) | extracted VGA, lane | 2.03 to 2.14 | 2.04 to 2.22 | 1.99 to 2.15 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
 | Bias start-up from vdd at 90 % (us) | schematic, startup | 0.16 | 0.16 | 0.34 | 0.15 | 32.8, own row |
 | Pad common mode settled from vdd at 90 % (us) | schematic, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
 
@@ -110,15 +123,32 @@ Mismatch, 20 fixed-seed samples at tt (extracted VGA where the bench holds it):
 
 | Figure | Bench | Worst | Limit |
 |---|---|---|---|
-| Slicer offset after trim (mV) | slicer_offset | 1.96 | 10 |
-| Slicer offset before trim (mV) | slicer_offset | 24.9 | printed |
-| Front-end offset at the slicer input, DCOC settled, codes 0, 255 and 58 (mV) | front_offset | 0.83 | 2, own row (the model's O is twice it) |
-| DCOC range left (uA) | front_offset | 106 | 60, own row |
-| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0121 | 0.0167, own row |
-| pa2's output offset in mute (mV) | pa_mute | 0.45 | 2, own row |
+| Slicer offset after trim (mV) | slicer_offset | 1.99 | 10 |
+| Slicer offset before trim (mV) | slicer_offset | 27.7 | printed |
+| Front-end offset at the slicer input, DCOC settled, codes 0, 255, the lane's code and the high range's code 0 (mV) | front_offset | 0.619 | 2, own row (the model's O is twice it) |
+| DCOC range left, least of the same codes (uA) | front_offset | 176 | 60, own row |
+| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0145 | 0.0167, own row |
+| pa2's output offset in mute (mV) | pa_mute | 0.765 | 2, own row |
 
-The logic bench passes its 20 cases on the typical plant, with no unknown
-output bit after reset (Icarus).
+The logic bench passes its 24 cases on the typical plant, among them the
+gain-range change during training, loss of signal in service and a blanking
+written above the update period, with no unknown output bit after reset
+(Icarus). Over its 40 swings from 60 to 800 mVppd the slowest settles in
+1348 words (logic bench on the typical plant of a37810b).
+
+### Known limits
+
+- regulation_low is not met. The detector's hold follows about the median of
+  each cycle's peak, and crosstalk spreads those peaks at weak lines but not
+  at strong ones, so S falls to 237 to 250 mVppd at the strong end of the
+  input range (model, CI run). No sizing of pkdet closes it
+  (doc/design_notes.rst, Peak detector). A detector that picks the largest
+  peak is not built yet.
+- The high range raises the gain at code 0 by 4.35 dB at ss_low_rc (model,
+  make crossings), short of the 6.7 dB that 3 dB of window margin needs
+  there. The lane trains in the high range at that crossing and carries
+  PRBS7 with no errors, with the 60 mVppd code near the window's first code.
+- The drawn slicer is not built yet.
 
 ### Routed logic
 
@@ -130,16 +160,19 @@ data_launch rows hold.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Setup slack, slow (ns) | 0.11 | 0 |
-| Hold slack, slow (ns) | 0.60 | 0 |
-| Setup slack, fast (ns) | 0.91 | 0 |
-| Hold slack, fast (ns) | 0.14 | 0 |
+| Setup slack, slow (ns) | 0.0275 | 0 |
+| Hold slack, slow (ns) | 0.270 | 0 |
+| Setup slack, fast (ns) | 0.941 | 0 |
+| Hold slack, fast (ns) | 0.0991 | 0 |
 | Detailed-route DRC and antenna violations | 0 | 0 |
-| Power at tt, default switching activity (mW, flow estimate) | 16.4 | printed |
-| Lane energy at tt with the logic's power (pJ/bit) | 15.3 | 28 |
+| Power at tt, activity of the logic in service (mW, flow estimate on a VCD of the routed netlist) | 16.0 | printed |
+| Power at tt, the flow's default switching activity (mW, flow estimate) | 19.9 | |
+| Lane energy at tt with the logic's power in service (pJ/bit) | 15.2 | 28 |
 
-At the typical corner the setup slack is 0.84 ns. Closing the slow corner
-took the pipelining described in doc/design_notes.rst (Logic timing).
+At the typical corner the setup slack is 0.889 ns.
+Closing the slow corner took the pipelining described in doc/design_notes.rst
+(Logic timing). The slow corner's setup slack is thin, and it moves by about
+0.1 ns with edits that leave the netlist's function alone.
 
 ### Drawn VGA
 
@@ -149,10 +182,10 @@ The VGA with its NEG (`layout/vga.py`, `make gds`) is the one drawn block.
 | Figure | Value | Limit |
 |---|---|---|
 | DRC, the PDK's KLayout deck and Magic's full rules | no violation | none |
-| LVS, Magic's extraction against `spice/vga.spice` (Netgen) | 23 devices and 8 ports match | match |
-| Size | 42.37 x 22.35 um, 942.7 um2 | |
-| Extracted wiring capacitance (`vga.wiring_fF`) | 154.1 fF | |
-| dB-linear span of the extracted VGA alone, idac ahead, pa1 and the DCOC as its load (`vga_ac`) | 40.4 (ss_hot) to 44.8 (ff_cold) dB | 26 |
+| LVS, Magic's extraction against `spice/vga.spice` (Netgen) | 29 devices and 9 ports match | match |
+| Size, with the range legs and their switches | 72.89 x 23.25 um, 1695 um2 | |
+| Extracted wiring capacitance (`vga.wiring_fF`) | 227 fF | |
+| dB-linear span of the extracted VGA alone, idac ahead, pa1 and the DCOC as its load (`vga_ac`) | 40.4 to 44.8 dB | 26 |
 | Planted slip: the second cell's inputs crossed | caught by LVS | caught |
 
 The other blocks (term, vcmref, bias, idac, pa, dcoc, pkdet, pdcomp,
@@ -162,28 +195,20 @@ The layout puts each Gilbert quad on one centroid, interleaves the tail
 mirrors and routes both cells' outputs as mirror images (doc/design_notes.rst,
 Drawn VGA).
 
-In that CI run (29 minutes 51 seconds on 8 cores, both configurations side by side) the
-lane's spec check took 1396 s and its planted faults 385 s. The lane
-deck took 369 to 400 CPU seconds at the four corners (116 ns, 1.59 to 1.72 CPU seconds
-a UI among the other benches, against 0.99 at tt on an idle machine), and a
-whole model took 380 to 521 CPU seconds a corner: the lane bench's plant runs
-and the model bench's own (NEG, idac, training and the runs at its code),
-because the model bench read the plant runs back from the lane bench's
-(How the model and the lane bench work). The flow took 12 minutes 51 seconds on four
-threads. The CPU times vary with the machine's load. Each run's CPU seconds
-are listed in `cpu_seconds.txt` in the corner's folder, 0 for a run read back.
-The clean-clone CI run of 85b195e, before the run store, the side-by-side runs
-and KLU, took 44 minutes 36 seconds. That is inside the 30 minutes that CI is held to by 9 seconds only: the clean-clone runs of 309db38 and c2940e1 on the same machine took 31 minutes 8 seconds and 32 minutes 29 seconds (doc/design_notes.rst, CI time).
+In that CI run (40 minutes 41 seconds on 8 cores, both configurations side by side) the
+lane's spec check took 1852 s and its planted faults 577 s.
+That is 10 minutes 41 seconds over the 30 minutes that CI is held to, so the CI time is on `signoff/pending` (ci_time). The run of the previous design took 29 minutes 51 seconds. The high range's gain tables, the front-end runs in both ranges, front_offset's fourth code, the 40-swing training sweep and the flow's in-service power simulation all added to it, and the planted idac fault now trains all 40 swings, most of them to the time-out. The critical path is the flow bench: its rows come last in
+the specification's order, so it starts about 14 minutes in,
+and it took 16.7 minutes on four threads among the transistor
+benches, its routing most of that. Each run's CPU seconds are listed in
+`cpu_seconds.txt` in the corner's folder, 0 for a run read back from the run
+store (How the model and the lane bench work).
 
 Crossed corners beyond the locked ones are in `doc/crossings.rst`
-(`make crossings`, outside CI, extracted VGA). That page comes from a run at dae4e5f, before the
-integrating DCOC and the shaping trim, and was not run again with this
-design. There the lane carried PRBS7 with no errors at ff_hot and
-ff_high_rc, but at ss transistors with low passives the front end's gain at
-code 0 was 11.5 dB, 60 mVppd lay below the AGC's range and the logic never
-reached ready. The VGA and its bias have not changed since, and the shaping
-probe on the present circuit still gives S = 257 mVppd at code 0 there
-(`doc/shaping.rst`), so the case stays in `signoff/pending`.
+(`make crossings`, outside CI, extracted VGA). At ss transistors with low
+passives (ss_low_rc) the lane now trains in the high gain range and carried
+180 bits of PRBS7 with no errors, and the lane also carried PRBS7 with no
+errors at ff_hot and ff_high_rc.
 
 `doc/datasheet.rst` is the datasheet: pins, registers, operating conditions,
 every row at each corner with the run that made it, the changes from the
@@ -194,9 +219,9 @@ published design and a comparison with published AGC amplifiers.
 | Plot | Made by |
 |---|---|
 | `doc/plots/channel_loss.png` | the channel's loss and crosstalk (`make plots`) |
-| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, transistors with the VGA extracted and the model overlaid (lane bench, CI run of df3db40) |
-| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (model bench, CI run of df3db40) |
-| `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (lane bench, CI run of df3db40) |
+| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, transistors with the VGA extracted and the model overlaid (lane bench, CI run of c958b58) |
+| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (model bench, CI run of c958b58) |
+| `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (lane bench, CI run of c958b58) |
 | `doc/plots/vga_layout.png` | the drawn VGA (`make layout-plot`) |
 
 `make lane` and `make model` write the same plots from a run at tt.
@@ -272,8 +297,9 @@ would keep there. The plant carries the replica's decisions, and the logic's
 search on it must keep the same code. The model then takes, from short
 transistor runs:
 
-1. the front end's gain against code at 100 MHz, and the complex response
-   from each of the three lines to the slicer input,
+1. the front end's gain against code at 100 MHz in the low range, the high
+   range's step over it at every 32nd code, and the complex response from
+   each of the three lines to the slicer input,
 2. S against code at 60, 120, 250, 500 and 800 mVppd: the lane's stimulus
    superposed through the responses, scaled by the compression that one
    transient of the front end shows at each swing (the transient plays only
@@ -290,9 +316,13 @@ transistor runs:
 It then refits the NEG's dual Taylor-series coefficients and carries them
 through both Gilbert cells (`neg_gain_span_db` beside the measured
 `gain_table_span_db`), closes the real logic around a plant built from these
-figures in cocotb on Icarus (training at five swings and below the range),
-prints how far the codes that it found at 60 and 800 mVppd lie inside the
-gain's +-1.5 dB window (`window_margin_db`), and does peak-distortion
+figures in cocotb on Icarus (training at 40 swings log-spaced from 60 to 800
+mVppd, and at half the least swing that the high range can regulate), prints
+the least and largest regulated swing over those 40, the least line swing
+that trains (`input_floor_mvppd`), how far the codes that it found at 60 and
+800 mVppd lie inside the +-1.5 dB window of the range in use
+(`window_margin_db`) and what one code of lower gain costs the eye
+(`one_code_eye_cost_pct`), and does peak-distortion
 analysis of the victim and aggressor pulses at the code that the logic found.
 The eye is read against S, the regulated swing that superposition gives for
 the lane's stimulus at that code. Each aggressor's runs are bounded by its own
@@ -340,15 +370,18 @@ sign-off figure.
 ## Logic
 
 `rtl/` holds the sequencer (bias wait, offset calibration, AGC training,
-ready, each with a time-out and a flag), offset_cal, agc_loop, gearbox,
+ready, each with a time-out and a flag), offset_cal, shape_cal, agc_loop,
+range_ctl (the gain range), los_detect (loss of signal), gearbox,
 prbs7_check, regs and the top, on one clock (clk250). `doc/logic.rst`
 describes the sequence, the registers and the loop's rates. The logic bench
 (`bench/logic/bench.py`) closes it around the typical plant in
-`tests/cases/plant_tt.toml` and checks 20 cases, with a reset test that
+`tests/cases/plant_tt.toml` and checks 24 cases, with a reset test that
 counts unknown output bits. `flow/run.sh` takes it through the stock
 OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`), and the flow bench
 (`bench/flow/bench.py`) reads its slack at each corner, its routing
-violations and its power from the flow's reports.
+violations and its power from the flow's reports. For the power it also
+simulates the routed netlist in service in Icarus and reads the VCD back into
+OpenSTA (doc/logic.rst, Power).
 
 ## Tree
 
