@@ -7,7 +7,7 @@
 // Every step is pipelined to a few gate delays: the majority and the period end are registered a cycle
 // ahead, the step goes through the accumulator in three cycles (low half, high half, saturation) and the
 // settling window in three more, so agc_code follows a decision by three cycles and settled by six.
-// A blanking written at or above the update period is held at half the period.
+// Update periods below 4 words are taken as 4, and the blanking is held at half the period at most.
 `default_nettype none
 
 module agc_loop (
@@ -30,6 +30,7 @@ module agc_loop (
   output logic            fine,
   output logic            decided,         // a step entered the accumulator
   output logic            decided_up,
+  output logic            reversed,        // with decided, the first reversal of a coarse search
   output logic      [7:0] blank          // blanking in use
 );
 
@@ -41,7 +42,8 @@ module agc_loop (
   logic [3:0]  run_length;
   logic [3:0]  window_updates;
 
-  logic [7:0]  period, blank_period;
+  logic [7:0]  period, coarse_in_use, fine_in_use;
+  logic [6:0]  half_period;
   logic        update, to_fine, to_coarse, window_end;
 
   // accumulator pipeline
@@ -66,7 +68,7 @@ module agc_loop (
   assign decided_up = step_up;
 
   // update and decision, on the counts registered a cycle ahead; an update waits for the accumulator
-  assign period = fine ? fine_period : coarse_period;
+  assign period = fine ? fine_in_use : coarse_in_use;
   assign update = run && word_tick && period_due && !(low_pending || high_pending || sum_pending);
 
   // decision at the end of an update period
@@ -74,17 +76,21 @@ module agc_loop (
   assign to_coarse  = fine && majority == last_decision && run_due;
   assign window_end = window_due;
 
-  // A blanking at or above the period would leave nothing to observe, so every decision would ask for
-  // more gain. The period and the held blanking are registered to keep the compare off the observation
-  // path. A switch between the coarse and fine period reaches the blanking two cycles later, inside the
-  // first word of the new period.
+  // A blanking close to the period leaves a cycle or two to observe, and one at or above it none, so
+  // every decision would ask for more gain. The blanking in use is therefore half the period at most.
+  // The periods in use and the held blanking are registered to keep the clamps off the observation path. A switch between the coarse and fine period reaches the blanking two cycles later,
+  // inside the first word of the new period.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      blank_period <= 8'd32;
-      blank        <= 8'd16;
+      coarse_in_use <= 8'd32;
+      fine_in_use   <= 8'd81;
+      half_period   <= 7'd16;
+      blank         <= 8'd16;
     end else begin
-      blank_period <= period;
-      blank        <= blank_words >= blank_period ? {1'b0, blank_period[7:1]} : blank_words;
+      coarse_in_use <= coarse_period < 8'd4 ? 8'd4 : coarse_period;
+      fine_in_use   <= fine_period < 8'd4 ? 8'd4 : fine_period;
+      half_period   <= period[7:1];
+      blank         <= blank_words > {1'b0, half_period} ? {1'b0, half_period} : blank_words;
     end
   end
 
@@ -108,6 +114,7 @@ module agc_loop (
       low_pending    <= 1'b0;
       high_pending   <= 1'b0;
       sum_pending    <= 1'b0;
+      reversed       <= 1'b0;
       step_up        <= 1'b0;
       step_size      <= '0;
       low_sum        <= '0;
@@ -149,6 +156,7 @@ module agc_loop (
       low_pending   <= 1'b0;
       high_pending  <= 1'b0;
       sum_pending   <= 1'b0;
+      reversed      <= 1'b0;
       open_delay    <= '0;
       track_delay   <= '0;
       close_delay   <= '0;
@@ -177,6 +185,7 @@ module agc_loop (
       track_pending <= 1'b0;
       close_pending <= 1'b0;
       low_pending   <= update;
+      reversed      <= update && to_fine;
       if (update) begin
         words         <= '0;
         highs         <= '0;

@@ -1,9 +1,10 @@
 // Gain range of the front end and the holds that keep the AGC loop at its start code.
 // The loop is held through the bias wait and calibration, then for four blanking times after mute so that
-// the detector's hold node, discharged during calibration, can attack before the first decision. When a
-// training decision asks for more gain with the code already at 0, the range rises and the loop is held
-// for RANGE_WAIT words while the DCOC takes out the VGA's offset step, then searches again from the start.
-// The range rises once a training, holds in service and returns to low at a restart.
+// the detector's hold node, discharged during calibration, can attack before the first decision. In the
+// first training the range rises when the coarse search first reverses below RANGE_MARGIN, or when a
+// decision asks for more gain at code 0. A retrain from service switches to the other range. After every
+// range change the loop is held for RANGE_WAIT words while the DCOC takes out the VGA's offset step, and then
+// searches again from the start code. The range returns to low at a restart.
 `default_nettype none
 
 module range_ctl (
@@ -12,57 +13,68 @@ module range_ctl (
   input  wire logic        word_tick,
   input  wire logic        restart,
   input  wire logic        sequence_load,   // bias wait and calibration
-  input  wire logic        training,
+  input  wire logic        training,        // first training only
   input  wire logic        forced,          // range or code taken from the registers
   input  wire logic        decided,
   input  wire logic        decided_up,
+  input  wire logic        reversed,        // a coarse search's first reversal, with decided
+  input  wire logic        retrain,
   input  wire logic [7:0]  code,            // agc_code a cycle ahead of the port
   input  wire logic [7:0]  blank,
+  input  wire logic [7:0]  range_margin,
   input  wire logic [15:0] range_wait,
   output logic             gain_range,
   output logic             hold
 );
 
-  logic        loading, at_floor, floor_hit;
+  logic        loading, at_floor, below_margin, floor_hit, margin_hit;
   logic        waiting, wait_over, carry;
   logic [7:0]  words_low, words_high;
   logic [15:0] limit;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      loading    <= 1'b0;
-      at_floor   <= 1'b0;
-      floor_hit  <= 1'b0;
-      gain_range <= 1'b0;
-      waiting    <= 1'b0;
-      wait_over  <= 1'b0;
-      carry      <= 1'b0;
-      words_low  <= '0;
-      words_high <= '0;
-      limit      <= '0;
-      hold       <= 1'b0;
+      loading      <= 1'b0;
+      at_floor     <= 1'b0;
+      below_margin <= 1'b0;
+      floor_hit    <= 1'b0;
+      margin_hit   <= 1'b0;
+      gain_range   <= 1'b0;
+      waiting      <= 1'b0;
+      wait_over    <= 1'b0;
+      carry        <= 1'b0;
+      words_low    <= '0;
+      words_high   <= '0;
+      limit        <= '0;
+      hold         <= 1'b0;
     end else if (restart) begin
-      loading    <= 1'b0;
-      at_floor   <= 1'b0;
-      floor_hit  <= 1'b0;
-      gain_range <= 1'b0;
-      waiting    <= 1'b0;
-      wait_over  <= 1'b0;
-      carry      <= 1'b0;
-      words_low  <= '0;
-      words_high <= '0;
-      hold       <= 1'b1;
+      loading      <= 1'b0;
+      at_floor     <= 1'b0;
+      below_margin <= 1'b0;
+      floor_hit    <= 1'b0;
+      margin_hit   <= 1'b0;
+      gain_range   <= 1'b0;
+      waiting      <= 1'b0;
+      wait_over    <= 1'b0;
+      carry        <= 1'b0;
+      words_low    <= '0;
+      words_high   <= '0;
+      hold         <= 1'b1;
     end else begin
-      // rail at code 0, from registered terms only
-      loading   <= sequence_load;
-      at_floor  <= code == 8'd0;
-      floor_hit <= decided && !decided_up && at_floor && training && !gain_range && !forced;
+      // range decisions of the first training, from registered terms only
+      loading      <= sequence_load;
+      at_floor     <= code == 8'd0;
+      below_margin <= code < range_margin;
+      floor_hit    <= decided && !decided_up && at_floor && training && !gain_range && !forced;
+      margin_hit   <= decided && reversed && below_margin && training && !gain_range && !forced;
 
       // The limit is taken when a wait is armed, so a RANGE_WAIT written later applies to the next
-      // training, like the sequencer's limits.
-      if (loading || floor_hit) begin
-        if (!loading)
+      // range change, like the sequencer's limits.
+      if (loading || floor_hit || margin_hit || retrain) begin
+        if (floor_hit || margin_hit)
           gain_range <= 1'b1;
+        else if (retrain)
+          gain_range <= !gain_range;
         waiting    <= 1'b1;
         wait_over  <= 1'b0;
         carry      <= 1'b0;
@@ -82,7 +94,7 @@ module range_ctl (
           waiting <= 1'b0;
       end
 
-      hold <= loading || waiting || floor_hit;
+      hold <= loading || waiting || floor_hit || margin_hit || retrain;
     end
   end
 

@@ -35,9 +35,11 @@ module regs (
   output logic      [15:0] agc_limit,
   output logic      [15:0] range_wait,
   output logic      [15:0] los_wait,
+  output logic      [7:0]  range_margin,
 
   // status and counters
   input  wire logic [15:0] status,
+  input  wire logic [15:0] service,
   input  wire logic [7:0]  agc_code,
   input  wire logic        gain_range,
   input  wire logic [5:0]  cal_trim_a,
@@ -65,6 +67,7 @@ module regs (
   localparam logic [4:0] SHAPE_OVERRIDE = 5'h0A;
   localparam logic [4:0] RANGE_WAIT     = 5'h0B;
   localparam logic [4:0] LOS_WAIT       = 5'h0C;
+  localparam logic [4:0] RANGE_MARGIN   = 5'h0D;
   localparam logic [4:0] STATUS         = 5'h10;
   localparam logic [4:0] AGC_CODE       = 5'h11;
   localparam logic [4:0] CAL_TRIMS      = 5'h12;
@@ -73,9 +76,10 @@ module regs (
   localparam logic [4:0] BITS_LOW       = 5'h15;
   localparam logic [4:0] BITS_HIGH      = 5'h16;
   localparam logic [4:0] RC_SHAPE       = 5'h17;
+  localparam logic [4:0] SERVICE        = 5'h18;
 
   // one-hot read select, in the order of the map
-  logic [20:0] read_select;
+  logic [22:0] read_select;
   logic [15:0] read_data;
 
   // bus inputs
@@ -108,7 +112,7 @@ module regs (
       bias_wait         <= 16'd4096;
       agc_start         <= 8'd128;
       coarse_period     <= 8'd32;
-      fine_period       <= 8'd80;
+      fine_period       <= 8'd81;
       coarse_step       <= 8'd128;
       fine_step         <= 8'd16;
       blank_words       <= 8'd16;
@@ -118,6 +122,7 @@ module regs (
       agc_limit         <= 16'd8192;
       range_wait        <= 16'd1536;
       los_wait          <= 16'd1024;
+      range_margin      <= 8'd58;
     end else begin
       restart       <= 1'b0;
       counter_clear <= 1'b0;
@@ -159,6 +164,7 @@ module regs (
           SHAPE_OVERRIDE: shape_override <= wdata_q[1:0];
           RANGE_WAIT: range_wait <= wdata_q;
           LOS_WAIT: los_wait <= wdata_q;
+          RANGE_MARGIN: range_margin <= wdata_q[7:0];
           default: ;
         endcase
       end
@@ -184,14 +190,16 @@ module regs (
       read_select[10] <= reg_addr == SHAPE_OVERRIDE;
       read_select[11] <= reg_addr == RANGE_WAIT;
       read_select[12] <= reg_addr == LOS_WAIT;
-      read_select[13] <= reg_addr == STATUS;
-      read_select[14] <= reg_addr == AGC_CODE;
-      read_select[15] <= reg_addr == CAL_TRIMS;
-      read_select[16] <= reg_addr == SETTLE_WORDS;
-      read_select[17] <= reg_addr == ERRORS;
-      read_select[18] <= reg_addr == BITS_LOW;
-      read_select[19] <= reg_addr == BITS_HIGH;
-      read_select[20] <= reg_addr == RC_SHAPE;
+      read_select[13] <= reg_addr == RANGE_MARGIN;
+      read_select[14] <= reg_addr == STATUS;
+      read_select[15] <= reg_addr == AGC_CODE;
+      read_select[16] <= reg_addr == CAL_TRIMS;
+      read_select[17] <= reg_addr == SETTLE_WORDS;
+      read_select[18] <= reg_addr == ERRORS;
+      read_select[19] <= reg_addr == BITS_LOW;
+      read_select[20] <= reg_addr == BITS_HIGH;
+      read_select[21] <= reg_addr == RC_SHAPE;
+      read_select[22] <= reg_addr == SERVICE;
     end
   end
 
@@ -209,14 +217,16 @@ module regs (
                      ({16{read_select[10]}} & {14'd0, shape_override}) |
                      ({16{read_select[11]}} & range_wait) |
                      ({16{read_select[12]}} & los_wait) |
-                     ({16{read_select[13]}} & status) |
-                     ({16{read_select[14]}} & {7'd0, gain_range, agc_code}) |
-                     ({16{read_select[15]}} & {2'd0, cal_trim_b, 2'd0, cal_trim_a}) |
-                     ({16{read_select[16]}} & settle_words) |
-                     ({16{read_select[17]}} & error_count) |
-                     ({16{read_select[18]}} & bit_count[15:0]) |
-                     ({16{read_select[19]}} & bit_count[31:16]) |
-                     ({16{read_select[20]}} & {14'd0, rc_shape});
+                     ({16{read_select[13]}} & {8'd0, range_margin}) |
+                     ({16{read_select[14]}} & status) |
+                     ({16{read_select[15]}} & {7'd0, gain_range, agc_code}) |
+                     ({16{read_select[16]}} & {2'd0, cal_trim_b, 2'd0, cal_trim_a}) |
+                     ({16{read_select[17]}} & settle_words) |
+                     ({16{read_select[18]}} & error_count) |
+                     ({16{read_select[19]}} & bit_count[15:0]) |
+                     ({16{read_select[20]}} & bit_count[31:16]) |
+                     ({16{read_select[21]}} & {14'd0, rc_shape}) |
+                     ({16{read_select[22]}} & service);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

@@ -1,5 +1,5 @@
 // sabagc lane logic: bring-up sequence, slicer offset calibration, shaping-code search, AGC loop with its
-// gain range and loss-of-signal flag, word gearbox and PRBS7 checker.
+// gain range, retrain in service and loss-of-signal flag, word gearbox and PRBS7 checker.
 // Everything runs on clk250 with a word strobe every second cycle. rst_n is asserted asynchronously and
 // released through a two-flop synchroniser, and its release starts the sequencer.
 `default_nettype none
@@ -42,21 +42,24 @@ module sabagc_logic (
   logic        range_override;
   logic [1:0]  shape_override;
   logic [7:0]  code_override, agc_start, coarse_period, fine_period, coarse_step, fine_step, blank_words;
+  logic [7:0]  range_margin;
   logic [5:0]  trim_a_override, trim_b_override;
   logic [3:0]  settle_updates, run_limit;
   logic [15:0] bias_wait, cal_limit, agc_limit, range_wait, los_wait;
 
   logic        cal_start, cal_done, cal_fail_a, cal_fail_b;
   logic [5:0]  cal_trim_a, cal_trim_b;
-  logic        agc_load, agc_run, agc_fine, agc_hold, decided, decided_up;
+  logic        agc_load, agc_run, agc_fine, agc_hold, decided, decided_up, reversed;
   logic [7:0]  loop_code, blank;
   logic        loop_range, range_out;
-  logic        cal_finished;
+  logic        bias_done, cal_finished;
   logic [1:0]  search_shape;
   logic        shape_done;
   logic [2:0]  step;
-  logic [15:0] settle_words, error_count, status;
-  logic        mute, trained, training, serving;
+  logic [15:0] settle_words, error_count, status, service;
+  logic        mute, trained, training, retraining, serving;
+  logic        retrain;
+  logic [7:0]  retrain_count;
   logic [7:0]  code_out;
   logic [31:0] bit_count;
 
@@ -93,16 +96,21 @@ module sabagc_logic (
     .bias_wait    (bias_wait),
     .cal_limit    (cal_limit),
     .agc_limit    (agc_limit),
+    .range_wait   (range_wait),
     .cal_done     (cal_done),
     .cal_failed   (cal_fail_a || cal_fail_b),
     .agc_settled  (agc_settled),
+    .loop_hold    (agc_hold),
+    .retrain      (retrain),
     .pa_mute      (mute),
     .cal_start    (cal_start),
     .agc_load     (agc_load),
     .agc_run      (agc_run),
     .ready        (trained),
     .training     (training),
+    .retraining   (retraining),
     .serving      (serving),
+    .bias_done    (bias_done),
     .cal_finished (cal_finished),
     .cal_fail     (cal_fail),
     .cal_timeout  (cal_timeout),
@@ -144,8 +152,11 @@ module sabagc_logic (
     .forced        (range_override_en || code_override_en),
     .decided       (decided),
     .decided_up    (decided_up),
+    .reversed      (reversed),
+    .retrain       (retrain),
     .code          (code_out),
     .blank         (blank),
+    .range_margin  (range_margin),
     .range_wait    (range_wait),
     .gain_range    (loop_range),
     .hold          (agc_hold)
@@ -171,17 +182,26 @@ module sabagc_logic (
     .fine           (agc_fine),
     .decided        (decided),
     .decided_up     (decided_up),
+    .reversed       (reversed),
     .blank          (blank)
   );
 
   los_detect u_los_detect (
-    .clk       (clk250),
-    .rst_n     (reset_n),
-    .word_tick (word_tick),
-    .ready     (serving),
-    .code      (code_out),
-    .los_wait  (los_wait),
-    .los       (los)
+    .clk           (clk250),
+    .rst_n         (reset_n),
+    .word_tick     (word_tick),
+    .restart       (restart),
+    .counter_clear (counter_clear),
+    .serving       (serving),
+    .retraining    (retraining),
+    .timed_out     (agc_timeout),
+    .forced        (range_override_en || code_override_en),
+    .gain_range    (loop_range),
+    .code          (code_out),
+    .los_wait      (los_wait),
+    .los           (los),
+    .retrain       (retrain),
+    .retrain_count (retrain_count)
   );
 
   gearbox u_gearbox (
@@ -232,8 +252,9 @@ module sabagc_logic (
     end
   end
 
-  assign status = {range_out, shape_done, step, agc_fine, cal_fail_b, cal_fail_a, cal_finished, los,
-                   prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, trained};
+  assign status  = {range_out, shape_done, step, agc_fine, cal_fail_b, cal_fail_a, cal_finished, bias_done,
+                    prbs_lock, agc_timeout, agc_settled, cal_timeout, cal_fail, trained};
+  assign service = {retrain_count, 6'd0, retraining, los};
 
   regs u_regs (
     .clk               (clk250),
@@ -266,7 +287,9 @@ module sabagc_logic (
     .agc_limit         (agc_limit),
     .range_wait        (range_wait),
     .los_wait          (los_wait),
+    .range_margin      (range_margin),
     .status            (status),
+    .service           (service),
     .agc_code          (code_out),
     .gain_range        (range_out),
     .cal_trim_a        (cal_trim_a),

@@ -15,7 +15,11 @@ CODES = 256
 TRIMS = 64
 CM_TAU_NS = 3000.0           # coupling network, charged from zero at rst_n release
 ERROR_BIT = 3                # bit flipped in a word's first byte by an injected error
-RANGE_OFFSET_RATIO = 1.45    # the VGA's offset current in the high range over the low range's
+# The front-end offset at the slicers ahead of the DCOC, high range over low. The VGA's offset current rises
+# 1.45 times with the range legs, and pa1's bypass takes its degeneration from 76 ohm to about 17 ohm a leg,
+# which raises pa1's DC gain by (1 + 0.43) / (1 + 0.09) = 1.3 at its gm of 5.6 mS (tt). The DC gain counts
+# here, not the 1.4 to 2.1 dB that the bypass gives at 100 MHz.
+RANGE_OFFSET_RATIO = 1.9
 
 
 class PlantError(ValueError):
@@ -114,15 +118,16 @@ def swing_table(params, line_mvppd, gain_range=0):
     """S in mVppd at every code for one line swing and gain range, before the common-mode factor.
 
     Linear in code and in log(line swing) inside the table. Below its least line swing the lowest row
-    scales with the swing (the front end is linear there), and above its largest there is no figure.
-    The high range is the low range's table raised by range_step_db, interpolated in dB between codes.
+    scales with the swing (the front end is linear there), down to nothing at 0 mVppd, and above its
+    largest there is no figure. The high range is the low range's table raised by range_step_db,
+    interpolated in dB between codes.
     """
     codes = params["swing"]["codes"]
     lines = params["swing"]["line_mvppd"]
     scale = 10 ** (np.interp(np.arange(CODES), codes, params["swing"]["range_step_db"]) / 20) if gain_range else 1.0
     rows = [scale * np.interp(np.arange(CODES), codes, row) for row in params["swing"]["s_mvppd"]]
-    if line_mvppd <= 0:
-        raise PlantError(f"line swing {line_mvppd} mVppd must be positive")
+    if not line_mvppd >= 0:
+        raise PlantError(f"line swing {line_mvppd} mVppd must be 0 or more")
     if line_mvppd > lines[-1] * (1 + 1e-9):
         raise PlantError(f"line swing {line_mvppd} mVppd is above the plant's table ({lines[-1]} mVppd)")
     if line_mvppd <= lines[0]:
@@ -193,9 +198,25 @@ def hold_step(hold, peak, attack, droop):
     return max(peak, hold - droop)
 
 
+def crosstalk_table(params, gain_range=0):
+    """S in mVppd at every code that the aggressors alone leave at the slicer input.
+
+    The table's two lowest rows are measured with both aggressors running, so the line through them meets
+    0 mVppd of line swing at the crosstalk's share of S. That share is about a fifth of the 60 mVppd row
+    at every code of the typical plant, as crosstalk through the same gain should be.
+    """
+    lines = params["swing"]["line_mvppd"]
+    if len(lines) < 2:
+        raise PlantError("the swing table needs two line swings to give the crosstalk alone")
+    low, next_up = swing_table(params, lines[0], gain_range), swing_table(params, lines[1], gain_range)
+    return np.maximum(low - lines[0] * (next_up - low) / (lines[1] - lines[0]), 0.0)
+
+
 def envelope_for(params, line_mvppd):
-    """The envelope row of the line swing nearest in log."""
+    """The envelope row of the line swing nearest in log, the lowest row for no line swing."""
     lines = params["detector"]["envelope_line_mvppd"]
+    if line_mvppd <= lines[0]:
+        return params["detector"]["envelope"][0]
     nearest = min(range(len(lines)), key=lambda index: abs(math.log(lines[index] / line_mvppd)))
     return params["detector"]["envelope"][nearest]
 
@@ -257,11 +278,16 @@ def least_regulated_swing(params, gain_range=1):
 
 
 class Plant:
-    """The lane around the logic: step() takes the logic's outputs of one cycle and gives the next data and pd_high."""
+    """The lane around the logic: step() takes the logic's outputs of one cycle and gives the next data and pd_high.
+
+    With crosstalk set, the aggressors keep running below the table's least line swing: S runs from that
+    row down to the crosstalk alone at 0 mVppd, and the crosstalk's part of each bit at the slicers is
+    drawn at random within its own half swing, so it carries none of the victim's data.
+    """
 
     def __init__(self, params, line_mvppd=None, schedule=None, slicer_offset_mv=(0.0, 0.0),
                  front_offset_raw_mv=0.0, errors_at_words=(), garbage=False, seed=1, cm_tau_ns=CM_TAU_NS,
-                 range_offset_ratio=RANGE_OFFSET_RATIO):
+                 range_offset_ratio=RANGE_OFFSET_RATIO, crosstalk=False):
         check(params)
         if (line_mvppd is None) == (schedule is None):
             raise PlantError("give either a line swing or a schedule")
@@ -269,8 +295,18 @@ class Plant:
         self.schedule = sorted((int(word), float(line)) for word, line in (schedule or [(0, line_mvppd)]))
         if self.schedule[0][0] != 0:
             raise PlantError("a schedule starts at word 0")
-        self._tables = {line: [swing_table(params, line, gain_range).tolist() for gain_range in (0, 1)]
-                        for _, line in self.schedule}
+        self.crosstalk = bool(crosstalk)
+        least = params["swing"]["line_mvppd"][0]
+        self._tables, self._crosstalk = {}, {}
+        for _, line in self.schedule:
+            tables = [swing_table(params, line, gain_range) for gain_range in (0, 1)]
+            alone = [np.zeros(CODES)] * 2
+            if self.crosstalk and line < least:
+                alone = [crosstalk_table(params, gain_range) for gain_range in (0, 1)]
+                tables = [share + (swing_table(params, least, gain_range) - share) * line / least
+                          for share, gain_range in zip(alone, (0, 1))]
+            self._tables[line] = [table.tolist() for table in tables]
+            self._crosstalk[line] = [share.tolist() for share in alone]
 
         detector = params["detector"]
         self.flip = hold_threshold(params)
@@ -298,6 +334,7 @@ class Plant:
         self.garbage_from = None if garbage is False else (0 if garbage is True else int(garbage))
         self._rng = np.random.default_rng(seed)
         self._normals = []
+        self._uniforms = []
         self._random_bytes = []
 
         self.cycle = -1
@@ -313,12 +350,18 @@ class Plant:
         self._segment = index
         self.line_mvppd = self.schedule[index][1]
         self._table = self._tables[self.line_mvppd]
+        self._alone = self._crosstalk[self.line_mvppd]
         self._envelope = envelope_for(self.params, self.line_mvppd)
 
     def _normal(self):
         if not self._normals:
             self._normals = self._rng.standard_normal(4096).tolist()
         return self._normals.pop()
+
+    def _uniform(self):
+        if not self._uniforms:
+            self._uniforms = self._rng.uniform(-0.5, 0.5, 4096).tolist()
+        return self._uniforms.pop()
 
     def _random_byte(self):
         if not self._random_bytes:
@@ -385,7 +428,8 @@ class Plant:
         self.pd_high = 1 if self.h > self.flip else 0
 
         # slicer decisions: pa2's mute output in mute, and in use each bit at +S/2 or -S/2 on the offset
-        # left by the DCOC, against each slicer's trimmed threshold
+        # left by the DCOC, against each slicer's trimmed threshold. Crosstalk alone below the table
+        # takes its share of S out of the victim's bits and adds it at random.
         threshold_a = self._thresholds[0][trim_a]
         threshold_b = self._thresholds[1][trim_b]
         if pa_mute:
@@ -397,10 +441,13 @@ class Plant:
         elif self.garbage_from is not None and word >= self.garbage_from:
             data = self._random_byte()
         else:
-            half = self.swing(agc_code) / 2
+            alone = self._alone[self.gain_range][agc_code] * self.cm_factor()
+            half = (self.swing(agc_code) - alone) / 2
             data = 0
             for bit, value in enumerate(self._bits[index]):
                 level = offset + (half if value else -half) + self.noise * self._normal()
+                if alone:
+                    level += alone * self._uniform()
                 if level > (threshold_b if bit & 1 else threshold_a):
                     data |= 1 << bit
             if not age & 1 and word in self.errors_at_words:

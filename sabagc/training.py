@@ -22,18 +22,28 @@ TOPLEVEL = "tb_logic"
 # the typical plant that the logic bench runs on
 TYPICAL_PLANT = ROOT / "tests/cases/plant_tt.toml"
 
+# RANGE_MARGIN's reset value in codes, which the model turns into dB at each corner
+RANGE_MARGIN = 58
+
 REGISTERS = {
     "control": 0x00, "code_override": 0x01, "trim_override": 0x02, "bias_wait": 0x03, "agc_start": 0x04,
     "agc_period": 0x05, "agc_step": 0x06, "agc_settle": 0x07, "cal_limit": 0x08, "agc_limit": 0x09,
-    "shape_override": 0x0A, "range_wait": 0x0B, "los_wait": 0x0C, "status": 0x10, "agc_code": 0x11, "cal_trims": 0x12, "settle_words": 0x13,
-    "errors": 0x14, "bits_low": 0x15, "bits_high": 0x16, "rc_shape": 0x17,
+    "shape_override": 0x0A, "range_wait": 0x0B, "los_wait": 0x0C, "range_margin": 0x0D, "status": 0x10,
+    "agc_code": 0x11, "cal_trims": 0x12, "settle_words": 0x13, "errors": 0x14, "bits_low": 0x15, "bits_high": 0x16,
+    "rc_shape": 0x17, "service": 0x18,
 }
 RESTART, COUNTER_CLEAR, CODE_OVERRIDE, TRIM_OVERRIDE, SHAPE_OVERRIDE, RANGE_OVERRIDE = 1, 2, 4, 8, 16, 32
 RANGE_FORCED_HIGH = 1 << 8   # CODE_OVERRIDE bit
-# STATUS bits
-LOS = 1 << 6
+# STATUS bits and fields
+BIAS_DONE = 1 << 6
+STEP_SHIFT = 11
+FAULT_STEP = 4
 SHAPE_DONE = 1 << 14
 GAIN_RANGE = 1 << 15
+# SERVICE bits and fields
+LOS = 1 << 0
+RETRAINING = 1 << 1
+RETRAIN_SHIFT = 8
 
 # fields of the testbench's packed lane vector: (lowest bit, width)
 LANE_FIELDS = {
@@ -66,6 +76,7 @@ class Case:
     cm_tau_ns: float = plant_module.CM_TAU_NS
     rc_high: list | None = None              # the replica's rc_high at shape codes 0 to 3, over the plant's table
     range_offset_ratio: float = plant_module.RANGE_OFFSET_RATIO
+    crosstalk: bool = False                  # aggressors keep running below the table's least line swing
     # Register writes land in the first words of the bias wait, because the registers are held in
     # reset with the rest of the logic until rst_n is released.
     registers: dict = field(default_factory=dict)

@@ -3,17 +3,17 @@ import math
 import pytest
 
 from sabagc import plant as plant_module
-from sabagc.plant import (Plant, PlantError, expected_shape, expected_trim, hold_threshold, least_regulated_swing,
-                          load, regulated_swing, swing_table)
+from sabagc.plant import (Plant, PlantError, crosstalk_table, envelope_for, expected_shape, expected_trim,
+                          hold_threshold, least_regulated_swing, load, regulated_swing, swing_table)
 
 CODES = list(range(0, 256, 8)) + [255]
 
 
-def params(noise=0.0, envelope=None):
+def params(noise=0.0, envelope=None, doubled=2.0):
     low = [600.0 - 2.0 * code for code in CODES]
     return {
         "corner": "tt",
-        "swing": {"codes": CODES, "line_mvppd": [60.0, 120.0], "s_mvppd": [low, [2 * v for v in low]],
+        "swing": {"codes": CODES, "line_mvppd": [60.0, 120.0], "s_mvppd": [low, [doubled * v for v in low]],
                   "range_step_db": [6.0] * len(CODES)},
         "detector": {"flip_mvppd": 300.0, "attack_ns": 2.0, "droop_mvppd_per_ns": 1.5, "small_signal_ns": 20.0,
                      "envelope_line_mvppd": [60.0, 120.0], "envelope": [envelope or [1.0] * 127] * 2},
@@ -51,6 +51,62 @@ def test_swing_below_the_table_scales_and_above_fails():
         swing_table(params(), 130.0)
 
 
+def test_no_line_swing_leaves_nothing_and_a_negative_one_fails():
+    assert list(swing_table(params(), 0.0)) == [0.0] * 256
+    with pytest.raises(PlantError, match="0 or more"):
+        swing_table(params(), -1.0)
+    with pytest.raises(PlantError, match="0 or more"):
+        swing_table(params(), math.nan)
+    assert envelope_for(params(envelope=[0.5] * 126 + [1.0]), 0.0)[0] == 0.5
+
+
+# crosstalk alone
+
+def test_crosstalk_is_where_the_two_lowest_rows_meet_no_line_swing():
+    # 120 mVppd gives 1.8 times the 60 mVppd row, so a fifth of that row is crosstalk
+    assert crosstalk_table(params(doubled=1.8))[100] == pytest.approx(80.0)
+    assert crosstalk_table(params(doubled=1.8), gain_range=1)[100] == pytest.approx(80.0 * 10 ** 0.3)
+    assert max(crosstalk_table(params())) == pytest.approx(0.0)
+    # a row that more than doubles would put the line below zero, which is taken as none
+    assert max(crosstalk_table(params(doubled=2.5))) == 0.0
+
+
+def test_crosstalk_alone_below_the_table_and_nothing_without_it():
+    alone = Plant(params(doubled=1.8), line_mvppd=0.0, crosstalk=True, cm_tau_ns=1e-3)
+    half = Plant(params(doubled=1.8), line_mvppd=30.0, crosstalk=True, cm_tau_ns=1e-3)
+    dark = Plant(params(doubled=1.8), line_mvppd=0.0, cm_tau_ns=1e-3)
+    for plant in (alone, half, dark):
+        released(plant)
+    assert alone.swing(100) == pytest.approx(80.0)
+    assert half.swing(100) == pytest.approx(80.0 + 320.0 / 2)
+    assert dark.swing(100) == 0.0
+    # the table itself is untouched by crosstalk
+    full = Plant(params(doubled=1.8), line_mvppd=60.0, crosstalk=True, cm_tau_ns=1e-3)
+    released(full)
+    assert full.swing(100) == pytest.approx(400.0)
+
+
+def test_crosstalk_alone_carries_no_data():
+    sent = in_use_bits(Plant(params(), line_mvppd=60.0, cm_tau_ns=1e-3), 100, cycles=200)
+    # at 30 mVppd the victim's bits lie 80 mV either side, and the crosstalk reaches 40 mV
+    half = in_use_bits(Plant(params(doubled=1.8), line_mvppd=30.0, crosstalk=True, cm_tau_ns=1e-3), 100, cycles=200)
+    assert half == sent
+    alone = in_use_bits(Plant(params(doubled=1.8), line_mvppd=0.0, crosstalk=True, cm_tau_ns=1e-3), 100, cycles=200)
+    wrong = sum(a != b for row, want in zip(alone, sent) for a, b in zip(row, want))
+    ones = sum(map(sum, alone))
+    assert 650 < wrong < 950 and 650 < ones < 950
+    # nothing at all leaves every bit on the thresholds' high side, noise free
+    assert in_use_bits(Plant(params(), line_mvppd=0.0, cm_tau_ns=1e-3), 100) == [[1] * 8] * 40
+
+
+def test_detector_without_a_line_sees_the_offset_left_by_the_dcoc():
+    plant = Plant(params(), line_mvppd=0.0, front_offset_raw_mv=220.0, cm_tau_ns=1e-3)
+    tau_cycles = 1e6 / (2 * math.pi * 111.0) / 4.0
+    released(plant, 100, cycles=round(30 * tau_cycles))
+    assert plant.h == pytest.approx(20.0, rel=1e-3)
+    assert plant.pd_high == 0
+
+
 def test_least_regulated_swing():
     # S(0) is 600 mVppd at 60 mVppd and scales below it, and the high range adds 6 dB
     assert least_regulated_swing(params(), gain_range=0) == pytest.approx(30.0, rel=1e-6)
@@ -82,7 +138,7 @@ def test_plant_follows_the_logic_range():
 
 def test_range_steps_the_front_offset_and_the_dcoc_settles_it():
     tau_cycles = 1e6 / (2 * math.pi * 111.0) / 4.0
-    plant = Plant(params(), line_mvppd=60.0, front_offset_raw_mv=220.0)
+    plant = Plant(params(), line_mvppd=60.0, front_offset_raw_mv=220.0, range_offset_ratio=1.45)
     released(plant, cycles=round(30 * tau_cycles))
     assert plant.offset_mv == pytest.approx(10.0, rel=1e-4)
     # 319 mV raw in the high range against 210 mV of correction, then 319/22 once settled
@@ -99,6 +155,20 @@ def test_range_steps_the_front_offset_and_the_dcoc_settles_it():
     released(plant, cycles=round(30 * tau_cycles))
     plant.step(100, 32, 32, 0, 1, gain_range=1)
     assert plant.offset_mv == pytest.approx(10.0, rel=1e-4)
+
+
+def test_range_step_back_and_the_default_ratio():
+    # 418 mV raw in the high range at the default ratio of 1.9; back in the low range the correction of
+    # 418/22 x 21 leaves 220 - 399 mV, the same step the other way
+    tau_cycles = 1e6 / (2 * math.pi * 111.0) / 4.0
+    plant = Plant(params(), line_mvppd=60.0, front_offset_raw_mv=220.0)
+    released(plant, cycles=round(30 * tau_cycles))
+    plant.step(100, 32, 32, 0, 1, gain_range=1)
+    assert plant.raw_offset == pytest.approx(418.0)
+    for _ in range(round(30 * tau_cycles)):
+        plant.step(100, 32, 32, 0, 1, gain_range=1)
+    plant.step(100, 32, 32, 0, 1, gain_range=0)
+    assert plant.offset_mv == pytest.approx(10.0 - 189.0 * math.exp(-1 / tau_cycles), rel=1e-3)
 
 
 @pytest.mark.parametrize("value, message", [

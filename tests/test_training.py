@@ -22,6 +22,18 @@ def test_lane_fields_tile_the_testbench_vector():
     assert all(outputs[name] == size for name, (_, size) in training.LANE_FIELDS.items())
 
 
+def test_range_margin_is_the_register_reset_value():
+    text = (training.RTL / "regs.sv").read_text()
+    assert int(re.search(r"range_margin\s*<=\s*8'd(\d+);", text)[1]) == training.RANGE_MARGIN
+
+
+def test_register_addresses_match_the_map():
+    text = (training.RTL / "regs.sv").read_text()
+    found = {name.lower(): int(address, 16)
+             for name, address in re.findall(r"localparam logic \[4:0\] (\w+)\s*= 5'h([0-9A-F]+);", text)}
+    assert found == training.REGISTERS
+
+
 def test_logic_outputs_are_read_from_the_top():
     ports = dict(training.logic_outputs())
     assert ports["agc_code"] == 8 and ports["word"] == 16 and ports["trim_b"] == 6 and ports["ready"] == 1

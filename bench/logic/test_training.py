@@ -16,7 +16,8 @@ from sabagc.training import LANE_FIELDS, REGISTERS, gearbox_latency, with_replic
 RESET_WORDS = 8
 FIRST_WRITE_WORD = 4         # the logic leaves reset two cycles after rst_n
 KEPT_WORDS = 256             # words kept for the gearbox check
-READ_BACK = ("status", "agc_code", "cal_trims", "settle_words", "errors", "bits_low", "bits_high", "rc_shape")
+READ_BACK = ("status", "service", "agc_code", "cal_trims", "settle_words", "errors", "bits_low", "bits_high", "rc_shape",
+             "agc_period", "agc_settle", "agc_limit", "range_wait", "los_wait", "range_margin")
 FLAGS = ("pa_mute", "ready", "cal_fail", "cal_timeout", "agc_settled", "agc_timeout", "prbs_lock")
 FAILED = ("cal_fail", "cal_timeout", "agc_timeout")
 FLAG_SHIFT = LANE_FIELDS["pa_mute"][0]
@@ -32,7 +33,8 @@ async def run_case(tb, params, case):
     plant = Plant(with_replica(params, case["rc_high"]), line_mvppd=case["line_mvppd"], schedule=case["schedule"],
                   slicer_offset_mv=case["slicer_offset_mv"], front_offset_raw_mv=case["front_offset_raw_mv"],
                   errors_at_words=case["errors_at_words"], garbage=case["garbage"], seed=case["seed"],
-                  cm_tau_ns=case["cm_tau_ns"], range_offset_ratio=case["range_offset_ratio"])
+                  cm_tau_ns=case["cm_tau_ns"], range_offset_ratio=case["range_offset_ratio"],
+                  crosstalk=case["crosstalk"])
     wake = RisingEdge(tb.phase)
     lane, first, second = tb.lane, tb.first, tb.second
 
