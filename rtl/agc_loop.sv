@@ -7,7 +7,8 @@
 // Every step is pipelined to a few gate delays: the majority and the period end are registered a cycle
 // ahead, the step goes through the accumulator in three cycles (low half, high half, saturation) and the
 // settling window in three more, so agc_code follows a decision by three cycles and settled by six.
-// Update periods below 4 words are taken as 4, and the blanking is held at half the period at most.
+// Update periods below 4 words are taken as 4, the blanking is held at half the period at most, and a
+// settling window below 2 fine updates is taken as 2.
 `default_nettype none
 
 module agc_loop (
@@ -44,6 +45,7 @@ module agc_loop (
 
   logic [7:0]  period, coarse_in_use, fine_in_use;
   logic [6:0]  half_period;
+  logic [3:0]  window_in_use;
   logic        update, to_fine, to_coarse, window_end;
 
   // accumulator pipeline
@@ -86,11 +88,14 @@ module agc_loop (
       fine_in_use   <= 8'd81;
       half_period   <= 7'd16;
       blank         <= 8'd16;
+      window_in_use <= 4'd4;
     end else begin
       coarse_in_use <= coarse_period < 8'd4 ? 8'd4 : coarse_period;
       fine_in_use   <= fine_period < 8'd4 ? 8'd4 : fine_period;
       half_period   <= period[7:1];
       blank         <= blank_words > {1'b0, half_period} ? {1'b0, half_period} : blank_words;
+      // a window of one update holds a single decision, so it could never show both
+      window_in_use <= settle_updates < 4'd2 ? 4'd2 : settle_updates;
     end
   end
 
@@ -178,7 +183,7 @@ module agc_loop (
       majority   <= {highs, 1'b0} > {1'b0, looks};
       period_due <= words + 8'd1 >= period;
       run_due    <= run_length + 4'd1 >= run_limit;
-      window_due <= window_updates + 4'd1 >= settle_updates;
+      window_due <= window_updates + 4'd1 >= window_in_use;
 
       // decision
       open_pending  <= 1'b0;

@@ -87,6 +87,16 @@ def gain_at(table, code):
     return float(np.interp(code, codes, [table[key] for key in codes]))
 
 
+def range_margin_db(table, margin=training.RANGE_MARGIN):
+    """The low range's gain at code 0 over its gain at RANGE_MARGIN (dB), the margin that training keeps."""
+    if not 0 < margin < 256:
+        raise ModelError(f"a range margin of {margin} codes lies outside the code range")
+    drop = gain_at(table, 0) - gain_at(table, margin)
+    if not drop > 0:
+        raise ModelError(f"the gain does not fall from code 0 to code {margin}")
+    return drop
+
+
 def code_for_gain(table, target_db):
     """The code, 0 to 255, whose interpolated gain is nearest the target (gain falls with code)."""
     codes = np.arange(256)
@@ -332,7 +342,7 @@ class Model:
             "front": {"offset_limit_mv": offset_limit_mv()},
             "rccal": {"high": [int(highs[code] >= rccal.HALF) for code in sorted(highs)]},
         }
-        figures |= {"gain_code0_db": gains[0], "gain_code0_hi_db": gains_hi[0],
+        figures |= {"gain_code0_db": gains[0], "gain_code0_hi_db": gains_hi[0], "range_margin_db": range_margin_db(gains),
                     "range_step_code0_db": gains_hi[0] - gains[0], "range_step_code255_db": gains_hi[255] - gains[255]}
         figures |= {"shape_code": corner.shape, "reference_code": reference,
                     "hold_v_per_vppd": detected["hold_v_per_vppd"],

@@ -53,6 +53,7 @@ BLANK_WRITTEN = SETTLE_FIELDS | 255
 BLANK_FINE = SETTLE_FIELDS | FINE_PERIOD - 1
 BLANK_COARSE = SETTLE_FIELDS | COARSE_PERIOD - 1
 NEAR_LIMIT_WAIT = 8000                            # RANGE_WAIT written near AGC_LIMIT
+WINDOW_WRITTEN = 12 << 12 | 16                    # a settling window of 0 fine updates, run and blanking default
 
 LOS_MARGIN = 8               # words from the code reaching its end to los, beyond LOS_WAIT
 LOS_DROP, LOS_BACK, LOS_END = 8000, 15000, 17500
@@ -487,6 +488,8 @@ def typical_cases(info):
         Case(name="loss_of_signal", schedule=[(0, 300.0), (LOS_DROP, LOS_LINE), (LOS_BACK, 300.0)],
              max_words=LOS_END, after_ready_words=None),
         Case(name="blanking_held", line_mvppd=300.0, registers={"agc_settle": BLANK_WRITTEN}),
+        Case(name="periods_held", line_mvppd=300.0, registers={"agc_period": 0}),
+        Case(name="window_held", line_mvppd=300.0, registers={"agc_settle": WINDOW_WRITTEN}),
         Case(name="cal_fail_low", line_mvppd=300.0, slicer_offset_mv=(beyond_low, 0.0)),
         Case(name="cal_fail_high", line_mvppd=300.0, slicer_offset_mv=(0.0, beyond_high)),
         Case(name="unequal_offsets", line_mvppd=60.0, slicer_offset_mv=(12.0, -9.0)),
@@ -581,6 +584,13 @@ def check_typical(info, cases, results, checks):
                 + [(held.registers.get("agc_code") not in (None, 0), "the code ran to 0"),
                    read_back(held, "agc_settle", BLANK_WRITTEN)])
     checks.figure("blanking_held_settle_words", held.settle_words)
+
+    # update periods written as 0 run at 4 words, and a settling window of 0 runs as 2 updates
+    for name, register, written in (("periods_held", "agc_period", 0), ("window_held", "agc_settle", WINDOW_WRITTEN)):
+        result = results[name]
+        checks.case(name, trained(info, result, 300.0, limit=AGC_LIMIT) + searched(info, cases[name], result)
+                    + [read_back(result, register, written)])
+        checks.figure(f"{name}_settle_words", result.settle_words)
 
     # steps that cannot succeed; a time-out with the code pinned raises los
     below = results["below_range"]
