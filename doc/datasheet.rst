@@ -211,7 +211,7 @@ rst_n.
      - out
      - 1
      - Gain range, 1 for the high range. 0 from reset and after a restart,
-       raised during training only
+       raised during training, and switched by a retrain in service
    * - trim_a[5:0], trim_b[5:0]
      - out
      - 6 + 6
@@ -252,7 +252,8 @@ rst_n.
    * - ready
      - out
      - 1
-     - Lane trained and tracking (sequencer in READY)
+     - Lane trained and tracking (sequencer in READY). Falls during a
+       retrain
    * - cal_fail
      - out
      - 1
@@ -276,8 +277,9 @@ rst_n.
    * - los
      - out
      - 1
-     - Loss of signal, agc_code has sat at 0 or 255 for LOS_WAIT words while
-       ready
+     - Loss of signal: agc_code has sat for LOS_WAIT words at an end that
+       the other range cannot lift, or at either end during a retrain, or
+       training timed out with the code at an end (Retrain and loss of signal)
 
 The lane's ``c0`` to ``c7`` take agc_code[0] to agc_code[7], ``ta0`` to
 ``ta5`` and ``tb0`` to ``tb5`` take trim_a and trim_b bit for bit, ``sh0``
@@ -316,7 +318,8 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      -
      - RW
      - [1]
-     - counter clear (ERRORS, BITS), self-clearing, reads 0
+     - counter clear (ERRORS, BITS, the retrain count), self-clearing,
+       reads 0
      - 0
    * -
      -
@@ -382,14 +385,14 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - AGC_PERIOD
      - RW
      - [7:0]
-     - coarse update period in words
+     - coarse update period in words, 4 in use when less is written
      - 32
    * -
      -
      - RW
      - [15:8]
-     - fine update period in words
-     - 80 (0x5020)
+     - fine update period in words, 4 in use when less is written
+     - 81 (0x5120)
    * - 0x06
      - AGC_STEP
      - RW
@@ -406,14 +409,15 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - AGC_SETTLE
      - RW
      - [7:0]
-     - blanking after an update, in words (half the update period when
-       written at or above it)
+     - blanking after an update, in words. The blanking in use is the
+       smaller of this and half the update period, coarse and fine
+       separately
      - 16
    * -
      -
      - RW
      - [11:8]
-     - settling window, in fine updates
+     - settling window, in fine updates, 2 in use when less is written
      - 4
    * -
      -
@@ -431,7 +435,8 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - AGC_LIMIT
      - RW
      - [15:0]
-     - training time-out in words
+     - training time-out in words. Training, and each retrain, ends in
+       agc_timeout after AGC_LIMIT + RANGE_WAIT words, saturating at 65535
      - 8192 (0x2000)
    * - 0x0A
      - SHAPE_OVERRIDE
@@ -443,14 +448,21 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - RANGE_WAIT
      - RW
      - [15:0]
-     - words that the loop is held after the range rises
+     - words that the loop is held after a range change, in training or
+       a retrain
      - 1536 (0x0600)
    * - 0x0C
      - LOS_WAIT
      - RW
      - [15:0]
-     - words at an end of the code range before los rises
+     - words at an end of the code range before a retrain or los
      - 1024 (0x0400)
+   * - 0x0D
+     - RANGE_MARGIN
+     - RW
+     - [7:0]
+     - codes from code 0 within which training takes the high range
+     - 48 (0x0030)
    * - 0x10
      - STATUS
      - R
@@ -479,7 +491,7 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - SETTLE_WORDS
      - R
      - [15:0]
-     - words of training until agc_settled
+     - words of the last training or retrain until agc_settled
      - 0
    * - 0x14
      - ERRORS
@@ -506,11 +518,79 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - shaping code found by the search (not the override), the code on
        trial while STATUS[14] is low
      - 3 (0x0003)
+   * - 0x18
+     - SERVICE
+     - R
+     - [0]
+     - los
+     - 0
+   * -
+     -
+     - R
+     - [1]
+     - retrain under way
+     - 0
+   * -
+     -
+     - R
+     - [15:8]
+     - retrains since reset or the last counter clear, saturating at 255
+     - 0
 
 The reset column gives each field's reset value. Where a register does not
 reset to 0, its last field also gives the whole register's value in
 parentheses. The bit counter is live, so read BITS_HIGH,
 BITS_LOW and BITS_HIGH again, and repeat if the high half changed.
+
+Every register reads back what was written. Where a value would starve a
+decision or outlast the time-out, the logic uses a clamped value in its place
+(the Field column), and the table below gives the range in which the
+training row holds with every other register at its reset value. The
+training row was checked at the reset values, and the clamps and the ranges'
+ends in the logic bench (Lane logic, Logic bench).
+
+.. list-table:: Register ranges for training
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Field
+     - Range
+     - Note
+   * - AGC_PERIOD, each period
+     - 4 to 255 words
+     - below 4 is used as 4
+   * - AGC_SETTLE[7:0], blanking
+     - 16 words up to half the period
+     - must cover the detector's droop after a coarse step. More than
+       half the period is used as half
+   * - AGC_SETTLE[11:8], settling window
+     - 2 to 15 fine updates
+     - below 2 is used as 2
+   * - AGC_LIMIT
+     - 4096 to 65535 - RANGE_WAIT words
+     - the sum saturates at 65535, and the word count with it
+   * - RANGE_WAIT
+     - 1025 words (five DCOC time constants at 97 kHz) to 65535 - AGC_LIMIT
+     - shorter lets the range's offset step steer the first decisions
+   * - RANGE_MARGIN
+     - 0 to 255 codes
+     - 0 turns the margin off, leaving the rail at code 0
+   * - LOS_WAIT
+     - 82 to 65535 words
+     - a settled code that dithers onto an end sits there for one fine
+       period at a time, so a shorter pin time can retrain a good line
+
+The registers that moved in this revision, and why:
+
+* STATUS[6] is bias_done again, as first published. It carried los for a
+  while, and a host that read it as bias_done took a lost line for a
+  finished bias wait.
+* los, a retrain-under-way bit and the retrain count are in SERVICE
+  (0x18), a new read-only register, so no published bit changes meaning.
+* RANGE_MARGIN (0x0D) is new, for the range margin of training.
+* The fine period's reset value is 81 words, up from 80, so that a fine
+  decision counts exactly one PRBS7 repeat (127 cycles) with the default
+  blanking.
 
 .. list-table:: STATUS (0x10)
    :header-rows: 1
@@ -538,8 +618,8 @@ BITS_LOW and BITS_HIGH again, and repeat if the high half changed.
      - prbs_lock
      - PRBS7 checker locked
    * - 6
-     - los
-     - loss of signal, agc_code at 0 or 255 for LOS_WAIT words while ready
+     - bias_done
+     - the bias wait is over (the step is past BIAS)
    * - 7
      - calibration finished
      - the trim search has ended, with or without a failure
@@ -1746,16 +1826,20 @@ where the table says "not given" the change is a sizing of our own.
      - None
      - A high range (range_hi) with a leg of 0.6 of every VGA tail, A and B
        alike, and a bypass of pa1's degeneration, raised by the logic during
-       training when the code rails at 0
+       training when the low range would settle within RANGE_MARGIN of code
+       0, and switched by a retrain in service
      - With low poly resistance code 0's gain follows the VGA's loads,
        because its A tail comes from M4 at full gate drive. Without the range
        ss_low_rc never reached ready at 60 mVppd. The legs stop at 0.6 for the
        first cell's headroom at ss_hot (Design notes, Gain range)
    * - Loss of signal
      - None
-     - los from the code held at either end for LOS_WAIT words in service
+     - A code pinned in service first retrains once in the other range, and
+       los rises only when that range cannot lift it either, or when
+       training times out at an end
      - A module must know when its optical input has gone, and the loop
-       alone then rails with ready still set
+       alone then rails with ready still set. A line that a range change can
+       still regulate must not be reported lost
    * - Bandwidth
      - About 7 GHz, constant over the gain (Section V)
      - 1.52 GHz least in the low range and
@@ -2028,7 +2112,7 @@ A word clock is two clk250 cycles, 8 ns.
      - BIAS_WAIT, 4096 words (32.8 us). The DCOC settles in closed loop at
        the start code while the coupling network charges
      - none
-     - STATUS[13:11] leaves 0
+     - bias_done (STATUS[6]), and STATUS[13:11] leaves 0
    * - shaping search, beside BIAS
      - low
      - Codes 3, 2, 1 and 0 in turn, 27 cycles a code, at most 108 cycles
@@ -2044,15 +2128,16 @@ A word clock is two clk250 cycles, 8 ns.
    * - TRAIN
      - low
      - Until agc_settled. The worst of 40 swings from 60 to 800 mVppd is
-       1283 to 1348
-       words over the locked corners (model with the RTL, CI run). A rise of
-       the range adds RANGE_WAIT and a second search
-     - AGC_LIMIT, 8192 words
-     - agc_timeout
+       1295 to 1360 words over the locked corners (model bench at each
+       corner, commit 9a23c31). A range change adds RANGE_WAIT and a second
+       search. A retrain from READY runs this step again
+     - AGC_LIMIT + RANGE_WAIT, 9728 words
+     - agc_timeout, and los when the code is at an end
    * - READY
      - low
-     - The loop keeps tracking with the range held, the PRBS7 checker runs
-       and los watches the code
+     - The loop keeps tracking, the PRBS7 checker runs and the pin timer
+       watches the code. A pin that the other range can lift starts a
+       retrain
      - none
      - ready, los
    * - FAULT
@@ -2083,47 +2168,113 @@ turned. The wait scales with the blanking in use.
 Gain range
 ~~~~~~~~~~
 
-gain_range is low after reset and after every restart. The logic raises it
-during training only, when the loop asks for more gain while agc_code is
-already at 0. The loop is then held at the start code for RANGE_WAIT words
-(1536 words, 12.3 us, by default) while the DCOC takes out the step in the
-VGA's offset current, which rises about 1.45 times in the high range. After
-the wait the coarse search starts again, with the same wait before its first
-decision. The DCOC's closed-loop corner, the highest over the codes, is 97
-to 171 kHz over the corners in both ranges (front_ac, extracted VGA, Block
-interfaces, Gain range), and five time constants at 97 kHz take 8.2 us.
+gain_range is low after reset and after every restart. In the first
+training the logic raises it in two cases. When the coarse search first
+reverses in the low range with the code below RANGE_MARGIN (48 codes by
+default), the low range would settle within the margin of code 0. When the
+loop asks for more gain with agc_code already at 0, the low range cannot
+reach the line at all. Either way the loop is then held at the start code
+for RANGE_WAIT words (1536 words, 12.3 us, by default) while the DCOC takes
+out the step that the range puts in the front-end offset, and the coarse
+search starts again, with the same wait before its first decision. The
+DCOC's closed-loop corner, the highest over the codes, is 97 to 171 kHz
+over the corners in both ranges (front_ac, extracted VGA, Block interfaces,
+Gain range), and five time constants at 97 kHz take 8.2 us.
 
-The range rises at most once in a training and holds in service whatever
-the code does, because a change there would step the offset at the slicers
-by more than half the eye until the DCOC caught up. A swing below what code 0
-of the high range brings to the flip point still rails at code 0 and ends in
-agc_timeout, with gain_range set.
+With the default grid from code 128 (steps of 8 codes) the range rises for
+a line whose low range would settle below code 48. In dB of the low range's
+gain at 100 MHz the default margin is:
 
-The high range adds about 4 to 5 dB at code 0 over the locked corners and
-less toward code 255. The model's figures for each corner are under Gain
-range and regulation.
+.. list-table:: RANGE_MARGIN of 48 codes in dB (range_margin_db, model bench, commit 9a23c31, extracted VGA)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
 
-Loss of signal
-~~~~~~~~~~~~~~
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_low_rc
+   * - Gain at code 0 over code 48, low range (dB)
+     - 4.51
+     - 3.51
+     - 5.80
+     - 5.11
+     - 5.08
+   * - 60 mVppd code and range
+     - 56, low
+     - 70, low
+     - 54, low
+     - 50, low
+     - 30, high
 
-Once the lane is ready, los rises when agc_code has sat at 0 or at 255 for
-LOS_WAIT words (1024 words, 8.2 us, by default). It falls as soon as the code
-leaves that end, and at a restart. A swing that drops in service first walks
-the code to its end, so los follows the drop by that walk plus LOS_WAIT.
+The margin is 3.5 to 5.8 dB over the locked corners. A margin of 6 dB (code 58)
+was tried first and is not the default, because it sent the specification's
+60 mVppd into the high range at tt, ss_cold and ff_cold, where the model's
+eye at tt fell to 16.3 % of S (Known limits).
+
+The range rises at most once in a training. A swing below what code 0 of the
+high range brings to the flip point still rails at code 0 and ends in
+agc_timeout, with gain_range set and los raised. The high range adds about
+4 to 5 dB at code 0 over the locked corners and less toward code 255. The
+model's figures for each corner are under Gain range and regulation.
+
+Retrain and loss of signal
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In READY the logic watches how long agc_code sits at an end. After LOS_WAIT
+words there (1024 words, 8.2 us, by default) it acts on the end and the
+range:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Code
+     - Range
+     - Then
+   * - 0
+     - low
+     - one retrain in the high range
+   * - 255
+     - high
+     - one retrain in the low range
+   * - 0
+     - high
+     - los rises
+   * - 255
+     - low
+     - los rises
+
+A retrain sends the sequencer back to TRAIN. ready falls, the PRBS7 checker
+stops, the range switches, the loop waits RANGE_WAIT words and searches from
+the start code, and ready rises again once it settles. SERVICE[1] is high
+meanwhile, and SERVICE[15:8] counts the retrains. During a retrain the range
+is fixed, and a code that sits at either end for LOS_WAIT words raises los.
+A retrain that does not settle within AGC_LIMIT + RANGE_WAIT ends in FAULT
+with agc_timeout. The logic never retrains twice for one pin.
+
+los also rises in FAULT when training or a retrain timed out with the code
+at 0 or 255, and then holds until a restart. In READY and during a retrain
+los falls as soon as the code leaves the end. los is a port and SERVICE[0].
 
 For the module, los means that the optical input is lost or lies far outside
 60 to 800 mVppd. The host should treat the lane's data as invalid while los
-is set. The loop keeps tracking, so a signal that comes back within the range
-in use pulls the code off the end and los falls. Once light is back, a
-restart (CONTROL[0]) trains the lane again from the bias wait, range and
-calibration included.
+is set. A good line never raises los. A line that fades or steps across the
+range boundary costs one retrain, during which ready is low for about 2300
+to 3000 words (18 to 24 us), and comes back without a restart. Once light
+is back after a loss in FAULT, a restart (CONTROL[0]) trains the lane again
+from the bias wait, range and calibration included.
 
-Note that ready and prbs_lock can stay at 1 while los is set, because S at
-the rail may still be large enough to decide correctly. In the logic bench's
-loss_of_signal case (RTL on the typical plant, 300 mVppd dropping to 15
-mVppd in service) S at code 0 was still about 150 mVppd, ready and lock held
-with no errors, and los rose 1026 words after the code pinned at 0. The flag
-to watch is therefore los, not ready.
+Some cases from the logic bench (RTL on the behavioural plants, commit
+9a23c31). A line trained at code 58 of the low range and faded by 8.1 dB
+retrained in the high range and was ready again 2313 words later with no
+error and no los. On the ss_low_rc plant, whose low range reaches only 69.7
+mVppd, a step from 800 to 60 mVppd retrained the same way and settled again
+4979 words after the step. A loss from 300 mVppd to crosstalk alone retrained
+2438 words after the drop, raised los 5515 words after it and stopped in
+FAULT with los held. A loss during the first training raised los a word
+after agc_timeout.
 
 Overrides
 ~~~~~~~~~
@@ -2146,7 +2297,8 @@ AGC code
 Gain range
    Write CODE_OVERRIDE[8], then set CONTROL[5]. gain_range follows the
    register at once. While the range or the code is forced, the logic never
-   raises the range, so a loop that rails at code 0 ends in agc_timeout.
+   changes the range and never retrains, so a loop that rails at code 0 ends
+   in agc_timeout, and a forced code at an end raises los after LOS_WAIT.
 
 Shaping code
    Write SHAPE_OVERRIDE, then set CONTROL[4]. shape follows the register at
@@ -2158,20 +2310,24 @@ Bias wait, start code, loop rates, waits and time-outs
    loaded during BIAS and CAL. Write them during the bias wait, or restart
    after writing them. The blanking time must cover the detector's droop
    after a coarse step (16 words, 128 ns, by default), because a shorter one
-   lets pd_high report the old peak. A blanking written at or above an
-   update period is replaced by half that period, separately for the coarse
-   and the fine period, and AGC_SETTLE reads back the written value.
-   RANGE_WAIT should stay above five DCOC time constants at the slowest
-   corner.
+   lets pd_high report the old peak. The logic clamps what would starve a
+   decision or outlast the time-out: a blanking above half an update period
+   is used as half, separately for the coarse and the fine period, an update
+   period below 4 words as 4, a settling window below 2 updates as 2, and
+   the training time-out is AGC_LIMIT + RANGE_WAIT. Every register reads
+   back the written value. The ranges in which the training row holds are
+   under Registers. RANGE_WAIT should stay above five DCOC time constants at
+   the slowest corner.
 
 Status and error counting
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-ready, cal_fail, cal_timeout, agc_settled, agc_timeout, prbs_lock and los
-are ports as well as STATUS bits. STATUS[13:11] gives the sequencer's step
-(any step but 0 means that the bias wait is over), STATUS[8] and STATUS[9]
-the failing slicer, STATUS[14] the end of the shaping search and STATUS[15]
-the gain range. AGC_CODE, CAL_TRIMS, SETTLE_WORDS and RC_SHAPE give what
+ready, cal_fail, cal_timeout, agc_settled, agc_timeout and prbs_lock are
+ports as well as STATUS bits, and los is a port and SERVICE[0]. STATUS[6]
+is bias_done, STATUS[13:11] gives the sequencer's step, STATUS[8] and
+STATUS[9] the failing slicer, STATUS[14] the end of the shaping search and
+STATUS[15] the gain range. SERVICE[1] shows a retrain under way and
+SERVICE[15:8] counts retrains. AGC_CODE, CAL_TRIMS, SETTLE_WORDS and RC_SHAPE give what
 bring-up found.
 
 The PRBS7 checker runs once the lane is ready. It locks after four
@@ -2199,9 +2355,13 @@ Known limits
   at 0.6 of the tails for the first cell's headroom at ss_hot. The rest
   needs the VGA's code-0 tail current to follow the bias instead of M4's
   full gate drive (Design notes, Gain range).
-- The range holds in service. A line that weakens after training below what
-  code 0 of the low range regulates pins the code at 0 and raises los, and
-  a restart then trains it in the high range.
+- The high range's eye is much worse than the low range's at the same S,
+  because pa1's bypass takes away part of its peaking (16.3 % of S at tt at
+  code 76 of the high range against 27.6 % at code 56 of the low range,
+  model at tt, commits a6f9471 and 9a23c31). The range margin is therefore
+  4.5 dB rather than 6 dB, so that 60 mVppd trains in the low range at every
+  locked corner. A line that needs the high range, after a fade or below the
+  low range's reach, runs with that eye.
 - The RC replica runs every clk250 cycle in service as well as during the
   search, and draws 0.29 to 0.40 mA over the corners (rccal bench,
   schematic), about 0.3 pJ/bit of the lane's energy. Stopping it once the

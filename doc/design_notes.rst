@@ -1235,3 +1235,54 @@ Eight threads for the flow
 
 The clean-clone CI run of df3db40 took 29 minutes 51 seconds, 1396 s for the lane's spec
 check and 385 s for its faults. That is inside 30 minutes by 9 seconds only, and the runs of 309db38 and c2940e1 took 31 minutes 8 seconds and 32 minutes 29 seconds. The flow's rows come last in the specification's order, so signoff starts the flow about 11 minutes in, behind the transistor benches, and among them it takes 11 to 13 minutes. The faults then take 6 to 8.5 minutes, most of it the idac fault's model at two corners at a time and the slicer fault's 20 samples on two cores.
+
+Service logic and the range margin
+----------------------------------
+
+A range margin of 6 dB
+   The margin was first set to 6 dB of the typical plant's low range, code
+   58. The specification's 60 mVppd settles at codes 50 to 56 of the low
+   range at tt, ss_cold and ff_cold, so it then trained in the high range,
+   and at tt the model's eye there fell to 16.3 % of S against the eye row's
+   25 %, with 45.6 mV of ISI at code 76 against 20.7 mV in the low range
+   (model bench at tt, commit a6f9471). pa1's bypass takes away part of its
+   peaking. The margin is now 48 codes (4.5 dB at tt), the largest that
+   keeps 60 mVppd in the low range at every locked corner on the coarse
+   grid from code 128, and the eye at tt is 27.6 % again (commit 9a23c31).
+   A line that still lands within the margin retrains in service instead of
+   raising los.
+
+Blanking of the period less one
+   The blanking clamp acted only on a blanking at or above the update
+   period, so the period less one passed it and left no cycle to count. At
+   300 mVppd every decision then asked for more gain, the code ran to 0, the
+   range rose on a strong line and training ended in agc_timeout. The
+   blanking in use is now half the period at most, and periods below 4
+   words are used as 4, so every decision counts at least one cycle.
+
+Fine window of 125 cycles
+   A decision counts 2 (P - B) - 3 cycles, because the start of the count,
+   the period end and the majority are each registered. At the fine period
+   of 80 words that was 125 cycles, short of PRBS7's repeat of 127, and the
+   2 cycles missed moved with the phase, so a decision near the flip point
+   could turn on them. The fine period's default is 81 words, which counts
+   exactly 127 cycles.
+
+Settling window of one update
+   A settling window written as 0 or 1 fine updates closed after every
+   update with a single decision, so the loop never saw both decisions and
+   training at 60 mVppd ended in agc_timeout. A window below 2 updates is
+   now used as 2.
+
+range_change passing without RANGE_WAIT
+   With RANGE_WAIT written as 0, range_change settled 2729 words after mute
+   against 2923 with the wait, with the same code and no errors. The plant
+   stepped the offset ahead of the DCOC by 1.45 times, the VGA's offset
+   current alone, and 99 mV at the slicers left the first decisions at code
+   128 right. Taking pa1's DC gain into the step as well (its bypass raises
+   the DC gain about 1.3 times) gives a ratio of 1.9, and without the wait
+   the detector then read high at code 128 and the search ran up to code 144
+   before it turned. Neither the data nor the settled S show it, because
+   the DCOC takes the step out in about 150 words at tt, long before the
+   loop settles. The range case now fails when the code rises above the
+   start code after the range change, which it does without the wait.

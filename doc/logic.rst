@@ -4,9 +4,9 @@ Lane logic
 The logic brings the lane up after power-up and then keeps its gain. It
 calibrates the two slicers' offsets, sets the post-amplifiers' shaping code
 against an RC replica, closes the AGC loop around the peak detector's
-comparator, raises the front end's gain range when code 0 is not enough,
-flags a loss of signal in service, widens the demux bytes to 16-bit words and
-checks a PRBS7 pattern. It is synthesisable SystemVerilog in ``rtl/``, one module a
+comparator, chooses the front end's gain range, retrains once in the other
+range when the code pins in service, flags a loss of signal, widens the demux
+bytes to 16-bit words and checks a PRBS7 pattern. It is synthesisable SystemVerilog in ``rtl/``, one module a
 file, on a single clock, clk250 (4 ns). A word strobe every second cycle
 paces the counters, so a word clock is 8 ns.
 
@@ -46,8 +46,8 @@ cal_timeout       out  the calibration did not finish in time
 agc_settled       out  the AGC loop is settled (live)
 agc_timeout       out  training did not settle in time
 prbs_lock         out  the PRBS7 checker is locked
-los               out  loss of signal, the code has sat at an end of its range in
-                       service
+los               out  loss of signal, the code has pinned at an end that the other
+                       range cannot lift, or training timed out at an end
 ================  ===  ==========================================================
 
 agc_code, gain_range, trim_a, trim_b, pa_mute, shape and ready leave from
@@ -67,10 +67,15 @@ Step     pa_mute  Ends when                                            Time-out 
 BIAS     low      the bias wait has passed (4096 words)                none         bias_done
 CAL      high     both trims are found, or a search finds no crossing  2048 words   cal_fail,
                                                                                     cal_timeout
-TRAIN    low      agc_settled is asserted                              8192 words   agc_timeout
-READY    low      restart only, the loop keeps tracking                none         ready
+TRAIN    low      agc_settled is asserted                              9728 words   agc_timeout
+READY    low      a pin that the other range can lift (retrain), or    none         ready
+                  restart
 FAULT    low      restart only, the code and trims hold                none         the step's
 =======  =======  ===================================================  ===========  ===========
+
+TRAIN runs once after calibration and again for each retrain from READY
+(Retrain in service, below). Its time-out is AGC_LIMIT plus RANGE_WAIT, 8192
+and 1536 words by default, so a range change never eats into the search.
 
 The shaping search runs beside the sequencer from the same release and
 restart, and it ends long before the bias wait does.
@@ -91,7 +96,9 @@ The sequencer marks each limit when the step's word count equals it, a cycle
 later, because an equality test is far shorter than a 16-bit compare. A
 limit written below the running count is therefore met only when the count
 saturates at 65535 words, so limits should be written during the bias wait
-or followed by a restart.
+or followed by a restart. The training limit is summed a byte a cycle from
+the two registers and saturates at 65535, so no 16-bit adder sits on a
+timing path, and it follows a write three cycles late.
 
 Offset calibration
 ------------------
@@ -158,21 +165,24 @@ own stimulus. The decision adds or subtracts a step, saturating at both ends.
 
 Training starts at code 128 with the coarse step of 8 codes. The first
 reversal of the decision takes one fine step (1 code) and switches to the
-fine step for good. In service, 12 equal fine decisions in a row bring the
-coarse step back, so a swing step settles again without a restart.
+fine step. 12 equal fine decisions in a row bring the coarse step back, so a
+swing step in service settles again without a restart.
 
 =========================  ============================  =================
 Setting                    Default                       Register
 =========================  ============================  =================
 start code                 128                           AGC_START
 coarse update period       32 words                      AGC_PERIOD[7:0]
-fine update period         80 words                      AGC_PERIOD[15:8]
+fine update period         81 words                      AGC_PERIOD[15:8]
 coarse step                128 (8 codes)                 AGC_STEP[7:0]
 fine step                  16 (1 code)                   AGC_STEP[15:8]
 blanking after an update   16 words                      AGC_SETTLE[7:0]
 settling window            4 fine updates                AGC_SETTLE[11:8]
 run that restarts coarse   12 equal fine decisions       AGC_SETTLE[15:12]
-training time-out          8192 words                    AGC_LIMIT
+training time-out          8192 words, plus RANGE_WAIT   AGC_LIMIT
+range margin               48 codes                      RANGE_MARGIN
+wait after a range change  1536 words                    RANGE_WAIT
+pin time                   1024 words                    LOS_WAIT
 =========================  ============================  =================
 
 Steps are in 1/16 of a code, the accumulator's lowest four bits.
@@ -196,21 +206,30 @@ blanking of 16 words is 128 ns (375 mVppd of droop) and includes the two
 cycles from agc_code to the captured pd_high. A fine step moves S by about
 12 mVppd, which droops in 4 ns.
 
-The fine period observes pd_high for 64 words, which is 128 cycles. The lane's
-PRBS7 at 8 bits a cycle repeats every 127 cycles, so every fine decision sees
-the pattern's largest peak and is exact: the code dithers between the two
-codes around the flip point. The coarse period observes only 16 words, so a
-coarse search may stop a code or two early, and the fine step corrects it.
+A decision counts pd_high over 2 (P - B) - 3 cycles, with P the update
+period and B the blanking in use, both in words. Three cycles go to the
+registered start of the count, the period end registered a cycle ahead and
+the registered majority. With the defaults the fine window is 2 (81 - 16) - 3
+= 127 cycles, exactly one repeat of the lane's PRBS7 at 8 bits a cycle, so
+every fine decision counts each cycle of the pattern once, whatever its
+phase. Its majority then depends on S alone and is exact: the code dithers
+between the two codes around the flip point. The earlier fine period of 80
+words gave 125 cycles, so each decision missed 2 of the 127 cycles and the
+missed pair moved with the phase. A decision near the flip point could then
+turn on which cycles were missed, about one vote in 60. The coarse window is 29 cycles, so a coarse
+search may stop a code or two early, and the fine step corrects it.
 
 Training must settle within the 4096-word training row. After the first
 decision's wait of 64 words, the coarse search from code 128 reaches either
 end in at most 16 updates (512 words). The reversal leaves the code within
 8 codes of the flip point, so the fine walk takes at most 8 updates
-(640 words), and the settling window 320 words. The worst case is about
-1550 words in the low range. Over 40 log-spaced swings from 60 to 800 mVppd
-on the typical plant the worst was 1348 words, at 68.5 mVppd (logic bench,
-``train_sweep``). A range change adds the wait and a second search, about
-2200 words (below).
+(648 words), and the settling window 324 words, about 1550 words in one
+range. A range change adds RANGE_WAIT and a second search, so the worst case
+is about 3650 words, for a swing that rails at code 0 in the low range. Over
+40 log-spaced swings from 60 to 800 mVppd the worst was 1360 words on the
+typical plant (68.5 mVppd, every swing in the low range) and 3282 words on
+the ss_low_rc plant (109.1 mVppd, one of 11 swings that take the high range),
+logic bench at 9a23c31 (``train_sweep`` and ``train_sweep_ss_low_rc``).
 
 Settled
 ~~~~~~~
@@ -222,7 +241,7 @@ the NEG's knee too, where a code moves the gain by only 0.14 dB (ff_cold's
 60 mVppd code lies there): the code still dithers by one code. A code pinned
 at either end never sees both decisions, so it never counts as settled. A
 swing below the extended range pins the code at 0 in the high range and ends
-in agc_timeout.
+in agc_timeout, with los raised.
 
 Every step of the loop is pipelined so that no path holds more than a few
 gate delays at the kit's slow corner (Design notes, Logic timing). The
@@ -252,69 +271,180 @@ added, typical plant).
 The loop is therefore held at the start code for four blanking times after
 mute is released (64 words, 512 ns, about five attack time constants at the
 default blanking) before its first update period starts. The hold uses the
-blanking in use, so it scales with AGC_SETTLE[7:0]. 315.7 mVppd now settles
+blanking in use, so it scales with AGC_SETTLE[7:0]. 315.7 mVppd then settled
 in 772 words, and train_300 in 772 words against 1026 before (logic bench).
+train_300 takes 780 words with the fine period of 81 words (logic bench at
+9a23c31).
 
-Blanking held below the period
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Clamps
+~~~~~~
 
-A blanking at or above the update period leaves no cycle to observe, so
-every decision would read a majority of zero and run the code to 0. The loop
-therefore uses half the period in place of any blanking written at or above
-it, separately for the coarse and the fine period. For example AGC_SETTLE
-written with 255 blanking words gives 16 words of blanking in coarse updates
-and 40 in fine ones. AGC_SETTLE reads back the written value.
+A few register values would starve a decision or outlast the time-out, so
+the loop and the sequencer use a clamped value in their place. Every
+register still reads back what was written.
+
+=====================  ==============================================  ===========================
+Setting                Value in use                                    Why
+=====================  ==============================================  ===========================
+update periods         the written period, or 4 words if it is less    a period of 0 would never
+                                                                       end
+blanking               the written blanking or half the period in      a blanking near the period
+                       use, whichever is smaller, coarse and fine      leaves a cycle or two to
+                       separately                                      count, and none at or
+                                                                       above it
+settling window        the written window, or 2 fine updates if it is  one update holds one
+                       less                                            decision, never both
+training time-out      AGC_LIMIT + RANGE_WAIT, saturating at 65535     a range change waits
+                                                                       RANGE_WAIT inside training
+=====================  ==============================================  ===========================
+
+For example AGC_SETTLE written with 255 blanking words gives 16 words of
+blanking in coarse updates and 40 in fine ones, and a blanking of 80 words
+(the fine period less one) gives 16 and 40 as well. The shortest decision
+then counts 2 (4 - 2) - 3 = 1 cycle, so every decision sees at least one
+cycle. The clamp used to act only on a blanking at or above the period, and
+a blanking of the period less one passed it and left no cycle to count. At
+300 mVppd every decision then asked for more gain, the code ran to 0, the
+range rose on a strong line and training ended in agc_timeout.
+
+The range of each setting in which the training row holds is given in the
+datasheet (Registers). The clamps only keep a decision and the time-out
+alive. A blanking that is shorter than the detector's droop after a coarse
+step, or steps of a code or less, still give slow or wrong decisions.
 
 Gain range
 ~~~~~~~~~~
 
 The front end has two gain ranges, selected by gain_range (range_hi), and
-the high range adds about 4 dB at code 0 (4.07 dB at tt, model). gain_range is 0 after reset and
-after a restart. It rises only during training, in this sequence:
+the high range adds about 4 dB at code 0 (4.07 dB at tt, model). gain_range
+is 0 after reset and after a restart. In the first training it rises in
+either of two ways:
 
-1. The loop makes a decision that asks for more gain while agc_code is
-   already 0. In a coarse search from code 128 that is the decision after
-   the one that reached code 0.
-2. gain_range rises, and the loop is held at the start code for RANGE_WAIT
-   words (1536 words, 12.3 us by default). The VGA's offset current rises
-   about 1.45 times in the high range, and the DCOC must take out that step
-   before the detector is read again. Its lower corner is 97 to 171 kHz over
-   the corners (front_ac), so five time constants take up to 8.2 us.
-3. The loop starts a new coarse search from the start code, with the same
-   first-decision rules as at the start of training.
+1. At the first reversal of a coarse search in the low range, when the code
+   there is below RANGE_MARGIN (48 codes by default). The flip point lies
+   within one coarse step above that code, so the low range would settle
+   within the margin of code 0.
+2. When the loop asks for more gain with agc_code already at 0, the rail
+   that a swing below the low range's reach runs into. In a coarse search
+   from code 128 that is the decision after the one that reached code 0.
 
-The range rises once per training. A swing below the extended range rails
-at code 0 in the high range too, and training ends in agc_timeout with
-gain_range set. In service (READY) the range holds whatever the code does,
-because a range change there would step the offset at the slicers by more
-than half the eye for some 200 words.
+We keep a margin because a lane trained just above code 0 has little room
+left. A fade of about 2 dB used to pin it at code 0 while its data were
+still clean, and at ss_low_rc a legal step from 800 to 60 mVppd did the
+same. With the retrain (below) such a pin costs a retrain and no los, and
+the margin makes it rarer.
+
+The default is 48 codes, 4.5 dB of the typical plant's low range at 60
+mVppd, and not the 6 dB (code 58) that we first aimed for. At 58 codes the
+specification's 60 mVppd trains in the high range at tt, ss_cold and ff_cold,
+whose 60 mVppd codes in the low range are 56, 54 and 50 (model, CI run of
+c958b58). The high range's eye is much worse there. At tt it fell to 16.3 %
+of S against the eye row's 25 %, with 45.6 mV of ISI at code 76 of the high
+range (model bench at tt, commit a6f9471) against 20.7 mV at code 56 of the
+low range (CI run), because pa1's bypass takes away part of its peaking. 48
+is the largest margin that keeps 60 mVppd in the low range at every locked
+corner. The coarse grid from code 128 runs 56, 48, 40, so the range rises
+for a flip point below code 48, and ff_cold's 60 mVppd code (50) is 2 codes
+clear of it. The model prints the margin in dB at each corner
+(``range_margin_db``, the gain at code 0 over the gain at RANGE_MARGIN in the
+low range at 100 MHz): 4.51 dB at tt, 3.51 at ss_hot, 5.80 at ss_cold, 5.11
+at ff_cold and 5.08 at ss_low_rc (model bench at each corner, commit
+9a23c31).
+
+After either rise the loop is held at the start code for RANGE_WAIT words
+(1536 words, 12.3 us by default). The offset ahead of the DCOC rises by the
+range step (Plant and training) and the DCOC must take that step out before
+the detector is read again. Its lower corner is 97 to 171 kHz over the
+corners (front_ac), so five time constants take up to 8.2 us. The loop then
+starts a new coarse search from the start code.
+
+The range rises at most once in the first training, and never by these rules
+in a retrain. A swing below the extended range rails at code 0 in the high
+range too, and training ends in agc_timeout with gain_range set and los
+raised.
 
 While the range override (CONTROL[5]) is set, gain_range follows
-CODE_OVERRIDE[8]. While the range or the code is forced, the automatic raise
-is off, so a loop that rails at code 0 ends in agc_timeout.
+CODE_OVERRIDE[8]. While the range or the code is forced, the automatic rise
+and the retrain are off, so a loop that rails at code 0 ends in agc_timeout.
 
-On the typical plant, 24.3 mVppd rails at code 0 in the low range. The range
-rose 611 words into training, and the loop then settled at code 26 of the
-high range, 2919 words after mute (logic bench, ``range_change``, with a
-220 mV front-end offset ahead of the DCOC, on the typical plant that the model
-wrote at a37810b).
+Some examples on the typical plant (logic bench at 9a23c31). 24.3 mVppd
+rails at code 0 in the low range, the range rose 611 words into training and
+the loop settled at code 26 of the high range 2923 words after mute
+(``range_change``, with 220 mV of front-end offset ahead of the DCOC).
+41.4 mVppd, whose low range would settle at code 34, reversed at code 32,
+the range rose there and the loop settled 2667 words after mute
+(``margin_rise``).
+
+RANGE_WAIT matters for the first decisions after the change. With it written
+as 0 in ``range_change``, the offset step that the DCOC was still taking out
+made the detector read high at code 128, and the coarse search ran up to code
+144 before it turned. The loop still settled, in 2729 words, because the
+step decays in about 150 words at tt, so neither the data nor the settled S
+showed it. The bench fails that run on the code rising above the start code
+(``test_range_change_needs_its_wait`` in the unit tests).
+
+Retrain in service
+~~~~~~~~~~~~~~~~~~
+
+In READY the loop keeps tracking. When agc_code sits at an end for LOS_WAIT
+words (1024 words, 8.2 us by default) at an end that the other range can
+lift, the lane retrains once in that range:
+
+=================  ================  ===================================
+Pinned at          Range in use      Then
+=================  ================  ===================================
+code 0             low               retrain in the high range
+code 255           high              retrain in the low range
+code 0             high              los rises
+code 255           low               los rises
+=================  ================  ===================================
+
+A retrain leaves READY for TRAIN, so ready falls and the PRBS7 checker stops.
+The range switches and the loop is held at the start code for RANGE_WAIT
+words, as after a rise in the first training, and then searches from the
+start code with the usual rules. When it settles the lane is ready again.
+SERVICE[1] is high during the retrain, and SERVICE[15:8] counts retrains
+(saturating at 255, cleared by reset and by the counter-clear bit, not by a
+restart). SETTLE_WORDS then holds the retrain's own words.
+
+The logic never retrains twice for one pin. During a retrain the range is
+fixed, and a code pinned at either end for LOS_WAIT raises los. A retrain
+that times out (AGC_LIMIT + RANGE_WAIT from its start) ends in FAULT with
+agc_timeout, like any training. Once the lane is ready again, a new pin is
+judged afresh by the table above.
+
+For example, on the typical plant a lane trained at 62.2 mVppd settled at
+code 58 in the low range. A fade to 24.3 mVppd (8.1 dB) at word 8000 pinned
+the code at 0, the lane retrained in the high range and was ready again 2313
+words after ready fell, at code 25 with no error and no los (``fade``). On the
+ss_low_rc plant, whose low range reaches only 69.7 mVppd, a step from 800
+to 60 mVppd retrained the same way and settled again 4979 words after the
+step (``step_800_60_ss_low_rc``).
 
 Loss of signal
 ~~~~~~~~~~~~~~
 
-Once the lane is ready, los rises when agc_code has stayed at 0 or at 255
-for LOS_WAIT words (1024 words, 8.2 us by default). It falls as soon as the
-code leaves that end, and at a restart. A swing that drops in service first
-walks the code to its end (12 fine decisions bring back the coarse step, then
-the coarse search runs), so los follows the drop by that walk plus LOS_WAIT.
-ready and the loop are left alone, so a returning signal is tracked again
-without a restart.
+los rises in three cases:
 
-On the typical plant a drop from 300 to 15 mVppd at word 8000 pinned the
-code at 0, and los rose 2385 words after the drop, 1026 words after the
-code reached 0. S at code 0 is still about 150 mVppd there, so ready and
-prbs_lock held with no errors. When the swing returned to 300 mVppd the
-code left 0 and los fell (logic bench, ``loss_of_signal``).
+* in READY, when the code has sat for LOS_WAIT words at an end that the
+  other range cannot lift (0 in the high range, 255 in the low range),
+* during a retrain, when the code has sat at either end for LOS_WAIT words,
+* in FAULT, when training or a retrain timed out with the code at 0 or 255.
+
+In READY and during a retrain los falls as soon as the code leaves the end.
+In FAULT it holds until a restart. A good line therefore never raises los.
+A line that the other range can still regulate costs a retrain and 2300 to
+3000 words without ready, but no los.
+
+A swing that drops in service first walks the code to its end (12 fine
+decisions bring back the coarse step, then the coarse search runs), so the
+first pin follows the drop by that walk plus LOS_WAIT. On the typical plant a
+loss from 300 mVppd to nothing but crosstalk at word 8000 retrained 2438
+words after the drop, pinned at code 0 of the high range and raised los 5515
+words after the drop. The retrain timed out 9728 words after it began and
+the lane stopped in FAULT with los held (``true_loss``). A loss to nothing
+at all during the first training timed out with the code at 0 in the high
+range, and los rose a word after agc_timeout (``loss_in_training``).
 
 Gearbox
 -------
@@ -357,7 +487,8 @@ the bias wait at the earliest.
 =======  ==============  ===  ============================================================
 Address  Name            R/W  Fields (reset value)
 =======  ==============  ===  ============================================================
-0x00     CONTROL         RW   [0] restart, [1] counter clear (both self-clearing, read 0),
+0x00     CONTROL         RW   [0] restart, [1] counter clear (ERRORS, BITS and the retrain
+                              count; both self-clearing, read 0),
                               [2] agc_code override, [3] trim override, [4] shape
                               override, [5] range override (0)
 0x01     CODE_OVERRIDE   RW   [7:0] agc_code while the code is overridden, [8] gain_range
@@ -365,24 +496,31 @@ Address  Name            R/W  Fields (reset value)
 0x02     TRIM_OVERRIDE   RW   [5:0] trim_a, [13:8] trim_b while overridden (32, 32)
 0x03     BIAS_WAIT       RW   words of bias wait (4096)
 0x04     AGC_START       RW   [7:0] start code of training (128)
-0x05     AGC_PERIOD      RW   [7:0] coarse, [15:8] fine update period in words (32, 80)
+0x05     AGC_PERIOD      RW   [7:0] coarse, [15:8] fine update period in words, 4 at least
+                              in use (32, 81)
 0x06     AGC_STEP        RW   [7:0] coarse, [15:8] fine step in 1/16 code (128, 16)
-0x07     AGC_SETTLE      RW   [7:0] blanking words, [11:8] settling window in fine updates,
+0x07     AGC_SETTLE      RW   [7:0] blanking words, half the period at most in use,
+                              [11:8] settling window in fine updates, 2 at least in use,
                               [15:12] equal decisions that restart coarse (16, 4, 12)
 0x08     CAL_LIMIT       RW   calibration time-out in words (2048)
-0x09     AGC_LIMIT       RW   training time-out in words (8192)
+0x09     AGC_LIMIT       RW   training time-out in words, RANGE_WAIT added (8192)
 0x0A     SHAPE_OVERRIDE  RW   [1:0] shape while overridden (0)
-0x0B     RANGE_WAIT      RW   words the loop is held after the range rises (1536)
-0x0C     LOS_WAIT        RW   words at an end of the code range before los (1024)
+0x0B     RANGE_WAIT      RW   words the loop is held after a range change (1536)
+0x0C     LOS_WAIT        RW   words at an end of the code range before a retrain or los
+                              (1024)
+0x0D     RANGE_MARGIN    RW   [7:0] codes from code 0 within which training takes the
+                              high range (48)
 0x10     STATUS          R    see below
 0x11     AGC_CODE        R    [7:0] agc_code, [8] gain_range, both as driven
 0x12     CAL_TRIMS       R    [5:0] trim A, [13:8] trim B found by the calibration
-0x13     SETTLE_WORDS    R    words of training until agc_settled
+0x13     SETTLE_WORDS    R    words of the last training or retrain until agc_settled
 0x14     ERRORS          R    PRBS7 errors while locked
 0x15     BITS_LOW        R    bits checked while locked, [15:0]
 0x16     BITS_HIGH       R    bits checked while locked, [31:16]
 0x17     RC_SHAPE        R    [1:0] shape code found by the search, the code on trial
                               while STATUS[14] is low
+0x18     SERVICE         R    [0] los, [1] retrain under way, [15:8] retrains since reset
+                              or the last counter clear, saturating
 =======  ==============  ===  ============================================================
 
 The bit counter is live, so read BITS_HIGH, BITS_LOW and BITS_HIGH again,
@@ -397,7 +535,7 @@ Bit    STATUS
 3      agc_settled
 4      agc_timeout
 5      prbs_lock
-6      los
+6      bias_done (the step is past BIAS)
 7      calibration finished
 8      slicer A failed
 9      slicer B failed
@@ -407,9 +545,9 @@ Bit    STATUS
 15     gain_range as driven
 =====  ==============
 
-Bit 6 held bias_done before the range and LOS were added. It was the same as
-a step other than BIAS in bits 13:11, which is how the end of the bias wait
-is read now.
+STATUS keeps the meaning that each bit was published with. For a while bit 6
+carried los, which broke a host that read it as bias_done, so los moved to
+SERVICE[0] with the retrain flags, and bit 6 is bias_done again.
 
 Plant and training
 ------------------
@@ -423,17 +561,34 @@ trimmed thresholds with noise, on pa2's mute output in mute and in use on
 the victim's PRBS7, each bit at +S/2 or -S/2 on the offset left by the
 DCOC. A case therefore loses bits, and lock, when S is too small against the
 offset and the noise. Below the table's least line swing, S scales with the
-swing, because the front end is linear there. The detector takes the
-envelope row of the nearest line swing.
+swing, because the front end is linear there, down to nothing at 0 mVppd.
+The detector takes the envelope row of the nearest line swing, and the
+lowest row for no line at all.
+
+A case can keep the aggressors running below the table (``crosstalk``). The
+table's rows are measured with both aggressors at 800 mVppd, so the line
+through its two lowest rows meets 0 mVppd at what the crosstalk alone leaves,
+about a fifth of the 60 mVppd row at every code of the typical plant (125
+mVppd at code 0 of the low range, 200 mVppd in the high range, against the
+flip point of 307 mVppd). Below the table S then runs from that row down to
+the crosstalk alone. At the slicers the crosstalk's share is taken out of
+the victim's bits and added as a seeded uniform draw within its own half
+swing, so it carries none of the victim's data. At 0 mVppd the detector and
+the slicers see only that share, the offset left by the DCOC and the noise.
 
 Both gain ranges are in the plant. ``[swing] range_step_db`` gives the high
 range's gain over the low range's at each code of the table, and the high
 range's S is the low range's times 10^(step/20), with the step interpolated
 in dB between codes. The plant follows the logic's gain_range each cycle.
 While the range is high, the front-end offset ahead of the DCOC is a case's
-``range_offset_ratio`` (1.45 by default) times its own, and the DCOC moves to
-the new correction with its own time constant, so a range change shows up at
-the slicers and in the detector until the DCOC has settled.
+``range_offset_ratio`` (1.9 by default) times its own, and the DCOC moves to
+the new correction with its closed-loop time constant (1.23 us, 154 words, at
+the typical plant's 129 kHz), so a range change shows up at the slicers and
+in the detector until the DCOC has settled. The ratio is an estimate: the
+VGA's offset current rises about 1.45 times with the range legs, and pa1's
+bypass takes its degeneration from 76 to about 17 ohm a leg, which raises
+its DC gain about 1.3 times at its gm of 5.6 mS. The bypass gives only 1.4
+to 2.1 dB at 100 MHz, but the offset sees the DC gain.
 ``least_regulated_swing`` gives the least swing that code 0 of the high
 range brings to the flip point, the least that the lane can train at, unless
 it is asked for the low range.
@@ -453,26 +608,82 @@ presents them on the two falling edges. The second cycle of a word therefore
 sees the logic's outputs one cycle late. That is well inside every wait of
 the logic. A case of 15000 words takes about 3 CPU seconds.
 
+The second plant, ``tests/cases/plant_ss_low_rc.toml``, is the one that the
+model writes at the ss_low_rc crossing (ss transistors, low passives,
+1.71 V, 105 C). Its low range regulates down to 69.7 mVppd only, so it is
+where the range rules earn their keep. Both plant files are generated: after
+a change to the circuit, ``make plants`` runs the model at tt and at
+ss_low_rc and writes both (``make plant`` and ``make plant-ss-low-rc`` run
+one each).
+
 Logic bench
 -----------
 
 The logic bench (``bench/logic/bench.py``, bench ``logic`` in the sign-off)
-runs every case on the typical plant, ``tests/cases/plant_tt.toml``, and
-fails when that file or its ``[rccal]`` table is missing. It prints ``case_NAME_pass`` for each case,
-``failures`` (the count of failed cases) and ``reset_unknown_bits``.
+runs its cases on the typical plant, ``tests/cases/plant_tt.toml``, and the
+sweep, the step and the service and register cases on the ss_low_rc plant as
+well. It fails when either file or its ``[rccal]`` table is missing. It prints
+``case_NAME_pass`` for each case on the typical plant and
+``case_NAME_ss_low_rc_pass`` on the ss_low_rc plant, ``failures`` (the
+count of failed cases on both) and ``reset_unknown_bits``.
+
+Every case that trains checks that los never rose and that the logic never
+retrained, as well as the conditions below. "As train_60" means ready,
+settled within 4096 words, S within 10 % of where the plant's detector turns
+and the trims at the plant's crossing.
+
+Cases on both plants:
+
+=====================  ==========================================  ===========================================
+Case                   Stimulus                                    Passes when
+=====================  ==========================================  ===========================================
+train_sweep            40 log-spaced swings, 60 to 800 mVppd       each as train_60, locked with no errors
+swing_step             60, 800 from word 8000, 60 from 12000       settles again at each swing, S within
+                                                                   10 %, ready held, locked at the end of
+                                                                   each swing with no errors, range held in
+                                                                   service
+true_loss              300 mVppd, then crosstalk alone from word   ready before, one retrain with the range
+                       8000                                        rising at it, los rises once 1024 to 1032
+                                                                   words after the code pins at 0 in the
+                                                                   high range and never falls, agc_timeout
+                                                                   9728 words after the retrain began, FAULT,
+                                                                   SERVICE reads los without the retrain bit
+fade                   a swing whose low range settles 12 codes    ready before in the low range above the
+                       above RANGE_MARGIN, then from word 8000     margin, ready falls once and rises once,
+                       the geometric mean of the least swings of   the range rises at the fall, one retrain,
+                       the two ranges                              no los, settled again with S within 10 %,
+                                                                   locked with no errors at the end
+step_800_60            800 mVppd, 60 from word 8000                one retrain where the low range cannot
+                                                                   reach 60 mVppd and none where it can,
+                                                                   no los, settled again, S within 10 %,
+                                                                   locked with no errors
+loss_in_training       300 mVppd, nothing from word 4700, after    agc_timeout 9728 words after mute, the
+                       mute and before training settles            code at 0 in the high range, los rising
+                                                                   with agc_timeout and held in FAULT
+blanking_fine          300 mVppd, blanking of 80 words (the fine   as train_300 without its word limit,
+                       period less one)                            AGC_SETTLE and AGC_PERIOD read back
+blanking_coarse        300 mVppd, blanking of 31 words             as blanking_fine
+range_wait_near_limit  the range case's swing, RANGE_WAIT of 8000  as train_60 within AGC_LIMIT +
+                       words against AGC_LIMIT of 8192             RANGE_WAIT, the range rises once, the
+                                                                   loop holds through the wait, both
+                                                                   registers read back
+margin_rise            a swing whose low range would settle 14     as train_60, the range rises once before
+                       codes below RANGE_MARGIN                    ready, at a code between 0 and the margin,
+                                                                   the code never at 0 before it
+=====================  ==========================================  ===========================================
+
+Cases on the typical plant alone:
 
 ==================  ==========================================  ===========================================
 Case                Stimulus                                    Passes when
 ==================  ==========================================  ===========================================
-train_60 ... 800    60, 120, 300 and 800 mVppd                  ready, settled within 4096 words, S within
-                                                                10 % of the flip point, trims at the
-                                                                plant's crossing, and train_300 settled
-                                                                within 985 words (half the 1970 that the
-                                                                sweep's worst took without the first
-                                                                decision's wait)
-train_sweep         40 log-spaced swings, 60 to 800 mVppd       each as train_60, locked with no errors
-train_knee          the swing whose code lies where a code      as above
-                    moves the gain 0.14 dB or less
+train_60 ... 800    60, 120, 300 and 800 mVppd                  as train_60, and train_300 settled within
+                                                                985 words (half the 1970 that the sweep's
+                                                                worst took without the first decision's
+                                                                wait)
+train_knee          the swing whose code in the high range      as above
+                    lies where a code moves the gain 0.14 dB
+                    or less
 front_offset        60 mVppd with 220 mV of front-end offset    as above
                     at the slicers before the DCOC (3.5 sigma
                     of the VGA's offset current at code 0)
@@ -480,23 +691,26 @@ unequal_offsets     +12 mV on slicer A, -9 mV on slicer B       as above, each t
 shape_all_high      300 mVppd, the replica slow at every code   as train_300, shape 0, each code held 27
                                                                 cycles (13 or 14 words)
 shape_all_low       300 mVppd, the replica fast at every code   as train_300, shape 3
-swing_step          60, 800 from word 8000, 60 from 12000       settles again at each swing, S within
-                                                                10 %, ready held, locked at the end of
-                                                                each swing, range held low
 range_change        the geometric mean of the least swings      as train_60, the range rises once during
                     that the two ranges regulate, with 220 mV   training with the code at 0, the code
                     of front-end offset ahead of the DCOC       holds the start code for RANGE_WAIT words
-                                                                and then moves, locked with no errors,
-                                                                STATUS[15] and AGC_CODE[8] read 1
-loss_of_signal      300 mVppd, 15 from word 8000, 300 from      ready before the drop, los rises once,
-                    word 12000                                  1024 to 1032 words after the code pins at
-                                                                0, and falls after the swing returns,
-                                                                ready and lock held with no errors, range
-                                                                held low
-blanking_held       300 mVppd with 255 words of blanking        as train_300 without its word limit
+                                                                and never rises above it before ready,
+                                                                locked with no errors, STATUS[15] and
+                                                                AGC_CODE[8] read 1
+loss_of_signal      300 mVppd, 15 from word 8000, 300 from      ready before, one retrain with the range
+                    word 15000                                  rising at it, los rises once 1024 to 1032
+                                                                words after the code pins at 0 in the
+                                                                high range and falls once after the swing
+                                                                returns, ready again in the high range
+                                                                with S within 10 %, locked with no errors
+blanking_held       300 mVppd with 255 words of blanking        as train_300 without its word limit,
+                                                                AGC_SETTLE reads back
+periods_held        300 mVppd, AGC_PERIOD written 0             settled within AGC_LIMIT, S within 10 %,
+                                                                AGC_PERIOD reads back 0
+window_held         300 mVppd, settling window written 0        as periods_held, AGC_SETTLE reads back
 below_range         half the least swing that code 0 of the     agc_timeout with the code at 0 and the
-                    high range can regulate                     range high
-cal_fail_low/high   a slicer offset beyond each end of the      cal_fail, not ready
+                    high range can regulate                     range high, los rising with agc_timeout
+cal_fail_low/high   a slicer offset beyond each end of the      cal_fail, not ready, no los
                     trim range
 cal_timeout         CAL_LIMIT of 64 words                       cal_timeout, not ready
 prbs_lock_clean     the 60 mVppd run                            locked, no errors, bits counted
@@ -506,8 +720,39 @@ gearbox_order       the 60 mVppd run                            every word holds
 overrides           code 200, the high range, trims 10, 50 and  outputs forced, no calibration, the
                     shape 2 forced                              search never reaches shape
 restart             restart written after ready                 ready drops, calibrates again, ready again,
-                                                                the search runs again to the plant's code
+                                                                the search runs again to the plant's code,
+                                                                STATUS[6] reads 1
 ==================  ==========================================  ===========================================
+
+The figures below come from the logic bench at commit 9a23c31
+(``python3 bench/logic/bench.py``, the command that ``signoff sim
+signoff/lane.toml logic --corner tt`` runs), on the two plant files in
+``tests/cases``. They are RTL runs around the behavioural
+plant, not transistor runs. Every case passed on both plants (failures 0,
+reset_unknown_bits 0), in 94 CPU seconds.
+
+===========================================================  ===============  ===============
+Figure                                                       typical          ss_low_rc
+===========================================================  ===============  ===============
+train_sweep, worst settling (words) at the line (mVppd)      1360 at 68.5     3282 at 109.1
+train_sweep, swings that took the high range                 0 of 40          11 of 40
+swing_step, settling again at 800 and back at 60 (words)     2009, 1989       1631, 1628
+true_loss, drop to the retrain and to los (words)            2438, 5515       2181, 5258
+fade, line before and after (mVppd), code before             62.2 to 24.3,    149.5 to 55.1,
+                                                             58               58
+fade, ready low during the retrain (words)                   2313             2993
+step_800_60, retrains and settling again (words)             0, 1930          1, 4979
+blanking_fine and blanking_coarse, settling (words)          780, 780         939, 939
+range_wait_near_limit, settling (words)                      9386             10065
+margin_rise, line (mVppd), code at the rise, settling        41.4, 32, 2667   86.6, 24, 2698
+===========================================================  ===============  ===============
+
+On the typical plant alone, train_60 settled in 712 words at code 56,
+train_300 in 780, range_change in 2923 at code 26 of the high range,
+periods_held in 152 and window_held in 618. loss_of_signal retrained 2438
+words after the drop, raised los 1026 words after the code pinned in the
+high range, dropped los when the swing returned and was ready again at code
+141 of the high range.
 
 Every run that does not force shape also checks the shaping search. shape must
 leave 0 for 3 and step down through each code to the one that the rule gives on the
@@ -557,25 +802,41 @@ glitches, and the activity figure leaves out the glitch power of the
 combinational logic. The simulation and the second OpenROAD run add about
 45 s to the flow bench.
 
-The figures below come from the flow bench at tt on commit 90cd6f6
+The figures below come from the flow bench at tt on commit 9a23c31
 (``signoff sim signoff/lane.toml flow --corner tt``). They are flow estimates
 on the routed and extracted logic, not transistor runs. The dump covered
-32.07 us (8016 cycles) from word 5679, with data bits toggling 0.504 a cycle,
-pd_high 0.073 a cycle and 50 code steps, and 12464 of 12465 pins were
-annotated. The one pin left is an antenna diode's.
+32.12 us (8030 cycles) from 64 words after ready (word 5369), with data bits
+toggling 0.504 a cycle, pd_high 0.073 a cycle and 50 code steps, and all
+15984 pins were annotated.
 
 =============  ========================  ==================
 Group          Default activity (mW)     In service (mW)
 =============  ========================  ==================
-Sequential     7.39                      6.43
-Combinational  3.03                      1.18
-Clock          6.00                      6.00
-Total          16.4                      13.6
+Sequential     10.4                      8.44
+Combinational  4.57                      1.23
+Clock          8.28                      8.28
+Total          23.3                      17.9
 =============  ========================  ==================
 
-The clock tree and the flops' clock pins draw about 12 mW of the 13.6 mW in
-service, and no activity changes them. The default overstates the rest
-because most of the logic holds still in service. In the dump 433 of the 607
-flops never toggle (the register file, the offset calibration, the shaping
-search), and the flops toggle 0.047 a cycle on average, while the default
-carries the inputs' activity into every one of them.
+The clock tree and the flops' clock pins draw most of the 17.9 mW in
+service, and no activity changes them. The routed logic holds 806 flops, and
+most of them hold still in service (the register file, the offset
+calibration, the shaping search and the range and pin timers), while the
+default carries the inputs' activity into every one of them. The retrain,
+the SERVICE register, the clamps and the summed time-out added about 110
+flops, and the in-service figure went from 16.0 mW (CI run of c958b58) to
+17.9 mW.
+
+=================================  =========  ==========
+Timing and routing, flow bench     Slow       Fast
+=================================  =========  ==========
+setup slack (ns)                   0.0646     0.935
+hold slack (ns)                    0.275      0.0982
+route violations                   0
+=================================  =========  ==========
+
+The slack is the flow's worst at the kit's ss 1.60 V 100 C and ff 1.95 V
+-40 C Liberty with the 5 % derate (Design notes, Logic timing). The slow
+setup slack was 0.0275 ns in the CI run of c958b58. It moves by about 0.1 ns
+with edits that leave the function alone, so the rise says only that the
+new paths, each registered, did not become the worst.
