@@ -7,7 +7,8 @@
 // Every step is pipelined to a few gate delays: the majority and the period end are registered a cycle
 // ahead, the step goes through the accumulator in three cycles (low half, high half, saturation) and the
 // settling window in three more, so agc_code follows a decision by three cycles and settled by six.
-// A blanking written at or above the update period is held at half the period.
+// Update periods below 4 words are taken as 4, the blanking is held at half the period at most, and a
+// settling window below 2 fine updates is taken as 2.
 `default_nettype none
 
 module agc_loop (
@@ -30,6 +31,7 @@ module agc_loop (
   output logic            fine,
   output logic            decided,         // a step entered the accumulator
   output logic            decided_up,
+  output logic            reversed,        // with decided, the first reversal of a coarse search
   output logic      [7:0] blank          // blanking in use
 );
 
@@ -41,7 +43,9 @@ module agc_loop (
   logic [3:0]  run_length;
   logic [3:0]  window_updates;
 
-  logic [7:0]  period, blank_period;
+  logic [7:0]  period, coarse_in_use, fine_in_use;
+  logic [6:0]  half_period;
+  logic [3:0]  window_in_use;
   logic        update, to_fine, to_coarse, window_end;
 
   // accumulator pipeline
@@ -66,7 +70,7 @@ module agc_loop (
   assign decided_up = step_up;
 
   // update and decision, on the counts registered a cycle ahead; an update waits for the accumulator
-  assign period = fine ? fine_period : coarse_period;
+  assign period = fine ? fine_in_use : coarse_in_use;
   assign update = run && word_tick && period_due && !(low_pending || high_pending || sum_pending);
 
   // decision at the end of an update period
@@ -74,17 +78,24 @@ module agc_loop (
   assign to_coarse  = fine && majority == last_decision && run_due;
   assign window_end = window_due;
 
-  // A blanking at or above the period would leave nothing to observe, so every decision would ask for
-  // more gain. The period and the held blanking are registered to keep the compare off the observation
-  // path. A switch between the coarse and fine period reaches the blanking two cycles later, inside the
-  // first word of the new period.
+  // A blanking close to the period leaves a cycle or two to observe, and one at or above it none, so
+  // every decision would ask for more gain. The blanking in use is therefore half the period at most.
+  // The periods in use and the held blanking are registered to keep the clamps off the observation path. A switch between the coarse and fine period reaches the blanking two cycles later,
+  // inside the first word of the new period.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      blank_period <= 8'd32;
-      blank        <= 8'd16;
+      coarse_in_use <= 8'd32;
+      fine_in_use   <= 8'd81;
+      half_period   <= 7'd16;
+      blank         <= 8'd16;
+      window_in_use <= 4'd4;
     end else begin
-      blank_period <= period;
-      blank        <= blank_words >= blank_period ? {1'b0, blank_period[7:1]} : blank_words;
+      coarse_in_use <= coarse_period < 8'd4 ? 8'd4 : coarse_period;
+      fine_in_use   <= fine_period < 8'd4 ? 8'd4 : fine_period;
+      half_period   <= period[7:1];
+      blank         <= blank_words > {1'b0, half_period} ? {1'b0, half_period} : blank_words;
+      // a window of one update holds a single decision, so it could never show both
+      window_in_use <= settle_updates < 4'd2 ? 4'd2 : settle_updates;
     end
   end
 
@@ -108,6 +119,7 @@ module agc_loop (
       low_pending    <= 1'b0;
       high_pending   <= 1'b0;
       sum_pending    <= 1'b0;
+      reversed       <= 1'b0;
       step_up        <= 1'b0;
       step_size      <= '0;
       low_sum        <= '0;
@@ -149,6 +161,7 @@ module agc_loop (
       low_pending   <= 1'b0;
       high_pending  <= 1'b0;
       sum_pending   <= 1'b0;
+      reversed      <= 1'b0;
       open_delay    <= '0;
       track_delay   <= '0;
       close_delay   <= '0;
@@ -170,13 +183,14 @@ module agc_loop (
       majority   <= {highs, 1'b0} > {1'b0, looks};
       period_due <= words + 8'd1 >= period;
       run_due    <= run_length + 4'd1 >= run_limit;
-      window_due <= window_updates + 4'd1 >= settle_updates;
+      window_due <= window_updates + 4'd1 >= window_in_use;
 
       // decision
       open_pending  <= 1'b0;
       track_pending <= 1'b0;
       close_pending <= 1'b0;
       low_pending   <= update;
+      reversed      <= update && to_fine;
       if (update) begin
         words         <= '0;
         highs         <= '0;
