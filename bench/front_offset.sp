@@ -245,5 +245,6 @@ let range_code0_hi_ua = ranges[3]
 let dcoc_range_left_ua = vecmin(ranges)
 print offset_lane_code_mv offset_code0_mv offset_code255_mv offset_code0_hi_mv offset_inuse_mv
 print range_lane_code_ua range_code0_ua range_code255_ua range_code0_hi_ua dcoc_range_left_ua
+shell python3 $ROOT/sabagc/deck_cpu.py
 .endc
 .end

@@ -334,5 +334,6 @@ echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
 echo "cal_fail_a = $&cal_fail_a"
 echo "cal_fail_b = $&cal_fail_b"
+shell python3 $ROOT/sabagc/deck_cpu.py
 .endc
 .end

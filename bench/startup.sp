@@ -95,5 +95,6 @@ destroy all
 let startup_us = startup_worst
 let cm_settle_us = cm_settle_worst
 print startup_us cm_settle_us
+shell python3 $ROOT/sabagc/deck_cpu.py
 .endc
 .end

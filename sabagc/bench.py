@@ -1,25 +1,22 @@
 """Corner, bench sources and deck text shared by the model and lane benches."""
 
+import atexit
 import os
 import resource
+import shutil
+import sys
 import threading
 from pathlib import Path
 
 from . import ngspice, stimulus
-from .prbs import prbs
+from .stimulus import LANE, UI
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "spice/top/front_end.spice", ROOT / "spice/top/lane.spice"]
 CHANNEL = ROOT / "bench/channel/channel.spice"
-STORE = ROOT / "build/runs"
 
-UI = 500e-12
-IDLE = 20e-9                 # idle input with rst_n asserted
 SENT_BITS = 180
-VICTIM = 0.060               # Vppd into a matched load
-AGGRESSOR = 0.800
-# aggressor lines: PRBS order and start state, edges half a UI from the victim's
-AGGRESSOR_PATTERNS = {1: (9, 0x1A5), 3: (11, 0x5C3)}
+VICTIM = LANE.victim.swing   # Vppd into a matched load
 TARGET = 0.300               # regulated swing at the slicer input
 CODE_BITS, TRIM_BITS, SHAPE_BITS = 8, 6, 2
 TRIM_MID = 32
@@ -33,7 +30,10 @@ class BenchError(RuntimeError):
 
 
 class Corner:
-    def __init__(self):
+    """The corner that signoff runs a command bench at. Unless cpu_figure is None, the bench prints its whole CPU
+    seconds under that name as it exits, whether it passed or failed."""
+
+    def __init__(self, cpu_figure="bench_cpu_s"):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
                    if not os.environ.get(name)]
         if missing:
@@ -50,8 +50,10 @@ class Corner:
         # the shaping code that the benches' front ends take unless told otherwise
         self.shape = 0
         self.cells.write_text(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        self.store = ngspice.Store(STORE)
         self.lock = threading.Lock()
+        self.cpu = {}
+        if cpu_figure:
+            atexit.register(print_cpu, cpu_figure)
 
     def deck(self, title, body, channel=True, options=""):
         files = [self.header, self.cells, *self.levels] + [CHANNEL] * channel
@@ -62,20 +64,31 @@ class Corner:
         return f"* {title} at {self.name}\n{includes}\n{options}\nvdd vdd 0 {self.vdd}\n{body}\n.end\n"
 
     def run(self, name, title, body, channel=True, options=""):
-        log, seconds = ngspice.execute(self.deck(title, body, channel, options), self.folder / name, name, self.store)
+        """Runs a deck in the folder of its name, which is emptied first, so that no table of an earlier run
+        can be read as this one's."""
+        folder = self.folder / name
+        shutil.rmtree(folder, ignore_errors=True)
+        log, seconds = ngspice.execute(self.deck(title, body, channel, options), folder, name)
         self.note_cpu(name, seconds)
         return log
 
     def note_cpu(self, name, seconds):
-        """Adds a run's CPU seconds to cpu_seconds.txt in the corner's folder, for the CI budget. A run
-        read back from the store counts 0."""
+        """Adds a run's CPU seconds to cpu_seconds.txt in the corner's folder and to cpu."""
         with self.lock, open(self.folder / "cpu_seconds.txt", "a") as table:
             table.write(f"{name} {seconds:.1f}\n")
+            self.cpu[name] = self.cpu.get(name, 0.0) + seconds
 
 
 def cpu_seconds():
-    """CPU seconds of every finished child process: ngspice, and Icarus under cocotb."""
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    """CPU seconds, user and system, of this process and of every child that it has waited for (ngspice,
+    and Icarus under cocotb)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def print_cpu(figure):
+    print(f"{figure} = {cpu_seconds():.1f}")
+    sys.stdout.flush()
 
 
 def levels(prefix, value, width, vdd, resistance="1k"):
@@ -117,13 +130,14 @@ def quiet_inputs(corner, code=0, trims=(TRIM_MID, TRIM_MID), mute=0, shape=None,
 
 
 def line_sources(victim, aggressors=None):
-    """Victim on line 2 and aggressors on lines 1 and 3, each 50 ohm a side and AC-coupled. A source
-    given as an expression (v = ...) is behavioural, and is not named vl... for alter."""
-    lines, sources = [], {2: victim}
-    if aggressors:
-        sources[1], sources[3] = aggressors
+    """The victim's sources on its line and the aggressors' ({line: (positive, negative)}) on theirs, each 50 ohm
+    a side and AC-coupled. A line without a source is quiet at its middle. A source given as an expression
+    (v = ...) is behavioural, and is not named vl... for alter."""
+    sources = {LANE.victim.line: victim} | dict(aggressors or {})
+    quiet = f"dc {stimulus.MIDDLE}"
+    lines = []
     for line in (1, 2, 3):
-        positive, negative = sources.get(line, ("dc 0.9", "dc 0.9"))
+        positive, negative = sources.get(line, (quiet, quiet))
         lines += [source(f"l{line}p", f"l{line}p_s", positive), source(f"l{line}n", f"l{line}n_s", negative),
                   f"rl{line}p l{line}p_s l{line}p_r 50", f"rl{line}n l{line}n_s l{line}n_r 50",
                   f"cl{line}p l{line}p_r ch{line}p 10n", f"cl{line}n l{line}n_r ch{line}n 10n"]
@@ -132,6 +146,14 @@ def line_sources(victim, aggressors=None):
               "vaux vaux 0 dc {vdd}", "vcmx vcmx_s 0 dc 1.2", "rcmx vcmx_s vcmx 50",
               "xterm1 f1p f1n vcmx vaux 0 term", "xterm3 f3p f3n vcmx vaux 0 term"]
     return lines
+
+
+def lane_sources(stop):
+    """The lane's stimulus on all three lines up to stop: the victim's SENT_BITS after its idle time, and the
+    aggressors from time 0."""
+    count = int(stop / UI) + 2
+    return line_sources(LANE.victim.sources(SENT_BITS),
+                        {stream.line: stream.sources(count) for stream in LANE.aggressors})
 
 
 def source(name, node, value):
@@ -162,24 +184,3 @@ def front_with_loads(corner, code, shape=None, range_hi=0):
         "xslicea sp sn 0 0 ta0 ta1 ta2 ta3 ta4 ta5 da vbn vdd 0 slicer",
         "xsliceb sp sn 0 0 tb0 tb1 tb2 tb3 tb4 tb5 db vbn vdd 0 slicer",
         "cda da 0 10f", "cdb db 0 10f", "cwsp sp 0 20f", "cwsn sn 0 20f"]
-
-
-def victim_bits(count=SENT_BITS):
-    return prbs(7, count)
-
-
-def victim_lines(bits, idle, amplitude=VICTIM):
-    return tuple(stimulus.nrz(bits, idle, UI, stimulus.EDGE, 0.9, sign * amplitude / 2) for sign in (1, -1))
-
-
-def aggressor_streams(count):
-    """The two aggressors' bits, lines 1 and 3."""
-    return {line: prbs(order, count, state) for line, (order, state) in AGGRESSOR_PATTERNS.items()}
-
-
-def aggressor_lines(stop):
-    lines = []
-    for pattern in aggressor_streams(int(stop / UI) + 2).values():
-        lines.append(tuple(stimulus.nrz(pattern, UI / 2, UI, stimulus.EDGE, 0.9, sign * AGGRESSOR / 2, idle=False)
-                           for sign in (1, -1)))
-    return lines

@@ -7,7 +7,8 @@ import numpy as np
 
 from . import bench, eye, model, ngspice, pda, stimulus
 from . import bits as bitcompare
-from .bench import CODE_BITS, IDLE, SENT_BITS, TRIM_BITS, UI
+from .bench import CODE_BITS, SENT_BITS, TRIM_BITS
+from .stimulus import IDLE, LANE, UI
 
 LEAST_BITS = 127
 SKIP = 10                    # bits before the eye is read
@@ -18,23 +19,21 @@ LANE_PORTS = ("inp inn clkp clkn rst_n " + " ".join(f"c{bit}" for bit in range(C
 
 
 def run_lane(corner, code, trim, sample_delay, clock_delay, range_hi=0):
-    victim_bits = bench.victim_bits()
+    victim_bits = LANE.victim.bits(range(SENT_BITS))
     stop = IDLE + (SENT_BITS + 12) * UI
     sample = IDLE + sample_delay - clock_delay
     saves = ["v(clk250)", "v(pd_high)", "v(rc_high)", "v(rst_n)", "v(xlane.sp)", "v(xlane.sn)", "v(xlane.da)", "v(xlane.db)",
              "v(xlane.clk500)", "i(vdd)"] + [f"v(d{bit})" for bit in range(8)]
-    body = bench.line_sources(bench.victim_lines(victim_bits, IDLE), bench.aggressor_lines(stop)) + bench.quiet_inputs(
+    body = bench.lane_sources(stop) + bench.quiet_inputs(
         corner, code, trim, range_hi=range_hi) + [
         "xlane " + LANE_PORTS + " lane", *stimulus.output_loads(), f"cloadrc_high rc_high 0 {stimulus.LOAD}",
         *bench.clock_sources(corner, sample),
         f"vrst rst_s 0 pwl(0 0 {IDLE - 100e-12:.6e} 0 {IDLE:.6e} {corner.vdd})", "rrst rst_s rst_n 1k",
         bench.control(f"tran {bench.STEP} {stop:.6e}", saves, "lane.txt")]
-    before = bench.cpu_seconds()
     # KLU takes this transient in seven eighths of the sparse solver's time, with the same time points
     # (tt). The operating points of the block runs went the other way, so they keep the sparse solver.
     corner.run("lane", "lane", "\n".join(body), options=".option klu")
-    seconds = bench.cpu_seconds() - before
-    return ngspice.table(corner.folder / "lane" / "lane.txt"), victim_bits, seconds
+    return ngspice.table(corner.folder / "lane" / "lane.txt"), victim_bits, corner.cpu["lane"]
 
 
 def figures(corner, data, victim_bits):
@@ -104,7 +103,7 @@ def agreement(predicted, measured):
 
 
 def main():
-    corner = bench.Corner()
+    corner = bench.Corner(cpu_figure="lane_bench_cpu_s")
     lane_model = model.run_for_lane(corner)
     prediction = lane_model.prediction
     data, victim_bits, seconds = run_lane(corner, lane_model.code, lane_model.trims, prediction.delay,

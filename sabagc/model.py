@@ -15,9 +15,9 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, dblinear, front_ac, linear, negfit, ngspice, pda, plant, rccal, runs, stimulus, training
-from .bench import AGGRESSOR, IDLE, TARGET, TRIM_MID, UI, VICTIM, BenchError
-from .prbs import prbs
-from .runs import PATTERN, TRIM_STEP, RunError
+from .bench import TARGET, TRIM_MID, VICTIM, BenchError
+from .runs import TRIM_STEP, RunError
+from .stimulus import LANE, UI
 
 ROOT = bench.ROOT
 PLANT_CASE = ROOT / "tests/cases/plant_tt.toml"
@@ -104,21 +104,31 @@ def above(found, lowest=1e6):
 
 # Superposition of the lane's stimulus
 
-def lane_streams(victim, victim_start=IDLE):
-    """The victim's PRBS7 and both aggressors, as (line, one period of bits, amplitude, start)."""
-    streams = [(2, prbs(7, PATTERN), victim, victim_start)]
-    for line, (order, state) in bench.AGGRESSOR_PATTERNS.items():
-        streams.append((line, prbs(order, 2 ** order - 1, state), AGGRESSOR, UI / 2))
-    return streams
+def lane_streams(victim):
+    """The lane's stimulus with the victim at the given swing, as pda.superpose takes it."""
+    return LANE.superposed(victim)
 
 
 def superposed(found, streams, grid):
     return pda.superpose(found, streams, UI, stimulus.EDGE, grid)
 
 
+def detector_wave(found):
+    """The slicer input for the lane's stimulus as a function of time from the victim's first bit."""
+    return lambda time: superposed(found, lane_streams(VICTIM), np.asarray(time) + LANE.victim.first_edge)
+
+
+def lane_pulses(found):
+    """The victim's pulse and each aggressor's with its PRBS order, which bounds its runs, for peak distortion."""
+    victim = pda.pulse(*found[LANE.victim.line], UI, stimulus.EDGE, LANE.victim.swing)
+    return victim, [(pda.pulse(*found[stream.line], UI, stimulus.EDGE, stream.swing), stream.order)
+                    for stream in LANE.aggressors]
+
+
 def swing_stretch(found, victim):
     """Two victim periods of the lane's stimulus from its first bit, by superposition: times and volts."""
-    grid = np.arange(IDLE, IDLE + 2 * PATTERN * UI, UI / 32)
+    first = LANE.victim.first_edge
+    grid = np.arange(first, first + 2 * LANE.victim.period * UI, UI / 32)
     return grid, superposed(found, lane_streams(victim), grid)
 
 
@@ -134,9 +144,10 @@ def extremes(found, victim):
     return grid[np.argmax(wave)], grid[np.argmin(wave)]
 
 
-def envelope(found, victim, cycles=PATTERN):
-    """Each clk250 cycle's largest |v| as a share of the largest, over PATTERN cycles of the lane's stimulus."""
-    grid = np.arange(IDLE, IDLE + cycles * CYCLE_BITS * UI, UI / 32)
+def envelope(found, victim, cycles=plant.ENVELOPE_CYCLES):
+    """Each clk250 cycle's largest |v| as a share of the largest, over the plant's cycles of the lane's stimulus."""
+    first = LANE.victim.first_edge
+    grid = np.arange(first, first + cycles * CYCLE_BITS * UI, UI / 32)
     wave = np.abs(superposed(found, lane_streams(victim), grid)).reshape(cycles, -1)
     peaks = wave.max(axis=1)
     return peaks / peaks.max()
@@ -308,8 +319,7 @@ class Model:
         dcoc = pool.submit(runs.dcoc_loop, corner, reference)
         noise = pool.submit(runs.noise, corner, reference)
         level, mute = runs.common_mode(corner, reference)
-        detector = pool.submit(runs.detector, corner, lambda time: superposed(found, lane_streams(VICTIM, 0.0), time),
-                               level)
+        detector = pool.submit(runs.detector, corner, detector_wave(found), level)
         thresholds, self.clock_delay, self.integration = runs.slicer_thresholds(corner, level)
         transistor = segments.result()
         table = swing_table(gains, reference, linear_swings, list(zip(codes, transistor)), TABLE_CODES)
@@ -426,9 +436,7 @@ class Model:
         """
         corner, figures, found = self.corner, self.figures, self.found
         sigma = runs.noise(corner, self.code, range_hi=self.range)
-        victim = pda.pulse(*found[2], UI, stimulus.EDGE, VICTIM)
-        aggressors = [(pda.pulse(*found[line], UI, stimulus.EDGE, AGGRESSOR), order)
-                      for line, (order, _) in bench.AGGRESSOR_PATTERNS.items()]
+        victim, aggressors = lane_pulses(found)
         slicer_offset = row_limit("offset_trimmed", "mV") * 1e-3
         slicer_sigma = slicer_noise(self.integration[1], self.integration[0], runs.kelvin())
         self.margin = pda.peak_distortion(victim, aggressors, self.lowest, self.params["front"]["offset_limit_mv"] * 1e-3,
@@ -473,12 +481,11 @@ def run_for_lane(corner):
 
 
 def main():
-    corner = bench.Corner()
+    corner = bench.Corner(cpu_figure="model_cpu_s")
     model = run(corner)
     stale = model.check_typical()
     if stale is not None:
         model.figures["typical_plant_differences"] = len(stale)
-    model.figures["model_cpu_s"] = bench.cpu_seconds()
     for name, value in model.figures.items():
         print(f"{name} = {value:.6g}")
     for line in stale or []:

@@ -12,8 +12,8 @@ import re
 import numpy as np
 
 from . import bench, front_ac, ngspice, stimulus
-from .bench import AGGRESSOR, CODE_BITS, IDLE, TARGET, TRIM_BITS, TRIM_MID, UI
-from .prbs import prbs
+from .bench import CODE_BITS, TARGET, TRIM_BITS, TRIM_MID
+from .stimulus import IDLE, LANE, UI
 
 GAIN_FREQUENCY = 100e6       # above the DCOC corner, below the roll-off
 RESPONSE_POINTS = 100        # a decade, enough to follow the phase up to 16 GHz
@@ -70,10 +70,11 @@ def gain_table(corner, codes, name, range_hi=0):
 def responses(corner, code, range_hi=0):
     """Slicer-input response to 1 V (open circuit, differential) on each line, and the victim's down to 1 kHz."""
     quiet = ("dc 0.9 ac 0", "dc 0.9 ac 0")
-    body = bench.line_sources(quiet, [quiet, quiet]) + bench.front_with_loads(corner, code, range_hi=range_hi) + [
+    body = bench.line_sources(quiet, {stream.line: quiet for stream in LANE.aggressors}) + bench.front_with_loads(
+        corner, code, range_hi=range_hi) + [
         ".control", "set wr_singlescale", "set wr_vecnames"]
-    for line in (2, 1, 3):
-        start = "1k" if line == 2 else "1meg"
+    for line in (stream.line for stream in LANE.streams):
+        start = "1k" if line == LANE.victim.line else "1meg"
         body += [f"alter vl{line}p acmag = 0.5", f"alter vl{line}n acmag = 0.5", f"alter vl{line}n acphase = 180",
                  f"ac dec {RESPONSE_POINTS} {start} {RESPONSE_TOP:.6e}",
                  "let hr = real(v(sp) - v(sn))", "let hi = imag(v(sp) - v(sn))",
@@ -83,7 +84,7 @@ def responses(corner, code, range_hi=0):
     name = f"response{code}" + ("_hi" if range_hi else "")
     corner.run(name, "line to slicer responses", "\n".join(body))
     found = {}
-    for line in (2, 1, 3):
+    for line in (stream.line for stream in LANE.streams):
         data = ngspice.table(corner.folder / name / f"line{line}.txt", ["frequency", "hr", "hi"])
         found[line] = (data["frequency"], data["hr"] + 1j * data["hi"])
     return found
@@ -105,7 +106,7 @@ def dcoc_loop(corner, code, range_hi=0):
 
 def lower_corner(found):
     """The lane's lower corner, coupling capacitors and DCOC together, from the victim's response."""
-    frequency, response = found[2]
+    frequency, response = found[LANE.victim.line]
     return front_ac.lower_corner(frequency, 20 * np.log10(np.abs(response)))
 
 
@@ -173,30 +174,37 @@ def read_swings(time, slicer, reads, count):
     return [float(highs[index] - lows[index]) for index in range(count)]
 
 
+def segment_sources(pieces, swings, start):
+    """The swing run's line sources, which play the pieces of the lane's stimulus one after another: the
+    victim's (positive, negative) B-source values and each aggressor's by its line, and the transient's stop.
+
+    Victim bit n of a piece launches at start + (its place in the transient) UI, and each aggressor plays the
+    bit that the lane pairs with it, LANE.lag after it. The aggressors run SEGMENT_LEAD bits ahead of the first
+    piece and two bits past the last.
+    """
+    played = [first + bit for _, first, count in pieces for bit in range(count)]
+    amplitudes = np.concatenate([np.full(count, swings[index]) for index, _, count in pieces])
+    victim = tuple(behavioural(stimulus.nrz_points(LANE.victim.bits(played), start, UI, stimulus.EDGE,
+                                                   stimulus.MIDDLE, sign * amplitudes / 2))
+                   for sign in (1, -1))
+    lead = start - SEGMENT_LEAD * UI
+    paired = [*range(played[0] - SEGMENT_LEAD, played[0]), *played, played[-1] + 1, played[-1] + 2]
+    aggressors = {}
+    for stream in LANE.aggressors:
+        sequence = stream.bits([LANE.paired(stream, bit) for bit in paired])
+        aggressors[stream.line] = tuple(
+            behavioural(stimulus.nrz_points(sequence, lead + LANE.lag(stream), UI, stimulus.EDGE, stimulus.MIDDLE,
+                                            sign * stream.swing / 2, idle=False))
+            for sign in (1, -1))
+    return victim, aggressors, start + len(played) * UI
+
+
 def swing_segments(corner, swings, codes, extremes, range_hi=0):
     """S at the slicer input at each line swing, each at its own code, in one transient of the front end
     that plays the pieces of the lane's stimulus around each swing's extremes (swing_pieces)."""
     start = SEGMENT_LEAD * UI
     pieces, reads = swing_pieces(extremes, start)
-    victim_pattern = prbs(7, PATTERN)
-    played = [first + bit for _, first, count in pieces for bit in range(count)]
-    bits = [victim_pattern[bit % PATTERN] for bit in played]
-    amplitudes = np.concatenate([np.full(count, swings[index]) for index, _, count in pieces])
-    stop = start + len(bits) * UI
-
-    # Each aggressor bit launches half a UI after the victim bit that it follows in the stimulus, where
-    # the aggressors run from time 0 and the victim from IDLE. The lead plays the bits before the first piece.
-    late = int(round(IDLE / UI))
-    paired = [*range(played[0] - SEGMENT_LEAD, played[0]), *played, played[-1] + 1, played[-1] + 2]
-    aggressors = []
-    for order, state in bench.AGGRESSOR_PATTERNS.values():
-        pattern = prbs(order, 2 ** order - 1, state)
-        sequence = [pattern[(bit + late) % len(pattern)] for bit in paired]
-        aggressors.append(tuple(behavioural(stimulus.nrz_points(sequence, UI / 2, UI, stimulus.EDGE, 0.9,
-                                                                sign * AGGRESSOR / 2, idle=False))
-                                for sign in (1, -1)))
-    victim = tuple(behavioural(stimulus.nrz_points(bits, start, UI, stimulus.EDGE, 0.9, sign * amplitudes / 2))
-                   for sign in (1, -1))
+    victim, aggressors, stop = segment_sources(pieces, swings, start)
 
     starts = np.cumsum([0] + [count for _, _, count in pieces])
     steps = [(0.0, codes[pieces[0][0]])] + [(start + first * UI - UI / 2, codes[index])

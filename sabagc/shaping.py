@@ -13,11 +13,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import bench, front_ac, model, pda, stimulus
-from .bench import AGGRESSOR, TARGET, UI, VICTIM
+from . import bench, front_ac, model, pda
+from .bench import TARGET, VICTIM
 
-# a PRBS of order n runs at most n bits
-RUN_LIMITS = {line: order for line, (order, _) in bench.AGGRESSOR_PATTERNS.items()}
 QUIET = 1e-9                  # volts rms; pda needs a positive noise, and 7 nV is nothing against the eye
 
 # Candidate grid (GHz), inf for none. Each candidate costs about 0.45 s of peak distortion, so the
@@ -98,8 +96,7 @@ def budget(found, lowest):
     """
     if sorted(found) != [1, 2, 3]:
         raise ShapingError(f"responses are needed for lines 1, 2 and 3, not {sorted(found)}")
-    victim = pda.pulse(*found[2], UI, stimulus.EDGE, VICTIM)
-    aggressors = [(pda.pulse(*found[line], UI, stimulus.EDGE, AGGRESSOR), limit) for line, limit in RUN_LIMITS.items()]
+    victim, aggressors = model.lane_pulses(found)
     swing = model.predicted_swing(found, VICTIM)
     margin = pda.peak_distortion(victim, aggressors, lowest, 0.0, QUIET, swing, 0.0, 0.0)
     frequency, response = found[2]

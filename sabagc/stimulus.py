@@ -1,13 +1,86 @@
-"""Bench stimulus and the timing reads of the lane bench."""
+"""The lane's stimulus, the bench sources that play it and the timing reads of the lane bench."""
+
+from dataclasses import dataclass
 
 import numpy as np
 
+from .prbs import prbs
+
+UI = 500e-12
 EDGE = 80e-12       # data edges of the bench sources
+MIDDLE = 0.9        # each line's common mode at its source
 LOAD = "10f"        # a logic input and its wire on each lane output
+IDLE = 20e-9        # idle victim with rst_n asserted, ahead of its first bit
 
 
 class TimingError(ValueError):
     pass
+
+
+# The lane's stimulus
+
+@dataclass(frozen=True)
+class Stream:
+    """NRZ on one line: a PRBS from its start state, bit k launched at first_edge + k UI, repeating with its
+    period. swing is the line's Vppd into a matched load. An idle stream sits at its middle before its
+    first edge, the others start at their first bit's level."""
+    line: int
+    order: int
+    state: int | None
+    swing: float
+    first_edge: float
+    idle: bool = False
+
+    @property
+    def period(self):
+        return 2 ** self.order - 1
+
+    def bits(self, indices):
+        """The stream's bits at the given indices, which may run past its period or below 0."""
+        pattern = prbs(self.order, self.period, self.state)
+        return [pattern[index % self.period] for index in indices]
+
+    def launch(self, index):
+        return self.first_edge + index * UI
+
+    def sources(self, count):
+        """PWL text of the line's positive and negative sources over its first count bits."""
+        bits = self.bits(range(count))
+        return tuple(nrz(bits, self.first_edge, UI, EDGE, MIDDLE, sign * self.swing / 2, self.idle)
+                     for sign in (1, -1))
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """A victim and its aggressors, each on its own line."""
+    victim: Stream
+    aggressors: tuple
+
+    @property
+    def streams(self):
+        return (self.victim, *self.aggressors)
+
+    def superposed(self, victim_swing=None):
+        """(line, one period of bits, swing, first edge) of each stream, the victim first, for superposition."""
+        swing = self.victim.swing if victim_swing is None else victim_swing
+        return [(stream.line, stream.bits(range(stream.period)), swing if stream is self.victim else stream.swing,
+                 stream.first_edge) for stream in self.streams]
+
+    def lag(self, stream):
+        """Time from each victim edge to the next edge of the stream, 0 to one UI."""
+        return (stream.first_edge - self.victim.first_edge) % UI
+
+    def paired(self, stream, victim_index):
+        """Index of the stream's bit that launches lag(stream) after the victim's bit victim_index."""
+        return victim_index + int(round((self.victim.first_edge + self.lag(stream) - stream.first_edge) / UI))
+
+
+# The lane's victim on line 2 between two aggressors, which run from time 0 with their edges half a UI
+# after the victim's. IDLE is a whole number of UI, so that holds from the victim's first bit on.
+LANE = Stimulus(
+    victim=Stream(line=2, order=7, state=None, swing=0.060, first_edge=IDLE, idle=True),
+    aggressors=(Stream(line=1, order=9, state=0x1A5, swing=0.800, first_edge=UI / 2),
+                Stream(line=3, order=11, state=0x5C3, swing=0.800, first_edge=UI / 2)))
 
 
 def nrz(bits, first_edge, ui, edge, middle, amplitude, idle=True):

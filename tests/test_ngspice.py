@@ -1,33 +1,25 @@
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
-from sabagc import ngspice
+from sabagc import bench, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def divider(include):
+def divider(include, table="ratio.txt"):
     return (f"* divider\n.include \"{include}\"\nv1 in 0 dc 1\nx1 in out 0 half\n.control\n"
             "set wr_singlescale\nset wr_vecnames\nop\nlet ratio = v(out)/v(in)\necho \"ratio $&ratio\"\n"
-            "dc v1 1 2 1\nlet ratio = v(out)/v(in)\nwrdata ratio.txt ratio\n.endc\n.end\n")
+            f"dc v1 1 2 1\nlet ratio = v(out)/v(in)\nwrdata {table} ratio\n.endc\n.end\n")
 
 
-@pytest.fixture
-def simulated(monkeypatch):
-    """The runs that reached ngspice, by folder name."""
-    folders, simulate = [], ngspice.simulate
-
-    def counted(folder, name):
-        folders.append(Path(folder).name)
-        return simulate(folder, name)
-
-    monkeypatch.setattr(ngspice, "simulate", counted)
-    return folders
-
-
-def cell(folder, top=1000, comment="* half"):
+def cell(folder, top=1000):
     path = Path(folder) / "cell.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"{comment}\n.subckt half a b g\nr1 a b {top}\nr2 b g 1000\n.ends\n")
+    path.write_text(f"* half\n.subckt half a b g\nr1 a b {top}\nr2 b g 1000\n.ends\n")
     return path
 
 
@@ -38,91 +30,98 @@ def ratio(log):
 def test_a_run_gives_its_answer_and_its_cpu(tmp_path):
     log, seconds = ngspice.execute(divider(cell(tmp_path / "a")), tmp_path / "run", "divider")
     assert ratio(log) == pytest.approx(0.5)
-    assert seconds >= 0
+    assert 0 < seconds < 10
     assert ngspice.table(tmp_path / "run" / "ratio.txt", ["ratio"])["ratio"][0] == pytest.approx(0.5)
 
 
-def test_an_identical_run_is_read_back(tmp_path, simulated):
-    store = ngspice.Store(tmp_path / "store")
-    first, seconds = ngspice.execute(divider(cell(tmp_path / "a")), tmp_path / "one", "divider", store)
-    # the same cell in another folder, its comment changed: the same simulation
-    again, reused = ngspice.execute(divider(cell(tmp_path / "b", comment="* half, copied")), tmp_path / "two",
-                                    "divider", store)
-    assert simulated == ["one"] and reused == 0
-    assert again == first
-    assert (tmp_path / "two" / "ratio.txt").read_text() == (tmp_path / "one" / "ratio.txt").read_text()
-
-
-def test_a_changed_include_runs_again(tmp_path, simulated):
-    store = ngspice.Store(tmp_path / "store")
-    ngspice.execute(divider(cell(tmp_path / "a")), tmp_path / "one", "divider", store)
-    log, _ = ngspice.execute(divider(cell(tmp_path / "b", top=3000)), tmp_path / "two", "divider", store)
-    assert simulated == ["one", "two"]
+def test_every_run_simulates_its_own_deck(tmp_path):
+    include = cell(tmp_path / "a")
+    ngspice.execute(divider(include), tmp_path / "run", "divider")
+    include.write_text(include.read_text().replace("r1 a b 1000", "r1 a b 3000"))
+    log, _ = ngspice.execute(divider(include), tmp_path / "run", "divider")
     assert ratio(log) == pytest.approx(0.25)
+    assert ngspice.table(tmp_path / "run" / "ratio.txt", ["ratio"])["ratio"][0] == pytest.approx(0.25)
 
 
-def test_another_name_runs_again(tmp_path, simulated):
-    store = ngspice.Store(tmp_path / "store")
-    include = cell(tmp_path / "a")
-    ngspice.execute(divider(include), tmp_path / "one", "divider", store)
-    ngspice.execute(divider(include), tmp_path / "two", "other", store)
-    assert simulated == ["one", "two"]
-
-
-def test_an_unfinished_entry_is_not_read(tmp_path, simulated):
-    store = ngspice.Store(tmp_path / "store")
-    include = cell(tmp_path / "a")
-    ngspice.execute(divider(include), tmp_path / "one", "divider", store)
-    for complete in (tmp_path / "store").glob("*/complete"):
-        complete.unlink()
-        (complete.parent / "ratio.txt").write_text("garbled\n")
-    ngspice.execute(divider(include), tmp_path / "two", "divider", store)
-    assert simulated == ["one", "two"]
-    assert ngspice.table(tmp_path / "two" / "ratio.txt", ["ratio"])["ratio"][0] == pytest.approx(0.5)
-
-
-def test_a_failed_run_fails_and_is_not_kept(tmp_path):
-    store = ngspice.Store(tmp_path / "store")
+def test_a_failed_run_fails(tmp_path):
     broken = divider(cell(tmp_path / "a")).replace("x1 in out 0 half", "x1 in out 0 missing")
-    for folder in ("one", "two"):
-        with pytest.raises(ngspice.SimulationError):
-            ngspice.execute(broken, tmp_path / folder, "divider", store)
-    assert not list((tmp_path / "store").glob("*/complete"))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.execute(broken, tmp_path / "run", "divider")
 
 
-def library(folder, spare="1000", inner="1000"):
-    """half instantiates leg, and spare is in the file but in no deck."""
-    path = Path(folder) / "library.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f".subckt leg a b\nr1 a b {inner}\n.ends\n.subckt half a b g\nx1 a b leg\n"
-                    f"+ \nr2 b g 1000\n.ends\n.subckt spare a b\nr1 a b {spare}\n.ends\n")
-    return path
+# the corner's runs and the bench's CPU seconds
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text(cell(tmp_path / "cells").read_text())
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path / "tt"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv("LANE_STANDINS", raising=False)
+    (tmp_path / "tt").mkdir()
+    found = bench.Corner(cpu_figure=None)
+    found.levels = []
+    return found
 
 
-def test_a_change_that_no_instance_reaches_is_read_back(tmp_path, simulated):
-    store = ngspice.Store(tmp_path / "store")
-    ngspice.execute(divider(library(tmp_path / "a")), tmp_path / "one", "divider", store)
-    log, _ = ngspice.execute(divider(library(tmp_path / "b", spare="5000")), tmp_path / "two", "divider", store)
-    assert simulated == ["one"]
-    assert ratio(log) == pytest.approx(0.5)
+BODY = ("x1 vdd out 0 half\n.control\nset wr_singlescale\nset wr_vecnames\ndc vdd 1 2 1\nlet ratio = v(out)/v(vdd)\n"
+        "wrdata {table} ratio\n.endc")
 
 
-def test_a_change_inside_a_reached_subcircuit_runs_again(tmp_path, simulated):
-    store = ngspice.Store(tmp_path / "store")
-    ngspice.execute(divider(library(tmp_path / "a")), tmp_path / "one", "divider", store)
-    log, _ = ngspice.execute(divider(library(tmp_path / "b", inner="3000")), tmp_path / "two", "divider", store)
-    assert simulated == ["one", "two"]
-    assert ratio(log) == pytest.approx(0.25)
+def test_a_corner_run_never_reads_an_earlier_table(corner):
+    corner.run("divider", "divider", BODY.format(table="ratio.txt"), channel=False)
+    assert ngspice.table(corner.folder / "divider" / "ratio.txt", ["ratio"])["ratio"][0] == pytest.approx(0.5)
+    corner.run("divider", "divider", BODY.format(table="other.txt"), channel=False)
+    with pytest.raises(ngspice.SimulationError, match="not written"):
+        ngspice.table(corner.folder / "divider" / "ratio.txt", ["ratio"])
 
 
-def test_the_source_path_alone_leaves_the_key(tmp_path, monkeypatch):
-    store, deck = ngspice.Store(tmp_path / "store"), divider(cell(tmp_path / "a"))
-    keys = []
-    for name, lines in (("one", "set num_threads=1\nsetcs sourcepath = ( $sourcepath '/project' )\n"),
-                        ("two", "set num_threads=1\nsetcs sourcepath = ( $sourcepath '/copy' )\n"),
-                        ("three", "set num_threads=2\nsetcs sourcepath = ( $sourcepath '/project' )\n")):
-        (tmp_path / name).mkdir()
-        (tmp_path / name / ".spiceinit").write_text(lines)
-        monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / name))
-        keys.append(store.key(deck, tmp_path / "run", "divider"))
-    assert keys[0] == keys[1] != keys[2]
+def test_a_corner_counts_each_run_cpu(corner):
+    corner.run("divider", "divider", BODY.format(table="ratio.txt"), channel=False)
+    corner.run("divider", "divider", BODY.format(table="ratio.txt"), channel=False)
+    rows = (corner.folder / "cpu_seconds.txt").read_text().split("\n")
+    assert [row.split()[0] for row in rows if row] == ["divider", "divider"]
+    assert corner.cpu["divider"] == pytest.approx(sum(float(row.split()[1]) for row in rows if row), abs=0.1)
+
+
+def burn(seconds):
+    start = time.process_time()
+    while time.process_time() - start < seconds:
+        pass
+
+
+def test_cpu_seconds_count_this_process_and_its_children():
+    before = bench.cpu_seconds()
+    burn(0.3)
+    own = bench.cpu_seconds() - before
+    assert 0.3 <= own < 0.5
+    before = bench.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "import time\nstart = time.process_time()\n"
+                    "while time.process_time() - start < 0.4:\n    pass\n"], check=True)
+    child = bench.cpu_seconds() - before
+    assert 0.4 <= child < 0.7
+
+
+def test_a_bench_prints_its_cpu_as_it_exits(tmp_path):
+    script = ("import os, time\nfrom sabagc import bench\ncorner = bench.Corner(cpu_figure='model_cpu_s')\n"
+              "print('eye_pct = 27')\nstart = time.process_time()\n"
+              "while time.process_time() - start < 0.3:\n    pass\nraise SystemExit(1)\n")
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+                   "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)}
+    done = subprocess.run([sys.executable, "-c", script], env=environment, capture_output=True, text=True)
+    assert done.returncode == 1
+    lines = done.stdout.strip().split("\n")
+    assert lines[0] == "eye_pct = 27"
+    name, value = lines[-1].split(" = ")
+    assert name == "model_cpu_s" and 0.3 <= float(value) < 1.5
+
+
+def test_a_bench_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bench.BenchError, match="SIGNOFF_DIR"):
+        bench.Corner()

@@ -127,3 +127,82 @@ def test_pwl_of_time_lists_every_point_in_order():
     numbers = [float(word) for word in text[len("pwl(time,"):-1].replace("\n+", " ").replace(",", " ").split()]
     assert numbers[:6] == [0.0, 0.9, 1e-9, 1.05, 2e-9, 0.75] and len(numbers) == 60
     assert max(len(line) for line in text.split("\n")) < 300
+
+
+# One stimulus: the lane deck, the model's superposition, the detector's drive and the swing run
+
+from sabagc import bench, model, runs  # noqa: E402
+from sabagc.stimulus import IDLE, LANE, UI  # noqa: E402
+
+STOP = IDLE + (bench.SENT_BITS + 12) * UI
+# a flat response from each line, unequal so that a swapped line shows
+FLAT = {line: (np.array([1.0, 1e12]), np.full(2, gain, complex)) for line, gain in ((1, 1.0), (2, 3.0), (3, -2.0))}
+
+
+def pwl_points(text):
+    """(times, volts) of a PWL source or of a B source's pwl of time."""
+    body = text[text.index("pwl(") + 4:text.rindex(")")].replace("time,", " ").replace("\n+", " ").replace(",", " ")
+    numbers = [float(word) for word in body.split()]
+    return np.array(numbers[0::2]), np.array(numbers[1::2])
+
+
+def source_values(lines, prefix):
+    """Each line's differential source (p - n) as a function of time, from deck lines named prefix + line."""
+    found = {}
+    for line in (1, 2, 3):
+        waves = [pwl_points(next(text for text in lines if text.split()[0] in (f"v{prefix}{line}{side}",
+                                                                              f"b{prefix}{line}{side}")))
+                 for side in "pn"]
+        found[line] = lambda time, waves=waves: (np.interp(time, *waves[0]) - np.interp(time, *waves[1]))
+    return found
+
+
+def flat_sum(waves, time):
+    return sum(FLAT[line][1][0].real * wave(time) for line, wave in waves.items())
+
+
+def quiet_times(first, count):
+    """Two times in each UI from first on where no line's edge is ramping."""
+    return np.sort(np.concatenate([first + np.arange(count) * UI + offset for offset in (165e-12, 415e-12)]))
+
+
+def test_the_lane_runs_its_victim_between_aggressors_half_a_ui_late():
+    assert [stream.line for stream in LANE.streams] == [2, 1, 3]
+    assert [(stream.order, stream.state) for stream in LANE.aggressors] == [(9, 0x1A5), (11, 0x5C3)]
+    assert [LANE.lag(stream) for stream in LANE.aggressors] == [pytest.approx(UI / 2)] * 2
+    assert IDLE / UI == pytest.approx(round(IDLE / UI))
+
+
+def test_the_model_superposes_the_lane_deck_stimulus():
+    deck = source_values(bench.lane_sources(STOP), "l")
+    times = quiet_times(IDLE, bench.SENT_BITS - 1)
+    modelled = model.superposed(FLAT, model.lane_streams(bench.VICTIM), times)
+    assert modelled == pytest.approx(flat_sum(deck, times), abs=1e-9)
+    # an aggressor a UI late, or its lines swapped, no longer agrees
+    late = [(line, bits, swing, start + UI * (line == 1)) for line, bits, swing, start in model.lane_streams(bench.VICTIM)]
+    assert np.abs(model.superposed(FLAT, late, times) - flat_sum(deck, times)).max() > 0.5
+    swapped = {1: FLAT[3], 2: FLAT[2], 3: FLAT[1]}
+    assert np.abs(model.superposed(swapped, model.lane_streams(bench.VICTIM), times) - flat_sum(deck, times)).max() > 0.5
+
+
+def test_the_detector_drive_is_the_lane_stimulus_from_the_victim_first_bit():
+    deck = source_values(bench.lane_sources(STOP), "l")
+    times = quiet_times(0.0, bench.SENT_BITS - 1)
+    assert model.detector_wave(FLAT)(times) == pytest.approx(flat_sum(deck, times + IDLE), abs=1e-9)
+
+
+def test_the_swing_run_plays_the_lane_bits_around_each_extreme():
+    deck = source_values(bench.lane_sources(STOP), "l")
+    extremes = [(IDLE + 60.25 * UI, IDLE + 120.5 * UI), (IDLE + 130.5 * UI, IDLE + 150.25 * UI)]
+    start = runs.SEGMENT_LEAD * UI
+    pieces, _ = runs.swing_pieces(extremes, start)
+    victim, aggressors, stop = runs.segment_sources(pieces, (bench.VICTIM, bench.VICTIM), start)
+    played = source_values(bench.line_sources(victim, aggressors), "l")
+    # a piece's first half UI still holds the aggressor bits paired with the bit played before it
+    slot = 0
+    for _, first, count in pieces:
+        transient = quiet_times(start + slot * UI, count)[1:]
+        lane = quiet_times(IDLE + first * UI, count)[1:]
+        assert flat_sum(played, transient) == pytest.approx(flat_sum(deck, lane), abs=1e-9)
+        slot += count
+    assert stop == pytest.approx(start + slot * UI)

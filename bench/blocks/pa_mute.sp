@@ -52,5 +52,6 @@ let run_cm = (v(out_p)+v(out_n))/2
 let run_offset_mv = 1000*v(out_p,out_n)
 let cm_shift_mv = 1000*(op1.mute_cm - run_cm)
 print run_cm cm_shift_mv run_offset_mv
+shell python3 $ROOT/sabagc/deck_cpu.py
 .endc
 .end
