@@ -26,6 +26,9 @@ CONFIG = ROOT / "signoff/lane.toml"
 TABLE_CODES = list(range(0, 256, 8)) + [255]
 # The high range's step moves slowly with the code, so it is measured at fewer codes and interpolated.
 STEP_CODES = list(range(0, 256, 32)) + [255]
+# The lane bench trains at 60 mVppd alone, and the logic walks down to that code from its start code
+# (128), so the lane's plant takes its gain tables up to LANE_TOP only.
+LANE_TOP = 160
 # The model bench's transistor runs go side by side at a corner, each ngspice on one thread. The
 # lane bench runs them one after another, because it starts while signoff fills every core. The gain
 # table's operating points take the longest, so they are split in GAIN_PARTS.
@@ -296,54 +299,53 @@ class Model:
         self.corner = corner
         self.figures = {}
 
-    def measure(self, pool):
-        """The transistor runs and the plant parameters. Runs that need nothing of each other go to pool."""
+    def measure(self, pool, swings=SWINGS, top=TABLE_CODES[-1], parts=GAIN_PARTS):
+        """The transistor runs and the plant parameters, with S at the given line swings and the gain tables up
+        to code top, each in parts. Runs that need nothing of each other go to pool."""
         corner, figures = self.corner, self.figures
         # every front-end run below takes the shaping code that the logic's rule keeps at this corner
         highs = rccal.counts(corner)
         corner.shape = rccal.rule(highs)
-        collect_low, collect_high = gain_table(pool, corner), gain_table(pool, corner, range_hi=1, codes=STEP_CODES)
-        gains, measured_hi = collect_low(), collect_high()
-        step = range_step(gains, measured_hi)
-        gains_hi = {code: gains[code] + rise for code, rise in zip(TABLE_CODES, step)}
+        self.measure_gains(pool, top, parts)
+        gains = self.gains
         reference = code_for_gain(gains, 20 * math.log10(TARGET / VICTIM))
         found = runs.responses(corner, reference)
         # one correction for the peaking and crosstalk that the gain at one frequency misses
         reference = code_for_gain(gains, gain_at(gains, reference) + 20 * math.log10(TARGET / predicted_swing(found, VICTIM)))
         found = runs.responses(corner, reference)
-        linear_swings = [predicted_swing(found, swing) for swing in SWINGS]
+        self.at_reference = {"responses": found}
+        linear_swings = [predicted_swing(found, swing) for swing in swings]
         codes = [code_for_gain(gains, gain_at(gains, reference) + 20 * math.log10(TARGET / swing))
                  for swing in linear_swings]
-        peaks = [extremes(found, swing) for swing in SWINGS]
-        segments = pool.submit(runs.swing_segments, corner, SWINGS, codes, peaks)
+        if self.top < TABLE_CODES[-1] and max(reference, *codes) >= self.top:
+            raise ModelError(f"code {max(reference, *codes)} reaches the top of the gain table, cut at {self.top}")
+        peaks = [extremes(found, swing) for swing in swings]
+        segments = pool.submit(runs.swing_segments, corner, swings, codes, peaks)
         dcoc = pool.submit(runs.dcoc_loop, corner, reference)
         noise = pool.submit(runs.noise, corner, reference)
         level, mute = runs.common_mode(corner, reference)
         detector = pool.submit(runs.detector, corner, detector_wave(found), level)
         thresholds, self.clock_delay, self.integration = runs.slicer_thresholds(corner, level)
         transistor = segments.result()
-        table = swing_table(gains, reference, linear_swings, list(zip(codes, transistor)), TABLE_CODES)
         detected = detector.result()
         dcoc_corner, loop_gain = dcoc.result()
-        self.reference, self.gains, self.tables = reference, gains, {0: gains, 1: gains_hi}
+        self.reference, self.swings = reference, (swings, linear_swings, list(zip(codes, transistor)))
+        self.at_reference["noise"] = noise.result()
         self.params = {
             "corner": corner.name,
-            "swing": {"codes": TABLE_CODES, "line_mvppd": [1e3 * swing for swing in SWINGS], "s_mvppd": table,
-                      "range_step_db": step},
+            "swing": self.swing_params(),
             "detector": {key: detected[key] for key in ("flip_mvppd", "attack_ns", "droop_mvppd_per_ns",
                                                         "small_signal_ns")}
-            | {"envelope_line_mvppd": [1e3 * swing for swing in SWINGS],
-               "envelope": [envelope(found, swing).tolist() for swing in SWINGS]},
+            | {"envelope_line_mvppd": [1e3 * swing for swing in swings],
+               "envelope": [envelope(found, swing).tolist() for swing in swings]},
             "slicer": {"trim_codes": [TRIM_MID, TRIM_MID + TRIM_STEP],
                        "threshold_a_mv": [1e3 * thresholds["a", code] for code in (TRIM_MID, TRIM_MID + TRIM_STEP)],
                        "threshold_b_mv": [1e3 * thresholds["b", code] for code in (TRIM_MID, TRIM_MID + TRIM_STEP)],
-                       "mute_offset_mv": 1e3 * mute, "noise_mv_rms": 1e3 * noise.result()},
+                       "mute_offset_mv": 1e3 * mute, "noise_mv_rms": 1e3 * self.at_reference["noise"]},
             "dcoc": {"loop_gain": loop_gain, "corner_khz": dcoc_corner / 1e3},
             "front": {"offset_limit_mv": offset_limit_mv()},
             "rccal": {"high": [int(highs[code] >= rccal.HALF) for code in sorted(highs)]},
         }
-        figures |= {"gain_code0_db": gains[0], "gain_code0_hi_db": gains_hi[0],
-                    "range_step_code0_db": gains_hi[0] - gains[0], "range_step_code255_db": gains_hi[255] - gains[255]}
         figures |= {"shape_code": corner.shape, "reference_code": reference,
                     "hold_v_per_vppd": detected["hold_v_per_vppd"],
                     "clock_delay_ps": self.clock_delay * 1e12, "dcoc_loop_gain": loop_gain,
@@ -352,10 +354,37 @@ class Model:
         figures |= {"flip_mvppd": detected["flip_mvppd"], "detector_attack_ns": detected["attack_ns"],
                     "detector_droop_mvppd_per_ns": detected["droop_mvppd_per_ns"],
                     "detector_small_signal_ns": detected["small_signal_ns"]}
-        for swing, code, measured, predicted in zip(SWINGS, codes, transistor, linear_swings):
+        for swing, code, measured, predicted in zip(swings, codes, transistor, linear_swings):
             name = f"{1e3 * swing:.0f}"
             figures[f"compression_{name}"] = measured / (predicted * 10 ** ((gain_at(gains, code)
                                                                              - gain_at(gains, reference)) / 20))
+
+    def measure_gains(self, pool, top=TABLE_CODES[-1], parts=GAIN_PARTS):
+        """The gain tables of both ranges at the table's codes up to top.
+
+        Above the top of a cut table, gain_at holds the top's gain, so the plant's S and range step are flat
+        there. run_for_lane trains again on the whole table if the logic goes above it.
+        """
+        codes = [code for code in TABLE_CODES if code <= top]
+        steps = [code for code in STEP_CODES if code <= top]
+        if codes[-1] != top or steps[-1] != top:
+            raise ModelError(f"a gain table cut at code {top} must end on a code of both of its grids")
+        collect_low = gain_table(pool, self.corner, codes=codes, parts=parts)
+        collect_high = gain_table(pool, self.corner, range_hi=1, codes=steps, parts=parts)
+        gains, measured_hi = collect_low(), collect_high()
+        step = range_step(gains, measured_hi, codes)
+        gains_hi = {code: gains[code] + rise for code, rise in zip(codes, step)}
+        self.top, self.gains, self.tables = top, gains, {0: gains, 1: gains_hi}
+        self.step = [float(value) for value in np.interp(TABLE_CODES, codes, step)]
+        self.figures |= {"gain_code0_db": gains[0], "gain_code0_hi_db": gains_hi[0], "range_step_code0_db": step[0],
+                         f"range_step_code{top}_db": step[-1]}
+
+    def swing_params(self):
+        """The plant's swing table: S at every table code for each measured swing, and the range step."""
+        swings, linear_swings, measured = self.swings
+        table = swing_table(self.gains, self.reference, linear_swings, measured, TABLE_CODES)
+        return {"codes": TABLE_CODES, "line_mvppd": [1e3 * swing for swing in swings], "s_mvppd": table,
+                "range_step_db": self.step}
 
     def control_curves(self, neg, idac):
         """The NEG's refit from its (vctrl, vyx) curve, and the gain that it predicts through both cells at
@@ -418,7 +447,11 @@ class Model:
 
     def predict(self):
         """The slicer input for the lane's own stimulus at the logic's code, by superposition."""
-        found = runs.responses(self.corner, self.code, range_hi=self.range)
+        # at the reference code in the low range, measure() ran this very deck
+        if (self.code, self.range) == (self.reference, 0):
+            found = self.at_reference["responses"]
+        else:
+            found = runs.responses(self.corner, self.code, range_hi=self.range)
         self.lowest = runs.lower_corner(found)
         self.found = above(found)
         self.prediction = pda.stimulus_eye(self.found, lane_streams(VICTIM), UI, stimulus.EDGE, bench.SENT_BITS)
@@ -435,7 +468,11 @@ class Model:
         integration time in the threshold run.
         """
         corner, figures, found = self.corner, self.figures, self.found
-        sigma = runs.noise(corner, self.code, range_hi=self.range)
+        # as in predict()
+        if (self.code, self.range) == (self.reference, 0):
+            sigma = self.at_reference["noise"]
+        else:
+            sigma = runs.noise(corner, self.code, range_hi=self.range)
         victim, aggressors = lane_pulses(found)
         slicer_offset = row_limit("offset_trimmed", "mV") * 1e-3
         slicer_sigma = slicer_noise(self.integration[1], self.integration[0], runs.kelvin())
@@ -474,8 +511,16 @@ def run_for_lane(corner):
     """What the lane bench's deck and its agreement need: the plant, the logic's code and trims at
     60 mVppd, the clock buffer's delay and the prediction at the code."""
     model = Model(corner)
-    model.measure(InOrder())
+    model.measure(InOrder(), swings=SWINGS[:1], top=LANE_TOP, parts=1)
     model.train(lane_only=True)
+    trace = model.results[0].trace
+    if not trace:
+        raise ModelError("the lane's training case left no trace of its codes")
+    if max(point[1] for point in trace) > model.top:
+        # the plant held the top's figures above the cut table, so the logic trains again on the whole one
+        model.measure_gains(InOrder(), parts=1)
+        model.params["swing"] = model.swing_params()
+        model.train(lane_only=True)
     model.predict()
     return model
 

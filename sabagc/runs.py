@@ -32,6 +32,10 @@ NEG_SWEEP = (0.0, 1.6, 0.005)
 SLICER_NODES = ("v(xslicea.x1)", "v(xslicea.x2)")
 SLICER_GM = "@m.xslicea.xm1.msky130_fd_pr__nfet_01v8[gm]"
 INTEGRATION_DROP = 0.5       # V, about the latch NMOS's threshold with body effect
+# The direct Newton try fails on the front end's operating point at every code and gmin stepping
+# finds it, so the runs made of operating points skip the try. The gain tables took a fifth less CPU
+# time at tt with the same gains to six digits. The NEG's dc sweep took twice as long and keeps it.
+NO_DIRECT_TRY = ".option noopiter"
 
 
 class RunError(RuntimeError):
@@ -60,7 +64,7 @@ def gain_table(corner, codes, name, range_hi=0):
                  "let gain = db(v(sp) - v(sn)) - db(0.5)",
                  f'echo "code{code} $&gain"', "destroy all"]
     body += [".endc"]
-    log = corner.run(name, "front end gain against code", "\n".join(body))
+    log = corner.run(name, "front end gain against code", "\n".join(body), options=NO_DIRECT_TRY)
     found = {int(code): float(value) for code, value in re.findall(r"^code(\d+) (\S+)", log, re.M)}
     if sorted(found) != sorted(codes):
         raise RunError(f"{name}: gains read for {len(found)} of {len(codes)} codes")
@@ -82,7 +86,7 @@ def responses(corner, code, range_hi=0):
                  f"alter vl{line}p acmag = 0", f"alter vl{line}n acmag = 0"]
     body.append(".endc")
     name = f"response{code}" + ("_hi" if range_hi else "")
-    corner.run(name, "line to slicer responses", "\n".join(body))
+    corner.run(name, "line to slicer responses", "\n".join(body), options=NO_DIRECT_TRY)
     found = {}
     for line in (stream.line for stream in LANE.streams):
         data = ngspice.table(corner.folder / name / f"line{line}.txt", ["frequency", "hr", "hi"])
@@ -95,7 +99,7 @@ def dcoc_loop(corner, code, range_hi=0):
     body = ["vinp linep 0 dc 1.2 ac 0.5", "vinn linen 0 dc 1.2 ac -0.5", "rinp linep inp 50", "rinn linen inn 50",
             *bench.front_with_loads(corner, code, range_hi=range_hi), ".control", "set wr_singlescale", "set wr_vecnames",
             "ac dec 20 100 1g", "let gain = db(v(sp) - v(sn))", "wrdata dcoc.txt gain", ".endc"]
-    corner.run("dcoc", "DCOC loop from the pads", "\n".join(body), channel=False)
+    corner.run("dcoc", "DCOC loop from the pads", "\n".join(body), channel=False, options=NO_DIRECT_TRY)
     data = ngspice.table(corner.folder / "dcoc" / "dcoc.txt", ["frequency", "gain"])
     lower = front_ac.lower_corner(data["frequency"], data["gain"])
     midband = front_ac.midband(data["frequency"], data["gain"])
@@ -376,7 +380,7 @@ def idac_curve(corner, codes):
     for code in codes:
         body += bench.set_code("c", code, CODE_BITS, corner.vdd) + ["op", f'echo "code{code} $&v(vctrl)"']
     body.append(".endc")
-    log = corner.run("idac", "idac code to vctrl", "\n".join(body), channel=False)
+    log = corner.run("idac", "idac code to vctrl", "\n".join(body), channel=False, options=NO_DIRECT_TRY)
     found = {int(code): float(value) for code, value in re.findall(r"^code(\d+) (\S+)", log, re.M)}
     if sorted(found) != sorted(codes):
         raise RunError(f"idac: vctrl read for {len(found)} of {len(codes)} codes")
@@ -478,7 +482,8 @@ def noise(corner, code, range_hi=0):
         ".control", "noise v(sp,sn) vl2p dec 20 1meg 10g", "setplot noise2",
         'echo "total $&onoise_total"', ".endc"]
     # KLU gives wrong .noise results, so this run takes the sparse solver
-    log = corner.run("noise_hi" if range_hi else "noise", "noise at the slicer input", "\n".join(body), options=".options sparse")
+    log = corner.run("noise_hi" if range_hi else "noise", "noise at the slicer input", "\n".join(body),
+                     options=".options sparse\n" + NO_DIRECT_TRY)
     found = re.search(r"^total (\S+)", log, re.M)
     if not found:
         raise RunError("the noise run gave no total")

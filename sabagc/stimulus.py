@@ -11,6 +11,7 @@ EDGE = 80e-12       # data edges of the bench sources
 MIDDLE = 0.9        # each line's common mode at its source
 LOAD = "10f"        # a logic input and its wire on each lane output
 IDLE = 20e-9        # idle victim with rst_n asserted, ahead of its first bit
+HOLD = 1e-3         # s, beyond any transient here
 
 
 class TimingError(ValueError):
@@ -115,7 +116,13 @@ def pwl(points):
 
 
 def pwl_of_time(points):
-    """B-source expression that follows (time, volts) points, linear between them and held after the last."""
+    """B-source expression that follows (time, volts) points, linear between them and held after the last.
+
+    ngspice carries a pwl of time past its last point along the last segment, which after an edge runs
+    away, so the last value is given again HOLD later.
+    """
+    points = list(points)
+    points.append((points[-1][0] + HOLD, points[-1][1]))
     values = [f"{number:.6e}" if index % 2 == 0 else f"{number:.6g}"
               for point in points for index, number in enumerate(point)]
     lines = [", ".join(values[index:index + 16]) for index in range(0, len(values), 16)]

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sabagc import model, training
+from sabagc import model, plant, training
 from sabagc.model import ModelError, row_limit, settle_clocks, slicer_noise
 from sabagc.training import Result
 from sabagc.runs import integration
@@ -220,3 +220,55 @@ def test_high_range_codes_must_be_in_the_low_table():
 def test_high_range_codes_must_span_the_table():
     with pytest.raises(ModelError, match="do not span"):
         model.range_step(LOW, {0: 18.5, 16: 16.0}, [0, 8, 16, 255])
+
+
+# the lane bench's cut plant
+
+def synthetic_gains(corner, codes, name, range_hi):
+    return {code: 16.4 - 0.17 * code + range_hi * (4.0 - 0.005 * code) for code in codes}
+
+
+def measured(monkeypatch, top=model.TABLE_CODES[-1]):
+    monkeypatch.setattr(model.runs, "gain_table", synthetic_gains)
+    found = model.Model(corner=None)
+    found.measure_gains(model.InOrder(), top, parts=1)
+    found.reference = 58
+    found.swings = ((0.060, 0.800), [0.062, 0.790], [(58, 0.3), (158, 0.29)])
+    return found
+
+
+def test_a_cut_gain_table_holds_its_top_above_it(monkeypatch):
+    whole, cut = measured(monkeypatch), measured(monkeypatch, model.LANE_TOP)
+    assert max(cut.gains) == model.LANE_TOP == cut.top and max(whole.gains) == 255
+    below = [index for index, code in enumerate(model.TABLE_CODES) if code <= model.LANE_TOP]
+    above = [index for index, code in enumerate(model.TABLE_CODES) if code > model.LANE_TOP]
+    assert [cut.step[index] for index in below] == pytest.approx([whole.step[index] for index in below])
+    assert [cut.step[index] for index in above] == pytest.approx([cut.step[below[-1]]] * len(above))
+    assert cut.step[0] == pytest.approx(4.0) and whole.step[-1] == pytest.approx(4.0 - 0.005 * 255)
+    rows, kept = whole.swing_params()["s_mvppd"], cut.swing_params()["s_mvppd"]
+    for row, row_kept in zip(rows, kept):
+        assert [row_kept[index] for index in below] == pytest.approx([row[index] for index in below])
+        assert [row_kept[index] for index in above] == pytest.approx([row_kept[below[-1]]] * len(above))
+
+
+def test_a_gain_table_cut_off_its_grids_fails(monkeypatch):
+    monkeypatch.setattr(model.runs, "gain_table", synthetic_gains)
+    with pytest.raises(ModelError, match="code 150"):
+        model.Model(corner=None).measure_gains(model.InOrder(), 150, parts=1)
+
+
+def plant_swing(lines, rows):
+    return {"swing": {"codes": model.TABLE_CODES, "line_mvppd": lines, "s_mvppd": rows,
+                      "range_step_db": [4.0] * len(model.TABLE_CODES)},
+            "detector": {"envelope_line_mvppd": lines, "envelope": [[1.0 - 0.1 * index] * 127 for index in range(len(lines))]}}
+
+
+@pytest.mark.parametrize("gain_range", [0, 1])
+def test_the_plant_at_60_mvppd_reads_the_first_swing_row_alone(gain_range):
+    rows = [[600.0 * (1 + index) - 2 * code for code in model.TABLE_CODES] for index in range(5)]
+    whole = plant_swing([60, 120, 250, 500, 800], rows)
+    lane = plant_swing([60], rows[:1])
+    assert plant.swing_table(lane, 60.0, gain_range) == pytest.approx(plant.swing_table(whole, 60.0, gain_range))
+    assert plant.envelope_for(lane, 60.0) == plant.envelope_for(whole, 60.0)
+    # any other swing does read the other rows
+    assert plant.swing_table(whole, 90.0, gain_range)[0] > plant.swing_table(whole, 60.0, gain_range)[0] * 1.5

@@ -125,8 +125,15 @@ def test_pwl_of_time_lists_every_point_in_order():
     text = pwl_of_time([(0.0, 0.9), (1e-9, 1.05), (2e-9, 0.75)] * 10)
     assert text.startswith("pwl(time,\n+ 0.000000e+00, 0.9, 1.000000e-09, 1.05, 2.000000e-09, 0.75")
     numbers = [float(word) for word in text[len("pwl(time,"):-1].replace("\n+", " ").replace(",", " ").split()]
-    assert numbers[:6] == [0.0, 0.9, 1e-9, 1.05, 2e-9, 0.75] and len(numbers) == 60
+    assert numbers[:6] == [0.0, 0.9, 1e-9, 1.05, 2e-9, 0.75] and len(numbers) == 62
     assert max(len(line) for line in text.split("\n")) < 300
+
+
+def test_pwl_of_time_holds_its_last_value():
+    # ngspice would carry the last segment's slope on past the last point
+    numbers = [float(word) for word in pwl_of_time([(0.0, 0.9), (1e-9, 0.9), (1.08e-9, 0.93)])[len("pwl(time,"):-1]
+               .replace("\n+", " ").replace(",", " ").split()]
+    assert numbers[-4:] == [1.08e-9, 0.93, pytest.approx(1.08e-9 + 1e-3), 0.93]
 
 
 # One stimulus: the lane deck, the model's superposition, the detector's drive and the swing run
@@ -206,3 +213,11 @@ def test_the_swing_run_plays_the_lane_bits_around_each_extreme():
         assert flat_sum(played, transient) == pytest.approx(flat_sum(deck, lane), abs=1e-9)
         slot += count
     assert stop == pytest.approx(start + slot * UI)
+
+
+def test_a_behavioural_source_holds_its_last_value_in_ngspice(tmp_path):
+    from sabagc import ngspice
+    expression = pwl_of_time([(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 1.0)])
+    deck = (f"* hold\nb1 a 0 v = {expression}\nr1 a 0 1k\n.control\ntran 10p 3n\n"
+            "let late = v(a)[length(v(a)) - 1]\necho \"late = $&late\"\n.endc\n.end\n")
+    assert ngspice.values(ngspice.run(deck, tmp_path, "hold"))["late"] == pytest.approx(1.0)
