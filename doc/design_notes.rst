@@ -1235,3 +1235,122 @@ Eight threads for the flow
 
 The clean-clone CI run of df3db40 took 29 minutes 51 seconds, 1396 s for the lane's spec
 check and 385 s for its faults. That is inside 30 minutes by 9 seconds only, and the runs of 309db38 and c2940e1 took 31 minutes 8 seconds and 32 minutes 29 seconds. The flow's rows come last in the specification's order, so signoff starts the flow about 11 minutes in, behind the transistor benches, and among them it takes 11 to 13 minutes. The faults then take 6 to 8.5 minutes, most of it the idac fault's model at two corners at a time and the slicer fault's 20 samples on two cores.
+
+Bench cost without a run store
+------------------------------
+
+The model and lane benches no longer share runs. Until f86bfb5 every ngspice
+run of theirs went through a store in ``build/runs`` kept by the content of
+its deck, so the second of the two benches at a corner read the first's plant
+runs back, and a planted fault's copy read back every run that the fault did
+not reach. That saved about 450 CPU seconds a corner (CI time, above), but it
+shared results between benches and faults, so the store has gone. Each bench
+runs what it needs. ``Corner.run`` empties a run's folder before the run, so
+no table of an earlier run can be read as a new one.
+
+We timed both lane benches at tt side by side on the same loaded machine,
+each in a clean build folder (extracted VGA). f86bfb5 took 312 CPU seconds
+and 5 min 12 s, and this branch 249 CPU seconds and 4 min 9 s. The table
+gives each run's CPU seconds from ``cpu_seconds.txt``. Under load every run
+takes 10 to 40 % longer than on a quiet machine, so only figures from one
+such pair compare.
+
+====================================  ========  ===========
+Run                                   f86bfb5   this branch
+====================================  ========  ===========
+rccal, the shaping calibration        17.5      16.9
+gain tables, low range                26.5      14.1
+gain tables, high range               8.0       3.8
+responses at the reference code       7.7       7.1
+S against swing (swing)               33.8      9.0
+dcoc, noise and op                    5.8       6.7
+detector                              29.5      31.7
+slicer thresholds (trim32, trim40)    13.5      14.0
+training at 60 mVppd (Icarus)         1.3       1.5
+responses at the logic's code         4.8       0
+model part                            148.4     104.8
+lane deck                             152.7     139.2
+====================================  ========  ===========
+
+Cuts in the lane bench's model
+   The lane trains at 60 mVppd alone, and the plant at 60 mVppd reads only
+   the first row of the swing table, so the swing run now plays the 60
+   mVppd pieces alone. The logic walks down from its start code (128) at
+   that swing, so the lane's plant takes the gain tables of both ranges up
+   to code 160, each in one run, and holds code 160's figures above it. The
+   bench checks the training's trace and measures the whole tables and
+   trains again if the logic went above code 160. When the logic keeps the
+   reference code, as at tt, the prediction takes the responses that the
+   plant measured there instead of running the same deck again, and the
+   model bench's eye does the same with the noise run.
+
+No direct Newton try
+   Every operating point of the front end failed its direct Newton try and
+   was found by gmin stepping. The gain, response, DCOC, noise and idac runs
+   now skip the try (``option noopiter``). A gain run of 11 codes took 7.1
+   against 8.7 CPU seconds, with the same gains to six digits, and the idac
+   run 2.4 against 3.4 s. The NEG's dc sweep took 5.9 against 2.5 s that way
+   and keeps the try.
+
+What the cuts cost in figures
+   Nothing. We hold the lane rows to these tolerances for a change that only
+   makes the bench cheaper: errors, bits, the code, trims and range exactly,
+   swing_mvppd 0.5 %, eye_agreement_pct 0.1 point, the capture margins 1 ps,
+   the data change times 0.01 ns and the energy 0.5 %. At tt the cut plant
+   gave code 58, trims 34 and 33 and the low range, as the model bench's
+   whole plant did (this branch), so the lane deck was the same deck before
+   and after the cuts, and every lane figure came out the same. Only the
+   agreement moved, from 0.0023089 to 0.0023115 %, because the responses now
+   come from runs without the direct Newton try.
+
+What was not cut
+   The high range's gain table costs 3.8 s. At tt code 58 gives 6.0 dB less
+   gain than code 0, so a range rule that takes the high range when the low
+   range would settle within 6 dB of code 0 may well take it at 60 mVppd,
+   and the table stays. The
+   detector, slicer-threshold and calibration runs give figures that the
+   training reads, and a shorter detector level moves the flip (Flip point
+   read to a step). The lane deck keeps its 180 bits and its 10 ps step (A
+   coarser print step for the lane deck). Running the lane's model runs side
+   by side would shorten its wall time only.
+
+Detector drive out of step with the lane
+   The detector run superposed the lane's streams with the victim's first
+   bit at time 0 instead of 20 ns, so its aggressors played bits 40 places
+   away from those that the lane pairs with each victim bit. The aggressors'
+   phase, PRBS orders, start states and swings and the victim's pattern are
+   now defined once (``LANE`` in ``sabagc/stimulus.py``), and the detector's
+   drive is the lane's stimulus from the victim's first bit. The model bench
+   at tt (this branch, extracted VGA) then read the flip at 304.6 against
+   307.1 mVppd, the attack at 84.5 against 101.0 ns, the droop at 2.97
+   against 2.78 mVppd/ns and the small-signal time constant at 93.5 against
+   83.4 ns. The logic keeps code 58 instead of 56 at 60 mVppd, the lane's S
+   reads 300.3 against 310.8 mVppd and its eye 159.7 against 165.5 mV, the
+   eye row 27.47 against 27.63 % and regulation_low 238.9 against 243.1
+   mVppd. The kept typical plant stays within its tolerances, but it still
+   holds the old detector figures until ``make plant`` is run.
+
+A pwl of time ran away after its last point
+   With the swing run cut to the 60 mVppd pieces, the logic settled at code
+   96, where the lane deck read S = 136 mVppd. ngspice carries a B source's
+   pwl of time past its last point along the last segment, and the victim's
+   last point was the end of an edge about 2 ns before the run's end, so the
+   drive climbed on and the slicer input reached 0.52 V in the read window.
+   In the whole run only the last piece, at 800 mVppd, can meet this. The
+   model bench's compression figures at tt came out the same with the fix,
+   and we did not check the other corners of earlier runs.
+   ``stimulus.pwl_of_time`` now repeats the last value 1 ms later.
+
+CPU seconds as figures
+   The model bench prints ``model_cpu_s`` and the lane bench
+   ``lane_bench_cpu_s``: user and system CPU of the Python itself and of
+   every ngspice and Icarus child, read as the bench exits. Before, the model
+   bench counted its children's user time alone. Any other command bench on
+   ``bench.Corner`` prints ``bench_cpu_s``, headroom among them (17.9 s at
+   tt, this branch). signoff's ``values.csv``, ``table.md`` and run logs
+   record no run time, ngspice's ``rusage`` prints lines that are not
+   figures, and its control language cannot put its own CPU time in a
+   vector. The decks slicer_offset, front_offset, startup and pa_mute
+   therefore end their control section with ``shell python3
+   $ROOT/sabagc/deck_cpu.py``, which prints ``deck_cpu_s`` for the ngspice
+   process above it (startup 2.64 s and pa_mute 0.61 s at tt, this branch).

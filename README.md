@@ -202,7 +202,7 @@ the specification's order, so it starts about 14 minutes in,
 and it took 16.7 minutes on four threads among the transistor
 benches, its routing most of that. Each run's CPU seconds are listed in
 `cpu_seconds.txt` in the corner's folder, 0 for a run read back from the run
-store (How the model and the lane bench work).
+store, which has since gone (How the model and the lane bench work).
 
 Crossed corners beyond the locked ones are in `doc/crossings.rst`
 (`make crossings`, outside CI, extracted VGA). At ss transistors with low
@@ -337,28 +337,57 @@ In the model bench, runs that need nothing of each other go side by side,
 three at a time, each ngspice on one thread, and the gain table's operating
 points are split in three parts.
 
-The lane bench (`sabagc/lane.py`) takes only the part of the model that its
-deck needs (the plant, the logic's training at 60 mVppd, the clock buffer's
-delay and the prediction at the logic's code), one run after another,
-because it starts while signoff fills every core, and then runs the whole
-transistor lane deck at the logic's code, trims and shaping code: 20 ns of idle input with
-rst_n asserted, then 180 bits of PRBS7 at 60 mVppd with both aggressors at
-800 mVppd switching half a UI from the victim, the clock timed to the model's
+The lane bench (`sabagc/lane.py`) first runs its own model
+(`model.run_for_lane`), one run after another, because it starts while
+signoff fills every core. It takes only what its deck needs: the shaping
+calibration, the gain tables of both ranges up to code 160 in one run each,
+the responses, S at 60 mVppd alone, the detector, the DCOC, the noise, the
+slicer thresholds and the logic's training at 60 mVppd on that plant. The
+plant at 60 mVppd reads only the first row of the swing table, and at that
+swing the logic walks down from its start code (128), so it reaches the same
+code, trims and range as on the model bench's whole plant. Should the
+training visit a code above 160, the bench measures the whole gain tables
+and trains again. The bench then runs the whole transistor lane deck at the
+logic's code, trims and shaping code: 20 ns of idle input with rst_n
+asserted, then 180 bits of PRBS7 at 60 mVppd with both aggressors at 800
+mVppd switching half a UI from the victim, the clock timed to the model's
 best sampling delay less the clock buffer's delay. It reads the words on
 clk250's rising edges, compares their bits with those sent at every offset,
 and prints the eye at the slicer input beside the model's prediction for the
 same stimulus (without offset or noise, which the transistor run does not
 have), so `eye_agreement_pct` compares like with like.
 
-The lane and model benches at a corner simulate many identical decks. Each
-run goes through a store in `build/runs` (`sabagc/ngspice.py`), kept by the
-content of the deck, of every file that it includes (comments aside, and
-only the subcircuits that its instances reach) and of ngspice's start-up
-file, and by ngspice's version. An ngspice run on one
-thread is deterministic, so a run whose key is already there is read back
-instead of repeated, and a second identical run waits for the first rather
-than repeating it. A failed run is never kept. Each corner's
-`cpu_seconds.txt` lists every run's CPU seconds, 0 for one read back.
+The lane's stimulus is defined once, as `LANE` in `sabagc/stimulus.py`: the
+victim's PRBS7 on line 2 from 20 ns, and the aggressors' PRBS9 and PRBS11
+(start states 0x1A5 and 0x5C3) on lines 1 and 3 from time 0, their edges
+half a UI after the victim's. The lane deck, the model's superposition, the
+detector's drive, the swing run and the peak-distortion analysis all read it
+there, and `tests/test_stimulus.py` fails when any of them plays other edges
+than the lane deck.
+
+Every run simulates its own deck in its own folder, which is emptied first.
+Nothing is kept for a later run, for the other bench or for a planted
+fault's copy, so the model and lane benches each pay for their own plant.
+Each corner's `cpu_seconds.txt` lists every run's CPU seconds. The model
+bench prints `model_cpu_s` and the lane bench `lane_bench_cpu_s`, the CPU
+seconds of the whole bench (the Python itself, every ngspice run and Icarus
+under cocotb), and the lane bench prints its deck's own `lane_cpu_s` beside
+it. Any other command bench on `bench.Corner` prints `bench_cpu_s` (headroom
+does), and the decks slicer_offset, front_offset, startup and pa_mute print
+`deck_cpu_s` for their own ngspice run through `sabagc/deck_cpu.py`.
+
+What the two benches cost at tt (this branch, extracted VGA, `signoff sim`
+one after the other on a shared machine):
+
+| Bench | Whole bench (CPU s) | Of which | Wall |
+|---|---|---|---|
+| model | 183 | ngspice 155, training on Icarus 24 | 1 min 31 s |
+| lane | 226 | its model 101 (training 1.4), lane deck 123 | 3 min 48 s |
+
+A run's CPU seconds rise by up to two fifths when the machine is loaded. Run
+side by side with f86bfb5's lane bench, which had no store to read from, this
+branch's took 249 against 312 CPU seconds (doc/design_notes.rst, Bench cost
+without a run store).
 
 Every input reaches the lane through a source resistance: 50 ohm a side and
 80 ps edges for the lines, 50 ohm and 50 ps edges for the clock phases, and
