@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 # device sizes as in spice/vga.spice, in nm
-PAIR_W, PAIR_L, PAIR_NF = 16000, 150, 4         # a1p .. b2n
+PAIR_W, PAIR_L, PAIR_NF = 24000, 150, 4         # a1p .. b2n
 TAIL_W, TAIL_L, TAIL_NF = 40000, 500, 10        # ta1 .. tb2
 DIODE_W, DIODE_L = 2000, 500                    # M6, M7
 M1_W, M1_L = 2000, 1000
@@ -13,8 +13,12 @@ M2_W, M2_L = 1250, 500
 M3_W, M3_L = 1000, 1000
 MIRROR_W, MIRROR_L = 2000, 1000                 # M4, M5
 LOAD_W, LOAD_L = 2850, 3100                     # res_high_po_2p85 body
-LEG1_NF, LEG2_NF = 6, 6                         # la1 .. lb2, on the tails' finger and length
-SWITCH_L, SWITCH_NF = 150, 8                    # sw1, sw2, on the tails' finger
+LEG1_NF = 10                                    # la1, lb1 (la2, lb2 take 6), on the tails' finger and length
+GATE_W, GATE_L = 3000, 150                      # ga, za, zb, gb and the inverter's n fingers
+INVERTER_P_W = 2000                             # ip1, ip2
+REPLICA_W = 2000                                # ra, rb, on the tails' length
+BLEED_W, BLEED_L = 5000, 250                     # bp, bn, twelve fingers each
+BLEED_DIODE_W = 3750                            # bd, two fingers
 
 PAIR_FINGER = PAIR_W // PAIR_NF
 TAIL_FINGER = TAIL_W // TAIL_NF
@@ -256,16 +260,26 @@ def label(net, layer, x1, y1, x2, y2, edge="left"):
 
 
 # floorplan
-# Each half of the tail row holds, from the edge in, the range switch, the range legs and the tails.
-X_SWITCH = 1000
-SWITCH_WIDTH = SWITCH_NF * SWITCH_L + (SWITCH_NF + 1) * SD
-X_LEGS = X_SWITCH + SWITCH_WIDTH + 400
-LEG_WIDTH = 2 * LEG1_NF * TAIL_L + (2 * LEG1_NF + 1) * SD
-X0 = X_LEGS + LEG_WIDTH + 400
+# Each half of the tail row holds, from the edge in, the vdd drop, the range inverter's pfet, the
+# leg gate switches, room for the bleed replica (used on the second cell's side), the range legs
+# and the tails.
+X_VDD_DROP = 1400
+X_INVERTER = 1600
+X_RANGE = 2500
+X_GATES = 3300
+GATES_WIDTH = 6 * GATE_L + 7 * SD
+REPLICA_WIDTH = 2 * TAIL_L + 3 * SD
+X_LEGS = X_GATES + GATES_WIDTH + 400 + REPLICA_WIDTH + 400
+LEG1_WIDTH = 2 * LEG1_NF * TAIL_L + (2 * LEG1_NF + 1) * SD
+X0 = X_LEGS + LEG1_WIDTH + 400
 HALF = (2 * TAIL_NF + 2) * TAIL_L + (2 * TAIL_NF + 3) * SD
 X_DIODES = X0 + HALF + 600
 XC = X_DIODES + (3 * SD + 2 * DIODE_L) // 2
 RIGHT = 2 * XC
+# The second cell's legs are narrower than the first's, so its end of the row is cut short by the
+# difference: everything from its legs outwards sits at EDGE minus the first cell's distance.
+LEG2_WIDTH = 12 * TAIL_L + 13 * SD
+EDGE = RIGHT - (LEG1_WIDTH - LEG2_WIDTH)
 T0 = 700
 YB_TAIL = T0 + TAP_H + BAR_GAP
 T1 = YB_TAIL + TAIL_FINGER + BAR_GAP
@@ -274,18 +288,23 @@ T2 = YB_QUAD + PAIR_FINGER + BAR_GAP
 YB_TOP = T2 + TAP_H + BAR_GAP
 Y_DEV = YB_TOP + max(M1_W, M2_W, M3_W, MIRROR_W)    # tops of the NEG and mirror devices
 Y_NTAP = Y_DEV + BAR_GAP
+Y_NTAP_BLEED = YB_TOP + BLEED_W + BAR_GAP
 
 
 def flip_x(x):
     return RIGHT - x
 
 
+def from_edge(x):
+    return EDGE - x
+
+
 # tap strips and vss
 for y in (T0, T1, T2):
-    tap_strip(200, RIGHT - 200, y)
-for x in (200, RIGHT - 800):
+    tap_strip(200, EDGE - 200, y)
+for x in (200, EDGE - 800):
     rect("met1", x, T0 - 100, x + 600, T2 + TAP_H + 100)
-rect("met1", 200, T0 - 600, RIGHT - 200, T0)
+rect("met1", 200, T0 - 600, EDGE - 200, T0)
 label("vss", "met1", 200, T0 - 600, 1200, T0 + TAP_H + 100)
 
 # tail row
@@ -299,7 +318,7 @@ tail_y = {"sa": YB_TAIL + 3000, "sb": YB_TAIL + 1000}
 vss_ext = {i: rails for i, net in enumerate(regions) if net == "vss"}
 tail1 = island(X0, YB_TAIL, TAIL_FINGER, TAIL_L, regions, fingers,
                tracks={"sa1": tail_y["sa"], "sb1": tail_y["sb"]}, run_to=vss_ext)
-second = {"sa1": "sa2", "sb1": "sb2"}
+second = {"sa1": "sa2", "sb1": "sb2", "vcpl1": "vcpl2", "vcnl1": "vcnl2", "range_lo1": "range_lo2"}
 regions2, fingers2 = mirrored([second.get(net, net) for net in regions], fingers)
 tail2 = island(flip_x(X0 + HALF), YB_TAIL, TAIL_FINGER, TAIL_L, regions2, fingers2,
                tracks={"sa2": tail_y["sa"], "sb2": tail_y["sb"]},
@@ -308,56 +327,143 @@ diodes = island(X_DIODES, YB_TAIL + (TAIL_FINGER - DIODE_W) // 2, DIODE_W, DIODE
                 ["vcp", "vss", "vcn"], [Finger("vcp", "top", 0), Finger("vcn", "bot", 2)],
                 bars=(YB_TAIL, YB_TAIL + TAIL_FINGER), run_to={0: [y_vcp], 1: rails, 2: [y_vcn]})
 
-# range legs and their source switches
-# The legs of a cell share the tails' gate bars and drain tracks, and run in the tails' order
-# (ABBAAB in both cells). Their common source is a track of its
-# own down the middle of the row, out to the switch at the row's end.
-y_source = YB_TAIL + 2000
-la, lb = ("vcp", "top", "sa1"), ("vcn", "bot", "sb1")
-legs1_regions, legs1_fingers = units("ls1", [la, lb, lb, la, la, lb])
-legs2_regions, legs2_fingers = units("ls1", [la, lb, lb, la, la, lb])
-switch_regions, switch_fingers = units("vss", [("range_hi", "top", "ls1")] * (SWITCH_NF // 2))
-switch_ext = {i: rails for i, net in enumerate(switch_regions) if net == "vss"}
-legs1 = island(X_LEGS, YB_TAIL, TAIL_FINGER, TAIL_L, legs1_regions, legs1_fingers,
-               tracks={"sa1": tail_y["sa"], "sb1": tail_y["sb"], "ls1": y_source})
-switch1 = island(X_SWITCH, YB_TAIL, TAIL_FINGER, SWITCH_L, switch_regions, switch_fingers,
-                 tracks={"ls1": y_source}, run_to=switch_ext)
-second.update(ls1="ls2")
-legs2 = island(tail2["x2"] + 400, YB_TAIL, TAIL_FINGER, TAIL_L,
-               *mirrored([second.get(net, net) for net in legs2_regions], legs2_fingers),
-               tracks={"sa2": tail_y["sa"], "sb2": tail_y["sb"], "ls2": y_source})
-switch2 = island(legs2["x2"] + 400, YB_TAIL, TAIL_FINGER, SWITCH_L,
-                 *mirrored([second.get(net, net) for net in switch_regions], switch_fingers),
-                 tracks={"ls2": y_source},
-                 run_to={len(switch_regions) - 1 - i: rail for i, rail in switch_ext.items()})
+# range legs
+# The legs of a cell run in the tails' order (ABBAABBAAB in the first cell, ABBAAB in the second)
+# and share their drain tracks, with gates on their own switched nets. The second cell's legs
+# keep the first cell's inner edge, so the mirror image holds up to them.
+la, lb = ("vcpl1", "top", "sa1"), ("vcnl1", "bot", "sb1")
+regions, fingers = units("vss", [la, lb, lb, la, la, lb, lb, la, la, lb])
+legs_ext = {i: rails for i, net in enumerate(regions) if net == "vss"}
+legs1 = island(X_LEGS, YB_TAIL, TAIL_FINGER, TAIL_L, regions, fingers,
+               tracks={"sa1": tail_y["sa"], "sb1": tail_y["sb"]}, run_to=legs_ext)
+la, lb = ("vcpl2", "top", "sa2"), ("vcnl2", "bot", "sb2")
+regions, fingers = units("vss", [la, lb, lb, la, la, lb])
+legs_ext = {i: rails for i, net in enumerate(regions) if net == "vss"}
+legs2 = island(flip_x(X_LEGS + LEG1_WIDTH), YB_TAIL, TAIL_FINGER, TAIL_L, *mirrored(regions, fingers),
+               tracks={"sa2": tail_y["sa"], "sb2": tail_y["sb"]},
+               run_to={len(regions) - 1 - i: rail for i, rail in legs_ext.items()})
+
+# bleed replica beside the second cell's legs, on their gate buses
+Y_VBL_TRACK = YB_TAIL + TAIL_FINGER // 2
+replica = island(from_edge(X_LEGS - 400), YB_TAIL + (TAIL_FINGER - REPLICA_W) // 2, REPLICA_W, TAIL_L,
+                 ["vbl", "vss", "vbl"], [Finger("vcpl2", "top", 0), Finger("vcnl2", "bot", 2)],
+                 bars=(YB_TAIL, YB_TAIL + TAIL_FINGER), run_to={1: rails}, tracks={"vbl": Y_VBL_TRACK})
+horizontal("met2", replica["x1"], replica["x2"], Y_VBL_TRACK, BUS_W)
 
 for net, y in (("vcp", y_vcp), ("vcn", y_vcn)):
-    xs = [c[0] for part in (legs1, tail1, tail2, legs2, diodes) for c in part["gates"][net]]
+    xs = [c[0] for part in (tail1, tail2, diodes) for c in part["gates"][net]]
     horizontal("met2", min(xs) - 180, max(xs) + 180, y, BUS_W)
 for x1, x2 in ((legs1["x1"], tail1["x2"]), (tail2["x1"], legs2["x2"])):
     for y in tail_y.values():
         horizontal("met2", x1, x2, y, 600)
-for x1, x2 in ((switch1["x1"], legs1["x2"]), (legs2["x1"], switch2["x2"])):
-    horizontal("met2", x1, x2, y_source, 500)
 
-# range_hi, from the pin under the vss rail up to both switches
+# leg gate switches and the range inverter, one set for each cell
+# The switch island runs vcp | vcpl | vss | range_lo | vss | vcnl | vcn, so its two pass switches
+# (range_hi) sit at the ends, the pull-downs (range_lo) next to them and the inverter's two
+# nfet fingers in the middle. Its nets leave on tracks inside the diffusion.
+YB_GATES = YB_TAIL + 500
+GATE_TRACKS = {"vcn": 300, "vcnl1": 900, "range_lo1": 1500, "vcpl1": 2100, "vcp": 2700}
+gate_regions = ["vcp", "vcpl1", "vss", "range_lo1", "vss", "vcnl1", "vcn"]
+gate_fingers = [Finger("range_hi", "top", "own"), Finger("range_lo1", "bot", "own"),
+                Finger("range_hi", "top", 3), Finger("range_hi", "top", 3),
+                Finger("range_lo1", "bot", "own"), Finger("range_hi", "top", "own")]
+Y_VCP_BRIDGE, Y_VCN_BRIDGE = T1 + 200, T0 + 200
+YB_INVERTER = YB_TAIL + (TAIL_FINGER - INVERTER_P_W) // 2
+Y_INVERTER_TAP = YB_INVERTER - BAR_GAP - TAP_H
+y_range_bus = YB_GATES + GATE_W + 335
+y_range_lo_bus = YB_GATES - 335
 y_range = T0 - 1400
 x_range = []
-for part in (switch1, switch2):
-    xs = [c[0] for c in part["gates"]["range_hi"]]
-    horizontal("met2", min(xs) - 180, max(xs) + 180, y_vcp, BUS_W)
-    x = xs[len(xs) // 2]
-    via2(x, y_vcp)
+drops = []
+
+
+def gate_switches(cell):
+    """The switch island, the inverter's pfet and their wiring for one cell; the second cell's
+    set is the mirror image of the first's."""
+    nets = {"vcpl1": f"vcpl{cell}", "vcnl1": f"vcnl{cell}", "range_lo1": f"range_lo{cell}"}
+    fx = (lambda x: x) if cell == 1 else from_edge
+    regions = [nets.get(net, net) for net in gate_regions]
+    fingers = [Finger(nets.get(f.gate, f.gate), f.side, f.contact) for f in gate_fingers]
+    pfet_regions, pfet_fingers = ["vdd", nets["range_lo1"]], [Finger("range_hi", "top", "own")]
+    pfet_width = 2 * SD + GATE_L
+    if cell == 1:
+        x_switch, x_pfet = X_GATES, X_INVERTER
+    else:
+        regions, fingers = mirrored(regions, fingers)
+        pfet_regions, pfet_fingers = mirrored(pfet_regions, pfet_fingers)
+        x_switch, x_pfet = from_edge(X_GATES + GATES_WIDTH), from_edge(X_INVERTER + pfet_width)
+    tracks = {nets.get(net, net): YB_GATES + y for net, y in GATE_TRACKS.items()}
+    switch = island(x_switch, YB_GATES, GATE_W, GATE_L, regions, fingers, tracks=tracks,
+                    run_to={i: [T1 + 200] for i, net in enumerate(regions) if net == "vss"})
+    for y in tracks.values():
+        horizontal("met2", switch["x1"], switch["x2"], y, BUS_W)
+
+    # inverter pfet over its own n-tap, fed from the vdd rail at the top
+    vdd_index = pfet_regions.index("vdd")
+    pfet = island(x_pfet, YB_INVERTER, INVERTER_P_W, GATE_L, pfet_regions, pfet_fingers, kind="p",
+                  tracks={nets["range_lo1"]: tracks[nets["range_lo1"]]},
+                  run_to={vdd_index: [Y_INVERTER_TAP + 200]})
+    tap_strip(pfet["x1"], pfet["x2"], Y_INVERTER_TAP, kind="n")
+    rect("nwell", pfet["x1"] - 180, Y_INVERTER_TAP - 180, pfet["x2"] + 180, pfet["yt"] + 180)
+    x_drop = fx(X_VDD_DROP)
+    rect("met1", min(x_drop - 160, pfet["x1"]), Y_INVERTER_TAP - 100,
+         max(x_drop + 160, pfet["x2"]), Y_INVERTER_TAP + TAP_H + 100)
+    drops.append((x_drop, Y_INVERTER_TAP + TAP_H // 2))
+    range_lo = nets["range_lo1"]
+    x_lo = pfet["centers"][1 - vdd_index]
+    horizontal("met2", min(x_lo, switch["x1"]) - 200, max(x_lo, switch["x2"]) + 200, tracks[range_lo], BUS_W)
+
+    # range_hi over the switch and up from the pfet's gate, range_lo under it
+    x_gate, y_gate = pfet["gates"]["range_hi"][0]
+    vertical("met2", x_gate, y_gate - 200, y_range_bus, BUS_W)
+    xs = [c[0] for c in switch["gates"]["range_hi"]] + [x_gate]
+    horizontal("met2", min(xs) - 180, max(xs) + 180, y_range_bus, BUS_W)
+    xs = [c[0] for c in switch["gates"][range_lo]]
+    horizontal("met2", min(xs) - 180, max(xs) + 180, y_range_lo_bus, BUS_W)
+    x = fx(X_RANGE)
+    via2(x, y_range_bus)
     via2(x, y_range)
-    vertical("met3", x, y_range, y_vcp, 400)
+    vertical("met3", x, y_range, y_range_bus, 400)
     x_range.append(x)
-horizontal("met3", 0, max(x_range) + 165, y_range, 400)
+
+    # jumpers from the tracks to the buses and bridges
+    x_near, x_mid, x_far = fx(X_GATES + 900), fx(X_GATES + 1600), fx(X_GATES + 2300)
+    jumpers = [(range_lo, x_mid, y_range_lo_bus, tracks[range_lo]),
+               (nets["vcnl1"], x_near, y_vcn, tracks[nets["vcnl1"]]),
+               ("vcn", x_far, Y_VCN_BRIDGE, tracks["vcn"]),
+               (nets["vcpl1"], x_near, tracks[nets["vcpl1"]], y_vcp),
+               ("vcp", x_far, tracks["vcp"], Y_VCP_BRIDGE)]
+    for net, x, y1, y2 in jumpers:
+        via2(x, y1)
+        via2(x, y2)
+        vertical("met3", x, y1, y2, 400)
+    return {"near": x_near, "far": x_far}
+
+
+reach1, reach2 = gate_switches(1), gate_switches(2)
+
+# leg gate buses, from the legs (and the replica) out to the switch jumpers
+for legs, extra, reach, cell in ((legs1, [], reach1, 1), (legs2, [replica], reach2, 2)):
+    for net, y in ((f"vcpl{cell}", y_vcp), (f"vcnl{cell}", y_vcn)):
+        xs = [c[0] for part in [legs] + extra for c in part["gates"][net]] + [reach["near"]]
+        horizontal("met2", min(xs) - 180, max(xs) + 180, y, BUS_W)
+
+# vcp and vcn bridges over the legs, from the tails' buses out to both switch islands
+for net, y_bus, y_bridge in (("vcp", y_vcp, Y_VCP_BRIDGE), ("vcn", y_vcn, Y_VCN_BRIDGE)):
+    xs = sorted(c[0] for part in (tail1, tail2) for c in part["gates"][net])
+    for x in (xs[0], xs[-1]):
+        vertical("met2", x, y_bridge, y_bus, BUS_W)
+    horizontal("met2", reach1["far"] - 185, xs[0] + 150, y_bridge, BUS_W)
+    horizontal("met2", xs[-1] - 150, reach2["far"] + 185, y_bridge, BUS_W)
+
+# range_hi, from the pin under the vss rail up to both switch islands
+horizontal("met3", 0, max(x_range) + 200, y_range, 400)
 label("range_hi", "met3", 0, y_range - 200, 500, y_range + 200)
 
 # Gilbert quads
 # Units run a_p a_n | b_p b_n b_n b_p | a_n a_p, one diffusion for each source net. The
 # p devices' gates are contacted above the row, the n devices' below.
-QUAD_TRACKS = (3500, 2500, 1500, 500)       # sa, p-side drain, n-side drain, sb
+QUAD_TRACKS = (5000, 3700, 2300, 1000)      # sa, p-side drain, n-side drain, sb
 QUAD_WIDTH = (2 * (2 * SD + PAIR_L) + 2 * (4 * PAIR_L + 5 * SD) + 8 * PAIR_L + 9 * SD
               + 4 * 400)
 y_top_bus, y_bot_bus = YB_QUAD + PAIR_FINGER + 335, YB_QUAD - 335
@@ -399,8 +505,8 @@ for net, y in (("inp", y_top_bus), ("inn", y_bot_bus)):
     label(net, "met2", 0, y - 150, 500, y + 150)
 for net in ("outp", "outn"):
     y = quad2["tracks"][net]
-    horizontal("met2", quad2["x2"], RIGHT, y, 500)
-    label(net, "met2", RIGHT - 500, y - 250, RIGHT, y + 250, "right")
+    horizontal("met2", quad2["x2"], EDGE, y, 500)
+    label(net, "met2", EDGE - 500, y - 250, EDGE, y + 250, "right")
 
 # mp and mn to the second quad
 x_jog = quad1["x2"] + 2300
@@ -427,9 +533,9 @@ pair1 = X0 + HALF // 2 - 1000
 heads1, y_poly_top = load_pair(pair1, T2 + TAP_H, ["mp", "mn"])
 heads2, _ = load_pair(flip_x(pair1), T2 + TAP_H, ["outn", "outp"])
 # Short loads would bring the rail within a spacing of the n-tap rail, so keep 1 um clear.
-Y_VDD = max(y_poly_top + 480, Y_NTAP + TAP_H + 1100)
+Y_VDD = max(y_poly_top + 480, Y_NTAP + TAP_H + 1100, Y_NTAP_BLEED + TAP_H + 1100)
 Y_TOP = Y_VDD + 1200
-rect("met1", 0, Y_VDD, RIGHT, Y_TOP)
+rect("met1", 0, Y_VDD, EDGE, Y_TOP)
 label("vdd", "met1", 0, Y_VDD, 1000, Y_TOP)
 for heads, nets, tracks in ((heads1, ("mp", "mn"), quad1["tracks"]),
                             (heads2, ("outn", "outp"), quad2["tracks"])):
@@ -487,6 +593,49 @@ for x, y_bus in ((mirror["centers"][0], y_vcp), (mirror["centers"][2], y_vcn)):
     stack(x, Y_DEV - MIRROR_W // 2)
     via2(x, y_bus)
     vertical("met3", x, Y_DEV - MIRROR_W // 2, y_bus, 400)
+
+
+# output bleed
+# Right of the second cell's loads: the two outputs' units run PNNPPNNPPNNP between dummies, with
+# the diode beside them under the same n-tap, and every gate is contacted below on the vbl bus.
+ring_edge = flip_x(pair1) + LOAD_W // 2 + (LOAD_W + 1000) // 2 + 480 + 415
+bp, bn = ("vbl", "bot", "outp"), ("vbl", "bot", "outn")
+regions, fingers = units("vdd", [bp, bn, bn, bp, bp, bn, bn, bp, bp, bn, bn, bp])
+tie = Finger("vdd", "top", "tie")
+regions = ["vdd"] + regions + ["vdd"]
+fingers = [tie] + [Finger(f.gate, f.side, f.contact + 1) for f in fingers] + [tie]
+ntap_bleed = [Y_NTAP_BLEED + 200]
+y_vbl = YB_TOP - 335
+bleed_tracks = {"outp": YB_TOP + 1500, "outn": YB_TOP + 3500}
+bleed = island(ring_edge + 1200, YB_TOP, BLEED_W, BLEED_L, regions, fingers, kind="p",
+               tracks=bleed_tracks,
+               run_to={i: ntap_bleed for i, net in enumerate(regions) if net == "vdd"})
+bleed_diode = island(bleed["x2"] + 400, YB_TOP, BLEED_DIODE_W, BLEED_L, ["vdd", "vbl", "vdd"],
+                     [Finger("vbl", "bot", 1), Finger("vbl", "bot", 1)], kind="p",
+                     run_to={0: ntap_bleed, 1: [y_vbl], 2: ntap_bleed})
+tap_strip(bleed["x1"], bleed_diode["x2"], Y_NTAP_BLEED, kind="n")
+rect("nwell", bleed["x1"] - 180, YB_TOP - 180, bleed_diode["x2"] + 180, Y_NTAP_BLEED + TAP_H + 180)
+rect("met1", bleed["x1"], Y_NTAP_BLEED, bleed_diode["x2"], Y_VDD + 400)
+for net, y in bleed_tracks.items():
+    horizontal("met2", bleed["x1"], bleed["x2"], y, BUS_W)
+
+# vbl from the replica, and both outputs down to their tracks
+x_replica = (replica["x1"] + replica["x2"]) // 2
+xs = [c[0] for part in (bleed, bleed_diode) for c in part["gates"]["vbl"]] + [x_replica]
+horizontal("met2", min(xs) - 180, max(xs) + 180, y_vbl, BUS_W)
+via2(x_replica, Y_VBL_TRACK)
+via2(x_replica, y_vbl)
+vertical("met3", x_replica, Y_VBL_TRACK, y_vbl, 400)
+for net, x in (("outp", bleed["x1"] + 2000), ("outn", bleed["x1"] + 3000)):
+    via2(x, bleed_tracks[net])
+    via2(x, quad2["tracks"][net])
+    vertical("met3", x, quad2["tracks"][net], bleed_tracks[net], 400)
+
+# vdd down to the range inverters' n-taps
+for x, y in drops:
+    stack(x, y)
+    stack(x, Y_VDD + 600)
+    vertical("met3", x, y, Y_VDD + 600, 400)
 
 
 def write(path):

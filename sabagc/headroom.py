@@ -34,7 +34,7 @@ DEVICES = {
 # tails and mirror outputs are found by their gates on its bias nets. Diodes and dummies drop out,
 # whichever way round the extraction names their drain and source. The NEG's M1 (gate on vneg) is
 # not a tail, because the dB-linear curve needs it in triode over the upper codes.
-BIAS_GATES = {"vga": {"vx", "vy", "vcp", "vcn"}}
+BIAS_GATES = {"vga": {"vx", "vy", "vcp", "vcn", "vcpl1", "vcnl1", "vcpl2", "vcnl2", "vbl"}}
 
 # operating points: (range_hi, shaping code)
 POINTS = [(0, 0), (0, 3), (1, 0), (1, 3)]
