@@ -1235,3 +1235,204 @@ Eight threads for the flow
 
 The clean-clone CI run of df3db40 took 29 minutes 51 seconds, 1396 s for the lane's spec
 check and 385 s for its faults. That is inside 30 minutes by 9 seconds only, and the runs of 309db38 and c2940e1 took 31 minutes 8 seconds and 32 minutes 29 seconds. The flow's rows come last in the specification's order, so signoff starts the flow about 11 minutes in, behind the transistor benches, and among them it takes 11 to 13 minutes. The faults then take 6 to 8.5 minutes, most of it the idac fault's model at two corners at a time and the slicer fault's 20 samples on two cores.
+
+Range legs, output bleed and the step at ss_low_rc
+--------------------------------------------------
+
+The high range now works as follows. Each range leg has its tail's drain and
+source, and its gate sits on a switched copy of vcp or vcn (vcpl1, vcnl1,
+vcpl2, vcnl2). A pass switch on range_hi joins the copy to vcp or vcn, and a
+pull-down on a local inverter's output holds it at vss in the low range. The
+first cell's legs are as wide as its tails and the second cell's 0.6 of
+theirs. The second cell's leg current reaches its outputs through a pfet
+bleed, whose diode takes a replica of the second cell's legs, so the VGA's
+output common mode stays where the low range puts it. All four pairs are 24
+um wide. Unless an entry says otherwise, the figures below come from this
+branch with the VGA extracted from its layout: front_ac, and operating points
+of the headroom bench with its lane_code edited to the code named (not
+committed).
+
+Leg shares with one source switch
+   Each cell's two legs shared one source switch, so the switch's drop
+   degenerated both legs by the same voltage, and the B leg, at its lower
+   overdrive, lost more of its current (B 0.47 against A 0.55). The gates are
+   switched now and the legs' sources sit on vss, which gives both legs of a
+   cell exactly the tails' gate voltage and drain. Leg current over tail
+   current in the high range at tt:
+
+   ==== ================= ================= =========== ===========
+   Code Cell 1, A and B    Cell 2, A and B    A1 (uA)     B1 (uA)
+   ==== ================= ================= =========== ===========
+   0    1.000, 1.000      0.600, 0.600      840         15.4
+   128  1.000, 1.000      0.600, 0.600      635         319
+   255  1.000, 1.000      0.600, 0.600      477         400
+   ==== ================= ================= =========== ===========
+
+   The high range's dB-linear span on front_ac is 43.9, 40.2, 44.4 and 45.6
+   dB at tt, ss_hot, ss_cold and ff_cold.
+
+Common mode in the high range
+   The legs' extra current used to flow through the loads, and the VGA's
+   outputs fell by 0.11 to 0.12 V, which left pa1's tail 29 mV under Vdsat at
+   ss_low_rc. A bleed on the second cell's outputs now carries that current
+   from vdd. The shift of the output common mode (high range less low range,
+   mV) is:
+
+   ======== ====== ========== ========
+   Corner   Code 0 Lane code  Code 255
+   ======== ====== ========== ========
+   tt       +5.1   +5.8 (56)  +2.2
+   ss_hot   +17.8  +19.4 (70) +20.5
+   ss_cold  -10.2  -10.4 (54) -13.0
+   ff_cold  -2.0   -1.5 (50)  -7.7
+   ======== ====== ========== ========
+
+   The spread comes from the bleed mirror's gain, 5.6 to 6.7 over the
+   corners for a width ratio of 8, because the diode drops about 0.9 V and
+   the outputs 0.3 V. The bleed pfets keep 84 mV over Vdsat at ss_hot.
+
+First cell left without a bleed
+   A bleed on the first cell's outputs has only the loads' drop to work in,
+   0.17 V at ss_cold. A W=100, L=0.25 bleed there kept 14 to 39 mV over
+   Vdsat, cut the high range's gain at code 0 by 1.4 dB through its output
+   conductance and took the high range's bandwidth from 1.37 to 1.32 GHz
+   (front-end deck at tt and ss_cold, schematic, not kept). The first cell's
+   outputs fall by 0.17 to 0.24 V in the high range (the same deck). That only
+   lowers the second cell's tail node, and the second cell's tails keep 129
+   mV over Vdsat or more (headroom bench, ss_hot).
+
+The VGA keeps its nine ports
+   The model bench's NEG and idac runs place the VGA on its own, with its
+   nine ports in order, so a new port (vbn, or a complement of range_hi)
+   would break them. The replica therefore takes its current from the legs'
+   own gates, and each cell's switch set has its own inverter, fed by a drop
+   from the vdd rail to its n-tap.
+
+Range step short at ss_low_rc, continued
+   The crossing needs the high range's code 0 at 11.58 + 6.7 = 18.28 dB on
+   front_ac (11.58 dB is the low range's code 0 there before this work). The
+   attempts below were run on a front-end deck of operating points and 100
+   MHz gains with the line AC-coupled at the termination's common mode and
+   the shaping code that the calibration keeps (schematic, not kept).
+   Attempts 2 to 5 were run on top of the equal shares and the bleed, attempt
+   1 on the earlier legs, and the ones taken on front_ac as well.
+
+   ======= ============================================ ================ ============================
+   Attempt Change                                       ss_low_rc, high  Outcome
+                                                        range, code 0
+   ======= ============================================ ================ ============================
+   1       code-0 tail from the bias: M4 (LVT, 4/1) on  17.28 dB         not taken, the gain law
+           a source node held by a replica of M4 that                    breaks (below)
+           sinks a copy of the vneg diode's current
+   2       second cell's legs 1.0 and 1.6 of the tails, 15.98, 16.15 dB  short
+           the bleed scaled with them
+   3       pa1's bypass switches two and four times as  15.96, 16.20 dB  short, and twice as wide
+           wide                                                          costs 4 to 5 % of the high
+                                                                         range's bandwidth
+   4       pairs of both cells 24 um instead of 16      19.10 dB         taken
+   5       with 4, the first cell's legs 1.0            19.83 dB         taken (19.82 dB on front_ac)
+   ======= ============================================ ================ ============================
+
+   With equal shares and the bleed alone the high range gave 15.62 dB there.
+   Attempt 1 ties the A tail's overdrive at code 0 to the bias, but vx, which
+   the NEG moves, does not follow it, so the A tail's fall over the codes
+   changed with the corner. At code 255 the A tail ended below the B tail at
+   tt and ss_cold (the gain passes a null near codes 144 to 176 and rises
+   again) and far above it at ff_cold and ss_low_rc (-4.9 and -12.6 dB at
+   code 255 in the low range, spans of 22.2 and 25.9 dB). A tail current that
+   follows the bias would need the NEG's own currents and vx's swing to follow
+   it as well. Attempts 2 and 3 show how little more current does: the 16 um
+   pairs ran at 26 uA/um, so deep in velocity saturation that their gm rose
+   about as the 0.3 power of their current. Wider pairs at the same current
+   raise gm instead, and lift the first cell's tail node by about 35 mV, which
+   made room for attempt 5.
+
+   Attempt 4 alone met the 6.7 dB, but the model at ss_low_rc showed why
+   more was worth having. Its gain tables put the 60 mVppd code of the high
+   range 2.76 dB inside the window with the first cell's legs at 0.6, and 3.39
+   dB inside with them at 1.0 (model bench's gain tables at ss_low_rc, the
+   high range's code placed where its gain equals the low range's at the
+   logic's code). The logic in this branch does not take the high range there
+   at all: the low range now reaches 60 mVppd at code 14, in the knee above
+   the window, so the model bench's window_margin_db at ss_low_rc reads -1.69
+   dB. The rule of taking the high range whenever the low range would settle
+   within a margin of code 0 would put that swing in the high range.
+
+   Front-end figures with attempts 4 and 5 (front_ac, extracted VGA):
+
+   ========= ============== ============== ============== ============== ============
+   Corner    Code 0, low    Code 0, low    Span, low      Span, low and  Bandwidth,
+             and high (dB)  and high       and high (dB)  high before    low and high
+                            before (dB)                   (dB)           (GHz)
+   ========= ============== ============== ============== ============== ============
+   tt        20.46, 25.52   17.92, 21.99   44.1, 43.9     44.4, 44.1     1.48, 1.29
+   ss_hot    20.60, 26.12   17.97, 22.41   39.6, 40.2     40.4, 40.7     1.42, 1.27
+   ss_cold   20.93, 26.64   18.24, 22.81   43.6, 44.4     44.6, 44.5     1.48, 1.30
+   ff_cold   21.53, 26.24   18.46, 22.07   43.3, 45.6     44.8, 46.5     1.45, 1.26
+   ss_low_rc 14.30, 19.82   11.58, 15.92   37.4, 37.1     37.8, 37.6     1.35, 1.19
+   ff_hot    16.25, 21.57                  40.6, 41.5                    1.48, 1.31
+   ========= ============== ============== ============== ============== ============
+
+   The "before" columns of the locked corners are the CI run of c958b58, and
+   those of ss_low_rc a front_ac run of f86bfb5. front_ac drives the line at
+   1.2 V DC in all of these runs. The high range's code 0 at ss_low_rc is now
+   8.25 dB over the low range's before the change. The model bench at tt
+   gives a window margin of 5.86 dB (4.0 before), the codes 74 and 162 for 60
+   and 800 mVppd, and an eye of 28.4 % of S.
+
+Bandwidth lost to the bleed and the wider pairs
+   The least bandwidth over the codes fell from 1.52 to 1.66 GHz to 1.42 to
+   1.48 GHz at the locked corners, and in the high range from 1.28 to 1.42 GHz
+   to 1.26 to 1.30 GHz (front_ac). The bleed pfets add their drain and
+   overlap capacitance to outp and outn in both ranges, and the extracted
+   wiring on each output rose from 11.6 to 29.2 fF, most of it between the
+   bleed's drain strips and its vdd strips. The wider pairs add 3.3 fF of
+   wiring to mp and mn (20.0 fF a side). The high range at ss_low_rc reads
+   1.19 GHz, a crossing and no row. A bleed of W=80 instead of 60 cost about
+   1 % more at tt on the front-end deck, and 60 keeps 84 mV over Vdsat at
+   ss_hot, so 60 was kept.
+
+Headroom at every code
+   The least Vds - Vdsat over every tail and mirror output of the lane, both
+   ranges, at codes 0, the lane's code and 255 (headroom bench, lane_code
+   edited) is 100.5 mV at tt (the idac's tail), 53.2 mV at ss_hot (the VGA's
+   M4 at code 0, low range), 57.0 mV at ss_cold (pkdet's xmt) and 113.4 mV at
+   ff_cold (the idac's tail). M4 runs at full gate drive at code 0, which
+   leaves it 53 mV at ss_hot as before this work. The first cell's tail and
+   legs keep 69 mV at ss_hot in the high range, and pa1's tail keeps 99.7 mV
+   or more there.
+
+   At the crossings (same bench, codes 0, 58 and 255) the VGA's least is
+   62.4 mV at ff_hot and 54.0 mV at ss_low_rc, both M4 at code 0. Other
+   blocks miss there. At ff_hot vcmref's xmmirror keeps 41.1 mV at every
+   code. At ss_low_rc pa1's tail is 1.8 mV under Vdsat (code 255, low range,
+   shaping code 3), pa2's tail 1.2 mV over (code 0, high range), pkdet's xnt
+   15.8 mV and the slicers' xmb0 28.7 mV. The bias's current is 1.59 times
+   its tt value at ss_low_rc, and every tail that it sets loses margin with
+   it. With the bleed the high range no longer lowers pa1's tail there (25
+   mV under at code 255 before), but pa2's tail now sees pa1 at its full
+   current in the high range.
+
+Flip spread on another draw of samples
+   The new devices change the fixed-seed draws of every other block again.
+   With the first cell's legs at 0.6 swing_spread read 0.0121, and with them
+   at 1.0 it reads 0.0166 against its 0.0167 (front_offset, 20 samples, tt).
+   The spread is pkdet's and pdcomp's mismatch, which no VGA device enters,
+   so the figure moves with the draw. The same runs give an in-use offset of
+   1.03 mV and 100 uA of DCOC range left (high range, code 0).
+
+Drawn VGA with the new devices
+   The tail row now holds, from each edge in, the vdd drop, the range
+   inverter's pfet over its own n-tap, the switch island, the replica's place
+   (used on the second cell's side), the legs and the tails. The switch island
+   runs vcp | vcpl | vss | range_lo | vss | vcnl | vcn, with the pass switches
+   at its ends, and its nets leave on tracks inside the diffusion. vcp and vcn
+   reach it on bridges over the legs, above and below the row. The second
+   cell's half is the mirror image of the first up to its legs, which are
+   narrower, and the block's edge moves in by the difference. The bleed sits
+   right of the second cell's loads, its outputs' units running PNNPPNNPPNNP
+   between dummies under one n-tap, with the diode beside them. The block is
+   86.99 x 25.25 um (2196 um2, 1695 before) with 331 fF of extracted wiring
+   (227 before), LVS matches 44 devices and 9 ports, and signoff/vga.toml
+   ends in SIGNOFF PASS with vga_dblinear 39.6 to 44.1 dB over the four
+   corners.
