@@ -1,8 +1,5 @@
-* sabagc lane at its operating point, for the headroom of every tail and mirror output
-* sabagc/headroom.py adds the models, the cells and the operating points with their probes.
-
-* code that the logic finds on the model at 60 mVppd (model bench, tt, extracted VGA)
-.param lane_code=58
+* sabagc lane at its operating point over every code, for the headroom of every tail and mirror output
+* sabagc/headroom.py adds the models, the cells, the code, shaping and range sources and the probes.
 
 * line, AC-coupled as in the lane bench, so the pads sit at the termination's common mode
 vlinep linep_s 0 dc 0.9
@@ -18,25 +15,14 @@ vclkn clkn_s 0 dc 0
 rclkp clkp_s clkp 50
 rclkn clkn_s clkn 50
 
-* controls through 1 kohm: released reset, the lane's code, mid trims, shaping code and range
-vrst rst_s 0 dc {vdd}
+* Reset is asserted for the sweep, because with the clocks stopped the divider's dynamic nodes
+* leak at 105 C and it runs slowly on its own, which made the transient ten times as long. In a
+* lane without mismatch the DCOC's reset switches only short nodes that sit at the same voltage.
+* The script releases reset for the .op checks, which the sweep must match.
+vrst rst_s 0 dc 0
 rrst rst_s rst_n 1k
-vc0 c0_s 0 dc {vdd*(lane_code - 2*floor(lane_code/2))}
-vc1 c1_s 0 dc {vdd*(floor(lane_code/2) - 2*floor(lane_code/4))}
-vc2 c2_s 0 dc {vdd*(floor(lane_code/4) - 2*floor(lane_code/8))}
-vc3 c3_s 0 dc {vdd*(floor(lane_code/8) - 2*floor(lane_code/16))}
-vc4 c4_s 0 dc {vdd*(floor(lane_code/16) - 2*floor(lane_code/32))}
-vc5 c5_s 0 dc {vdd*(floor(lane_code/32) - 2*floor(lane_code/64))}
-vc6 c6_s 0 dc {vdd*(floor(lane_code/64) - 2*floor(lane_code/128))}
-vc7 c7_s 0 dc {vdd*floor(lane_code/128)}
-rc0 c0_s c0 1k
-rc1 c1_s c1 1k
-rc2 c2_s c2 1k
-rc3 c3_s c3 1k
-rc4 c4_s c4 1k
-rc5 c5_s c5 1k
-rc6 c6_s c6 1k
-rc7 c7_s c7 1k
+
+* mid trims, mute off
 vta ta_s 0 dc {vdd}
 vtb tb_s 0 dc {vdd}
 rta0 ta0 0 1k
@@ -53,11 +39,18 @@ rtb4 tb4 0 1k
 rtb5 tb_s tb5 1k
 vmute mute_s 0 dc 0
 rmute mute_s pa_mute 1k
-vsh0 sh0_s 0 dc 0
-vsh1 sh1_s 0 dc 0
+
+* code, shaping code and range through 1 kohm from the sources that the script writes
+rc0 c0_s c0 1k
+rc1 c1_s c1 1k
+rc2 c2_s c2 1k
+rc3 c3_s c3 1k
+rc4 c4_s c4 1k
+rc5 c5_s c5 1k
+rc6 c6_s c6 1k
+rc7 c7_s c7 1k
 rsh0 sh0_s sh0 1k
 rsh1 sh1_s sh1 1k
-vrange range_s 0 dc 0
 rrange range_s range_hi 1k
 
 xlane inp inn clkp clkn rst_n c0 c1 c2 c3 c4 c5 c6 c7 ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5

@@ -1,8 +1,11 @@
-"""Least Vds - Vdsat over the lane's tail and mirror output devices at its operating point."""
+"""Least Vds - Vdsat over the lane's tail and mirror output devices, at every code in both ranges."""
 
 import math
 import re
+import resource
 import sys
+
+import numpy as np
 
 from . import bench, ngspice
 
@@ -36,23 +39,45 @@ DEVICES = {
 # not a tail, because the dB-linear curve needs it in triode over the upper codes.
 BIAS_GATES = {"vga": {"vx", "vy", "vcp", "vcn"}}
 
-# operating points: (range_hi, shaping code)
-POINTS = [(0, 0), (0, 3), (1, 0), (1, 3)]
+# (range_hi, shaping code) in the order swept. Every other state runs the codes downwards, so the
+# code never jumps and only the state changes at codes 0 and 255.
+STATES = [(0, 0), (0, 3), (1, 3), (1, 0)]
+CODES = list(range(256))
+CODE_BITS = 8
 
-# ngspice's notes on stderr land inside buffered prints in the log, so the values go to a file
-VALUES = "values.txt"
+# In the kit's compatibility mode (ngbehavior=hsa) ngspice solves every point of a .dc sweep from
+# scratch with gmin stepping, 2.5 s a point at tt, so the sweep is a transient that holds each code
+# for HOLD and reads every device at the end of the hold (about 0.2 s a code). After a change of
+# range or shaping code the first code is held SETTLE times as long for the DCOC and the idac's
+# reference loop.
+HOLD = 2e-6
+SETTLE = 50
+EDGE = 1e-9
+
+# .op in service at both ends of the code range in every state, which the sweep must match
+CHECK_CODES = (0, 255)
+CHECK_MV = 1.0
+
+# ngspice's notes on stderr land inside buffered prints in the log, so the values go to files
+SWEEP = "sweep.txt"
+CHECKS = "checks.txt"
 QUANTITIES = ("vds", "vdsat", "id")
 
-# A device under a tenth of its largest current over the points is off there, as the VGA's range
-# legs are while range_hi is low (their switch still leaks some tens of nA at 105 C), and is judged
-# only where it conducts. One that never reaches 10 nA fails, since the least current meant is
-# the idac's 100 nA unit.
+# A device under a tenth of its largest current over the four states at the same code is off
+# there, as the VGA's range legs are while range_hi is low (their switch still leaks some tens of nA
+# at 105 C), and is judged only where it conducts. The share is taken code by code because the
+# Gilbert cells' tails follow the code. One that never reaches 10 nA fails, since the least current
+# meant is the idac's 100 nA unit.
 OFF_SHARE = 0.1
 OFF_AMPS = 10e-9
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 PROBE = re.compile(r"^\s*@m\.(\S+)\.(msky130_fd_pr__[np]fet_\w+)\[(vds|vdsat|id)\]\s*=\s*(\S+)\s*$", re.MULTILINE)
 MARK = re.compile(r"^headroom point (\d+)\s*$", re.MULTILINE)
+
+# source of each control and the node that it drives through 1 kohm
+SOURCES = {**{f"vc{bit}": f"c{bit}_s" for bit in range(CODE_BITS)}, "vsh0": "sh0_s", "vsh1": "sh1_s",
+           "vrange": "range_s"}
 
 
 class HeadroomError(RuntimeError):
@@ -98,33 +123,101 @@ def devices(netlist):
     return chosen
 
 
+def connections(netlist):
+    """Drain, gate and source nets of every device below the lane's block instances, by path. The
+    drawn VGA's devices carry only numbers, so the report names their nets as well."""
+    cells = subcircuits(netlist)
+    return {f"{LANE}.{instance}.{name}": nets[:3] for instance, cell in INSTANCES.items()
+            for name, nets in cells.get(cell, {}).items()}
+
+
 def probe(path, model, quantity):
     return f"@m.{path}.m{model}[{quantity}]"
 
 
-def control(chosen, vdd):
-    lines = [".control", "option noopiter"]
-    for index, (range_hi, shape) in enumerate(POINTS):
-        lines += [f"alter vrange dc = {vdd * range_hi}", f"alter vsh0 dc = {vdd * (shape & 1)}",
-                  f"alter vsh1 dc = {vdd * (shape >> 1)}", "op", f"echo headroom point {index} >> {VALUES}"]
-        lines += [f"print {probe(path, model, quantity)} >> {VALUES}" for path, model in chosen
-                  for quantity in QUANTITIES]
+def probes(chosen):
+    return [probe(path, model, quantity) for path, model in chosen for quantity in QUANTITIES]
+
+
+def steps(codes=CODES, states=STATES):
+    """The sweep in order, as ((code, range_hi, shaping code), holds)."""
+    order = []
+    for index, (range_hi, shape) in enumerate(states):
+        run = codes if index % 2 == 0 else codes[::-1]
+        order += [((code, range_hi, shape), SETTLE if position == 0 else 1) for position, code in enumerate(run)]
+    return order
+
+
+def checks(codes=CHECK_CODES, states=STATES):
+    return [(code, range_hi, shape) for range_hi, shape in states for code in codes]
+
+
+def levels(point, vdd):
+    """Each control source's level at a point."""
+    code, range_hi, shape = point
+    found = {f"vc{bit}": vdd * ((code >> bit) & 1) for bit in range(CODE_BITS)}
+    return found | {"vsh0": vdd * (shape & 1), "vsh1": vdd * (shape >> 1), "vrange": vdd * range_hi}
+
+
+def samples(order):
+    """Row of the sweep's table (one a HOLD, row 0 at time 0) that holds the end of each step."""
+    rows, total = [], 0
+    for _, holds in order:
+        total += holds
+        rows.append(total)
+    return rows
+
+
+def sources(order, vdd):
+    """Control sources that hold each step and change with EDGE edges just after its last sample. The dc
+    value is the first step's, for the checks' .op."""
+    first = levels(order[0][0], vdd)
+    corners = {name: [(0.0, level)] for name, level in first.items()}
+    for row, (point, _) in zip(samples(order), order[1:]):
+        start = row * HOLD + EDGE
+        for name, level in levels(point, vdd).items():
+            before = corners[name][-1][1]
+            if level != before:
+                corners[name] += [(start, before), (start + EDGE, level)]
+    lines = []
+    for name, points in corners.items():
+        lines.append(f"{name} {SOURCES[name]} 0 dc {first[name]:.6g} pwl(")
+        for index in range(0, len(points), 6):
+            lines.append("+ " + " ".join(f"{time:.9e} {level:.6g}" for time, level in points[index:index + 6]))
+        lines.append("+ )")
+    return lines
+
+
+def control(chosen, order, vdd):
+    # the sweep
+    lines = [".control", *(f"save {name}" for name in probes(chosen)),
+             f"tran {HOLD:.6e} {samples(order)[-1] * HOLD:.6e}", "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {SWEEP} " + " ".join(probes(chosen)), "destroy all"]
+
+    # .op at the check points, reset released
+    lines += [f"alter vrst dc = {vdd:.6g}", "option noopiter"]
+    for index, point in enumerate(checks()):
+        lines += [f"alter {name} dc = {level:.6g}" for name, level in levels(point, vdd).items()]
+        lines += ["op", f"echo headroom point {index} >> {CHECKS}"]
+        lines += [f"print {name} >> {CHECKS}" for name in probes(chosen)]
         lines.append("destroy all")
     return lines + [".endc"]
 
 
-def deck(header, cells, chosen, vdd, corner):
+def deck(header, cells, chosen, order, vdd, corner):
+    # interp puts the transient's rows on the HOLD grid, one at the end of every hold
     includes = [header, cells, *bench.LEVELS]
-    return "\n".join([f"* headroom at {corner}", *(f'.include "{path}"' for path in includes), ".option klu",
-                      f"vdd vdd 0 {vdd}", DECK.read_text(), *control(chosen, vdd), ".end", ""])
+    return "\n".join([f"* headroom at {corner}", *(f'.include "{path}"' for path in includes),
+                      ".option klu interp", f"vdd vdd 0 {vdd}", DECK.read_text(), *sources(order, vdd),
+                      *control(chosen, order, vdd), ".end", ""])
 
 
-def parse(text, chosen, points=len(POINTS)):
+def parse(text, chosen, points):
     """Vds, Vdsat and drain current of each device at each point, as {(point, path): (vds, vdsat, id)},
-    from the values file."""
+    from the checks' values file, whose blocks are numbered in the order of points."""
     marks = list(MARK.finditer(text))
-    if [int(mark.group(1)) for mark in marks] != list(range(points)):
-        raise HeadroomError(f"the values hold points {[mark.group(1) for mark in marks]}, not 0 to {points - 1}")
+    if [int(mark.group(1)) for mark in marks] != list(range(len(points))):
+        raise HeadroomError(f"the values hold points {[mark.group(1) for mark in marks]}, not 0 to {len(points) - 1}")
     values = {}
     for index, mark in enumerate(marks):
         end = marks[index + 1].start() if index + 1 < len(marks) else len(text)
@@ -135,16 +228,43 @@ def parse(text, chosen, points=len(POINTS)):
             except ValueError:
                 number = math.nan
             if not math.isfinite(number):
-                raise HeadroomError(f"{quantity} of {path} at point {index} is not a number: {written}")
+                raise HeadroomError(f"{quantity} of {path} at {points[index]} is not a number: {written}")
             values.setdefault((index, path), {})[quantity] = number
     table = {}
-    for index in range(points):
+    for index, point in enumerate(points):
         for path, _ in chosen:
             read = values.get((index, path), {})
             if set(read) != set(QUANTITIES):
                 raise HeadroomError(f"the values lack {', '.join(sorted(set(QUANTITIES) - set(read)))} of {path} "
-                                    f"at point {index}")
-            table[(index, path)] = tuple(read[quantity] for quantity in QUANTITIES)
+                                    f"at {point}")
+            table[(point, path)] = tuple(read[quantity] for quantity in QUANTITIES)
+    return table
+
+
+def parse_sweep(written, chosen, order):
+    """The same table from the sweep's wrdata file, one row a HOLD, read at the end of each step."""
+    try:
+        columns = ngspice.table(written)
+    except ValueError as error:
+        raise HeadroomError(f"{written} is garbled: {error}") from error
+    rows = samples(order)
+    time = columns.get("time")
+    if time is None or len(time) != rows[-1] + 1:
+        raise HeadroomError(f"{written} holds {0 if time is None else len(time)} rows, not {rows[-1] + 1}")
+    if not np.allclose(time, HOLD * np.arange(len(time)), rtol=0, atol=HOLD * 1e-3):
+        raise HeadroomError(f"{written} is not sampled every {HOLD:.3g} s")
+    table = {}
+    for path, model in chosen:
+        read = []
+        for quantity in QUANTITIES:
+            column = probe(path, model, quantity).lower()
+            if column not in columns:
+                raise HeadroomError(f"{written} has no column {column}")
+            read.append(columns[column][rows])
+        for (point, _), *numbers in zip(order, *read):
+            if not all(math.isfinite(number) for number in numbers):
+                raise HeadroomError(f"{path} at {point} is not a number")
+            table[(point, path)] = tuple(float(number) for number in numbers)
     return table
 
 
@@ -154,23 +274,32 @@ def margin_mv(vds, vdsat):
     return 1e3 * (abs(vds) - abs(vdsat))
 
 
-def margins(table):
-    """Each device's least margin over the points where it conducts, in mV, and the point where it is least."""
-    largest = {}
-    for (index, path), (_, _, current) in table.items():
+def judged(table):
+    """Margin in mV of every device at every point where it conducts, as {(point, path): margin}."""
+    largest, at_code = {}, {}
+    for ((code, _, _), path), (_, _, current) in table.items():
         largest[path] = max(largest.get(path, 0.0), abs(current))
+        at_code[(code, path)] = max(at_code.get((code, path), 0.0), abs(current))
     if not largest:
         raise HeadroomError("no device was read")
     off = sorted(path for path, current in largest.items() if current < OFF_AMPS)
     if off:
         raise HeadroomError(f"{', '.join(off)} carry under {OFF_AMPS * 1e9:.0f} nA at every point")
+    return {(point, path): margin_mv(vds, vdsat) for (point, path), (vds, vdsat, current) in table.items()
+            if abs(current) >= OFF_SHARE * at_code[(point[0], path)]}
+
+
+def margins(table, codes=None):
+    """Each device's least margin in mV over the points where it conducts, and the point where it is
+    least, as {path: (margin, point)}. codes limits the points to those codes."""
     least = {}
-    for (index, path), (vds, vdsat, current) in table.items():
-        if abs(current) < OFF_SHARE * largest[path]:
+    for (point, path), value in judged(table).items():
+        if codes is not None and point[0] not in codes:
             continue
-        value = margin_mv(vds, vdsat)
         if path not in least or value < least[path][0]:
-            least[path] = (value, index)
+            least[path] = (value, point)
+    if not least:
+        raise HeadroomError(f"no device conducts at codes {codes}")
     return least
 
 
@@ -179,29 +308,78 @@ def worst(least):
     return path, least[path][0], least[path][1]
 
 
-def report(least):
-    lines = ["device margin_mv range_hi shaping"]
-    for path in sorted(least, key=lambda name: least[name][0]):
-        value, index = least[path]
-        range_hi, shape = POINTS[index]
-        lines.append(f"{path.removeprefix(LANE + '.')} {value:.1f} {range_hi} {shape}")
+def departure(sweep, reference):
+    """Largest difference in mV between the sweep's margins and .op's over the reference's points, and
+    where it is. Over CHECK_MV the sweep has not settled, and the bench fails."""
+    found = (0.0, None, None)
+    ours = judged(sweep)
+    for key, value in judged(reference).items():
+        if key not in ours:
+            raise HeadroomError(f"the sweep does not judge {key[1]} at {key[0]}, which .op does")
+        difference = abs(ours[key] - value)
+        if difference >= found[0]:
+            found = (difference, *key)
+    if found[0] > CHECK_MV:
+        raise HeadroomError(f"the sweep departs from .op by {found[0]:.2f} mV at {name(found[2])}, "
+                            f"{describe(found[1])}")
+    return found
+
+
+def name(path, nets=None):
+    """A device's path below the lane, with its drain, gate and source nets where they are known."""
+    short = path.removeprefix(LANE + ".")
+    return f"{short} ({', '.join(nets[path])})" if nets and path in nets else short
+
+
+def describe(point):
+    code, range_hi, shape = point
+    return f"code {code}, range_hi {range_hi}, shaping code {shape}"
+
+
+def report(least, ends, nets=None):
+    """Every device's least margin with its point, and its least at each of codes 0 and 255."""
+    lines = ["device margin_mv code range_hi shaping " + " ".join(f"code{code}_mv" for code in ends) + " nets"]
+    for path in sorted(least, key=lambda key: least[key][0]):
+        value, (code, range_hi, shape) = least[path]
+        at_ends = " ".join(f"{ends[code][path][0]:.1f}" if path in ends[code] else "off" for code in ends)
+        wires = ",".join(nets[path]) if nets and path in nets else "-"
+        lines.append(f"{name(path)} {value:.1f} {code} {range_hi} {shape} {at_ends} {wires}")
     return "\n".join(lines) + "\n"
 
 
 def main():
     corner = bench.Corner()
-    chosen = devices(corner.cells.read_text())
-    text = deck(corner.header, corner.cells, chosen, corner.vdd, corner.name)
+    netlist = corner.cells.read_text()
+    chosen, nets = devices(netlist), connections(netlist)
+    order = steps()
     folder = corner.folder / "headroom"
-    (folder / VALUES).unlink(missing_ok=True)
-    ngspice.run(text, folder, "headroom")
-    least = margins(parse((folder / VALUES).read_text(), chosen))
-    (corner.folder / "headroom.txt").write_text(report(least))
-    path, value, index = worst(least)
-    range_hi, shape = POINTS[index]
-    print(f"worst device: {path.removeprefix(LANE + '.')} at range_hi {range_hi}, shaping code {shape}")
+    for stale in (SWEEP, CHECKS):
+        (folder / stale).unlink(missing_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ngspice.run(deck(corner.header, corner.cells, chosen, order, corner.vdd, corner.name), folder, "headroom")
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    sweep = parse_sweep(folder / SWEEP, chosen, order)
+    points = checks()
+    reference = parse((folder / CHECKS).read_text(), chosen, points)
+    difference, _, _ = departure(sweep, reference)
+
+    least = margins(sweep)
+    ends = {code: margins(sweep, codes=(code,)) for code in CHECK_CODES}
+    (corner.folder / "headroom.txt").write_text(report(least, ends, nets))
+    path, value, point = worst(least)
+    print(f"worst device: {name(path, nets)} at {describe(point)}")
+    for code in CHECK_CODES:
+        at = worst(ends[code])
+        print(f"worst at code {code}: {name(at[0], nets)} at {describe(at[2])}")
     print(f"devices = {len(least)}")
+    print(f"points = {len(order)}")
     print(f"headroom_min_mv = {value:.4g}")
+    print(f"headroom_min_code = {point[0]}")
+    for code in CHECK_CODES:
+        print(f"headroom_code{code}_mv = {worst(ends[code])[1]:.4g}")
+    print(f"sweep_against_op_mv = {difference:.3g}")
+    print(f"cpu_seconds = {seconds:.1f}")
     return 0
 
 
