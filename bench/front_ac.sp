@@ -6,11 +6,15 @@
 
 vdd vdd 0 {vdd}
 
-* line at the termination's common mode, 50 ohm a side
-vinp linep 0 dc 1.2 ac 0.5
-vinn linen 0 dc 1.2 ac -0.5
-rinp linep inp 50
-rinn linen inn 50
+* line AC-coupled as in the lane bench, 50 ohm a side at 0.9 V, so vcmref sets the pads' level
+* The gains are read from the pads, so the coupling's high pass (about 160 kHz with the
+* termination) divides out of them and of the DCOC's corner.
+vinp linep 0 dc 0.9 ac 0.5
+vinn linen 0 dc 0.9 ac -0.5
+rinp linep linep_r 50
+rinn linen linen_r 50
+cinp linep_r inp 10n
+cinn linen_r inn 10n
 
 * codes and controls through 1 kohm
 vc0 c0s 0 dc 0
@@ -109,6 +113,11 @@ if kept < 0
   let kept = 0
 end
 echo "shape_code = $&kept"
+* pads held by vcmref through the calibration, from the transient's own operating point
+meas tran pad_start find v(inp) at=1n
+meas tran pad_end find v(inp) at=95n
+let drift = 1000*abs(pad_end - pad_start)
+echo "pad_drift_mv = $&drift"
 let level0 = supply*(kept - 2*floor(kept/2))
 let level1 = supply*floor(kept/2)
 alter vsh0 dc = $&level0
@@ -169,6 +178,21 @@ if keep > 0
   let bit = rest - 2*floor(rest/2)
   let level = bit*$supply
   alter vc7 dc = $&level
+  * pads and the first cell's tail drain at code 0
+  * The extraction renumbers the VGA's devices, so their Vds - Vdsat cannot be read here. The
+  * headroom bench finds them by their nets.
+  if $code < 1
+    op
+    let tail = 1000*v(xfront.xvga.sa1)
+    let pads = (v(inp) + v(inn))/2
+    if $range > 0
+      echo "tail1_drain_hi_mv = $&tail"
+    else
+      echo "tail1_drain_mv = $&tail"
+      echo "pad_cm_v = $&pads"
+    end
+    destroy all
+  end
   ac dec 20 1k 20g
   let gain = db(v(outp) - v(outn)) - db(v(inp) - v(inn))
   wrdata front_{$tag}_{$code}.txt gain
