@@ -1235,3 +1235,121 @@ Eight threads for the flow
 
 The clean-clone CI run of df3db40 took 29 minutes 51 seconds, 1396 s for the lane's spec
 check and 385 s for its faults. That is inside 30 minutes by 9 seconds only, and the runs of 309db38 and c2940e1 took 31 minutes 8 seconds and 32 minutes 29 seconds. The flow's rows come last in the specification's order, so signoff starts the flow about 11 minutes in, behind the transistor benches, and among them it takes 11 to 13 minutes. The faults then take 6 to 8.5 minutes, most of it the idac fault's model at two corners at a time and the slicer fault's 20 samples on two cores.
+
+Headroom over the codes
+-----------------------
+
+The headroom bench now steps the lane through every code from 0 to 255 in
+both range states and at shaping codes 0 and 3, 1024 points in all, and
+prints the least Vds - Vdsat with its device, code, range and shaping code,
+and the least at codes 0 and 255 on their own (``headroom_code0_mv``,
+``headroom_code255_mv``). ``headroom.txt`` in the corner's folder lists
+every device with its least and its nets, because the drawn VGA's devices
+carry only the extraction's numbers (x32 with nets sa1, vcp and ls1 is a
+finger of the first cell's leg, for example).
+
+A .dc sweep solved afresh at every point
+   One .op of the whole lane takes 2.5 s at tt (1930 Newton iterations of
+   dynamic gmin stepping), and 1024 of them would have taken 43 minutes a
+   corner. A .dc sweep of the code was no cheaper, because in the kit's
+   compatibility mode (``ngbehavior=hsa``) ngspice solves each point of a
+   .dc sweep from scratch. Changing ngbehavior inside the control section
+   does not help either. The bench now steps the code in one transient
+   instead. Each code is held for 2 us and the devices are read at the end
+   of the hold, with 1 ns edges through the usual 1 kohm. The states follow
+   each other in a serpentine (codes up, down, up, down), so the code never
+   jumps, and the first code after a change of range or shaping is held for
+   100 us. A step of one code costs about 20 time points, so the whole sweep
+   takes 229 to 313 CPU seconds a corner (headroom, this branch, on a shared
+   machine). A plain .op at codes 0 and 255 in every state is run after the
+   sweep, and the bench fails if any judged margin differs from the sweep's
+   by more than 1 mV. The largest difference was 0.27 to 0.64 mV over the
+   seven corners. It comes from the devices that settle slowly, the idac's
+   units at the end of a ramp and the DCOC and the VGA after a change of
+   range or shaping.
+
+Divider running on leakage at 105 C
+   With the clocks held low and reset released, the divider's dynamic nodes
+   leak at ss_hot, and the second toggle flips on its own every few
+   microseconds. Every flip fires pdcomp and the RC calibration's
+   comparator, and the sweep took 1.9 s a code instead of 0.2 s. The sweep
+   now runs with reset asserted, which holds the divider and demux static.
+   In a lane without mismatch the DCOC's reset switches only short nodes
+   that already sit at the same voltage. The .op checks run with reset
+   released, and at the sweep's first point, where nothing has been swept
+   yet, they agree with it to 0.04 mV or better at every corner.
+
+Margins found over the codes
+   The table gives the least margin of each corner (headroom bench, this
+   branch, VGA extracted and every other block a schematic). "Any" means
+   that the device's margin moves by under 0.05 mV over the codes, so the
+   code printed beside it carries no meaning.
+
+   ==========  ======  ====================  =====  ========  =======  ============================  ====================
+   Corner      Least   Device                Code   range_hi  Shaping  Least at code 0               Least at code 255
+   ==========  ======  ====================  =====  ========  =======  ============================  ====================
+   tt          100.5   idac xtail            any    1         3        100.5                         100.5
+   ss_hot      52.1    pa1 xmt               168    1         0        52.2, first cell's leg        54.5, pa1 xmt
+   ss_cold     57.0    pkdet xmt             any    1         3        57.0                          57.0
+   ff_cold     113.3   idac xtail            any    1         3        113.4                         113.3
+   ff_hot      41.1    vcmref xmmirror       any    0         3        41.1                          41.1
+   ss_low_rc   -27.1   pa1 xmt               255    1         0        6.2, pa2 xmt                  -27.1, pa1 xmt
+   ff_high_rc  119.8   idac xtail            any    1         3        119.8                         119.8
+   ==========  ======  ====================  =====  ========  =======  ============================  ====================
+
+   Margins are in mV. The locked corners all keep 50 mV, but ss_hot keeps
+   only 2 to 5 mV more in four places: pa1's tail (52.1 mV at code 168 and
+   54.5 at code 255, high range), the first cell's legs (52.2 mV) and tail
+   (54.6 mV) at code 0 in the high range, and the level shifter's M4
+   (53.2 mV at code 0, low range, shaping code 3). At ff_hot vcmref's
+   xmmirror keeps 41.1 mV at every code. At ss_low_rc six devices are under
+   50 mV: pa1's tail (-27.1 mV at code 255 and 20.5 at code 0, high range),
+   pa2's tail (6.2 mV at code 0, low range), pkdet's xnt (15.8 mV), both
+   slicers' xmb0 (28.7 mV) and pkdet's xmt (37.6 mV at code 255). pa1's tail
+   is worst over the upper codes in the high range, where the VGA's outputs
+   sit lowest, and at ss_low_rc the bias current rises as the poly falls, so
+   every tail mirrored from vbn loses headroom there. None of these is
+   mended yet. The repairs belong to the VGA's common mode in the high
+   range, pa1 and pa2, vcmref and the bias, and the row will judge them at
+   every code.
+
+front_ac's pads at 1.2 V
+   front_ac drove its pads at 1.2 V DC through 50 ohm, while in the lane
+   the line is AC-coupled and vcmref sets the pads' level, which is 1.144 V
+   at ss_hot and 1.141 V at ss_cold. The first cell's tail then read 93.5 mV
+   over Vdsat at code 0 in the high range at ss_hot in front_ac, against
+   54.6 mV in the headroom bench. front_ac now takes the lane bench's line:
+   50 ohm a side at 0.9 V through 10 nF. With a probe of the extracted tail
+   finger added to a scratch copy of the deck, front_ac reads 98.3 and 54.6
+   mV at code 0 in the low and high range at ss_hot, the headroom bench's
+   figures to 0.01 mV. The deck itself cannot name that finger, so it
+   prints the pads' level (``pad_cm_v``) and the tail's drain
+   (``tail1_drain_mv``, ``tail1_drain_hi_mv``) instead. The gains are read
+   from the pads, so the coupling's high pass (about 160 kHz with the
+   termination) divides out of them. The DCOC's corner moved by 0.04 kHz at
+   most, so it is still the DCOC loop's. The calibration transient starts
+   from its own operating point, where the capacitors are open and the pads
+   already sit at vcmref's level, and they do not move through it
+   (``pad_drift_mv`` reads 0 at every corner).
+
+   ============================  =================  =================  =================  =================
+   Figure (front_ac)             tt                 ss_hot             ss_cold            ff_cold
+   ============================  =================  =================  =================  =================
+   Pads' level (V)               1.2, 1.202         1.2, 1.1443        1.2, 1.1408        1.2, 1.2611
+   dblinear_span_db              44.446, 44.447     40.353, 40.349     44.598, 44.585     44.842, 44.848
+   bw_min_ghz                    1.6149, 1.615      1.5969, 1.5967     1.6607, 1.6605     1.5192, 1.5193
+   dblinear_span_hi_db           44.148, 44.148     40.721, 40.713     44.455, 44.451     46.544, 46.557
+   bw_min_hi_ghz                 1.3656, 1.3656     1.3813, 1.381      1.4226, 1.4224     1.2804, 1.2804
+   Gain at code 0, low (dB)      17.921, 17.922     17.973, 17.924     18.238, 18.203     18.457, 18.467
+   Gain at code 255, low (dB)    -26.195, -26.194   -23.401, -23.445   -32.165, -32.189   -26.097, -26.093
+   Gain at code 0, high (dB)     21.992, 21.993     22.41, 22.371      22.81, 22.787      22.072, 22.073
+   Gain at code 255, high (dB)   -23.401, -23.401   -20.436, -20.468   -28.529, -28.536   -23.637, -23.645
+   dcoc_corner_khz               131.53, 131.53     117.53, 117.52     97.276, 97.268     170.83, 170.85
+   dcoc_corner_hi_khz            129.28, 129.28     113.62, 113.58     96.31, 96.293      165.38, 165.42
+   ============================  =================  =================  =================  =================
+
+   Each cell gives the figure before and after the change (front_ac at each
+   corner, VGA extracted, before on f86bfb5 and after on this branch). The
+   span and bandwidth move by 0.02 dB and 0.001 GHz at most, and the gains
+   by 0.05 dB at most, the largest at ss_hot, where the pads sit 56 mV
+   lower than before.
