@@ -1260,7 +1260,7 @@ A .dc sweep solved afresh at every point
    each other in a serpentine (codes up, down, up, down), so the code never
    jumps, and the first code after a change of range or shaping is held for
    100 us. A step of one code costs about 20 time points, so the whole sweep
-   takes 229 to 313 CPU seconds a corner (headroom, this branch, on a shared
+   takes 230 to 330 CPU seconds a corner (headroom, this branch, on a shared
    machine). A plain .op at codes 0 and 255 in every state is run after the
    sweep, and the bench fails if any judged margin differs from the sweep's
    by more than 1 mV. The largest difference was 0.27 to 0.64 mV over the
