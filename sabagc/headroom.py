@@ -49,7 +49,10 @@ CODE_BITS = 8
 # scratch with gmin stepping, 2.5 s a point at tt, so the sweep is a transient that holds each code
 # for HOLD and reads every device at the end of the hold (about 0.2 s a code). After a change of
 # range or shaping code the first code is held SETTLE times as long for the DCOC and the idac's
-# reference loop.
+# reference loop. That first code is the end's neighbour, and the end is read only once the sweep
+# has stepped back to it, because straight after a range change the end code read up to 2.8 mV away
+# from its .op (ss_hot, pa1's tail and the output bleed) while its neighbour and the end itself one
+# code step later agreed within 0.1 mV.
 HOLD = 2e-6
 SETTLE = 50
 EDGE = 1e-9
@@ -144,7 +147,7 @@ def steps(codes=CODES, states=STATES):
     order = []
     for index, (range_hi, shape) in enumerate(states):
         run = codes if index % 2 == 0 else codes[::-1]
-        order += [((code, range_hi, shape), SETTLE if position == 0 else 1) for position, code in enumerate(run)]
+        order += [((run[1], range_hi, shape), SETTLE)] + [((code, range_hi, shape), 1) for code in run]
     return order
 
 
@@ -242,7 +245,8 @@ def parse(text, chosen, points):
 
 
 def parse_sweep(written, chosen, order):
-    """The same table from the sweep's wrdata file, one row a HOLD, read at the end of each step."""
+    """The same table from the sweep's wrdata file, one row a HOLD, read at the end of each step. A point
+    that the sweep visits twice (the neighbour that each state starts on) keeps its later reading."""
     try:
         columns = ngspice.table(written)
     except ValueError as error:

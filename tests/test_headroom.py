@@ -164,7 +164,7 @@ def test_empty_input_fails():
 def test_every_code_in_every_state_without_a_jump():
     order = headroom.steps()
     points = [where for where, _ in order]
-    assert len(points) == len(set(points)) == 4 * 256
+    assert len(set(points)) == 4 * 256 and len(points) == 4 * 257
     assert {where[1:] for where in points} == {(0, 0), (0, 3), (1, 0), (1, 3)}
     codes = [where[0] for where in points]
     assert max(abs(after - before) for before, after in zip(codes, codes[1:])) == 1
@@ -250,6 +250,25 @@ def test_sweep_is_read_at_each_sample(tmp_path):
     assert table[((2, 1, 3), "xlane.b")][0] == pytest.approx(0.2 + 0.1 + 0.02 + 0.003 + 0.05)
     path, value, where = headroom.worst(headroom.margins(table))
     assert (path, where) == ("xlane.a", (0, 0, 0)) and value == pytest.approx(100.0)
+
+
+def test_each_state_starts_on_a_neighbour_and_reads_its_end_later(tmp_path):
+    order = headroom.steps(codes=[0, 1, 2, 3])
+    starts = [index for index, (_, holds) in enumerate(order) if holds == headroom.SETTLE]
+    assert [order[index][0][0] for index in starts] == [1, 2, 1, 2]
+    assert [order[index + 1][0][0] for index in starts] == [0, 3, 0, 3]
+    # the neighbour's first reading, before the sweep has stepped to the end, is not kept
+    chosen, first = [("xlane.a", NFET)], {order[index][0] for index in starts}
+    readings = iter(range(len(order)))
+    values = {}
+
+    def margin(where, _):
+        values.setdefault(where, []).append(next(readings))
+        return 0.1 + 0.001 * values[where][-1]
+
+    table = headroom.parse_sweep(sweep_file(tmp_path, chosen, order, margin), chosen, order)
+    for where in first:
+        assert table[(where, "xlane.a")][0] == pytest.approx(0.3 + 0.001 * values[where][-1])
 
 
 @pytest.mark.parametrize("low", [(0, 1, 3), (3, 0, 3)])
