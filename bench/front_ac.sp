@@ -200,5 +200,6 @@ if keep > 0
 end
 end
 end
+shell python3 $ROOT/sabagc/deck_cpu.py
 .endc
 .end

@@ -373,10 +373,10 @@ bench prints `model_cpu_s` and the lane bench `lane_bench_cpu_s`, the CPU
 seconds of the whole bench (the Python itself, every ngspice run and Icarus
 under cocotb), and the lane bench prints its deck's own `lane_cpu_s` beside
 it. Any other command bench on `bench.Corner` prints `bench_cpu_s` (headroom
-does), and the decks slicer_offset, front_offset, startup and pa_mute print
+does), and the decks front_ac, slicer_offset, front_offset, startup and pa_mute print
 `deck_cpu_s` for their own ngspice run through `sabagc/deck_cpu.py`.
 
-What the two benches cost at tt (this branch, extracted VGA, `signoff sim`
+What the two benches cost at tt (commit e08a38a, extracted VGA, `signoff sim`
 one after the other on a shared machine):
 
 | Bench | Whole bench (CPU s) | Of which | Wall |
