@@ -122,7 +122,7 @@ module regs (
       agc_limit         <= 16'd8192;
       range_wait        <= 16'd1536;
       los_wait          <= 16'd1024;
-      range_margin      <= 8'd48;
+      range_margin      <= 8'd61;
     end else begin
       restart       <= 1'b0;
       counter_clear <= 1'b0;

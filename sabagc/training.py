@@ -23,7 +23,7 @@ TOPLEVEL = "tb_logic"
 TYPICAL_PLANT = ROOT / "tests/cases/plant_tt.toml"
 
 # RANGE_MARGIN's reset value in codes, which the model turns into dB at each corner
-RANGE_MARGIN = 48
+RANGE_MARGIN = 61
 
 REGISTERS = {
     "control": 0x00, "code_override": 0x01, "trim_override": 0x02, "bias_wait": 0x03, "agc_start": 0x04,

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from sabagc import plant as plant_module                   # noqa: E402
 from sabagc import training                                # noqa: E402
-from sabagc.training import (CODE_OVERRIDE, FAULT_STEP, GAIN_RANGE, LOS, RANGE_FORCED_HIGH, RANGE_OVERRIDE,  # noqa: E402
+from sabagc.training import (CODE_OVERRIDE, COUNTER_CLEAR, FAULT_STEP, GAIN_RANGE, LOS, RANGE_FORCED_HIGH, RANGE_OVERRIDE,  # noqa: E402
                              RESTART, RETRAIN_SHIFT, RETRAINING, SHAPE_DONE, SHAPE_OVERRIDE, STEP_SHIFT,
                              TRIM_OVERRIDE, Case)
 
@@ -46,7 +46,7 @@ START_CODE = 128
 RANGE_WAIT = 1536
 LOS_WAIT = 1024
 AGC_LIMIT = 8192
-RANGE_MARGIN = 48
+RANGE_MARGIN = training.RANGE_MARGIN
 COARSE_PERIOD, FINE_PERIOD = 32, 81
 SETTLE_FIELDS = 4 << 8 | 12 << 12                 # window and run at their defaults
 BLANK_WRITTEN = SETTLE_FIELDS | 255
@@ -57,7 +57,6 @@ WINDOW_WRITTEN = 12 << 12 | 16                    # a settling window of 0 fine 
 
 LOS_MARGIN = 8               # words from the code reaching its end to los, beyond LOS_WAIT
 LOS_DROP, LOS_BACK, LOS_END = 8000, 15000, 17500
-LOS_LINE = 15.0
 LOSS_WORD, LOSS_END = 8000, 22000
 TRAIN_LOSS_WORD = 4700       # a little after mute is released, well before train_300 settles
 FADE_WORD, FADE_END = 8000, 16000
@@ -485,8 +484,8 @@ def typical_cases(info):
         Case(name="train_knee", line_mvppd=knee_line),
         Case(name="below_range", line_mvppd=info.least / 2, max_words=16384),
         range_change_case(info),
-        Case(name="loss_of_signal", schedule=[(0, 300.0), (LOS_DROP, LOS_LINE), (LOS_BACK, 300.0)],
-             max_words=LOS_END, after_ready_words=None),
+        Case(name="loss_of_signal", schedule=[(0, 300.0), (LOS_DROP, info.least / 2), (LOS_BACK, 300.0)],
+             writes=[(LOS_BACK, "control", COUNTER_CLEAR)], max_words=LOS_END, after_ready_words=None),
         Case(name="blanking_held", line_mvppd=300.0, registers={"agc_settle": BLANK_WRITTEN}),
         Case(name="periods_held", line_mvppd=300.0, registers={"agc_period": 0}),
         Case(name="window_held", line_mvppd=300.0, registers={"agc_settle": WINDOW_WRITTEN}),
@@ -549,7 +548,8 @@ def check_typical(info, cases, results, checks):
     checks.figure("range_change_code", ranged.code)
 
     # loss of signal: a swing below both ranges retrains once into the high range, pins there and raises los,
-    # then comes back inside the retrain's time, so los falls and the retrain settles
+    # then comes back inside the retrain's time, so los falls and the retrain settles. The data are lost
+    # while ready still stands, so the counters are cleared as the swing returns and must stay clean after.
     lost = results["loss_of_signal"]
     falls = [word for word in flag_words(lost, "ready", 0) if word >= LOS_DROP]
     again = [word for word in flag_words(lost, "ready") if word >= LOS_DROP]
@@ -562,7 +562,7 @@ def check_typical(info, cases, results, checks):
         (lost.ready_word is not None and lost.ready_word < LOS_DROP, "not ready before the drop"),
         (len(falls) == 1 and falls[0] < LOS_BACK, f"ready fell at {falls}"),
         (len(again) == 1 and retrain is not None and again[0] > LOS_BACK, f"ready rose again at {again}"),
-        (retrains(lost) == 1, f"{retrains(lost)} retrains"),
+        (retrains(lost) == 0, f"{retrains(lost)} retrains after the counter clear"),
         (len(rises) == 1 and retrain is not None and abs(rises[0] - retrain) <= 1,
          f"the range rose at {rises}, the retrain began at {retrain}"),
         (len(los_rises) == 1 and pinned is not None and los_rise < LOS_BACK
