@@ -1252,6 +1252,25 @@ A range margin of 6 dB
    A line that still lands within the margin retrains in service instead of
    raising los.
 
+A range margin of 6 dB with the wider VGA
+   The VGA's 24 um pairs and wider first-cell legs (Range legs, output
+   bleed and the step at ss_low_rc) raised the gain at code 0 by about 2.5
+   dB, and the 60 mVppd codes moved to 74, 88, 68 and 74 at tt, ss_hot,
+   ss_cold and ff_cold (model bench at each corner, commit 09612fc with the
+   margin at 48 codes). 6 dB of the low range at tt is now code 61, and on
+   the coarse grid from code 128 a flip point at code 64 or above keeps the
+   low range, so the default went back to 6 dB at tt (61 codes). ss_cold's
+   60 mVppd flips at code 68, the nearest of the locked corners to the
+   margin.
+
+The loss case after the gain rose
+   With the wider VGA, 15 mVppd no longer lies below both ranges at tt: the
+   retrain settled there in the high range, and loss_of_signal missed. The
+   case now drops to half the least swing that the high range regulates,
+   as below_range does. The data are then lost while ready still stands, so
+   the error counter counts until the retrain, and the case clears the
+   counters as the swing returns and checks that they stay clean after it.
+
 Blanking of the period less one
    The blanking clamp acted only on a blanking at or above the update
    period, so the period less one passed it and left no cycle to count. At
@@ -1301,13 +1320,13 @@ no table of an earlier run can be read as a new one.
 
 We timed both lane benches at tt side by side on the same loaded machine,
 each in a clean build folder (extracted VGA). f86bfb5 took 312 CPU seconds
-and 5 min 12 s, and this branch 249 CPU seconds and 4 min 9 s. The table
+and 5 min 12 s, and ee34871 249 CPU seconds and 4 min 9 s. The table
 gives each run's CPU seconds from ``cpu_seconds.txt``. Under load every run
 takes 10 to 40 % longer than on a quiet machine, so only figures from one
 such pair compare.
 
 ====================================  ========  ===========
-Run                                   f86bfb5   this branch
+Run                                   f86bfb5   ee34871
 ====================================  ========  ===========
 rccal, the shaping calibration        17.5      16.9
 gain tables, low range                26.5      14.1
@@ -1349,7 +1368,7 @@ What the cuts cost in figures
    swing_mvppd 0.5 %, eye_agreement_pct 0.1 point, the capture margins 1 ps,
    the data change times 0.01 ns and the energy 0.5 %. At tt the cut plant
    gave code 58, trims 34 and 33 and the low range, as the model bench's
-   whole plant did (this branch), so the lane deck was the same deck before
+   whole plant did (ee34871), so the lane deck was the same deck before
    and after the cuts, and every lane figure came out the same. Only the
    agreement moved, from 0.0023089 to 0.0023115 %, because the responses now
    come from runs without the direct Newton try.
@@ -1372,7 +1391,7 @@ Detector drive out of step with the lane
    phase, PRBS orders, start states and swings and the victim's pattern are
    now defined once (``LANE`` in ``sabagc/stimulus.py``), and the detector's
    drive is the lane's stimulus from the victim's first bit. The model bench
-   at tt (this branch, extracted VGA) then read the flip at 304.6 against
+   at tt (ee34871, extracted VGA) then read the flip at 304.6 against
    307.1 mVppd, the attack at 84.5 against 101.0 ns, the droop at 2.97
    against 2.78 mVppd/ns and the small-signal time constant at 93.5 against
    83.4 ns. The logic keeps code 58 instead of 56 at 60 mVppd, the lane's S
@@ -1398,13 +1417,13 @@ CPU seconds as figures
    every ngspice and Icarus child, read as the bench exits. Before, the model
    bench counted its children's user time alone. Any other command bench on
    ``bench.Corner`` prints ``bench_cpu_s``, headroom among them (17.9 s at
-   tt, this branch). signoff's ``values.csv``, ``table.md`` and run logs
+   tt, cc5469f). signoff's ``values.csv``, ``table.md`` and run logs
    record no run time, ngspice's ``rusage`` prints lines that are not
    figures, and its control language cannot put its own CPU time in a
    vector. The decks slicer_offset, front_offset, startup and pa_mute
    therefore end their control section with ``shell python3
    $ROOT/sabagc/deck_cpu.py``, which prints ``deck_cpu_s`` for the ngspice
-   process above it (startup 2.64 s and pa_mute 0.61 s at tt, this branch).
+   process above it (startup 2.64 s and pa_mute 0.61 s at tt, cc5469f).
 
 Range legs, output bleed and the step at ss_low_rc
 --------------------------------------------------
@@ -1522,11 +1541,11 @@ Range step short at ss_low_rc, continued
    range 2.76 dB inside the window with the first cell's legs at 0.6, and 3.39
    dB inside with them at 1.0 (model bench's gain tables at ss_low_rc, the
    high range's code placed where its gain equals the low range's at the
-   logic's code). The logic in this branch does not take the high range there
-   at all: the low range now reaches 60 mVppd at code 14, in the knee above
-   the window, so the model bench's window_margin_db at ss_low_rc reads -1.69
-   dB. The rule of taking the high range whenever the low range would settle
-   within a margin of code 0 would put that swing in the high range.
+   logic's code). The logic of that commit, which had no range margin yet,
+   did not take the high range there at all: the low range now reaches 60
+   mVppd at code 14, in the knee above the window, so the model bench's
+   window_margin_db at ss_low_rc read -1.69 dB. The range margin (Service
+   logic and the range margin) puts that swing in the high range.
 
    Front-end figures with attempts 4 and 5 (front_ac, extracted VGA):
 
@@ -1631,13 +1650,26 @@ A .dc sweep solved afresh at every point
    each other in a serpentine (codes up, down, up, down), so the code never
    jumps, and the first code after a change of range or shaping is held for
    100 us. A step of one code costs about 20 time points, so the whole sweep
-   takes 230 to 330 CPU seconds a corner (headroom, this branch, on a shared
+   takes 230 to 330 CPU seconds a corner (headroom, 2c6c898, on a shared
    machine). A plain .op at codes 0 and 255 in every state is run after the
    sweep, and the bench fails if any judged margin differs from the sweep's
    by more than 1 mV. The largest difference was 0.27 to 0.64 mV over the
    seven corners. It comes from the devices that settle slowly, the idac's
    units at the end of a ramp and the DCOC and the VGA after a change of
    range or shaping.
+
+The end codes straight after a range change
+   With the output bleed in the VGA, the check at ss_hot failed by 2.76 mV:
+   pa1's tail read 187.9 mV in the sweep at code 0, the first point after
+   the range rose, against 185.1 mV at its .op, and the bleed's fingers were
+   off by 2.4 mV the same way. A hold three times as long moved the reading
+   by 0.06 mV only, and the next code, one step later, agreed with the .op
+   within 0.1 mV. Sweeping the range changes to code 255 moved the miss
+   there (1.86 mV at the bleed). Each state now starts on the neighbour of
+   its end code, held for the long hold, and steps to the end code before
+   sweeping on, so every end is read after a code step like every other
+   code. The check then agreed within 0.31 mV at ss_hot (headroom, ss_hot).
+   The first reading of the neighbour is replaced by its second.
 
 Divider running on leakage at 105 C
    With the clocks held low and reset released, the divider's dynamic nodes
@@ -1720,7 +1752,7 @@ front_ac's pads at 1.2 V
    ============================  =================  =================  =================  =================
 
    Each cell gives the figure before and after the change (front_ac at each
-   corner, VGA extracted, before on f86bfb5 and after on this branch). The
+   corner, VGA extracted, before on f86bfb5 and after on 0739176). The
    span and bandwidth move by 0.02 dB and 0.001 GHz at most, and the gains
    by 0.05 dB at most, the largest at ss_hot, where the pads sit 56 mV
    lower than before.

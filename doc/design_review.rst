@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working from the specification and the plan by hand calculation. A second
 reading of the plan against the specification added two cases (S1 and S2),
 a second review round before the logic, model and corners work added
-findings 11 to 18, and a third round before the second stage added the
-findings at the end.
+findings 11 to 18, a third round before the second stage added findings 19
+to 25 and G1 to G8, and a fourth round after the gain range landed added
+findings 26 to 38.
 Each finding below has its failing case, its severity, the fix, and the test
 or run that covers it. Where that test belongs to work not yet built, the
 table says so, and the item stands in ``signoff/pending``.
@@ -189,10 +190,10 @@ table says so, and the item stands in ``signoff/pending``.
      - minor
      - ``slicer_offset`` steps both trims inside one transient a sample and
        stops once both slicers have crossed. The faults aim at the short
-       benches. The lane and model benches read each other's identical runs
-       back from a store kept by content, the model bench's independent runs
-       go side by side, and front_ac and the lane deck take KLU (Design notes,
-       CI time).
+       benches. The model bench's independent runs go side by side, and
+       front_ac and the lane deck take KLU (Design notes, CI time). A store
+       that let the lane and model benches read each other's runs back was
+       added here and later removed (finding 37).
      - The clean-clone CI run of df3db40 took 29 minutes 51 seconds, against 44 minutes 36
        seconds for 85b195e (README, Results). That is inside 30 minutes by 9 seconds only, and the runs of 309db38 and c2940e1 took 31 minutes 8 seconds and 32 minutes 29 seconds. The flow's rows come last in the specification's order, so signoff starts the flow about 11 minutes in, behind the transistor benches, and among them it takes 11 to 13 minutes. The faults then take 6 to 8.5 minutes, most of it the idac fault's model at two corners at a time and the slicer fault's 20 samples on two cores.
    * - 16, vcmref sink
@@ -264,19 +265,14 @@ tables at tt and added findings E1 to E5.
        already fills.
      - minor
      - The lane bench takes only the model runs that its deck and the
-       agreement need, the swing and detector runs read fewer, settled
-       samples, and a run that the other bench at the same corner has made is
-       read back from the run store (``sabagc/ngspice.py``), not repeated. The
-       lane bench, which starts while signoff fills every core, runs its model
-       one run after another. The model bench's independent runs do go side
-       by side, three at a time: in the spec check it reads its runs back from
-       the lane bench's, and in the faults the idac fault runs the model two
-       corners at a time on an otherwise idle machine, where it took 491 s
-       against 996 s.
-     - ``tests/test_ngspice.py`` (a run read back, a changed include or name
-       run again, an unfinished entry ignored, a failed run not kept), CPU
-       seconds of every run in ``cpu_seconds.txt`` of each corner's folder, and
-       the CI wall time in the README.
+       agreement need, and the swing and detector runs read fewer, settled
+       samples. The lane bench, which starts while signoff fills every core,
+       runs its model one run after another. The model bench's independent
+       runs go side by side, three at a time. A run store that let one bench
+       read another's runs back was part of this fix and has since been
+       removed, because benches must share no results (finding 37).
+     - CPU seconds of every run in ``cpu_seconds.txt`` of each corner's
+       folder, and each bench's own CPU figure (finding 38).
    * - 25, Slicer terms in the budget
      - O left out the slicers' trimmed residual and N their input-referred
        noise.
@@ -446,5 +442,146 @@ then. Figures in the last column are from the clean-clone CI run of
        negfit prints the NEG coefficients in the form of Table II of the
        dB-linear AGC paper.
      - The block benches in ``make crossings``; ``tests/test_negfit.py``.
+
+Fourth round: service, registers, headroom and benches
+------------------------------------------------------
+
+A fourth round read the gain range, the service logic and the benches after
+they landed, and ran the logic bench on each corner's plant with cases it
+never ran, operating points of the lane across codes and range states, and a
+transistor lane with the aggressors moved. Findings 26 to 38 are faults of
+that design. Findings 39 and 40 (the eye's thin margin at ss_hot and the
+logic's power) and 41 to 45 (the amplitude slicer that is not built yet) are
+not answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 8 28 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26, Blanking of the period less one
+     - A blanking written as the update period less one passed the clamp and
+       observed no cycle, so at 300 mVppd every decision asked for more gain,
+       the range rose on a strong line and training timed out. The fine
+       window was 125 cycles, shorter than PRBS7's repeat.
+     - serious
+     - The blanking in use is at most half the period, periods below 4 words
+       are used as 4, and a settling window below 2 updates as 2. The fine
+       period's default is 81 words, which counts exactly 127 cycles
+       (doc/logic.rst, AGC loop).
+     - The logic bench's blanking_fine, blanking_coarse, blanking_held,
+       periods_held and window_held cases.
+   * - 27, A range chosen at the rail
+     - A lane trained just above the range boundary raised los after a fade
+       of about 2 dB with clean data, and at ss_low_rc a step from 800 to 60
+       mVppd raised los.
+     - serious
+     - Training takes the high range when the coarse search first reverses
+       in the low range below RANGE_MARGIN. In service a code pinned at an
+       end that the other range can lift retrains once in that range (ready
+       falls and rises, SERVICE counts it), and los rises only when the code
+       pins again.
+     - The logic bench's fade, step_800_60 and margin_rise cases on the
+       typical and the ss_low_rc plant.
+   * - 28, Loss during training
+     - A signal lost during training ended in FAULT with los low.
+     - serious
+     - los also rises in FAULT when training timed out with the code at an
+       end.
+     - The logic bench's loss_in_training, true_loss and below_range cases.
+   * - 29, Cases that could not fail
+     - No case checked that los stayed low, the plant refused 0 mVppd, and
+       range_change passed with RANGE_WAIT at 0.
+     - serious
+     - Every training, sweep and step case fails on a los rise or an
+       unexpected retrain. The plant takes 0 mVppd with or without crosstalk.
+       Its offset step at a range change includes pa1's DC gain, and
+       range_change fails when the code rises above the start code after the
+       change, which it does without the wait.
+     - The logic bench's true_loss case, ``tests/test_training.py``
+       (test_range_change_needs_its_wait) and ``tests/test_plant.py``.
+   * - 30, Registers that moved or break training
+     - STATUS[6] changed from bias_done to los, and a RANGE_WAIT near
+       AGC_LIMIT turned every range rise into agc_timeout.
+     - serious
+     - STATUS[6] is bias_done again. los, the retrain bit and the retrain
+       count are in the new SERVICE register (0x18). Training ends at
+       AGC_LIMIT plus RANGE_WAIT. The datasheet's register map lists what
+       moved.
+     - The logic bench's restart (STATUS[6]) and range_wait_near_limit
+       cases, ``tests/test_training.py`` (register addresses), the reset
+       test.
+   * - 31, Headroom at one code
+     - The headroom row ran at the lane's code only. At codes 0 and 255
+       ss_hot gave 52 to 55 mV.
+     - serious
+     - The headroom bench steps every code from 0 to 255 in one transient,
+       in both range states at shaping codes 0 and 3, and checks the sweep
+       against operating points at codes 0 and 255.
+     - The headroom row at every locked corner, and ``make crossings``.
+   * - 32, front_ac's pads
+     - front_ac drove its pads at 1.2 V DC, not at vcmref's level, so its
+       operating points were not the lane's (the first cell's tail 65 mV
+       against 53 mV).
+     - serious
+     - The line is AC-coupled through 10 nF at vcmref's level, as in the
+       lane. front_ac prints the pads' level.
+     - front_ac at every corner. At ss_hot, code 0, high range, a probe of
+       the first cell's tail read 54.63 mV in front_ac and in the headroom
+       bench (extracted VGA, a scratch copy of the deck).
+   * - 33, Common mode in the high range
+     - The high range lowered the VGA's output common mode by 0.11 to 0.12 V,
+       which left pa1's tail 29 mV under Vdsat at ss_low_rc.
+     - serious
+     - A pfet bleed, whose diode takes a replica of the second cell's legs,
+       supplies the legs' current to the VGA's outputs. The crossings'
+       misses that remain are on ``signoff/pending``.
+     - The headroom row at every code, the output common mode in both ranges
+       (Design notes, Range legs, output bleed and the step at ss_low_rc),
+       and ``make crossings``.
+   * - 34, Legs that break the law
+     - The A and B legs shared a source switch, so B rose by 0.47 of its
+       tail and A by 0.55.
+     - minor
+     - Each leg has its tail's drain and source, and its gate sits on a
+       switched copy of vcp or vcn, so A and B rise by the same share.
+     - front_ac's high-range span (``dblinear_span_hi_db``) at every corner.
+   * - 35, A stale block page
+     - doc/blocks.rst said range_hi reached no block and listed old headroom
+       figures.
+     - minor
+     - The page's range and headroom parts were rewritten from this round's
+       runs.
+     - The headroom table names its run.
+   * - 36, Three stimuli
+     - The aggressors' phase was written in three places, so a change to one
+       left the model predicting another stimulus.
+     - minor
+     - One definition (``sabagc/stimulus.py``, LANE) serves the lane deck,
+       the superposition, the detector's drive, the swing run and the peak
+       distortion. The detector's drive used to play the aggressors 40 bits
+       off the lane's.
+     - ``tests/test_stimulus.py`` (each use against the lane deck's own
+       sources) and the agreement row.
+   * - 37, Benches that shared runs
+     - Benches read each other's runs through a store kept by content, and a
+       planted fault's copy read the clean run's.
+     - serious
+     - The store is gone. Each bench runs what it needs in emptied folders.
+       The lane bench's model part measures only what the 60 mVppd training
+       reaches, and trains again on the whole table if the logic goes past
+       it.
+     - CI from a clean clone.
+   * - 38, A wall time as a figure
+     - ci_time held a wall time from a loaded machine.
+     - minor
+     - Each bench prints its CPU seconds (``model_cpu_s``,
+       ``lane_bench_cpu_s``, ``bench_cpu_s`` and ``deck_cpu_s``), and the
+       README gives the clean-clone run's wall time and CPU minutes.
+     - The README's CI paragraph.
 
 .. |ci_commit| replace:: c958b58

@@ -697,12 +697,15 @@ range_change        the geometric mean of the least swings      as train_60, the
                                                                 and never rises above it before ready,
                                                                 locked with no errors, STATUS[15] and
                                                                 AGC_CODE[8] read 1
-loss_of_signal      300 mVppd, 15 from word 8000, 300 from      ready before, one retrain with the range
-                    word 15000                                  rising at it, los rises once 1024 to 1032
-                                                                words after the code pins at 0 in the
+loss_of_signal      300 mVppd, then half the least swing that   ready before, one retrain with the range
+                    the high range regulates from word 8000,    rising at it, los rises once 1024 to 1032
+                    300 from word 15000                         words after the code pins at 0 in the
                                                                 high range and falls once after the swing
                                                                 returns, ready again in the high range
-                                                                with S within 10 %, locked with no errors
+                                                                with S within 10 %, and with the counters
+                                                                cleared as the swing returns (the data
+                                                                are lost while ready stands), locked with
+                                                                no errors and no retrain counted
 blanking_held       300 mVppd with 255 words of blanking        as train_300 without its word limit,
                                                                 AGC_SETTLE reads back
 periods_held        300 mVppd, AGC_PERIOD written 0             settled within AGC_LIMIT, S within 10 %,
