@@ -462,7 +462,7 @@ Unlisted addresses read 0 and ignore writes, and unlisted bits read 0.
      - RW
      - [7:0]
      - codes from code 0 within which training takes the high range
-     - 48 (0x0030)
+     - 61 (0x003D)
    * - 0x10
      - STATUS
      - R
@@ -1824,14 +1824,18 @@ where the table says "not given" the change is a sizing of our own.
        needs (Design notes, Shaping over the corners and Worst-case eye)
    * - Gain range
      - None
-     - A high range (range_hi) with a leg of 0.6 of every VGA tail, A and B
-       alike, and a bypass of pa1's degeneration, raised by the logic during
+     - A high range (range_hi) with a leg beside every VGA tail on a
+       switched copy of the tail's gate voltage (as wide as the tails in the
+       first cell and 0.6 of them in the second, A and B alike), a pfet
+       bleed that feeds the second cell's leg current to the VGA's outputs,
+       and a bypass of pa1's degeneration, raised by the logic during
        training when the low range would settle within RANGE_MARGIN of code
        0, and switched by a retrain in service
      - With low poly resistance code 0's gain follows the VGA's loads,
        because its A tail comes from M4 at full gate drive. Without the range
-       ss_low_rc never reached ready at 60 mVppd. The legs stop at 0.6 for the
-       first cell's headroom at ss_hot (Design notes, Gain range)
+       ss_low_rc never reached ready at 60 mVppd. The bleed keeps the VGA's
+       output common mode, and so pa1's tail, where the low range puts it
+       (Design notes, Range legs, output bleed and the step at ss_low_rc)
    * - Loss of signal
      - None
      - A code pinned in service first retrains once in the other range, and

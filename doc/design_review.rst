@@ -540,9 +540,9 @@ not answered here.
      - A pfet bleed, whose diode takes a replica of the second cell's legs,
        supplies the legs' current to the VGA's outputs. The crossings'
        misses that remain are on ``signoff/pending``.
-     - The headroom row at every code, the output common mode in both ranges
-       (Design notes, Range legs, output bleed and the step at ss_low_rc),
-       and ``make crossings``.
+     - The own row vga_cm_range_shift (30 mV at most, from the headroom
+       bench's sweep at every code), the headroom row at every code, and
+       ``make crossings``.
    * - 34, Legs that break the law
      - The A and B legs shared a source switch, so B rose by 0.47 of its
        tail and A by 0.55.

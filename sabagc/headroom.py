@@ -61,6 +61,9 @@ EDGE = 1e-9
 CHECK_CODES = (0, 255)
 CHECK_MV = 1.0
 
+# the VGA's outputs, whose common mode the high range must not move by more than the row allows
+OUTPUTS = ("v(xlane.xfront.vgap)", "v(xlane.xfront.vgan)")
+
 # ngspice's notes on stderr land inside buffered prints in the log, so the values go to files
 SWEEP = "sweep.txt"
 CHECKS = "checks.txt"
@@ -193,9 +196,10 @@ def sources(order, vdd):
 
 def control(chosen, order, vdd):
     # the sweep
-    lines = [".control", *(f"save {name}" for name in probes(chosen)),
+    saved = probes(chosen) + list(OUTPUTS)
+    lines = [".control", *(f"save {name}" for name in saved),
              f"tran {HOLD:.6e} {samples(order)[-1] * HOLD:.6e}", "set wr_singlescale", "set wr_vecnames",
-             f"wrdata {SWEEP} " + " ".join(probes(chosen)), "destroy all"]
+             f"wrdata {SWEEP} " + " ".join(saved), "destroy all"]
 
     # .op at the check points, reset released
     lines += [f"alter vrst dc = {vdd:.6g}", "option noopiter"]
@@ -270,6 +274,40 @@ def parse_sweep(written, chosen, order):
                 raise HeadroomError(f"{path} at {point} is not a number")
             table[(point, path)] = tuple(float(number) for number in numbers)
     return table
+
+
+def common_modes(written, order):
+    """The VGA's output common mode (V) at the end of each step of the sweep, as {point: volts}."""
+    columns = ngspice.table(written)
+    rows = samples(order)
+    missing = [name for name in OUTPUTS if name.lower() not in columns]
+    if missing:
+        raise HeadroomError(f"{written} has no column {', '.join(missing)}")
+    found = {}
+    for (point, _), row in zip(order, rows):
+        if row >= len(columns["time"]):
+            raise HeadroomError(f"{written} ends before the sample of {point}")
+        level = 0.5 * sum(float(columns[name.lower()][row]) for name in OUTPUTS)
+        if not math.isfinite(level):
+            raise HeadroomError(f"the VGA's output common mode at {point} is not a number")
+        found[point] = level
+    return found
+
+
+def range_shift(levels):
+    """The largest move of the VGA's output common mode from the low to the high range at the same code
+    and shaping code, in mV with its sign, and the point of the low range where it is largest."""
+    found = None
+    for (code, range_hi, shape), level in levels.items():
+        high = levels.get((code, 1, shape))
+        if range_hi or high is None:
+            continue
+        shift = 1e3 * (high - level)
+        if found is None or abs(shift) > abs(found[0]):
+            found = (shift, (code, range_hi, shape))
+    if found is None:
+        raise HeadroomError("the sweep holds no code in both ranges")
+    return found
 
 
 def margin_mv(vds, vdsat):
@@ -368,6 +406,8 @@ def main():
     reference = parse((folder / CHECKS).read_text(), chosen, points)
     difference, _, _ = departure(sweep, reference)
 
+    shift, moved = range_shift(common_modes(folder / SWEEP, order))
+
     least = margins(sweep)
     ends = {code: margins(sweep, codes=(code,)) for code in CHECK_CODES}
     (corner.folder / "headroom.txt").write_text(report(least, ends, nets))
@@ -383,6 +423,10 @@ def main():
     for code in CHECK_CODES:
         print(f"headroom_code{code}_mv = {worst(ends[code])[1]:.4g}")
     print(f"sweep_against_op_mv = {difference:.3g}")
+    print(f"vga_cm_shift_mv = {abs(shift):.4g}")
+    print(f"vga_cm_shift_signed_mv = {shift:.4g}")
+    print(f"vga_cm_shift_code = {moved[0]}")
+    print(f"vga_cm_shift_shape = {moved[2]}")
     print(f"cpu_seconds = {seconds:.1f}")
     return 0
 

@@ -403,3 +403,58 @@ def test_missing_named_device_fails():
 def test_missing_cell_fails():
     with pytest.raises(HeadroomError, match="vga"):
         headroom.devices(cells(vga=""))
+
+
+# the VGA's output common mode against the range
+
+@pytest.mark.parametrize("first, second, expected", [
+    (0.020, -0.030, (-30.0, (1, 0, 3))),
+    (-0.030, 0.020, (-30.0, (0, 0, 0))),
+    (0.030, -0.020, (30.0, (0, 0, 0))),
+    (-0.020, 0.030, (30.0, (1, 0, 3))),
+])
+def test_range_shift_takes_the_largest_move_with_its_sign(first, second, expected):
+    levels = {(0, 0, 0): 1.5, (0, 1, 0): 1.5 + first, (1, 0, 3): 1.5, (1, 1, 3): 1.5 + second}
+    shift, point = headroom.range_shift(levels)
+    assert shift == pytest.approx(expected[0]) and point == expected[1]
+
+
+def test_range_shift_needs_a_code_in_both_ranges():
+    with pytest.raises(HeadroomError, match="both ranges"):
+        headroom.range_shift({(0, 0, 0): 1.5, (1, 1, 0): 1.5})
+
+
+def outputs_file(folder, order, level):
+    """A wrdata file of the VGA's outputs, one row a HOLD, at level(point) +- 0.1 V at each step's sample."""
+    rows = headroom.samples(order)
+    table = np.zeros((rows[-1] + 1, 3))
+    table[:, 0] = headroom.HOLD * np.arange(rows[-1] + 1)
+    table[:, 1:] = 1.0
+    for (where, _), row in zip(order, rows):
+        table[row, 1:] = (level(where) + 0.1, level(where) - 0.1)
+    path = folder / headroom.SWEEP
+    path.write_text(" time " + " ".join(headroom.OUTPUTS) + "\n"
+                    + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in table) + "\n")
+    return path
+
+
+def test_common_mode_read_at_each_sample(tmp_path):
+    order = headroom.steps(codes=[0, 1, 2, 3])
+    path = outputs_file(tmp_path, order, lambda where: 1.5 - 0.01 * where[1] * where[0])
+    levels = headroom.common_modes(path, order)
+    assert levels[(3, 1, 3)] == pytest.approx(1.47) and levels[(3, 0, 0)] == pytest.approx(1.5)
+    shift, point = headroom.range_shift(levels)
+    assert shift == pytest.approx(-30.0) and point == (3, 0, 0)
+
+
+def test_common_mode_without_the_outputs_or_garbled_fails(tmp_path):
+    order = headroom.steps(codes=[0, 1, 2, 3])
+    path = outputs_file(tmp_path, order, lambda where: 1.5)
+    path.write_text(path.read_text().replace(headroom.OUTPUTS[1], "v(other)"))
+    with pytest.raises(HeadroomError, match="no column"):
+        headroom.common_modes(path, order)
+    path.write_text(" time " + " ".join(headroom.OUTPUTS) + "\n0 1.5 1.5\n2e-6 1.5 1.5\n")
+    with pytest.raises(HeadroomError, match="ends before"):
+        headroom.common_modes(path, order)
+    with pytest.raises(SimulationError):
+        headroom.common_modes(tmp_path / "missing.txt", order)
