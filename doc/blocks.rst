@@ -347,13 +347,19 @@ Bias headroom
 
 Every device that sets a current as a tail or a mirror output must keep
 Vds - Vdsat of 50 mV or more at every locked corner, with the gain range in
-either state. The headroom bench (``sabagc/headroom.py`` on
-``bench/headroom.sp``) puts the whole lane at its operating point with .op:
-line inputs AC-coupled, clocks held low so both StrongARMs sit in reset, reset
-released, the lane's code (58), trims at 32, and shaping codes 0 and 3, each
-with range_hi low and high. It prints the least margin as
-``headroom_min_mv`` and writes every device's figure to ``headroom.txt`` in
-its run folder.
+either state, at every code. The headroom bench (``sabagc/headroom.py`` on
+``bench/headroom.sp``) holds the whole lane with its line inputs AC-coupled,
+clocks held low so both StrongARMs sit in reset, and trims at 32, and steps
+the code from 0 to 255 and back in one transient, through the idac's own
+inputs, for each of the four states of range_hi and shaping codes 0 and 3.
+Each code is held 2 us and read at the end of its hold. A plain .op with
+reset released at codes 0 and 255 in every state must agree with the sweep
+within 1 mV, or the bench fails. It prints the least margin as
+``headroom_min_mv`` with its device, code, range and shaping code, the least
+at codes 0 and 255 on their own, and how far the high range moves the VGA's
+output common mode at the same code (``vga_cm_shift_mv``, own row
+vga_cm_range_shift, 30 mV at most), and writes every device's figure to
+``headroom.txt`` in its run folder.
 
 Vds and Vdsat come from ngspice's BSIM4 operating-point values, for example
 ``@m.xlane.xfront.xidac.xref.msky130_fd_pr__pfet_01v8[vdsat]``. Both are
@@ -365,17 +371,18 @@ bench, tt).
 
 The devices are listed by name in each block, except in the drawn VGA. Its
 extraction numbers the devices and splits every finger, so the bench takes
-each VGA device whose gate is on vx, vy, vcp or vcn and that is neither a
-diode nor a dummy. That takes in the range legs as well. A device under a
-tenth of its largest current over the points is off there (a range leg while
-range_hi is low) and is judged only where it conducts, and one that never
-reaches 10 nA fails the bench. The
-following are left out on purpose.
+each VGA device whose gate is on vx, vy, vcp, vcn, the legs' switched
+copies vcpl1, vcnl1, vcpl2 and vcnl2, or the bleed's vbl, and that is
+neither a diode nor a dummy. That takes in the range legs and the bleed as
+well. A device under a tenth of its largest current over the four states at
+the same code is off there (a range leg while range_hi is low) and is judged
+only where it conducts, and one that never reaches 10 nA fails the bench.
+The following are left out on purpose.
 
 * The StrongARM tails of the slicers and of pdcomp, which are clock switches
   and leave saturation as the latch regenerates.
 * The NEG's M1 in the VGA (gate on vneg), which the dB-linear curve drives
-  into triode over the upper codes (40 mV of Vds at code 58, tt).
+  into triode over the upper codes.
 * vcmref's xmshed, which at rest sinks more than xmcopy gives and must sit in
   triode to hold xmpull off.
 * clkbuf, divider, demux, rccal and the logic parts of pdcomp, which have no
@@ -407,21 +414,31 @@ Gain range
 ----------
 
 range_hi is CMOS from the logic, and 1.8 V selects the high gain range. The
-logic raises it during training when the AGC rails at code 0, so that weak
-lines at corners with low poly resistance still train. It switches three
-things, all on the kit's devices:
+logic takes it during training when the low range would settle within
+RANGE_MARGIN of code 0 or cannot reach the line at all, and in service when
+the code pins at 0 (doc/logic.rst, Gain range). It switches four things, all
+on the kit's devices:
 
-* In the VGA, a leg beside each of the four tails on the tail's own gate
-  voltage, so A and B of a cell rise by the same share and the gain law keeps
-  its shape. Every leg is 0.6 of its tail (24 um), a share that the first
-  cell's tail headroom at ss_hot sets (Bias headroom). Each cell's two legs share a
-  32/0.15 source switch to vss. The legs are drawn at the outer ends of the
-  tail row in the tails' unit order, with the switches beyond them.
+* In the VGA, a leg beside each of the four tails, with the tail's drain and
+  source. Its gate sits on a switched copy of the tail's gate voltage
+  (vcpl1, vcnl1, vcpl2, vcnl2): a 3/0.15 pass switch on range_hi joins the
+  copy to vcp or vcn, and a pull-down driven by a local inverter holds it at
+  vss in the low range. Nothing sits in the legs' current path, so A and B
+  of a cell rise by the same share and the gain law keeps its shape. The
+  first cell's legs are as wide as its tails and the second cell's 0.6 of
+  theirs.
+* A pfet bleed on the VGA's outputs, whose diode takes a replica of the
+  second cell's legs, so the loads carry the low range's current and the
+  outputs (pa1's input) stay where the low range puts them. The first
+  cell's outputs drop 0.17 to 0.24 V in the high range without a bleed,
+  which the second cell's tails take with 129 mV or more to spare at
+  ss_hot (Design notes, Range legs, output bleed and the step at
+  ss_low_rc).
 * In pa1, a 64/0.15 switch beside each degeneration leg, which takes the
   degeneration to about a fifth. The shelf's zero moves up and the shelf
-  flattens, so pa1 gives 1.4 to 2.1 dB more at 100 MHz (tt, ss_low_rc and
-  ff_cold, schematic) and peaks less, and the high range's bandwidth is
-  lower than the low range's. pa2 ties the port to vss.
+  flattens, so pa1 gives 1.4 to 2.1 dB more at 100 MHz and peaks less, and
+  the high range's bandwidth is lower than the low range's. pa2 ties the
+  port to vss.
 * Nothing in the DCOC. Its output tail is 300 uA in both ranges so that it
   covers the high range's offset current.
 
