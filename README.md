@@ -14,10 +14,12 @@ an 8-bit current DAC at the NEG's control node. Two StrongARM slicers with
 6-bit offset trim sample alternate bits, a transistor demux takes their
 streams to 8 bits at 250 MHz, and the logic widens them to 16-bit words at
 125 MHz. The logic also calibrates the slicers' offsets and checks PRBS7.
-When code 0 cannot bring a weak line up to the regulation point during
+When the low gain range would settle within a margin of code 0 during
 training, the logic switches the front end into a high gain range (range
-legs beside every VGA tail and a bypass of pa1's degeneration). In service
-the range holds, and a code pinned at either end raises a loss-of-signal flag.
+legs beside every VGA tail, a bleed that holds the VGA's output common mode,
+and a bypass of pa1's degeneration). In service a code pinned at an end
+retrains once in the other range, and a loss-of-signal flag rises only when
+the code pins there too, or when training times out at an end.
 
 Every block of the data path is a hand-written SPICE subcircuit on the PDK's
 devices, simulated in ngspice. The logic is SystemVerilog, and a Python model
@@ -41,15 +43,14 @@ trains the logic in cocotb on Icarus and predicts the eye.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit c958b58
-(`.ci/run`, whose `make test` runs the unit tests and `signoff run` on
-`signoff/lane.toml` and `signoff/vga.toml`). The lane's configuration ended
-in SIGNOFF OPEN and the drawn VGA's in SIGNOFF PASS. The lane met
-35 of its 36 rows at every corner where they
-apply, and 3 of its three planted faults were caught.
-The one row missed, regulation_low, is on `signoff/pending`, so the lane is
-not signed off (Known limits below and in the datasheet). The drawn VGA
-passed DRC, LVS and its own row.
+Every figure below comes from the clean-clone CI run of commit 0fc6aa2
+(`.ci/run` with an empty HOME, whose `make test` runs the unit tests and
+`signoff run` on `signoff/lane.toml` and `signoff/vga.toml`). The lane's
+configuration ended in SIGNOFF OPEN and the drawn VGA's in SIGNOFF PASS. The
+lane met 37 of its 38 rows at every corner where they apply, its goal, and
+caught its three planted faults. The one row missed, regulation_low, is on
+`signoff/pending`, so the lane is not signed off (Known limits below and in
+the datasheet). The drawn VGA passed DRC, LVS and its own row.
 In every transistor simulation the VGA with its NEG is the netlist that
 signoff extracts from its layout (capacitance only), and every other block is
 a schematic with junction areas and estimated wire loads. "Model" marks a
@@ -64,42 +65,46 @@ low.
 | PRBS7 errors, 60 mVppd, two aggressors at 800 mVppd | extracted VGA, lane | 0 | 0 | 0 | 0 | 0 |
 | Bits compared after the demux | extracted VGA, lane | 180 | 180 | 180 | 180 | 127 or more |
 | Shaping code that the calibration keeps | schematic, model bench | 1 | 0 | 0 | 3 |  |
-| AGC code and trims that the logic found on the model | model, lane | 56; 34, 33 | 70; 33, 33 | 54; 35, 34 | 50; 33, 34 |  |
-| Regulated swing S at that code (mVppd) | extracted VGA, lane | 310.8 | 312.0 | 298.0 | 304.0 | 270 to 330, own rows |
-| Eye height at the slicer input (mV) | extracted VGA, lane | 165.5 | 162.8 | 157.3 | 156.8 |  |
-| Model's eye for the same stimulus (mV) | model, lane | 165.6 | 164.1 | 157.9 | 157.0 |  |
-| Eye agreement (%) | model against extracted VGA | 0.06 | 0.79 | 0.34 | 0.15 | 20 |
-| Worst-case eye, peak distortion (% of S) | model | 27.6 | 25.1 | 26.4 | 28.4 | 25 |
-| S and V + I + X at the sampling phase (mV) | model | 312.2, 322.9 | 315.2, 330.8 | 303.0, 317.4 | 302.7, 313.7 |  |
-| V, I, X, O, N (mV) | model | 212.5, 20.7, 89.6, 4, 11.9 | 214.9, 27.1, 88.8, 4, 15.8 | 206.6, 23.2, 87.6, 4, 11.7 | 206.9, 22.4, 84.4, 4, 10.3 |  |
-| Worst-case eye with N at fourteen sigma (% of S) | model | 23.8 | 20.1 | 22.6 | 25.0 | printed |
-| Decision margin after the slicers' residual and noise (mV) | model | 64.8 | 57.9 | 58.9 | 64.3 |  |
+| AGC code and trims that the logic found on the model | model, lane | 74; 34, 34 | 88; 33, 33 | 68; 35, 34 | 74; 33, 34 |  |
+| Regulated swing S at that code (mVppd) | extracted VGA, lane | 306.8 | 304.6 | 294.3 | 300.9 | 270 to 330, own rows |
+| Eye height at the slicer input (mV) | extracted VGA, lane | 158.4 | 152.5 | 152.5 | 151.6 |  |
+| Model's eye for the same stimulus (mV) | model, lane | 159.3 | 153.7 | 153.9 | 151.9 |  |
+| Eye agreement (%) | model against extracted VGA | 0.56 | 0.76 | 0.96 | 0.23 | 20 |
+| Worst-case eye, peak distortion (% of S) | model | 28.4 | 26.0 | 28.1 | 28.9 | 25 |
+| S and V + I + X at the sampling phase (mV) | model | 308.2, 319.2 | 308.7, 321.3 | 301.4, 313.2 | 300.1, 311.4 |  |
+| V, I, X, O, N (mV) | model | 211.3, 25.0, 82.9, 4, 11.6 | 210.4, 31.1, 79.7, 4, 15.4 | 206.6, 26.1, 80.4, 4, 11.4 | 206.2, 24.9, 80.3, 4, 10.3 |  |
+| Worst-case eye with N at fourteen sigma (% of S) | model | 24.7 | 21.0 | 24.3 | 25.4 | printed |
+| Decision margin after the slicers' residual and noise (mV) | model | 66.1 | 58.9 | 63.5 | 65.1 |  |
 | Slicer noise, integration-phase estimate (mV rms) | model | 0.88 | 0.95 | 0.77 | 0.83 |  |
-| Noise at the slicer input (mV rms) | model (.noise, extracted VGA) | 1.71 | 2.25 | 1.67 | 1.47 |  |
-| Eye width, 2 ps rms random jitter assumed (ps) | model | 258 | 239 | 251 | 266 |  |
-| Training, worst of 40 swings from 60 to 800 mVppd (word clocks) | model with the logic | 1348 | 1283 | 1283 | 1348 | 4096 |
-| Regulated swing over those 40 swings, least and largest (mVppd) | model with the logic | 243, 312 | 250, 314 | 237, 302 | 244, 308 | 270 to 330, own rows |
-| Least line swing that trains, high range (mVppd) | model | 19.2 | 16.8 | 15.7 | 21.2 | printed |
-| One code of lower gain: step (dB) and eye cost (% of S) | model | 0.16, 0.09 | 0.15, 0.11 | 0.20, 0.12 | 0.16, 0.09 |  |
-| Below the range (mVppd) ends in agc_timeout | model with the logic | 9.6: yes | 8.4: yes | 7.9: yes | 10.6: yes | yes |
-| Codes for 60 and 800 mVppd | model with the logic | 56, 158 | 70, 166 | 54, 124 | 50, 170 |  |
-| Their least distance inside the +-1.5 dB window (dB) | model | 4.0 | 3.9 | 4.9 | 4.3 | 3, own row |
+| Noise at the slicer input (mV rms) | model (.noise, extracted VGA) | 1.66 | 2.20 | 1.62 | 1.48 |  |
+| Eye width, 2 ps rms random jitter assumed (ps) | model | 263 | 242 | 255 | 269 |  |
+| Training, worst of 40 swings from 60 to 800 mVppd (word clocks) | model with the logic | 1264 | 1263 | 1327 | 1264 | 4096 |
+| Regulated swing over those 40 swings, least and largest (mVppd) | model with the logic | 243, 307 | 250, 309 | 233, 295 | 243, 310 | 270 to 330, own rows |
+| Least line swing that trains, high range (mVppd) | model | 13.1 | 11.2 | 10.4 | 13.4 | printed |
+| One code of lower gain: step (dB) and eye cost (% of S) | model | 0.18, 0.10 | 0.19, 0.14 | 0.23, 0.14 | 0.17, 0.09 |  |
+| Below the range (mVppd) ends in agc_timeout | model with the logic | 6.5: yes | 5.6: yes | 5.2: yes | 6.7: yes | yes |
+| Codes for 60 and 800 mVppd, both in the low range | model with the logic | 74, 164 | 88, 174 | 68, 128 | 74, 176 |  |
+| Their least distance inside the +-1.5 dB window (dB) | model | 5.9 | 6.6 | 6.6 | 6.8 | 3, own row |
+| RANGE_MARGIN of 61 codes in dB of the low range | model | 6.03 | 4.86 | 7.93 | 6.36 |  |
 | NEG refit: predicted dB-linear span of the NEG (dB) | model | 29.9 | 28.1 | 30.3 | 32.0 | printed |
-| Gain span through both cells: from the refit NEG, measured (dB) | model | 45.8, 44.4 | 40.8, 39.6 | 45.8, 43.6 | 44.3, 44.6 |  |
-| Detector flip point, lane stimulus (mVppd) | extracted VGA, model bench | 307 | 310 | 295 | 304 |  |
-| Energy (pJ/bit, every supply of the lane) | extracted VGA, lane | 7.16 | 6.38 | 5.07 | 8.53 | 28 at tt |
-| dB-linear span within +-1.5 dB (dB) | extracted VGA, front_ac | 44.4 | 40.4 | 44.6 | 44.8 | 26, stretch 36 |
-| Gain at code 0, low and high range (dB) | extracted VGA, front_ac | 17.92, 21.99 | 17.97, 22.41 | 18.24, 22.81 | 18.46, 22.07 |  |
-| High range: dB-linear span (dB) and least bandwidth (GHz) | extracted VGA, front_ac | 44.1, 1.37 | 40.7, 1.38 | 44.5, 1.42 | 46.5, 1.28 |  |
-| Least Vds - Vdsat of every tail and mirror output, both ranges (mV) | extracted VGA, headroom | 100.5 | 64.3 | 57.0 | 113.4 | 50, own row |
-| Least -3 dB bandwidth over the codes (GHz) | extracted VGA, front_ac | 1.61 | 1.60 | 1.66 | 1.52 | 1.2 |
-| DCOC closed-loop lower corner (kHz) | extracted VGA, front_ac | 132 | 118 | 97 | 171 | 200 |
-| DCOC loop gain | extracted VGA, model bench | 547 | 553 | 271 | 589 |  |
-| Stream transition to capturing clk500 edge (ps) | extracted VGA, lane | 424 | 416 | 403 | 442 | 150, own row |
+| Gain span through both cells: from the refit NEG, measured (dB) | model | 45.8, 43.0 | 40.8, 39.2 | 45.8, 43.3 | 44.3, 43.0 |  |
+| Detector flip point, lane stimulus (mVppd) | extracted VGA, model bench | 305 | 305 | 291 | 304 |  |
+| Energy (pJ/bit, every supply of the lane) | extracted VGA, lane | 7.21 | 6.42 | 5.10 | 8.60 | 28 at tt |
+| dB-linear span within +-1.5 dB (dB) | extracted VGA, front_ac | 44.1 | 39.6 | 43.6 | 43.3 | 26, stretch 36 |
+| Gain at code 0, low and high range (dB) | extracted VGA, front_ac | 20.46, 25.52 | 20.55, 26.09 | 20.89, 26.62 | 21.55, 26.24 |  |
+| High range: dB-linear span (dB) and least bandwidth (GHz) | extracted VGA, front_ac | 43.9, 1.29 | 40.2, 1.27 | 44.3, 1.30 | 45.6, 1.26 | bandwidth 1.2, own row |
+| Least -3 dB bandwidth over the codes, low range (GHz) | extracted VGA, front_ac | 1.48 | 1.42 | 1.48 | 1.45 | 1.2 |
+| DCOC closed-loop lower corner, low and high range (kHz) | extracted VGA, front_ac | 128, 119 | 116, 106 | 96, 90 | 163, 149 | 200 |
+| DCOC loop gain | extracted VGA, model bench | 527 | 541 | 265 | 554 |  |
+| Least Vds - Vdsat of every tail and mirror output, every code, both ranges (mV) | extracted VGA, headroom | 100.5 | 53.1 | 57.0 | 113.3 | 50, own row |
+| The same at codes 0 and 255 (mV) | extracted VGA, headroom | 100.5, 100.5 | 53.1, 83.0 | 57.0, 57.0 | 113.4, 113.3 |  |
+| High range's move of the VGA's output common mode, worst code (mV) | extracted VGA, headroom | +4.4 | +19.8 | -14.1 | -9.6 | 30, own row |
+| Stream transition to capturing clk500 edge (ps) | extracted VGA, lane | 422 | 412 | 401 | 437 | 150, own row |
 | clk500 edge to the next stream transition (ps) | extracted VGA, lane | 326 | 267 | 261 | 363 | 150, own row |
 | data[7:0], pd_high and rc_high change after clk250 rises (ns) | extracted VGA, lane | 2.03 to 2.14 | 2.04 to 2.22 | 1.99 to 2.15 | 2.01 to 2.10 | 1.0 to 3.0, own rows |
 | Bias start-up from vdd at 90 % (us) | schematic, startup | 0.16 | 0.16 | 0.34 | 0.15 | 32.8, own row |
 | Pad common mode settled from vdd at 90 % (us) | schematic, startup | 12.5 | 15.4 | 16.3 | 10.0 | 32.8, own row |
+| CPU seconds of the model, lane and headroom benches | each bench | 229, 291, 222 | 203, 266, 226 | 237, 274, 237 | 246, 312, 253 |  |
 
 The worst-case eye is the model's peak-distortion eye at 60 mVppd with both
 aggressors at 800 mVppd, at the codes that the logic found, over the
@@ -125,29 +130,44 @@ Mismatch, 20 fixed-seed samples at tt (extracted VGA where the bench holds it):
 |---|---|---|---|
 | Slicer offset after trim (mV) | slicer_offset | 1.99 | 10 |
 | Slicer offset before trim (mV) | slicer_offset | 27.7 | printed |
-| Front-end offset at the slicer input, DCOC settled, codes 0, 255, the lane's code and the high range's code 0 (mV) | front_offset | 0.619 | 2, own row (the model's O is twice it) |
-| DCOC range left, least of the same codes (uA) | front_offset | 176 | 60, own row |
-| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0145 | 0.0167, own row |
+| Front-end offset at the slicer input, DCOC settled, codes 0, 255, the lane's code and the high range's code 0 (mV) | front_offset | 1.03 | 2, own row (the model's O is twice it) |
+| DCOC range left, least of the same codes (uA) | front_offset | 100 | 60, own row |
+| Flip point spread for a steady input (sigma/mean) | front_offset | 0.0166 | 0.0167, own row |
 | pa2's output offset in mute (mV) | pa_mute | 0.765 | 2, own row |
 
-The logic bench passes its 24 cases on the typical plant, among them the
-gain-range change during training, loss of signal in service and a blanking
-written above the update period, with no unknown output bit after reset
-(Icarus). Over its 40 swings from 60 to 800 mVppd the slowest settles in
-1348 words (logic bench on the typical plant of a37810b).
+The flip point spread sits 1 % under its limit. The wider VGA redrew the
+fixed-seed mismatch of every block, and with the earlier legs it read 0.0121
+(doc/design_notes.rst, Range legs, output bleed and the step at ss_low_rc).
+
+The logic bench passes its 44 cases, 33 on the typical plant and 11 on the
+ss_low_rc plant, with no unknown output bit after reset (Icarus). Among them
+are the range margin at training, a fade that retrains once into the high
+range with no los, a step from 800 to 60 mVppd, a true loss in service and a
+loss during training (both end with los), and blankings written as either
+update period less one. Every case that trains fails if los rises or the lane
+retrains. Over 40 swings from 60 to 800 mVppd the slowest settles in 1264
+words on the typical plant and 3154 words on the ss_low_rc plant, where 12 of
+the 40 take the high range (logic bench, CI run).
 
 ### Known limits
 
 - regulation_low is not met. The detector's hold follows about the median of
   each cycle's peak, and crosstalk spreads those peaks at weak lines but not
-  at strong ones, so S falls to 237 to 250 mVppd at the strong end of the
+  at strong ones, so S falls to 233 to 251 mVppd at the strong end of the
   input range (model, CI run). No sizing of pkdet closes it
-  (doc/design_notes.rst, Peak detector). A detector that picks the largest
-  peak is not built yet.
-- The high range raises the gain at code 0 by 4.35 dB at ss_low_rc (model,
-  make crossings), short of the 6.7 dB that 3 dB of window margin needs
-  there. The lane trains in the high range at that crossing and carries
-  PRBS7 with no errors, with the 60 mVppd code near the window's first code.
+  (doc/design_notes.rst, Peak detector). A loop that regulates on an
+  amplitude slicer at the sampling instant is not built yet.
+- The high range's eye is poor. pa1's bypass takes away part of its peaking,
+  so at the crossings ff_hot and ss_low_rc, where the range margin sends 60
+  mVppd to the high range, the model's eye is 17.9 and 16.4 % of S against
+  the eye row's 25 %. At ff_high_rc the eye is 24.1 % in the low range, and
+  800 mVppd lands 0.9 dB outside the dB-linear window. The lane carried PRBS7
+  with no errors at all three crossings (`doc/crossings.rst`, make crossings
+  on 0fc6aa2). These are listed in `signoff/pending`.
+- At ss_low_rc pa1's tail is 1.8 mV under Vdsat at code 255 and several
+  vbn-referred tails keep less than 50 mV, and at ff_hot vcmref's mirror keeps
+  41 mV (headroom bench at the crossings). The bias current rises 1.59 times
+  there as the poly falls.
 - The drawn slicer is not built yet.
 
 ### Routed logic
@@ -160,16 +180,15 @@ data_launch rows hold.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Setup slack, slow (ns) | 0.0275 | 0 |
-| Hold slack, slow (ns) | 0.270 | 0 |
-| Setup slack, fast (ns) | 0.941 | 0 |
-| Hold slack, fast (ns) | 0.0991 | 0 |
+| Setup slack, slow (ns) | 0.0412 | 0 |
+| Hold slack, slow (ns) | 0.596 | 0 |
+| Setup slack, fast (ns) | 0.923 | 0 |
+| Hold slack, fast (ns) | 0.145 | 0 |
 | Detailed-route DRC and antenna violations | 0 | 0 |
-| Power at tt, activity of the logic in service (mW, flow estimate on a VCD of the routed netlist) | 16.0 | printed |
-| Power at tt, the flow's default switching activity (mW, flow estimate) | 19.9 | |
-| Lane energy at tt with the logic's power in service (pJ/bit) | 15.2 | 28 |
+| Power at tt, activity of the logic in service (mW, flow estimate on a VCD of the routed netlist) | 17.6 | printed |
+| Power at tt, the flow's default switching activity (mW, flow estimate) | 22.8 | |
+| Lane energy at tt with the logic's power in service (pJ/bit) | 16.0 | 28 |
 
-At the typical corner the setup slack is 0.889 ns.
 Closing the slow corner took the pipelining described in doc/design_notes.rst
 (Logic timing). The slow corner's setup slack is thin, and it moves by about
 0.1 ns with edits that leave the netlist's function alone.
@@ -182,10 +201,10 @@ The VGA with its NEG (`layout/vga.py`, `make gds`) is the one drawn block.
 | Figure | Value | Limit |
 |---|---|---|
 | DRC, the PDK's KLayout deck and Magic's full rules | no violation | none |
-| LVS, Magic's extraction against `spice/vga.spice` (Netgen) | 29 devices and 9 ports match | match |
-| Size, with the range legs and their switches | 72.89 x 23.25 um, 1695 um2 | |
-| Extracted wiring capacitance (`vga.wiring_fF`) | 227 fF | |
-| dB-linear span of the extracted VGA alone, idac ahead, pa1 and the DCOC as its load (`vga_ac`) | 40.4 to 44.8 dB | 26 |
+| LVS, Magic's extraction against `spice/vga.spice` (Netgen) | 44 devices and 9 ports match | match |
+| Size, with the range legs, their gate switches and the output bleed | 86.99 x 25.25 um, 2196 um2 | |
+| Extracted wiring capacitance (`vga.wiring_fF`) | 331 fF | |
+| dB-linear span of the extracted VGA alone, idac ahead, pa1 and the DCOC as its load (`vga_ac`) | 39.6 dB or more | 26 |
 | Planted slip: the second cell's inputs crossed | caught by LVS | caught |
 
 The other blocks (term, vcmref, bias, idac, pa, dcoc, pkdet, pdcomp,
@@ -195,20 +214,24 @@ The layout puts each Gilbert quad on one centroid, interleaves the tail
 mirrors and routes both cells' outputs as mirror images (doc/design_notes.rst,
 Drawn VGA).
 
-In that CI run (40 minutes 41 seconds on 8 cores, both configurations side by side) the
-lane's spec check took 1852 s and its planted faults 577 s.
-That is 10 minutes 41 seconds over the 30 minutes that CI is held to, so the CI time is on `signoff/pending` (ci_time). The run of the previous design took 29 minutes 51 seconds. The high range's gain tables, the front-end runs in both ranges, front_offset's fourth code, the 40-swing training sweep and the flow's in-service power simulation all added to it, and the planted idac fault now trains all 40 swings, most of them to the time-out. The critical path is the flow bench: its rows come last in
-the specification's order, so it starts about 14 minutes in,
-and it took 16.7 minutes on four threads among the transistor
-benches, its routing most of that. Each run's CPU seconds are listed in
-`cpu_seconds.txt` in the corner's folder, 0 for a run read back from the run
-store, which has since gone (How the model and the lane bench work).
+### CI cost
+
+The clean-clone CI run of 0fc6aa2 took 23 minutes 34 seconds of wall time on
+the 8-core machine, with `make crossings` running beside it for most of that
+time, and its processes took 128.2 CPU minutes of user time and 2.6 of
+system time. The benches share no runs, so the lane bench at each corner
+makes its own plant. Each command bench prints its CPU seconds (table above),
+and every deck prints `deck_cpu_s`. The headroom sweep over every code is
+about 220 to 250 CPU seconds a corner. A wall time on a shared machine is no
+design figure, so the CI time is not a row.
 
 Crossed corners beyond the locked ones are in `doc/crossings.rst`
-(`make crossings`, outside CI, extracted VGA). At ss transistors with low
-passives (ss_low_rc) the lane now trains in the high gain range and carried
-180 bits of PRBS7 with no errors, and the lane also carried PRBS7 with no
-errors at ff_hot and ff_high_rc.
+(`make crossings` on 0fc6aa2, outside CI, extracted VGA). The lane carried
+180 bits of PRBS7 with no errors at ff_hot, ss_low_rc and ff_high_rc, with
+S from 274 to 304 mVppd. At ss_low_rc the high range now reaches 60 mVppd
+3.65 dB inside its dB-linear window (model), where the step over the former
+design's code 0 is 8.2 dB (front_ac). The headroom, eye and window misses
+there are under Known limits.
 
 `doc/datasheet.rst` is the datasheet: pins, registers, operating conditions,
 every row at each corner with the run that made it, the changes from the
@@ -219,9 +242,9 @@ published design and a comparison with published AGC amplifiers.
 | Plot | Made by |
 |---|---|
 | `doc/plots/channel_loss.png` | the channel's loss and crosstalk (`make plots`) |
-| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, transistors with the VGA extracted and the model overlaid (lane bench, CI run of c958b58) |
-| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (model bench, CI run of c958b58) |
-| `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (lane bench, CI run of c958b58) |
+| `doc/plots/eye_tt.png` | the slicer input at 60 mVppd with crosstalk at tt, transistors with the VGA extracted and the model overlaid (lane bench, CI run of 0fc6aa2) |
+| `doc/plots/margin_tt.png` | the model's worst-case eye against sampling phase at tt (model bench, CI run of 0fc6aa2) |
+| `doc/plots/training_tt.png` | the logic's training on the model at 60 mVppd, tt (lane bench, CI run of 0fc6aa2) |
 | `doc/plots/vga_layout.png` | the drawn VGA (`make layout-plot`) |
 
 `make lane` and `make model` write the same plots from a run at tt.
@@ -273,6 +296,7 @@ signoff sim signoff/lane.toml model --corner tt,ff_cold --out build/work/model
 | `make signoff` | every sign-off configuration, one after another |
 | `make model` | the model bench at tt, and the margin plot |
 | `make plant` | regenerates `tests/cases/plant_tt.toml`, the typical plant that the logic bench runs on, after any circuit change (the own row typical_plant fails while it is stale) |
+| `make plants` | regenerates both plants of the logic bench, the typical one and `tests/cases/plant_ss_low_rc.toml` from the model at the ss_low_rc crossing (`make plant-ss-low-rc` alone) |
 | `make logic` | the logic bench |
 | `make flow` | the logic through the stock flow (11 to 13 minutes on four threads among the CI run's other benches) |
 | `make gds` | draws the VGA into `build/gds/vga.gds`, which every signoff run takes and which is never committed |
@@ -404,7 +428,8 @@ range_ctl (the gain range), los_detect (loss of signal), gearbox,
 prbs7_check, regs and the top, on one clock (clk250). `doc/logic.rst`
 describes the sequence, the registers and the loop's rates. The logic bench
 (`bench/logic/bench.py`) closes it around the typical plant in
-`tests/cases/plant_tt.toml` and checks 24 cases, with a reset test that
+`tests/cases/plant_tt.toml` and the ss_low_rc plant in
+`tests/cases/plant_ss_low_rc.toml` and checks 44 cases, with a reset test that
 counts unknown output bits. `flow/run.sh` takes it through the stock
 OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`), and the flow bench
 (`bench/flow/bench.py`) reads its slack at each corner, its routing
