@@ -89,9 +89,9 @@ xcd ap an sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 * output pair
 * 300 uA tail, because the high range's legs raise the VGA's offset current at code 0. With the
 * 200 uA tail one sample of the first six left 50 uA there, and with 300 uA the least of 20 is
-* 128 uA (front_offset, tt). The gates sit near vdd - 0.2 V, which leaves the tail
-* 0.37 V or more over Vdsat at the locked corners and ss_low_rc, at every code in both ranges
-* (front end, op).
+* 100 uA with the wider VGA (front_offset, tt, CI run of 0fc6aa2). The gates sit near
+* vdd - 0.2 V, which leaves the tail 0.42 V or more over Vdsat at the locked corners and the
+* crossings, at every code in both ranges (headroom bench).
 xm3 outp ap sg vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xm4 outn an sg vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xmt2 sg vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 m=6 mult=6 ad=1.45 as=1.45 pd=10.58 ps=10.58

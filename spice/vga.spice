@@ -15,7 +15,9 @@ xm2 vy vctrl vx vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625
 xm3 vy vy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * level shifter
-* M5 copies M3 (19 uA at code 255). M4 gives 42 uA at code 0, where vx is near 0 V.
+* M5 copies M3 (19 uA at code 255). M4 gives 42 uA at code 0, where vx is near 0 V, and keeps
+* 53 mV over Vdsat there at ss_hot, the least of the lane's tails at the locked corners (headroom
+* bench, every code, CI run of 0fc6aa2).
 xm4 vcp vx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 vcn vy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm6 vcp vcp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,16 +87,16 @@ xip2 range_lo2 range_hi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.
 
 * output bleed
 * In the high range the bleed pfets carry the second cell's leg current to its outputs, so the
-* loads' current stays put and the output common mode moves by 21 mV or less at codes 0, 255 and
-* the lane's code at every locked corner, against 0.11 to 0.12 V without them (headroom bench op,
-* extracted). The replica copies the legs at a twentieth of the tails on their own switched
+* loads' current stays put and the output common mode moves by 19.8 mV or less at every code at
+* the locked corners, against 0.11 to 0.12 V without them (headroom bench, extracted, CI run of
+* 0fc6aa2). The replica copies the legs at a twentieth of the tails on their own switched
 * gates, so the bleed follows the code, the corner and the range. The diode drops about 0.9 V
 * and the outputs 0.3 V, which the short length turns into a mirror gain of 5.6 to 6.7 for a width
 * ratio of 8, so a side's bleed is 0.83 (ss_cold) to 1.07 (ss_hot) of that side's leg current.
 * The outputs keep 84 mV over Vdsat at ss_hot (headroom bench, code 0). The first cell has no
 * bleed, because its loads drop only 0.17 V at ss_cold and a bleed there could not keep its own
 * headroom. Its outputs fall by 0.17 to 0.24 V in the high range, which still leaves the second
-* cell's tails 129 mV over Vdsat (headroom bench, ss_hot).
+* cell's tails 125 mV over Vdsat (headroom bench, every code, ss_hot).
 xra vbl vcpl2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb vbl vcnl2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbd vbl vbl vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=2 ad=1.0875 as=2.175 pd=8.08 ps=16.16
