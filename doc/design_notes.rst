@@ -1756,3 +1756,26 @@ front_ac's pads at 1.2 V
    span and bandwidth move by 0.02 dB and 0.001 GHz at most, and the gains
    by 0.05 dB at most, the largest at ss_hot, where the pads sit 56 mV
    lower than before.
+
+The range margin at the crossings
+---------------------------------
+
+The high range's eye at ff_hot and ss_low_rc
+   With the margin at 6 dB of the typical low range (61 codes), 60 mVppd
+   takes the high range at ff_hot (code 86) and ss_low_rc (code 54), and
+   the model's eye there is 17.9 and 16.4 % of S, with 46 and 56 mV of ISI
+   against 24 to 31 mV at the locked corners in the low range (make
+   crossings on 0fc6aa2). Before the margin, ff_hot trained in the low range
+   at code 44 with 27.0 % but only 0.43 dB of window margin (make crossings
+   on f86bfb5), and now it has 7.6 dB. The cause is pa1's bypass, which
+   raises its low-frequency gain and leaves its high-frequency gain, so the
+   high range peaks less. The lane still carried PRBS7 with no errors at
+   every crossing. A high range that keeps the low range's shaping is not
+   built, and the misses are listed in ``signoff/pending``.
+
+800 mVppd at ff_high_rc
+   The wider Gilbert pairs raised the gain at every code, and with high
+   passives 800 mVppd now settles at code 236, 0.9 dB past the end of the
+   dB-linear window (code 232), against 1.76 dB inside it before (make
+   crossings on 0fc6aa2 and f86bfb5). The lane carried PRBS7 there with no
+   errors and S at 304 mVppd. More attenuation at code 255 is not built.
