@@ -1764,7 +1764,7 @@ The high range's eye at ff_hot and ss_low_rc
    With the margin at 6 dB of the typical low range (61 codes), 60 mVppd
    takes the high range at ff_hot (code 86) and ss_low_rc (code 54), and
    the model's eye there is 17.9 and 16.4 % of S, with 46 and 56 mV of ISI
-   against 24 to 31 mV at the locked corners in the low range (make
+   against 25 to 31 mV at the locked corners in the low range (make
    crossings on 0fc6aa2). Before the margin, ff_hot trained in the low range
    at code 44 with 27.0 % but only 0.43 dB of window margin (make crossings
    on f86bfb5), and now it has 7.6 dB. The cause is pa1's bypass, which
@@ -1776,6 +1776,6 @@ The high range's eye at ff_hot and ss_low_rc
 800 mVppd at ff_high_rc
    The wider Gilbert pairs raised the gain at every code, and with high
    passives 800 mVppd now settles at code 236, 0.9 dB past the end of the
-   dB-linear window (code 232), against 1.76 dB inside it before (make
-   crossings on 0fc6aa2 and f86bfb5). The lane carried PRBS7 there with no
+   dB-linear window (code 232). Before, at code 232, the window margin was
+   1.76 dB (make crossings on 0fc6aa2 and f86bfb5). The lane carried PRBS7 there with no
    errors and S at 304 mVppd. More attenuation at code 255 is not built.
