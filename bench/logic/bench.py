@@ -25,6 +25,9 @@ SETTLE_LIMIT = 4096          # words of training, the training row
 SWING_SHARE = 0.10           # S within 10 % of where the plant's detector turns
 KNEE_DB_PER_CODE = 0.14
 STEP_UP, STEP_DOWN, STEP_END = 8000, 12000, 16000
+# A step of 33 dB leaves S at a few mVppd until the code has walked down, and the data are lost while
+# ready still stands, so the counters are cleared during the retrain, which the case checks it is.
+STEP_CLEAR = STEP_UP + 3500
 ERROR_WORDS = (8000, 8001, 8100, 8300, 8700)
 GARBAGE_WORD = 8000
 # 3.5 sigma of the VGA's offset current at code 0 (140 uA) through its 500 ohm loads and the PAs'
@@ -250,6 +253,8 @@ def both_cases(info):
              after_ready_words=None),
         Case(name=f"step_800_60{suffix}", schedule=[(0, 800.0), (STEP_UP, STEP_LOW)], max_words=STEP_END,
              after_ready_words=None),
+        Case(name=f"step_800_below_low{suffix}", schedule=[(0, 800.0), (STEP_UP, info.range_line)],
+             writes=[(STEP_CLEAR, "control", COUNTER_CLEAR)], max_words=STEP_END, after_ready_words=None),
         Case(name=f"loss_in_training{suffix}", schedule=[(0, 300.0), (TRAIN_LOSS_WORD, 0.0)]),
         Case(name=f"blanking_fine{suffix}", line_mvppd=300.0, registers={"agc_settle": BLANK_FINE}),
         Case(name=f"blanking_coarse{suffix}", line_mvppd=300.0, registers={"agc_settle": BLANK_COARSE}),
@@ -359,25 +364,31 @@ def check_both(info, cases, results, checks):
     checks.figure(f"fade{suffix}_code_before", code_before[0] if code_before else None)
     checks.figure(f"fade{suffix}_retrain_words", None if not falls or not again else again[0] - falls[0])
 
-    # 800 to 60 mVppd in service: a retrain wherever the low range cannot reach 60 mVppd, never los
-    stepped, case = result_of("step_800_60")
-    expected = int(info.least_low > STEP_LOW)
-    falls = flag_words(stepped, "ready", 0)
-    again = [word for word in flag_words(stepped, "ready") if word > STEP_UP]
-    settled_again = training.settle_after(stepped, STEP_UP)
-    checks.case(f"step_800_60{suffix}", [
-        (stepped.ready_word is not None and stepped.ready_word < STEP_UP, "not ready before the step"),
-        (retrains(stepped) == expected, f"{retrains(stepped)} retrains, {expected} expected (the low range "
-                                        f"regulates down to {info.least_low:.1f} mVppd)"),
-        (len(falls) == expected and len(again) == expected, f"ready fell at {falls} and rose at {again}"),
-        (stepped.gain_range == expected, f"range {stepped.gain_range} at the end"),
-        (not flag_words(stepped, "los"), f"los rose at {flag_words(stepped, 'los')}"),
-        (stepped.ready and settled_again is not None, "not settled again"),
-        (swing_ok(info, STEP_LOW, stepped.s_final_mvppd), f"S {stepped.s_final_mvppd:.1f} mVppd at the end"),
-        (stepped.prbs_lock and stepped.errors == 0, f"lock {stepped.prbs_lock}, {stepped.errors} errors"),
-    ] + searched(info, case, stepped))
-    checks.figure(f"step_800_60{suffix}_retrains", retrains(stepped))
-    checks.figure(f"step_800_60{suffix}_resettle_words", None if settled_again is None else settled_again - STEP_UP)
+    # 800 to 60 mVppd in service: a retrain wherever the low range cannot reach 60 mVppd, never los. The
+    # second step goes below the low range's reach on every plant, so the retrain is always exercised.
+    for name, low in (("step_800_60", STEP_LOW), ("step_800_below_low", info.range_line)):
+        stepped, case = result_of(name)
+        expected = int(info.least_low > low)
+        falls = flag_words(stepped, "ready", 0)
+        again = [word for word in flag_words(stepped, "ready") if word > STEP_UP]
+        settled_again = training.settle_after(stepped, STEP_UP)
+        cleared = [word for word, _, _ in case.writes]
+        counted = 0 if cleared else expected
+        checks.case(f"{name}{suffix}", [
+            (stepped.ready_word is not None and stepped.ready_word < STEP_UP, "not ready before the step"),
+            (retrains(stepped) == counted, f"{retrains(stepped)} retrains counted, {counted} expected (the low "
+                                           f"range regulates down to {info.least_low:.1f} mVppd)"),
+            (len(falls) == expected and len(again) == expected, f"ready fell at {falls} and rose at {again}"),
+            (all(falls and again and falls[0] < word < again[0] for word in cleared),
+             f"the counters were cleared at {cleared}, outside the retrain from {falls} to {again}"),
+            (stepped.gain_range == expected, f"range {stepped.gain_range} at the end"),
+            (not flag_words(stepped, "los"), f"los rose at {flag_words(stepped, 'los')}"),
+            (stepped.ready and settled_again is not None, "not settled again"),
+            (swing_ok(info, low, stepped.s_final_mvppd), f"S {stepped.s_final_mvppd:.1f} mVppd at the end"),
+            (stepped.prbs_lock and stepped.errors == 0, f"lock {stepped.prbs_lock}, {stepped.errors} errors"),
+        ] + searched(info, case, stepped))
+        checks.figure(f"{name}{suffix}_retrains", len(falls))
+        checks.figure(f"{name}{suffix}_resettle_words", None if settled_again is None else settled_again - STEP_UP)
 
     # loss during training: the time-out with the code at 0 ends in FAULT and raises los
     dropped, case = result_of("loss_in_training")
