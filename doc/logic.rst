@@ -180,7 +180,7 @@ blanking after an update   16 words                      AGC_SETTLE[7:0]
 settling window            4 fine updates                AGC_SETTLE[11:8]
 run that restarts coarse   12 equal fine decisions       AGC_SETTLE[15:12]
 training time-out          8192 words, plus RANGE_WAIT   AGC_LIMIT
-range margin               48 codes                      RANGE_MARGIN
+range margin               61 codes                      RANGE_MARGIN
 wait after a range change  1536 words                    RANGE_WAIT
 pin time                   1024 words                    LOS_WAIT
 =========================  ============================  =================
@@ -226,10 +226,10 @@ end in at most 16 updates (512 words). The reversal leaves the code within
 (648 words), and the settling window 324 words, about 1550 words in one
 range. A range change adds RANGE_WAIT and a second search, so the worst case
 is about 3650 words, for a swing that rails at code 0 in the low range. Over
-40 log-spaced swings from 60 to 800 mVppd the worst was 1360 words on the
-typical plant (68.5 mVppd, every swing in the low range) and 3282 words on
-the ss_low_rc plant (109.1 mVppd, one of 11 swings that take the high range),
-logic bench at 9a23c31 (``train_sweep`` and ``train_sweep_ss_low_rc``).
+40 log-spaced swings from 60 to 800 mVppd the worst was 1264 words on the
+typical plant (78.3 mVppd, every swing in the low range) and 3154 words on
+the ss_low_rc plant (116.6 mVppd, one of 12 swings that take the high range),
+logic bench at c114714 (``train_sweep`` and ``train_sweep_ss_low_rc``).
 
 Settled
 ~~~~~~~
@@ -273,8 +273,8 @@ mute is released (64 words, 512 ns, about five attack time constants at the
 default blanking) before its first update period starts. The hold uses the
 blanking in use, so it scales with AGC_SETTLE[7:0]. 315.7 mVppd then settled
 in 772 words, and train_300 in 772 words against 1026 before (logic bench).
-train_300 takes 780 words with the fine period of 81 words (logic bench at
-9a23c31).
+train_300 takes 812 words with the fine period of 81 words and the wider VGA
+(logic bench at c114714).
 
 Clamps
 ~~~~~~
@@ -316,12 +316,13 @@ Gain range
 ~~~~~~~~~~
 
 The front end has two gain ranges, selected by gain_range (range_hi), and
-the high range adds about 4 dB at code 0 (4.07 dB at tt, model). gain_range
+the high range adds about 5 dB at code 0 (5.05 dB at tt, model, CI run of
+0fc6aa2). gain_range
 is 0 after reset and after a restart. In the first training it rises in
 either of two ways:
 
 1. At the first reversal of a coarse search in the low range, when the code
-   there is below RANGE_MARGIN (48 codes by default). The flip point lies
+   there is below RANGE_MARGIN (61 codes by default). The flip point lies
    within one coarse step above that code, so the low range would settle
    within the margin of code 0.
 2. When the loop asks for more gain with agc_code already at 0, the rail
@@ -334,22 +335,24 @@ still clean, and at ss_low_rc a legal step from 800 to 60 mVppd did the
 same. With the retrain (below) such a pin costs a retrain and no los, and
 the margin makes it rarer.
 
-The default is 48 codes, 4.5 dB of the typical plant's low range at 60
-mVppd, and not the 6 dB (code 58) that we first aimed for. At 58 codes the
-specification's 60 mVppd trains in the high range at tt, ss_cold and ff_cold,
-whose 60 mVppd codes in the low range are 56, 54 and 50 (model, CI run of
-c958b58). The high range's eye is much worse there. At tt it fell to 16.3 %
-of S against the eye row's 25 %, with 45.6 mV of ISI at code 76 of the high
-range (model bench at tt, commit a6f9471) against 20.7 mV at code 56 of the
-low range (CI run), because pa1's bypass takes away part of its peaking. 48
-is the largest margin that keeps 60 mVppd in the low range at every locked
-corner. The coarse grid from code 128 runs 56, 48, 40, so the range rises
-for a flip point below code 48, and ff_cold's 60 mVppd code (50) is 2 codes
-clear of it. The model prints the margin in dB at each corner
-(``range_margin_db``, the gain at code 0 over the gain at RANGE_MARGIN in the
-low range at 100 MHz): 4.51 dB at tt, 3.51 at ss_hot, 5.80 at ss_cold, 5.11
-at ff_cold and 5.08 at ss_low_rc (model bench at each corner, commit
-9a23c31).
+The default is 61 codes, 6 dB of the low range's gain at tt. The model
+prints the margin in dB at each corner (``range_margin_db``, the gain at code
+0 over the gain at RANGE_MARGIN in the low range at 100 MHz): 6.03 dB at tt,
+4.86 at ss_hot, 7.93 at ss_cold and 6.36 at ff_cold (model bench, CI run of
+0fc6aa2), and 6.97 at ss_low_rc (``make plant-ss-low-rc`` on c26ec3e). The
+coarse grid from code 128 runs 72, 64, 56, so the range rises for a flip
+point below code 64. The specification's 60 mVppd flips at codes 74, 88, 68
+and 74 of the low range at the four locked corners, so it stays there, with
+ss_cold's 4 codes the closest.
+
+The margin trades against the high range's eye. pa1's bypass in the high
+range takes away part of its peaking, so a line that the margin sends there
+sees more ISI. At the crossings ff_hot and ss_low_rc 60 mVppd trains in the
+high range, where the model's eye is 17.9 and 16.4 % of S (make crossings on
+0fc6aa2). Before the VGA's pairs were widened, 60 mVppd flipped at codes 50
+to 56, and a margin of 6 dB (58 codes then) sent it to the high range at tt,
+where the eye fell to 16.3 % (model bench at tt, commit a6f9471), so the
+margin was held at 48 codes until the gain rose.
 
 After either rise the loop is held at the start code for RANGE_WAIT words
 (1536 words, 12.3 us by default). The offset ahead of the DCOC rises by the
@@ -367,12 +370,12 @@ While the range override (CONTROL[5]) is set, gain_range follows
 CODE_OVERRIDE[8]. While the range or the code is forced, the automatic rise
 and the retrain are off, so a loop that rails at code 0 ends in agc_timeout.
 
-Some examples on the typical plant (logic bench at 9a23c31). 24.3 mVppd
-rails at code 0 in the low range, the range rose 611 words into training and
-the loop settled at code 26 of the high range 2923 words after mute
-(``range_change``, with 220 mV of front-end offset ahead of the DCOC).
-41.4 mVppd, whose low range would settle at code 34, reversed at code 32,
-the range rose there and the loop settled 2667 words after mute
+Some examples on the typical plant (logic bench at c114714). 17.5
+mVppd rails at code 0 in the low range, the range rose 611 words into
+training and the loop settled at code 30 of the high range 3247 words after
+mute (``range_change``, with 220 mV of front-end offset ahead of the DCOC).
+36.6 mVppd, whose low range would settle 14 codes below the margin, reversed
+at code 40, the range rose there and the loop settled 3251 words after mute
 (``margin_rise``).
 
 RANGE_WAIT matters for the first decisions after the change. With it written
@@ -509,7 +512,7 @@ Address  Name            R/W  Fields (reset value)
 0x0C     LOS_WAIT        RW   words at an end of the code range before a retrain or los
                               (1024)
 0x0D     RANGE_MARGIN    RW   [7:0] codes from code 0 within which training takes the
-                              high range (48)
+                              high range (61)
 0x10     STATUS          R    see below
 0x11     AGC_CODE        R    [7:0] agc_code, [8] gain_range, both as driven
 0x12     CAL_TRIMS       R    [5:0] trim A, [13:8] trim B found by the calibration
@@ -657,6 +660,11 @@ step_800_60            800 mVppd, 60 from word 8000                one retrain w
                                                                    reach 60 mVppd and none where it can,
                                                                    no los, settled again, S within 10 %,
                                                                    locked with no errors
+step_800_below_low     800 mVppd, then from word 8000 the          one retrain into the high range, no los,
+                       geometric mean of the least swings of the   settled again, S within 10 %, and with
+                       two ranges                                  the counters cleared during the retrain
+                                                                   (the data are lost while the code walks
+                                                                   down 33 dB), locked with no errors
 loss_in_training       300 mVppd, nothing from word 4700, after    agc_timeout 9728 words after mute, the
                        mute and before training settles            code at 0 in the high range, los rising
                                                                    with agc_timeout and held in FAULT
@@ -727,35 +735,39 @@ restart             restart written after ready                 ready drops, cal
                                                                 STATUS[6] reads 1
 ==================  ==========================================  ===========================================
 
-The figures below come from the logic bench at commit 9a23c31
+The figures below come from the logic bench at commit c114714
 (``python3 bench/logic/bench.py``, the command that ``signoff sim
 signoff/lane.toml logic --corner tt`` runs), on the two plant files in
 ``tests/cases``. They are RTL runs around the behavioural
 plant, not transistor runs. Every case passed on both plants (failures 0,
-reset_unknown_bits 0), in 94 CPU seconds.
+reset_unknown_bits 0), in 111 CPU seconds.
 
 ===========================================================  ===============  ===============
 Figure                                                       typical          ss_low_rc
 ===========================================================  ===============  ===============
-train_sweep, worst settling (words) at the line (mVppd)      1360 at 68.5     3282 at 109.1
-train_sweep, swings that took the high range                 0 of 40          11 of 40
-swing_step, settling again at 800 and back at 60 (words)     2009, 1989       1631, 1628
-true_loss, drop to the retrain and to los (words)            2438, 5515       2181, 5258
-fade, line before and after (mVppd), code before             62.2 to 24.3,    149.5 to 55.1,
-                                                             58               58
-fade, ready low during the retrain (words)                   2313             2993
-step_800_60, retrains and settling again (words)             0, 1930          1, 4979
-blanking_fine and blanking_coarse, settling (words)          780, 780         939, 939
-range_wait_near_limit, settling (words)                      9386             10065
-margin_rise, line (mVppd), code at the rise, settling        41.4, 32, 2667   86.6, 24, 2698
+train_sweep, worst settling (words) at the line (mVppd)      1264 at 78.3     3154 at 116.6
+train_sweep, swings that took the high range                 0 of 40          12 of 40
+swing_step, settling again at 800 and back at 60 (words)     1557, 1554       1439, 1615
+true_loss, drop to the retrain and to los (words)            2534, 5611       2343, 5420
+fade, line before and after (mVppd), code before             57.3 to 17.5,    150.4 to 39.0,
+                                                             72               71
+fade, ready low during the retrain (words)                   2637             2637
+step_800_60, retrains and settling again (words)             0, 1655          0, 1658
+step_800_below_low, retrains and settling again (words)      1, 5249          1, 5028
+blanking_fine and blanking_coarse, settling (words)          812, 812         1231, 1231
+range_wait_near_limit, settling (words)                      9710             9709
+margin_rise, line (mVppd), code at the rise, settling        36.6, 40, 3251   84.9, 40, 3250
 ===========================================================  ===============  ===============
 
-On the typical plant alone, train_60 settled in 712 words at code 56,
-train_300 in 780, range_change in 2923 at code 26 of the high range,
-periods_held in 152 and window_held in 618. loss_of_signal retrained 2438
-words after the drop, raised los 1026 words after the code pinned in the
-high range, dropped los when the swing returned and was ready again at code
-141 of the high range.
+The wider VGA lets the low range of the ss_low_rc plant reach 60 mVppd (at
+code 14, in the knee), so step_800_60 needs no retrain on either plant, and
+step_800_below_low steps below the low range's reach to keep the retrain
+after a step in the bench. On the typical plant alone, train_60 settled in
+648 words at code 74, train_300 in 812, range_change in 3247 at code 30 of
+the high range, periods_held in 140 and window_held in 488. loss_of_signal
+retrained 2534 words after the drop, raised los 1026 words after the code
+pinned in the high range, dropped los when the swing returned and was ready
+again in the high range.
 
 Every run that does not force shape also checks the shaping search. shape must
 leave 0 for 3 and step down through each code to the one that the rule gives on the
@@ -805,36 +817,35 @@ glitches, and the activity figure leaves out the glitch power of the
 combinational logic. The simulation and the second OpenROAD run add about
 45 s to the flow bench.
 
-The figures below come from the flow bench at tt on commit 9a23c31
-(``signoff sim signoff/lane.toml flow --corner tt``). They are flow estimates
-on the routed and extracted logic, not transistor runs. The dump covered
-32.12 us (8030 cycles) from 64 words after ready (word 5369), with data bits
-toggling 0.504 a cycle, pd_high 0.073 a cycle and 50 code steps, and all
-15984 pins were annotated.
+The figures below come from the flow bench at tt in the clean-clone CI run
+of 0fc6aa2. They are flow estimates on the routed and extracted logic, not
+transistor runs. The dump covered 32.12 us (8030 cycles) from 64 words after
+ready (word 5401), with data bits toggling 0.504 a cycle, pd_high 0.080 a
+cycle and 50 code steps, and 15936 of 15939 pins were annotated.
 
 =============  ========================  ==================
 Group          Default activity (mW)     In service (mW)
 =============  ========================  ==================
 Sequential     10.4                      8.44
-Combinational  4.57                      1.23
-Clock          8.28                      8.28
-Total          23.3                      17.9
+Combinational  4.46                      1.27
+Clock          7.91                      7.91
+Total          22.8                      17.6
 =============  ========================  ==================
 
-The clock tree and the flops' clock pins draw most of the 17.9 mW in
-service, and no activity changes them. The routed logic holds 806 flops, and
-most of them hold still in service (the register file, the offset
+The clock tree and the flops' clock pins draw most of the 17.6 mW in
+service, and no activity changes them. The routed logic holds about 800
+flops, and most of them hold still in service (the register file, the offset
 calibration, the shaping search and the range and pin timers), while the
 default carries the inputs' activity into every one of them. The retrain,
 the SERVICE register, the clamps and the summed time-out added about 110
 flops, and the in-service figure went from 16.0 mW (CI run of c958b58) to
-17.9 mW.
+17.6 mW.
 
 =================================  =========  ==========
 Timing and routing, flow bench     Slow       Fast
 =================================  =========  ==========
-setup slack (ns)                   0.0646     0.935
-hold slack (ns)                    0.275      0.0982
+setup slack (ns)                   0.0412     0.923
+hold slack (ns)                    0.596      0.145
 route violations                   0
 =================================  =========  ==========
 
