@@ -485,8 +485,8 @@ not answered here.
        end that the other range can lift retrains once in that range (ready
        falls and rises, SERVICE counts it), and los rises only when the code
        pins again.
-     - The logic bench's fade, step_800_60 and margin_rise cases on the
-       typical and the ss_low_rc plant.
+     - The logic bench's fade, step_800_60, step_800_below_low and
+       margin_rise cases on the typical and the ss_low_rc plant.
    * - 28, Loss during training
      - A signal lost during training ended in FAULT with los low.
      - serious
