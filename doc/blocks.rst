@@ -12,14 +12,16 @@ levels above. They hold only instances and wire loads.
 Levels at the typical corner
 ----------------------------
 
-A swing is differential peak-to-peak. CM is the common-mode voltage, and a
-value in parentheses holds in the high gain range.
+A swing is differential peak-to-peak, and CM is the common-mode voltage.
+The output bleed holds the VGA's output CM within 4.4 mV of the low range's
+in the high range at tt, and within 19.8 mV at the other locked corners
+(vga_cm_range_shift, headroom bench, CI run of 0fc6aa2).
 
 ============================  ==================  ==================================
 Node                          CM                  Swing
 ============================  ==================  ==================================
 pads, VGA input               1.2 V (vcmref)      15 to 600 mVppd after the channel
-VGA output, pa1 input         1.50 V (1.39 V)     up to 300 mVppd
+VGA output, pa1 input         1.50 V              up to 300 mVppd
 pa1 output, pa2 input         1.55 V +-0.05 V     up to 300 mVppd
 pa2 output, slicer input      1.55 V or lower     300 mVppd regulated
 clocks, codes, logic          0 to vdd            CMOS
@@ -228,7 +230,8 @@ because the DCOC's output pair puts its drains on the VGA's outputs, which
 the ideal sinks left out. The front end's own benches (front_ac and the
 signed-off vga_ac) always carried the DCOC, so their figures do not move.
 The dB-linear window (37.8 dB at tt, 38.2 dB at ss_cold) is unchanged. The
-crossed corners in ``doc/crossings.rst`` still show the previous decks.
+Crossed corners page now comes from the present decks (``make crossings`` on
+0fc6aa2).
 
 
 NEG refit in the published form
@@ -271,8 +274,8 @@ table sets the refit at tt beside Table II. It comes from the model's own
 NEG sweep (``runs.neg_curve``) at tt on the extracted VGA, run alone under
 ``signoff sim`` and fitted by the present ``sabagc/negfit.py``. The sweep
 equals the one stored by the model's CI run of df3db40 and gives its span
-of 29.9 dB. The whole model has not been rerun, so its next CI run is the
-first to print these figures with the rest. The second-order terms of Table
+of 29.9 dB. The model's CI run of 0fc6aa2 prints the same figures at tt to
+the digits shown. The second-order terms of Table
 II are worked out from its printed coefficients, and its expansion points
 are the control voltages that Section III names.
 
@@ -366,7 +369,7 @@ Vds and Vdsat come from ngspice's BSIM4 operating-point values, for example
 given in the device's own sense, so they are positive for a conducting PMOS as
 well. As a check by hand, the idac's xref (pfet_01v8, 0.42/6, long channel
 in strong inversion) has Vsg 1.093 V and Vth -0.901 V at tt, so the square law
-gives Vdsat = Vsg - |Vth| = 0.192 V, and ngspice reports 0.188 V (headroom
+gives Vdsat = Vsg - \|Vth\| = 0.192 V, and ngspice reports 0.188 V (headroom
 bench, tt).
 
 The devices are listed by name in each block, except in the drawn VGA. Its
@@ -388,27 +391,32 @@ The following are left out on purpose.
 * clkbuf, divider, demux, rccal and the logic parts of pdcomp, which have no
   tail or mirror.
 
-Results on the schematic with the VGA extracted, from
-``signoff sim signoff/lane.toml headroom --corner C`` at the locked corners and
-``signoff sim bench/crossings/crossings.toml headroom --corner C`` at the
-crossings. range_hi does not reach a block yet, so both range states give the
-same point.
+Results on the schematic with the VGA extracted, from the headroom bench of
+the CI run of 0fc6aa2 at the locked corners and of ``make crossings`` on
+0fc6aa2 at the crossings (``headroom.txt`` of each corner). Each margin is
+the least over every code, both range states and shaping codes 0 and 3, and
+"any" marks a device whose margin at codes 0 and 255 lies within 0.1 mV of
+its least, so the code of the least carries no meaning.
 
-==========  =========================  ==========  ===========  ============
-Corner      Worst device               Margin      pkdet xmt    idac xtail
-==========  =========================  ==========  ===========  ============
-tt          idac xtail                 100 mV      131 mV       100 mV
-ss_hot      idac xtail                 83 mV       93 mV        83 mV
-ss_cold     pkdet xmt                  57 mV       57 mV        111 mV
-ff_cold     idac xtail                 113 mV      179 mV       113 mV
-ff_hot      vcmref xmmirror            41 mV       128 mV       87 mV
-ss_low_rc   pa1 xmt                    -1 mV       39 mV        72 mV
-ff_high_rc  idac xtail                 120 mV      222 mV       120 mV
-==========  =========================  ==========  ===========  ============
+==========  ====================  ====================  =========  =========  ==========
+Corner      Worst device          Code, range, shaping  Margin     pkdet xmt  idac xtail
+==========  ====================  ====================  =========  =========  ==========
+tt          idac xtail            any                   100.5 mV   130.6 mV   100.5 mV
+ss_hot      VGA M4 (x91)          0, low, 0             53.2 mV    92.7 mV    82.9 mV
+ss_cold     pkdet xmt             any                   57.0 mV    57.0 mV    110.7 mV
+ff_cold     idac xtail            any                   113.3 mV   179.4 mV   113.3 mV
+ff_hot      vcmref xmmirror       any                   41.1 mV    127.8 mV   87.2 mV
+ss_low_rc   pa1 xmt               255, low, 0           -1.8 mV    38.7 mV    72.0 mV
+ff_high_rc  idac xtail            any                   119.8 mV   222.3 mV   119.8 mV
+==========  ====================  ====================  =========  =========  ==========
 
-At ss_low_rc pa2's tail (12 mV), pkdet's error-amplifier tail xnt (16 mV) and
-the slicers' trim reference xmb0 (29 mV) are also under 50 mV. The crossings
-are reported, not judged.
+M4 is the level shifter's pfet that feeds vcp. At code 0 vx sits near 0 V,
+so M4 runs at full gate drive and keeps only 53 mV at ss_hot, the least of
+the locked corners. At ss_low_rc pa2's tail (1.2 mV, code 0, high range),
+pkdet's error-amplifier tail xnt (15.8 mV) and the slicers' trim reference
+xmb0 (28.7 mV) are also under 50 mV, because the bias current there is 1.59
+times its tt value and every tail mirrored from vbn loses margin with the
+poly. The crossings are reported, not judged.
 
 Gain range
 ----------
@@ -442,68 +450,79 @@ on the kit's devices:
 * Nothing in the DCOC. Its output tail is 300 uA in both ranges so that it
   covers the high range's offset current.
 
-The low range's gain law is the one the lane was tuned on. At code 0 it
-lost 0.03 to 0.05 dB to the DCOC's larger current over the locked corners,
-and its spans (40.4 to 44.9 dB) and least bandwidths (1.52 to 1.66 GHz) are
-those of the last CI run.
+The low range's gain law is the one the lane was tuned on. The 24 um pairs
+raised its code 0 by 2.5 to 3.1 dB over the locked corners, and with the
+bleed they took its least bandwidth from 1.52 to 1.66 GHz down to 1.42 to
+1.48 GHz (front_ac, CI runs of c958b58 and 0fc6aa2, Design notes, Range
+legs, output bleed and the step at ss_low_rc).
 
 Front-end gain at 100 MHz from front_ac, on the extracted VGA with the other
-blocks as schematics:
+blocks as schematics, in the CI run of 0fc6aa2 at the locked corners and in
+``make crossings`` on 0fc6aa2 at the crossings. The step is the high range's
+gain less the low range's at the same code.
 
-==========  ==========  =========  ========  ==========  =========  ========  =======
-Corner      Low range                        High range                       Step
-----------  -------------------------------  -------------------------------  -------
-\           Code 0      Span       Least bw  Code 0      Span       Least bw  Code 0
-==========  ==========  =========  ========  ==========  =========  ========  =======
-tt          17.92 dB    44.5 dB    1.61 GHz  22.45 dB    45.5 dB    1.36 GHz  4.53 dB
-ss_hot      17.97 dB    40.4 dB    1.59 GHz  22.90 dB    41.2 dB    1.38 GHz  4.93 dB
-ss_cold     18.24 dB    44.6 dB    1.66 GHz  23.34 dB    45.5 dB    1.42 GHz  5.10 dB
-ff_cold     18.46 dB    44.9 dB    1.52 GHz  22.57 dB    47.2 dB    1.28 GHz  4.11 dB
-ss_low_rc   11.57 dB    37.8 dB    1.47 GHz  16.44 dB    39.9 dB    1.26 GHz  4.87 dB
-ff_hot      14.83 dB    40.6 dB    1.61 GHz  19.73 dB    41.8 dB    1.38 GHz  4.90 dB
-ff_high_rc  23.69 dB    32.1 dB    1.91 GHz  28.14 dB    36.2 dB    1.58 GHz  4.45 dB
-==========  ==========  =========  ========  ==========  =========  ========  =======
+==========  ========  =======  ========  ========  =======  ========  ===============
+Corner      Low range                    High range                   Step
+----------  ---------------------------  ---------------------------  ---------------
+\           Code 0    Span     Least bw  Code 0    Span     Least bw  Codes 0, 255
+==========  ========  =======  ========  ========  =======  ========  ===============
+tt          20.46 dB  44.1 dB  1.48 GHz  25.52 dB  43.9 dB  1.29 GHz  5.05, 3.45 dB
+ss_hot      20.55 dB  39.6 dB  1.42 GHz  26.09 dB  40.2 dB  1.27 GHz  5.54, 3.66 dB
+ss_cold     20.89 dB  43.6 dB  1.48 GHz  26.62 dB  44.3 dB  1.30 GHz  5.73, 4.56 dB
+ff_cold     21.55 dB  43.3 dB  1.45 GHz  26.24 dB  45.6 dB  1.26 GHz  4.69, 3.33 dB
+ss_low_rc   14.24 dB  37.5 dB  1.35 GHz  19.79 dB  37.1 dB  1.19 GHz  5.55, 3.10 dB
+ff_hot      16.23 dB  40.6 dB  1.48 GHz  21.56 dB  41.5 dB  1.31 GHz  5.33, 3.57 dB
+ff_high_rc  26.53 dB  29.9 dB  1.74 GHz  31.57 dB  32.6 dB  1.51 GHz  5.04, 4.54 dB
+==========  ========  =======  ========  ========  =======  ========  ===============
 
-The step falls short of the 6.7 dB that ss_low_rc needs (doc/design_notes.rst,
-Gain range). The DCOC's closed-loop corner is 97 to 171 kHz in both ranges
-at every corner above, against 74 to 132 kHz with its 200 uA tail.
+At ss_low_rc the high range's code 0 is 8.2 dB over the 11.58 dB that the
+low range's code 0 gave there before the wider pairs (front_ac on f86bfb5),
+so the 6.7 dB of step that 3 dB of window margin needs is met (Design notes,
+Range legs, output bleed and the step at ss_low_rc). Its least bandwidth,
+1.19 GHz, misses the bandwidth_high_range row's 1.2 GHz there, which is a
+crossing and is not judged. The DCOC's closed-loop corner, the highest over
+the codes, is 95.8 to 163 kHz in the low range and 90.5 to 152 kHz in the
+high range over the seven corners.
 
-Least Vds - Vdsat over codes 0 to 255 in steps of 16 and 255, from the
-front end's operating points (schematic). The VGA's tails and legs, M4 and
-M5 are counted together as the VGA row.
+The headroom bench covers both ranges at every code, so the least margins of
+the blocks that the range touches come from its ``headroom.txt`` files (same
+runs as Bias headroom). The VGA column gives the least of every VGA device
+that the bench judges, with its group, and the next the least of the
+Gilbert cells' tails and range legs alone.
 
-==========  =======  ========  =======  ========  =======  ========  =======  ========
-Corner      VGA                pa1's tail         pa2's tail         DCOC output tail
-----------  -----------------  -----------------  -----------------  -----------------
-\           Low      High      Low      High      Low      High      Low      High
-==========  =======  ========  =======  ========  =======  ========  =======  ========
-tt          163 mV   140 mV    282 mV   228 mV    358 mV   359 mV    615 mV   614 mV
-ss_hot      61 mV    61 mV     98 mV    54 mV     156 mV   158 mV    479 mV   478 mV
-ss_cold     209 mV   152 mV    293 mV   247 mV    360 mV   361 mV    602 mV   601 mV
-ff_cold     220 mV   212 mV    441 mV   377 mV    542 mV   543 mV    720 mV   719 mV
-ss_low_rc   62 mV    62 mV     -1 mV    -25 mV    8 mV     10 mV     378 mV   377 mV
-ff_hot      72 mV    72 mV     169 mV   126 mV    190 mV   191 mV    478 mV   477 mV
-ff_high_rc  219 mV   199 mV    465 mV   373 mV    634 mV   635 mV    777 mV   776 mV
-==========  =======  ========  =======  ========  =======  ========  =======  ========
+==========  ==================  ===============  ==========  ==========  ================
+Corner      VGA, least          VGA tails, legs  pa1's tail  pa2's tail  DCOC output tail
+==========  ==================  ===============  ==========  ==========  ================
+tt          107.7 mV (bleed)    184.4 mV         279.5 mV    355.1 mV    613.7 mV
+ss_hot      53.2 mV (M4)        69.2 mV          97.9 mV     151.5 mV    477.5 mV
+ss_cold     106.6 mV (bleed)    148.5 mV         293.7 mV    358.4 mV    600.7 mV
+ff_cold     119.6 mV (bleed)    294.6 mV         436.3 mV    540.0 mV    718.4 mV
+ss_low_rc   54.0 mV (M4)        75.0 mV          -1.8 mV     1.2 mV      375.9 mV
+ff_hot      62.4 mV (M4)        174.6 mV         164.6 mV    186.3 mV    476.6 mV
+ff_high_rc  134.9 mV (bleed)    231.1 mV         459.8 mV    632.8 mV    776.0 mV
+==========  ==================  ===============  ==========  ==========  ================
 
-M4 at code 0 is the least of the VGA row in the low range at every corner
-but ss_cold, and it does not move with the range. Among the legs and tails
-alone the least is 70 mV (the first cell's A leg, ss_hot, code 0). pa1's and
-pa2's tails stay under 50 mV at ss_low_rc, where the bias's current rises as
-the poly falls.
+The first cell's tails and legs set the tails' column at every corner but
+ff_high_rc, at code 0 in the high range, where the legs double the first
+cell's current. With the bleed in place the high range no longer lowers pa1's
+tail, and its least now falls in the low range (code 166 at ss_hot, code 255
+at ss_low_rc). pa1's and pa2's tails stay under 50 mV at ss_low_rc, where
+the bias's current rises as the poly falls.
 
 The DCOC's range and the in-use offset, from front_offset (20 samples, tt,
-extracted VGA), now with the high range's code 0 among the codes:
+extracted VGA, CI run of 0fc6aa2), at codes 0, 58 and 255 in the low range
+and code 0 in the high range:
 
-=====================================  ==================  =========
-Figure                                 Worst of 20         Row
-=====================================  ==================  =========
-offset_inuse_mv                        0.80 mV (code 255)  2 mV max
-dcoc_range_left_ua                     128 uA (high, 0)    60 uA min
-swing_spread                           0.0138              0.0167 max
-=====================================  ==================  =========
+=====================================  =========================  =========
+Figure                                 Worst of 20                Row
+=====================================  =========================  =========
+offset_inuse_mv                        1.03 mV (sample 16, 255)   2 mV max
+dcoc_range_left_ua                     100 uA (sample 6, high 0)  60 uA min
+swing_spread                           0.0166                     0.0167 max
+=====================================  =========================  =========
 
-signoff/vga.toml passes (``signoff run signoff/vga.toml``): DRC and LVS of the
-drawn VGA with its range legs and switches, vga_dblinear at 40.4 dB or more
-at the four locked corners (extracted, low range), and the planted fault with
-the second cell's inputs crossed, caught by LVS.
+signoff/vga.toml passes (``signoff run signoff/vga.toml``, CI run of
+0fc6aa2): DRC and LVS of the drawn VGA with its range legs, their gate
+switches and the output bleed (44 devices and 9 ports), vga_dblinear at
+39.6 dB or more at the four locked corners (extracted, low range), and the
+planted fault with the second cell's inputs crossed, caught by LVS.

@@ -18,11 +18,14 @@ integrates the offset at pa2's output and steers a correction current into
 the VGA loads.
 
 A second, higher gain range serves weak lines at the corners where code 0
-falls short, which are those with low poly resistance. range_hi puts a leg of
-0.6 of its tail's width beside each of the VGA's four tails, so both halves
-of each Gilbert cell gain the same share and the gain law keeps its shape,
-and it switches most of pa1's degeneration out. The logic raises the range
-during training only, and holds it in service.
+falls short, which are those with low poly resistance. range_hi puts a leg
+beside each of the VGA's four tails, on a switched copy of the tail's gate
+voltage, as wide as the tail in the first cell and 0.6 of it in the second.
+Both halves of each Gilbert cell therefore gain the same share and the gain
+law keeps its shape. A pfet bleed carries the second cell's leg current to
+the VGA's outputs, which keeps their common mode where the low range puts
+it, and range_hi also switches most of pa1's degeneration out. The logic
+chooses the range during training, and a retrain in service can switch it.
 
 Both post-amplifiers carry a 2-bit shaping trim, which switches capacitance
 onto their outputs and across their degeneration. The logic sets the code
@@ -570,7 +573,7 @@ ends in the logic bench (Lane logic, Logic bench).
      - 4096 to 65535 - RANGE_WAIT words
      - the sum saturates at 65535, and the word count with it
    * - RANGE_WAIT
-     - 1025 words (five DCOC time constants at 97 kHz) to 65535 - AGC_LIMIT
+     - 1100 words (five DCOC time constants at 90.5 kHz) to 65535 - AGC_LIMIT
      - shorter lets the range's offset step steer the first decisions
    * - RANGE_MARGIN
      - 0 to 255 codes
@@ -729,15 +732,15 @@ Electrical characteristics
 --------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-c958b58 (``.ci/run``, whose ``make test`` runs the unit tests and
-``signoff run`` on ``signoff/lane.toml`` and ``signoff/vga.toml`` side by
-side), called the CI run below. The lane's configuration ended in
-SIGNOFF OPEN and the VGA's in SIGNOFF PASS. 35
-of the lane's 36 rows were met, the goal was
-met, and 3 of its three
-planted faults were caught. regulation_low is on the pending list and is not
-expected to be met (Known limits). The source column says what made each
-figure:
+0fc6aa2 (``.ci/run`` with an empty HOME, whose ``make test`` runs the unit
+tests and ``signoff run`` on ``signoff/lane.toml`` and ``signoff/vga.toml``
+side by side), called the CI run below. It ended with rc 0 and 552 unit tests
+passed. The lane's configuration ended in SIGNOFF OPEN and the VGA's in
+SIGNOFF PASS. 37 of the 38 items of the lane's spec check passed (the stretch
+and printed rows are not counted), the goal was met, and 3 of its three
+planted faults were caught. The one open item is regulation_low, which is on
+the pending list and is not expected to be met yet (Known limits). The source
+column says what made each figure:
 
 extracted VGA
    Transistor simulation in ngspice. The VGA with its NEG is the netlist
@@ -762,6 +765,11 @@ extracted layout
 
 The sign-off table of the run marks the transistor rows "met on the
 schematic", because every block but the VGA is a schematic.
+
+The CI run covers the four locked corners and the 20 mismatch samples at tt.
+It does not run the crossed corners (Crossed corners below), the block
+benches in ``bench/blocks`` other than pa_mute, the shaping probe or the
+antenna rules, and the VGA's own configuration simulates no mismatch.
 
 The transistor lane runs 180 bits of PRBS7 at each corner, at the AGC code,
 gain range, trims and shaping code that the logic found on the model there,
@@ -822,10 +830,10 @@ estimate below is not a measurement.
      - S at the code and range that the logic found on the model
        (mVppd)
      - 270 to 330
-     - 311
-     - 312
-     - 298
-     - 304
+     - 307
+     - 305
+     - 294
+     - 301
      - lane, extracted VGA
      - met,
        met
@@ -835,56 +843,65 @@ estimate below is not a measurement.
      - 270 at least
      - 243
      - 250
-     - 237
-     - 244
+     - 233
+     - 243
      - model with the RTL
      - missed, pending
    * - regulation_high
      - Largest S over the same 40 swings (mVppd)
      - 330 at most
-     - 312
-     - 314
-     - 302
-     - 308
+     - 307
+     - 309
+     - 295
+     - 310
      - model with the RTL
      - met
    * - dblinear
      - Gain within +-1.5 dB of a line over this span of code, low
        range (dB)
      - 26 at least
-     - 44.4
-     - 40.4
-     - 44.6
-     - 44.8
+     - 44.1
+     - 39.6
+     - 43.6
+     - 43.3
      - front_ac, extracted VGA
      - met
    * - dblinear_36
      - The same span, stretch row (dB)
      - 36 at least
-     - 44.4
-     - 40.4
-     - 44.6
-     - 44.8
+     - 44.1
+     - 39.6
+     - 43.6
+     - 43.3
      - front_ac, extracted VGA
-     - None
+     - met, stretch
    * - bandwidth
      - VGA and post-amplifiers, least -3 dB bandwidth over the codes,
        low range (GHz)
      - 1.2 at least
-     - 1.61
-     - 1.60
-     - 1.66
-     - 1.52
+     - 1.48
+     - 1.42
+     - 1.48
+     - 1.45
+     - front_ac, extracted VGA
+     - met
+   * - bandwidth_high_range
+     - The same in the high range (GHz)
+     - 1.2 at least
+     - 1.29
+     - 1.27
+     - 1.30
+     - 1.26
      - front_ac, extracted VGA
      - met
    * - window_margin
      - Least distance of the codes for 60 and 800 mVppd from the ends of
        the +-1.5 dB window of the range in use (dB)
      - 3 at least
-     - 4.05
-     - 3.92
-     - 4.92
-     - 4.26
+     - 5.86
+     - 6.64
+     - 6.56
+     - 6.76
      - model, from transistor gain runs
      - met
    * - neg_fit_span
@@ -895,34 +912,34 @@ estimate below is not a measurement.
      - 30.3
      - 32.0
      - model
-     - None
+     - printed
    * - eye
      - Worst-case eye at 60 mVppd with crosstalk, peak distortion
        (% of S)
      - 25 at least
-     - 27.6
-     - 25.1
-     - 26.4
      - 28.4
+     - 26.0
+     - 28.1
+     - 28.9
      - model
      - met
    * - agreement
      - Model against transistor eye height at the slicer input (%)
      - 20 at most
-     - 0.0584
-     - 0.794
-     - 0.339
-     - 0.150
+     - 0.562
+     - 0.764
+     - 0.962
+     - 0.233
      - lane, model against extracted VGA
      - met
    * - training
      - Training, worst of 40 line swings log-spaced from 60 to
        800 mVppd (word clocks)
      - 4096 at most
-     - 1348
-     - 1283
-     - 1283
-     - 1348
+     - 1264
+     - 1263
+     - 1327
+     - 1264
      - model with the RTL
      - met
    * - below_range_timeout
@@ -930,23 +947,23 @@ estimate below is not a measurement.
        regulates ends in agc_timeout (that swing in mVppd)
      - flag set
      - 1
-       (9.62)
+       (6.54)
      - 1
-       (8.40)
+       (5.59)
      - 1
-       (7.85)
+       (5.18)
      - 1
-       (10.6)
+       (6.68)
      - model with the RTL
      - met
    * - capture_setup
      - Least time from a slicer-stream transition to the clk500 edge that
        captures it (ps)
      - 150 at least
-     - 424
-     - 416
-     - 403
-     - 442
+     - 422
+     - 412
+     - 401
+     - 437
      - lane, extracted VGA
      - met
    * - capture_hold
@@ -981,10 +998,10 @@ estimate below is not a measurement.
    * - energy
      - Energy per bit, every supply of the transistor lane (pJ/bit)
      - 28 at most, tt
-     - 7.16
-     - (6.38)
-     - (5.07)
-     - (8.53)
+     - 7.21
+     - (6.42)
+     - (5.10)
+     - (8.60)
      - lane, extracted VGA
      - met
    * - startup_time
@@ -1008,13 +1025,25 @@ estimate below is not a measurement.
      - startup, schematic
      - met
    * - headroom
-     - Least Vds - Vdsat over every tail and mirror output, range in
-       either state, shaping codes 0 and 3 (mV)
+     - Least Vds - Vdsat over every tail and mirror output, at every code
+       from 0 to 255 with the range in either state and shaping codes 0
+       and 3 (mV)
      - 50 at least
      - 100
-     - 64.3
+     - 53.2
      - 57.0
      - 113
+     - headroom, extracted VGA
+     - met
+   * - vga_cm_range_shift
+     - Largest move of the VGA's output common mode from the low to the
+       high range at the same code, over every code and shaping codes 0
+       and 3 (mV)
+     - 30 at most
+     - 4.43
+     - 19.8
+     - 14.1
+     - 9.60
      - headroom, extracted VGA
      - met
    * - typical_plant
@@ -1058,6 +1087,14 @@ swings, log-spaced from 60 to 800 mVppd, and read S where each settled. The
 training row takes the slowest of the same 40 runs. The window margin is
 read in the range that the logic kept at each end of the sweep.
 
+The headroom row steps the whole lane through every code in one transient,
+in both range states and at shaping codes 0 and 3 (1028 points a corner),
+and checks the sweep against a plain .op at codes 0 and 255 in every state.
+The two agreed within 0.19 to 0.50 mV over the corners. The least margin
+sits at code 0 in the low range at ss_hot, in the VGA's level shifter (M4,
+whose gate drive is full at code 0). The per-device figures are on the Block
+interfaces page (Bias headroom).
+
 Gain range and regulation
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1086,84 +1123,93 @@ range comes in, what it adds and how far S strays over the input range.
      - 0
      - 0
      - model with the RTL
+   * - RANGE_MARGIN's 61 codes as the low range's gain at code 0 over
+       code 61 (range_margin_db, dB)
+     - 6.03
+     - 4.86
+     - 7.93
+     - 6.36
+     - model, from transistor gain runs
    * - Least line swing that trains, high range (input_floor_mvppd,
        mVppd)
-     - 19.2
-     - 16.8
-     - 15.7
-     - 21.2
+     - 13.1
+     - 11.2
+     - 10.4
+     - 13.4
      - model
    * - Range step at codes 0 and 255 (range_step_code0_db,
        range_step_code255_db, dB)
-     - 4.07, 2.79
-     - 4.45, 2.98
-     - 4.58, 3.65
-     - 3.61, 2.45
+     - 5.05, 3.45
+     - 5.54, 3.66
+     - 5.73, 4.56
+     - 4.69, 3.33
      - model, from transistor gain runs
    * - Gain at code 0, high range (gain_code0_hi_db, dB)
-     - 22.0
-     - 22.4
-     - 22.8
-     - 22.1
+     - 25.5
+     - 26.1
+     - 26.6
+     - 26.2
      - front_ac, extracted VGA
    * - dB-linear span, high range (dblinear_span_hi_db, dB)
-     - 44.1
-     - 40.7
-     - 44.5
-     - 46.5
+     - 43.9
+     - 40.2
+     - 44.3
+     - 45.6
      - front_ac, extracted VGA
-   * - Least bandwidth over the codes, high range (bw_min_hi_ghz, GHz)
-     - 1.37
-     - 1.38
-     - 1.42
-     - 1.28
+   * - Code of the least bandwidth, high range (bw_min_hi_code)
+     - 0
+     - 8
+     - 0
+     - 0
      - front_ac, extracted VGA
    * - DCOC lower corner, highest over the codes, high range
        (dcoc_corner_hi_khz, kHz)
-     - 129
-     - 114
-     - 96.3
-     - 165
+     - 119
+     - 106
+     - 90.5
+     - 149
      - front_ac, extracted VGA
    * - Least S and its line swing (regulated_min_mvppd,
        regulated_min_line_mvppd, mVppd)
-     - 243, 574
-     - 250, 749
-     - 237, 537
-     - 244, 800
+     - 243, 800
+     - 250, 537
+     - 233, 613
+     - 243, 749
      - model with the RTL
    * - Largest S and its line swing (regulated_max_mvppd,
        regulated_max_line_mvppd, mVppd)
-     - 312, 64.1
-     - 314, 83.6
-     - 302, 73.2
-     - 308, 78.3
+     - 307, 60.0
+     - 309, 68.5
+     - 295, 60.0
+     - 310, 68.5
      - model with the RTL
    * - Slowest swing of the training row (slowest_swing_mvppd, mVppd)
-     - 68.5
-     - 73.2
-     - 117
+     - 78.3
+     - 574
+     - 64.1
      - 78.3
      - model with the RTL
    * - Gain of one code at the 60 mVppd code (one_code_step_db, dB)
-     - 0.160
-     - 0.153
-     - 0.197
-     - 0.156
+     - 0.175
+     - 0.186
+     - 0.227
+     - 0.169
      - model
    * - Eye lost to one code of lower gain (one_code_eye_cost_pct,
        % of S)
-     - 0.0949
-     - 0.112
-     - 0.119
-     - 0.0853
+     - 0.103
+     - 0.136
+     - 0.135
+     - 0.0942
      - model
 
-The high range trains the lines that code 0 of the low range cannot bring to
-the flip point. high_range_cases counts the swings of the sweep that needed
-it, and input_floor_mvppd is the least line swing that code 0 of the high
-range still brings there. The below_range_timeout row trains at half of that
-swing.
+The logic takes the high range in training when the low range would settle
+within RANGE_MARGIN of code 0, or when code 0 of the low range cannot bring
+the line to the flip point (Integration notes, Gain range). high_range_cases
+counts the swings of the sweep that took it, none at the locked corners, and
+input_floor_mvppd is the least line swing that code 0 of the high range
+still brings to the flip point. The below_range_timeout row trains at half
+of that swing.
 
 Once settled, the loop dithers between the two codes around the flip point,
 because the decisions at adjacent codes are exact and a dead band would only
@@ -1224,49 +1270,49 @@ jitter is simulated.
      - 0
      - 3
    * - AGC code and gain range at 60 mVppd (agc_code, gain_range)
-     - 56, 0
-     - 70, 0
-     - 54, 0
-     - 50, 0
+     - 74, 0
+     - 88, 0
+     - 68, 0
+     - 74, 0
    * - V, I, X (mV)
-     - 213, 20.7,
-       89.6
-     - 215, 27.1,
-       88.8
-     - 207, 23.2,
-       87.6
-     - 207, 22.4,
-       84.4
+     - 211, 25.0,
+       82.9
+     - 210, 31.1,
+       79.7
+     - 207, 26.1,
+       80.4
+     - 206, 24.9,
+       80.3
    * - O, N (mV)
-     - 4, 11.9
-     - 4, 15.8
-     - 4, 11.7
+     - 4, 11.6
+     - 4, 15.4
+     - 4, 11.4
      - 4, 10.3
    * - S and V + I + X (mV)
-     - 312, 323
-     - 315, 331
-     - 303, 317
-     - 303, 314
+     - 308, 319
+     - 309, 321
+     - 301, 313
+     - 300, 311
    * - Eye (mV)
-     - 86.3
-     - 79.2
-     - 80.1
-     - 85.9
+     - 87.7
+     - 80.2
+     - 84.7
+     - 86.6
    * - eye_pct (% of S)
-     - 27.6
-     - 25.1
-     - 26.4
      - 28.4
+     - 26.0
+     - 28.1
+     - 28.9
    * - eye_14sigma_pct (% of S)
-     - 23.8
-     - 20.1
-     - 22.6
-     - 25.0
+     - 24.7
+     - 21.0
+     - 24.3
+     - 25.4
    * - Front-end noise at the slicer input (mV rms)
-     - 1.71
-     - 2.25
-     - 1.67
-     - 1.47
+     - 1.66
+     - 2.20
+     - 1.62
+     - 1.48
    * - Slicer T_int (ps), gm (mS)
      - 26.4, 0.816
      - 38.0, 0.611
@@ -1278,25 +1324,28 @@ jitter is simulated.
      - 0.768
      - 0.832
    * - Decision margin, decision_mv (mV)
-     - 64.8
-     - 57.9
+     - 66.1
      - 58.9
-     - 64.3
-   * - BER estimate (ber_estimate)
-     - 0
-     - 0
-     - 0
-     - 0
+     - 63.5
+     - 65.1
+   * - BER estimate, as its log10 (ber_estimate_log10)
+     - -98.1
+     - -54.4
+     - -94.9
+     - -112.8
    * - Eye width with 2 ps rms random jitter assumed (ps)
-     - 258
-     - 239
-     - 251
-     - 266
+     - 263
+     - 242
+     - 255
+     - 269
    * - Lane's lower corner, coupling capacitors and DCOC (kHz)
-     - 185
-     - 173
-     - 163
-     - 213
+     - 183
+     - 171
+     - 162
+     - 208
+
+The BER estimate is printed as its log10 because the Gaussian tail gives
+figures far below anything that a run could check (8.7e-99 at tt).
 
 Mismatch
 ~~~~~~~~
@@ -1337,36 +1386,44 @@ Mismatch
      - pa_mute, schematic
    * - front_offset
      - \|Offset\| at the slicer input with the DCOC settled, worst of codes 0,
-       255 and the lane's code in the low range and code 0 in the high range
-       (mV)
+       58 and 255 in the low range and code 0 in the high range (mV)
      - 2 at most
-     - 0.619
-       (tt sample 9)
-     - 0.0458 to
-       0.619
+     - 1.03
+       (tt sample 16)
+     - 0.0365 to
+       1.03
      - front_offset, extracted VGA
    * - dcoc_range
      - Further VGA offset current that the DCOC takes before the slicer
        offset reaches 20 mV, least of the four codes (uA)
      - 60 at least
-     - 176
-       (tt sample 3)
-     - 176 to
+     - 100
+       (tt sample 6)
+     - 100 to
        300
      - front_offset, extracted VGA
    * - swing_spread
      - Spread of the swing at which pd_high flips for a steady input at
        pa2's output (sigma/mean)
      - 0.0167 at most
-     - 0.0145
+     - 0.0166
      - one figure
      - front_offset, extracted VGA
 
+For the printed offset_untrimmed row the sign-off table names tt sample 1
+(4.18 mV). The column above gives the largest of the 20.
+
 The integrating DCOC leaves only its own offset at the slicer input, which
 is why the front_offset row can hold 2 mV. The model's O is twice that limit,
-not the measured worst sample. The high range raises the VGA's offset current
-about 1.45 times, and the DCOC's output tail is 300 uA so that its range
-covers that code as well.
+not the measured worst sample. Sample 16's worst offset is at code 255, and
+sample 6's least DCOC range is at code 0 of the high range, whose legs raise
+the VGA's offset current. The DCOC's output tail is 300 uA so that its range
+covers that code as well. front_offset takes code 58 as the lane's code,
+while the logic now finds 68 to 88 at 60 mVppd (Other figures). swing_spread
+sits close to its limit because
+the new VGA devices changed the fixed-seed draws of pkdet and pdcomp, whose
+mismatch alone sets it (Design notes, Range legs, output bleed and the step
+at ss_low_rc).
 
 Drawn VGA
 ~~~~~~~~~
@@ -1381,9 +1438,9 @@ Drawn VGA
      - Source
    * - vga_dblinear, span of the gain within +-1.5 dB of a line against the
        idac's code, low range (dB)
-     - 44.5 (tt), 40.4
-       (ss_hot), 44.6 (ss_cold),
-       44.8 (ff_cold)
+     - 44.1 (tt), 39.6
+       (ss_hot), 43.6 (ss_cold),
+       43.3 (ff_cold)
      - 26 at least, met
      - vga_ac, extracted layout
    * - DRC, the PDK's KLayout deck and Magic's full rules
@@ -1391,15 +1448,15 @@ Drawn VGA
      - none
      - layout. Antenna rules are not run
    * - LVS against ``spice/vga.spice`` (Netgen)
-     - 29 devices and 9 ports, match
+     - 44 devices and 9 ports, match
      - match
      - Magic's extraction
    * - Size
-     - 72.89 x 23.25 um, 1695 um2
+     - 86.99 x 25.25 um, 2196 um2
      -
      - layout
    * - Extracted wiring capacitance
-     - 227 fF, no resistors
+     - 331 fF, no resistors
      -
      - Magic's extraction
    * - Planted slip, the second cell's inputs crossed
@@ -1407,8 +1464,12 @@ Drawn VGA
      - caught
      - layout
 
-The drawn VGA holds the range legs beside the tails and their two source
-switches, so range_hi is its seventh port.
+The drawn VGA holds the range legs beside the tails, the switches and
+inverters that set their gates, and the output bleed with its replica, so
+range_hi is its seventh port. The legs, the bleed and the 24 um pairs took
+the block from 1695 to 2196 um2 and its wiring from 227 to 331 fF, most of
+the new wiring on the bleed's drains (Design notes, Range legs, output bleed
+and the step at ss_low_rc).
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -1422,13 +1483,13 @@ Planted faults
      - Figure under the fault
    * - logic_cal_swapped_slicers
      - logic_failures
-     - caught by spec:logic_failures: 13 cases (at most 0) at tt
+     - caught by spec:logic_failures: 1 case (at most 0) at tt
    * - slicer_trim_bit4_swapped
      - offset_trimmed
      - caught by spec:offset_trimmed: 23.0291 mV (at most 10) at tt sample 7; 20 values from 0.4184 to 23.029, 16 outside
    * - idac_output_resistor_halved
      - training
-     - caught by spec:training: 16384 word clocks (at most 4096) at tt; 4 values from 1443 to 16384, 3 outside
+     - caught by spec:training: 16384 word clocks (at most 4096) at tt; 4 values from 16384 to 16384, 4 outside
 
 Other figures
 ~~~~~~~~~~~~~
@@ -1444,44 +1505,44 @@ Other figures
      - ff_cold
      - Bench, source
    * - AGC code (trims A, B) that the logic found at 60 mVppd
-     - 56
-       (34, 33)
-     - 70
+     - 74
+       (34, 34)
+     - 88
        (33, 33)
-     - 54
+     - 68
        (35, 34)
-     - 50
+     - 74
        (33, 34)
      - lane, model with the RTL
    * - Codes for 60 and 800 mVppd
-     - 56, 158
-     - 70, 166
-     - 54, 124
-     - 50, 170
+     - 74, 164
+     - 88, 174
+     - 68, 128
+     - 74, 176
      - model with the RTL
    * - Eye height at the slicer input (mV)
-     - 165
-     - 163
-     - 157
-     - 157
+     - 158
+     - 153
+     - 152
+     - 152
      - lane, extracted VGA
    * - Model's eye height for the same stimulus (mV)
-     - 166
-     - 164
-     - 158
-     - 157
+     - 159
+     - 154
+     - 154
+     - 152
      - lane, model
    * - Supply current of the transistor lane (mA)
-     - 7.96
-     - 7.46
-     - 5.93
-     - 9.03
+     - 8.01
+     - 7.51
+     - 5.96
+     - 9.10
      - lane, extracted VGA
    * - Gain at codes 0 and 255 at 100 MHz, low range (dB)
-     - 17.9, -26.2
-     - 18.0, -23.4
-     - 18.2, -32.2
-     - 18.5, -26.1
+     - 20.5, -22.9
+     - 20.6, -20.0
+     - 20.9, -28.9
+     - 21.5, -22.1
      - front_ac, extracted VGA
    * - Code of the least bandwidth, low range
      - 4
@@ -1489,36 +1550,56 @@ Other figures
      - 8
      - 0
      - front_ac, extracted VGA
+   * - Least headroom at codes 0 and 255 (headroom_code0_mv,
+       headroom_code255_mv, mV)
+     - 100, 100
+     - 53.2, 83.0
+     - 57.0, 57.0
+     - 113, 113
+     - headroom, extracted VGA
+   * - Code of the least headroom (headroom_min_code)
+     - 191
+     - 0
+     - 95
+     - 193
+     - headroom, extracted VGA
+   * - Move of the VGA's output common mode into the high range, signed,
+       with its code and shaping code (vga_cm_shift_signed_mv, mV)
+     - +4.43 (104, 0)
+     - +19.8 (144, 0)
+     - -14.1 (255, 3)
+     - -9.60 (255, 0)
+     - headroom, extracted VGA
    * - Detector flip point with the lane's stimulus (mVppd)
-     - 307
-     - 310
-     - 295
+     - 305
+     - 305
+     - 291
      - 304
      - model bench, extracted VGA
    * - Detector attack time constant (detector_attack_ns, ns)
-     - 101
-     - 120
-     - 92.1
-     - 85.6
+     - 85.2
+     - 103
+     - 81.0
+     - 59.0
      - model bench, extracted VGA
    * - Detector droop (detector_droop_mvppd_per_ns, mVppd/ns)
-     - 2.78
      - 3.02
-     - 2.28
-     - 2.27
+     - 3.18
+     - 2.49
+     - 2.54
      - model bench, extracted VGA
    * - DCOC loop gain (dcoc_loop_gain)
-     - 547
-     - 553
-     - 271
-     - 589
+     - 527
+     - 541
+     - 265
+     - 554
      - model
    * - DCOC closed-loop lower corner, highest over the codes, low range
        (kHz)
-     - 132
-     - 118
-     - 97.3
-     - 171
+     - 128
+     - 116
+     - 95.8
+     - 163
      - front_ac, extracted VGA
    * - NEG through both cells, predicted span (neg_gain_span_db, dB)
      - 45.8
@@ -1527,17 +1608,28 @@ Other figures
      - 44.3
      - model
    * - Measured gain table's span (gain_table_span_db, dB)
-     - 44.4
-     - 39.6
-     - 43.6
-     - 44.6
+     - 43.0
+     - 39.2
+     - 43.3
+     - 43.0
      - model, from transistor gain runs
    * - Shape error between the two (neg_gain_error_db, dB)
-     - 0.633
-     - 0.925
-     - 0.897
-     - 0.621
+     - 1.00
+     - 1.26
+     - 1.21
+     - 1.04
      - model
+   * - CPU seconds of the model, lane, headroom and front_ac benches
+       (model_cpu_s, lane_bench_cpu_s, bench_cpu_s, deck_cpu_s)
+     - 229, 291,
+       223, 105
+     - 203, 266,
+       226, 93.3
+     - 237, 274,
+       237, 281
+     - 247, 312,
+       253, 162
+     - each bench
 
 The DCOC's loop gain is its suppression at DC, read from the pads with no
 coupling capacitors at the model's reference code. The architecture asks for
@@ -1558,6 +1650,11 @@ moves a little with the tails and tilts the post-amplifiers' gain
 (``sabagc/negfit.py``). The measured table is read every eighth code, so its
 span differs a little from front_ac's dblinear row.
 
+Each bench counts the CPU time of its own Python and of every ngspice and
+Icarus child, and front_ac's figure is its deck's. The CI run ran both
+configurations and the unit tests side by side on a shared 8-core machine,
+where a run takes up to two fifths longer than on a quiet one, so these
+figures compare only within one run. The logic bench took 104 CPU seconds.
 
 Routed logic
 ~~~~~~~~~~~~
@@ -1579,7 +1676,9 @@ figure that the logic_power row and the energy goal read.
 power_default_mw is the flow's own figure at OpenSTA's default activity of
 one toggle in ten cycles at every input, printed beside it. The simulation
 sees no glitches, so the in-service figure leaves out the glitch power of the
-gates (Lane logic, Power).
+gates (Lane logic, Power). In the CI run the activity came from 8030 cycles
+(32.1 us) of the routed netlist, and 3 of 15939 pins had no annotated
+activity.
 
 .. list-table:: Routed logic, CI run, flow bench
    :header-rows: 1
@@ -1593,22 +1692,22 @@ gates (Lane logic, Power).
    * - setup_slack_slow
      - Setup slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - 0.0275
+     - 0.0412
      - met
    * - hold_slack_slow
      - Hold slack, ss 1.60 V 100 C (ns)
      - 0 at least
-     - 0.270
+     - 0.596
      - met
    * - setup_slack_fast
      - Setup slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - 0.941
+     - 0.923
      - met
    * - hold_slack_fast
      - Hold slack, ff 1.95 V -40 C (ns)
      - 0 at least
-     - 0.0991
+     - 0.145
      - met
    * - route_violations
      - Detailed-route DRC and antenna violations
@@ -1618,23 +1717,23 @@ gates (Lane logic, Power).
    * - logic_power
      - Power at tt 1.80 V 25 C with the activity in service (power_mw, mW)
      - printed
-     - 16.0
+     - 17.6
      - estimate
    * -
      - The same at the flow's default activity (power_default_mw, mW)
      - printed
-     - 19.9
+     - 22.8
      - estimate
    * - energy_with_logic_pj_per_bit
      - The lane's energy at tt plus power_mw over 2 Gb/s (pJ/bit)
      - 28 at most
-     - 15.2
+     - 16.0
      - met
 
-At the typical corner the setup slack is 0.889 ns
-and the hold slack 0.150 ns (the flow's corner
-report in the CI run). The logic is not in the transistor lane, so its power
-is added to the lane's energy only in the goal above.
+At the typical corner the setup slack is 0.860 ns and the hold slack
+0.263 ns (the flow's corner report in the CI run). The logic is not in the
+transistor lane, so its power is added to the lane's energy only in the goal
+above.
 
 
 Crossed corners
@@ -1643,11 +1742,10 @@ Crossed corners
 ``make crossings`` runs each bench once, outside CI, at the crossings that
 the specification's ranges allow beyond the locked corners, with the VGA
 extracted and no mismatch samples (Crossed corners page). Its figures are
-reported, not judged. The table comes from the last run of its lane and
-model benches, made on the circuit with the gain range and before the CI
-run. The crossings page itself still shows an earlier run.
+reported, not judged. The table comes from its run on commit 0fc6aa2, the
+same circuit and logic as the CI run.
 
-.. list-table:: Crossed corners, last ``make crossings`` run
+.. list-table:: Crossed corners, make crossings on 0fc6aa2
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -1657,9 +1755,9 @@ run. The crossings page itself still shows an earlier run.
      - ff_high_rc
      - Bench, source
    * - Gain range and AGC code at 60 mVppd
-     - low, 44
-     - high, 30
-     - low, 114
+     - high, 86
+     - high, 54
+     - low, 140
      - lane, model with the RTL
    * - PRBS7 errors in 180 bits
      - 0
@@ -1667,57 +1765,98 @@ run. The crossings page itself still shows an earlier run.
      - 0
      - lane, extracted VGA
    * - S at that code (mVppd)
-     - 296.9
-     - 282.9
-     - 303.9
+     - 273.9
+     - 281.8
+     - 303.7
      - lane, extracted VGA
    * - Worst-case eye (% of S)
-     - 27.0
-     - 15.6
-     - 20.8
+     - 17.9
+     - 16.4
+     - 24.1
      - model
    * - Window margin in the range in use (dB)
-     - 0.43
-     - -0.26
-     - 1.76
+     - 7.59
+     - 3.65
+     - -0.90
      - model, from transistor gain runs
-   * - Range step at code 0 (dB)
-     - 4.37
-     - 4.35
-     - 3.91
+   * - RANGE_MARGIN's 61 codes in dB of the low range (range_margin_db)
+     - 4.91
+     - 6.97
+     - 4.99
+     - model, from transistor gain runs
+   * - Range step at codes 0 and 255 (dB)
+     - 5.34, 3.57
+     - 5.54, 3.10
+     - 5.05, 4.54
      - model, from transistor gain runs
    * - Training, worst of the 40 swings (word clocks)
-     - 1411
-     - 3238
-     - 1508
+     - 2798
+     - 3154
+     - 1456
+     - model with the RTL
+   * - Swings of the 40 that trained in the high range
+     - 3
+     - 12
+     - 0
      - model with the RTL
    * - Least line swing that trains, high range (mVppd)
-     - 25.8
-     - 43.5
-     - 8.7
+     - 20.0
+     - 28.3
+     - 5.69
      - model
    * - Least S over the 40 swings (mVppd)
-     - 231.5
-     - 233.3
-     - 245.4
+     - 236.6
+     - 235.2
+     - 249.1
      - model with the RTL
+   * - Gain at code 0, low and high range (dB)
+     - 16.2, 21.6
+     - 14.2, 19.8
+     - 26.5, 31.6
+     - front_ac, extracted VGA
+   * - dB-linear span, low and high range (dB)
+     - 40.6, 41.5
+     - 37.5, 37.1
+     - 29.9, 32.6
+     - front_ac, extracted VGA
+   * - Least bandwidth, low and high range (GHz)
+     - 1.48, 1.31
+     - 1.35, 1.19
+     - 1.74, 1.51
+     - front_ac, extracted VGA
+   * - Least headroom over every code and state (mV)
+     - 41.1
+     - -1.77
+     - 120
+     - headroom, extracted VGA
+   * - Largest move of the VGA's output common mode into the high
+       range (mV)
+     - 19.2
+     - 13.5
+     - 12.5
+     - headroom, extracted VGA
 
 At ss transistors with low passives (ss_low_rc, 1.71 V, 105 C) the low
-range's code 0 cannot bring 60 mVppd to the flip point, because the VGA's
-A tail at code 0 comes from M4 at full gate drive and the cells' gain follows
-their load resistors (Design notes, Crossed corners). The logic raised the
-range and settled at code 30 of the high range, and the lane carried 180
-bits with no errors there. Before the range the lane never reached ready at
-this crossing. The step of 4.35 dB is still short of the 6.7 dB that 3 dB of
-window margin needs, so the 60 mVppd code sits just outside the window's
-first code and the eye is far below the locked corners'. That crossing
-stays on the pending list (lane_range_step_ss_low_rc).
+range's code 0 gives only 14.2 dB, because the VGA's A tail at code 0 comes
+from M4 at full gate drive and the cells' gain follows their load resistors
+(Design notes, Crossed corners). The high range's code 0 now gives 19.8 dB
+there, 8.2 dB over the 11.6 dB of the low range's code 0 before the wider
+pairs (front_ac on f86bfb5), against the 6.7 dB that 3 dB of window margin
+needs. The range margin takes 60 mVppd into the high range at code 54, where
+the window margin is 3.65 dB and the lane carried 180 bits with no errors.
+The high range's eye there is only 16.4 % of S, because pa1's bypass takes
+away part of its peaking (56 mV of ISI against 24 mV at ff_high_rc), and its
+least bandwidth is 1.19 GHz. At ff_hot the range margin also takes 60 mVppd
+into the high range, with an eye of 17.9 %.
 
-At ff_high_rc the low range's dB-linear span is 32.1 dB, which meets the
-26 dB row but misses the 36 dB stretch, and the high range's is 36.2 dB
-(front_ac, extracted VGA, Block interfaces, Gain range). The least S over
-the 40 swings misses 270 mVppd at every crossing, as it does at the locked
-corners.
+At ff_high_rc the 800 mVppd code (236) lies 0.90 dB beyond the end of the
+dB-linear window, whose span of 29.9 dB meets the 26 dB row but misses the
+36 dB stretch, and the eye is 24.1 %. The headroom sweep finds vcmref's
+xmmirror at 41.1 mV at every code at ff_hot, and at ss_low_rc pa1's tail
+1.8 mV under Vdsat at code 255 with five more devices under 50 mV (Block
+interfaces, Bias headroom). The least S over the 40 swings misses 270 mVppd
+at every crossing, as it does at the locked corners. Each of these is on the
+pending list.
 
 
 Changes from the published design
@@ -1762,9 +1901,13 @@ where the table says "not given" the change is a sizing of our own.
        the code at 255
    * - First Gilbert cell's input pairs
      - Not given, 1.2 V supply
-     - Low-threshold NMOS (nfet_01v8_lvt, 16/0.15 um), second cell standard
-     - The input common mode is 1.2 V, and LVT pairs leave the tail 0.44 V
-       against a vdsat of 0.23 V at code 0 (spice/vga.spice, schematic, tt)
+     - Low-threshold NMOS (nfet_01v8_lvt, 24/0.15 um), second cell standard
+       at the same size
+     - The input common mode is 1.2 V, and LVT pairs leave the first cell's
+       tail 184 mV over Vdsat at code 0 at tt and 69 mV at ss_hot in the high
+       range (headroom, extracted VGA, CI run). At 16 um the pairs ran so
+       deep in velocity saturation that more current gained little (Design
+       notes, Range legs, output bleed and the step at ss_low_rc)
    * - NEG control device M2
      - Not given
      - LVT, W = 1.25 um, L = 0.5 um
@@ -1791,8 +1934,8 @@ where the table says "not given" the change is a sizing of our own.
        predicting 28.1 to
        32.0 dB for the NEG alone, and
        40.8 to 45.8
-       dB through both cells against 39.6 to
-       44.6 dB measured (model, CI run). The
+       dB through both cells against 39.2 to
+       43.3 dB measured (model, CI run). The
        coefficients in Table II's own form are on the Block interfaces page
        (NEG refit in the published form)
      - The published coefficients belong to other devices. The refit shows
@@ -1846,8 +1989,8 @@ where the table says "not given" the change is a sizing of our own.
        still regulate must not be reported lost
    * - Bandwidth
      - About 7 GHz, constant over the gain (Section V)
-     - 1.52 GHz least in the low range and
-       1.28 GHz in the high range (front_ac,
+     - 1.42 GHz least in the low range and
+       1.26 GHz in the high range (front_ac,
        extracted VGA, CI run)
      - The specification asks for 1.2 GHz at every code. Beyond that,
        bandwidth trades crosstalk against ISI, because the far-end crosstalk
@@ -1857,14 +2000,14 @@ where the table says "not given" the change is a sizing of our own.
      - Low-pass filter and Gm, lower cut-off below 150 kHz (Section IV-B)
      - Clamped two-stage Miller integrator on 5 Mohm input resistors, whose
        limiter bounds the drive of a Gm pair (300 uA tail) into the VGA
-       loads. Loop gain 547 at tt (model),
-       closed-loop lower corner 97.3 to
-       171 kHz (front_ac, extracted VGA,
+       loads. Loop gain 527 at tt (model),
+       closed-loop lower corner 90.5 to
+       163 kHz over both ranges (front_ac, extracted VGA,
        CI run). Held while pa_mute is set, and its precharge switches short
        the integrators while rst_n is low
      - A proportional loop reached a loop gain of only 18 to 21 and left up
        to 7.83 mV at the slicer input. The integrator leaves only its own
-       offset (0.619 mV worst in 20
+       offset (1.03 mV worst in 20
        samples, CI run), so the front_offset row
        holds 2 mV and the eye's O is 4 mV. The limiter keeps the integrator
        from winding up beyond what the pair can use (Design notes,
@@ -1952,28 +2095,28 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
      - positive (e^x), parasitic BJT, 3 MOSFETs, 2 BJTs, 2 resistors
      - none, gain linear in I_CTRL (Section II, equation 1)
    * - Gain range
-     - 22.0 dB (high range, code 0) down to
-       -26.2 dB (low range, code 255) at tt. Code 0
-       gives 17.9 to
-       18.5 dB in the low range over the locked
+     - 25.5 dB (high range, code 0) down to
+       -22.9 dB (low range, code 255) at tt. Code 0
+       gives 20.5 to
+       21.5 dB in the low range over the locked
        corners (front_ac, extracted VGA)
      - 57 dB (-26 to 31)
      - 40 dB (-15 to 25)
      - 58 dB (-37 to 21)
      - 1 to 50 V/V
    * - dB-linear range / tolerance
-     - 40.4 to
-       44.8 dB / +-1.5 dB (front_ac,
-       extracted VGA). VGA alone 40.4 to
-       44.8 dB (vga_ac, extracted layout)
+     - 39.6 to
+       44.1 dB / +-1.5 dB (front_ac,
+       extracted VGA). VGA alone 39.6 to
+       44.1 dB (vga_ac, extracted layout)
      - 40 dB / +-1 dB
      - 40 dB / +-1 dB
      - 45 dB / +-1 dB
      - not dB-linear
    * - Bandwidth
-     - 1.52 to 1.66 GHz
-       least over the codes, lower corner 97.3
-       to 171 kHz (front_ac, extracted
+     - 1.42 to 1.48 GHz
+       least over the codes, lower corner 95.8
+       to 163 kHz (front_ac, extracted
        VGA)
      - 0.0001 to 7.0 GHz
      - 0.0001 to 5.0 GHz
@@ -2000,24 +2143,24 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
      - below 25 ps
      -
    * - Power
-     - 7.96 mA from 1.8 V at tt
-       (7.16 pJ/bit at 2 Gb/s, lane, extracted VGA),
-       and 16.0 mW for the routed logic in service (flow
+     - 8.01 mA from 1.8 V at tt
+       (7.21 pJ/bit at 2 Gb/s, lane, extracted VGA),
+       and 17.6 mW for the routed logic in service (flow
        estimate)
      - 28 mW
      - 50 mW
      - 54 mW
      - not given
    * - Energy per bit
-     - 7.16 pJ/bit at tt (lane, extracted VGA),
-       15.2 pJ/bit with the logic
+     - 7.21 pJ/bit at tt (lane, extracted VGA),
+       16.0 pJ/bit with the logic
      - 2.8 pJ/bit
      - 5.0 pJ/bit
      - 5.4 pJ/bit
      -
    * - Area
-     - 1695 um2, VGA with NEG and range legs (extracted layout,
-       signoff/vga.toml)
+     - 2196 um2, VGA with NEG, range legs and output bleed (extracted
+       layout, signoff/vga.toml)
      - 0.045 mm2
      - 0.4 mm2
      - 1.32 mm2
@@ -2033,12 +2176,13 @@ VGA with its NEG alone, the published one the whole AGC amplifier.
 Plots
 -----
 
-The eye, margin and training plots come from the CI run at tt.
+The eye, margin and training plots come from the CI run at tt, copied from
+its run folders.
 
 .. figure:: plots/eye_tt.png
 
    Slicer input at 60 mVppd with both aggressors at tt, AGC code
-   56 and shaping code 1, two UI folded on each sampling delay, the transistor lane
+   74 in the low range and shaping code 1, two UI folded on each sampling delay, the transistor lane
    with the VGA extracted (blue) over the model (orange), from the lane
    bench.
 
@@ -2062,11 +2206,13 @@ The eye, margin and training plots come from the CI run at tt.
 
 .. figure:: plots/vga_layout.png
 
-   The drawn VGA with its NEG (72.89 x 23.25 um), the layout itself from
+   The drawn VGA with its NEG (86.99 x 25.25 um), the layout itself from
    ``make layout-plot``, with the NEG and level shifter between the loads at
-   the top, the first Gilbert cell left and the second right, and the tail
-   mirrors below with the range legs and their switches at the ends of the
-   row.
+   the top and the output bleed right of the second cell's loads, the first
+   Gilbert cell left and the second right, and the tail row below. From each
+   edge in, the row holds the range inverter, the island of leg gate
+   switches, the bleed's replica (on the second cell's side), the range legs
+   and the tails.
 
 
 Integration notes
@@ -2132,9 +2278,9 @@ A word clock is two clk250 cycles, 8 ns.
    * - TRAIN
      - low
      - Until agc_settled. The worst of 40 swings from 60 to 800 mVppd is
-       1295 to 1360 words over the locked corners (model bench at each
-       corner, commit 9a23c31). A range change adds RANGE_WAIT and a second
-       search. A retrain from READY runs this step again
+       1263 to 1327 words over the locked corners (training row, CI run).
+       A range change adds RANGE_WAIT and a second search. A retrain from
+       READY runs this step again
      - AGC_LIMIT + RANGE_WAIT, 9728 words
      - agc_timeout, and los when the code is at an end
    * - READY
@@ -2164,7 +2310,7 @@ the sequence at 60 mVppd and tt.
 
 The first decision after mute waits four blanking times (64 words, 512 ns,
 by default). The detector's hold node is discharged during the calibration
-and attacks with a time constant of about 100 ns (detector_attack_ns under
+and attacks with a time constant of 59 to 103 ns (detector_attack_ns under
 Other figures). Without the wait a swing above the flip point could read low
 in the first window, and the coarse search ran the wrong way before it
 turned. The wait scales with the blanking in use.
@@ -2174,53 +2320,62 @@ Gain range
 
 gain_range is low after reset and after every restart. In the first
 training the logic raises it in two cases. When the coarse search first
-reverses in the low range with the code below RANGE_MARGIN (48 codes by
+reverses in the low range with the code below RANGE_MARGIN (61 codes by
 default), the low range would settle within the margin of code 0. When the
 loop asks for more gain with agc_code already at 0, the low range cannot
 reach the line at all. Either way the loop is then held at the start code
 for RANGE_WAIT words (1536 words, 12.3 us, by default) while the DCOC takes
 out the step that the range puts in the front-end offset, and the coarse
 search starts again, with the same wait before its first decision. The
-DCOC's closed-loop corner, the highest over the codes, is 97 to 171 kHz
-over the corners in both ranges (front_ac, extracted VGA, Block interfaces,
-Gain range), and five time constants at 97 kHz take 8.2 us.
+DCOC's closed-loop corner, the highest over the codes, is 90.5 to 163 kHz
+over the locked corners and the crossings in both ranges (front_ac,
+extracted VGA, CI run and ``make crossings`` on 0fc6aa2), and five time
+constants at 90.5 kHz take 8.8 us.
 
 With the default grid from code 128 (steps of 8 codes) the range rises for
-a line whose low range would settle below code 48. In dB of the low range's
-gain at 100 MHz the default margin is:
+a line whose low range would settle below code 64, because the search
+reverses at code 56 for any flip point between codes 56 and 64. In dB of
+the low range's gain at 100 MHz the default margin is:
 
-.. list-table:: RANGE_MARGIN of 48 codes in dB (range_margin_db, model bench, commit 9a23c31, extracted VGA)
+.. list-table:: RANGE_MARGIN of 61 codes in dB (range_margin_db, model bench, CI run and make crossings on 0fc6aa2, extracted VGA)
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
      - ss_low_rc
-   * - Gain at code 0 over code 48, low range (dB)
-     - 4.51
-     - 3.51
-     - 5.80
-     - 5.11
-     - 5.08
+     - ff_high_rc
+   * - Gain at code 0 over code 61, low range (dB)
+     - 6.03
+     - 4.86
+     - 7.93
+     - 6.36
+     - 4.91
+     - 6.97
+     - 4.99
    * - 60 mVppd code and range
-     - 56, low
-     - 70, low
-     - 54, low
-     - 50, low
-     - 30, high
+     - 74, low
+     - 88, low
+     - 68, low
+     - 74, low
+     - 86, high
+     - 54, high
+     - 140, low
 
-The margin is 3.5 to 5.8 dB over the locked corners. A margin of 6 dB (code 58)
-was tried first and is not the default, because it sent the specification's
-60 mVppd into the high range at tt, ss_cold and ff_cold, where the model's
-eye at tt fell to 16.3 % of S (Known limits).
+The margin is 6.0 dB at tt and 4.9 to 7.9 dB over the locked corners. At
+every locked corner 60 mVppd trains in the low range, ss_cold's code 68
+being the nearest to the margin. At the crossings ff_hot and ss_low_rc the
+margin takes 60 mVppd into the high range, whose eye is much worse (Known
+limits).
 
 The range rises at most once in a training. A swing below what code 0 of the
 high range brings to the flip point still rails at code 0 and ends in
-agc_timeout, with gain_range set and los raised. The high range adds about
-4 to 5 dB at code 0 over the locked corners and less toward code 255. The
+agc_timeout, with gain_range set and los raised. The high range adds 4.7 to
+5.7 dB at code 0 over the locked corners and 3.3 to 4.6 dB at code 255. The
 model's figures for each corner are under Gain range and regulation.
 
 Retrain and loss of signal
@@ -2265,20 +2420,21 @@ los falls as soon as the code leaves the end. los is a port and SERVICE[0].
 For the module, los means that the optical input is lost or lies far outside
 60 to 800 mVppd. The host should treat the lane's data as invalid while los
 is set. A good line never raises los. A line that fades or steps across the
-range boundary costs one retrain, during which ready is low for about 2300
-to 3000 words (18 to 24 us), and comes back without a restart. Once light
+range boundary costs one retrain, during which ready is low for about 2600
+words (21 us), and comes back without a restart. Once light
 is back after a loss in FAULT, a restart (CONTROL[0]) trains the lane again
 from the bias wait, range and calibration included.
 
-Some cases from the logic bench (RTL on the behavioural plants, commit
-9a23c31). A line trained at code 58 of the low range and faded by 8.1 dB
-retrained in the high range and was ready again 2313 words later with no
-error and no los. On the ss_low_rc plant, whose low range reaches only 69.7
-mVppd, a step from 800 to 60 mVppd retrained the same way and settled again
-4979 words after the step. A loss from 300 mVppd to crosstalk alone retrained
-2438 words after the drop, raised los 5515 words after it and stopped in
-FAULT with los held. A loss during the first training raised los a word
-after agc_timeout.
+Some cases from the logic bench (RTL on the behavioural plants, CI run). A
+line trained at code 72 of the low range and faded from 57.3 to 17.5 mVppd
+retrained in the high range and was ready again 2637 words later with no
+error and no los. On the ss_low_rc plant a fade from 150.4 to 39.0 mVppd did
+the same in 2637 words, and a step from 800 to 60 mVppd settled again 1658
+words after the step without a retrain, because the low range now reaches
+60 mVppd there. A loss from 300 mVppd to crosstalk alone retrained 2534
+words after the drop, raised los 5611 words after it and stopped in FAULT
+with los held. A loss during the first training raised los with
+agc_timeout.
 
 Overrides
 ~~~~~~~~~
@@ -2345,30 +2501,34 @@ Known limits
 ~~~~~~~~~~~~
 
 - The regulated swing falls as the line swing rises, and regulation_low is
-  not met (Gain range and regulation). The detector's hold follows about the
-  median of each cycle's peak, and the crosstalk spreads those peaks at weak
-  lines but hardly at strong ones. pkdet's weak-inversion followers set that
-  spread whatever their sizing, and a detector that picks the largest peak
-  is not built yet (Design notes, Peak detector, Regulated swing falls with
-  the line swing).
-- At ss transistors with low passives (ss_low_rc, 105 C, 1.71 V) the lane
-  trains in the high range and carried data in the last ``make crossings``
-  run, but the range step there is 4.35 dB at code 0 (model) against the 6.7
-  dB that 3 dB of window margin needs. The 60 mVppd code therefore sits just
-  outside the dB-linear window's first code (Crossed corners). The legs stop
-  at 0.6 of the tails for the first cell's headroom at ss_hot. The rest
-  needs the VGA's code-0 tail current to follow the bias instead of M4's
-  full gate drive (Design notes, Gain range).
+  not met (233 to 250 mVppd at line swings of 537 to 800 mVppd over the
+  locked corners, Gain range and regulation). The detector's hold follows about the median of
+  each cycle's peak, and the crosstalk spreads those peaks at weak lines but
+  hardly at strong ones. pkdet's weak-inversion followers set that spread
+  whatever their sizing, and a loop that regulates on an amplitude slicer at
+  the slicers' sampling instant is not built yet (Design notes, Peak
+  detector, Regulated swing falls with the line swing).
 - The high range's eye is much worse than the low range's at the same S,
-  because pa1's bypass takes away part of its peaking (16.3 % of S at tt at
-  code 76 of the high range against 27.6 % at code 56 of the low range,
-  model at tt, commits a6f9471 and 9a23c31). The range margin is therefore
-  4.5 dB rather than 6 dB, so that 60 mVppd trains in the low range at every
-  locked corner. A line that needs the high range, after a fade or below the
-  low range's reach, runs with that eye.
+  because pa1's bypass takes away part of its peaking. At every locked
+  corner 60 mVppd trains in the low range, but at the crossings ff_hot and
+  ss_low_rc the range margin takes it into the high range, where the eye is
+  17.9 and 16.4 % of S against the eye row's 25 % (Crossed corners). A line
+  that needs the high range after a fade runs with that eye as well. A high
+  range that keeps the low range's shaping is not built.
+- The crossings miss more than the eye, all reported and not judged
+  (Crossed corners). At ss_low_rc the high range's least bandwidth is 1.19
+  GHz against 1.2 GHz, and pa1's tail, pa2's tail, pkdet's xnt and xmt and
+  both slicers' xmb0 keep less than 50 mV over Vdsat, because the bias
+  current there is 1.59 times its tt value and every tail mirrored from vbn
+  loses margin with the poly. At ff_hot vcmref's xmmirror keeps 41.1 mV. At
+  ff_high_rc the 800 mVppd code lies 0.90 dB beyond the end of the
+  dB-linear window, against window_margin's 3 dB. Tails that follow the load
+  resistors' corner and more attenuation at code 255 with high passives are
+  not built.
 - The RC replica runs every clk250 cycle in service as well as during the
-  search, and draws 0.29 to 0.40 mA over the corners (rccal bench,
-  schematic), about 0.3 pJ/bit of the lane's energy. Stopping it once the
+  search, and draws 0.32 to 0.35 mA at the crossings (rccal bench,
+  schematic, ``make crossings`` on 0fc6aa2, a bench that the CI run does
+  not run), about 0.3 pJ/bit of the lane's energy. Stopping it once the
   search has ended needs one more control from the logic (Design notes,
   Shaping trim and RC calibration).
 - The shaping code is chosen once, against the replica at the temperature
