@@ -186,6 +186,19 @@ def trained(info, result, line_mvppd, offsets=(0.0, 0.0), limit=SETTLE_LIMIT):
           f"trim_{name} {got}, plant crossing at {want}") for name, got, want in zip("ab", found, expected)] + quiet(result)
 
 
+def loss_events(result, drop):
+    """The flags of a loss from the word of the drop on: ready's falls and rises, the retrain's word, the range's
+    rises, los's rises and later falls, los's first rise and the word from which the code sat pinned at 0."""
+    falls = [word for word in flag_words(result, "ready", 0) if word >= drop]
+    again = [word for word in flag_words(result, "ready") if word >= drop]
+    retrain = falls[0] if falls else None
+    rises = flag_words(result, "gain_range")
+    los_rises, los_falls = flag_words(result, "los"), flag_words(result, "los", 0)[1:]
+    los_rise = los_rises[0] if los_rises else None
+    pinned = held_from(result, retrain, 0, los_rise) if retrain is not None and los_rise is not None else None
+    return falls, again, retrain, rises, los_rises, los_falls, los_rise, pinned
+
+
 def lock_at(result, word):
     """prbs_lock as it stood at a word."""
     changes = [value for at, flag, value in result.events if flag == "prbs_lock" and at <= word]
@@ -311,13 +324,7 @@ def check_both(info, cases, results, checks):
 
     # true loss in service: one retrain into the high range, the code pins there, los rises and holds into FAULT
     lost, case = result_of("true_loss")
-    falls = [word for word in flag_words(lost, "ready", 0) if word >= LOSS_WORD]
-    again = [word for word in flag_words(lost, "ready") if word >= LOSS_WORD]
-    retrain = falls[0] if falls else None
-    rises = flag_words(lost, "gain_range")
-    los_rises, los_falls = flag_words(lost, "los"), flag_words(lost, "los", 0)[1:]
-    los_rise = los_rises[0] if los_rises else None
-    pinned = held_from(lost, retrain, 0, los_rise) if retrain is not None and los_rise is not None else None
+    falls, again, retrain, rises, los_rises, los_falls, los_rise, pinned = loss_events(lost, LOSS_WORD)
     timeouts = flag_words(lost, "agc_timeout")
     limit = AGC_LIMIT + RANGE_WAIT
     checks.case(f"true_loss{suffix}", [
@@ -562,13 +569,7 @@ def check_typical(info, cases, results, checks):
     # then comes back inside the retrain's time, so los falls and the retrain settles. The data are lost
     # while ready still stands, so the counters are cleared as the swing returns and must stay clean after.
     lost = results["loss_of_signal"]
-    falls = [word for word in flag_words(lost, "ready", 0) if word >= LOS_DROP]
-    again = [word for word in flag_words(lost, "ready") if word >= LOS_DROP]
-    retrain = falls[0] if falls else None
-    rises = flag_words(lost, "gain_range")
-    los_rises, los_falls = flag_words(lost, "los"), flag_words(lost, "los", 0)[1:]
-    los_rise = los_rises[0] if los_rises else None
-    pinned = held_from(lost, retrain, 0, los_rise) if retrain is not None and los_rise is not None else None
+    falls, again, retrain, rises, los_rises, los_falls, los_rise, pinned = loss_events(lost, LOS_DROP)
     checks.case("loss_of_signal", [
         (lost.ready_word is not None and lost.ready_word < LOS_DROP, "not ready before the drop"),
         (len(falls) == 1 and falls[0] < LOS_BACK, f"ready fell at {falls}"),
