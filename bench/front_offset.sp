@@ -3,8 +3,8 @@
 .option klu
 .include "spice/top/front_end.spice"
 
-* code that the logic finds on the model at 60 mVppd (model bench, tt, extracted VGA)
-.param lane_code=58
+* code that the logic finds on the model at 60 mVppd (model bench, tt, extracted VGA, CI run of 0fc6aa2)
+.param lane_code=74
 
 vdd vdd 0 {vdd}
 
