@@ -1422,7 +1422,7 @@ covers that code as well. In the CI run front_offset took code 58 as the
 lane's code, while the logic now finds 68 to 88 at 60 mVppd (Other figures).
 It now takes tt's code 74, and the same 20 samples gave the same worst
 figures, 1.03 mV, 100 uA and a spread of 0.0166 (front_offset, tt, commit
-after 28cd0cf). swing_spread sits close to its limit because
+37259ad). swing_spread sits close to its limit because
 the new VGA devices changed the fixed-seed draws of pkdet and pdcomp, whose
 mismatch alone sets it (Design notes, Range legs, output bleed and the step
 at ss_low_rc).
