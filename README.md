@@ -139,7 +139,7 @@ The flip point spread sits 1 % under its limit. The wider VGA redrew the
 fixed-seed mismatch of every block, and with the earlier legs it read 0.0121
 (doc/design_notes.rst, Range legs, output bleed and the step at ss_low_rc).
 
-The logic bench passes its 44 cases, 33 on the typical plant and 11 on the
+The logic bench passes its 46 cases, 35 on the typical plant and 11 on the
 ss_low_rc plant, with no unknown output bit after reset (Icarus). Among them
 are the range margin at training, a fade that retrains once into the high
 range with no los, a step from 800 to 60 mVppd, a true loss in service and a
@@ -223,7 +223,11 @@ system time. The benches share no runs, so the lane bench at each corner
 makes its own plant. Each command bench prints its CPU seconds (table above),
 and every deck prints `deck_cpu_s`. The headroom sweep over every code is
 about 220 to 250 CPU seconds a corner. A wall time on a shared machine is no
-design figure, so the CI time is not a row.
+design figure, so the CI time is not a row. The clean-clone CI run of the
+final code and documents (a4558c0, which adds the logic bench's
+step_800_below_low case and front_offset at tt's code 74) ended the same way,
+in 19 minutes 26 seconds on an otherwise idle machine and 122.4 CPU minutes
+(119.8 user, 2.6 system).
 
 Crossed corners beyond the locked ones are in `doc/crossings.rst`
 (`make crossings` on 0fc6aa2, outside CI, extracted VGA). The lane carried
@@ -429,7 +433,7 @@ prbs7_check, regs and the top, on one clock (clk250). `doc/logic.rst`
 describes the sequence, the registers and the loop's rates. The logic bench
 (`bench/logic/bench.py`) closes it around the typical plant in
 `tests/cases/plant_tt.toml` and the ss_low_rc plant in
-`tests/cases/plant_ss_low_rc.toml` and checks 44 cases, with a reset test that
+`tests/cases/plant_ss_low_rc.toml` and checks 46 cases, with a reset test that
 counts unknown output bits. `flow/run.sh` takes it through the stock
 OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`), and the flow bench
 (`bench/flow/bench.py`) reads its slack at each corner, its routing
